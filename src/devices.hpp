@@ -1,0 +1,27 @@
+// Netlists, the device inventory and sigma(Vth) from the kit's mismatch models
+#pragma once
+
+#include "scope.hpp"
+
+namespace etch {
+
+void stage_netlists(Context& context);
+
+struct InventoryEntry {
+    DeviceSize size;
+    std::vector<std::string> devices;  // cell/X0
+};
+std::vector<InventoryEntry> make_inventory(const std::map<std::string, Netlist>& netlists);
+std::vector<InventoryEntry> load_inventory(const Context& context);
+
+// Sample standard deviation; fewer than two values or a zero spread is an error
+double spread(const std::vector<double>& values, const std::string& what);
+// Correlation of neighbouring instances (0 with 1, 2 with 3, ...)
+double neighbour_correlation(const std::vector<double>& values);
+
+// sigma(Vth) in volts of one device size at one corner
+double sigma_vth(const Context& context, const DeviceSize& size, const std::string& corner);
+
+void stage_devices(Context& context);
+
+}  // namespace etch

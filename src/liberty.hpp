@@ -1,0 +1,15 @@
+// Liberty writer
+#pragma once
+
+#include "scope.hpp"
+
+namespace etch {
+
+// Library time and capacitance units in seconds and farads, from "1ns" and "(1, pf)"
+double time_unit_seconds(const std::string& text);
+double cap_unit_farads(const std::string& text);
+
+std::string liberty_path(const Context& context, const std::string& cell, const std::string& corner);
+void stage_liberty(Context& context);
+
+}  // namespace etch

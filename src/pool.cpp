@@ -1,0 +1,249 @@
+// Job pool and result cache
+#include "pool.hpp"
+
+#include <cmath>
+#include <csignal>
+#include <cstdio>
+#include <fcntl.h>
+#include <iostream>
+#include <regex>
+#include <set>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace etch {
+
+std::vector<fs::path> deck_includes(const std::string& deck, const fs::path& base) {
+    std::vector<fs::path> found;
+    std::set<std::string> seen;
+    std::vector<std::pair<std::string, fs::path>> pending = {{deck, base}};
+    while (!pending.empty()) {
+        auto [text, folder] = pending.back();
+        pending.pop_back();
+        std::istringstream in(text);
+        std::string line;
+        std::vector<std::pair<std::string, fs::path>> children;
+        while (std::getline(in, line)) {
+            auto words = split_words(line);
+            if (words.size() < 2) continue;
+            std::string card = lower(words[0]);
+            if (card != ".include" && card != ".inc" && card != ".lib") continue;
+            // A two-word .lib line opens a section inside a library file
+            if (card == ".lib" && words.size() < 3) continue;
+            std::string name = words[1];
+            if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'')) name = name.substr(1, name.size() - 2);
+            // ngspice reads the deck in a worker folder, so its own includes must be whole paths
+            if (folder.empty() && !fs::path(name).is_absolute())
+                throw Error("deck includes " + name + " by a relative path; decks must name whole paths");
+            fs::path path = fs::path(name).is_absolute() ? fs::path(name) : folder / name;
+            path = fs::weakly_canonical(path);
+            if (!seen.insert(path.string()).second) continue;
+            if (!fs::exists(path)) throw Error("deck includes a missing file: " + path.string());
+            found.push_back(path);
+            children.push_back({read_text(path), path.parent_path()});
+        }
+        for (auto it = children.rbegin(); it != children.rend(); ++it) pending.push_back(*it);
+    }
+    return found;
+}
+
+std::string ngspice_version_line() {
+    auto result = run_command("ngspice -v");
+    std::istringstream in(result.output);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.find("ngspice") != std::string::npos) return trim(line);
+    throw Error("ngspice -v printed no line naming its version");
+}
+
+std::string cache_key(const std::string& deck, const std::string& spiceinit, const std::string& version_line) {
+    std::string bytes = "deck\n" + deck + "\nspiceinit\n" + spiceinit + "\nversion\n" + version_line + "\n";
+    for (const auto& path : deck_includes(deck, fs::path()))
+        bytes += "file " + path.string() + "\n" + read_text(path) + "\n";
+    return sha256_hex(bytes);
+}
+
+std::vector<std::string> log_errors(const std::string& log) {
+    static const std::regex pattern(
+        R"((\berror\b|could not find a valid modelname|circuit not parsed|timestep too small|no convergence|)"
+        R"(singular matrix|failed!|simulation\(s\) aborted|unable to open|not parsed|fatal))",
+        std::regex::icase);
+    std::vector<std::string> lines;
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line))
+        if (std::regex_search(line, pattern)) lines.push_back(trim(line));
+    return lines;
+}
+
+std::map<std::string, double> parse_measures(const std::string& log, const std::vector<std::string>& names) {
+    static const std::regex pattern(R"(^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$)");
+    std::map<std::string, std::string> printed;
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::smatch match;
+        if (std::regex_match(line, match, pattern)) printed[lower(match[1].str())] = match[2].str();
+    }
+    std::map<std::string, double> values;
+    for (const auto& name : names) {
+        auto found = printed.find(lower(name));
+        if (found == printed.end()) throw Error("measure " + name + " was not printed");
+        values[name] = parse_number(found->second, "measure " + name);
+    }
+    return values;
+}
+
+Pool::Pool(PoolOptions options) : options_(std::move(options)) {
+    if (options_.workers < 1) throw Error("the pool needs at least one worker");
+    spiceinit_ = read_text(options_.spiceinit);
+    version_ = ngspice_version_line();
+}
+
+namespace {
+
+struct Running {
+    size_t job;
+    int worker;
+    std::string key;
+};
+
+fs::path entry_path(const fs::path& cache_dir, const std::string& key) {
+    return cache_dir / key.substr(0, 2) / (key + ".json");
+}
+
+pid_t start(const fs::path& folder, const std::string& command) {
+    pid_t pid = fork();
+    if (pid < 0) throw Error("fork failed");
+    if (pid == 0) {
+        if (chdir(folder.c_str()) != 0) _exit(127);
+        int out = open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0) _exit(127);
+        dup2(out, 1);
+        dup2(out, 2);
+        int null = open("/dev/null", O_RDONLY);
+        if (null >= 0) dup2(null, 0);
+        setenv("SPICE_USERINIT_DIR", folder.c_str(), 1);
+        execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    return pid;
+}
+
+}  // namespace
+
+std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string& stage) {
+    std::vector<JobResult> results(jobs.size());
+    std::vector<std::string> keys(jobs.size());
+    std::vector<size_t> todo;
+    size_t cached = 0;
+
+    // Cache look-ups
+    for (size_t i = 0; i < jobs.size(); ++i) {
+        keys[i] = cache_key(jobs[i].deck, spiceinit_, version_);
+        fs::path entry = entry_path(options_.cache_dir, keys[i]);
+        if (fs::exists(entry)) {
+            json stored = read_json(entry);
+            bool complete = true;
+            for (const auto& name : jobs[i].measures) {
+                if (!stored["values"].contains(name)) complete = false;
+                else results[i].values[name] = stored["values"][name].get<double>();
+            }
+            if (complete) {
+                results[i].cached = true;
+                ++cached;
+                continue;
+            }
+        }
+        todo.push_back(i);
+    }
+    if (!options_.quiet)
+        std::cerr << stage << ": " << jobs.size() << " jobs, " << cached << " from the cache, " << todo.size()
+                  << " to run on " << options_.workers << " workers\n";
+
+    // Worker run folders
+    std::vector<fs::path> folders;
+    for (int w = 0; w < options_.workers; ++w) {
+        fs::path folder = fs::absolute(options_.run_dir / ("worker" + std::to_string(w)));
+        fs::create_directories(folder);
+        write_atomic(folder / ".spiceinit", spiceinit_);
+        folders.push_back(folder);
+    }
+
+    std::map<pid_t, Running> running;
+    std::vector<int> idle;
+    for (int w = options_.workers - 1; w >= 0; --w) idle.push_back(w);
+    std::vector<std::string> failures;
+    size_t next = 0, finished = 0;
+
+    while (next < todo.size() || !running.empty()) {
+        // Start jobs on idle workers
+        while (next < todo.size() && !idle.empty()) {
+            int worker = idle.back();
+            idle.pop_back();
+            size_t job = todo[next++];
+            write_atomic(folders[worker] / "deck.sp", jobs[job].deck);
+            fs::remove(folders[worker] / "ngspice.log");
+            std::string command = options_.command.empty() ? std::string("exec ngspice -b deck.sp") : options_.command;
+            command = std::regex_replace(command, std::regex(R"(\{deck\})"), "deck.sp");
+            pid_t pid = start(folders[worker], command);
+            running[pid] = {job, worker, keys[job]};
+        }
+
+        // Collect one finished job
+        int status = 0;
+        pid_t pid = waitpid(-1, &status, 0);
+        if (pid < 0) throw Error("waitpid failed while jobs were running");
+        auto found = running.find(pid);
+        if (found == running.end()) continue;
+        Running done = found->second;
+        running.erase(found);
+        idle.push_back(done.worker);
+        ++finished;
+
+        const Job& job = jobs[done.job];
+        std::string log = fs::exists(folders[done.worker] / "ngspice.log") ? read_text(folders[done.worker] / "ngspice.log") : "";
+        std::string failure;
+        if (!WIFEXITED(status)) {
+            failure = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
+        } else if (WEXITSTATUS(status) != 0) {
+            failure = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
+        } else {
+            auto errors = log_errors(log);
+            if (!errors.empty()) {
+                failure = "the log holds an error line: " + errors.front();
+            } else {
+                try {
+                    results[done.job].values = parse_measures(log, job.measures);
+                } catch (const Error& problem) {
+                    failure = problem.what();
+                }
+            }
+        }
+
+        if (failure.empty()) {
+            json entry = {{"job", job.name}, {"key", done.key}, {"values", results[done.job].values}};
+            write_json(entry_path(options_.cache_dir, done.key), entry);
+        } else {
+            // Keep the failed deck and log for the report
+            fs::path kept = options_.run_dir / "failed" / done.key.substr(0, 16);
+            fs::create_directories(kept);
+            fs::copy_file(folders[done.worker] / "deck.sp", kept / "deck.sp", fs::copy_options::overwrite_existing);
+            write_atomic(kept / "ngspice.log", log);
+            failures.push_back(job.name + ": " + failure + " (deck and log in " + kept.string() + ")");
+        }
+        if (!options_.quiet)
+            std::cerr << stage << ": " << finished << "/" << todo.size() << (failure.empty() ? " done " : " FAILED ")
+                      << job.name << "\n";
+    }
+
+    if (!failures.empty()) {
+        std::string message = stage + ": " + std::to_string(failures.size()) + " of " + std::to_string(todo.size()) +
+                              " jobs failed, and nothing of them was cached";
+        for (const auto& line : failures) message += "\n  " + line;
+        throw Error(message);
+    }
+    return results;
+}
+
+}  // namespace etch

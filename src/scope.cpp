@@ -1,0 +1,119 @@
+// Scope, cell configuration and the shared run context
+#include "scope.hpp"
+
+#include <toml++/toml.hpp>
+
+namespace etch {
+
+namespace {
+
+toml::table parse(const fs::path& file) {
+    if (!fs::exists(file)) throw Error(file.string() + " does not exist");
+    try {
+        return toml::parse_file(file.string());
+    } catch (const toml::parse_error& failure) {
+        throw Error(file.string() + ": " + std::string(failure.description()));
+    }
+}
+
+std::vector<std::string> strings(const toml::table& table, const char* key, const fs::path& file) {
+    auto* array = table[key].as_array();
+    if (!array || array->empty()) throw Error(file.string() + ": " + key + " must be a non-empty list");
+    std::vector<std::string> out;
+    for (auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value) throw Error(file.string() + ": " + key + " must hold strings");
+        out.push_back(*value);
+    }
+    return out;
+}
+
+std::vector<double> numbers(const toml::table& table, const char* key, const fs::path& file) {
+    auto* array = table[key].as_array();
+    if (!array || array->empty()) throw Error(file.string() + ": " + key + " must be a non-empty list");
+    std::vector<double> out;
+    for (auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value) throw Error(file.string() + ": " + key + " must hold numbers");
+        out.push_back(*value);
+    }
+    return out;
+}
+
+}  // namespace
+
+void check_axis(const std::vector<double>& axis, const std::string& what) {
+    if (axis.size() < 2) throw Error(what + " needs at least two points");
+    for (size_t i = 0; i < axis.size(); ++i) {
+        if (!(axis[i] > 0)) throw Error(what + " holds a value that is not positive");
+        if (i > 0 && !(axis[i] > axis[i - 1])) throw Error(what + " is not strictly increasing at point " + std::to_string(i));
+    }
+}
+
+Scope load_scope(const fs::path& file) {
+    auto table = parse(file);
+    Scope scope;
+    scope.file = file;
+    scope.cells = strings(table, "cells", file);
+    scope.corners = strings(table, "corners", file);
+    scope.profile = table["profile"].value_or(std::string());
+    if (scope.profile.empty()) throw Error(file.string() + ": profile is required");
+    return scope;
+}
+
+CellConfig load_cell(const fs::path& file, const Kit& kit) {
+    auto table = parse(file);
+    CellConfig cell;
+    cell.name = file.stem().string();
+    cell.full_name = kit.full_name(cell.name);
+    cell.slew_ns = numbers(table, "slew_ns", file);
+    cell.load_pf = numbers(table, "load_pf", file);
+    check_axis(cell.slew_ns, file.string() + ": slew_ns");
+    check_axis(cell.load_pf, file.string() + ": load_pf");
+    return cell;
+}
+
+Profile load_profile(const fs::path& file) {
+    auto table = parse(file);
+    Profile profile;
+    profile.name = file.stem().string();
+    profile.correlated_ratio = table["correlated_ratio"].value_or(-1.0);
+    profile.lambda_um = table["lambda_um"].value_or(0.0);
+    if (profile.correlated_ratio < 0) throw Error(file.string() + ": correlated_ratio is required");
+    if (profile.correlated_ratio > 0)
+        throw Error(file.string() + ": a correlated component is not built yet; only the kit profile (ratio 0) runs");
+    return profile;
+}
+
+Context make_context(const fs::path& scope_file, int workers) {
+    Context context;
+    context.kit = load_kit("config/kit.toml");
+    context.scope = load_scope(scope_file);
+    context.profile = load_profile(fs::path("config/variation") / (context.scope.profile + ".toml"));
+    for (const auto& name : context.scope.cells)
+        context.cells[name] = load_cell(fs::path("config/cells") / (name + ".toml"), context.kit);
+    for (const auto& corner : context.scope.corners) context.kit.corner(corner);
+    context.pool.workers = workers;
+    context.pool.cache_dir = context.build / "cache";
+    context.pool.run_dir = context.build / "run";
+    return context;
+}
+
+fs::path Context::models_path(const std::string& corner, bool mismatch) const {
+    return fs::absolute(build / "models" / (corner + (mismatch ? "_mm" : "") + ".spice"));
+}
+
+void write_model_files(const Context& context) {
+    for (const auto& name : context.scope.corners) {
+        const Corner& corner = context.kit.corner(name);
+        for (bool mismatch : {false, true}) {
+            std::string cards = "* " + corner.name + (mismatch ? " with mismatch" : "") + ", from " +
+                                context.kit.models.string() + " section " + corner.process + (mismatch ? "_mm" : "") +
+                                "\n" + model_cards(context.kit, corner.process + (mismatch ? "_mm" : ""));
+            fs::path path = context.models_path(name, mismatch);
+            if (!fs::exists(path) || read_text(path) != cards) write_atomic(path, cards);
+        }
+    }
+}
+
+}  // namespace etch

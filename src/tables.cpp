@@ -1,0 +1,263 @@
+// Arc decks and the mean delay and transition tables
+#include "tables.hpp"
+
+#include <algorithm>
+#include <iostream>
+
+namespace etch {
+
+Thresholds read_thresholds(const LibertyHeader& header) {
+    Thresholds t;
+    t.input_rise = header.attribute("input_threshold_pct_rise");
+    t.input_fall = header.attribute("input_threshold_pct_fall");
+    t.output_rise = header.attribute("output_threshold_pct_rise");
+    t.output_fall = header.attribute("output_threshold_pct_fall");
+    t.slew_lower_rise = header.attribute("slew_lower_threshold_pct_rise");
+    t.slew_upper_rise = header.attribute("slew_upper_threshold_pct_rise");
+    t.slew_lower_fall = header.attribute("slew_lower_threshold_pct_fall");
+    t.slew_upper_fall = header.attribute("slew_upper_threshold_pct_fall");
+    double derate = header.attributes.count("slew_derate_from_library") ? header.attribute("slew_derate_from_library") : 1.0;
+    if (derate != 1.0) throw Error("slew_derate_from_library is " + format_g(derate) + "; only 1 is handled");
+    return t;
+}
+
+bool input_rises(const Arc& arc, size_t state, bool output_rise) {
+    return arc.state_senses.at(state) > 0 ? output_rise : !output_rise;
+}
+
+size_t middle(size_t count) { return count / 2; }
+
+// Gear integration with a tight truncation limit; against a 1 ps fixed-step run it agreed within 0.2%
+const char* table_options = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15";
+const int table_steps = 20;
+
+Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name) {
+    const Corner& corner = context.kit.corner(spec.corner);
+    Thresholds t = read_thresholds(read_liberty_header(context.kit.liberty_path(corner)));
+    const Arc& arc = *spec.arc;
+    const SideState& state = arc.states.at(spec.state);
+    bool in_rise = input_rises(arc, spec.state, spec.output_rise);
+    double vdd = corner.vdd;
+    std::string in = lower(arc.from), out = lower(arc.to);
+    double slew_share = ((in_rise ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall)) / 100;
+    const double delay_start_ns = 0.02;
+    const size_t max_points = 200;
+    if (points.empty() || points.size() > max_points)
+        throw Error(name + ": a deck holds 1 to " + std::to_string(max_points) + " points");
+
+    auto values = deck_values(context, spec.cell, spec.corner, false);
+    std::string sources = "v_" + in + " " + in + " 0 " + format_g(in_rise ? 0.0 : vdd) + "\n";
+    for (const auto& [pin, level] : state.levels)
+        sources += "v_" + lower(pin) + " " + lower(pin) + " 0 " + format_g(level ? vdd : 0.0) + "\n";
+
+    // Nominal delvto of every perturbed device, read once
+    std::map<std::string, std::string> nominal_names;
+    std::string nominal;
+    for (const auto& point : points)
+        for (const auto& device : point.perturbation.devices)
+            if (!nominal_names.count(device)) {
+                std::string var = "dv0_" + std::to_string(nominal_names.size());
+                nominal_names[device] = var;
+                nominal += "let " + var + " = @" + device + "[delvto]\n";
+            }
+
+    std::string body;
+    Job job;
+    job.name = name;
+    double in_mid = vdd * (in_rise ? t.input_rise : t.input_fall) / 100;
+    double out_mid = vdd * (spec.output_rise ? t.output_rise : t.output_fall) / 100;
+    double low = vdd * (spec.output_rise ? t.slew_lower_rise : t.slew_lower_fall) / 100;
+    double high = vdd * (spec.output_rise ? t.slew_upper_rise : t.slew_upper_fall) / 100;
+    std::string in_dir = in_rise ? "rise=1" : "fall=1", out_dir = spec.output_rise ? "rise=1" : "fall=1";
+    for (const auto& point : points) {
+        double ramp = point.slew_ns / slew_share;
+        body += "* point " + point.tag + "\ndestroy all\n";
+        body += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
+                " " + format_g(delay_start_ns) + "n " + format_g(ramp) + "n " + format_g(ramp) + "n 1 2 ]\n";
+        body += "alter cload = " + format_g(point.load_pf) + "p\n";
+        for (const auto& device : point.perturbation.devices) {
+            body += "let dvp = " + nominal_names[device] + " + " + format_g(point.perturbation.delta_v) + "\n";
+            body += "alter @" + device + "[delvto] = $&dvp\n";
+        }
+        double longest = point.stop_ns / spec.steps;
+        body += "tran " + format_g(longest / 10) + "n " + format_g(point.stop_ns) + "n 0 " + format_g(longest) + "n\n";
+        std::string d = "d_" + point.tag, tr = "t_" + point.tag;
+        body += "meas tran " + d + " trig v(" + in + ") val=" + format_g(in_mid) + " " + in_dir + " targ v(" + out +
+                ") val=" + format_g(out_mid) + " " + out_dir + "\n";
+        if (spec.output_rise)
+            body += "meas tran " + tr + " trig v(" + out + ") val=" + format_g(low) + " rise=1 targ v(" + out + ") val=" +
+                    format_g(high) + " rise=1\n";
+        else
+            body += "meas tran " + tr + " trig v(" + out + ") val=" + format_g(high) + " fall=1 targ v(" + out +
+                    ") val=" + format_g(low) + " fall=1\n";
+        body += "print " + d + "\nprint " + tr + "\n";
+        job.measures.push_back(d);
+        job.measures.push_back(tr);
+        if (point.charge) {
+            std::string q = "q_" + point.tag;
+            body += "meas tran " + q + " integ i(v_" + in + ") from=0 to=" + format_g(point.stop_ns) + "n\nprint " + q + "\n";
+            job.measures.push_back(q);
+        }
+        for (const auto& device : point.perturbation.devices)
+            body += "alter @" + device + "[delvto] = $&" + nominal_names[device] + "\n";
+    }
+    values["from"] = arc.from;
+    values["to"] = arc.to;
+    values["edge"] = spec.output_rise ? "rise" : "fall";
+    values["state"] = state.label();
+    values["sources"] = trim(sources);
+    if (spec.options.empty()) throw Error(name + ": no simulator options");
+    values["options"] = spec.options;
+    values["nominal"] = trim(nominal);
+    values["points"] = trim(body);
+    job.deck = fill_template(read_text("decks/arc.sp"), values);
+    return job;
+}
+
+EdgeTable slowest_state(const std::vector<EdgeTable>& per_state) {
+    if (per_state.empty()) throw Error("no side state to choose from");
+    EdgeTable out = per_state.front();
+    for (size_t s = 1; s < per_state.size(); ++s)
+        for (size_t i = 0; i < out.delay_ns.size(); ++i)
+            for (size_t j = 0; j < out.delay_ns[i].size(); ++j)
+                if (per_state[s].delay_ns[i][j] > out.delay_ns[i][j]) {
+                    out.delay_ns[i][j] = per_state[s].delay_ns[i][j];
+                    out.transition_ns[i][j] = per_state[s].transition_ns[i][j];
+                    out.state[i][j] = per_state[s].state[i][j];
+                }
+    return out;
+}
+
+json tables_to_json(const CellTables& tables) {
+    json out = {{"cell", tables.cell}, {"corner", tables.corner}, {"slew_ns", tables.slew_ns},
+                {"load_pf", tables.load_pf}, {"pins", tables.pins}, {"arcs", json::array()}};
+    for (const auto& arc : tables.arcs) {
+        json edges;
+        for (const auto& [edge, table] : arc.edges)
+            edges[edge] = {{"delay_ns", table.delay_ns}, {"transition_ns", table.transition_ns}, {"state", table.state}};
+        out["arcs"].push_back({{"from", arc.from}, {"to", arc.to}, {"sense", arc.sense}, {"edges", edges}});
+    }
+    return out;
+}
+
+CellTables tables_from_json(const json& value) {
+    CellTables tables;
+    try {
+        tables.cell = value.at("cell").get<std::string>();
+        tables.corner = value.at("corner").get<std::string>();
+        tables.slew_ns = value.at("slew_ns").get<std::vector<double>>();
+        tables.load_pf = value.at("load_pf").get<std::vector<double>>();
+        tables.pins = value.at("pins").get<std::map<std::string, std::map<std::string, double>>>();
+        for (const auto& item : value.at("arcs")) {
+            ArcTable arc;
+            arc.from = item.at("from").get<std::string>();
+            arc.to = item.at("to").get<std::string>();
+            arc.sense = item.at("sense").get<std::string>();
+            for (const auto& [edge, table] : item.at("edges").items()) {
+                EdgeTable edge_table;
+                edge_table.delay_ns = table.at("delay_ns").get<std::vector<std::vector<double>>>();
+                edge_table.transition_ns = table.at("transition_ns").get<std::vector<std::vector<double>>>();
+                edge_table.state = table.at("state").get<std::vector<std::vector<int>>>();
+                if (edge_table.delay_ns.size() != tables.slew_ns.size())
+                    throw Error("table rows do not match the slew axis");
+                arc.edges[edge] = edge_table;
+            }
+            tables.arcs.push_back(arc);
+        }
+    } catch (const json::exception& failure) {
+        throw Error(std::string("tables file is garbled: ") + failure.what());
+    }
+    return tables;
+}
+
+void stage_tables(Context& context) {
+    Pool pool(context.pool);
+    struct Key {
+        std::string cell, corner;
+        size_t arc, state;
+        bool rise;
+    };
+    std::vector<Job> jobs;
+    std::vector<Key> keys;
+    std::map<std::string, CellArcs> all_arcs;
+    for (const auto& cell : context.scope.cells) {
+        all_arcs[cell] = load_arcs(context, cell);
+        const CellConfig& config = context.cells.at(cell);
+        for (const auto& corner : context.scope.corners) {
+            double max_transition = read_liberty_header(context.kit.liberty_path(context.kit.corner(corner))).attribute("default_max_transition");
+            for (size_t a = 0; a < all_arcs[cell].arcs.size(); ++a) {
+                const Arc& arc = all_arcs[cell].arcs[a];
+                for (size_t s = 0; s < arc.states.size(); ++s)
+                    for (bool rise : {true, false}) {
+                        ArcDeck spec{cell, corner, &arc, s, rise, table_steps, table_options};
+                        std::vector<DeckPoint> points;
+                        for (size_t i = 0; i < config.slew_ns.size(); ++i)
+                            for (size_t j = 0; j < config.load_pf.size(); ++j) {
+                                DeckPoint point;
+                                point.tag = std::to_string(i) + "_" + std::to_string(j);
+                                point.slew_ns = config.slew_ns[i];
+                                point.load_pf = config.load_pf[j];
+                                // Ramp, then room for a delay and a full transition at the library's limit
+                                point.stop_ns = 0.02 + config.slew_ns[i] / 0.6 + 4 * max_transition;
+                                point.charge = true;
+                                points.push_back(point);
+                            }
+                        jobs.push_back(arc_job(context, spec, points,
+                                               cell + " " + corner + " " + arc.from + "->" + arc.to + " " +
+                                                   (rise ? "rise" : "fall") + " " + arc.states[s].label()));
+                        keys.push_back({cell, corner, a, s, rise});
+                    }
+            }
+        }
+    }
+    auto results = pool.run(jobs, "tables");
+
+    for (const auto& cell : context.scope.cells) {
+        const CellConfig& config = context.cells.at(cell);
+        const CellArcs& arcs = all_arcs[cell];
+        for (const auto& corner : context.scope.corners) {
+            double vdd = context.kit.corner(corner).vdd;
+            CellTables tables;
+            tables.cell = arcs.cell;
+            tables.corner = corner;
+            tables.slew_ns = config.slew_ns;
+            tables.load_pf = config.load_pf;
+            size_t mid_i = middle(config.slew_ns.size()), mid_j = middle(config.load_pf.size());
+            for (size_t a = 0; a < arcs.arcs.size(); ++a) {
+                ArcTable arc_table{arcs.arcs[a].from, arcs.arcs[a].to, arcs.arcs[a].sense, {}};
+                for (bool rise : {true, false}) {
+                    std::vector<EdgeTable> per_state;
+                    for (size_t k = 0; k < keys.size(); ++k) {
+                        if (keys[k].cell != cell || keys[k].corner != corner || keys[k].arc != a || keys[k].rise != rise) continue;
+                        EdgeTable table;
+                        size_t n = config.slew_ns.size(), m = config.load_pf.size();
+                        table.delay_ns.assign(n, std::vector<double>(m));
+                        table.transition_ns.assign(n, std::vector<double>(m));
+                        table.state.assign(n, std::vector<int>(m, int(keys[k].state)));
+                        for (size_t i = 0; i < n; ++i)
+                            for (size_t j = 0; j < m; ++j) {
+                                std::string tag = std::to_string(i) + "_" + std::to_string(j);
+                                table.delay_ns[i][j] = results[k].values.at("d_" + tag) * 1e9;
+                                table.transition_ns[i][j] = results[k].values.at("t_" + tag) * 1e9;
+                            }
+                        per_state.push_back(table);
+
+                        // Pin capacitance as charge over swing, at the middle of the grid
+                        const Arc& arc = arcs.arcs[a];
+                        bool in_rise = input_rises(arc, keys[k].state, rise);
+                        double charge = std::abs(results[k].values.at("q_" + std::to_string(mid_i) + "_" + std::to_string(mid_j)));
+                        std::string name = in_rise ? "rise_capacitance_pf" : "fall_capacitance_pf";
+                        double& slot = tables.pins[arc.from][name];
+                        slot = std::max(slot, charge / vdd * 1e12);
+                    }
+                    arc_table.edges[rise ? "rise" : "fall"] = slowest_state(per_state);
+                }
+                tables.arcs.push_back(arc_table);
+            }
+            write_json(context.corner_dir(cell, corner) / "nldm.json", tables_to_json(tables));
+            std::cerr << "tables: " << cell << " " << corner << " written\n";
+        }
+    }
+}
+
+}  // namespace etch

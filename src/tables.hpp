@@ -1,0 +1,68 @@
+// Arc decks and the mean delay and transition tables
+#pragma once
+
+#include "arcs.hpp"
+
+namespace etch {
+
+struct Thresholds {
+    double input_rise = 50, input_fall = 50, output_rise = 50, output_fall = 50;
+    double slew_lower_rise = 20, slew_upper_rise = 80, slew_lower_fall = 20, slew_upper_fall = 80;
+};
+Thresholds read_thresholds(const LibertyHeader& header);
+
+// A change of Vth applied to some devices for one point
+struct Perturbation {
+    std::vector<std::string> devices;  // inner BSIM4 instance names
+    double delta_v = 0;
+};
+
+struct DeckPoint {
+    std::string tag;
+    double slew_ns = 0, load_pf = 0;
+    double stop_ns = 0;
+    Perturbation perturbation;
+    bool charge = false;  // also integrate the input pin's current
+};
+
+struct ArcDeck {
+    std::string cell, corner;
+    const Arc* arc = nullptr;
+    size_t state = 0;
+    bool output_rise = true;
+    int steps = 20;       // the longest time step is the point's window over this count
+    std::string options;  // .option line, part of the deck text
+};
+
+// Input edge that gives the requested output edge under a side state
+bool input_rises(const Arc& arc, size_t state, bool output_rise);
+
+Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name);
+
+// Stored tables of one cell and corner
+struct EdgeTable {
+    std::vector<std::vector<double>> delay_ns, transition_ns;
+    std::vector<std::vector<int>> state;  // side state that gave the slowest delay
+};
+struct ArcTable {
+    std::string from, to, sense;
+    std::map<std::string, EdgeTable> edges;  // rise, fall (output edge)
+};
+struct CellTables {
+    std::string cell, corner;
+    std::vector<double> slew_ns, load_pf;
+    std::vector<ArcTable> arcs;
+    std::map<std::string, std::map<std::string, double>> pins;  // pin -> rise_capacitance_pf, fall_capacitance_pf
+};
+json tables_to_json(const CellTables& tables);
+CellTables tables_from_json(const json& value);
+
+// Slowest side state at each grid point; ties keep the first state
+EdgeTable slowest_state(const std::vector<EdgeTable>& per_state);
+
+// Index of the grid's middle point on an axis
+size_t middle(size_t count);
+
+void stage_tables(Context& context);
+
+}  // namespace etch

@@ -1,0 +1,2 @@
+* divider lower leg value
+.param lower=1k

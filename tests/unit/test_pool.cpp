@@ -1,0 +1,296 @@
+// Job pool and result cache
+#include "pool.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+namespace etch {
+namespace {
+
+fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
+
+// Copy the tt section of the combined library as absolute cards, as the kit does
+std::string tt_cards(const fs::path& library) {
+    std::istringstream in(read_text(library));
+    std::string line, cards;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (words.empty()) continue;
+        if (!inside) {
+            inside = words.size() == 2 && words[0] == ".lib" && words[1] == "tt";
+            continue;
+        }
+        if (words[0] == ".endl") break;
+        if (words[0] == ".include") {
+            std::string name = words[1];
+            if (name.front() == '"') name = name.substr(1, name.size() - 2);
+            cards += ".include " + (library.parent_path() / name).string() + "\n";
+        } else if (words[0][0] == '.') {
+            cards += trim(line) + "\n";
+        }
+    }
+    return cards;
+}
+
+class PoolTest : public ::testing::Test {
+  protected:
+    void SetUp() override {
+        std::string pattern = (fs::temp_directory_path() / "etch_pool_XXXXXX").string();
+        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+        folder_ = pattern;
+    }
+
+    void TearDown() override { fs::remove_all(folder_); }
+
+    PoolOptions options(int workers = 1, const std::string& command = "") const {
+        return PoolOptions{folder_ / "cache", folder_ / "run", "decks/spiceinit", workers, command, true};
+    }
+
+    std::string divider(const std::string& upper, const std::string& report = "print vmid") const {
+        return fill_template(read_text(case_path("pool_divider.sp")),
+                             {{"upper", upper}, {"load", case_path("pool_load.inc").string()}, {"report", report}});
+    }
+
+    int cache_entries() const {
+        int count = 0;
+        if (!fs::exists(folder_ / "cache")) return 0;
+        for (const auto& entry : fs::recursive_directory_iterator(folder_ / "cache"))
+            if (entry.path().extension() == ".json") ++count;
+        return count;
+    }
+
+    // Read the log the pool kept for its one failed job
+    std::string failed_log() const {
+        std::vector<fs::path> kept;
+        if (fs::exists(folder_ / "run/failed"))
+            for (const auto& entry : fs::directory_iterator(folder_ / "run/failed")) kept.push_back(entry.path());
+        if (kept.size() != 1) {
+            ADD_FAILURE() << "expected one kept failure, found " << kept.size();
+            return "";
+        }
+        return read_text(kept.front() / "ngspice.log");
+    }
+
+    // Run jobs that must fail and return the pool's message
+    std::string run_failure(Pool& pool, const std::vector<Job>& jobs) {
+        try {
+            pool.run(jobs, "test");
+        } catch (const Error& failure) {
+            return failure.what();
+        }
+        ADD_FAILURE() << "Pool::run did not throw";
+        return "";
+    }
+
+    fs::path folder_;
+};
+
+// Cache keys
+
+TEST_F(PoolTest, DeckTextChangesTheKey) {
+    std::string deck = divider("3k");
+    std::string key = cache_key(deck, "set numdgt=10\n", "ngspice-45");
+    EXPECT_EQ(key.size(), 64u);
+    EXPECT_EQ(cache_key(deck, "set numdgt=10\n", "ngspice-45"), key);
+
+    std::string changed = deck;
+    changed[changed.find("3k")] = '4';
+    EXPECT_NE(cache_key(changed, "set numdgt=10\n", "ngspice-45"), key);
+}
+
+TEST_F(PoolTest, IncludedFileBytesChangeTheKey) {
+    fs::copy_file(case_path("pool_load.inc"), folder_ / "pool_load.inc");
+    fs::copy_file(case_path("pool_load_value.inc"), folder_ / "pool_load_value.inc");
+    std::string deck = "* include key\n.include " + (folder_ / "pool_load.inc").string() + "\n.end\n";
+
+    auto files = deck_includes(deck, fs::current_path());
+    ASSERT_EQ(files.size(), 2u);
+    EXPECT_EQ(files[1].filename(), "pool_load_value.inc");
+
+    std::string first = cache_key(deck, "", "ngspice-45");
+    EXPECT_EQ(cache_key(deck, "", "ngspice-45"), first);
+
+    // Change one byte of the direct include
+    std::string outer = read_text(folder_ / "pool_load.inc");
+    outer.replace(outer.find("r2"), 2, "r3");
+    write_atomic(folder_ / "pool_load.inc", outer);
+    std::string second = cache_key(deck, "", "ngspice-45");
+    EXPECT_NE(second, first);
+
+    // Change one byte two levels down
+    std::string inner = read_text(folder_ / "pool_load_value.inc");
+    inner.replace(inner.find("1k"), 2, "2k");
+    write_atomic(folder_ / "pool_load_value.inc", inner);
+    std::string third = cache_key(deck, "", "ngspice-45");
+    EXPECT_NE(third, second);
+    EXPECT_NE(third, first);
+    EXPECT_EQ(cache_key(deck, "", "ngspice-45"), third);
+}
+
+TEST_F(PoolTest, VersionLineAndSpiceinitChangeTheKey) {
+    std::string deck = divider("3k");
+    std::string spiceinit = read_text("decks/spiceinit");
+    std::string version = ngspice_version_line();
+    EXPECT_NE(version.find("ngspice"), std::string::npos);
+
+    std::string key = cache_key(deck, spiceinit, version);
+    EXPECT_EQ(cache_key(deck, spiceinit, version), key);
+    EXPECT_NE(cache_key(deck, spiceinit, version + " "), key);
+    EXPECT_NE(cache_key(deck, spiceinit, "** ngspice-44 : Circuit level simulation program"), key);
+    EXPECT_NE(cache_key(deck, spiceinit + "set numdgt=12\n", version), key);
+}
+
+// Model bins
+
+TEST_F(PoolTest, WidthBelowTheBinFailsUncached) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    fs::path library = fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice";
+    write_atomic(folder_ / "tt_cards.spice", tt_cards(library));
+    std::string text = read_text(case_path("pool_bin_step.sp"));
+    Pool pool(options());
+
+    // Check the set-up at one width
+    Job steady{"bin_steady",
+               fill_template(text, {{"models", (folder_ / "tt_cards.spice").string()}, {"second_width", "0.42"}}),
+               {"idrain1", "idrain2"}};
+    auto results = pool.run({steady}, "test");
+    EXPECT_GT(results[0].values["idrain1"], 1e-5);
+    EXPECT_DOUBLE_EQ(results[0].values["idrain2"], results[0].values["idrain1"]);
+    EXPECT_EQ(cache_entries(), 1);
+
+    // Step below the smallest bin
+    Job step{"bin_step",
+             fill_template(text, {{"models", (folder_ / "tt_cards.spice").string()}, {"second_width", "0.40"}}),
+             {"idrain1", "idrain2"}};
+    std::string message = run_failure(pool, {step});
+    EXPECT_NE(message.find("bin_step"), std::string::npos) << message;
+    EXPECT_NE(message.find("error line"), std::string::npos) << message;
+    EXPECT_NE(failed_log().find("could not find a valid modelname"), std::string::npos);
+    EXPECT_EQ(cache_entries(), 1);
+}
+
+// Failed runs
+
+TEST_F(PoolTest, NoConvergenceFailsUncached) {
+    Pool pool(options());
+    std::string message = run_failure(pool, {{"stuck", read_text(case_path("pool_no_convergence.sp")), {"va"}}});
+    EXPECT_NE(message.find("stuck"), std::string::npos) << message;
+
+    std::string log = lower(failed_log());
+    EXPECT_TRUE(log.find("timestep too small") != std::string::npos || log.find("no convergence") != std::string::npos)
+        << log;
+    EXPECT_EQ(cache_entries(), 0);
+}
+
+TEST_F(PoolTest, MissingMeasureFailsUncached) {
+    Pool pool(options());
+    std::string message = run_failure(pool, {{"missing", divider("3k"), {"vout"}}});
+    EXPECT_NE(message.find("missing: measure vout was not printed"), std::string::npos) << message;
+    EXPECT_EQ(cache_entries(), 0);
+}
+
+TEST_F(PoolTest, GarbledMeasureFailsUncached) {
+    Pool pool(options());
+    std::string message = run_failure(pool, {{"garbled", divider("3k", "echo vmid = abc"), {"vmid"}},
+                                             {"not_finite", divider("4k", "echo vmid = nan"), {"vmid"}}});
+    EXPECT_NE(message.find("2 of 2 jobs failed"), std::string::npos) << message;
+    EXPECT_NE(message.find("garbled: measure vmid: 'abc' is not a number"), std::string::npos) << message;
+    EXPECT_NE(message.find("not_finite: measure vmid: 'nan' is not finite"), std::string::npos) << message;
+    EXPECT_EQ(cache_entries(), 0);
+}
+
+TEST_F(PoolTest, KilledNgspiceFailsUncached) {
+    Pool pool(options());
+
+    // Run the kill from a script, because ngspice expands $PPID in a shell line as one of its own variables
+    std::string report = "print vmid\nshell sh " + case_path("pool_kill_ngspice.sh").string();
+    std::string message = run_failure(pool, {{"killed", divider("3k", report), {"vmid"}}});
+    EXPECT_NE(message.find("killed: ngspice was killed by signal 9"), std::string::npos) << message;
+    EXPECT_EQ(cache_entries(), 0);
+}
+
+TEST_F(PoolTest, KilledCommandFailsUncached) {
+    Pool pool(options(1, "sh -c 'kill -9 $$'"));
+    std::string message = run_failure(pool, {{"killed_command", divider("3k"), {"vmid"}}});
+    EXPECT_NE(message.find("killed_command: "), std::string::npos) << message;
+    EXPECT_EQ(cache_entries(), 0);
+}
+
+// Passing runs
+
+TEST_F(PoolTest, PassingDeckIsCached) {
+    Pool pool(options());
+    Job job{"divider", divider("3k"), {"vmid"}};
+
+    auto first = pool.run({job}, "test");
+    EXPECT_FALSE(first[0].cached);
+    EXPECT_NEAR(first[0].values["vmid"], 0.25, 1e-9);
+    EXPECT_EQ(cache_entries(), 1);
+
+    auto second = pool.run({job}, "test");
+    EXPECT_TRUE(second[0].cached);
+    EXPECT_EQ(second[0].values["vmid"], first[0].values["vmid"]);
+    EXPECT_EQ(cache_entries(), 1);
+}
+
+TEST_F(PoolTest, TwoWorkersKeepJobOrder) {
+    Pool pool(options(2));
+    std::vector<Job> jobs;
+    for (int upper = 1; upper <= 6; ++upper)
+        jobs.push_back({"divider" + std::to_string(upper), divider(std::to_string(upper) + "k"), {"vmid"}});
+
+    auto results = pool.run(jobs, "test");
+    ASSERT_EQ(results.size(), jobs.size());
+    for (int upper = 1; upper <= 6; ++upper) {
+        EXPECT_FALSE(results[upper - 1].cached);
+        EXPECT_NEAR(results[upper - 1].values["vmid"], 1.0 / (upper + 1), 1e-9) << jobs[upper - 1].name;
+    }
+    EXPECT_EQ(cache_entries(), 6);
+    EXPECT_TRUE(fs::exists(folder_ / "run/worker1/.spiceinit"));
+}
+
+// Log and measure parsing
+
+TEST(PoolLog, ErrorLinesAreFound) {
+    const std::vector<std::string> lines = {
+        "Error: circuit not parsed.",
+        " meas tran md trig v(a) val=0.5 rise=1 targ v(b) val=2 rise=1 failed!",
+        "doAnalyses: TRAN:  Timestep too small; trouble with node \"a\"",
+        "Warning: singular matrix:  check node a",
+        "could not find a valid modelname",
+    };
+    for (const auto& line : lines) {
+        auto errors = log_errors("Note: Compatibility modes selected: hs a\n" + line + "\nvmid = 0.25\n");
+        ASSERT_EQ(errors.size(), 1u) << line;
+        EXPECT_EQ(errors[0], trim(line));
+    }
+}
+
+TEST(PoolLog, CleanLogHasNoErrors) {
+    std::string log =
+        "\nNote: Compatibility modes selected: hs a\n\n\nCircuit: * pool divider\n\n"
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
+        "Using SPARSE 1.3 as Direct Linear Solver\n\nNo. of Data Rows : 1\n"
+        "vmid = 2.5000000000e-01\nNote: Simulation executed from .control section \n";
+    EXPECT_TRUE(log_errors(log).empty());
+    EXPECT_DOUBLE_EQ(parse_measures(log, {"vmid"}).at("vmid"), 0.25);
+}
+
+TEST(PoolLog, MeasuresNeedWholeValueLines) {
+    std::string log = "  VMID   =  2.5e-01  \nmt                  =  7.354337e-10 targ=  2.2e-09 trig=  1.5e-09\n"
+                      "vtop = 1.0 volts\n";
+    EXPECT_DOUBLE_EQ(parse_measures(log, {"vmid"}).at("vmid"), 0.25);
+    EXPECT_THROW(parse_measures(log, {"mt"}), Error);
+    EXPECT_THROW(parse_measures(log, {"vtop"}), Error);
+    EXPECT_THROW(parse_measures("vmid = abc\n", {"vmid"}), Error);
+    EXPECT_THROW(parse_measures("vmid = nan\n", {"vmid"}), Error);
+    EXPECT_THROW(parse_measures("vmid = -inf\n", {"vmid"}), Error);
+}
+
+}  // namespace
+}  // namespace etch

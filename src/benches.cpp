@@ -66,7 +66,8 @@ void stage_benches(Context& context) {
             for (const auto& input : arcs.inputs) deck += "v_" + lower(input) + " " + lower(input) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
             deck += "xdut" + ports + " " + netlist.cell + "\n";
             for (const auto& output : arcs.outputs) deck += "c_" + lower(output) + " " + lower(output) + " 0 1f\n";
-            deck += ".option reltol=1e-4\n.control\n";
+            // The sensitivity decks' integration settings, so that model and bench see the same numerics
+            deck += ".option klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15\n.control\n";
 
             for (const auto& output : arcs.outputs) {
                 const auto& pin = lib_cell.pins.at(output);
@@ -106,7 +107,7 @@ void stage_benches(Context& context) {
                             deck += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
                                     " 20p " + format_g(ramp) + " " + format_g(ramp) + " 1 2 ]\n";
                             deck += "alter c_" + out + " = " + format_g(load) + "\n";
-                            deck += "tran 0.1p " + format_g(stop) + " 0 1p\n";
+                            deck += "tran " + format_g(stop / 500) + " " + format_g(stop) + " 0 " + format_g(stop / 50) + "\n";
                             double in_mid = vdd * (in_rise ? t.input_rise : t.input_fall) / 100;
                             double out_mid = vdd * (output_rise ? t.output_rise : t.output_fall) / 100;
                             double low = vdd * (output_rise ? t.slew_lower_rise : t.slew_lower_fall) / 100;

@@ -98,6 +98,7 @@ double neighbour_correlation(const std::vector<double>& values) {
 namespace {
 
 const int deck_count = 8;
+const double gain_step_v = 0.02;
 const int instances_per_deck = 250;
 
 Job mismatch_job(const Context& context, const DeviceSize& size, const std::string& corner_name, int deck) {
@@ -132,7 +133,51 @@ Job mismatch_job(const Context& context, const DeviceSize& size, const std::stri
     return job;
 }
 
+// Constant-current threshold of one nominal device with its delvto moved by -step, 0 and +step
+Job gain_job(const Context& context, const DeviceSize& size, const std::string& corner_name) {
+    const Corner& corner = context.kit.corner(corner_name);
+    bool pmos = model_is_pmos(size.model);
+    double target = 100e-9 * size.w_um / size.l_um;
+    std::string instance = std::string(pmos ? "vm d0 drain 0\n" : "vm drain d0 0\n") + "xm d0 gate source source " +
+                           size.model + " w=" + format_g(size.w_um) + " l=" + format_g(size.l_um);
+    std::string inner = "m.xm.m" + lower(size.model);
+    std::string points;
+    Job job;
+    for (const auto& [tag, step] : {std::pair<std::string, double>{"m", -gain_step_v}, {"n", 0.0}, {"p", gain_step_v}}) {
+        points += "destroy all\nlet dvp = dv0 + " + format_g(step) + "\nalter @" + inner + "[delvto] = $&dvp\n";
+        points += "dc vgate 0 " + format_g(corner.vdd) + " 0.002\n";
+        points += "meas dc vg_" + tag + " find v(gate) when i(vm)=" + format_g(target) + "\nprint vg_" + tag + "\n";
+        job.measures.push_back("vg_" + tag);
+    }
+    std::map<std::string, std::string> values = {
+        {"device", size.id()}, {"corner", corner.name}, {"models", context.models_path(corner.name, false).string()},
+        {"temp", format_g(corner.temp)}, {"vdrain", format_g(pmos ? 0.0 : corner.vdd)},
+        {"vsource", format_g(pmos ? corner.vdd : 0.0)}, {"instance", instance}, {"inner", inner}, {"points", trim(points)}};
+    job.deck = fill_template(read_text("decks/device_gain.sp"), values);
+    job.name = size.id() + " " + corner.name + " delvto gain";
+    return job;
+}
+
 }  // namespace
+
+double delvto_gain(const std::vector<double>& gates, bool pmos, double vdd, double step) {
+    if (gates.size() != 3) throw Error("the gain needs three threshold points");
+    double low = pmos ? vdd - gates[0] : gates[0], high = pmos ? vdd - gates[2] : gates[2];
+    double gain = (high - low) / (2 * step);
+    // A gain far from one means the step did not reach the device
+    if (!(std::abs(gain) > 0.5 && std::abs(gain) < 1.5))
+        throw Error("threshold moves " + format_g(gain, 3) + " V per volt of delvto, outside 0.5 to 1.5 in magnitude");
+    return gain;
+}
+
+double delvto_step(const Context& context, const DeviceSize& size, const std::string& corner) {
+    json value = read_json(context.build / "devices" / (size.id() + ".json"));
+    try {
+        return value.at("corners").at(corner).at("delvto_per_sigma_v").get<double>();
+    } catch (const json::exception& failure) {
+        throw Error("build/devices/" + size.id() + ".json has no delvto_per_sigma_v at " + corner);
+    }
+}
 
 double sigma_vth(const Context& context, const DeviceSize& size, const std::string& corner) {
     json value = read_json(context.build / "devices" / (size.id() + ".json"));
@@ -149,7 +194,10 @@ void stage_devices(Context& context) {
     std::vector<Job> jobs;
     for (const auto& entry : inventory)
         for (const auto& corner : context.scope.corners)
+        {
             for (int deck = 0; deck < deck_count; ++deck) jobs.push_back(mismatch_job(context, entry.size, corner, deck));
+            jobs.push_back(gain_job(context, entry.size, corner));
+        }
     auto results = pool.run(jobs, "devices");
 
     size_t at = 0;
@@ -169,15 +217,20 @@ void stage_devices(Context& context) {
                     double gate = results[at].values.at("vg" + std::to_string(k));
                     vth.push_back(pmos ? corner.vdd - gate : gate);
                 }
+            const auto& gates = results[at++].values;
+            double gain = delvto_gain({gates.at("vg_m"), gates.at("vg_n"), gates.at("vg_p")}, pmos, corner.vdd, gain_step_v);
             std::string what = entry.size.id() + " at " + corner_name;
             double sigma = spread(vth, what);
             double mean = std::accumulate(vth.begin(), vth.end(), 0.0) / vth.size();
             double correlation = neighbour_correlation(vth);
+            // A step of delvto that moves |Vth| by one sigma; its sign follows the device's gain
             device["corners"][corner_name] = {{"sigma_vth_v", sigma}, {"mean_vth_v", mean}, {"instances", vth.size()},
+                                              {"vth_per_delvto", gain}, {"delvto_per_sigma_v", sigma / gain},
                                               {"vds_v", corner.vdd}, {"neighbour_correlation", correlation},
                                               {"seeds", {1, deck_count}}};
             std::cerr << "devices: " << what << " sigma(Vth) " << format_g(sigma * 1e3, 4) << " mV over " << vth.size()
-                      << " instances, neighbour correlation " << format_g(correlation, 3) << "\n";
+                      << " instances, neighbour correlation " << format_g(correlation, 3) << ", |Vth| moves "
+                      << format_g(gain, 4) << " V per volt of delvto\n";
         }
         write_json(path, device);
     }

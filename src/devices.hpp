@@ -19,6 +19,11 @@ double spread(const std::vector<double>& values, const std::string& what);
 // Correlation of neighbouring instances (0 with 1, 2 with 3, ...)
 double neighbour_correlation(const std::vector<double>& values);
 
+// Change of |Vth| per volt of delvto from three thresholds at -step, 0 and +step; outside 0.5 to 1.5 is an error
+double delvto_gain(const std::vector<double>& gates, bool pmos, double vdd, double step);
+// delvto that moves |Vth| by one sigma, signed
+double delvto_step(const Context& context, const DeviceSize& size, const std::string& corner);
+
 // sigma(Vth) in volts of one device size at one corner
 double sigma_vth(const Context& context, const DeviceSize& size, const std::string& corner);
 

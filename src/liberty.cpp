@@ -26,8 +26,22 @@ double cap_unit_farads(const std::string& text) {
     return parse_number(match[1], "capacitive_load_unit") * (lower(match[2]) == "ff" ? 1e-15 : 1e-12);
 }
 
+bool withheld(const fs::path& pending, const std::string& full_cell, const std::string& corner) {
+    if (!fs::exists(pending)) return false;
+    std::istringstream in(read_text(pending));
+    std::string line;
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (words.empty() || words[0][0] == '#') continue;
+        auto colon = words[0].find(':');
+        if (colon != std::string::npos && words[0].substr(colon) == ":liberty:" + full_cell + "/" + corner + "/present") return true;
+    }
+    return false;
+}
+
 std::string liberty_path(const Context& context, const std::string& cell, const std::string& corner) {
-    return (context.build / "lib" / corner / (cell + ".lib")).string();
+    bool out = withheld(context.pending, context.kit.full_name(cell), corner);
+    return (context.build / (out ? "withheld" : "lib") / corner / (cell + ".lib")).string();
 }
 
 namespace {
@@ -167,9 +181,13 @@ void stage_liberty(Context& context) {
                 out << "        }\n";
             }
             out << "    }\n}\n";
+            // A withheld cell is still written, apart, because its sigma rows read it
             fs::path path = liberty_path(context, cell, corner_name);
+            for (const char* folder : {"lib", "withheld"}) fs::remove(context.build / folder / corner_name / (cell + ".lib"));
             write_atomic(path, out.str());
-            std::cerr << "liberty: wrote " << path.string() << "\n";
+            std::cerr << "liberty: wrote " << path.string()
+                      << (path.parent_path().parent_path().filename() == "withheld" ? " (withheld: signoff/pending leaves it out of the library)" : "")
+                      << "\n";
         }
     }
 }

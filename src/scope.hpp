@@ -34,6 +34,7 @@ struct Context {
     std::map<std::string, CellConfig> cells;
     PoolOptions pool;
     fs::path build = "build";
+    fs::path pending = "signoff/pending";
 
     fs::path netlist_path(const std::string& cell) const { return build / "netlists" / (cell + ".spice"); }
     fs::path cell_dir(const std::string& cell) const { return build / "cells" / cell; }

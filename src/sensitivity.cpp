@@ -19,7 +19,7 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
         auto found = index.find(key);
         if (found == index.end()) {
             index[key] = classes.size();
-            classes.push_back({device.name, {device.name}, {device.model, device.w_um, device.l_um}, 0});
+            classes.push_back({device.name, {device.name}, {device.model, device.w_um, device.l_um}, 0, 0});
         } else {
             classes[found->second].devices.push_back(device.name);
         }
@@ -47,7 +47,7 @@ void stage_sensitivity(Context& context) {
         CellArcs arcs = load_arcs(context, cell);
         auto classes = device_classes(netlist);
         for (const auto& corner : context.scope.corners) {
-            for (auto& item : classes) item.sigma_vth_v = sigma_vth(context, item.size, corner);
+            for (auto& item : classes) item.delvto_step_v = delvto_step(context, item.size, corner);
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             if (tables.arcs.size() != arcs.arcs.size()) throw Error(cell + ": nldm.json and arcs.json disagree");
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
@@ -81,7 +81,7 @@ void stage_sensitivity(Context& context) {
                                         for (const auto& device : netlist.devices)
                                             if (device.name == classes[c].name)
                                                 point.perturbation.devices.push_back(device.inner("xdut"));
-                                        point.perturbation.delta_v = sign * classes[c].sigma_vth_v;
+                                        point.perturbation.delta_v = sign * classes[c].delvto_step_v;
                                         points.push_back(point);
                                     }
                             }
@@ -106,11 +106,13 @@ void stage_sensitivity(Context& context) {
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
             json out = {{"cell", arcs.cell}, {"corner", corner}, {"slew_ns", tables.slew_ns}, {"load_pf", tables.load_pf},
-                        {"step", "delvto by plus and minus one sigma(Vth)"}, {"classes", json::array()}, {"arcs", json::array()}};
+                        {"step", "delvto moving |Vth| by plus and minus one sigma(Vth)"}, {"classes", json::array()}, {"arcs", json::array()}};
             for (auto& item : classes) {
                 item.sigma_vth_v = sigma_vth(context, item.size, corner);
+                item.delvto_step_v = delvto_step(context, item.size, corner);
                 out["classes"].push_back({{"name", item.name}, {"devices", item.devices}, {"model", item.size.model},
-                                          {"w_um", item.size.w_um}, {"l_um", item.size.l_um}, {"sigma_vth_v", item.sigma_vth_v}});
+                                          {"w_um", item.size.w_um}, {"l_um", item.size.l_um}, {"sigma_vth_v", item.sigma_vth_v},
+                                          {"delvto_step_v", item.delvto_step_v}});
             }
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 json edges;

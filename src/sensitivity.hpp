@@ -13,6 +13,7 @@ struct DeviceClass {
     std::vector<std::string> devices;  // X0, X3
     DeviceSize size;
     double sigma_vth_v = 0;
+    double delvto_step_v = 0;  // moves |Vth| by one sigma
 };
 std::vector<DeviceClass> device_classes(const Netlist& netlist);
 

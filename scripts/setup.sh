@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Install what is missing and build etch-sigma
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+packages="cmake g++ make python3 libeigen3-dev libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev"
+
+# Install missing Debian packages
+missing=""
+for package in $packages; do
+  dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+  echo "setup: installing$missing"
+  sudo_cmd=""
+  [ "$(id -u)" -eq 0 ] || sudo_cmd="sudo"
+  $sudo_cmd apt-get install -y --no-install-recommends $missing || {
+    $sudo_cmd apt-get update
+    $sudo_cmd apt-get install -y --no-install-recommends $missing
+  }
+fi
+
+# Check the tools the flow calls
+for tool in ngspice signoff magic netgen sta yosys; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
+done
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT must hold sky130A"; exit 1; }
+
+# Build
+cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+cmake --build build/cmake -j "$(nproc)"
+echo "setup: built build/cmake/etch-sigma"

@@ -158,8 +158,21 @@ CellTables tables_from_json(const json& value) {
                 edge_table.delay_ns = table.at("delay_ns").get<std::vector<std::vector<double>>>();
                 edge_table.transition_ns = table.at("transition_ns").get<std::vector<std::vector<double>>>();
                 edge_table.state = table.at("state").get<std::vector<std::vector<int>>>();
-                if (edge_table.delay_ns.size() != tables.slew_ns.size())
-                    throw Error("table rows do not match the slew axis");
+                // Every table must be slew rows by load columns
+                auto check = [&](size_t rows, const std::vector<size_t>& columns, const std::string& what) {
+                    if (rows != tables.slew_ns.size()) throw Error(what + " rows do not match the slew axis");
+                    for (size_t width : columns)
+                        if (width != tables.load_pf.size()) throw Error(what + " columns do not match the load axis");
+                };
+                auto widths = [](const auto& rows) {
+                    std::vector<size_t> out;
+                    for (const auto& row : rows) out.push_back(row.size());
+                    return out;
+                };
+                std::string where = arc.from + " to " + arc.to + " " + edge;
+                check(edge_table.delay_ns.size(), widths(edge_table.delay_ns), where + " delay");
+                check(edge_table.transition_ns.size(), widths(edge_table.transition_ns), where + " transition");
+                check(edge_table.state.size(), widths(edge_table.state), where + " state");
                 arc.edges[edge] = edge_table;
             }
             tables.arcs.push_back(arc);

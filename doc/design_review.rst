@@ -1,0 +1,127 @@
+Design review findings
+======================
+
+The architecture was worked through with concrete failing cases in a design review (DR1 to DR10) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
+
+The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - DR1
+     - A point whose netlist fails to parse (a width stepped below the model's smallest bin) lets the next measure read the previous plot, and ngspice still exits 0, so a stale value could be cached as a good result. The cache key also took the first line of ``ngspice -v``, which holds only asterisks.
+     - high
+     - Every point of every generated deck starts with ``destroy all`` (``arc_job`` in src/tables.cpp, the truth table in src/arcs.cpp). Any error line in the log fails the whole job, and nothing of that job is cached (``log_errors`` and ``Pool::run`` in src/pool.cpp). The key takes the ``ngspice -v`` line that names ngspice (``ngspice_version_line``). Width perturbations are not built yet.
+     - ``PoolTest.WidthBelowTheBinFailsUncached``, ``PoolTest.VersionLineAndSpiceinitChangeTheKey``, ``PoolLog.ErrorLinesAreFound``, ``PoolLog.CleanLogHasNoErrors`` (tests/unit/test_pool.cpp). Width steps: ``plan:stage:regression``.
+   * - DR2
+     - The spatial bench adds a correlated draw as large as the mismatch on top of the kit's own draw, while the model scales the slopes by the mismatch alone, so a correct build would disagree with its bench by about a factor of sqrt 2.
+     - high
+     - Not built yet. ``load_profile`` (src/scope.cpp) refuses a variation profile with a correlated part, so no spatial sigma can be written.
+     - ``plan:stage:spatial``
+   * - DR3
+     - special_nfet_01v8 carries its mismatch in vth0, voff and toxe of its own model card, so its delvto never varies. A sigma(Vth) taken from the delvto spread would be zero and would drop the latch's devices from its sigma.
+     - high
+     - sigma(Vth) is the spread of each instance's constant-current Vth (Id = 100 nA W/L at \|VDS\| = VDD) over 2,000 instances in 8 decks of 250 with seeds 1 to 8 (src/devices.cpp). A zero spread is an error (``spread``).
+     - ``Spread.SampleSigma`` (tests/unit/test_netlist_kit.cpp). special_nfet_01v8: ``plan:cells:lpflow_inputisolatch_1``.
+   * - DR4
+     - The faults planted in the spatial model (R replaced by its inverse, the distance unit off by 1000, one slope's sign flipped) would move one arc's sigma by 1% to 10%, which a Monte Carlo row with a 20% bound cannot see.
+     - high
+     - Not built yet.
+     - ``plan:stage:spatial``, ``plan:fault:r-inverse``, ``plan:fault:distance-unit``, ``plan:fault:sign-flip``
+   * - DR5
+     - The planned CI scope needs about 55 minutes on 2 cores before installs, compiles and the other checks, so CI overruns its 60 minutes, and no step has a budget to show where.
+     - high
+     - ``.ci/run`` prints each step's time beside the budget table. One bench per cell and corner carries every sigma row of that cell (src/benches.cpp). Race and spatial rows are not built yet.
+     - The CI run's step table. Race and spatial rows: ``plan:stage:race``, ``plan:stage:spatial``.
+   * - DR6
+     - A nominal run repeats to the last printed digit, so a noise floor taken from repeated runs is zero, and every parameter is judged, including those whose change is lost in the integration error.
+     - high
+     - Slope gate not built yet. Sensitivity decks integrate more tightly than the table decks (gear, reltol 1e-5, trtol 0.15, longest step a fiftieth of each point's window).
+     - ``plan:stage:slope-gate``
+   * - DR7
+     - A race row near P = 5% with 1,000 trials sits 2.2 binomial sigmas inside its 30% bound, so a correct model would fail about one such row in twenty, and with a fixed seed the same rows would fail on every run.
+     - medium
+     - Race rows not built yet.
+     - ``plan:stage:race``, ``plan:stage:release-scope``
+   * - DR8
+     - Magic's .ext gives the lower-left corner of each gate and KLayout gives its centre, so the 10 nm placement cross-check would fail for every device.
+     - medium
+     - Placement not built yet.
+     - ``plan:stage:placement``
+   * - DR9
+     - The kit's own ss and ff tables are about 11% from ngspice at the median on the extracted netlist, above the 10% reference gate, so those corners would fail the reference check whatever the written tables hold.
+     - medium
+     - The median is measured per cell at tt. lpflow_inputiso1n_1 (12.1%) is withheld from build/lib/tt and written to build/withheld/tt, and its sigma rows still run. ss and ff are not characterised.
+     - Reference check of ``signoff run``, ``Withheld.PendingRows`` (tests/unit/test_netlist_kit.cpp). ``etch_sigma:liberty:sky130_fd_sc_hd__lpflow_inputiso1n_1/tt/present``, ``etch_sigma:liberty:ss/present``, ``etch_sigma:liberty:ff/present``.
+   * - DR10
+     - One deck of 2,000 instances takes about 2 GB, so two such decks at once exceed the memory budget of a worker.
+     - medium
+     - Decks of 250 instances, 8 for each device size and corner (src/devices.cpp).
+     - The devices step of the CI run.
+   * - SR1
+     - Nothing read the sigma tables back from the written Liberty files, so a writer that exchanged rise and fall sigma, the slew and load axes, or the units would still pass.
+     - high
+     - ``etch-sigma benches`` takes each row's sigma, slew and load from the written .lib through a separate reader (src/libread.cpp), for rise and fall, at the middle grid point and at one point off the diagonal (slew index n/4, load index 3m/4).
+     - ``LibertyRead.ExchangedAxesReadAlike``, ``LibertyRead.UnitsGiveSameSiValues``, ``LibertyRead.RiseAndFallKeptApart``, ``LibertyRead.ReadsPointOffDiagonal`` (tests/unit/test_libread.cpp)
+   * - SR2
+     - Latch setup and hold found at the first correct capture would be optimistic, and nothing would check them against a second measurement.
+     - high
+     - Not built yet.
+     - ``plan:stage:constraints``
+   * - SR3
+     - The race probability does not say which order counts as a swap, and the absolute value in ``P = Phi(-|mu_d + tau - mu_s| / sigma_diff)`` caps P at 50%, so a pair that swaps more often than not would be reported wrongly.
+     - medium
+     - Not built yet.
+     - ``plan:stage:race``
+   * - SR4
+     - The check that DR2's fix proposed compares the bench's injected covariance with the model's whole covariance, which includes the kit's mismatch. A bench that injects that whole matrix on top of the kit's own draw would count the mismatch twice and still pass.
+     - high
+     - Not built yet.
+     - ``plan:stage:spatial``
+   * - P1
+     - The constant-current \|Vth\| of pfet_01v8_hvt moves only 0.91 V per volt of delvto (nfet_01v8 1.01 to 1.02), so a delvto step equal to sigma(Vth) would understate every PMOS slope by about 9%.
+     - medium
+     - The devices stage measures the gain on a nominal device, and the sensitivity stage steps delvto by sigma(Vth) divided by the gain (``delvto_gain`` in src/devices.cpp, ``delvto_per_sigma_v`` in build/devices/\*.json).
+     - ``DelvtoGain.Limits`` (tests/unit/test_netlist_kit.cpp), the sigma spec rows of ``signoff run``
+
+Notes
+-----
+
+DR1
+   ``PoolTest.WidthBelowTheBinFailsUncached`` runs a deck whose second point steps an nfet_01v8 from 0.42 um to 0.40 um with ``alterparam`` and ``reset``, below the model's smallest bin at L = 0.15 um. The same deck at 0.42 um passes and is cached. The stepped deck must fail on an error line, its kept log must hold "could not find a valid modelname", and it must add no cache entry. The test needs PDK_ROOT, which the set-up script requires. Width perturbations, with each step kept inside the device's bin, come with ``plan:stage:regression``.
+
+DR3
+   special_nfet_01v8 occurs in no cell of the current scope, whose two cells use nfet_01v8 and pfet_01v8_hvt only, so its sigma(Vth) has not been measured yet. It will be measured with the latch.
+
+DR5
+   The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 15 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 6 for faults and 4 for the own checks, 52 in all. The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
+
+DR6
+   The architecture asks for a 1 ps longest step in sensitivity decks. One 81-point table deck run at a fixed 1 ps step took 30 s, and the table settings (gear, reltol 1e-4, longest step a twentieth of the window) agreed with it within 0.2% on every delay and transition of that deck. The sensitivity decks use the tighter settings given in the DR6 row instead of the 1 ps step.
+
+DR9
+   With both cells in the library, the reference check gave a median of 8.2% for lpflow_isobufsrc_1 and 12.1% for lpflow_inputiso1n_1 against the kit's tt tables, 10.24% over all 1,296 entries, above the 10% gate. The rise transitions of lpflow_inputiso1n_1 are 15% to 20% slower than the kit's tables at every load. The liberty stage writes a cell to build/withheld instead of build/lib while its ``present`` row stands in signoff/pending. The median over every ss and ff corner that the kit ships has not been measured, and the reasons on the ``ss`` and ``ff`` rows say so.
+
+DR10
+   One 250-instance deck of nfet_01v8 at W = 0.42 um, run alone with ``ngspice -b``, took about 220 MB and 5 s to 8 s. No test checks the memory of a worker.
+
+SR1
+   The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.
+
+SR2
+   The reason on ``plan:stage:constraints`` holds the rule. Setup and hold must be bisected on correct capture within a stated delay increase over the relaxed delay, and one point of each must be compared with a separate sweep.
+
+SR3
+   The reason on ``plan:stage:race`` holds the rule. A swap must be defined against the order of the input events, P must be computed from the signed difference and may exceed 50%, and the bench must count swaps the same way.
+
+SR4
+   The reason on ``plan:stage:spatial`` holds the rule. The bench must inject only diag(c) E diag(c) on top of the kit's own mismatch. Its test must check that matrix, and separately that the matrix plus diag(m^2) equals the model's covariance.
+
+P1
+   The gain is measured with delvto at its nominal value and 20 mV either side. The sign of the gain is negative for pfet_01v8_hvt, whose \|Vth\| falls as delvto rises, and the step takes that sign. A gain whose magnitude lies outside 0.5 to 1.5 stops the run. The sigma spec rows compare the sigma that results with Monte Carlo under the kit's own mismatch.

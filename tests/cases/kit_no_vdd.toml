@@ -1,0 +1,15 @@
+# Corner without a supply voltage
+pdk = "sky130A"
+library = "sky130_fd_sc_hd"
+models = "libs.tech/combined/sky130.lib.spice"
+
+[corner.tt]
+liberty = "tt_025C_1v80"
+process = "tt"
+temp = 25
+
+[supplies]
+VPWR = "power"
+VGND = "ground"
+VPB = "nwell"
+VNB = "pwell"

@@ -1,0 +1,16 @@
+# Kit that is not installed
+pdk = "nokit"
+library = "sky130_fd_sc_hd"
+models = "libs.tech/combined/sky130.lib.spice"
+
+[corner.tt]
+liberty = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[supplies]
+VPWR = "power"
+VGND = "ground"
+VPB = "nwell"
+VNB = "pwell"

@@ -1,0 +1,142 @@
+// Delay table tests
+#include "tables.hpp"
+
+#include <gtest/gtest.h>
+
+namespace etch {
+namespace {
+
+EdgeTable edge(std::vector<std::vector<double>> delay, std::vector<std::vector<double>> transition, int state) {
+    EdgeTable table;
+    table.delay_ns = delay;
+    table.transition_ns = transition;
+    table.state.assign(delay.size(), std::vector<int>(delay.front().size(), state));
+    return table;
+}
+
+CellTables one_arc_tables() {
+    CellTables tables;
+    tables.cell = "sky130_fd_sc_hd__lpflow_isobufsrc_1";
+    tables.corner = "tt";
+    tables.slew_ns = {0.01, 0.1};
+    tables.load_pf = {0.001, 0.01};
+    tables.pins["A"] = {{"rise_capacitance_pf", 0.0016}, {"fall_capacitance_pf", 0.0015}};
+    ArcTable arc{"A", "X", "positive_unate", {}};
+    arc.edges["rise"] = edge({{0.1, 0.2}, {0.3, 0.4}}, {{0.01, 0.02}, {0.03, 0.04}}, 0);
+    tables.arcs.push_back(arc);
+    return tables;
+}
+
+// Slowest side state
+TEST(SlowestState, GreaterDelayAtEveryPoint) {
+    EdgeTable first = edge({{1.0, 3.0}}, {{0.1, 0.3}}, 0);
+    EdgeTable second = edge({{2.0, 2.0}}, {{0.2, 0.4}}, 1);
+    for (const auto& order : {std::vector<EdgeTable>{first, second}, std::vector<EdgeTable>{second, first}}) {
+        EdgeTable out = slowest_state(order);
+        EXPECT_EQ(out.delay_ns, (std::vector<std::vector<double>>{{2.0, 3.0}}));
+        EXPECT_EQ(out.transition_ns, (std::vector<std::vector<double>>{{0.2, 0.3}}));
+        EXPECT_EQ(out.state, (std::vector<std::vector<int>>{{1, 0}}));
+    }
+}
+
+TEST(SlowestState, TieKeepsFirst) {
+    EdgeTable first = edge({{1.0}}, {{0.1}}, 0);
+    EdgeTable second = edge({{1.0}}, {{0.2}}, 1);
+    EdgeTable out = slowest_state({first, second});
+    EXPECT_EQ(out.state[0][0], 0);
+    EXPECT_EQ(out.transition_ns[0][0], 0.1);
+
+    out = slowest_state({second, first});
+    EXPECT_EQ(out.state[0][0], 1);
+    EXPECT_EQ(out.transition_ns[0][0], 0.2);
+}
+
+TEST(SlowestState, EmptyThrows) { EXPECT_THROW(slowest_state({}), Error); }
+
+// Input edge
+TEST(InputRises, FollowsStateSense) {
+    Arc arc;
+    arc.states.resize(2);
+    arc.state_senses = {1, -1};
+    EXPECT_TRUE(input_rises(arc, 0, true));
+    EXPECT_FALSE(input_rises(arc, 0, false));
+    EXPECT_FALSE(input_rises(arc, 1, true));
+    EXPECT_TRUE(input_rises(arc, 1, false));
+}
+
+TEST(Middle, Index) {
+    EXPECT_EQ(middle(9), 4u);
+    EXPECT_EQ(middle(2), 1u);
+}
+
+// Stored tables
+TEST(TablesJson, RoundTrip) {
+    CellTables back = tables_from_json(tables_to_json(one_arc_tables()));
+    EXPECT_EQ(back.slew_ns, one_arc_tables().slew_ns);
+    ASSERT_EQ(back.arcs.size(), 1u);
+    EXPECT_EQ(back.arcs[0].edges.at("rise").delay_ns, one_arc_tables().arcs[0].edges.at("rise").delay_ns);
+    EXPECT_EQ(back.pins, one_arc_tables().pins);
+}
+
+TEST(TablesJson, MissingKeyThrows) {
+    json value = tables_to_json(one_arc_tables());
+    value["arcs"][0]["edges"]["rise"].erase("transition_ns");
+    EXPECT_THROW(tables_from_json(value), Error);
+}
+
+TEST(TablesJson, MissingRowThrows) {
+    json value = tables_to_json(one_arc_tables());
+    value["arcs"][0]["edges"]["rise"]["delay_ns"].erase(1);
+    EXPECT_THROW(tables_from_json(value), Error);
+}
+
+TEST(TablesJson, MissingColumnThrows) {
+    json value = tables_to_json(one_arc_tables());
+    value["arcs"][0]["edges"]["rise"]["delay_ns"][1].erase(1);
+    EXPECT_THROW(tables_from_json(value), Error);
+}
+
+TEST(TablesJson, ShortTransitionThrows) {
+    json value = tables_to_json(one_arc_tables());
+    value["arcs"][0]["edges"]["rise"]["transition_ns"].erase(1);
+    EXPECT_THROW(tables_from_json(value), Error);
+}
+
+// Thresholds from the header
+LibertyHeader threshold_header() {
+    LibertyHeader header;
+    header.attributes = {{"input_threshold_pct_rise", "50.000000000"},      {"input_threshold_pct_fall", "45.000000000"},
+                         {"output_threshold_pct_rise", "55.000000000"},     {"output_threshold_pct_fall", "60.000000000"},
+                         {"slew_lower_threshold_pct_rise", "20.000000000"}, {"slew_upper_threshold_pct_rise", "80.000000000"},
+                         {"slew_lower_threshold_pct_fall", "10.000000000"}, {"slew_upper_threshold_pct_fall", "90.000000000"}};
+    return header;
+}
+
+TEST(ReadThresholds, EachAttribute) {
+    Thresholds t = read_thresholds(threshold_header());
+    EXPECT_EQ(t.input_rise, 50);
+    EXPECT_EQ(t.input_fall, 45);
+    EXPECT_EQ(t.output_rise, 55);
+    EXPECT_EQ(t.output_fall, 60);
+    EXPECT_EQ(t.slew_lower_rise, 20);
+    EXPECT_EQ(t.slew_upper_rise, 80);
+    EXPECT_EQ(t.slew_lower_fall, 10);
+    EXPECT_EQ(t.slew_upper_fall, 90);
+}
+
+TEST(ReadThresholds, SlewDerate) {
+    LibertyHeader header = threshold_header();
+    header.attributes["slew_derate_from_library"] = "1.0000000000";
+    EXPECT_NO_THROW(read_thresholds(header));
+    header.attributes["slew_derate_from_library"] = "0.5000000000";
+    EXPECT_THROW(read_thresholds(header), Error);
+}
+
+TEST(ReadThresholds, MissingAttributeThrows) {
+    LibertyHeader header = threshold_header();
+    header.attributes.erase("output_threshold_pct_fall");
+    EXPECT_THROW(read_thresholds(header), Error);
+}
+
+}  // namespace
+}  // namespace etch

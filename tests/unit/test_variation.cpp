@@ -1,0 +1,92 @@
+// Variation model tests
+#include "sensitivity.hpp"
+
+#include <cmath>
+
+#include <gtest/gtest.h>
+
+namespace etch {
+namespace {
+
+Eigen::VectorXd vector2(double a, double b) {
+    Eigen::VectorXd v(2);
+    v << a, b;
+    return v;
+}
+
+Eigen::MatrixXd correlated() {
+    Eigen::MatrixXd R(2, 2);
+    R << 1, 0.5, 0.5, 1;
+    return R;
+}
+
+Device nfet(const std::string& name, const std::string& drain, const std::string& gate, const std::string& source,
+            double w_um) {
+    return {name, drain, gate, source, "VNB", "sky130_fd_pr__nfet_01v8", w_um, 0.15};
+}
+
+// Quadratic form
+TEST(QuadraticSigma, Independent) {
+    EXPECT_DOUBLE_EQ(quadratic_sigma(vector2(3, 4), Eigen::MatrixXd::Identity(2, 2)), 5.0);
+}
+
+TEST(QuadraticSigma, CorrelatedAndInverse) {
+    EXPECT_DOUBLE_EQ(quadratic_sigma(vector2(1, 2), correlated()), std::sqrt(7.0));
+
+    // Take the inverse, which gives 4/3 + 16/3 - 8/3 = 4, so a swapped matrix shows
+    Eigen::MatrixXd inverse = correlated().inverse();
+    EXPECT_NEAR(quadratic_sigma(vector2(1, 2), inverse), 2.0, 1e-12);
+}
+
+TEST(QuadraticSigma, BadMatrixThrows) {
+    EXPECT_THROW(quadratic_sigma(vector2(1, 2), Eigen::MatrixXd::Identity(3, 3)), Error);
+    EXPECT_THROW(quadratic_sigma(vector2(1, 2), Eigen::MatrixXd::Identity(2, 3)), Error);
+    Eigen::MatrixXd skew(2, 2);
+    skew << 1, 0.5, 0.2, 1;
+    EXPECT_THROW(quadratic_sigma(vector2(1, 2), skew), Error);
+}
+
+// Variance shares
+TEST(Contributions, IndependentShares) {
+    Eigen::VectorXd share = contributions(vector2(3, 4), Eigen::MatrixXd::Identity(2, 2));
+    EXPECT_NEAR(share.sum(), 1.0, 1e-12);
+    EXPECT_NEAR(share[0], 9.0 / 25, 1e-12);
+    EXPECT_NEAR(share[1], 16.0 / 25, 1e-12);
+}
+
+TEST(Contributions, CorrelatedSumToOne) {
+    EXPECT_NEAR(contributions(vector2(1, 2), correlated()).sum(), 1.0, 1e-12);
+}
+
+TEST(Largest, Index) {
+    EXPECT_EQ(largest(vector2(1, 2)), 1u);
+    EXPECT_EQ(largest(vector2(2, 1)), 0u);
+    Eigen::VectorXd tie(3);
+    tie << 1, 3, 3;
+    EXPECT_EQ(largest(tie), 1u);
+    EXPECT_THROW(largest(Eigen::VectorXd()), Error);
+}
+
+// Finger classes
+TEST(DeviceClasses, FingersGroup) {
+    Netlist netlist;
+    netlist.devices = {nfet("X0", "X", "A", "VGND", 0.65), nfet("X3", "VGND", "A", "X", 0.65)};
+    auto classes = device_classes(netlist);
+    ASSERT_EQ(classes.size(), 1u);
+    EXPECT_EQ(classes[0].name, "X0");
+    EXPECT_EQ(classes[0].devices, (std::vector<std::string>{"X0", "X3"}));
+    EXPECT_EQ(classes[0].size.w_um, 0.65);
+}
+
+TEST(DeviceClasses, WidthOrGateSeparate) {
+    Netlist width;
+    width.devices = {nfet("X0", "X", "A", "VGND", 0.65), nfet("X1", "X", "A", "VGND", 0.42)};
+    EXPECT_EQ(device_classes(width).size(), 2u);
+
+    Netlist gate;
+    gate.devices = {nfet("X0", "X", "A", "VGND", 0.65), nfet("X1", "X", "SLEEP", "VGND", 0.65)};
+    EXPECT_EQ(device_classes(gate).size(), 2u);
+}
+
+}  // namespace
+}  // namespace etch

@@ -1,0 +1,54 @@
+# etch-sigma
+
+etch-sigma characterises the low-power isolation cells of the SkyWater sky130_fd_sc_hd library at transistor level. For each timing arc it tells you the delay and transition sigma that local mismatch causes and which transistor causes most of it, and it writes that sigma into Liberty (LVF `ocv_sigma_*` tables) beside mean NLDM tables measured in the same ngspice benches. It is meant for reliability and library engineers who need statistical timing of SLEEP-gated cells they can trace back to devices.
+
+Every number comes from the project's own ngspice runs on the layout extracted with capacitance by `signoff extract`. No table is copied from the kit's Liberty; only the kit's header (units, thresholds, operating conditions) and the cell area from its LEF are read.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine with the kit (`$PDK_ROOT/sky130A`), ngspice, Magic, Netgen, OpenSTA, Yosys and `signoff` installed:
+
+| Command | What it does |
+|---|---|
+| `./run.sh` | installs missing Debian packages, builds, and characterises the default scope (`scopes/full.toml`); add `--scope FILE` or `-j N` |
+| `./test.sh` | installs missing Debian packages, builds, and runs the unit tests |
+
+You can also run one stage at a time from the project's root:
+
+    build/cmake/etch-sigma STAGE [--scope scopes/ci.toml] [-j N] [--command "srun -n1 -c1 ngspice -b {deck}"]
+
+The stages run in this order, and `run` runs all of them. Each stage reads what the previous one wrote, and every simulation goes through a cache in build/cache, so a second run costs only look-ups. Progress is printed as jobs finish.
+
+| Stage | Writes |
+|---|---|
+| netlists | build/netlists/CELL.spice (from `signoff extract`, parasitics "c"), build/inventory.json (every device type, W and L) |
+| devices | build/devices/TYPE_wW_lL.json: sigma(Vth) from 2,000 instances under the kit's mismatch models, and the change of Vth per volt of delvto |
+| arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
+| tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance |
+| sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point |
+| sigma | build/cells/CELL/CORNER/sigma.json: arc sigma and each transistor's share of the variance |
+| liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
+| benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
+
+A scope file (scopes/*.toml) names the cells, corners and variation profile. Each cell's slew and load axes are in config/cells/CELL.toml, and the kit's paths, corners and supply pins are in config/kit.toml.
+
+## Sign-off
+
+The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` simulates the written libraries again with ngspice, compares them with the kit's own tables, and runs the Monte Carlo sigma rows of build/signoff/spec.toml. A result is signed off only when the last line of that run reads SIGNOFF PASS. Items not met yet stand in signoff/pending, one row each with its reason, and CI prints that list.
+
+## Tests and CI
+
+`./test.sh` runs the GoogleTest suite (pool and cache, parsers, arcs, tables, the variation model, the Liberty reader). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks, runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget.
+
+## Dependencies
+
+| Package | Used for |
+|---|---|
+| Eigen (libeigen3-dev) | the quadratic form of the variation model |
+| GoogleTest (libgtest-dev) | unit tests |
+| toml++ (libtomlplusplus-dev) | configuration and scope files |
+| nlohmann-json (nlohmann-json3-dev) | stage files and the cache |
+| OpenSSL (libssl-dev) | SHA-256 cache keys |
+| ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction and sign-off, as installed on the machine |
+
+doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.

@@ -1,0 +1,145 @@
+# Method
+
+etch-sigma gives every timing arc a mean delay and transition table and an LVF sigma table on the same slew and load grid. The sigma comes from a linear model of local mismatch. The threshold voltage of each device is moved alone by plus and minus one sigma of its mismatch, the arc's response gives one slope per device, and the slopes are combined with the correlation matrix of the devices' threshold deviations. The mean tables and the slopes are both measured with the arc deck template (decks/arc.sp) and see the same netlist, thresholds and stimulus.
+
+Only threshold mismatch enters the sigma tables at present.
+
+## Threshold mismatch of a device
+
+sigma(Vth) is measured for every device type and size in the inventory (build/inventory.json) at every corner of the scope, from the kit's own statistical models. The devices stage runs 8 decks of 250 instances each (2,000 instances in all, seeds 1 to 8) under the mismatch section of the kit's model library (`tt_mm` at tt, which sets MC_MM_SWITCH = 1).
+
+The threshold of each instance is its constant-current Vth, the gate voltage at which the drain current reaches 100 nA × W/L with |VDS| = VDD. It is read from a DC sweep of the gate in 2 mV steps at the corner's temperature. PMOS thresholds are stored as magnitudes. sigma(Vth) is the sample standard deviation of the 2,000 values. A spread of zero stops the run with an error, because it means that the mismatch models did not vary the device.
+
+The threshold is measured rather than taken from each instance's delvto draw because not every model carries its mismatch in delvto. special_nfet_01v8, which the latch uses, varies vth0, voff and toxe of its model card, and its delvto stays at the nominal value in every instance.
+
+The flow applies mismatch as a delvto step, and a change of delvto does not move the constant-current threshold by the same amount. The devices stage therefore measures the gain d|Vth|/d(delvto) on one nominal device, with delvto at its nominal value and 20 mV either side of it. The sensitivity stage then steps delvto by sigma(Vth) divided by the gain, which moves |Vth| by one sigma for every model. The gains at tt in the CI scope (`etch-sigma run --scope scopes/ci.toml`) are listed below.
+
+| Model | Threshold magnitude change per volt of delvto |
+|---|---|
+| nfet_01v8 (W = 0.42 um and 0.65 um) | 1.01 to 1.02 |
+| pfet_01v8_hvt (W = 0.42 um and 1 um) | -0.91 |
+
+A positive delvto lowers |Vth| of pfet_01v8_hvt, hence the negative sign. A gain whose magnitude lies outside 0.5 to 1.5 is an error, because it means that the step did not reach the device. Each device file (build/devices/TYPE_wW_lL.json) holds `sigma_vth_v`, `vth_per_delvto` and `delvto_per_sigma_v` for each corner.
+
+## Arc slopes
+
+The devices of a cell are grouped into classes of electrically identical devices, which have the same model, W and L, the same gate and body nets and the same pair of source and drain nets. One representative of each class is perturbed, and its slope is reused for every finger of the class. In the two cells built so far each class holds one device. The grouping matters for lpflow_isobufsrc_8, whose 36 devices fall into about six classes and which is not built yet (`plan:cells:lpflow_isobufsrc_8`).
+
+For each arc, output edge and grid point, the sensitivity deck runs the side state that the mean table chose at that point. It runs the point once at nominal and then twice for each class, with the representative's delvto at its nominal value plus and minus the step above. The nominal delvto of every perturbed device is read at the start of the deck, because it is not zero for every device, and it is restored after each point. The slope of class c is the central difference
+
+```
+s_c = (d(+1 sigma) - d(-1 sigma)) / 2
+```
+
+in ns per sigma of |Vth|, and the transition slope is formed the same way. A positive slope means that the arc slows down as the device's |Vth| rises.
+
+The sensitivity decks integrate more tightly than the table decks, because a slope is a small difference of two delays.
+
+| Deck | Options | Longest time step |
+|---|---|---|
+| Mean tables | klu, gear, reltol 1e-4, chgtol 1e-16, trtol 0.15 | a twentieth of the point's window |
+| Sensitivity | klu, gear, reltol 1e-5, chgtol 1e-16, trtol 0.15 | a fiftieth of the point's window |
+
+## Arc sigma
+
+Let x_i be the threshold deviation of device i divided by its sigma(Vth), so that every x_i has unit variance, and let R be the correlation matrix of the x_i. To first order the arc delay is d = d0 + sum_i s_i x_i with the slopes above, and its sigma is
+
+```
+sigma^2 = s^T R s
+```
+
+The kit_mismatch profile (config/variation/kit_mismatch.toml, `correlated_ratio = 0`) gives R = I, because the kit's mismatch models draw every instance independently. sigma^2 is then the sum of the squared slopes, one term for each device. At present the code refuses any profile with a correlated part.
+
+### Derivation
+
+Let v be the vector of threshold deviations in volts and g_i = dd/dVth_i the slope per volt, so that d = d0 + g^T v to first order. For a constant vector a and a random vector x,
+
+```
+Var(a^T x) = E[(a^T (x - E x))^2]
+           = a^T E[(x - E x)(x - E x)^T] a
+           = a^T Cov(x) a
+```
+
+The deviations have Cov(v)_ij = R_ij sigma_i sigma_j, which is Cov(v) = D R D with D = diag(sigma_1, ..., sigma_n). Hence
+
+```
+Var(d) = g^T D R D g = (D g)^T R (D g) = s^T R s,   s = D g
+```
+
+s_i = sigma_i g_i is the change of delay for a one-sigma step of device i, which is what the central difference measures.
+
+### Share of each device
+
+The share of device i in the arc's variance is
+
+```
+share_i = s_i (R s)_i / sigma^2
+```
+
+The shares sum to s^T R s / sigma^2 = 1. For R = I, (R s)_i = s_i and the share is s_i^2 / sigma^2, which cannot be negative. Under correlation a share can be negative when a device's slope opposes the correlated sum of the others. The sigma stage writes every device's share at the middle grid point to sigma.json, and the device with the largest delay share is named in a comment on each arc of the Liberty file.
+
+### The form with the inverse of R
+
+"Relationship between manufacturing variation and error rate in a time-domain minimum-distance search associative memory", section 4.2, writes the variance as sigma_t^2 = sigma_1 R_1^-1 sigma_1 (equation 4.6). This agrees with s^T R s only when R = I. Take two devices with s = (3, 2) ps and a correlation of 0.5:
+
+```
+R    = [ 1    0.5 ]          R^-1 = (1 / 0.75) [  1    -0.5 ]
+       [ 0.5  1   ]                            [ -0.5   1   ]
+
+s^T R s    = 9 + 4 + 2 (0.5)(3)(2) = 19   ps^2    sigma = 4.36 ps
+s^T R^-1 s = (9 + 4 - 6) / 0.75    = 9.33 ps^2    sigma = 3.06 ps
+```
+
+Writing x2 = 0.5 x1 + sqrt(0.75) z, with z independent of x1, gives d - d0 = 4 x1 + 1.73 z, whose variance is 16 + 3 = 19 ps^2. The inverse form gives less than the uncorrelated value of 13 ps^2, although two deviations that are positively correlated and push the delay the same way must raise it. As the correlation approaches 1, the true sigma approaches 5 ps while R has no inverse. The shares in this example are 12/19 = 0.63 and 7/19 = 0.37, since R s = (4, 3.5).
+
+### Difference of two arcs
+
+For two arcs with slope vectors s1 and s2 over the same devices, d1 - d2 = (s1 - s2)^T x plus a constant, so
+
+```
+Var(d1 - d2) = (s1 - s2)^T R (s1 - s2) = V1 + V2 - 2 s1^T R s2
+```
+
+A device that both arcs pass through with the same slope drops out. For two paths that share no device, order x as (x_a, x_b) with s1 = (a, 0) and s2 = (0, b):
+
+```
+Var(d1 - d2) = a^T R_aa a + b^T R_bb b - 2 a^T R_ab b
+             = V1 + V2 - 2 rho sqrt(V1 V2)
+rho = a^T R_ab b / sqrt(V1 V2)
+```
+
+rho is the correlation of the two path delays. With R = I and no shared device, rho = 0 and the variances add. The difference variance printed in the same section (equation 4.12) does not reduce to V1 + V2 at zero correlation and is not used. The race report, which will use this variance, is not built yet.
+
+## Mean tables
+
+The mean tables are measured as follows.
+
+- The input is a straight ramp from rail to rail whose time between the kit's lower and upper slew thresholds (20% and 80%) equals the table's slew. It starts 20 ps into the run.
+- The delay and slew thresholds come from the kit's Liberty header for the corner. A header whose `slew_derate_from_library` is not 1 is refused.
+- Every side state that sensitises an arc is simulated. At each grid point the table takes the slowest state and that state's transition, because `signoff` judges a delay against the slowest state that its `when` allows.
+- Pin capacitance is the charge drawn from the input source over the run at the middle grid point, divided by VDD. Each arc, side state and output edge that starts at a pin gives a value for its rising or its falling input, and the greatest value of each direction is written. The pin's `capacitance` is the mean of the two.
+- The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads).
+
+## Monte Carlo rows
+
+`etch-sigma benches` writes one bench deck per cell and corner (build/benches/CELL_CORNER.sp) and the spec rows in build/signoff/spec.toml. Each arc and output edge has delay and transition rows at the middle grid point and at one point off the diagonal (slew index n/4 and load index 3m/4, counted from zero, which is 2 and 6 on a 9-point grid). The sigma, slew and load of each row are read back from the written Liberty file by a separate reader (src/libread.cpp), so each row judges what the file holds rather than what the flow meant to write. The benches use the sensitivity decks' integration options. `signoff` runs 200 samples of each bench under the kit's mismatch and compares the sample sigma with the row's bounds, which are the union of sigma/1.2 to sigma/0.8 and sigma plus or minus 0.5 ps:
+
+```
+low  = max(0, min(sigma / 1.2, sigma - 0.5 ps))
+high = max(sigma / 0.8, sigma + 0.5 ps)
+```
+
+The 0.5 ps band sets the upper bound below a model sigma of 2 ps and the lower bound below 3 ps. A row needs a positive model sigma.
+
+## Not built yet
+
+The following parts of the architecture are not built yet. Each has a row in signoff/pending, which `.ci/run` prints at the end of every run.
+
+| Part | Pending row |
+|---|---|
+| Width and load perturbations, the standardised regression and contribution ratios | `plan:stage:regression` |
+| Slope gate at unseen levels and the measured noise floor | `plan:stage:slope-gate` |
+| Stack model | `plan:stage:stack` |
+| Race report and its benches | `plan:stage:race` |
+| Spatial profile, its benches and the second calculation of sigma | `plan:stage:spatial` |
+| Gate placement from Magic and KLayout | `plan:stage:placement` |

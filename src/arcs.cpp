@@ -35,6 +35,70 @@ void classify_ports(const Netlist& netlist, const Kit& kit, std::vector<std::str
     if (inputs.size() > 12) throw Error(netlist.cell + ": more than 12 inputs would make the truth table too long");
 }
 
+std::string minimal_function(const std::vector<std::string>& inputs, const std::vector<size_t>& ones) {
+    size_t count = size_t(1) << inputs.size();
+    if (ones.empty()) return "0";
+    if (ones.size() == count) return "1";
+
+    // Merge implicants (value, care mask) until none combine
+    using Term = std::pair<size_t, size_t>;
+    size_t all = count - 1;
+    std::set<Term> current, primes;
+    for (size_t v : ones) current.insert({v, all});
+    while (!current.empty()) {
+        std::set<Term> next, merged;
+        for (auto a = current.begin(); a != current.end(); ++a)
+            for (auto b = std::next(a); b != current.end(); ++b) {
+                if (a->second != b->second) continue;
+                size_t differ = a->first ^ b->first;
+                if (differ && !(differ & (differ - 1))) {
+                    next.insert({a->first & ~differ, a->second & ~differ});
+                    merged.insert(*a);
+                    merged.insert(*b);
+                }
+            }
+        for (const auto& term : current)
+            if (!merged.count(term)) primes.insert(term);
+        current = next;
+    }
+
+    // Cover the ones greedily, largest implicant first
+    std::vector<Term> chosen;
+    std::set<size_t> left(ones.begin(), ones.end());
+    while (!left.empty()) {
+        Term best{};
+        size_t best_count = 0;
+        for (const auto& term : primes) {
+            size_t covered = 0;
+            for (size_t v : left)
+                if ((v & term.second) == term.first) ++covered;
+            if (covered > best_count) {
+                best = term;
+                best_count = covered;
+            }
+        }
+        chosen.push_back(best);
+        for (auto it = left.begin(); it != left.end();)
+            it = ((*it & best.second) == best.first) ? left.erase(it) : std::next(it);
+    }
+
+    // Write the terms in Liberty's syntax
+    std::string function;
+    for (const auto& [value, care] : chosen) {
+        std::string term;
+        for (size_t i = 0; i < inputs.size(); ++i)
+            if ((care >> i) & 1) term += (term.empty() ? "" : "&") + std::string((value >> i) & 1 ? "" : "!") + inputs[i];
+        function += (function.empty() ? "" : "|") + term;
+    }
+    return "(" + function + ")";
+}
+
+int logic_level(double volts, double vdd) {
+    if (volts > 0.9 * vdd) return 1;
+    if (volts < 0.1 * vdd) return 0;
+    return -1;
+}
+
 CellArcs arcs_from_truth(const std::string& cell, const std::vector<std::string>& inputs,
                          const std::vector<std::string>& outputs, const std::vector<std::vector<int>>& rows) {
     size_t count = size_t(1) << inputs.size();
@@ -44,22 +108,14 @@ CellArcs arcs_from_truth(const std::string& cell, const std::vector<std::string>
     result.inputs = inputs;
     result.outputs = outputs;
 
-    // Sum of products over the rows where the output is 1
+    // Minimal sum of products over the rows where the output is 1
     for (size_t o = 0; o < outputs.size(); ++o) {
-        std::vector<std::string> terms;
+        std::vector<size_t> ones;
         for (size_t v = 0; v < count; ++v) {
             if (rows[v][o] != 0 && rows[v][o] != 1) throw Error(cell + ": truth table level is not 0 or 1");
-            if (!rows[v][o]) continue;
-            std::string term;
-            for (size_t i = 0; i < inputs.size(); ++i)
-                term += (term.empty() ? "" : "&") + std::string((v >> i) & 1 ? "" : "!") + inputs[i];
-            terms.push_back("(" + term + ")");
+            if (rows[v][o]) ones.push_back(v);
         }
-        std::string function;
-        for (const auto& term : terms) function += (function.empty() ? "" : " | ") + term;
-        if (terms.empty()) function = "0";
-        if (terms.size() == count) function = "1";
-        result.function[outputs[o]] = function;
+        result.function[outputs[o]] = minimal_function(inputs, ones);
     }
 
     // An input is an arc where toggling it toggles the output under some side state
@@ -197,10 +253,10 @@ void stage_arcs(Context& context) {
             std::vector<int> row;
             for (const auto& output : outputs) {
                 double level = results[c].values.at("out" + std::to_string(v) + "_" + lower(output));
-                // A level between 10% and 90% of the supply is neither 0 nor 1
-                if (level > 0.9 * vdd) row.push_back(1);
-                else if (level < 0.1 * vdd) row.push_back(0);
-                else throw Error(cell + ": output " + output + " settles at " + format_g(level, 4) + " V for vector " + std::to_string(v));
+                int logic = logic_level(level, vdd);
+                if (logic < 0)
+                    throw Error(cell + ": output " + output + " settles at " + format_g(level, 4) + " V for vector " + std::to_string(v));
+                row.push_back(logic);
             }
             rows.push_back(row);
         }

@@ -29,6 +29,11 @@ struct CellArcs {
 void classify_ports(const Netlist& netlist, const Kit& kit, std::vector<std::string>& inputs,
                     std::vector<std::string>& outputs);
 
+// Minimal sum of products of the vectors (bit i = input i) where the output is 1, in Liberty's syntax
+std::string minimal_function(const std::vector<std::string>& inputs, const std::vector<size_t>& ones);
+// 1 above 90% of the supply, 0 below 10%, else -1
+int logic_level(double volts, double vdd);
+
 // Arcs from a truth table: rows[vector][output] in {0, 1}, with vector bit i = input i
 CellArcs arcs_from_truth(const std::string& cell, const std::vector<std::string>& inputs,
                          const std::vector<std::string>& outputs, const std::vector<std::vector<int>>& rows);

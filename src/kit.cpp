@@ -34,7 +34,7 @@ Kit load_kit(const fs::path& config) {
     kit.pdk_root = root;
     kit.pdk = table["pdk"].value_or(std::string());
     kit.library = table["library"].value_or(std::string());
-    kit.extract_config = table["extract_config"].value_or(std::string("signoff/etch_sigma.toml"));
+    kit.extract_config = table["extract_config"].value_or(std::string("config/extract.toml"));
     if (kit.pdk.empty() || kit.library.empty()) throw Error(config.string() + ": pdk and library are required");
     if (!fs::is_directory(kit.pdk_root / kit.pdk))
         throw Error("kit " + kit.pdk + " is not installed under " + kit.pdk_root.string());

@@ -114,6 +114,15 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
     return job;
 }
 
+void record_capacitance(std::map<std::string, std::map<std::string, double>>& pins, const std::string& pin, bool rise,
+                        double charge, double vdd) {
+    if (!(vdd > 0)) throw Error("pin capacitance needs a positive supply");
+    double farads = std::abs(charge) / vdd;
+    if (!(farads > 0)) throw Error("pin " + pin + " drew no charge, so its capacitance cannot be measured");
+    auto& slot = pins[pin][rise ? "rise_capacitance_pf" : "fall_capacitance_pf"];
+    slot = std::max(slot, farads * 1e12);
+}
+
 EdgeTable slowest_state(const std::vector<EdgeTable>& per_state) {
     if (per_state.empty()) throw Error("no side state to choose from");
     EdgeTable out = per_state.front();
@@ -258,10 +267,8 @@ void stage_tables(Context& context) {
                         // Pin capacitance as charge over swing, at the middle of the grid
                         const Arc& arc = arcs.arcs[a];
                         bool in_rise = input_rises(arc, keys[k].state, rise);
-                        double charge = std::abs(results[k].values.at("q_" + std::to_string(mid_i) + "_" + std::to_string(mid_j)));
-                        std::string name = in_rise ? "rise_capacitance_pf" : "fall_capacitance_pf";
-                        double& slot = tables.pins[arc.from][name];
-                        slot = std::max(slot, charge / vdd * 1e12);
+                        double charge = results[k].values.at("q_" + std::to_string(mid_i) + "_" + std::to_string(mid_j));
+                        record_capacitance(tables.pins, arc.from, in_rise, charge, vdd);
                     }
                     arc_table.edges[rise ? "rise" : "fall"] = slowest_state(per_state);
                 }

@@ -57,6 +57,10 @@ struct CellTables {
 json tables_to_json(const CellTables& tables);
 CellTables tables_from_json(const json& value);
 
+// Charge over swing into a pin, in pF; of several arcs of one pin the greater value stands
+void record_capacitance(std::map<std::string, std::map<std::string, double>>& pins, const std::string& pin, bool rise,
+                        double charge, double vdd);
+
 // Slowest side state at each grid point; ties keep the first state
 EdgeTable slowest_state(const std::vector<EdgeTable>& per_state);
 

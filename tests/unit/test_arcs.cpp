@@ -114,3 +114,21 @@ TEST(ArcsJson, MissingKeyThrows) {
 
 }  // namespace
 }  // namespace etch
+
+// Minimal functions
+TEST(MinimalFunction, MergesAdjacentRows) {
+    // X = A | !SLEEP_B over A (bit 0) and SLEEP_B (bit 1): vectors 0, 1 and 3 are 1
+    EXPECT_EQ(etch::minimal_function({"A", "SLEEP_B"}, {0, 1, 3}), "(!SLEEP_B|A)");
+    EXPECT_EQ(etch::minimal_function({"A", "SLEEP"}, {1}), "(A&!SLEEP)");
+    EXPECT_EQ(etch::minimal_function({"A", "B"}, {1, 2}), "(A&!B|!A&B)");
+    EXPECT_EQ(etch::minimal_function({"A", "B"}, {}), "0");
+    EXPECT_EQ(etch::minimal_function({"A", "B"}, {0, 1, 2, 3}), "1");
+}
+
+// Logic levels at the 10% and 90% limits
+TEST(LogicLevel, JustInsideAndPastEachLimit) {
+    EXPECT_EQ(etch::logic_level(0.099 * 1.8, 1.8), 0);
+    EXPECT_EQ(etch::logic_level(0.101 * 1.8, 1.8), -1);
+    EXPECT_EQ(etch::logic_level(0.899 * 1.8, 1.8), -1);
+    EXPECT_EQ(etch::logic_level(0.901 * 1.8, 1.8), 1);
+}

@@ -140,3 +140,17 @@ TEST(ReadThresholds, MissingAttributeThrows) {
 
 }  // namespace
 }  // namespace etch
+
+// Pin capacitance from several arcs
+TEST(RecordCapacitance, GreaterChargeStandsInBothOrders) {
+    std::map<std::string, std::map<std::string, double>> first, second;
+    etch::record_capacitance(first, "A", true, -2.7e-15, 1.8);
+    etch::record_capacitance(first, "A", true, -3.6e-15, 1.8);
+    etch::record_capacitance(second, "A", true, -3.6e-15, 1.8);
+    etch::record_capacitance(second, "A", true, -2.7e-15, 1.8);
+    EXPECT_NEAR(first["A"]["rise_capacitance_pf"], 0.002, 1e-12);
+    EXPECT_NEAR(second["A"]["rise_capacitance_pf"], 0.002, 1e-12);
+    EXPECT_EQ(first["A"].count("fall_capacitance_pf"), 0u);
+    EXPECT_THROW(etch::record_capacitance(first, "A", false, 0.0, 1.8), etch::Error);
+    EXPECT_THROW(etch::record_capacitance(first, "A", false, 1e-15, 0.0), etch::Error);
+}

@@ -28,12 +28,18 @@ void stage_netlists(Context& context) {
                   << format_g(netlists[cell].wiring_f * 1e15, 4) << " fF of extracted capacitance\n";
     }
 
+    write_inventory(context);
+}
+
+void write_inventory(const Context& context) {
+    std::map<std::string, Netlist> netlists;
+    for (const auto& cell : context.scope.cells) netlists[cell] = context.netlist(cell);
     json inventory = json::array();
     for (const auto& entry : make_inventory(netlists))
         inventory.push_back({{"id", entry.size.id()}, {"model", entry.size.model}, {"w_um", entry.size.w_um},
                              {"l_um", entry.size.l_um}, {"devices", entry.devices}});
     write_json(context.build / "inventory.json", inventory);
-    std::cerr << "netlists: " << inventory.size() << " device types and sizes\n";
+    std::cerr << "inventory: " << inventory.size() << " device types and sizes in build/netlists\n";
 }
 
 std::vector<InventoryEntry> make_inventory(const std::map<std::string, Netlist>& netlists) {
@@ -189,6 +195,8 @@ double sigma_vth(const Context& context, const DeviceSize& size, const std::stri
 }
 
 void stage_devices(Context& context) {
+    // The inventory follows the netlists as they stand in build/netlists
+    write_inventory(context);
     auto inventory = load_inventory(context);
     Pool pool(context.pool);
     std::vector<Job> jobs;

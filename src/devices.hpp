@@ -13,6 +13,7 @@ struct InventoryEntry {
 };
 std::vector<InventoryEntry> make_inventory(const std::map<std::string, Netlist>& netlists);
 std::vector<InventoryEntry> load_inventory(const Context& context);
+void write_inventory(const Context& context);
 
 // Sample standard deviation; fewer than two values or a zero spread is an error
 double spread(const std::vector<double>& values, const std::string& what);

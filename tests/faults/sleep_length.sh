@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Deliberate test bug: doubles the length of lpflow_isobufsrc_1's SLEEP-gated pull-down in the copied netlist
+# and characterises again from it, so the written tables no longer describe the extracted layout.
+set -euo pipefail
+netlist=build/netlists/lpflow_isobufsrc_1.spice
+[ -f "$netlist" ] || { echo "sleep_length: $netlist is missing"; exit 1; }
+
+# Double l of the nfet whose gate is SLEEP
+python3 - "$netlist" <<'PY'
+import re, sys
+path = sys.argv[1]
+lines = open(path).read().split("\n")
+changed = 0
+for index, line in enumerate(lines):
+    words = line.split()
+    if len(words) > 5 and words[0].upper().startswith("X") and words[2] == "SLEEP" and "nfet" in words[5]:
+        lines[index] = re.sub(r"\bl=([0-9.]+)", lambda match: f"l={2 * float(match.group(1)):g}", line)
+        changed += 1
+if changed != 1:
+    sys.exit(f"sleep_length: expected one SLEEP-gated nfet, found {changed}")
+open(path, "w").write("\n".join(lines))
+print(f"sleep_length: doubled the length of the SLEEP-gated nfet in {path}")
+PY
+
+# Characterise again from the changed netlist, without extracting it anew
+for stage in devices arcs tables sensitivity sigma liberty benches; do
+  build/cmake/etch-sigma "$stage" --scope scopes/ci.toml -j "$(nproc)"
+done

@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+# Second simulation at the grid middle
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+LIBRARY_PREFIX = "sky130_fd_sc_hd__"
+PROFILE = "kit_mismatch"
+
+# Bounds as relative share and floor
+CAPACITANCE_BOUND = (0.02, 0.0)
+DELAY_BOUND = (0.01, 0.001)
+SLOPE_BOUND = (0.02, 0.00005)
+
+# Stimulus and integration
+RAMP_START_NS = 0.02
+SLEW_SHARE = 0.6
+SETTLE_NS = 0.1
+OPTIONS = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
+STEPS_PER_WINDOW = 50
+PRINTED_POINTS = 1000
+RUN_LIMIT_S = 600
+SUPPLY_HIGH = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
+
+# Log patterns
+FAILURE_LINE = re.compile(
+    r"error|failed!|timestep too small|no convergence|singular matrix|"
+    r"could not find a valid modelname|circuit not parsed", re.IGNORECASE)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class InputError(Exception):
+    pass
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    corner: str
+    vdd: float
+    temp: float
+    models: Path
+    netlist: Path
+    ports: list
+    device_models: dict
+    arcs: dict
+    nldm: dict
+    sensitivity: dict
+    sigma: dict
+
+    @property
+    def label(self):
+        return f"{self.name} {self.corner}"
+
+
+@dataclass
+class Shift:
+    device: str
+    model: str
+    delta_v: float
+
+    @property
+    def inner(self):
+        return f"m.xdut.{self.device.lower()}.m{self.model.lower()}"
+
+
+@dataclass
+class Stimulus:
+    pin: str
+    rising: bool
+    slew_ns: float
+    holds: dict
+    output: str
+    load_pf: float
+    window_ns: float
+
+
+# Judge one comparison
+def allowed(reported, bound):
+    relative, floor = bound
+    return max(relative * abs(reported), floor)
+
+
+def within(second, reported, bound):
+    return abs(second - reported) <= allowed(reported, bound)
+
+
+# Read the values a log prints
+def read_log(text, return_code, names):
+    problems = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
+    if problems:
+        raise SimulationError("ngspice reports: " + " | ".join(problems[:3]))
+    if return_code != 0:
+        raise SimulationError(f"ngspice exited with code {return_code}")
+    printed = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            printed[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name.lower() not in printed:
+            raise SimulationError(f"{name} was not printed")
+        try:
+            value = float(printed[name.lower()])
+        except ValueError:
+            raise SimulationError(f"{name} printed as {printed[name.lower()]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} printed as {value}")
+        values[name] = value
+    return values
+
+
+# Input readers
+def read_json(path):
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+
+def display(path):
+    path = Path(path)
+    return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
+
+
+def field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise InputError(f"{where}: {key} is missing")
+    return table[key]
+
+
+def mapping(value, where):
+    if not isinstance(value, dict) or not value:
+        raise InputError(f"{where}: not a table")
+    return value
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def entry(items, index, where):
+    if not isinstance(items, list) or not 0 <= index < len(items):
+        raise InputError(f"{where}: no entry {index}")
+    return items[index]
+
+
+def grid_value(table, i, j, where):
+    return entry(entry(table, i, where), j, where)
+
+
+def table_point(table, key, i, j, where):
+    return number(grid_value(field(table, key, where), i, j, f"{where} {key}"), f"{where} {key}")
+
+
+def axis(table, key, where):
+    values = field(table, key, where)
+    if not isinstance(values, list) or not values:
+        raise InputError(f"{where}: {key} is empty or not a list")
+    values = [number(value, f"{where} {key}") for value in values]
+    if any(value <= 0 for value in values):
+        raise InputError(f"{where}: {key} holds a value that is not positive")
+    return values
+
+
+# Read the scope
+def read_scope(path):
+    scope = read_toml(path)
+    cells = scope.get("cells")
+    corners = scope.get("corners")
+    names = re.compile(r"[A-Za-z0-9_]+")
+    if not isinstance(cells, list) or not all(isinstance(cell, str) and names.fullmatch(cell) for cell in cells):
+        raise InputError(f"{display(path)}: cells must be a list of cell names")
+    if not isinstance(corners, list) or not all(isinstance(corner, str) and names.fullmatch(corner) for corner in corners):
+        raise InputError(f"{display(path)}: corners must be a list of corner names")
+    if not cells or not corners:
+        raise InputError(f"{display(path)} names no cell or no corner")
+    return cells, corners
+
+
+# Read the subcircuit's ports and devices
+def read_subcircuit(path, name):
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+    statements = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and statements:
+            statements[-1] += " " + text[1:]
+        else:
+            statements.append(text)
+
+    ports = None
+    device_models = {}
+    inside = False
+    for text in statements:
+        words = text.split()
+        card = words[0].lower()
+        if card == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
+        elif card == ".ends":
+            inside = False
+        elif inside and card.startswith("x"):
+            plain = [word for word in words if "=" not in word]
+            if len(plain) < 3:
+                raise InputError(f"{display(path)}: cannot read device line {text!r}")
+            device_models[plain[0].upper()] = plain[-1]
+    if not ports:
+        raise InputError(f"{display(path)}: no .subckt {name} with ports")
+    return ports, device_models
+
+
+# Check that the stage files agree
+def check_arcs(cell, files):
+    arcs = field(cell.arcs, "arcs", "arcs.json")
+    if not isinstance(arcs, list) or not arcs:
+        raise InputError("arcs.json: no arcs")
+    for label, data in files.items():
+        listed = field(data, "arcs", label)
+        if not isinstance(listed, list) or len(listed) != len(arcs):
+            raise InputError(f"{label}: {len(listed) if isinstance(listed, list) else 'no'} arcs, arcs.json has {len(arcs)}")
+        for index, (ours, theirs) in enumerate(zip(arcs, listed)):
+            pair = (field(ours, "from", "arcs.json"), field(ours, "to", "arcs.json"))
+            if pair != (field(theirs, "from", label), field(theirs, "to", label)):
+                raise InputError(f"{label}: arc {index} is not {pair[0]} to {pair[1]} as in arcs.json")
+    for label in ("sensitivity.json", "sigma.json"):
+        for key in ("slew_ns", "load_pf"):
+            if axis(files[label], key, label) != axis(cell.nldm, key, "nldm.json"):
+                raise InputError(f"{label}: {key} differs from nldm.json")
+
+
+# Read one cell at one corner
+def load_cell(name, corner, kit):
+    cell_dir = REPOSITORY / "build" / "cells" / name
+    corner_dir = cell_dir / corner
+    corner_table = kit.get("corner")
+    corner_table = corner_table.get(corner) if isinstance(corner_table, dict) else None
+    if not isinstance(corner_table, dict):
+        raise InputError(f"config/kit.toml has no [corner.{corner}]")
+    vdd = number(field(corner_table, "vdd", f"config/kit.toml corner.{corner}"), f"corner.{corner}.vdd")
+    temp = number(field(corner_table, "temp", f"config/kit.toml corner.{corner}"), f"corner.{corner}.temp")
+    if vdd <= 0:
+        raise InputError(f"config/kit.toml: vdd of {corner} is not positive")
+    models = REPOSITORY / "build" / "models" / f"{corner}.spice"
+    if not models.is_file():
+        raise InputError(f"{display(models)} is missing")
+
+    netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
+    ports, device_models = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    cell = Cell(name, corner, vdd, temp, models, netlist, ports, device_models,
+                read_json(cell_dir / "arcs.json"), read_json(corner_dir / "nldm.json"),
+                read_json(corner_dir / "sensitivity.json"), read_json(corner_dir / "sigma.json"))
+    if field(cell.arcs, "cell", "arcs.json") != LIBRARY_PREFIX + name:
+        raise InputError(f"arcs.json describes {cell.arcs['cell']}, not {LIBRARY_PREFIX + name}")
+
+    # Match ports to pins and supplies
+    pins = []
+    for key in ("inputs", "outputs"):
+        listed = field(cell.arcs, key, "arcs.json")
+        if not isinstance(listed, list) or not listed or not all(isinstance(pin, str) for pin in listed):
+            raise InputError(f"arcs.json: {key} must be a list of pin names")
+        pins += listed
+    if sorted(ports) != sorted(pins + list(SUPPLY_HIGH)):
+        raise InputError(f"ports {' '.join(ports)} are not the inputs, outputs and supplies {', '.join(SUPPLY_HIGH)}")
+
+    check_arcs(cell, {"nldm.json": cell.nldm, "sensitivity.json": cell.sensitivity, "sigma.json": cell.sigma})
+    return cell
+
+
+# Write the deck
+def deck_text(cell, title, stimulus, measures, shift=None):
+    vdd = cell.vdd
+    ramp_ns = stimulus.slew_ns / SLEW_SHARE
+    low, high = (0.0, vdd) if stimulus.rising else (vdd, 0.0)
+    longest_ns = stimulus.window_ns / STEPS_PER_WINDOW
+    lines = [
+        f"* {title}",
+        f".include {cell.models}",
+        f".include {cell.netlist}",
+        f".temp {cell.temp:g}",
+        f".option {OPTIONS}",
+        "",
+    ]
+
+    # Drive supplies and inputs
+    for port in cell.ports:
+        if port in SUPPLY_HIGH:
+            lines.append(f"vsupply_{port.lower()} {port.lower()} 0 {vdd if SUPPLY_HIGH[port] else 0:g}")
+    for pin, level in stimulus.holds.items():
+        lines.append(f"vhold_{pin.lower()} {pin.lower()} 0 {vdd if level else 0:g}")
+    lines.append(f"vdrive {stimulus.pin.lower()} 0 pwl(0 {low:g} {RAMP_START_NS:.9g}n {low:g} "
+                 f"{RAMP_START_NS + ramp_ns:.9g}n {high:g})")
+
+    # Place cell and load
+    lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {LIBRARY_PREFIX}{cell.name}")
+    lines.append(f"cload {stimulus.output.lower()} 0 {stimulus.load_pf:.9g}p")
+
+    # Step delvto and simulate
+    lines += ["", ".control"]
+    if shift is not None:
+        # Read delvto back after the alter, so that a step that did not reach the device is caught.
+        lines += [
+            f"let nominal = @{shift.inner}[delvto]",
+            f"let shifted = nominal {'+' if shift.delta_v >= 0 else '-'} {abs(shift.delta_v):.12g}",
+            f"alter @{shift.inner}[delvto] = shifted",
+            f"let applied = @{shift.inner}[delvto]",
+            "print nominal",
+            "print applied",
+        ]
+    lines.append(f"tran {stimulus.window_ns / PRINTED_POINTS:.9g}n {stimulus.window_ns:.9g}n 0 {longest_ns:.9g}n")
+    for name, text in measures:
+        lines += [f"meas tran {name} {text}", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Run one deck
+def simulate(folder, deck, names):
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                                timeout=RUN_LIMIT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran longer than {RUN_LIMIT_S} s") from None
+    return read_log(result.stdout, result.returncode, names)
+
+
+class Tally:
+    def __init__(self):
+        self.passed = 0
+        self.total = 0
+
+    def record(self, passed, line):
+        self.total += 1
+        self.passed += passed
+        print(line)
+
+
+def verdict(passed):
+    return "within" if passed else "MISS"
+
+
+# Find a side state
+def side_state(arc, index, where):
+    states = field(arc, "side_states", where)
+    state = entry(states, index, f"{where} side_states")
+    levels = field(state, "levels", where)
+    sense = number(field(state, "sense", where), f"{where} sense")
+    if not isinstance(levels, dict) or sense == 0:
+        raise InputError(f"{where}: side state {index} is garbled")
+    return {pin: bool(number(level, f"{where} level of {pin}")) for pin, level in levels.items()}, sense
+
+
+def check_holds(cell, pin, holds, where):
+    expected = set(cell.arcs["inputs"]) - {pin}
+    if set(holds) != expected:
+        raise InputError(f"{where}: side state holds {sorted(holds)}, the other inputs are {sorted(expected)}")
+
+
+# Set up a pin's runs
+def pin_setup(cell, pin, i, j):
+    found = [index for index, arc in enumerate(cell.arcs["arcs"]) if arc["from"] == pin]
+    if not found:
+        raise InputError(f"arcs.json has no arc from {pin}")
+    arc = cell.arcs["arcs"][found[0]]
+    where = f"arcs.json arc {pin} to {arc['to']}"
+    holds, _ = side_state(arc, 0, where)
+    check_holds(cell, pin, holds, where)
+    edges = mapping(field(cell.nldm["arcs"][found[0]], "edges", "nldm.json"), f"nldm.json arc {pin} edges")
+    settle_ns = max(table_point(table, "delay_ns", i, j, f"nldm.json {pin} {edge}")
+                    + table_point(table, "transition_ns", i, j, f"nldm.json {pin} {edge}")
+                    for edge, table in edges.items())
+    return holds, arc["to"], max(settle_ns, 0.0)
+
+
+# Compare pin capacitance
+def check_capacitance(cell, folder, tally):
+    slew_ns = axis(cell.nldm, "slew_ns", "nldm.json")
+    load_pf = axis(cell.nldm, "load_pf", "nldm.json")
+    i, j = len(slew_ns) // 2, len(load_pf) // 2
+    pins = field(cell.nldm, "pins", "nldm.json")
+
+    for pin in cell.arcs["inputs"]:
+        for rising in (True, False):
+            edge = "rise" if rising else "fall"
+            label = f"{cell.label} pin {pin} {edge} capacitance"
+            try:
+                holds, output, settle_ns = pin_setup(cell, pin, i, j)
+                reported = number(field(field(pins, pin, "nldm.json pins"), f"{edge}_capacitance_pf", f"nldm.json pin {pin}"),
+                                  f"nldm.json pin {pin}")
+                window_ns = RAMP_START_NS + slew_ns[i] / SLEW_SHARE + 2 * settle_ns + SETTLE_NS
+                stimulus = Stimulus(pin, rising, slew_ns[i], holds, output, load_pf[j], window_ns)
+
+                # Integrate the source current
+                print(f"{cell.label}: simulating pin {pin} {'rising' if rising else 'falling'}, "
+                      f"slew {slew_ns[i]:g} ns, load {load_pf[j]:g} pF, window {window_ns:.3f} ns")
+                deck = deck_text(cell, f"{label}, second simulation", stimulus,
+                                 [("charge", f"integ i(vdrive) from=0 to={window_ns:.9g}n")])
+                charge = simulate(folder, deck, ["charge"])["charge"]
+            except (InputError, SimulationError) as error:
+                tally.record(False, f"{label}: MISS, {error}")
+                continue
+
+            second = abs(charge) / cell.vdd * 1e12
+            passed = within(second, reported, CAPACITANCE_BOUND)
+            off = (second - reported) / reported * 100 if reported else math.inf
+            tally.record(passed, f"{label}: second {second * 1e3:.4f} fF, nldm.json {reported * 1e3:.4f} fF, "
+                                 f"off {off:+.3f}%, bound 2%: {verdict(passed)}")
+
+
+# Compare delay and slope of the first arc
+def check_arc(cell, folder, tally):
+    slew_ns = axis(cell.nldm, "slew_ns", "nldm.json")
+    load_pf = axis(cell.nldm, "load_pf", "nldm.json")
+    i, j = len(slew_ns) // 2, len(load_pf) // 2
+    arc = cell.arcs["arcs"][0]
+    name = f"{cell.label} {arc['from']}->{arc['to']} rise"
+    where = f"at slew {slew_ns[i]:g} ns, load {load_pf[j]:g} pF"
+
+    # Take the table point and its side state
+    table = field(field(cell.nldm["arcs"][0], "edges", "nldm.json"), "rise", "nldm.json arc 0")
+    delay_ns = table_point(table, "delay_ns", i, j, "nldm.json arc 0 rise")
+    transition_ns = table_point(table, "transition_ns", i, j, "nldm.json arc 0 rise")
+    state = int(table_point(table, "state", i, j, "nldm.json arc 0 rise"))
+    holds, sense = side_state(arc, state, f"arcs.json arc {arc['from']} to {arc['to']}")
+    check_holds(cell, arc["from"], holds, f"arcs.json arc {arc['from']} to {arc['to']}")
+    rising = sense > 0
+
+    # The window holds the ramp and twice the table's delay and transition, so the output settles inside it.
+    window_ns = RAMP_START_NS + slew_ns[i] / SLEW_SHARE + 2 * (max(delay_ns, 0.0) + transition_ns) + SETTLE_NS
+    stimulus = Stimulus(arc["from"], rising, slew_ns[i], holds, arc["to"], load_pf[j], window_ns)
+    half = cell.vdd / 2
+    measures = [("delay", f"trig v({arc['from'].lower()}) val={half:g} {'rise' if rising else 'fall'}=1 "
+                          f"targ v({arc['to'].lower()}) val={half:g} rise=1")]
+
+    # Find the top device and its class
+    sigma_edge = field(field(cell.sigma["arcs"][0], "edges", "sigma.json"), "rise", "sigma.json arc 0")
+    top = field(sigma_edge, "delay_top_device", "sigma.json arc 0 rise")
+    if not isinstance(top, str):
+        raise InputError(f"sigma.json: delay_top_device {top!r} is not a device name")
+    classes = field(cell.sensitivity, "classes", "sensitivity.json")
+    if not isinstance(classes, list) or not classes:
+        raise InputError("sensitivity.json: no classes")
+    members = [field(item, "devices", "sensitivity.json class") for item in classes]
+    if not all(isinstance(devices, list) for devices in members):
+        raise InputError("sensitivity.json: a class has no list of devices")
+    owners = [index for index, devices in enumerate(members) if top in devices]
+    if len(owners) != 1:
+        raise InputError(f"sensitivity.json: {top} is in {len(owners)} classes, not one")
+    owner = classes[owners[0]]
+    step_v = number(field(owner, "delvto_step_v", "sensitivity.json class"), f"delvto_step_v of {top}")
+    model = field(owner, "model", "sensitivity.json class")
+    if cell.device_models.get(top) != model:
+        raise InputError(f"{top} is {cell.device_models.get(top)} in the netlist, {model} in sensitivity.json")
+    sensitivity_edge = field(field(cell.sensitivity["arcs"][0], "edges", "sensitivity.json"), "rise", "sensitivity.json arc 0")
+    slopes = grid_value(field(sensitivity_edge, "delay_slope_ns", "sensitivity.json"), i, j, "sensitivity.json delay_slope_ns")
+    if not isinstance(slopes, list) or len(slopes) != len(classes):
+        raise InputError("sensitivity.json: the slopes at the middle point do not match the classes")
+    slopes = [number(slope, "sensitivity.json delay_slope_ns") for slope in slopes]
+    reported_slope = slopes[owners[0]]
+
+    # Simulate the nominal delay
+    print(f"{cell.label}: simulating {arc['from']}->{arc['to']} rise, nominal, {where}, window {window_ns:.3f} ns")
+    try:
+        deck = deck_text(cell, f"{name} delay {where}, second simulation", stimulus, measures)
+        second = simulate(folder, deck, ["delay"])["delay"] * 1e9
+        passed = within(second, delay_ns, DELAY_BOUND)
+        tally.record(passed, f"{name} delay {where}: second {second * 1e3:.3f} ps, nldm.json {delay_ns * 1e3:.3f} ps, "
+                             f"off {(second - delay_ns) * 1e3:+.3f} ps, bound {allowed(delay_ns, DELAY_BOUND) * 1e3:.3f} ps: "
+                             f"{verdict(passed)}")
+    except SimulationError as error:
+        tally.record(False, f"{name} delay {where}: MISS, {error}")
+
+    # Step the top device either way
+    # delvto_step_v is negative for a PMOS, so adding it raises |Vth| for both device types.
+    try:
+        delays = {}
+        for sign, word in ((1, "plus"), (-1, "minus")):
+            print(f"{cell.label}: simulating {arc['from']}->{arc['to']} rise, {top} delvto {word} {abs(step_v) * 1e3:.2f} mV")
+            shift = Shift(top, model, sign * step_v)
+            deck = deck_text(cell, f"{name} delay, {top} {word} one sigma, second simulation", stimulus, measures, shift)
+            values = simulate(folder, deck, ["nominal", "applied", "delay"])
+            if not math.isclose(values["applied"] - values["nominal"], sign * step_v, rel_tol=1e-6, abs_tol=1e-12):
+                raise SimulationError(f"delvto of {shift.inner} reads {values['applied']:g}, "
+                                      f"not {values['nominal']:g} {'+' if sign > 0 else '-'} {abs(step_v):g}")
+            delays[sign] = values["delay"] * 1e9
+        second = (delays[1] - delays[-1]) / 2
+        passed = within(second, reported_slope, SLOPE_BOUND)
+        tally.record(passed, f"{name} delay slope of {top}: second {second * 1e3:.4f} ps, sensitivity.json "
+                             f"{reported_slope * 1e3:.4f} ps, off {(second - reported_slope) * 1e3:+.4f} ps, bound "
+                             f"{allowed(reported_slope, SLOPE_BOUND) * 1e3:.4f} ps: {verdict(passed)}")
+    except SimulationError as error:
+        tally.record(False, f"{name} delay slope of {top}: MISS, {error}")
+
+    # Check the largest slope under the kit profile
+    others = [(abs(slope), field(classes[index], "name", "sensitivity.json class"))
+              for index, slope in enumerate(slopes) if index != owners[0]]
+    runner_up = max(others, default=(0.0, "none"))
+    profile = cell.sigma.get("profile")
+    passed = profile == PROFILE and abs(reported_slope) >= runner_up[0]
+    note = "" if profile == PROFILE else f", but sigma.json is under profile {profile!r}, not {PROFILE}"
+    tally.record(passed, f"{name} delay top device {top}: |slope| {abs(reported_slope) * 1e3:.4f} ps, largest other "
+                         f"{runner_up[0] * 1e3:.4f} ps ({runner_up[1]}){note}: {'largest' if passed else 'MISS'}")
+
+
+# Check every cell of the scope
+def compare(scope_path):
+    started = time.monotonic()
+    cells, corners = read_scope(scope_path)
+    kit = read_toml(REPOSITORY / "config" / "kit.toml")
+    try:
+        spiceinit = (REPOSITORY / "decks" / "spiceinit").read_text()
+    except OSError as error:
+        raise InputError(f"cannot read decks/spiceinit: {error}") from None
+    print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
+    tally = Tally()
+
+    with tempfile.TemporaryDirectory(prefix="second_simulation_") as scratch:
+        folder = Path(scratch)
+        (folder / ".spiceinit").write_text(spiceinit)
+        for name in cells:
+            for corner in corners:
+                # Read all of a cell's inputs before simulating, so that its checks see one build.
+                try:
+                    cell = load_cell(name, corner, kit)
+                except InputError as error:
+                    tally.record(False, f"{name} {corner}: MISS, cannot read the inputs: {error}")
+                    continue
+                print(f"{cell.label}: read {display(cell.netlist)} and build/cells/{name}/{corner}")
+                try:
+                    check_capacitance(cell, folder, tally)
+                    check_arc(cell, folder, tally)
+                except InputError as error:
+                    tally.record(False, f"{cell.label}: MISS, garbled input: {error}")
+
+    print(f"finished in {time.monotonic() - started:.1f} s")
+    print(f"second simulation: {tally.passed} of {tally.total} within bounds")
+    return 0 if tally.total and tally.passed == tally.total else 1
+
+
+# Check the log reader and the bounds
+def self_test():
+    results = []
+
+    def check(label, passed):
+        results.append(passed)
+        print(f"self-test {label}: {'pass' if passed else 'FAIL'}")
+
+    def refused(text, return_code, names):
+        try:
+            read_log(text, return_code, names)
+        except SimulationError as error:
+            print(f"  refused: {error}")
+            return True
+        return False
+
+    # Read a canned ngspice log
+    canned = "\n".join([
+        "Note: Compatibility modes selected: hs a",
+        "Circuit: * canned deck",
+        "No. of Data Rows : 552",
+        "delay               =  3.067578e-10 targ=  5.767578e-10 trig=  2.700000e-10",
+        "charge              =  -2.88397e-15 from=  0.00000e+00 to=  2.00000e-09",
+        "width = 1.23e-10",
+        "Note: Simulation executed from .control section",
+    ])
+    check("value line is taken", read_log(canned, 0, ["width"]) == {"width": 1.23e-10})
+    check("value line is taken beside a meas line",
+          read_log(canned + "\ndelay = 3.0675780000e-10", 0, ["delay"]) == {"delay": 3.067578e-10})
+    check("meas line with targ= is not taken", refused(canned, 0, ["delay"]))
+    check("meas line with from= is not taken", refused(canned, 0, ["charge"]))
+    check("Error: line fails", refused(canned + "\nError: no such vector delay", 0, ["width"]))
+    check("failed! line fails", refused(canned + "\nmeas delay failed!", 0, ["width"]))
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 2e-10", "Warning: singular matrix:  check node x",
+                 "Note: No convergence", "could not find a valid modelname", "ERROR: circuit not parsed."):
+        check(f"{line!r} fails", refused(canned + "\n" + line, 0, ["width"]))
+    check("non-zero exit fails", refused(canned, 1, ["width"]))
+    check("value that is not a number fails", refused("width = nan", 0, ["width"]))
+
+    # Test the bounds either side
+    cases = [
+        ("capacitance 2% above", 1.0199, 1.0, CAPACITANCE_BOUND, True),
+        ("capacitance 2% above, past", 1.0201, 1.0, CAPACITANCE_BOUND, False),
+        ("capacitance 2% below", 0.9801, 1.0, CAPACITANCE_BOUND, True),
+        ("capacitance 2% below, past", 0.9799, 1.0, CAPACITANCE_BOUND, False),
+        ("delay 1% of 200 ps", 0.20199, 0.2, DELAY_BOUND, True),
+        ("delay 1% of 200 ps, past", 0.20201, 0.2, DELAY_BOUND, False),
+        ("delay 1% of 200 ps below", 0.19801, 0.2, DELAY_BOUND, True),
+        ("delay 1% of 200 ps below, past", 0.19799, 0.2, DELAY_BOUND, False),
+        ("delay 1 ps floor at 50 ps", 0.05099, 0.05, DELAY_BOUND, True),
+        ("delay 1 ps floor at 50 ps, past", 0.05101, 0.05, DELAY_BOUND, False),
+        ("slope 2% of 5 ps", 0.0050999, 0.005, SLOPE_BOUND, True),
+        ("slope 2% of 5 ps, past", 0.0051001, 0.005, SLOPE_BOUND, False),
+        ("slope 2% of -5 ps", -0.0050999, -0.005, SLOPE_BOUND, True),
+        ("slope 2% of -5 ps, past", -0.0051001, -0.005, SLOPE_BOUND, False),
+        ("slope 0.05 ps floor at 1 ps", 0.00104999, 0.001, SLOPE_BOUND, True),
+        ("slope 0.05 ps floor at 1 ps, past", 0.00105001, 0.001, SLOPE_BOUND, False),
+        ("slope 0.05 ps floor at 1 ps below", 0.00095001, 0.001, SLOPE_BOUND, True),
+        ("slope 0.05 ps floor at 1 ps below, past", 0.00094999, 0.001, SLOPE_BOUND, False),
+    ]
+    for label, second, reported, bound, expected in cases:
+        check(f"{label} {'within' if expected else 'misses'}", within(second, reported, bound) == expected)
+
+    print(f"self-test: {sum(results)} of {len(results)} checks pass")
+    return 0 if all(results) else 1
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser(description="Simulate each reported figure again at the middle grid point.")
+    parser.add_argument("--scope", type=Path, help="scope TOML file with its cells and corners")
+    parser.add_argument("--self-test", action="store_true", help="check the log reader and the bounds, then exit")
+    arguments = parser.parse_args()
+
+    if arguments.self_test:
+        return self_test()
+    if arguments.scope is None:
+        parser.error("--scope is required")
+    try:
+        return compare(arguments.scope)
+    except InputError as error:
+        print(f"second simulation: {error}")
+        print("second simulation: 0 of 0 within bounds")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,7 +42,7 @@ The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the rev
    * - DR6
      - A nominal run repeats to the last printed digit, so a noise floor taken from repeated runs is zero, and every parameter is judged, including those whose change is lost in the integration error.
      - high
-     - Slope gate not built yet. Sensitivity decks integrate more tightly than the table decks (gear, reltol 1e-5, trtol 0.15, longest step a fiftieth of each point's window).
+     - Slope gate not built yet. Sensitivity decks integrate more tightly than the table decks (gear, reltol 1e-5, trtol 0.15, longest step a twentieth of each point's window; on an isobufsrc_1 SLEEP to X deck of 78 points this changed no slope by more than 0.005 ps against a fiftieth, and ran 1.5 times faster).
      - ``plan:stage:slope-gate``
    * - DR7
      - A race row near P = 5% with 1,000 trials sits 2.2 binomial sigmas inside its 30% bound, so a correct model would fail about one such row in twenty, and with a fixed seed the same rows would fail on every run.

@@ -108,7 +108,7 @@ void stage_benches(Context& context) {
                             deck += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
                                     " 20p " + format_g(ramp) + " " + format_g(ramp) + " 1 2 ]\n";
                             deck += "alter c_" + out + " = " + format_g(load) + "\n";
-                            deck += "tran " + format_g(stop / 500) + " " + format_g(stop) + " 0 " + format_g(stop / 50) + "\n";
+                            deck += "tran " + format_g(stop / 200) + " " + format_g(stop) + " 0 " + format_g(stop / 20) + "\n";
                             double in_mid = vdd * (in_rise ? t.input_rise : t.input_fall) / 100;
                             double out_mid = vdd * (output_rise ? t.output_rise : t.output_fall) / 100;
                             double low = vdd * (output_rise ? t.slew_lower_rise : t.slew_lower_fall) / 100;

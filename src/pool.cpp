@@ -57,9 +57,15 @@ std::string ngspice_version_line() {
 }
 
 std::string cache_key(const std::string& deck, const std::string& spiceinit, const std::string& version_line) {
-    std::string bytes = "deck\n" + deck + "\nspiceinit\n" + spiceinit + "\nversion\n" + version_line + "\n";
+    // Name the project's own folder by a placeholder, so that a copy of the project finds the same entries
+    std::string root = fs::current_path().string() + "/";
+    auto relative = [&root](std::string text) {
+        for (size_t at = text.find(root); at != std::string::npos; at = text.find(root, at)) text.replace(at, root.size(), "$ROOT/");
+        return text;
+    };
+    std::string bytes = "deck\n" + relative(deck) + "\nspiceinit\n" + spiceinit + "\nversion\n" + version_line + "\n";
     for (const auto& path : deck_includes(deck, fs::path()))
-        bytes += "file " + path.string() + "\n" + read_text(path) + "\n";
+        bytes += "file " + relative(path.string()) + "\n" + relative(read_text(path)) + "\n";
     return sha256_hex(bytes);
 }
 

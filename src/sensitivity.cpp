@@ -29,7 +29,7 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
 
 // Tighter than the tables, because a slope is a small difference of two delays
 const char* sensitivity_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15";
-const int sensitivity_steps = 50;
+const int sensitivity_steps = 20;
 
 void stage_sensitivity(Context& context) {
     Pool pool(context.pool);

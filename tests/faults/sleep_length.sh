@@ -22,7 +22,9 @@ open(path, "w").write("\n".join(lines))
 print(f"sleep_length: doubled the length of the SLEEP-gated nfet in {path}")
 PY
 
-# Characterise again from the changed netlist, without extracting it anew
-for stage in devices arcs tables sensitivity sigma liberty benches; do
+# Characterise again from the changed netlist, without extracting it anew; "means" leaves the sigma as it was
+stages="devices arcs tables sensitivity sigma liberty benches"
+[ "${1:-all}" = means ] && stages="tables liberty"
+for stage in $stages; do
   build/cmake/etch-sigma "$stage" --scope scopes/ci.toml -j "$(nproc)"
 done

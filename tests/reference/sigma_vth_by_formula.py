@@ -431,7 +431,7 @@ def read_device(path, corners):
         if isinstance(instances, bool) or not isinstance(instances, int):
             raise DeviceError(f"{where}: instances is missing or not a whole number")
 
-        # Check the reported figure by hand
+        # Recompute the reported step from its parts
         measured = sigma_vth / abs(gain)
         if not math.isclose(abs(reported), measured, rel_tol=1e-6):
             raise DeviceError(f"{where}: delvto_per_sigma_v {reported:g} is not sigma_vth_v / |vth_per_delvto| = {measured:g}")
@@ -606,7 +606,7 @@ def self_test():
             if subcircuit is None:
                 raise FormulaError(f"no .subckt {model} in {models_path.name}")
             sigma, _ = formula_sigma(subcircuit, parameters, w_um, l_um)
-            print(f"  {model} w={w_um:g} l={l_um:g}: formula {sigma * 1e3:.4f} mV, by hand {hand * 1e3:.4f} mV")
+            print(f"  {model} w={w_um:g} l={l_um:g}: formula {sigma * 1e3:.4f} mV, hand-written expression {hand * 1e3:.4f} mV")
             check(f"{model} formula", math.isclose(sigma, hand, rel_tol=1e-9))
     except FormulaError as error:
         print(f"  {error}")

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -255,6 +256,29 @@ TEST_F(PoolTest, TwoWorkersKeepJobOrder) {
 }
 
 // Log and measure parsing
+
+// A copy of the project finds the same entries
+TEST(PoolKeyCopy, ProjectFolderDoesNotChangeTheKey) {
+    fs::path start = fs::current_path();
+    fs::path base = fs::temp_directory_path() / ("etch_key_copy_" + std::to_string(::getpid()));
+    std::string keys[3];
+    int at = 0;
+    for (const std::string copy : {"first", "second"}) {
+        fs::path root = base / copy;
+        fs::create_directories(root / "build");
+        write_atomic(root / "build/load.inc", "c1 out 0 1f\n");
+        fs::current_path(root);
+        keys[at++] = cache_key("* copy\n.include " + (root / "build/load.inc").string() + "\n.end\n", "init", "v");
+    }
+
+    // Change the included bytes in the second copy
+    write_atomic(base / "second/build/load.inc", "c1 out 0 2f\n");
+    keys[2] = cache_key("* copy\n.include " + (base / "second/build/load.inc").string() + "\n.end\n", "init", "v");
+    fs::current_path(start);
+    fs::remove_all(base);
+    EXPECT_EQ(keys[0], keys[1]);
+    EXPECT_NE(keys[1], keys[2]);
+}
 
 TEST(PoolLog, ErrorLinesAreFound) {
     const std::vector<std::string> lines = {

@@ -38,7 +38,7 @@ The sensitivity decks integrate more tightly than the table decks, because a slo
 | Deck | Options | Longest time step |
 |---|---|---|
 | Mean tables | klu, gear, reltol 1e-4, chgtol 1e-16, trtol 0.15 | a twentieth of the point's window |
-| Sensitivity | klu, gear, reltol 1e-5, chgtol 1e-16, trtol 0.15 | a fiftieth of the point's window |
+| Sensitivity | klu, gear, reltol 1e-5, chgtol 1e-16, trtol 0.15 | a twentieth of the point's window |
 
 ## Arc sigma
 

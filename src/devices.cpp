@@ -1,23 +1,26 @@
 // Netlists, the device inventory and sigma(Vth) from the kit's mismatch models
 #include "devices.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <numeric>
+#include <sstream>
 
 namespace etch {
 
 void stage_netlists(Context& context) {
     fs::path extracted = context.build / "extracted";
+    // Every cell of the family, so that the inventory covers them all
     std::string command = "signoff extract " + context.kit.extract_config;
-    for (const auto& cell : context.scope.cells) command += " " + context.kit.full_name(cell);
+    for (const auto& cell : context.kit.cells) command += " " + context.kit.full_name(cell);
     command += " --to " + extracted.string();
     std::cerr << "netlists: " << command << "\n";
     auto result = run_command(command);
     if (result.status != 0) throw Error("signoff extract failed:\n" + result.output);
 
     std::map<std::string, Netlist> netlists;
-    for (const auto& cell : context.scope.cells) {
+    for (const auto& cell : context.kit.cells) {
         fs::path from = extracted / (context.kit.full_name(cell) + ".spice");
         if (!fs::exists(from)) throw Error("signoff extract wrote no " + from.string());
         std::string text = read_text(from);
@@ -33,7 +36,7 @@ void stage_netlists(Context& context) {
 
 void write_inventory(const Context& context) {
     std::map<std::string, Netlist> netlists;
-    for (const auto& cell : context.scope.cells) netlists[cell] = context.netlist(cell);
+    for (const auto& cell : context.kit.cells) netlists[cell] = context.netlist(cell);
     json inventory = json::array();
     for (const auto& entry : make_inventory(netlists))
         inventory.push_back({{"id", entry.size.id()}, {"model", entry.size.model}, {"w_um", entry.size.w_um},
@@ -126,7 +129,10 @@ Job mismatch_job(const Context& context, const DeviceSize& size, const std::stri
                          " l=" + format_g(size.l_um) + "\n";
         }
         measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
+        // Idsat at |VGS| = VDD: the gate at VDD for NMOS, at 0 for PMOS
+        measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : corner.vdd) + "\nprint is" + n + "\n";
         job.measures.push_back("vg" + n);
+        job.measures.push_back("is" + n);
     }
     std::map<std::string, std::string> values = {
         {"device", size.id()}, {"corner", corner.name}, {"count", std::to_string(instances_per_deck)},
@@ -194,54 +200,224 @@ double sigma_vth(const Context& context, const DeviceSize& size, const std::stri
     }
 }
 
+namespace {
+
+const double sweep_step_v = 0.05;
+const std::vector<double> sweep_temps_c = {-40, 25, 100};
+
+// Points of a sweep from 0 to vdd in whole steps; a supply off the step grid is refused
+std::vector<double> sweep_axis(double vdd) {
+    long steps = std::lround(vdd / sweep_step_v);
+    if (std::abs(steps * sweep_step_v - vdd) > 1e-9) throw Error("supply " + format_g(vdd) + " V is not a whole number of 50 mV steps");
+    std::vector<double> axis;
+    for (long k = 0; k <= steps; ++k) axis.push_back(k * sweep_step_v);
+    return axis;
+}
+
+std::vector<double> sweep_temperatures(const Corner& corner) {
+    std::vector<double> temps = sweep_temps_c;
+    temps.push_back(corner.temp);
+    std::sort(temps.begin(), temps.end());
+    temps.erase(std::unique(temps.begin(), temps.end()), temps.end());
+    return temps;
+}
+
+// Id and Cgg over VGS and VDS, and the constant-current threshold at each VDS, at one temperature
+Job sweep_job(const Context& context, const DeviceSize& size, const Corner& corner, double temp) {
+    bool pmos = model_is_pmos(size.model);
+    auto axis = sweep_axis(corner.vdd);
+    double polarity = pmos ? -1 : 1;
+    std::string inner = "m.xm.m" + lower(size.model);
+    double target = 100e-9 * size.w_um / size.l_um;
+    Job job;
+    job.measures.push_back("points");
+    for (size_t k = 0; k < axis.size() * axis.size(); ++k) {
+        job.measures.push_back("id_" + std::to_string(k));
+        job.measures.push_back("cgg_" + std::to_string(k));
+    }
+
+    // PMOS runs with negative gate and drain, and every value is written as a magnitude
+    std::string thresholds;
+    for (size_t j = 1; j < axis.size(); ++j) {
+        std::string name = "vth_" + std::to_string(j);
+        thresholds += "destroy all\nalter vds dc = " + format_g(polarity * axis[j]) + "\n";
+        thresholds += "dc vgs 0 " + format_g(polarity * corner.vdd) + " " + format_g(polarity * 0.002) + "\n";
+        thresholds += "meas dc " + name + " find v(gate) when i(vm)=" + format_g(polarity * target) + "\n";
+        thresholds += "let " + name + " = " + (pmos ? "-" : "") + name + "\nprint " + name + "\n";
+        job.measures.push_back(name);
+    }
+    std::map<std::string, std::string> values = {
+        {"device", size.id()}, {"corner", corner.name}, {"temp", format_g(temp)},
+        {"models", context.models_path(corner.name, false).string()},
+        {"instance", "xm inner gate 0 0 " + size.model + " w=" + format_g(size.w_um) + " l=" + format_g(size.l_um)},
+        {"inner", inner}, {"sign", pmos ? "-1 *" : ""},
+        {"vgs_end", format_g(polarity * corner.vdd)}, {"vgs_step", format_g(polarity * sweep_step_v)},
+        {"vds_end", format_g(polarity * corner.vdd)}, {"vds_step", format_g(polarity * sweep_step_v)},
+        {"thresholds", trim(thresholds)}};
+    job.deck = fill_template(read_text("decks/device_iv.sp"), values);
+    job.name = size.id() + " " + corner.name + " sweep at " + format_g(temp) + " C";
+    return job;
+}
+
+json axis_table(const std::vector<std::string>& names, const std::vector<std::vector<double>>& axes, const json& values) {
+    json table = {{"axes", names}, {"values", values}};
+    for (size_t a = 0; a < names.size(); ++a) table[names[a]] = axes[a];
+    return table;
+}
+
+}  // namespace
+
+std::vector<std::string> device_cells(const Context& context) {
+    return context.scope.device_cells.empty() ? context.scope.cells : context.scope.device_cells;
+}
+
 void stage_devices(Context& context) {
     // The inventory follows the netlists as they stand in build/netlists
     write_inventory(context);
-    auto inventory = load_inventory(context);
+    std::vector<InventoryEntry> inventory;
+    auto cells = device_cells(context);
+    for (const auto& entry : load_inventory(context)) {
+        bool used = false;
+        for (const auto& device : entry.devices)
+            for (const auto& cell : cells) used |= starts_with(device, cell + "/");
+        if (used) inventory.push_back(entry);
+    }
+
+    // Sweeps at every device corner and temperature, mismatch at every sigma corner
     Pool pool(context.pool);
     std::vector<Job> jobs;
-    for (const auto& entry : inventory)
-        for (const auto& corner : context.scope.corners)
-        {
+    for (const auto& entry : inventory) {
+        for (const auto& corner_name : context.scope.device_corners) {
+            const Corner& corner = context.kit.corner(corner_name);
+            for (double temp : sweep_temperatures(corner)) jobs.push_back(sweep_job(context, entry.size, corner, temp));
+        }
+        for (const auto& corner : context.scope.sigma_corners) {
             for (int deck = 0; deck < deck_count; ++deck) jobs.push_back(mismatch_job(context, entry.size, corner, deck));
             jobs.push_back(gain_job(context, entry.size, corner));
         }
+    }
     auto results = pool.run(jobs, "devices");
 
     size_t at = 0;
     for (const auto& entry : inventory) {
         fs::path path = context.build / "devices" / (entry.size.id() + ".json");
         json device = fs::exists(path) ? read_json(path) : json::object();
+        bool pmos = model_is_pmos(entry.size.model);
         device["model"] = entry.size.model;
         device["w_um"] = entry.size.w_um;
         device["l_um"] = entry.size.l_um;
-        device["units"] = {{"vth", "V"}, {"w", "um"}, {"l", "um"}};
-        for (const auto& corner_name : context.scope.corners) {
+        device["pmos"] = pmos;
+        device["units"] = {{"id_a", "A"}, {"idsat_a", "A"}, {"cgg_f", "F"}, {"vth_v", "V"}, {"vgs_v", "V"}, {"vds_v", "V"},
+                           {"temp_c", "C"}, {"w_um", "um"}, {"l_um", "um"}, {"sign", "PMOS values are magnitudes"}};
+        device["threshold"] = "constant current, Id = 100 nA * W / L";
+
+        // Sweep tables
+        for (const auto& corner_name : context.scope.device_corners) {
             const Corner& corner = context.kit.corner(corner_name);
-            bool pmos = model_is_pmos(entry.size.model);
-            std::vector<double> vth;
+            auto axis = sweep_axis(corner.vdd);
+            auto temps = sweep_temperatures(corner);
+            size_t n = axis.size();
+            json id = json::array(), cgg = json::array(), vth = json::array(), idsat = json::array();
+            for (size_t t = 0; t < temps.size(); ++t, ++at) {
+                const auto& values = results[at].values;
+                if (values.at("points") != double(n * n))
+                    throw Error(entry.size.id() + " at " + corner_name + ": the sweep gave " + format_g(values.at("points")) +
+                                " points, not " + std::to_string(n * n));
+                json id_rows = json::array(), cgg_rows = json::array(), vth_row = json::array();
+                for (size_t d = 0; d < n; ++d) {
+                    json id_row = json::array(), cgg_row = json::array();
+                    // The VGS sweep is the inner loop of ngspice's two-source dc
+                    for (size_t g = 0; g < n; ++g) {
+                        id_row.push_back(values.at("id_" + std::to_string(d * n + g)));
+                        cgg_row.push_back(values.at("cgg_" + std::to_string(d * n + g)));
+                    }
+                    id_rows.push_back(id_row);
+                    cgg_rows.push_back(cgg_row);
+                    if (d > 0) vth_row.push_back(values.at("vth_" + std::to_string(d)));
+                }
+                double saturation = id_rows[n - 1][n - 1].get<double>();
+                if (!(saturation > 0)) throw Error(entry.size.id() + " at " + corner_name + ": Idsat is not positive, so a terminal is swapped");
+                id.push_back(id_rows);
+                cgg.push_back(cgg_rows);
+                vth.push_back(vth_row);
+                idsat.push_back(saturation);
+            }
+            std::vector<double> vds_axis(axis.begin() + 1, axis.end());
+            json& out = device["corners"][corner_name];
+            out["vdd_v"] = corner.vdd;
+            out["corner_temp_c"] = corner.temp;
+            out["id_a"] = axis_table({"temp_c", "vds_v", "vgs_v"}, {temps, axis, axis}, id);
+            out["cgg_f"] = axis_table({"temp_c", "vds_v", "vgs_v"}, {temps, axis, axis}, cgg);
+            out["vth_v"] = axis_table({"temp_c", "vds_v"}, {temps, vds_axis}, vth);
+            out["idsat_a"] = axis_table({"temp_c"}, {temps}, idsat);
+        }
+
+        // Mismatch
+        for (const auto& corner_name : context.scope.sigma_corners) {
+            const Corner& corner = context.kit.corner(corner_name);
+            std::vector<double> vth, saturation;
             for (int deck = 0; deck < deck_count; ++deck, ++at)
                 for (int k = 0; k < instances_per_deck; ++k) {
                     double gate = results[at].values.at("vg" + std::to_string(k));
                     vth.push_back(pmos ? corner.vdd - gate : gate);
+                    saturation.push_back(results[at].values.at("is" + std::to_string(k)));
                 }
             const auto& gates = results[at++].values;
             double gain = delvto_gain({gates.at("vg_m"), gates.at("vg_n"), gates.at("vg_p")}, pmos, corner.vdd, gain_step_v);
             std::string what = entry.size.id() + " at " + corner_name;
             double sigma = spread(vth, what);
+            double sigma_idsat = spread(saturation, what + " Idsat");
             double mean = std::accumulate(vth.begin(), vth.end(), 0.0) / vth.size();
+            double mean_idsat = std::accumulate(saturation.begin(), saturation.end(), 0.0) / saturation.size();
             double correlation = neighbour_correlation(vth);
+            json& out = device["corners"][corner_name];
             // A step of delvto that moves |Vth| by one sigma; its sign follows the device's gain
-            device["corners"][corner_name] = {{"sigma_vth_v", sigma}, {"mean_vth_v", mean}, {"instances", vth.size()},
-                                              {"vth_per_delvto", gain}, {"delvto_per_sigma_v", sigma / gain},
-                                              {"vds_v", corner.vdd}, {"neighbour_correlation", correlation},
-                                              {"seeds", {1, deck_count}}};
-            std::cerr << "devices: " << what << " sigma(Vth) " << format_g(sigma * 1e3, 4) << " mV over " << vth.size()
+            for (auto [key, value] : std::vector<std::pair<std::string, json>>{
+                     {"sigma_vth_v", sigma}, {"mean_vth_v", mean}, {"sigma_idsat_a", sigma_idsat}, {"mean_idsat_a", mean_idsat},
+                     {"instances", vth.size()}, {"vth_per_delvto", gain}, {"delvto_per_sigma_v", sigma / gain},
+                     {"mismatch_vds_v", corner.vdd}, {"neighbour_correlation", correlation}, {"seeds", {1, deck_count}}})
+                out[key] = value;
+            std::cerr << "devices: " << what << " sigma(Vth) " << format_g(sigma * 1e3, 4) << " mV, sigma(Idsat) "
+                      << format_g(sigma_idsat / mean_idsat * 100, 3) << "% over " << vth.size()
                       << " instances, neighbour correlation " << format_g(correlation, 3) << ", |Vth| moves "
                       << format_g(gain, 4) << " V per volt of delvto\n";
         }
         write_json(path, device);
     }
+    write_device_report(context, inventory);
+}
+
+void write_device_report(const Context& context, const std::vector<InventoryEntry>& inventory) {
+    std::string commit = trim(run_command("git rev-parse --short HEAD 2>/dev/null").output);
+    if (!trim(run_command("git status --porcelain --untracked-files=no 2>/dev/null").output).empty()) commit += " with uncommitted changes";
+    std::ostringstream out;
+    out << "# Device tables\n\nMade by `etch-sigma devices --scope " << context.scope.file.string() << "` on commit " << commit
+        << ". Idsat, the constant-current Vth (Id = 100 nA W/L) and Cgg are read at |VGS| = |VDS| = VDD and the corner's "
+           "temperature from each device's tables in build/devices. sigma(Vth) and sigma(Idsat) come from 2,000 instances under the "
+           "kit's mismatch models at |VDS| = VDD. PMOS values are magnitudes.\n\n"
+        << "| Device | Corner | Idsat (uA) | Vth (V) | Cgg (fF) | sigma(Vth) (mV) | sigma(Idsat) (%) |\n"
+        << "|---|---|---|---|---|---|---|\n";
+    for (const auto& entry : inventory) {
+        json device = read_json(context.build / "devices" / (entry.size.id() + ".json"));
+        for (const auto& corner_name : context.scope.device_corners) {
+            const json& data = device.at("corners").at(corner_name);
+            auto temps = data.at("idsat_a").at("temp_c").get<std::vector<double>>();
+            size_t t = std::find(temps.begin(), temps.end(), data.at("corner_temp_c").get<double>()) - temps.begin();
+            if (t == temps.size()) throw Error(entry.size.id() + ": no table at the corner's own temperature");
+            double idsat = data.at("idsat_a").at("values").at(t).get<double>();
+            double vth = data.at("vth_v").at("values").at(t).back().get<double>();
+            double cgg = data.at("cgg_f").at("values").at(t).back().back().get<double>();
+            out << "| " << entry.size.id() << " | " << corner_name << " | " << format_g(idsat * 1e6, 4) << " | "
+                << format_g(vth, 4) << " | " << format_g(cgg * 1e15, 4) << " | ";
+            if (data.contains("sigma_vth_v"))
+                out << format_g(data.at("sigma_vth_v").get<double>() * 1e3, 4) << " | "
+                    << format_g(data.at("sigma_idsat_a").get<double>() / data.at("mean_idsat_a").get<double>() * 100, 3) << " |\n";
+            else
+                out << "not run at this corner | not run at this corner |\n";
+        }
+    }
+    write_atomic(context.build / "reports" / "devices.md", out.str());
+    std::cerr << "devices: wrote " << (context.build / "reports" / "devices.md").string() << "\n";
 }
 
 }  // namespace etch

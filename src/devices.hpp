@@ -28,6 +28,9 @@ double delvto_step(const Context& context, const DeviceSize& size, const std::st
 // sigma(Vth) in volts of one device size at one corner
 double sigma_vth(const Context& context, const DeviceSize& size, const std::string& corner);
 
+// Cells whose devices get tables: the scope's device_cells, else its cells
+std::vector<std::string> device_cells(const Context& context);
 void stage_devices(Context& context);
+void write_device_report(const Context& context, const std::vector<InventoryEntry>& inventory);
 
 }  // namespace etch

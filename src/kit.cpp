@@ -54,6 +54,13 @@ Kit load_kit(const fs::path& config) {
             throw Error(config.string() + ": corner " + corner.name + " needs liberty, process, vdd and temp");
         kit.corners[corner.name] = corner;
     }
+    auto* cells = table["cells"].as_array();
+    if (!cells || cells->empty()) throw Error(config.string() + ": cells must list the family's cells");
+    for (auto& cell : *cells) {
+        auto name = cell.value<std::string>();
+        if (!name) throw Error(config.string() + ": cells must hold strings");
+        kit.cells.push_back(*name);
+    }
     auto* supplies = table["supplies"].as_table();
     if (!supplies) throw Error(config.string() + ": no [supplies] table");
     for (auto& [port, role] : *supplies) {

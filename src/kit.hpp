@@ -21,6 +21,7 @@ struct Kit {
     std::string extract_config;
     std::map<std::string, Corner> corners;
     std::map<std::string, std::string> supplies;  // port -> power, ground, nwell, pwell
+    std::vector<std::string> cells;               // the family, by short name
 
     fs::path liberty_path(const Corner& corner) const;
     fs::path lef_path() const;

@@ -3,6 +3,7 @@
 #include "benches.hpp"
 #include "devices.hpp"
 #include "liberty.hpp"
+#include "lookup.hpp"
 #include "sensitivity.hpp"
 #include "tables.hpp"
 
@@ -18,6 +19,8 @@ namespace {
 const char* usage =
     "usage: etch-sigma STAGE [--scope FILE] [-j N] [--command TEMPLATE]\n"
     "stages, in order: netlists devices arcs tables sensitivity sigma liberty benches; run does them all\n"
+    "       etch-sigma device-lookup DEVICE CORNER QUANTITY AXIS=VALUE ...\n"
+    "  reads build/devices/DEVICE.json, e.g. nfet_01v8_w0.42_l0.15 tt id_a temp_c=25 vds_v=1.8 vgs_v=0.9\n"
     "  --scope FILE      scope to characterise (default scopes/full.toml)\n"
     "  -j N              ngspice workers (default: the number of cores)\n"
     "  --command T       hand each deck to a command such as \"srun -n1 -c1 ngspice -b {deck}\"\n";
@@ -31,6 +34,35 @@ int main(int argc, char** argv) {
         return args.empty() ? 2 : 0;
     }
     std::string stage = args[0];
+
+    // Device lookup
+    if (stage == "device-lookup") {
+        try {
+            if (args.size() < 4) throw Error("device-lookup needs DEVICE CORNER QUANTITY and one AXIS=VALUE per axis");
+            Grid grid = device_grid(fs::path("build/devices") / (args[1] + ".json"), args[2], args[3]);
+            std::map<std::string, double> given;
+            for (size_t i = 4; i < args.size(); ++i) {
+                auto equal = args[i].find('=');
+                if (equal == std::string::npos) throw Error("'" + args[i] + "' is not AXIS=VALUE");
+                std::string axis = args[i].substr(0, equal);
+                if (given.count(axis)) throw Error("axis " + axis + " is given twice");
+                given[axis] = parse_number(args[i].substr(equal + 1), axis);
+            }
+            std::vector<double> point;
+            for (const auto& name : grid.names) {
+                auto found = given.find(name);
+                if (found == given.end()) throw Error(grid.what + " needs a value for axis " + name);
+                point.push_back(found->second);
+                given.erase(found);
+            }
+            if (!given.empty()) throw Error(grid.what + " has no axis " + given.begin()->first);
+            std::cout << format_g(grid.at(point), 10) << "\n";
+        } catch (const std::exception& failure) {
+            std::cerr << "etch-sigma: " << failure.what() << "\n";
+            return 1;
+        }
+        return 0;
+    }
     fs::path scope = "scopes/full.toml";
     int workers = int(std::max(1u, std::thread::hardware_concurrency()));
     std::string command;

@@ -1,6 +1,9 @@
 // Scope, cell configuration and the shared run context
 #include "scope.hpp"
 
+#include <algorithm>
+#include <set>
+
 #include <toml++/toml.hpp>
 
 namespace etch {
@@ -58,6 +61,12 @@ Scope load_scope(const fs::path& file) {
     scope.corners = strings(table, "corners", file);
     scope.profile = table["profile"].value_or(std::string());
     if (scope.profile.empty()) throw Error(file.string() + ": profile is required");
+    scope.device_cells = table.contains("device_cells") ? strings(table, "device_cells", file) : scope.cells;
+    scope.device_corners = table.contains("device_corners") ? strings(table, "device_corners", file) : scope.corners;
+    scope.sigma_corners = table.contains("sigma_corners") ? strings(table, "sigma_corners", file) : scope.corners;
+    for (const auto& corner : scope.corners)
+        if (std::find(scope.sigma_corners.begin(), scope.sigma_corners.end(), corner) == scope.sigma_corners.end())
+            throw Error(file.string() + ": corner " + corner + " is characterised, so sigma_corners must hold it");
     return scope;
 }
 
@@ -92,7 +101,8 @@ Context make_context(const fs::path& scope_file, int workers) {
     context.profile = load_profile(fs::path("config/variation") / (context.scope.profile + ".toml"));
     for (const auto& name : context.scope.cells)
         context.cells[name] = load_cell(fs::path("config/cells") / (name + ".toml"), context.kit);
-    for (const auto& corner : context.scope.corners) context.kit.corner(corner);
+    for (const auto& list : {context.scope.corners, context.scope.device_corners, context.scope.sigma_corners})
+        for (const auto& corner : list) context.kit.corner(corner);
     context.pool.workers = workers;
     context.pool.cache_dir = context.build / "cache";
     context.pool.run_dir = context.build / "run";
@@ -104,7 +114,10 @@ fs::path Context::models_path(const std::string& corner, bool mismatch) const {
 }
 
 void write_model_files(const Context& context) {
-    for (const auto& name : context.scope.corners) {
+    std::set<std::string> corners(context.scope.corners.begin(), context.scope.corners.end());
+    corners.insert(context.scope.device_corners.begin(), context.scope.device_corners.end());
+    corners.insert(context.scope.sigma_corners.begin(), context.scope.sigma_corners.end());
+    for (const auto& name : corners) {
         const Corner& corner = context.kit.corner(name);
         for (bool mismatch : {false, true}) {
             std::string cards = "* " + corner.name + (mismatch ? " with mismatch" : "") + ", from " +

@@ -19,6 +19,9 @@ struct Scope {
     std::vector<std::string> cells;
     std::vector<std::string> corners;
     std::string profile;
+    std::vector<std::string> device_cells;    // device tables; empty means cells
+    std::vector<std::string> device_corners;  // device sweeps; defaults to corners
+    std::vector<std::string> sigma_corners;   // mismatch decks; defaults to corners and must hold them
 };
 
 struct Profile {

@@ -90,7 +90,9 @@ TEST(LoadKit, ProjectKit) {
     Kit kit = load_kit(fs::path(ETCH_SOURCE_DIR) / "config/kit.toml");
     EXPECT_EQ(kit.pdk, "sky130A");
     EXPECT_EQ(kit.corner("tt").vdd, 1.8);
-    EXPECT_EQ(kit.supplies.size(), 4u);
+    EXPECT_EQ(kit.supplies.size(), 5u);
+    EXPECT_EQ(kit.supplies.at("KAPWR"), "power");
+    EXPECT_EQ(kit.cells.size(), 6u);
 }
 
 TEST(LoadKit, BadConfigsThrow) {

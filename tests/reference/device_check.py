@@ -1,0 +1,568 @@
+#!/usr/bin/env python3
+# Device tables against ngspice
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+DEVICE_DIR = REPOSITORY / "build" / "devices"
+MODEL_DIR = REPOSITORY / "build" / "models"
+MODEL_PREFIX = "sky130_fd_pr__"
+SIMULATED_CORNER = "tt"
+
+# Bounds
+IDSAT_SHARE = 0.005
+VTH_BOUND_V = 0.005
+LEAKAGE_SHARE = 1e-6
+LOW_VDS_V = 0.05
+
+# Threshold current per square
+THRESHOLD_CURRENT_A = 100e-9
+
+# Grid matching
+GRID_MATCH_V = 1e-6
+TEMP_MATCH_C = 1e-9
+
+# Simulation limit
+RUN_LIMIT_S = 120
+
+# Log patterns
+FAILURE_LINE = re.compile(r"error|failed!|could not find a valid modelname|circuit not parsed", re.IGNORECASE)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# Table layouts
+TABLE_AXES = {
+    "id_a": ["temp_c", "vds_v", "vgs_v"],
+    "cgg_f": ["temp_c", "vds_v", "vgs_v"],
+    "vth_v": ["temp_c", "vds_v"],
+    "idsat_a": ["temp_c"],
+}
+
+
+class InputError(Exception):
+    pass
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    vds: list
+    vgs: list
+    current: list
+    capacitance: list
+    vth_vds: list
+    vth: list
+    idsat: float
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    width_um: float
+    length_um: float
+    pmos: bool
+    corners: dict
+
+    @property
+    def threshold_current(self):
+        return THRESHOLD_CURRENT_A * self.width_um / self.length_um
+
+
+# Bound functions
+def idsat_within(second, table):
+    return abs(second - table) <= IDSAT_SHARE * abs(table)
+
+
+def vth_within(second, table):
+    return abs(second - table) <= VTH_BOUND_V
+
+
+def lowered(vth_low_vds, vth_vdd):
+    return vth_low_vds > vth_vdd
+
+
+def into_drain(current, pmos):
+    return current < 0 if pmos else current > 0
+
+
+def leakage_within(largest, idsat):
+    return largest < LEAKAGE_SHARE * idsat
+
+
+def rising(column, floor):
+    # Below the floor the drain's leakage (GIDL) can fall as the gate opens, so only steps above it must rise.
+    return column[-1] > column[0] and all(high > low for low, high in zip(column, column[1:]) if high > floor)
+
+
+def positive(values):
+    return all(value > 0 for value in values)
+
+
+# Interpolate log(Id) across the crossing
+def log_crossing(voltages, currents, target):
+    # Take the first grid step that reaches the target from below, as the 2 mV sweep's meas does.
+    for k in range(1, len(currents)):
+        if currents[k] < target:
+            continue
+        low, high = currents[k - 1], currents[k]
+        if low <= 0 or low >= target:
+            return None
+        share = (math.log(target) - math.log(low)) / (math.log(high) - math.log(low))
+        return voltages[k - 1] + share * (voltages[k] - voltages[k - 1])
+    return None
+
+
+# Read the values a log prints
+def read_log(text, return_code, names):
+    problems = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
+    if problems:
+        raise SimulationError("ngspice reports: " + " | ".join(problems[:3]))
+    if return_code != 0:
+        raise SimulationError(f"ngspice exited with code {return_code}")
+    printed = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            printed[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name.lower() not in printed:
+            raise SimulationError(f"{name} was not printed")
+        try:
+            value = float(printed[name.lower()])
+        except ValueError:
+            raise SimulationError(f"{name} printed as {printed[name.lower()]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} printed as {value}")
+        values[name] = value
+    return values
+
+
+# Input readers
+def display(path):
+    path = Path(path)
+    return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
+
+
+def field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise InputError(f"{where}: {key} is missing")
+    return table[key]
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InputError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def axis(table, key, where):
+    values = field(table, key, where)
+    if not isinstance(values, list) or not values:
+        raise InputError(f"{where}: {key} is empty or not a list")
+    values = [number(value, f"{where} {key}") for value in values]
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise InputError(f"{where}: {key} does not rise")
+    return values
+
+
+def shaped(values, sizes, where):
+    if not sizes:
+        return number(values, where)
+    if not isinstance(values, list) or len(values) != sizes[0]:
+        found = len(values) if isinstance(values, list) else "no list"
+        raise InputError(f"{where}: {found} entries where the axes give {sizes[0]}")
+    return [shaped(value, sizes[1:], where) for value in values]
+
+
+def grid_index(values, wanted, where):
+    found = [index for index, value in enumerate(values) if abs(value - wanted) <= GRID_MATCH_V]
+    if len(found) != 1:
+        raise InputError(f"{where}: {wanted:g} V is not on the grid")
+    return found[0]
+
+
+# Read one table at one temperature
+def table_at(data, key, temp, where):
+    where = f"{where} {key}"
+    table = field(data, key, where)
+    if field(table, "axes", where) != TABLE_AXES[key]:
+        raise InputError(f"{where}: axes are {table['axes']!r}, not {TABLE_AXES[key]!r}")
+    axes = [axis(table, name, where) for name in TABLE_AXES[key]]
+    values = shaped(field(table, "values", where), [len(values) for values in axes], f"{where} values")
+    found = [index for index, value in enumerate(axes[0]) if abs(value - temp) <= TEMP_MATCH_C]
+    if len(found) != 1:
+        raise InputError(f"{where}: no table at the corner's {temp:g} C")
+    return axes[1:], values[found[0]]
+
+
+# Read one corner
+def read_corner(name, data, where):
+    where = f"{where} corner {name}"
+    if not isinstance(data, dict):
+        raise InputError(f"{where}: not a table")
+    vdd = number(field(data, "vdd_v", where), f"{where} vdd_v")
+    temp = number(field(data, "corner_temp_c", where), f"{where} corner_temp_c")
+    if vdd <= 0:
+        raise InputError(f"{where}: vdd_v is not positive")
+
+    # Keep only the corner's own temperature, at which every check is made.
+    (vds, vgs), current = table_at(data, "id_a", temp, where)
+    _, capacitance = table_at(data, "cgg_f", temp, where)
+    (vth_vds,), vth = table_at(data, "vth_v", temp, where)
+    _, idsat = table_at(data, "idsat_a", temp, where)
+
+    # Find the grid points the checks read
+    for label, values in (("id_a vds_v", vds), ("id_a vgs_v", vgs), ("vth_v vds_v", vth_vds)):
+        grid_index(values, vdd, f"{where} {label}")
+    grid_index(vgs, 0.0, f"{where} id_a vgs_v")
+    grid_index(vth_vds, LOW_VDS_V, f"{where} vth_v vds_v")
+    return Corner(name, vdd, temp, vds, vgs, current, capacitance, vth_vds, vth, idsat)
+
+
+# Read one device file
+def read_device(path):
+    where = display(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{where} is garbled: {error}") from None
+
+    model = field(data, "model", where)
+    if not isinstance(model, str) or not model.startswith(MODEL_PREFIX):
+        raise InputError(f"{where}: model {model!r} is not a {MODEL_PREFIX} model")
+    width = number(field(data, "w_um", where), f"{where} w_um")
+    length = number(field(data, "l_um", where), f"{where} l_um")
+    pmos = field(data, "pmos", where)
+    if width <= 0 or length <= 0:
+        raise InputError(f"{where}: W or L is not positive")
+    if not isinstance(pmos, bool):
+        raise InputError(f"{where}: pmos is {pmos!r}, not true or false")
+
+    # Match the name to model and size
+    name = f"{model[len(MODEL_PREFIX):]}_w{width:g}_l{length:g}"
+    if path.stem != name:
+        raise InputError(f"{where} holds {name}")
+    if pmos != ("pfet" in model):
+        raise InputError(f"{where}: pmos is {pmos} for {model}")
+
+    corners = field(data, "corners", where)
+    if not isinstance(corners, dict) or not corners:
+        raise InputError(f"{where}: no corners")
+    corners = {corner: read_corner(corner, values, where) for corner, values in corners.items()}
+    return Device(name, model, width, length, pmos, corners)
+
+
+# Write the Idsat deck
+def deck_text(device, corner, models):
+    vdd = corner.vdd
+    # The PMOS runs with source and body at VDD and gate and drain at 0, not with the tables' negative
+    # voltages, so that a sign slip in the tables' bias cannot repeat here.
+    drain, gate, source = (0.0, 0.0, vdd) if device.pmos else (vdd, vdd, 0.0)
+    lines = [
+        f"* Idsat of {device.name} at {corner.name}, {corner.temp:g} C",
+        f".include {models}",
+        f".temp {corner.temp:g}",
+        f"vdrain supply 0 {drain:g}",
+        "vmeter supply drain 0",
+        f"vgate gate 0 {gate:g}",
+        f"vsource source 0 {source:g}",
+        f"vbody body 0 {source:g}",
+        f"xm drain gate source body {device.model} w={device.width_um:g} l={device.length_um:g}",
+        ".control",
+        "op",
+        "let current = i(vmeter)",
+        "print current",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# Run one deck
+def simulate(folder, deck, names):
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                                timeout=RUN_LIMIT_S)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran longer than {RUN_LIMIT_S} s") from None
+    return read_log(result.stdout, result.returncode, names)
+
+
+class Tally:
+    def __init__(self):
+        self.passed = 0
+        self.total = 0
+
+    def record(self, passed, line):
+        self.total += 1
+        self.passed += passed
+        print(line)
+
+
+def verdict(passed, word="within"):
+    return word if passed else "MISS"
+
+
+def label(device, corner):
+    return f"{device.name} {corner.name} {corner.temp:g} C"
+
+
+# Simulate Idsat again
+def check_idsat(device, corner, folder, tally):
+    name = f"{label(device, corner)} Idsat"
+    models = MODEL_DIR / f"{corner.name}.spice"
+    print(f"{label(device, corner)}: simulating Idsat at |VGS| = |VDS| = {corner.vdd:g} V")
+    try:
+        if not models.is_file():
+            raise SimulationError(f"{display(models)} is missing")
+        current = simulate(folder, deck_text(device, corner, models), ["current"])["current"]
+    except SimulationError as error:
+        tally.record(False, f"{name}: MISS, {error}")
+        return
+
+    # Check the direction through the meter as well, because a symmetric device gives the same |Id|
+    # with drain and source swapped.
+    second = abs(current)
+    direction = into_drain(current, device.pmos)
+    passed = direction and idsat_within(second, corner.idsat)
+    flow = "into" if current > 0 else "out of" if current < 0 else "at"
+    kind, expected = ("PMOS", "out of") if device.pmos else ("NMOS", "into")
+    note = "" if direction else f", but {kind} current flows {expected} the drain"
+    off = (second - corner.idsat) / corner.idsat * 100 if corner.idsat else math.inf
+    tally.record(passed, f"{name}: ngspice {second * 1e6:.4f} uA {flow} the drain, idsat_a {corner.idsat * 1e6:.4f} uA, "
+                         f"off {off:+.4f}%, bound {IDSAT_SHARE * 100:g}%{note}: {verdict(passed)}")
+
+
+# Rebuild Vth from the 50 mV grid
+def check_threshold(device, corner, tally):
+    target = device.threshold_current
+    column = corner.current[grid_index(corner.vds, corner.vdd, "id_a vds_v")]
+    table_vdd = corner.vth[grid_index(corner.vth_vds, corner.vdd, "vth_v vds_v")]
+    table_low = corner.vth[grid_index(corner.vth_vds, LOW_VDS_V, "vth_v vds_v")]
+
+    # Interpolate at VDD
+    name = f"{label(device, corner)} Vth at |VDS| {corner.vdd:g} V"
+    crossing = log_crossing(corner.vgs, column, target)
+    if crossing is None:
+        tally.record(False, f"{name}: MISS, id_a does not rise through {target * 1e9:.1f} nA between two grid points")
+    else:
+        passed = vth_within(crossing, table_vdd)
+        tally.record(passed, f"{name}: from id_a {crossing:.4f} V, vth_v {table_vdd:.4f} V, "
+                             f"off {(crossing - table_vdd) * 1e3:+.2f} mV, bound {VTH_BOUND_V * 1e3:g} mV: "
+                             f"{verdict(passed)}")
+
+    # Compare low and high VDS
+    passed = lowered(table_low, table_vdd)
+    tally.record(passed, f"{label(device, corner)} drain-induced lowering: vth_v {table_low:.4f} V at |VDS| "
+                         f"{LOW_VDS_V:g} V, {table_vdd:.4f} V at {corner.vdd:g} V: {verdict(passed, 'lower at VDD')}")
+
+
+# Check the shape of the tables
+def check_shape(device, corner, tally):
+    # Bound the off current
+    name = label(device, corner)
+    off_column = grid_index(corner.vgs, 0.0, "id_a vgs_v")
+    largest = max(row[off_column] for row in corner.current)
+    passed = leakage_within(largest, corner.idsat)
+    tally.record(passed, f"{name} off current: largest id_a at VGS 0 {largest:.3e} A, {LEAKAGE_SHARE:g} Idsat "
+                         f"{LEAKAGE_SHARE * corner.idsat:.3e} A: {verdict(passed, 'below')}")
+
+    # Follow Id along VGS
+    column = corner.current[grid_index(corner.vds, corner.vdd, "id_a vds_v")]
+    steps = [high - low for low, high in zip(column, column[1:])]
+    smallest = min(range(len(steps)), key=steps.__getitem__)
+    passed = rising(column, LEAKAGE_SHARE * corner.idsat)
+    tally.record(passed, f"{name} id_a along VGS at |VDS| {corner.vdd:g} V: smallest step {steps[smallest]:.3e} A "
+                         f"from VGS {corner.vgs[smallest]:g} to {corner.vgs[smallest + 1]:g} V: "
+                         f"{verdict(passed, 'rising above the leakage floor')}")
+
+    # Check the sign of Cgg
+    values = [value for row in corner.capacitance for value in row]
+    passed = positive(values)
+    tally.record(passed, f"{name} cgg_f: smallest {min(values):.3e} F: {verdict(passed, 'positive')}")
+
+
+# Pick one device of a kind
+def first_device(devices, pmos):
+    for device in devices:
+        if device.pmos == pmos and SIMULATED_CORNER in device.corners:
+            return device
+    return None
+
+
+# Check every device file
+def compare():
+    started = time.monotonic()
+    paths = sorted(DEVICE_DIR.glob("*.json"))
+    print(f"{display(DEVICE_DIR)}: {len(paths)} device files")
+    if not paths:
+        print("device check: no device file")
+        print("device check: 0 of 0 within bounds")
+        return 1
+    tally = Tally()
+
+    # Read every file
+    devices = []
+    for path in paths:
+        try:
+            device = read_device(path)
+        except InputError as error:
+            tally.record(False, f"{error}: MISS")
+            continue
+        devices.append(device)
+        print(f"{device.name}: read corners {', '.join(device.corners)}")
+
+    # Check shapes
+    for device in devices:
+        for corner in device.corners.values():
+            check_shape(device, corner, tally)
+
+    # Check thresholds and Idsat
+    try:
+        spiceinit = (REPOSITORY / "decks" / "spiceinit").read_text()
+    except OSError as error:
+        spiceinit = None
+        tally.record(False, f"decks/spiceinit: MISS, cannot read it: {error}")
+    with tempfile.TemporaryDirectory(prefix="device_check_") as scratch:
+        folder = Path(scratch)
+        for pmos in (False, True):
+            device = first_device(devices, pmos)
+            if device is None:
+                tally.record(False, f"no {'PMOS' if pmos else 'NMOS'} device file with a {SIMULATED_CORNER} corner: MISS")
+                continue
+            corner = device.corners[SIMULATED_CORNER]
+            check_threshold(device, corner, tally)
+            if spiceinit is not None:
+                (folder / ".spiceinit").write_text(spiceinit)
+                check_idsat(device, corner, folder, tally)
+
+    print(f"finished in {time.monotonic() - started:.1f} s")
+    print(f"device check: {tally.passed} of {tally.total} within bounds")
+    return 0 if tally.total and tally.passed == tally.total else 1
+
+
+# Check interpolation, log reader and bounds
+def self_test():
+    results = []
+
+    def check(label, passed):
+        results.append(passed)
+        print(f"self-test {label}: {'pass' if passed else 'FAIL'}")
+
+    def refused(text, return_code, names):
+        try:
+            read_log(text, return_code, names)
+        except SimulationError as error:
+            print(f"  refused: {error}")
+            return True
+        return False
+
+    # Cross a made-up exponential
+    slope_v = 0.09
+    start_a = 1e-12
+    target_a = 280e-9
+    exact = slope_v * math.log(target_a / start_a)
+    voltages = [k * 0.05 for k in range(37)]
+    currents = [start_a * math.exp(voltage / slope_v) for voltage in voltages]
+    estimate = log_crossing(voltages, currents, target_a)
+    print(f"  exponential: crossing {estimate:.9f} V, exact {exact:.9f} V")
+    check("exponential crossing is exact", abs(estimate - exact) < 1e-9)
+    check("crossing on a grid point is that point",
+          abs(log_crossing(voltages, currents, currents[14]) - voltages[14]) < 1e-12)
+    check("curve above the target at the first point has no crossing",
+          log_crossing(voltages, currents, currents[0] / 2) is None)
+    check("curve below the target throughout has no crossing",
+          log_crossing(voltages, currents, currents[-1] * 2) is None)
+    check("zero current at the lower bracket point has no crossing",
+          log_crossing([0.0, 0.05, 0.1], [1e-12, 0.0, 1e-6], 1e-8) is None)
+
+    # Read a canned ngspice log
+    canned = "\n".join([
+        "Note: Compatibility modes selected: hs a",
+        "Circuit: * Idsat of nfet_01v8_w0.42_l0.15 at tt, 25 C",
+        "option SCALE: Scale is set to 1e-06 for instance and model parameters",
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "No. of Data Rows : 1",
+        "current = 1.8541234567e-04",
+        "Note: Simulation executed from .control section",
+    ])
+    check("value line is taken", read_log(canned, 0, ["current"]) == {"current": 1.8541234567e-04})
+    check("Error: line fails", refused(canned + "\nError: no such vector current", 0, ["current"]))
+    for line in ("op simulation failed!", "could not find a valid modelname", "Error: circuit not parsed."):
+        check(f"{line!r} fails", refused(canned + "\n" + line, 0, ["current"]))
+    check("non-zero exit fails", refused(canned, 1, ["current"]))
+    check("missing value fails", refused(canned, 0, ["charge"]))
+    check("value that is not a number fails", refused("current = nan", 0, ["current"]))
+
+    # Test the bounds either side
+    cases = [
+        ("Idsat 0.5% above", idsat_within(1.00499e-4, 1e-4), True),
+        ("Idsat 0.5% above, past", idsat_within(1.00501e-4, 1e-4), False),
+        ("Idsat 0.5% below", idsat_within(0.99501e-4, 1e-4), True),
+        ("Idsat 0.5% below, past", idsat_within(0.99499e-4, 1e-4), False),
+        ("Vth 5 mV above", vth_within(0.6049, 0.6), True),
+        ("Vth 5 mV above, past", vth_within(0.6051, 0.6), False),
+        ("Vth 5 mV below", vth_within(0.5951, 0.6), True),
+        ("Vth 5 mV below, past", vth_within(0.5949, 0.6), False),
+        ("Vth 0.1 mV higher at low VDS", lowered(0.6001, 0.6), True),
+        ("Vth equal at low VDS", lowered(0.6, 0.6), False),
+        ("Vth 0.1 mV lower at low VDS", lowered(0.5999, 0.6), False),
+        ("NMOS current into the drain", into_drain(1e-4, False), True),
+        ("NMOS current out of the drain", into_drain(-1e-4, False), False),
+        ("PMOS current out of the drain", into_drain(-1e-4, True), True),
+        ("PMOS current into the drain", into_drain(1e-4, True), False),
+        ("off current just below 1e-6 Idsat", leakage_within(0.99e-10, 1e-4), True),
+        ("off current just above 1e-6 Idsat", leakage_within(1.01e-10, 1e-4), False),
+        ("Id rising at every step", rising([1e-12, 2e-12, 1e-9, 1e-4], 1e-10), True),
+        ("Id falling below the floor", rising([2e-12, 1e-12, 1e-9, 1e-4], 1e-10), True),
+        ("Id flat above the floor", rising([1e-12, 1e-9, 1e-9, 1e-4], 1e-10), False),
+        ("Id falling above the floor", rising([1e-12, 2e-9, 1e-9, 1e-4], 1e-10), False),
+        ("Id ending below its start", rising([2e-12, 1e-12, 1e-12, 1e-12], 1e-10), False),
+        ("Cgg smallest 1e-20 F", positive([1e-20, 2e-16]), True),
+        ("Cgg with a zero", positive([0.0, 2e-16]), False),
+        ("Cgg with a negative", positive([-1e-20, 2e-16]), False),
+    ]
+    for name, judged, expected in cases:
+        check(f"{name} {'within' if expected else 'misses'}", judged == expected)
+
+    print(f"self-test: {sum(results)} of {len(results)} checks pass")
+    return 0 if all(results) else 1
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser(description="Check the device tables in build/devices against ngspice and themselves.")
+    parser.add_argument("--self-test", action="store_true",
+                        help="check the interpolation, the log reader and the bounds without ngspice, then exit")
+    arguments = parser.parse_args()
+
+    if arguments.self_test:
+        return self_test()
+    return compare()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,7 @@ The stages run in this order, and `run` runs all of them. Each stage reads what 
 | Stage | Writes |
 |---|---|
 | netlists | build/netlists/CELL.spice (from `signoff extract`, parasitics "c"), build/inventory.json (every device type, W and L) |
-| devices | build/devices/TYPE_wW_lL.json: sigma(Vth) from 2,000 instances under the kit's mismatch models, and the change of Vth per volt of delvto |
+| devices | build/devices/TYPE_wW_lL.json, one file per device type and size: Id and Cgg over VGS and VDS (0 to VDD in 50 mV steps) at -40, 25 and 100 C, the constant-current Vth over VDS and temperature, Idsat, and at the sigma corners sigma(Vth) and sigma(Idsat) from 2,000 instances under the kit's mismatch models; build/reports/devices.md |
 | arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
 | tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance |
 | sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point |
@@ -30,7 +30,13 @@ The stages run in this order, and `run` runs all of them. Each stage reads what 
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
 
-A scope file (scopes/*.toml) names the cells, corners and variation profile. Each cell's slew and load axes are in config/cells/CELL.toml, and the kit's paths, corners and supply pins are in config/kit.toml.
+A scope file (scopes/*.toml) names the cells, corners and variation profile, and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`) and the corners of the mismatch decks (`sigma_corners`). The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+
+You can read any device table at a point of your choice. Lookup is multilinear over the table's axes, and a point outside a table is an error that names the axis:
+
+    build/cmake/etch-sigma device-lookup nfet_01v8_w0.42_l0.15 tt id_a temp_c=30 vds_v=1.2 vgs_v=0.93
+
+The quantities are `id_a` and `cgg_f` (axes temp_c, vds_v, vgs_v), `vth_v` (temp_c, vds_v) and `idsat_a` (temp_c), in SI units, with PMOS values as magnitudes. Each cell's slew and load axes are in config/cells/CELL.toml, and the kit's paths, corners and supply pins are in config/kit.toml.
 
 ## Sign-off
 

@@ -4,11 +4,24 @@ etch-sigma gives every timing arc a mean delay and transition table and an LVF s
 
 Only threshold mismatch enters the sigma tables at present.
 
+## Device tables
+
+The devices stage sweeps every device type and size of the six extracted netlists alone, with its own DC sources, at each device corner and at -40, 25 and 100 C (the corners' own temperatures are among them). NMOS is swept with positive gate and drain voltages and PMOS with negative ones, with source and body at 0 V, and every PMOS value is stored as a magnitude.
+
+| Quantity | Axes | How it is measured |
+|---|---|---|
+| id_a | temp_c, vds_v, vgs_v | one two-source DC sweep, 0 to VDD in 50 mV steps on both terminals |
+| cgg_f | temp_c, vds_v, vgs_v | the operating point's @m[cgg], saved during the same sweep |
+| vth_v | temp_c, vds_v | the constant-current threshold (Id = 100 nA W/L) at each VDS above 0, from a 2 mV gate sweep |
+| idsat_a | temp_c | Id at VGS = VDS = VDD |
+
+A sweep whose point count is not the grid's, or whose Idsat is not positive, stops the run, because either means that a source or terminal is wrong. Lookup (`etch-sigma device-lookup`) interpolates multilinearly over the table's axes. Every axis must be strictly increasing, a point outside any axis is an error that names the axis and value, and the top end of each axis lies inside the table.
+
 ## Threshold mismatch of a device
 
 sigma(Vth) is measured for every device type and size in the inventory (build/inventory.json) at every corner of the scope, from the kit's own statistical models. The devices stage runs 8 decks of 250 instances each (2,000 instances in all, seeds 1 to 8) under the mismatch section of the kit's model library (`tt_mm` at tt, which sets MC_MM_SWITCH = 1).
 
-The threshold of each instance is its constant-current Vth, the gate voltage at which the drain current reaches 100 nA × W/L with |VDS| = VDD. It is read from a DC sweep of the gate in 2 mV steps at the corner's temperature. PMOS thresholds are stored as magnitudes. sigma(Vth) is the sample standard deviation of the 2,000 values. A spread of zero stops the run with an error, because it means that the mismatch models did not vary the device.
+The threshold of each instance is its constant-current Vth, the gate voltage at which the drain current reaches 100 nA × W/L with |VDS| = VDD. It is read from a DC sweep of the gate in 2 mV steps at the corner's temperature. PMOS thresholds are stored as magnitudes. sigma(Vth) is the sample standard deviation of the 2,000 values. The same sweeps give each instance's Idsat at |VGS| = |VDS| = VDD, and sigma(Idsat) is their standard deviation. A spread of zero stops the run with an error, because it means that the mismatch models did not vary the device.
 
 The threshold is measured rather than taken from each instance's delvto draw because not every model carries its mismatch in delvto. special_nfet_01v8, which the latch uses, varies vth0, voff and toxe of its model card, and its delvto stays at the nominal value in every instance.
 

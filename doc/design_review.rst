@@ -18,7 +18,7 @@ The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the rev
      - A point whose netlist fails to parse (a width stepped below the model's smallest bin) lets the next measure read the previous plot, and ngspice still exits 0, so a stale value could be cached as a good result. The cache key also took the first line of ``ngspice -v``, which holds only asterisks.
      - high
      - Every point of every generated deck starts with ``destroy all`` (``arc_job`` in src/tables.cpp, the truth table in src/arcs.cpp). Any error line in the log fails the whole job, and nothing of that job is cached (``log_errors`` and ``Pool::run`` in src/pool.cpp). The key takes the ``ngspice -v`` line that names ngspice (``ngspice_version_line``). Width perturbations are not built yet.
-     - ``PoolTest.WidthBelowTheBinFailsUncached``, ``PoolTest.VersionLineAndSpiceinitChangeTheKey``, ``PoolLog.ErrorLinesAreFound``, ``PoolLog.CleanLogHasNoErrors`` (tests/unit/test_pool.cpp). Width steps: ``plan:stage:regression``.
+     - ``PoolTest.WidthBelowTheBinFailsUncached``, ``PoolTest.VersionLineAndSpiceinitChangeTheKey``, ``PoolLog.ErrorLinesAreFound``, ``PoolLog.CleanLogHasNoErrors`` (tests/unit/test_pool.cpp). Width steps stay inside the bin that ngspice binds (src/bins.cpp, ``ModelBin.*``, ``WidthRoom.*`` and ``ModelBinKit.WidthsAtAndInsideTheirBins`` in tests/unit/test_bins.cpp).
    * - DR2
      - The spatial bench adds a correlated draw as large as the mismatch on top of the kit's own draw, while the model scales the slopes by the mismatch alone, so a correct build would disagree with its bench by about a factor of sqrt 2.
      - high
@@ -42,8 +42,8 @@ The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the rev
    * - DR6
      - A nominal run repeats to the last printed digit, so a noise floor taken from repeated runs is zero, and every parameter is judged, including those whose change is lost in the integration error.
      - high
-     - Slope gate not built yet. Sensitivity decks integrate more tightly than the table decks (gear, reltol 1e-5, trtol 0.15, longest step a twentieth of each point's window; on an isobufsrc_1 SLEEP to X deck of 78 points this changed no slope by more than 0.005 ps against a fiftieth, and ran 1.5 times faster).
-     - ``plan:stage:slope-gate``
+     - The regression stage compares symmetric slopes, takes the floor from the measure's printed resolution and from the spread of runs at plus and minus 0.01 sigma under two time-step limits, judges a parameter only when its change at 2 sigma is at least 60 floors, and lists the others by name with their change (src/regression.cpp, src/contributions.cpp). Sensitivity decks integrate more tightly than the table decks (reltol 1e-5 against 1e-4), and the regression decks more tightly still (trtol 0.03).
+     - ``FitRegression.*``, ``SlopeGate.*``, ``NoiseFloor.*`` (tests/unit/test_regression.cpp), and the regression stage in every CI run, which fails on a miss.
    * - DR7
      - A race row near P = 5% with 1,000 trials sits 2.2 binomial sigmas inside its 30% bound, so a correct model would fail about one such row in twenty, and with a fixed seed the same rows would fail on every run.
      - medium
@@ -94,7 +94,7 @@ Notes
 -----
 
 DR1
-   ``PoolTest.WidthBelowTheBinFailsUncached`` runs a deck whose second point steps an nfet_01v8 from 0.42 um to 0.40 um with ``alterparam`` and ``reset``, below the model's smallest bin at L = 0.15 um. The same deck at 0.42 um passes and is cached. The stepped deck must fail on an error line, its kept log must hold "could not find a valid modelname", and it must add no cache entry. The test needs PDK_ROOT, which the set-up script requires. Width perturbations, with each step kept inside the device's bin, come with ``plan:stage:regression``.
+   ``PoolTest.WidthBelowTheBinFailsUncached`` runs a deck whose second point steps an nfet_01v8 from 0.42 um to 0.40 um with ``alterparam`` and ``reset``, below the model's smallest bin at L = 0.15 um. The same deck at 0.42 um passes and is cached. The stepped deck must fail on an error line, its kept log must hold "could not find a valid modelname", and it must add no cache entry. The test needs PDK_ROOT, which the set-up script requires. The regression stage reads each device's bins from the model cards. ngspice 45 binds a size within 1 nm of either end of a card to that card and, where two cards hold it, to the one defined last, so pfet_01v8_hvt at 1 um sits at the top of its bin and is stepped downward only, while nfet_01v8 and pfet_01v8_hvt at 0.42 um are stepped upward only.
 
 DR3
    special_nfet_01v8 occurs in no cell of the current scope, whose two cells use nfet_01v8 and pfet_01v8_hvt only, so its sigma(Vth) has not been measured yet. It will be measured with the latch.
@@ -103,6 +103,8 @@ DR5
    The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 15 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 6 for faults and 4 for the own checks, 52 in all. The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
 
 DR6
+   In the regression decks the step sequence is set by the truncation error, not by the longest step. Runs at plus and minus 0.01 sigma with 20 and with 40 steps over the window printed the same seven digits, so a floor taken from them was the printed resolution alone, and parameters whose change was lost in the integration error were judged (95 misses on the CI scope). The second time-step limit of the noise runs therefore halves the truncation tolerance (trtol 0.015 against 0.03), and the floor is the spread of the four runs. With only a linear column the fit then still missed on 14 parameter and point pairs whose response is cubic over 2 sigma (worst 9.8%, vth:X7 of lpflow_inputiso1n_1, A to X fall at 1.5 ns slew), so each parameter stepped both ways has a k^3 column beside its linear one.
+
    The architecture asks for a 1 ps longest step in sensitivity decks. One 81-point table deck run at a fixed 1 ps step took 30 s, and the table settings (gear, reltol 1e-4, longest step a twentieth of the window) agreed with it within 0.2% on every delay and transition of that deck. The sensitivity decks use the tighter settings given in the DR6 row instead of the 1 ps step.
 
 DR9

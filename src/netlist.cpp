@@ -72,7 +72,10 @@ Netlist read_netlist(const fs::path& path) {
             netlist.devices.push_back(device);
         } else if (card[0] == 'c') {
             if (words.size() != 4) throw Error(where + ": capacitor line is not 'C n1 n2 value'");
-            netlist.wiring_f += parse_spice_number(words[3], where + " capacitance");
+            double farads = parse_spice_number(words[3], where + " capacitance");
+            netlist.wiring_f += farads;
+            netlist.node_wiring_f[words[1]] += farads;
+            netlist.node_wiring_f[words[2]] += farads;
         } else {
             throw Error(where + ": unexpected element " + words[0]);
         }

@@ -20,6 +20,7 @@ struct Netlist {
     std::vector<std::string> ports;
     std::vector<Device> devices;
     double wiring_f = 0;  // sum of the extracted coupling capacitors
+    std::map<std::string, double> node_wiring_f;  // extracted capacitance touching each net
 };
 
 Netlist read_netlist(const fs::path& path);

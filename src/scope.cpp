@@ -89,6 +89,10 @@ Profile load_profile(const fs::path& file) {
     profile.correlated_ratio = table["correlated_ratio"].value_or(-1.0);
     profile.lambda_um = table["lambda_um"].value_or(0.0);
     if (profile.correlated_ratio < 0) throw Error(file.string() + ": correlated_ratio is required");
+    profile.load_sigma_rel = table["load_sigma_rel"].value_or(-1.0);
+    profile.load_sigma_source = table["load_sigma_source"].value_or(std::string());
+    if (!(profile.load_sigma_rel > 0) || profile.load_sigma_source.empty())
+        throw Error(file.string() + ": load_sigma_rel must be positive and load_sigma_source must name where it comes from");
     if (profile.correlated_ratio > 0)
         throw Error(file.string() + ": a correlated component is not built yet; only the kit profile (ratio 0) runs");
     return profile;

@@ -28,6 +28,8 @@ struct Profile {
     std::string name;
     double correlated_ratio = 0;  // c / m
     double lambda_um = 0;         // 0 for none
+    double load_sigma_rel = 0;    // sigma of a node's extracted capacitance, as a share of it
+    std::string load_sigma_source;
 };
 
 struct Context {

@@ -69,9 +69,25 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
     double low = vdd * (spec.output_rise ? t.slew_lower_rise : t.slew_lower_fall) / 100;
     double high = vdd * (spec.output_rise ? t.slew_upper_rise : t.slew_upper_fall) / 100;
     std::string in_dir = in_rise ? "rise=1" : "fall=1", out_dir = spec.output_rise ? "rise=1" : "fall=1";
+    std::map<std::string, double> current = spec.parameter_values;
     for (const auto& point : points) {
         double ramp = point.slew_ns / slew_share;
-        body += "* point " + point.tag + "\ndestroy all\n";
+        body += "* point " + point.tag + "\n";
+
+        // Parameters change the netlist, so they go first: reset drops every earlier alter. Reset runs only when the
+        // parameters differ from the previous point's, because it costs as much as a short transient.
+        std::map<std::string, double> wanted = spec.parameter_values;
+        for (const auto& [parameter, value] : point.parameters) {
+            if (!spec.parameter_values.count(parameter)) throw Error(name + ": no netlist parameter " + parameter);
+            wanted[parameter] = value;
+        }
+        if (wanted != current) {
+            for (const auto& [parameter, value] : wanted)
+                if (current.at(parameter) != value) body += "alterparam " + parameter + " = " + format_g(value, 12) + "\n";
+            body += "reset\n";
+            current = wanted;
+        }
+        body += "destroy all\n";
         body += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
                 " " + format_g(delay_start_ns) + "n " + format_g(ramp) + "n " + format_g(ramp) + "n 1 2 ]\n";
         body += "alter cload = " + format_g(point.load_pf) + "p\n";
@@ -79,6 +95,8 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
             body += "let dvp = " + nominal_names[device] + " + " + format_g(point.perturbation.delta_v) + "\n";
             body += "alter @" + device + "[delvto] = $&dvp\n";
         }
+        for (const auto& change : point.alters) body += "alter " + change.target + " = " + format_g(change.value, 12) + "\n";
+        if (point.trtol > 0) body += "option trtol=" + format_g(point.trtol) + "\n";
         double longest = point.stop_ns / spec.steps;
         body += "tran " + format_g(longest / 10) + "n " + format_g(point.stop_ns) + "n 0 " + format_g(longest) + "n\n";
         std::string d = "d_" + point.tag, tr = "t_" + point.tag;
@@ -100,6 +118,11 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
         }
         for (const auto& device : point.perturbation.devices)
             body += "alter @" + device + "[delvto] = $&" + nominal_names[device] + "\n";
+        for (const auto& change : point.alters) body += "alter " + change.target + " = " + format_g(change.nominal, 12) + "\n";
+        if (point.trtol > 0) {
+            if (!(spec.trtol > 0)) throw Error(name + ": a point sets trtol but the deck names none to return to");
+            body += "option trtol=" + format_g(spec.trtol) + "\n";
+        }
     }
     values["from"] = arc.from;
     values["to"] = arc.to;
@@ -110,6 +133,7 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
     values["options"] = spec.options;
     values["nominal"] = trim(nominal);
     values["points"] = trim(body);
+    if (!spec.netlist.empty()) values["netlist"] = fs::absolute(spec.netlist).string();
     job.deck = fill_template(read_text("decks/arc.sp"), values);
     return job;
 }

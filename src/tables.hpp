@@ -23,6 +23,15 @@ struct DeckPoint {
     double stop_ns = 0;
     Perturbation perturbation;
     bool charge = false;  // also integrate the input pin's current
+    // Netlist parameters set by alterparam and reset; a point without them returns the netlist to nominal
+    std::vector<std::pair<std::string, double>> parameters;
+    // Instance values set by alter for this point only: target such as @c.xdut.cadd_x[capacitance], value, nominal
+    struct Alter {
+        std::string target;
+        double value = 0, nominal = 0;
+    };
+    std::vector<Alter> alters;
+    double trtol = 0;     // the deck's truncation tolerance when 0
 };
 
 struct ArcDeck {
@@ -32,6 +41,10 @@ struct ArcDeck {
     bool output_rise = true;
     int steps = 20;       // the longest time step is the point's window over this count
     std::string options;  // .option line, part of the deck text
+    // A parameterised copy of the netlist in place of the extracted one, with its parameters' nominal values
+    fs::path netlist;
+    std::map<std::string, double> parameter_values;
+    double trtol = 0;     // the truncation tolerance in options, restored after a point that changes it
 };
 
 // Input edge that gives the requested output edge under a side state

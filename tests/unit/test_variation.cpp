@@ -2,6 +2,7 @@
 #include "sensitivity.hpp"
 
 #include <cmath>
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
@@ -86,6 +87,34 @@ TEST(DeviceClasses, WidthOrGateSeparate) {
     Netlist gate;
     gate.devices = {nfet("X0", "X", "A", "VGND", 0.65), nfet("X1", "X", "SLEEP", "VGND", 0.65)};
     EXPECT_EQ(device_classes(gate).size(), 2u);
+}
+
+}  // namespace
+}  // namespace etch
+
+namespace etch {
+namespace {
+
+// A missing or garbled sensitivity file stops the sigma stage
+TEST(SigmaStage, MissingOrGarbledSensitivityFails) {
+    Context context;
+    context.build = fs::temp_directory_path() / ("etch_sigma_stage_" + std::to_string(::getpid()));
+    context.scope.cells = {"nokit_cell"};
+    context.scope.corners = {"tt"};
+    context.profile.name = "kit_mismatch";
+    EXPECT_THROW(stage_sigma(context), Error);
+
+    write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", "{\"cell\": \"nokit_cell\", \"classes\": [");
+    EXPECT_THROW(stage_sigma(context), Error);
+
+    write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", "{\"cell\": \"nokit_cell\", \"arcs\": []}");
+    try {
+        stage_sigma(context);
+        ADD_FAILURE() << "a sensitivity file without classes passed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("garbled"), std::string::npos) << error.what();
+    }
+    fs::remove_all(context.build);
 }
 
 }  // namespace

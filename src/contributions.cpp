@@ -1,0 +1,401 @@
+// Standardised regression of every arc on Vth, Idsat and node load
+#include "contributions.hpp"
+
+#include "bins.hpp"
+#include "devices.hpp"
+#include "regression.hpp"
+#include "sensitivity.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <regex>
+#include <sstream>
+
+namespace etch {
+
+namespace {
+
+struct Parameter {
+    std::string name;  // vth:X3, idsat:X3, load:a_74_47
+    std::string kind;
+    std::string device;  // inner BSIM4 name, for vth
+    double delvto_per_sigma = 0;
+    std::string netlist_parameter;  // w_x3 or c_a_74_47
+    double nominal = 0, per_sigma = 0;
+    bool one_sided = false;
+    double direction = 1;  // a one-sided parameter steps this way: +1 up, -1 down
+    std::string about;
+};
+
+const std::vector<double> fit_levels = {-2, -1, 1, 2};
+const std::vector<double> unseen_levels = {-1.5, -0.5, 0.5, 1.5};
+const double noise_level = 0.01;
+const int regression_steps = 20;
+// A tighter truncation tolerance than the sensitivity decks', because the unseen-level slopes are small differences.
+// The step sequence follows the truncation error rather than the longest step here, so the noise runs repeat the
+// perturbation under a second time-step limit set by half this tolerance.
+const double regression_trtol = 0.03;
+const double noise_trtol = 0.015;
+const char* regression_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.03";
+
+std::string parameter_name(const std::string& prefix, const std::string& net) {
+    std::string out = prefix;
+    for (char c : lower(net)) out += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
+    return out;
+}
+
+std::vector<double> levels_of(const Parameter& parameter, const std::vector<double>& levels) {
+    std::vector<double> out;
+    for (double k : levels)
+        if (!parameter.one_sided || k > 0) out.push_back(k);
+    return out;
+}
+
+// Perturbation of one parameter by k sigma on a base point
+DeckPoint perturbed(const DeckPoint& base, const Parameter& parameter, double k, const std::string& tag) {
+    k *= parameter.direction;
+    DeckPoint point = base;
+    point.tag = tag;
+    if (parameter.kind == "vth") {
+        point.perturbation.devices = {parameter.device};
+        point.perturbation.delta_v = k * parameter.delvto_per_sigma;
+    } else if (parameter.kind == "load") {
+        point.alters = {{parameter.netlist_parameter, parameter.nominal + k * parameter.per_sigma, parameter.nominal}};
+    } else {
+        point.parameters = {{parameter.netlist_parameter, parameter.nominal + k * parameter.per_sigma}};
+    }
+    return point;
+}
+
+std::vector<Parameter> cell_parameters(const Context& context, const std::string& cell, const std::string& corner,
+                                       const std::map<std::string, double>& defaults,
+                                       const std::map<std::string, std::string>& loads) {
+    Netlist netlist = context.netlist(cell);
+    std::vector<Parameter> parameters;
+    auto classes = device_classes(netlist);
+    fs::path cards = context.models_path(corner, false);
+
+    // Threshold and drive of one device of each class
+    for (const auto& item : classes) {
+        const Device* device = nullptr;
+        for (const auto& candidate : netlist.devices)
+            if (candidate.name == item.name) device = &candidate;
+        Parameter vth;
+        vth.name = "vth:" + item.name;
+        vth.kind = "vth";
+        vth.device = device->inner("xdut");
+        vth.delvto_per_sigma = delvto_step(context, item.size, corner);
+        vth.about = "delvto " + format_g(vth.delvto_per_sigma * 1e3, 4) + " mV per sigma";
+        parameters.push_back(vth);
+
+        json file = read_json(context.build / "devices" / (item.size.id() + ".json"));
+        double sigma_idsat = 0, mean_idsat = 0;
+        try {
+            sigma_idsat = file.at("corners").at(corner).at("sigma_idsat_a").get<double>();
+            mean_idsat = file.at("corners").at(corner).at("mean_idsat_a").get<double>();
+        } catch (const json::exception&) {
+            throw Error("build/devices/" + item.size.id() + ".json has no sigma(Idsat) at " + corner);
+        }
+        // Idsat is taken as proportional to W, which the device tables bear out within a few percent
+        Parameter idsat;
+        idsat.name = "idsat:" + item.name;
+        idsat.kind = "idsat";
+        idsat.netlist_parameter = parameter_name("w_", item.name);
+        idsat.nominal = defaults.at(idsat.netlist_parameter);
+        idsat.per_sigma = idsat.nominal * sigma_idsat / mean_idsat;
+        ModelBin bin = model_bin(cards, item.size.model, item.size.w_um, item.size.l_um);
+        WidthRoom room = width_room(bin, idsat.nominal, 2 * idsat.per_sigma);
+        if (!room.up && !room.down)
+            throw Error(cell + " " + item.name + ": a 2 sigma width step leaves model card " + bin.card + " in both directions");
+        idsat.one_sided = !(room.up && room.down);
+        idsat.direction = room.up ? 1 : -1;
+        idsat.about = "W " + format_g(idsat.nominal, 4) + " um, " + format_g(idsat.per_sigma * 1e3, 4) + " nm per sigma, card " +
+                      bin.card + " (" + format_g(bin.wmin_um, 4) + " to " + format_g(bin.wmax_um, 4) + " um)" +
+                      (idsat.one_sided ? (room.up ? ", stepped upward only" : ", stepped downward only") : "");
+        parameters.push_back(idsat);
+    }
+
+    // Load of each net with extracted capacitance, through its added capacitor
+    for (const auto& [net, farads] : netlist.node_wiring_f) {
+        std::string element = loads.count(net) ? loads.at(net) : "";
+        if (element.empty()) continue;
+        Parameter load;
+        load.name = "load:" + net;
+        load.kind = "load";
+        load.netlist_parameter = "@c.xdut." + lower(element) + "[capacitance]";
+        load.nominal = 0;
+        load.per_sigma = context.profile.load_sigma_rel * farads;
+        load.about = format_g(farads * 1e15, 4) + " fF extracted, " + format_g(load.per_sigma * 1e18, 4) + " aF per sigma";
+        parameters.push_back(load);
+    }
+    return parameters;
+}
+
+}  // namespace
+
+void write_contribution_report(const Context& context) {
+    std::string commit = trim(run_command("git rev-parse --short HEAD 2>/dev/null").output);
+    if (!trim(run_command("git status --porcelain --untracked-files=no 2>/dev/null").output).empty()) commit += " with uncommitted changes";
+    std::ostringstream out;
+    out << "# Contributions\n\nMade by `etch-sigma regression --scope " << context.scope.file.string() << "` on commit " << commit
+        << ". For each arc, every transistor's Vth and Idsat and every loaded net's capacitance was stepped alone by plus and minus "
+           "1 and 2 sigma, and the standardised regression of the thesis \"Relationship between manufacturing variation and error "
+           "rate in a time-domain minimum-distance search associative memory\", section 3.1.2, was fitted to the delay. The "
+           "contribution ratio is a parameter's share of the sum of absolute standardised coefficients; the Vth share is the "
+           "transistor's share of the arc's delay variance under the kit profile (sigma.json). Both are shown at the middle grid "
+           "point. A parameter whose change at 2 sigma is under 60 times its noise floor is not judged and has no ratio. "
+           "The load sigma comes from " << context.profile.load_sigma_source << ".\n";
+    for (const auto& cell : context.scope.cells)
+        for (const auto& corner : context.scope.corners) {
+            json regression = read_json(context.corner_dir(cell, corner) / "regression.json");
+            json sigma = read_json(context.corner_dir(cell, corner) / "sigma.json");
+            for (const auto& [index, arc] : regression.at("arcs").items()) {
+                for (const auto& [edge, points] : arc.at("edges").items()) {
+                    // Vth shares at the middle point, from the sigma stage
+                    std::map<std::string, double> shares;
+                    for (const auto& sigma_arc : sigma.at("arcs"))
+                        if (sigma_arc.at("from") == arc.at("from") && sigma_arc.at("to") == arc.at("to"))
+                            for (const auto& share : sigma_arc.at("edges").at(edge).at("delay_shares_at_middle"))
+                                shares[share.at("device").get<std::string>()] = share.at("share").get<double>();
+                    const json* middle_point = nullptr;
+                    double worst = 0;
+                    std::string worst_name;
+                    for (const auto& point : points) {
+                        if (point.at("slew_index") == points.back().at("slew_index") && point.at("load_index") == points.back().at("load_index"))
+                            middle_point = &point;
+                        for (const auto& measure : {"delay", "transition"})
+                            for (const auto& parameter : point.at(measure).at("parameters"))
+                                for (const auto& check : parameter.at("unseen"))
+                                    if (check.at("error").get<double>() >= worst) {
+                                        worst = check.at("error").get<double>();
+                                        worst_name = parameter.at("name").get<std::string>() + " " + measure;
+                                    }
+                    }
+                    out << "\n## " << cell << " " << corner << ", " << arc.at("from").get<std::string>() << " to "
+                        << arc.at("to").get<std::string>() << " " << edge << "\n\n";
+                    out << "Worst unseen-level slope error over the five points and both measures: " << format_g(worst * 100, 3)
+                        << "% (" << (worst_name.empty() ? "no judged parameter" : worst_name) << ").\n\n";
+                    out << "| Parameter | Delay ratio | Vth share of variance | Change at 2 sigma (ps) | Judged |\n|---|---|---|---|---|\n";
+
+                    // Transistor with the largest Vth share first, then the loads
+                    std::vector<json> rows(middle_point->at("delay").at("parameters").begin(), middle_point->at("delay").at("parameters").end());
+                    auto device_of = [](const json& row) {
+                        std::string name = row.at("name").get<std::string>();
+                        return name.substr(name.find(':') + 1);
+                    };
+                    auto rank = [&](const json& row) {
+                        std::string name = row.at("name").get<std::string>();
+                        if (starts_with(name, "load:")) return -1.0;
+                        auto found = shares.find(device_of(row));
+                        return found == shares.end() ? 0.0 : found->second;
+                    };
+                    std::stable_sort(rows.begin(), rows.end(), [&](const json& a, const json& b) { return rank(a) > rank(b); });
+                    std::vector<std::string> quiet;
+                    for (const auto& row : rows) {
+                        std::string name = row.at("name").get<std::string>();
+                        bool judged = row.at("judged").get<bool>();
+                        std::string share = starts_with(name, "vth:") && shares.count(device_of(row)) ? format_g(shares.at(device_of(row)), 3) : "";
+                        out << "| " << name << " | " << (judged ? format_g(row.at("ratio").get<double>(), 3) : "") << " | " << share << " | "
+                            << format_g(row.at("change_ns").get<double>() * 1e3, 3) << " | " << (judged ? "yes" : "no") << " |\n";
+                        if (!judged) quiet.push_back(name + " (" + format_g(row.at("change_ns").get<double>() * 1e3, 3) + " ps)");
+                    }
+                    out << "\nNo influence on the delay at the middle point: ";
+                    for (size_t q = 0; q < quiet.size(); ++q) out << (q ? ", " : "") << quiet[q];
+                    out << (quiet.empty() ? "none" : "") << ".\n";
+                }
+            }
+        }
+    write_atomic(context.build / "reports" / "contributions.md", out.str());
+    std::cerr << "regression: wrote " << (context.build / "reports" / "contributions.md").string() << "\n";
+}
+
+std::string level_code(double k) {
+    long hundredths = std::lround(std::abs(k) * 100);
+    return std::string(k < 0 ? "m" : "p") + std::to_string(hundredths);
+}
+
+fs::path write_parameter_netlist(const Context& context, const std::string& cell, std::map<std::string, double>& defaults,
+                                 std::map<std::string, std::string>& loads) {
+    Netlist netlist = context.netlist(cell);
+    std::string ground;
+    for (const auto& port : netlist.ports)
+        if (context.kit.supplies.count(port) && context.kit.supplies.at(port) == "ground") ground = port;
+    if (ground.empty()) throw Error(cell + ": no ground port for the added load capacitors");
+
+    std::istringstream in(read_text(context.netlist_path(cell)));
+    std::string line, body;
+    static const std::regex width(R"((\sw=)([0-9.eE+-]+))");
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (!words.empty() && lower(words[0]) == ".ends") {
+            // Added load on every net that carries extracted capacitance, apart from the supplies and inputs
+            for (const auto& [net, farads] : netlist.node_wiring_f) {
+                bool skip = context.kit.supplies.count(net) > 0;
+                bool input = std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
+                bool drives = false;
+                for (const auto& device : netlist.devices) drives |= device.drain == net || device.source == net;
+                if (skip || (input && !drives) || !(farads > 0)) continue;
+                std::string element = "Cadd_" + parameter_name("", net);
+                loads[net] = element;
+                body += element + " " + net + " " + ground + " 0\n";
+            }
+        }
+        if (!words.empty() && (words[0][0] == 'X' || words[0][0] == 'x')) {
+            std::smatch match;
+            if (!std::regex_search(line, match, width)) throw Error(cell + ": device line without w=: " + line);
+            std::string name = parameter_name("w_", words[0]);
+            defaults[name] = parse_number(match[2].str(), cell + " " + words[0] + " width");
+            line = std::regex_replace(line, width, "$1{" + name + "}");
+        }
+        body += line + "\n";
+    }
+
+    std::string header = "* " + cell + " with widths and added loads as parameters, written by etch-sigma regression\n.param";
+    for (const auto& [name, value] : defaults) header += " " + name + "=" + format_g(value, 12);
+    fs::path path = context.cell_dir(cell) / "parameterised.spice";
+    std::string text = header + "\n" + body;
+    if (!fs::exists(path) || read_text(path) != text) write_atomic(path, text);
+    return path;
+}
+
+void stage_regression(Context& context) {
+    Pool pool(context.pool);
+    struct Slot {
+        std::string cell, corner;
+        size_t arc;
+        std::string edge;
+        size_t i, j;
+    };
+    std::vector<Job> jobs;
+    std::vector<Slot> slots;
+    std::map<std::string, std::vector<Parameter>> all_parameters;
+
+    for (const auto& cell : context.scope.cells) {
+        std::map<std::string, double> defaults;
+        std::map<std::string, std::string> loads;
+        fs::path netlist = write_parameter_netlist(context, cell, defaults, loads);
+        CellArcs arcs = load_arcs(context, cell);
+        for (const auto& corner : context.scope.corners) {
+            auto parameters = cell_parameters(context, cell, corner, defaults, loads);
+            all_parameters[cell + "/" + corner] = parameters;
+            CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
+            size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
+            std::vector<std::pair<size_t, size_t>> grid = {{0, 0}, {0, m - 1}, {n - 1, 0}, {n - 1, m - 1}, {middle(n), middle(m)}};
+            for (size_t a = 0; a < arcs.arcs.size(); ++a)
+                for (const auto& [edge, table] : tables.arcs[a].edges)
+                    for (auto [i, j] : grid) {
+                        DeckPoint base;
+                        base.slew_ns = tables.slew_ns[i];
+                        base.load_pf = tables.load_pf[j];
+                        double delay = std::max(table.delay_ns[i][j], 0.0);
+                        base.stop_ns = 0.02 + tables.slew_ns[i] / 0.6 + 2 * (delay + 2 * table.transition_ns[i][j]) + 0.05;
+                        std::vector<DeckPoint> points;
+                        DeckPoint nominal = base;
+                        nominal.tag = "n";
+                        points.push_back(nominal);
+                        nominal.tag = "n_b";
+                        nominal.trtol = noise_trtol;
+                        points.push_back(nominal);
+                        for (size_t p = 0; p < parameters.size(); ++p) {
+                            const Parameter& parameter = parameters[p];
+                            std::string prefix = "p" + std::to_string(p) + "_";
+                            for (double k : levels_of(parameter, fit_levels)) points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
+                            for (double k : levels_of(parameter, unseen_levels)) points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
+                            for (double k : {noise_level, -noise_level}) {
+                                if (parameter.one_sided && k < 0) continue;
+                                points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
+                                DeckPoint fine = perturbed(base, parameter, k, prefix + level_code(k) + "_b");
+                                fine.trtol = noise_trtol;
+                                points.push_back(fine);
+                            }
+                        }
+                        ArcDeck spec{cell, corner, &arcs.arcs[a], size_t(table.state[i][j]), edge == "rise", regression_steps,
+                                     regression_options, netlist, defaults, regression_trtol};
+                        jobs.push_back(arc_job(context, spec, points,
+                                               cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to + " " + edge +
+                                                   " regression at " + std::to_string(i) + "," + std::to_string(j)));
+                        slots.push_back({cell, corner, a, edge, i, j});
+                    }
+        }
+    }
+    auto results = pool.run(jobs, "regression");
+
+    // Fit each arc, edge, point and measure
+    std::map<std::string, json> outputs;
+    std::vector<std::string> misses;
+    for (size_t s = 0; s < slots.size(); ++s) {
+        const Slot& slot = slots[s];
+        const auto& parameters = all_parameters.at(slot.cell + "/" + slot.corner);
+        const auto& values = results[s].values;
+        json& out = outputs[slot.cell + "/" + slot.corner];
+        CellArcs arcs = load_arcs(context, slot.cell);
+        json point = {{"slew_index", slot.i}, {"load_index", slot.j}};
+        for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
+            auto value = [&](const std::string& tag) { return values.at(letter + "_" + tag); };
+            double nominal = value("n");
+            std::vector<ParameterRuns> runs;
+            for (size_t p = 0; p < parameters.size(); ++p) {
+                const Parameter& parameter = parameters[p];
+                std::string prefix = "p" + std::to_string(p) + "_";
+                ParameterRuns run;
+                run.name = parameter.name;
+                run.one_sided = parameter.one_sided;
+                for (double k : levels_of(parameter, fit_levels)) run.fit.push_back({k, value(prefix + level_code(k))});
+                for (double k : levels_of(parameter, unseen_levels)) run.unseen.push_back({k, value(prefix + level_code(k))});
+                run.noise_plus_a = value(prefix + level_code(noise_level));
+                run.noise_plus_b = value(prefix + level_code(noise_level) + "_b");
+                run.noise_minus_a = parameter.one_sided ? nominal : value(prefix + level_code(-noise_level));
+                run.noise_minus_b = parameter.one_sided ? value("n_b") : value(prefix + level_code(-noise_level) + "_b");
+                runs.push_back(run);
+            }
+            // ngspice prints a measure with seven significant digits, which sets its resolution
+            RegressionFit fit = fit_regression(nominal, runs, 60, 0.05, 7);
+            json list = json::array();
+            for (const auto& result : fit.parameters) {
+                json checks = json::array();
+                for (const auto& check : result.unseen) {
+                    checks.push_back({{"k", check.k}, {"measured_ns", check.measured * 1e9}, {"predicted_ns", check.predicted * 1e9},
+                                      {"error", check.error}, {"passes", check.passes}});
+                    if (!check.passes)
+                        misses.push_back(slot.cell + " " + slot.corner + " " + arcs.arcs[slot.arc].from + "->" + arcs.arcs[slot.arc].to +
+                                         " " + slot.edge + " " + measure + " at " + std::to_string(slot.i) + "," + std::to_string(slot.j) +
+                                         " " + result.name + " k=" + format_g(check.k) + ": " + format_g(check.error * 100, 3) + "%");
+                }
+                // A downward-only parameter was fitted against -k, so its slope turns back here
+                double direction = parameters[&result - &fit.parameters[0]].direction;
+                list.push_back({{"name", result.name}, {"one_sided", result.one_sided}, {"coefficient_ns", direction * result.coefficient * 1e9},
+                                {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
+                                {"floor_ns", result.floor * 1e9}, {"judged", result.judged}, {"unseen", checks}});
+            }
+            point[measure] = {{"nominal_ns", nominal * 1e9}, {"passes", fit.passes}, {"parameters", list}};
+        }
+        out["cell"] = arcs.cell;
+        out["corner"] = slot.corner;
+        out["arcs"][std::to_string(slot.arc)]["from"] = arcs.arcs[slot.arc].from;
+        out["arcs"][std::to_string(slot.arc)]["to"] = arcs.arcs[slot.arc].to;
+        out["arcs"][std::to_string(slot.arc)]["edges"][slot.edge].push_back(point);
+    }
+
+    // Parameters and their sigmas
+    for (auto& [key, out] : outputs) {
+        json list = json::array();
+        for (const auto& parameter : all_parameters.at(key))
+            list.push_back({{"name", parameter.name}, {"one_sided", parameter.one_sided}, {"direction", parameter.direction},
+                            {"about", parameter.about}});
+        out["parameters"] = list;
+        out["load_sigma_source"] = context.profile.load_sigma_source;
+        auto slash = key.find('/');
+        write_json(context.corner_dir(key.substr(0, slash), key.substr(slash + 1)) / "regression.json", out);
+        std::cerr << "regression: " << key << " written\n";
+    }
+    write_contribution_report(context);
+    if (!misses.empty()) {
+        std::string message = "regression: " + std::to_string(misses.size()) + " unseen-level slopes miss the fit by more than 5%";
+        for (const auto& miss : misses) message += "\n  " + miss;
+        throw Error(message);
+    }
+    std::cerr << "regression: every judged parameter's slope at 0.5 and 1.5 sigma is within 5% of the fit\n";
+}
+
+}  // namespace etch

@@ -1,0 +1,21 @@
+// Standardised regression of every arc on Vth, Idsat and node load
+#pragma once
+
+#include "scope.hpp"
+
+namespace etch {
+
+// Level codes in deck tags: -2 -> m200, 0.5 -> p50, 0.01 -> p1
+std::string level_code(double k);
+
+// Extracted netlist with every width as a parameter and a capacitor of 0 F added on each loaded net
+fs::path write_parameter_netlist(const Context& context, const std::string& cell, std::map<std::string, double>& defaults,
+                                 std::map<std::string, std::string>& loads);
+
+// build/reports/contributions.md from the regression and sigma files of the scope
+void write_contribution_report(const Context& context);
+
+// Runs the regression stage; throws when a judged parameter misses the unseen-level gate
+void stage_regression(Context& context);
+
+}  // namespace etch

@@ -1,0 +1,4 @@
+* nokit card without wmax
+.model nokit_model.1 nmos
++ level = 54 lmin = 1.5e-7 lmax = 1e-6 wmin = 3.6e-7
++ rdswmin = 0.0 wmax_typo = 1e-6

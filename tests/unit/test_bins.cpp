@@ -1,0 +1,158 @@
+// Model bin tests
+#include "bins.hpp"
+
+#include <gtest/gtest.h>
+
+namespace etch {
+namespace {
+
+fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
+
+// Run a call that must fail and return its message
+template <typename Call>
+std::string failure(Call call) {
+    try {
+        call();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no error";
+    return "";
+}
+
+bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
+
+// bins_nokit.spice: nokit_fet uses nokit_model, with .1 serving W 0.36 to 0.42 um and .2 serving
+// W 0.42 to 1 um, both at L 0.15 to 1 um. It includes its card file twice, and that file also holds
+// nokit_model_hv.1, which spans both bins, so a card read twice or a loose name match would give two bins.
+const fs::path nokit_cards = case_path("bins_nokit.spice");
+
+// Bins of the made-up kit
+TEST(ModelBin, WidthInsideABin) {
+    ModelBin bin = model_bin(nokit_cards, "nokit_fet", 0.39, 0.15);
+    EXPECT_EQ(bin.card, "nokit_model.1");
+    EXPECT_DOUBLE_EQ(bin.lmin_um, 0.15);
+    EXPECT_DOUBLE_EQ(bin.lmax_um, 1);
+    EXPECT_DOUBLE_EQ(bin.wmin_um, 0.36);
+    EXPECT_DOUBLE_EQ(bin.wmax_um, 0.42);
+}
+
+TEST(ModelBin, WidthAtABinEdgeBelongsToTheUpperBin) {
+    ModelBin bin = model_bin(nokit_cards, "nokit_fet", 0.42, 0.15);
+    EXPECT_EQ(bin.card, "NOKIT_MODEL.2");
+    EXPECT_DOUBLE_EQ(bin.wmin_um, 0.42);
+    EXPECT_DOUBLE_EQ(bin.wmax_um, 1);
+}
+
+TEST(ModelBin, NamesAreCaseInsensitive) {
+    EXPECT_EQ(model_bin(nokit_cards, "NOKIT_FET", 0.65, 0.15).card, "NOKIT_MODEL.2");
+    EXPECT_EQ(model_bin(nokit_cards, "Nokit_Model", 0.65, 0.15).card, "NOKIT_MODEL.2");
+}
+
+TEST(ModelBin, WidthJustUnderTheLowestBin) {
+    std::string message = failure([] { model_bin(nokit_cards, "nokit_fet", 0.3589, 0.15); });
+    EXPECT_TRUE(mentions(message, "nokit_fet")) << message;
+    EXPECT_TRUE(mentions(message, "W = 0.3589 um, L = 0.15 um")) << message;
+}
+
+TEST(ModelBin, WidthAtTheTopEdgeIsInside) {
+    EXPECT_EQ(model_bin(nokit_cards, "nokit_fet", 1, 0.15).card, "NOKIT_MODEL.2");
+    std::string message = failure([] { model_bin(nokit_cards, "nokit_fet", 1.0011, 0.15); });
+    EXPECT_TRUE(mentions(message, "W = 1.0011 um")) << message;
+}
+
+TEST(ModelBin, UnknownModel) {
+    std::string message = failure([] { model_bin(nokit_cards, "nokit_pfet", 0.42, 0.15); });
+    EXPECT_TRUE(mentions(message, "nokit_pfet")) << message;
+    EXPECT_TRUE(mentions(message, "bins_nokit.spice")) << message;
+}
+
+// Faulty cards
+TEST(ModelBin, CardWithoutWmax) {
+    std::string message = failure([] { model_bin(case_path("bins_nokit_no_wmax.spice"), "nokit_model", 0.42, 0.15); });
+    EXPECT_TRUE(mentions(message, "nokit_model.1")) << message;
+    EXPECT_TRUE(mentions(message, "bins_nokit_no_wmax.spice")) << message;
+    EXPECT_TRUE(mentions(message, "no wmax")) << message;
+}
+
+TEST(ModelBin, OverlappingCardsTakeTheLast) {
+    // ngspice binds a size that two cards hold to the card defined last
+    EXPECT_EQ(model_bin(case_path("bins_nokit_overlap.spice"), "nokit_model", 0.41, 0.15).card, "nokit_model.2");
+    EXPECT_EQ(model_bin(case_path("bins_nokit_overlap.spice"), "nokit_model", 0.38, 0.15).card, "nokit_model.1");
+}
+
+TEST(ModelBin, GarbledNumber) {
+    std::string message = failure([] { model_bin(case_path("bins_nokit_garbled.spice"), "nokit_model", 0.42, 0.15); });
+    EXPECT_TRUE(mentions(message, "bins_nokit_garbled.spice")) << message;
+    EXPECT_TRUE(mentions(message, "3..6e-7")) << message;
+}
+
+TEST(ModelBin, MissingInclude) {
+    std::string message =
+        failure([] { model_bin(case_path("bins_nokit_missing_include.spice"), "nokit_fet", 0.42, 0.15); });
+    EXPECT_TRUE(mentions(message, "nokit_fet")) << message;
+    EXPECT_TRUE(mentions(message, "bins_nokit_absent.spice")) << message;
+}
+
+// Room for a width step
+const ModelBin wide_bin{"nokit_model.2", 0.15, 1, 0.42, 1};
+
+TEST(WidthRoom, AtTheBinMinimumOnlyUp) {
+    WidthRoom room = width_room(wide_bin, 0.42, 0.02);
+    EXPECT_FALSE(room.down);
+    EXPECT_TRUE(room.up);
+}
+
+TEST(WidthRoom, InTheMiddleBothWays) {
+    WidthRoom room = width_room(wide_bin, 0.65, 0.02);
+    EXPECT_TRUE(room.down);
+    EXPECT_TRUE(room.up);
+}
+
+TEST(WidthRoom, AStepOntoAnEdgeLeavesNoRoom) {
+    // A step that lands on the bin's edge could be bound to the neighbouring card
+    EXPECT_FALSE(width_room(wide_bin, 0.44, 0.02).down);
+    EXPECT_TRUE(width_room(wide_bin, 0.4411, 0.02).down);
+}
+
+TEST(WidthRoom, JustUnderWmaxMinusTheStepBothWays) {
+    WidthRoom room = width_room(wide_bin, 0.9789, 0.02);
+    EXPECT_TRUE(room.down);
+    EXPECT_TRUE(room.up);
+}
+
+TEST(WidthRoom, AtOrPastWmaxMinusTheStepOnlyDown) {
+    WidthRoom at = width_room(wide_bin, 0.98, 0.02);
+    EXPECT_TRUE(at.down);
+    EXPECT_FALSE(at.up);
+    WidthRoom past = width_room(wide_bin, 0.985, 0.02);
+    EXPECT_TRUE(past.down);
+    EXPECT_FALSE(past.up);
+}
+
+// The kit's own cards
+TEST(ModelBinKit, WidthsAtAndInsideTheirBins) {
+    fs::path cards = fs::path(ETCH_SOURCE_DIR) / "build/models/tt.spice";
+    if (!fs::exists(cards)) GTEST_SKIP() << cards.string() << " is absent; write it with etch-sigma netlists";
+
+    ModelBin nfet = model_bin(cards, "sky130_fd_pr__nfet_01v8", 0.42, 0.15);
+    EXPECT_NEAR(nfet.wmin_um, 0.42, 1e-9);
+    WidthRoom nfet_room = width_room(nfet, 0.42, 0.02);
+    EXPECT_FALSE(nfet_room.down);
+    EXPECT_TRUE(nfet_room.up);
+
+    // W = 1 um ends one pfet_01v8_hvt bin and begins the next; ngspice binds it to the one ending there
+    ModelBin pfet_at_edge = model_bin(cards, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15);
+    EXPECT_NEAR(pfet_at_edge.wmax_um, 1, 1e-9);
+    WidthRoom edge_room = width_room(pfet_at_edge, 1, 0.02);
+    EXPECT_TRUE(edge_room.down);
+    EXPECT_FALSE(edge_room.up);
+
+    ModelBin pfet_inside = model_bin(cards, "sky130_fd_pr__pfet_01v8_hvt", 0.64, 0.15);
+    WidthRoom inside_room = width_room(pfet_inside, 0.64, 0.02);
+    EXPECT_TRUE(inside_room.down);
+    EXPECT_TRUE(inside_room.up);
+}
+
+}  // namespace
+}  // namespace etch

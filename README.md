@@ -29,6 +29,7 @@ The stages run in this order, and `run` runs all of them. Each stage reads what 
 | sigma | build/cells/CELL/CORNER/sigma.json: arc sigma and each transistor's share of the variance |
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
+| regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the grid's corners and centre, the standardised regression and its contribution ratios; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
 
 A scope file (scopes/*.toml) names the cells, corners and variation profile, and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`) and the corners of the mismatch decks (`sigma_corners`). The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 

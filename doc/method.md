@@ -123,6 +123,24 @@ rho = a^T R_ab b / sqrt(V1 V2)
 
 rho is the correlation of the two path delays. With R = I and no shared device, rho = 0 and the variances add. The difference variance printed in the same section (equation 4.12) does not reduce to V1 + V2 at zero correlation and is not used. The race report, which will use this variance, is not built yet.
 
+## Regression and contribution ratios
+
+`etch-sigma regression` asks which transistor, and which property of it, moves each arc. At the grid's four corners and its centre, for every arc and output edge, it steps each parameter alone and measures delay and transition.
+
+| Parameter | Step of one sigma | Sigma from |
+|---|---|---|
+| vth:Xn | delvto moving \|Vth\| by sigma(Vth), as in the sensitivity decks | the device file at the corner |
+| idsat:Xn | a width change of W sigma(Idsat)/Idsat, through `alterparam` and `reset` on a parameterised copy of the netlist | sigma(Idsat) of the device file; Idsat is taken as proportional to W, which the device tables bear out within 3% |
+| load:NET | an added capacitor of load_sigma_rel times the net's extracted capacitance, through `alter` | the variation profile, which names its source |
+
+The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma are run but never fitted. A width must stay inside its model card's bin as ngspice binds it (a size within 1 nm of either end of a card belongs to it, and of two cards the one defined last wins), so a device at an end of its bin is stepped one way only (nfet_01v8 and pfet_01v8_hvt at 0.42 um upward, pfet_01v8_hvt at 1 um downward).
+
+Every parameter is normalised by its sigma, and one least-squares problem (Eigen) is solved over all runs, through the nominal run. Each parameter has a linear column, whose solution is its standardised partial regression coefficient in the sense of section 3.1.2 of the thesis, and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The contribution ratio of a parameter is the absolute value of its coefficient over the sum of absolute coefficients of the judged parameters. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
+
+The noise floor of a parameter is the larger of the measure's printed resolution (ngspice prints a measure with seven significant digits) and the spread of four runs at plus and minus 0.01 sigma under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.
+
+The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. reports/contributions.md shows, at the middle point of each arc, every parameter's delay ratio beside each transistor's share of the arc's delay variance under the kit profile, with the transistor of the largest share first.
+
 ## Mean tables
 
 The mean tables are measured as follows.
@@ -150,8 +168,6 @@ The following parts of the architecture are not built yet. Each has a row in sig
 
 | Part | Pending row |
 |---|---|
-| Width and load perturbations, the standardised regression and contribution ratios | `plan:stage:regression` |
-| Slope gate at unseen levels and the measured noise floor | `plan:stage:slope-gate` |
 | Stack model | `plan:stage:stack` |
 | Race report and its benches | `plan:stage:race` |
 | Spatial profile, its benches and the second calculation of sigma | `plan:stage:spatial` |

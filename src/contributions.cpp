@@ -135,8 +135,7 @@ std::vector<Parameter> cell_parameters(const Context& context, const std::string
 }  // namespace
 
 void write_contribution_report(const Context& context) {
-    std::string commit = trim(run_command("git rev-parse --short HEAD 2>/dev/null").output);
-    if (!trim(run_command("git status --porcelain --untracked-files=no 2>/dev/null").output).empty()) commit += " with uncommitted changes";
+    std::string commit = source_commit();
     std::ostringstream out;
     out << "# Contributions\n\nMade by `etch-sigma regression --scope " << context.scope.file.string() << "` on commit " << commit
         << ". For each arc, every transistor's Vth and Idsat and every loaded net's capacitance was stepped alone by plus and minus "

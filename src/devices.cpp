@@ -388,8 +388,7 @@ void stage_devices(Context& context) {
 }
 
 void write_device_report(const Context& context, const std::vector<InventoryEntry>& inventory) {
-    std::string commit = trim(run_command("git rev-parse --short HEAD 2>/dev/null").output);
-    if (!trim(run_command("git status --porcelain --untracked-files=no 2>/dev/null").output).empty()) commit += " with uncommitted changes";
+    std::string commit = source_commit();
     std::ostringstream out;
     out << "# Device tables\n\nMade by `etch-sigma devices --scope " << context.scope.file.string() << "` on commit " << commit
         << ". Idsat, the constant-current Vth (Id = 100 nA W/L) and Cgg are read at |VGS| = |VDS| = VDD and the corner's "

@@ -141,4 +141,12 @@ CommandResult run_command(const std::string& command) {
     return result;
 }
 
+std::string source_commit() {
+    std::string commit = trim(run_command("git rev-parse --short HEAD 2>/dev/null").output);
+    if (commit.empty()) return "unknown (not a git checkout)";
+    if (!trim(run_command("git status --porcelain --untracked-files=no 2>/dev/null").output).empty())
+        commit += " with uncommitted changes";
+    return commit;
+}
+
 }  // namespace etch

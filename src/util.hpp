@@ -44,4 +44,7 @@ struct CommandResult {
 };
 CommandResult run_command(const std::string& command);
 
+// Short commit of the working tree for reports, marked when tracked files differ from it
+std::string source_commit();
+
 }  // namespace etch

@@ -1,12 +1,11 @@
 // Truth table and port tests
 #include "arcs.hpp"
+#include "helpers.hpp"
 
 #include <gtest/gtest.h>
 
 namespace etch {
 namespace {
-
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
 
 const std::vector<std::string> two_inputs = {"A", "SLEEP"};
 

@@ -1,26 +1,11 @@
 // Model bin tests
 #include "bins.hpp"
+#include "helpers.hpp"
 
 #include <gtest/gtest.h>
 
 namespace etch {
 namespace {
-
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
-
-// Run a call that must fail and return its message
-template <typename Call>
-std::string failure(Call call) {
-    try {
-        call();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
 
 // bins_nokit.spice: nokit_fet uses nokit_model, with .1 serving W 0.36 to 0.42 um and .2 serving
 // W 0.42 to 1 um, both at L 0.15 to 1 um. It includes its card file twice, and that file also holds

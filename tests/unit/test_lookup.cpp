@@ -1,5 +1,6 @@
 // Device table lookup tests
 #include "lookup.hpp"
+#include "helpers.hpp"
 
 #include <gtest/gtest.h>
 
@@ -8,22 +9,6 @@
 
 namespace etch {
 namespace {
-
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
-
-// Run a call that must fail and return its message
-template <typename Call>
-std::string failure(Call call) {
-    try {
-        call();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
 
 // The 3-axis table, as in lookup_device.json:
 //   temp_c -40:  vds 0: {1, 2, 4}   vds 0.9: {3, 7, 15}   vds 1.8: {5, 11, 30}   (vgs 0, 0.5, 1.8)

@@ -1,5 +1,6 @@
 // Netlist, kit and helper tests
 #include "benches.hpp"
+#include "helpers.hpp"
 #include "devices.hpp"
 #include "liberty.hpp"
 #include "tables.hpp"
@@ -13,22 +14,7 @@
 namespace etch {
 namespace {
 
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
-
 const std::string iso_cell = "sky130_fd_sc_hd__lpflow_isobufsrc_1";
-
-// Run a step that must fail, giving the message
-std::string failure(const std::function<void()>& step) {
-    try {
-        step();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error was thrown";
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& word) { return message.find(word) != std::string::npos; }
 
 void use_pdk_root() { setenv("PDK_ROOT", "/opt/pdk", 0); }
 

@@ -1,5 +1,6 @@
 // Job pool and result cache
 #include "pool.hpp"
+#include "helpers.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -10,8 +11,6 @@
 
 namespace etch {
 namespace {
-
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
 
 // Copy the tt section of the combined library as absolute cards, as the kit does
 std::string tt_cards(const fs::path& library) {

@@ -1,5 +1,6 @@
 // Regression tests
 #include "regression.hpp"
+#include "helpers.hpp"
 
 #include <gtest/gtest.h>
 
@@ -9,22 +10,6 @@
 
 namespace etch {
 namespace {
-
-fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
-
-// Run a call that must fail and return its message
-template <typename Call>
-std::string failure(Call call) {
-    try {
-        call();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no error";
-    return "";
-}
-
-bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
 
 std::vector<Level> levels(const json& pairs) {
     std::vector<Level> result;

@@ -4,16 +4,13 @@
 import argparse
 import json
 import math
-import os
-import re
-import subprocess
 import sys
-import tempfile
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
-REPOSITORY = Path(__file__).resolve().parents[2]
+from reference_tools import (FAILURE_LINE, REPOSITORY, SPICEINIT, InputError, Ngspice, SelfTest, SimulationError,
+                             Tally, display, field, number, scratch_folder, verdict)
+
 DEVICE_DIR = REPOSITORY / "build" / "devices"
 MODEL_DIR = REPOSITORY / "build" / "models"
 MODEL_PREFIX = "sky130_fd_pr__"
@@ -32,12 +29,9 @@ THRESHOLD_CURRENT_A = 100e-9
 GRID_MATCH_V = 1e-6
 TEMP_MATCH_C = 1e-9
 
-# Simulation limit
+# Simulator
 RUN_LIMIT_S = 120
-
-# Log patterns
-FAILURE_LINE = re.compile(r"error|failed!|could not find a valid modelname|circuit not parsed", re.IGNORECASE)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NGSPICE = Ngspice(FAILURE_LINE, RUN_LIMIT_S)
 
 # Table layouts
 TABLE_AXES = {
@@ -46,14 +40,6 @@ TABLE_AXES = {
     "vth_v": ["temp_c", "vds_v"],
     "idsat_a": ["temp_c"],
 }
-
-
-class InputError(Exception):
-    pass
-
-
-class SimulationError(Exception):
-    pass
 
 
 @dataclass
@@ -128,50 +114,7 @@ def log_crossing(voltages, currents, target):
     return None
 
 
-# Read the values a log prints
-def read_log(text, return_code, names):
-    problems = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
-    if problems:
-        raise SimulationError("ngspice reports: " + " | ".join(problems[:3]))
-    if return_code != 0:
-        raise SimulationError(f"ngspice exited with code {return_code}")
-    printed = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line)
-        if match:
-            printed[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if name.lower() not in printed:
-            raise SimulationError(f"{name} was not printed")
-        try:
-            value = float(printed[name.lower()])
-        except ValueError:
-            raise SimulationError(f"{name} printed as {printed[name.lower()]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} printed as {value}")
-        values[name] = value
-    return values
-
-
 # Input readers
-def display(path):
-    path = Path(path)
-    return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
-
-
-def field(table, key, where):
-    if not isinstance(table, dict) or key not in table:
-        raise InputError(f"{where}: {key} is missing")
-    return table[key]
-
-
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise InputError(f"{where}: {value!r} is not a number")
-    return float(value)
-
-
 def axis(table, key, where):
     values = field(table, key, where)
     if not isinstance(values, list) or not values:
@@ -296,36 +239,6 @@ def deck_text(device, corner, models):
     return "\n".join(lines)
 
 
-# Run one deck
-def simulate(folder, deck, names):
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                                timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {RUN_LIMIT_S} s") from None
-    return read_log(result.stdout, result.returncode, names)
-
-
-class Tally:
-    def __init__(self):
-        self.passed = 0
-        self.total = 0
-
-    def record(self, passed, line):
-        self.total += 1
-        self.passed += passed
-        print(line)
-
-
-def verdict(passed, word="within"):
-    return word if passed else "MISS"
-
-
 def label(device, corner):
     return f"{device.name} {corner.name} {corner.temp:g} C"
 
@@ -338,7 +251,7 @@ def check_idsat(device, corner, folder, tally):
     try:
         if not models.is_file():
             raise SimulationError(f"{display(models)} is missing")
-        current = simulate(folder, deck_text(device, corner, models), ["current"])["current"]
+        current = NGSPICE.simulate(folder, deck_text(device, corner, models), ["current"])["current"]
     except SimulationError as error:
         tally.record(False, f"{name}: MISS, {error}")
         return
@@ -442,12 +355,11 @@ def compare():
 
     # Check thresholds and Idsat
     try:
-        spiceinit = (REPOSITORY / "decks" / "spiceinit").read_text()
+        spiceinit = SPICEINIT.read_text()
     except OSError as error:
         spiceinit = None
         tally.record(False, f"decks/spiceinit: MISS, cannot read it: {error}")
-    with tempfile.TemporaryDirectory(prefix="device_check_") as scratch:
-        folder = Path(scratch)
+    with scratch_folder("device_check_", spiceinit) as folder:
         for pmos in (False, True):
             device = first_device(devices, pmos)
             if device is None:
@@ -456,29 +368,16 @@ def compare():
             corner = device.corners[SIMULATED_CORNER]
             check_threshold(device, corner, tally)
             if spiceinit is not None:
-                (folder / ".spiceinit").write_text(spiceinit)
                 check_idsat(device, corner, folder, tally)
 
     print(f"finished in {time.monotonic() - started:.1f} s")
-    print(f"device check: {tally.passed} of {tally.total} within bounds")
-    return 0 if tally.total and tally.passed == tally.total else 1
+    return tally.finish("device check")
 
 
 # Check interpolation, log reader and bounds
 def self_test():
-    results = []
-
-    def check(label, passed):
-        results.append(passed)
-        print(f"self-test {label}: {'pass' if passed else 'FAIL'}")
-
-    def refused(text, return_code, names):
-        try:
-            read_log(text, return_code, names)
-        except SimulationError as error:
-            print(f"  refused: {error}")
-            return True
-        return False
+    test = SelfTest(SimulationError)
+    read_log = NGSPICE.read_log
 
     # Cross a made-up exponential
     slope_v = 0.09
@@ -489,15 +388,15 @@ def self_test():
     currents = [start_a * math.exp(voltage / slope_v) for voltage in voltages]
     estimate = log_crossing(voltages, currents, target_a)
     print(f"  exponential: crossing {estimate:.9f} V, exact {exact:.9f} V")
-    check("exponential crossing is exact", abs(estimate - exact) < 1e-9)
-    check("crossing on a grid point is that point",
-          abs(log_crossing(voltages, currents, currents[14]) - voltages[14]) < 1e-12)
-    check("curve above the target at the first point has no crossing",
-          log_crossing(voltages, currents, currents[0] / 2) is None)
-    check("curve below the target throughout has no crossing",
-          log_crossing(voltages, currents, currents[-1] * 2) is None)
-    check("zero current at the lower bracket point has no crossing",
-          log_crossing([0.0, 0.05, 0.1], [1e-12, 0.0, 1e-6], 1e-8) is None)
+    test.check("exponential crossing is exact", abs(estimate - exact) < 1e-9)
+    test.check("crossing on a grid point is that point",
+               abs(log_crossing(voltages, currents, currents[14]) - voltages[14]) < 1e-12)
+    test.check("curve above the target at the first point has no crossing",
+               log_crossing(voltages, currents, currents[0] / 2) is None)
+    test.check("curve below the target throughout has no crossing",
+               log_crossing(voltages, currents, currents[-1] * 2) is None)
+    test.check("zero current at the lower bracket point has no crossing",
+               log_crossing([0.0, 0.05, 0.1], [1e-12, 0.0, 1e-6], 1e-8) is None)
 
     # Read a canned ngspice log
     canned = "\n".join([
@@ -509,13 +408,13 @@ def self_test():
         "current = 1.8541234567e-04",
         "Note: Simulation executed from .control section",
     ])
-    check("value line is taken", read_log(canned, 0, ["current"]) == {"current": 1.8541234567e-04})
-    check("Error: line fails", refused(canned + "\nError: no such vector current", 0, ["current"]))
+    test.check("value line is taken", read_log(canned, 0, ["current"]) == {"current": 1.8541234567e-04})
+    test.check("Error: line fails", test.refused(read_log, canned + "\nError: no such vector current", 0, ["current"]))
     for line in ("op simulation failed!", "could not find a valid modelname", "Error: circuit not parsed."):
-        check(f"{line!r} fails", refused(canned + "\n" + line, 0, ["current"]))
-    check("non-zero exit fails", refused(canned, 1, ["current"]))
-    check("missing value fails", refused(canned, 0, ["charge"]))
-    check("value that is not a number fails", refused("current = nan", 0, ["current"]))
+        test.check(f"{line!r} fails", test.refused(read_log, canned + "\n" + line, 0, ["current"]))
+    test.check("non-zero exit fails", test.refused(read_log, canned, 1, ["current"]))
+    test.check("missing value fails", test.refused(read_log, canned, 0, ["charge"]))
+    test.check("value that is not a number fails", test.refused(read_log, "current = nan", 0, ["current"]))
 
     # Test the bounds either side
     cases = [
@@ -546,10 +445,9 @@ def self_test():
         ("Cgg with a negative", positive([-1e-20, 2e-16]), False),
     ]
     for name, judged, expected in cases:
-        check(f"{name} {'within' if expected else 'misses'}", judged == expected)
+        test.check(f"{name} {'within' if expected else 'misses'}", judged == expected)
 
-    print(f"self-test: {sum(results)} of {len(results)} checks pass")
-    return 0 if all(results) else 1
+    return test.finish()
 
 
 def main():

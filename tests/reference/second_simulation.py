@@ -4,17 +4,17 @@
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
-import tempfile
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-REPOSITORY = Path(__file__).resolve().parents[2]
+from reference_tools import (REPOSITORY, SPICEINIT, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest,
+                             SimulationError, Tally, display, field, number, parse_scope_options, scratch_folder,
+                             verdict)
+
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 PROFILE = "kit_mismatch"
 
@@ -33,19 +33,8 @@ PRINTED_POINTS = 1000
 RUN_LIMIT_S = 600
 SUPPLY_HIGH = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
 
-# Log patterns
-FAILURE_LINE = re.compile(
-    r"error|failed!|timestep too small|no convergence|singular matrix|"
-    r"could not find a valid modelname|circuit not parsed", re.IGNORECASE)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class InputError(Exception):
-    pass
-
-
-class SimulationError(Exception):
-    pass
+# Simulator
+NGSPICE = Ngspice(TRANSIENT_FAILURE_LINE, RUN_LIMIT_S)
 
 
 @dataclass
@@ -100,32 +89,6 @@ def within(second, reported, bound):
     return abs(second - reported) <= allowed(reported, bound)
 
 
-# Read the values a log prints
-def read_log(text, return_code, names):
-    problems = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
-    if problems:
-        raise SimulationError("ngspice reports: " + " | ".join(problems[:3]))
-    if return_code != 0:
-        raise SimulationError(f"ngspice exited with code {return_code}")
-    printed = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line)
-        if match:
-            printed[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        if name.lower() not in printed:
-            raise SimulationError(f"{name} was not printed")
-        try:
-            value = float(printed[name.lower()])
-        except ValueError:
-            raise SimulationError(f"{name} printed as {printed[name.lower()]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} printed as {value}")
-        values[name] = value
-    return values
-
-
 # Input readers
 def read_json(path):
     try:
@@ -146,27 +109,10 @@ def read_toml(path):
         raise InputError(f"{display(path)} is garbled: {error}") from None
 
 
-def display(path):
-    path = Path(path)
-    return str(path.relative_to(REPOSITORY)) if path.is_relative_to(REPOSITORY) else str(path)
-
-
-def field(table, key, where):
-    if not isinstance(table, dict) or key not in table:
-        raise InputError(f"{where}: {key} is missing")
-    return table[key]
-
-
 def mapping(value, where):
     if not isinstance(value, dict) or not value:
         raise InputError(f"{where}: not a table")
     return value
-
-
-def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise InputError(f"{where}: {value!r} is not a number")
-    return float(value)
 
 
 def entry(items, index, where):
@@ -352,36 +298,6 @@ def deck_text(cell, title, stimulus, measures, shift=None):
     return "\n".join(lines)
 
 
-# Run one deck
-def simulate(folder, deck, names):
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                                timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {RUN_LIMIT_S} s") from None
-    return read_log(result.stdout, result.returncode, names)
-
-
-class Tally:
-    def __init__(self):
-        self.passed = 0
-        self.total = 0
-
-    def record(self, passed, line):
-        self.total += 1
-        self.passed += passed
-        print(line)
-
-
-def verdict(passed):
-    return "within" if passed else "MISS"
-
-
 # Find a side state
 def side_state(arc, index, where):
     states = field(arc, "side_states", where)
@@ -438,7 +354,7 @@ def check_capacitance(cell, folder, tally):
                       f"slew {slew_ns[i]:g} ns, load {load_pf[j]:g} pF, window {window_ns:.3f} ns")
                 deck = deck_text(cell, f"{label}, second simulation", stimulus,
                                  [("charge", f"integ i(vdrive) from=0 to={window_ns:.9g}n")])
-                charge = simulate(folder, deck, ["charge"])["charge"]
+                charge = NGSPICE.simulate(folder, deck, ["charge"])["charge"]
             except (InputError, SimulationError) as error:
                 tally.record(False, f"{label}: MISS, {error}")
                 continue
@@ -505,7 +421,7 @@ def check_arc(cell, folder, tally):
     print(f"{cell.label}: simulating {arc['from']}->{arc['to']} rise, nominal, {where}, window {window_ns:.3f} ns")
     try:
         deck = deck_text(cell, f"{name} delay {where}, second simulation", stimulus, measures)
-        second = simulate(folder, deck, ["delay"])["delay"] * 1e9
+        second = NGSPICE.simulate(folder, deck, ["delay"])["delay"] * 1e9
         passed = within(second, delay_ns, DELAY_BOUND)
         tally.record(passed, f"{name} delay {where}: second {second * 1e3:.3f} ps, nldm.json {delay_ns * 1e3:.3f} ps, "
                              f"off {(second - delay_ns) * 1e3:+.3f} ps, bound {allowed(delay_ns, DELAY_BOUND) * 1e3:.3f} ps: "
@@ -521,7 +437,7 @@ def check_arc(cell, folder, tally):
             print(f"{cell.label}: simulating {arc['from']}->{arc['to']} rise, {top} delvto {word} {abs(step_v) * 1e3:.2f} mV")
             shift = Shift(top, model, sign * step_v)
             deck = deck_text(cell, f"{name} delay, {top} {word} one sigma, second simulation", stimulus, measures, shift)
-            values = simulate(folder, deck, ["nominal", "applied", "delay"])
+            values = NGSPICE.simulate(folder, deck, ["nominal", "applied", "delay"])
             if not math.isclose(values["applied"] - values["nominal"], sign * step_v, rel_tol=1e-6, abs_tol=1e-12):
                 raise SimulationError(f"delvto of {shift.inner} reads {values['applied']:g}, "
                                       f"not {values['nominal']:g} {'+' if sign > 0 else '-'} {abs(step_v):g}")
@@ -551,15 +467,13 @@ def compare(scope_path):
     cells, corners = read_scope(scope_path)
     kit = read_toml(REPOSITORY / "config" / "kit.toml")
     try:
-        spiceinit = (REPOSITORY / "decks" / "spiceinit").read_text()
+        spiceinit = SPICEINIT.read_text()
     except OSError as error:
         raise InputError(f"cannot read decks/spiceinit: {error}") from None
     print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
     tally = Tally()
 
-    with tempfile.TemporaryDirectory(prefix="second_simulation_") as scratch:
-        folder = Path(scratch)
-        (folder / ".spiceinit").write_text(spiceinit)
+    with scratch_folder("second_simulation_", spiceinit) as folder:
         for name in cells:
             for corner in corners:
                 # Read all of a cell's inputs before simulating, so that its checks see one build.
@@ -576,25 +490,13 @@ def compare(scope_path):
                     tally.record(False, f"{cell.label}: MISS, garbled input: {error}")
 
     print(f"finished in {time.monotonic() - started:.1f} s")
-    print(f"second simulation: {tally.passed} of {tally.total} within bounds")
-    return 0 if tally.total and tally.passed == tally.total else 1
+    return tally.finish("second simulation")
 
 
 # Check the log reader and the bounds
 def self_test():
-    results = []
-
-    def check(label, passed):
-        results.append(passed)
-        print(f"self-test {label}: {'pass' if passed else 'FAIL'}")
-
-    def refused(text, return_code, names):
-        try:
-            read_log(text, return_code, names)
-        except SimulationError as error:
-            print(f"  refused: {error}")
-            return True
-        return False
+    test = SelfTest(SimulationError)
+    read_log = NGSPICE.read_log
 
     # Read a canned ngspice log
     canned = "\n".join([
@@ -606,18 +508,18 @@ def self_test():
         "width = 1.23e-10",
         "Note: Simulation executed from .control section",
     ])
-    check("value line is taken", read_log(canned, 0, ["width"]) == {"width": 1.23e-10})
-    check("value line is taken beside a meas line",
-          read_log(canned + "\ndelay = 3.0675780000e-10", 0, ["delay"]) == {"delay": 3.067578e-10})
-    check("meas line with targ= is not taken", refused(canned, 0, ["delay"]))
-    check("meas line with from= is not taken", refused(canned, 0, ["charge"]))
-    check("Error: line fails", refused(canned + "\nError: no such vector delay", 0, ["width"]))
-    check("failed! line fails", refused(canned + "\nmeas delay failed!", 0, ["width"]))
+    test.check("value line is taken", read_log(canned, 0, ["width"]) == {"width": 1.23e-10})
+    test.check("value line is taken beside a meas line",
+               read_log(canned + "\ndelay = 3.0675780000e-10", 0, ["delay"]) == {"delay": 3.067578e-10})
+    test.check("meas line with targ= is not taken", test.refused(read_log, canned, 0, ["delay"]))
+    test.check("meas line with from= is not taken", test.refused(read_log, canned, 0, ["charge"]))
+    test.check("Error: line fails", test.refused(read_log, canned + "\nError: no such vector delay", 0, ["width"]))
+    test.check("failed! line fails", test.refused(read_log, canned + "\nmeas delay failed!", 0, ["width"]))
     for line in ("doAnalyses: TRAN:  Timestep too small; time = 2e-10", "Warning: singular matrix:  check node x",
                  "Note: No convergence", "could not find a valid modelname", "ERROR: circuit not parsed."):
-        check(f"{line!r} fails", refused(canned + "\n" + line, 0, ["width"]))
-    check("non-zero exit fails", refused(canned, 1, ["width"]))
-    check("value that is not a number fails", refused("width = nan", 0, ["width"]))
+        test.check(f"{line!r} fails", test.refused(read_log, canned + "\n" + line, 0, ["width"]))
+    test.check("non-zero exit fails", test.refused(read_log, canned, 1, ["width"]))
+    test.check("value that is not a number fails", test.refused(read_log, "width = nan", 0, ["width"]))
 
     # Test the bounds either side
     cases = [
@@ -641,10 +543,9 @@ def self_test():
         ("slope 0.05 ps floor at 1 ps below, past", 0.00094999, 0.001, SLOPE_BOUND, False),
     ]
     for label, second, reported, bound, expected in cases:
-        check(f"{label} {'within' if expected else 'misses'}", within(second, reported, bound) == expected)
+        test.check(f"{label} {'within' if expected else 'misses'}", within(second, reported, bound) == expected)
 
-    print(f"self-test: {sum(results)} of {len(results)} checks pass")
-    return 0 if all(results) else 1
+    return test.finish()
 
 
 def main():
@@ -652,12 +553,10 @@ def main():
     parser = argparse.ArgumentParser(description="Simulate each reported figure again at the middle grid point.")
     parser.add_argument("--scope", type=Path, help="scope TOML file with its cells and corners")
     parser.add_argument("--self-test", action="store_true", help="check the log reader and the bounds, then exit")
-    arguments = parser.parse_args()
+    arguments = parse_scope_options(parser)
 
     if arguments.self_test:
         return self_test()
-    if arguments.scope is None:
-        parser.error("--scope is required")
     try:
         return compare(arguments.scope)
     except InputError as error:

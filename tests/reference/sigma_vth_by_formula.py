@@ -11,7 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-REPOSITORY = Path(__file__).resolve().parents[2]
+from reference_tools import REPOSITORY, SelfTest, display, parse_scope_options
+
 MODEL_PREFIX = "sky130_fd_pr__"
 
 # Judge limits
@@ -489,7 +490,7 @@ def compare(arguments):
     failed = False
 
     for path in device_files:
-        print(f"reading {path.relative_to(REPOSITORY) if path.is_relative_to(REPOSITORY) else path}")
+        print(f"reading {display(path)}")
         try:
             model, w_um, l_um, figures = read_device(path, corners)
         except DeviceError as error:
@@ -553,42 +554,30 @@ def compare(arguments):
 
 # Check the evaluator
 def self_test():
-    results = []
-
-    def check(label, passed):
-        results.append(passed)
-        print(f"self-test {label}: {'pass' if passed else 'FAIL'}")
-
-    def fails(action):
-        try:
-            action()
-        except FormulaError as error:
-            print(f"  refused: {error}")
-            return True
-        return False
+    test = SelfTest(FormulaError)
 
     # Evaluate nested parameters
     definitions = read_assignments("a = {b*2} b = {c+1} c = 3 d = {sqrt(a+1)^2 - max(1, 2)} e = {2.5u*4meg}", "test")
     evaluator = Evaluator(definitions)
-    check("nested parameters", evaluator.value("a", False) == 8.0)
-    check("functions and powers", math.isclose(evaluator.value("d", False), 7.0))
-    check("unit suffixes", math.isclose(evaluator.value("e", False), 10.0))
-    check("local names shadow global ones",
-          Evaluator({"x": "1"}, {"x": "as*2", "as": "0.5"}).evaluate("x + 1") == 2.0)
+    test.check("nested parameters", evaluator.value("a", False) == 8.0)
+    test.check("functions and powers", math.isclose(evaluator.value("d", False), 7.0))
+    test.check("unit suffixes", math.isclose(evaluator.value("e", False), 10.0))
+    test.check("local names shadow global ones",
+               Evaluator({"x": "1"}, {"x": "as*2", "as": "0.5"}).evaluate("x + 1") == 2.0)
 
     # Refuse missing parameters
-    check("missing parameter fails", fails(lambda: Evaluator(definitions).evaluate("a + nowhere")))
-    check("global does not see local names", fails(lambda: Evaluator({"y": "as*2"}, {"as": "1"}).evaluate("y")))
-    check("parameter referring to itself fails", fails(lambda: Evaluator({"p": "q+1", "q": "p"}).evaluate("p")))
+    test.check("missing parameter fails", test.refused(lambda: Evaluator(definitions).evaluate("a + nowhere")))
+    test.check("global does not see local names", test.refused(lambda: Evaluator({"y": "as*2"}, {"as": "1"}).evaluate("y")))
+    test.check("parameter referring to itself fails", test.refused(lambda: Evaluator({"p": "q+1", "q": "p"}).evaluate("p")))
     evaluator = Evaluator({})
-    check("missing *_mc taken as 0 and reported",
-          evaluator.evaluate("1 + sw_thing_mc") == 1.0 and evaluator.assumed_zero == {"sw_thing_mc"})
+    test.check("missing *_mc taken as 0 and reported",
+               evaluator.evaluate("1 + sw_thing_mc") == 1.0 and evaluator.assumed_zero == {"sw_thing_mc"})
 
     # Refuse garbled expressions
     for text in ("2*(3+", "2 3", "1..2", "log(2)", "__import__('os').system('true')", "a ? 1 : 2", "3q", "sqrt(1, 2)"):
-        check(f"garbled {text!r} fails", fails(lambda: Evaluator(definitions).evaluate(text)))
+        test.check(f"garbled {text!r} fails", test.refused(lambda: Evaluator(definitions).evaluate(text)))
     trailing = read_assignments("p = {1} + q*AGAUSS(0,1,1)", "test")
-    check("text after a value fails when used", fails(lambda: Evaluator(trailing).evaluate("p")))
+    test.check("text after a value fails when used", test.refused(lambda: Evaluator(trailing).evaluate("p")))
 
     # Compare kit formulas with hand values
     try:
@@ -607,13 +596,12 @@ def self_test():
                 raise FormulaError(f"no .subckt {model} in {models_path.name}")
             sigma, _ = formula_sigma(subcircuit, parameters, w_um, l_um)
             print(f"  {model} w={w_um:g} l={l_um:g}: formula {sigma * 1e3:.4f} mV, hand-written expression {hand * 1e3:.4f} mV")
-            check(f"{model} formula", math.isclose(sigma, hand, rel_tol=1e-9))
+            test.check(f"{model} formula", math.isclose(sigma, hand, rel_tol=1e-9))
     except FormulaError as error:
         print(f"  {error}")
-        check("kit formulas", False)
+        test.check("kit formulas", False)
 
-    print(f"self-test: {sum(results)} of {len(results)} checks pass")
-    return 0 if all(results) else 1
+    return test.finish()
 
 
 def main():
@@ -624,12 +612,10 @@ def main():
     parser.add_argument("--allow-no-formula", action="append", default=[], metavar="MODEL",
                         help="leave MODEL uncompared when the kit has no delvto formula for it")
     parser.add_argument("--self-test", action="store_true", help="check the expression evaluator and exit")
-    arguments = parser.parse_args()
+    arguments = parse_scope_options(parser)
 
     if arguments.self_test:
         return self_test()
-    if arguments.scope is None:
-        parser.error("--scope is required")
     try:
         return compare(arguments)
     except FormulaError as error:

@@ -11,6 +11,7 @@ parser.add_argument("--report", default="build/signoff/etch_sigma/report.json")
 parser.add_argument("--model", default="build/signoff/spec_model.json")
 parser.add_argument("--out", default="reports/sigma-ratio.md")
 parser.add_argument("--command", default="build/cmake/etch-sigma run --scope scopes/ci.toml; signoff run signoff/etch_sigma.toml")
+parser.add_argument("--commit", help="commit of the run, when report.json comes from another checkout (default: this one's HEAD)")
 args = parser.parse_args()
 
 # Read both sides
@@ -40,7 +41,7 @@ for row in rows:
     counts[sum(row[3] >= edge for edge in edges)] += 1
 labels = [f"below {edges[0]:.2f}"] + [f"{low:.2f} to {high:.2f}" for low, high in zip(edges, edges[1:])] + [f"{edges[-1]:.2f} and above"]
 
-commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
 lines = [
     "# Model sigma against Monte Carlo",
     "",

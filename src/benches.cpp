@@ -46,6 +46,7 @@ void stage_benches(Context& context) {
         double vdd = corner.vdd;
         for (const auto& cell : context.scope.cells) {
             CellArcs arcs = load_arcs(context, cell);
+            CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner_name) / "nldm.json"));
             Netlist netlist = context.netlist(cell);
 
             // Sigma, slew and load come back from the written file through the separate reader
@@ -83,7 +84,6 @@ void stage_benches(Context& context) {
                         size_t n = delay_sigma.slew_s.size(), m = delay_sigma.load_f.size();
                         // The middle point and one point off the diagonal
                         std::vector<BenchPoint> points = {{"mid", middle(n), middle(m)}, {"off", n / 4, (3 * m) / 4}};
-                        CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner_name) / "nldm.json"));
                         const EdgeTable* edge_table = nullptr;
                         for (const auto& candidate : tables.arcs)
                             if (candidate.from == arc->from && candidate.to == arc->to) edge_table = &candidate.edges.at(edge);

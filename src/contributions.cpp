@@ -287,8 +287,7 @@ void stage_regression(Context& context) {
                         DeckPoint base;
                         base.slew_ns = tables.slew_ns[i];
                         base.load_pf = tables.load_pf[j];
-                        double delay = std::max(table.delay_ns[i][j], 0.0);
-                        base.stop_ns = 0.02 + tables.slew_ns[i] / 0.6 + 2 * (delay + 2 * table.transition_ns[i][j]) + 0.05;
+                        base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
                         std::vector<DeckPoint> points;
                         DeckPoint nominal = base;
                         nominal.tag = "n";
@@ -323,12 +322,14 @@ void stage_regression(Context& context) {
     // Fit each arc, edge, point and measure
     std::map<std::string, json> outputs;
     std::vector<std::string> misses;
+    std::map<std::string, CellArcs> cell_arcs;
+    for (const auto& cell : context.scope.cells) cell_arcs[cell] = load_arcs(context, cell);
     for (size_t s = 0; s < slots.size(); ++s) {
         const Slot& slot = slots[s];
         const auto& parameters = all_parameters.at(slot.cell + "/" + slot.corner);
         const auto& values = results[s].values;
         json& out = outputs[slot.cell + "/" + slot.corner];
-        CellArcs arcs = load_arcs(context, slot.cell);
+        const CellArcs& arcs = cell_arcs.at(slot.cell);
         json point = {{"slew_index", slot.i}, {"load_index", slot.j}};
         for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
             auto value = [&](const std::string& tag) { return values.at(letter + "_" + tag); };

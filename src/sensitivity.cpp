@@ -68,8 +68,7 @@ void stage_sensitivity(Context& context) {
                                 DeckPoint base;
                                 base.slew_ns = tables.slew_ns[i];
                                 base.load_pf = tables.load_pf[j];
-                                double delay = std::max(table.delay_ns[i][j], 0.0);
-                                base.stop_ns = 0.02 + tables.slew_ns[i] / 0.6 + 2 * (delay + 2 * table.transition_ns[i][j]) + 0.05;
+                                base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
                                 std::string tag = std::to_string(i) + "_" + std::to_string(j);
                                 DeckPoint nominal = base;
                                 nominal.tag = tag + "_n";

@@ -27,6 +27,10 @@ bool input_rises(const Arc& arc, size_t state, bool output_rise) {
 
 size_t middle(size_t count) { return count / 2; }
 
+double settle_window_ns(double slew_ns, double delay_ns, double transition_ns) {
+    return 0.02 + slew_ns / 0.6 + 2 * (std::max(delay_ns, 0.0) + 2 * transition_ns) + 0.05;
+}
+
 // Gear integration with a tight truncation limit; against a 1 ps fixed-step run it agreed within 0.2%
 const char* table_options = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15";
 const int table_steps = 20;

@@ -77,6 +77,9 @@ void record_capacitance(std::map<std::string, std::map<std::string, double>>& pi
 // Slowest side state at each grid point; ties keep the first state
 EdgeTable slowest_state(const std::vector<EdgeTable>& per_state);
 
+// Window of a perturbed run, from the nominal point's delay and transition, with room for both to double
+double settle_window_ns(double slew_ns, double delay_ns, double transition_ns);
+
 // Index of the grid's middle point on an axis
 size_t middle(size_t count);
 

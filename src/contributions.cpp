@@ -39,12 +39,6 @@ const double regression_trtol = 0.03;
 const double noise_trtol = 0.015;
 const char* regression_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.03";
 
-std::string parameter_name(const std::string& prefix, const std::string& net) {
-    std::string out = prefix;
-    for (char c : lower(net)) out += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
-    return out;
-}
-
 std::vector<double> levels_of(const Parameter& parameter, const std::vector<double>& levels) {
     std::vector<double> out;
     for (double k : levels)
@@ -207,6 +201,12 @@ void write_contribution_report(const Context& context) {
         }
     write_atomic(context.build / "reports" / "contributions.md", out.str());
     std::cerr << "regression: wrote " << (context.build / "reports" / "contributions.md").string() << "\n";
+}
+
+std::string parameter_name(const std::string& prefix, const std::string& net) {
+    std::string out = prefix;
+    for (char c : lower(net)) out += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
+    return out;
 }
 
 std::string level_code(double k) {

@@ -8,6 +8,9 @@ namespace etch {
 // Level codes in deck tags: -2 -> m200, 0.5 -> p50, 0.01 -> p1
 std::string level_code(double k);
 
+// Netlist parameter of a device or net: w_ and X3 give w_x3
+std::string parameter_name(const std::string& prefix, const std::string& net);
+
 // Extracted netlist with every width as a parameter and a capacitor of 0 F added on each loaded net
 fs::path write_parameter_netlist(const Context& context, const std::string& cell, std::map<std::string, double>& defaults,
                                  std::map<std::string, std::string>& loads);

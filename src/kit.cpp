@@ -61,6 +61,13 @@ Kit load_kit(const fs::path& config) {
         if (!name) throw Error(config.string() + ": cells must hold strings");
         kit.cells.push_back(*name);
     }
+    auto* enables = table["enables"].as_array();
+    if (!enables || enables->empty()) throw Error(config.string() + ": enables must list the isolation enable pins");
+    for (auto& pin : *enables) {
+        auto name = pin.value<std::string>();
+        if (!name) throw Error(config.string() + ": enables must hold strings");
+        kit.enables.push_back(*name);
+    }
     auto* supplies = table["supplies"].as_table();
     if (!supplies) throw Error(config.string() + ": no [supplies] table");
     for (auto& [port, role] : *supplies) {

@@ -22,6 +22,7 @@ struct Kit {
     std::map<std::string, Corner> corners;
     std::map<std::string, std::string> supplies;  // port -> power, ground, nwell, pwell
     std::vector<std::string> cells;               // the family, by short name
+    std::vector<std::string> enables;             // isolation enable pins, SLEEP and SLEEP_B
 
     fs::path liberty_path(const Corner& corner) const;
     fs::path lef_path() const;

@@ -6,6 +6,7 @@
 #include "liberty.hpp"
 #include "lookup.hpp"
 #include "sensitivity.hpp"
+#include "stack.hpp"
 #include "tables.hpp"
 
 #include <chrono>
@@ -19,7 +20,7 @@ namespace {
 
 const char* usage =
     "usage: etch-sigma STAGE [--scope FILE] [-j N] [--command TEMPLATE]\n"
-    "stages, in order: netlists devices arcs tables sensitivity sigma liberty benches regression; run does them all\n"
+    "stages, in order: netlists devices arcs tables sensitivity sigma liberty benches regression stack; run does them all\n"
     "       etch-sigma device-lookup DEVICE CORNER QUANTITY AXIS=VALUE ...\n"
     "  reads build/devices/DEVICE.json, e.g. nfet_01v8_w0.42_l0.15 tt id_a temp_c=25 vds_v=1.8 vgs_v=0.9\n"
     "  --scope FILE      scope to characterise (default scopes/full.toml)\n"
@@ -86,7 +87,8 @@ int main(int argc, char** argv) {
     const std::vector<std::pair<std::string, std::function<void(Context&)>>> stages = {
         {"netlists", stage_netlists}, {"devices", stage_devices},         {"arcs", stage_arcs},
         {"tables", stage_tables},     {"sensitivity", stage_sensitivity}, {"sigma", stage_sigma},
-        {"liberty", stage_liberty},   {"benches", stage_benches},         {"regression", stage_regression}};
+        {"liberty", stage_liberty},   {"benches", stage_benches},         {"regression", stage_regression},
+        {"stack", stage_stack}};
 
     try {
         if (!fs::exists("config/kit.toml")) throw Error("run etch-sigma from the project's root (config/kit.toml not found)");

@@ -115,6 +115,13 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
         body += "print " + d + "\nprint " + tr + "\n";
         job.measures.push_back(d);
         job.measures.push_back(tr);
+        if (!spec.swing_node.empty()) {
+            std::string s = "s_" + point.tag, node = "v(" + spec.swing_node + ")";
+            std::string first = format_g(vdd * (spec.swing_rise ? 0.1 : 0.9)), last = format_g(vdd * (spec.swing_rise ? 0.9 : 0.1));
+            std::string way = spec.swing_rise ? " rise=1" : " fall=1";
+            body += "meas tran " + s + " trig " + node + " val=" + first + way + " targ " + node + " val=" + last + way + "\nprint " + s + "\n";
+            job.measures.push_back(s);
+        }
         if (point.charge) {
             std::string q = "q_" + point.tag;
             body += "meas tran " + q + " integ i(v_" + in + ") from=0 to=" + format_g(point.stop_ns) + "n\nprint " + q + "\n";

@@ -45,6 +45,9 @@ struct ArcDeck {
     fs::path netlist;
     std::map<std::string, double> parameter_values;
     double trtol = 0;     // the truncation tolerance in options, restored after a point that changes it
+    // A net whose 10% to 90% swing is also measured as s_TAG, such as x or xdut.a_219_297
+    std::string swing_node;
+    bool swing_rise = true;
 };
 
 // Input edge that gives the requested output edge under a side state

@@ -1,0 +1,383 @@
+// SLEEP-gated series stacks and the thesis's stack model
+#include "stack.hpp"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+namespace etch {
+
+std::string Stack::name() const {
+    std::string out;
+    for (const auto& group : {series, drive}) out += (out.empty() ? "" : "+") + group.devices.front();
+    return out;
+}
+
+namespace {
+
+bool is_supply(const Kit& kit, const std::string& net) { return kit.supplies.count(net) > 0; }
+
+bool is_port(const Netlist& netlist, const std::string& net) {
+    return std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
+}
+
+// Nets joined to this one through channels, stopping at the supplies
+std::set<std::string> channel_component(const Netlist& netlist, const Kit& kit, const std::string& start,
+                                        std::vector<const Device*>& devices) {
+    std::set<std::string> nets = {start};
+    std::vector<std::string> open = {start};
+    std::set<const Device*> seen;
+    while (!open.empty()) {
+        std::string net = open.back();
+        open.pop_back();
+        for (const auto& device : netlist.devices) {
+            if (device.drain != net && device.source != net) continue;
+            if (seen.insert(&device).second) devices.push_back(&device);
+            for (const auto& other : {device.drain, device.source})
+                if (!is_supply(kit, other) && nets.insert(other).second) open.push_back(other);
+        }
+    }
+    return nets;
+}
+
+// Nets whose every channel device is gated by a net already in the set, grown from the seeds
+std::set<std::string> derived_nets(const Netlist& netlist, const Kit& kit, const std::set<std::string>& seeds) {
+    std::set<std::string> derived = seeds;
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (const auto& device : netlist.devices)
+            for (const auto& net : {device.drain, device.source}) {
+                if (is_supply(kit, net) || is_port(netlist, net) || derived.count(net)) continue;
+                std::vector<const Device*> members;
+                auto nets = channel_component(netlist, kit, net, members);
+                bool all = std::all_of(members.begin(), members.end(), [&](const Device* d) { return derived.count(d->gate) > 0; });
+                if (!all) continue;
+                for (const auto& member : nets)
+                    if (!is_port(netlist, member)) derived.insert(member);
+                grew = true;
+            }
+    }
+    return derived;
+}
+
+// Nets in the fan-out of the seeds through gates and channels
+std::set<std::string> fan_out(const Netlist& netlist, const Kit& kit, const std::set<std::string>& seeds) {
+    std::set<std::string> reached = seeds;
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (const auto& device : netlist.devices) {
+            if (!reached.count(device.gate)) continue;
+            for (const auto& net : {device.drain, device.source})
+                if (!is_supply(kit, net) && reached.insert(net).second) grew = true;
+        }
+    }
+    return reached;
+}
+
+std::string group_key(const Device& device) {
+    std::string a = device.drain, b = device.source;
+    if (b < a) std::swap(a, b);
+    return device.model + "|" + format_g(device.w_um) + "|" + format_g(device.l_um) + "|" + device.gate + "|" + a + "|" + b;
+}
+
+}  // namespace
+
+std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std::vector<std::string>& enables) {
+    std::vector<std::string> inputs, outputs;
+    classify_ports(netlist, kit, inputs, outputs);
+    std::set<std::string> enable_pins, data_pins;
+    for (const auto& input : inputs)
+        (std::find(enables.begin(), enables.end(), input) != enables.end() ? enable_pins : data_pins).insert(input);
+    // A cell without an enable, such as the keep-alive inverter, has no SLEEP-gated stack
+    if (enable_pins.empty()) return {};
+
+    // Nets derived from the enables alone, and nets the data reaches that are not
+    auto sleep = derived_nets(netlist, kit, enable_pins);
+    auto data = fan_out(netlist, kit, data_pins);
+    for (const auto& net : sleep) data.erase(net);
+
+    // Parallel groups of devices
+    std::map<std::string, StackGroup> groups;
+    std::map<std::string, std::string> group_of;
+    for (const auto& device : netlist.devices) {
+        std::string key = group_key(device);
+        auto& group = groups[key];
+        if (group.devices.empty()) group = {{}, device.model, device.w_um, device.l_um, device.gate};
+        group.devices.push_back(device.name);
+        group_of[device.name] = key;
+    }
+    auto far_end = [&](const StackGroup& group, const std::string& middle) {
+        for (const auto& device : netlist.devices)
+            if (device.name == group.devices.front()) return device.drain == middle ? device.source : device.drain;
+        throw Error(netlist.cell + ": device " + group.devices.front() + " vanished");
+    };
+
+    // A middle net joins exactly two groups and nothing else
+    std::vector<Stack> stacks;
+    std::set<std::string> middles;
+    for (const auto& device : netlist.devices)
+        for (const auto& net : {device.drain, device.source})
+            if (!is_supply(kit, net) && !is_port(netlist, net)) middles.insert(net);
+    for (const auto& middle : middles) {
+        std::set<std::string> keys;
+        bool gate_load = false;
+        for (const auto& device : netlist.devices) {
+            if (device.drain == middle || device.source == middle) keys.insert(group_of[device.name]);
+            gate_load |= device.gate == middle;
+        }
+        if (keys.size() != 2 || gate_load) continue;
+        const StackGroup& first = groups[*keys.begin()];
+        const StackGroup& second = groups[*keys.rbegin()];
+        bool pmos = model_is_pmos(first.model);
+        if (pmos != model_is_pmos(second.model)) continue;
+        const StackGroup* series = nullptr;
+        const StackGroup* drive = nullptr;
+        if (sleep.count(first.gate) && data.count(second.gate)) series = &first, drive = &second;
+        if (sleep.count(second.gate) && data.count(first.gate)) series = &second, drive = &first;
+        if (!series) continue;
+
+        // One end on the rail of the stack's polarity, the other on the pulled node
+        std::string series_end = far_end(*series, middle), drive_end = far_end(*drive, middle);
+        auto rail = [&](const std::string& net) {
+            if (!is_supply(kit, net)) return false;
+            const std::string& role = kit.supplies.at(net);
+            return pmos ? role == "power" : role == "ground";
+        };
+        Stack stack;
+        stack.cell = netlist.cell;
+        stack.series = *series;
+        stack.drive = *drive;
+        stack.middle = middle;
+        stack.pmos = pmos;
+        if (rail(series_end) && !is_supply(kit, drive_end)) {
+            stack.rail = series_end;
+            stack.node = drive_end;
+        } else if (rail(drive_end) && !is_supply(kit, series_end)) {
+            stack.rail = drive_end;
+            stack.node = series_end;
+            stack.series_on_top = true;
+        } else {
+            throw Error(netlist.cell + ": " + series->devices.front() + " and " + drive->devices.front() + " share " + middle +
+                        " but do not run from a rail to a node, so the stack has three or more devices, which is not modelled");
+        }
+        stacks.push_back(stack);
+    }
+    return stacks;
+}
+
+std::map<std::string, int> switch_levels(const Netlist& netlist, const Kit& kit, const std::map<std::string, int>& inputs) {
+    std::map<std::string, int> levels;
+    for (const auto& [net, role] : kit.supplies) levels[net] = role == "power" || role == "nwell" ? 1 : 0;
+    for (const auto& [net, level] : inputs) {
+        if (!is_port(netlist, net)) throw Error(netlist.cell + ": " + net + " is not a port");
+        levels[net] = level;
+    }
+    std::set<std::string> fixed;
+    for (const auto& [net, level] : levels) fixed.insert(net);
+    for (const auto& device : netlist.devices)
+        for (const auto& net : {device.drain, device.source, device.gate})
+            if (!levels.count(net)) levels[net] = -1;
+
+    // Settle the levels: a net reached through conducting channels from one rail only takes its level
+    for (size_t pass = 0; pass <= levels.size(); ++pass) {
+        std::map<std::string, int> next = levels;
+        for (auto& [net, level] : next) {
+            if (fixed.count(net)) continue;
+            bool high = false, low = false;
+            std::set<std::string> seen = {net};
+            std::vector<std::string> open = {net};
+            while (!open.empty()) {
+                std::string at = open.back();
+                open.pop_back();
+                for (const auto& device : netlist.devices) {
+                    if (device.drain != at && device.source != at) continue;
+                    int gate = levels.at(device.gate);
+                    if (gate < 0 || gate != (device.pmos() ? 0 : 1)) continue;
+                    std::string other = device.drain == at ? device.source : device.drain;
+                    if (is_supply(kit, other)) {
+                        (levels.at(other) ? high : low) = true;
+                    } else if (!fixed.count(other) && seen.insert(other).second) {
+                        open.push_back(other);
+                    }
+                }
+            }
+            level = high == low ? -1 : (high ? 1 : 0);
+        }
+        if (next == levels) return levels;
+        levels = next;
+    }
+    throw Error(netlist.cell + ": the switch-level levels do not settle");
+}
+
+bool stack_conducts(const Stack& stack, const std::map<std::string, int>& levels) {
+    int on = stack.pmos ? 0 : 1;
+    return levels.at(stack.series.gate) == on && levels.at(stack.drive.gate) == on;
+}
+
+std::vector<PulledEdge> pulled_edges(const Stack& stack, const Netlist& netlist, const Kit& kit, const CellArcs& arcs) {
+    std::vector<PulledEdge> edges;
+    for (size_t a = 0; a < arcs.arcs.size(); ++a) {
+        const Arc& arc = arcs.arcs[a];
+        for (size_t s = 0; s < arc.states.size(); ++s)
+            for (bool output_rise : {true, false}) {
+                bool input_rise = input_rises(arc, s, output_rise);
+                std::map<std::string, int> before = arc.states[s].levels, after = arc.states[s].levels;
+                before[arc.from] = input_rise ? 0 : 1;
+                after[arc.from] = input_rise ? 1 : 0;
+                if (stack_conducts(stack, switch_levels(netlist, kit, after)) &&
+                    !stack_conducts(stack, switch_levels(netlist, kit, before)))
+                    edges.push_back({a, s, arc.from, arc.to, output_rise, input_rise});
+            }
+    }
+    return edges;
+}
+
+double pinch_off_alpha(const StackDevice& top, const StackDevice& bottom) {
+    for (const auto* device : {&top, &bottom})
+        if (!(device->vp > 0) || !(device->idsat > 0))
+            throw Error("alpha needs a positive pinch-off voltage and Idsat, not Vp " + format_g(device->vp, 4) + " V and Idsat " +
+                        format_g(device->idsat, 4) + " A");
+    double top_r = top.vp / top.idsat, bottom_r = bottom.vp / bottom.idsat;
+    return top_r / (top_r + bottom_r);
+}
+
+double log_form_delay(double capacitance, double alpha, const StackDevice& top, double vdd) {
+    if (!(capacitance > 0) || !(alpha > 0 && alpha <= 1) || !(top.vp > 0) || !(top.idsat > 0) || !(vdd > 0))
+        throw Error("log form needs C > 0, 0 < alpha <= 1, Vp > 0, Idsat > 0 and VDD > 0");
+    double k = 1 - alpha / 2;
+    // The current of equation 3.13 turns negative inside the swing unless Vp3 > 0.9 k VDD
+    if (!(top.vp > 0.9 * k * vdd))
+        throw Error("log form needs Vp3 > 0.9 k VDD, but Vp3 is " + format_g(top.vp, 6) + " V and 0.9 k VDD is " +
+                    format_g(0.9 * k * vdd, 6) + " V (alpha " + format_g(alpha, 4) + ")");
+    double beta = 2 * top.idsat / (top.vp * top.vp);
+    return capacitance / (alpha * beta * top.vp) * std::log(9 * (top.vp - 0.1 * k * vdd) / (top.vp - 0.9 * k * vdd));
+}
+
+double integral_coefficient(double vp, double vdd) {
+    if (!(vp > 0.45 * vdd)) throw Error("A0 needs Vp > 0.45 VDD, but Vp is " + format_g(vp, 6) + " V");
+    return vdd / vp * std::log(9 * (vp - 0.05 * vdd) / (vp - 0.45 * vdd));
+}
+
+double saturation_form_delay(double capacitance, double vdd, const StackDevice& top, double series_idsat, double drive_idsat) {
+    if (!(capacitance > 0) || !(series_idsat > 0) || !(drive_idsat > 0))
+        throw Error("the saturation-current form needs C > 0 and positive Idsat of both devices");
+    double a0 = integral_coefficient(top.vp, vdd);
+    return a0 * capacitance * top.vp * top.vp / (2 * vdd) * (series_idsat + drive_idsat) / (series_idsat * drive_idsat);
+}
+
+Coefficients relative_coefficients(double series_idsat, double drive_idsat, double series_factor, double drive_factor) {
+    if (!(series_idsat > 0) || !(drive_idsat > 0) || !(series_factor > 0) || !(drive_factor > 0))
+        throw Error("the relative coefficients need positive currents and factors");
+    double series = series_factor * series_idsat, drive = drive_factor * drive_idsat;
+    return {-drive / (series + drive) / series_idsat, -series / (series + drive) / drive_idsat};
+}
+
+namespace {
+
+double model_delay(const StackFit& fit, const SweepPoint& point) {
+    return 1 / (fit.series_factor * point.series_idsat) + 1 / (fit.drive_factor * point.drive_idsat);
+}
+
+const SweepPoint& reference_point(const std::vector<SweepPoint>& sweep, double reference_w_um) {
+    for (const auto& point : sweep)
+        if (std::abs(point.w_um - reference_w_um) < 1e-9) {
+            if (point.held_out) throw Error("the reference width " + format_g(reference_w_um, 6) + " um is held out");
+            return point;
+        }
+    throw Error("the sweep has no point at the reference width " + format_g(reference_w_um, 6) + " um");
+}
+
+}  // namespace
+
+StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, double capacitance) {
+    if (!(capacitance > 0)) throw Error("the stack fit needs a positive capacitance");
+    std::vector<const SweepPoint*> used;
+    for (const auto& point : sweep) {
+        std::string where = "sweep point at " + format_g(point.w_um, 6) + " um";
+        for (double value : {point.w_um, point.series_idsat, point.drive_idsat, point.delay, point.a_load})
+            if (!std::isfinite(value) || !(value > 0)) throw Error(where + ": widths, currents, delay and a_load must be positive");
+        // A current step that slows the delay would break the model's sign
+        if (!(point.a_series < 0) || !(point.a_drive < 0))
+            throw Error(where + ": the delay must fall as either current rises, but a is " + format_g(point.a_series, 4) + " and " +
+                        format_g(point.a_drive, 4) + " per A");
+        if (!point.held_out) used.push_back(&point);
+    }
+    if (used.size() < 3) throw Error("the stack fit needs at least three points that are not held out, not " + std::to_string(used.size()));
+    const SweepPoint& reference = reference_point(sweep, reference_w_um);
+    size_t n = used.size();
+    StackFit fit;
+    fit.points = n;
+
+    // Current ratio from the ratio of the two elasticities: e_drive / e_series = (f_s I_s) / (f_d I_d)
+    Eigen::VectorXd x(n), y(n);
+    for (size_t k = 0; k < n; ++k) {
+        x(k) = used[k]->series_idsat / used[k]->drive_idsat;
+        y(k) = (used[k]->a_drive * used[k]->drive_idsat) / (used[k]->a_series * used[k]->series_idsat);
+    }
+    fit.series_factor = x.colPivHouseholderQr().solve(y)(0);
+    if (!(fit.series_factor > 0)) throw Error("the fitted series factor " + format_g(fit.series_factor, 4) + " is not positive");
+
+    // Load: a_load = 1 / (f_C C)
+    Eigen::VectorXd inverse(n), loads(n);
+    for (size_t k = 0; k < n; ++k) {
+        inverse(k) = 1 / capacitance;
+        loads(k) = used[k]->a_load;
+    }
+    fit.load_factor = 1 / inverse.colPivHouseholderQr().solve(loads)(0);
+
+    // Mean-ratio line: simulated T / T_ref against the corrected equation's
+    Eigen::MatrixXd design(n, 2);
+    Eigen::VectorXd ratios(n);
+    double reference_delay = model_delay(fit, reference);
+    for (size_t k = 0; k < n; ++k) {
+        design(k, 0) = model_delay(fit, *used[k]) / reference_delay;
+        design(k, 1) = 1;
+        ratios(k) = used[k]->delay / reference.delay;
+    }
+    if (design.col(0).maxCoeff() - design.col(0).minCoeff() < 1e-6)
+        throw Error("the corrected equation gives one delay ratio at every width, so the mean-ratio line has no slope to fit");
+    Eigen::Vector2d line = design.colPivHouseholderQr().solve(ratios);
+    fit.ratio_slope = line(0);
+    fit.ratio_intercept = line(1);
+    return fit;
+}
+
+StackPrediction predict_stack(const StackFit& fit, const SweepPoint& point, const SweepPoint& reference, double capacitance) {
+    double equation_ratio = model_delay(fit, point) / model_delay(fit, reference);
+    StackPrediction out;
+    out.ratio = fit.ratio_slope * equation_ratio + fit.ratio_intercept;
+    if (!(out.ratio > 0)) throw Error("the fitted line gives a delay ratio of " + format_g(out.ratio, 4) + " at " + format_g(point.w_um, 6) + " um");
+    // The line scales the equation's relative change, so it scales both coefficients too
+    double scale = fit.ratio_slope * equation_ratio / out.ratio;
+    Coefficients a = relative_coefficients(point.series_idsat, point.drive_idsat, fit.series_factor, fit.drive_factor);
+    out.a_series = scale * a.series;
+    out.a_drive = scale * a.drive;
+    out.a_load = 1 / (fit.load_factor * capacitance);
+    return out;
+}
+
+std::vector<SweepPoint> sweep_from_json(const json& value, const std::string& what) {
+    std::vector<SweepPoint> sweep;
+    try {
+        for (const auto& item : value.at("sweep")) {
+            SweepPoint point;
+            point.w_um = item.at("w_um").get<double>();
+            point.series_idsat = item.at("series_idsat_a").get<double>();
+            point.drive_idsat = item.at("drive_idsat_a").get<double>();
+            point.delay = item.at("delay_s").get<double>();
+            point.a_series = item.at("a_series_per_a").get<double>();
+            point.a_drive = item.at("a_drive_per_a").get<double>();
+            point.a_load = item.at("a_load_per_f").get<double>();
+            point.held_out = item.at("held_out").get<bool>();
+            sweep.push_back(point);
+        }
+    } catch (const json::exception& failure) {
+        throw Error(what + " is garbled: " + failure.what());
+    }
+    if (sweep.empty()) throw Error(what + " has no sweep points");
+    return sweep;
+}
+
+}  // namespace etch

@@ -1,0 +1,543 @@
+// Stack stage: width sweeps, the fit and the report
+#include "bins.hpp"
+#include "contributions.hpp"
+#include "lookup.hpp"
+#include "stack.hpp"
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+namespace etch {
+
+namespace {
+
+const double width_step = 0.02;  // share of the width
+const double load_step = 0.02;   // share of the node's counted capacitance
+const size_t sweep_count = 8;
+const std::vector<size_t> held_out_order = {2, 5, 3, 4, 1, 6};
+// Tight truncation tolerance, because a 2% width step moves the swing by about 1%
+const char* stack_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.03";
+const double stack_trtol = 0.03;
+const int stack_steps = 200;
+const double threshold_step_v = 0.002;
+
+// Finite difference around a point: central, or three-point one-sided at a bin edge
+enum class Difference { central, forward, backward };
+
+struct Stepped {
+    double w_um = 0, step_um = 0;
+    Difference kind = Difference::central;
+    std::vector<double> widths() const {
+        switch (kind) {
+            case Difference::central: return {w_um - step_um, w_um + step_um};
+            case Difference::forward: return {w_um + step_um, w_um + 2 * step_um};
+            default: return {w_um - step_um, w_um - 2 * step_um};
+        }
+    }
+    double slope(double at, double first, double second) const {
+        switch (kind) {
+            case Difference::central: return (second - first) / (2 * step_um);
+            case Difference::forward: return (-3 * at + 4 * first - second) / (2 * step_um);
+            default: return (3 * at - 4 * first + second) / (2 * step_um);
+        }
+    }
+};
+
+Stepped stepped(const ModelBin& bin, const fs::path& cards, const std::string& model, double w_um, double l_um) {
+    Stepped out{w_um, width_step * w_um, Difference::central};
+    WidthRoom near = width_room(bin, w_um, out.step_um), far = width_room(bin, w_um, 2 * out.step_um);
+    if (near.up && near.down) out.kind = Difference::central;
+    else if (far.up) out.kind = Difference::forward;
+    else if (far.down) out.kind = Difference::backward;
+    else throw Error(model + " at " + format_g(w_um, 6) + " um: no room for a width step inside card " + bin.card);
+    for (double w : out.widths()) {
+        std::string card = model_bin(cards, model, w, l_um).card;
+        if (card != bin.card)
+            throw Error(model + ": the step to " + format_g(w, 6) + " um leaves card " + bin.card + " for " + card);
+    }
+    return out;
+}
+
+struct GroupRun {
+    ModelBin bin;
+    std::vector<Stepped> widths;  // the series sweep, or the drawn width alone
+    size_t deck = 0;              // width deck
+};
+
+struct StackRun {
+    std::string cell, corner;
+    Stack stack;
+    std::vector<PulledEdge> edges;
+    size_t modelled = 0;  // index into edges
+    GroupRun series, drive;
+    size_t drawn = 0;     // sweep index of the drawn width
+    std::vector<size_t> held_out;
+    double load_pf = 0, slew_ns = 0;
+    double wiring_f = 0, gates_f = 0, load_f = 0, capacitance_f = 0;
+    std::string load_element;
+    std::vector<size_t> transients;  // one deck per sweep width
+};
+
+// Sweep widths: evenly inside the bin, with the one nearest the drawn width replaced by it
+std::vector<double> sweep_widths(const ModelBin& bin, double drawn, size_t& drawn_index) {
+    std::vector<double> widths;
+    for (size_t i = 0; i < sweep_count; ++i) widths.push_back(bin.wmin_um + (bin.wmax_um - bin.wmin_um) * (i + 0.5) / sweep_count);
+    drawn_index = 0;
+    for (size_t i = 1; i < widths.size(); ++i)
+        if (std::abs(widths[i] - drawn) < std::abs(widths[drawn_index] - drawn)) drawn_index = i;
+    widths[drawn_index] = drawn;
+    return widths;
+}
+
+std::string number_tag(size_t k) { return std::to_string(k); }
+
+// Idsat and constant-current threshold of one model at many widths
+Job width_job(const Context& context, const std::string& corner_name, const StackGroup& group, const std::vector<double>& widths,
+              const std::string& name) {
+    const Corner& corner = context.kit.corner(corner_name);
+    bool pmos = model_is_pmos(group.model);
+    std::string instances, measures;
+    Job job;
+    job.name = name;
+    for (size_t k = 0; k < widths.size(); ++k) {
+        std::string n = number_tag(k);
+        instances += pmos ? "vm" + n + " d" + n + " drain 0\n" : "vm" + n + " drain d" + n + " 0\n";
+        instances += "xm" + n + " d" + n + " gate source source " + group.model + " w=" + format_g(widths[k], 12) + " l=" +
+                     format_g(group.l_um) + "\n";
+        double target = 100e-9 * widths[k] / group.l_um;
+        measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
+        measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : corner.vdd) + "\nprint is" + n + "\n";
+        job.measures.push_back("vg" + n);
+        job.measures.push_back("is" + n);
+    }
+    std::map<std::string, std::string> values = {
+        {"model", group.model}, {"count", std::to_string(widths.size())}, {"corner", corner.name},
+        {"models", context.models_path(corner.name, false).string()}, {"temp", format_g(corner.temp)},
+        {"vdd", format_g(corner.vdd)}, {"vdrain", format_g(pmos ? 0.0 : corner.vdd)}, {"vsource", format_g(pmos ? corner.vdd : 0.0)},
+        {"step", format_g(threshold_step_v)}, {"instances", trim(instances)}, {"measures", trim(measures)}};
+    job.deck = fill_template(read_text("decks/device_width.sp"), values);
+    return job;
+}
+
+// All widths a group's deck holds: each width and its two steps
+std::vector<double> deck_widths(const GroupRun& run) {
+    std::vector<double> out;
+    for (const auto& item : run.widths) {
+        out.push_back(item.w_um);
+        for (double w : item.widths()) out.push_back(w);
+    }
+    return out;
+}
+
+struct Measured {
+    double idsat = 0, vth = 0;
+};
+
+// Idsat and |Vth| of one finger at deck slot k
+Measured measured(const JobResult& result, size_t k, bool pmos, double vdd) {
+    double gate = result.values.at("vg" + number_tag(k));
+    return {std::abs(result.values.at("is" + number_tag(k))), pmos ? vdd - gate : gate};
+}
+
+// Device table values at the corner's temperature and |VDS| = VDD
+struct TableDevice {
+    double idsat = 0, vth = 0;
+};
+TableDevice table_device(const Context& context, const std::string& model, double w_um, double l_um, const std::string& corner_name) {
+    const Corner& corner = context.kit.corner(corner_name);
+    fs::path file = context.build / "devices" / (DeviceSize{model, w_um, l_um}.id() + ".json");
+    return {device_grid(file, corner_name, "idsat_a").at({corner.temp}), device_grid(file, corner_name, "vth_v").at({corner.temp, corner.vdd})};
+}
+
+double gate_capacitance(const Context& context, const Device& device, const std::string& corner_name) {
+    const Corner& corner = context.kit.corner(corner_name);
+    fs::path file = context.build / "devices" / (DeviceSize{device.model, device.w_um, device.l_um}.id() + ".json");
+    return device_grid(file, corner_name, "cgg_f").at({corner.temp, corner.vdd / 2, corner.vdd / 2});
+}
+
+std::string join(const std::vector<std::string>& items, const std::string& separator = " ") {
+    std::string out;
+    for (const auto& item : items) out += (out.empty() ? "" : separator) + item;
+    return out;
+}
+
+std::string percent(double value) { return format_g(value * 100, 3) + "%"; }
+std::string relative_error(double model, double simulated) { return percent((model - simulated) / simulated); }
+
+
+// Thesis's 0.6 um factors, section 3.3: odd bits discharge through NMOS, even bits charge through PMOS
+struct ThesisFactors {
+    double series, drive, load, slope, intercept;
+};
+const ThesisFactors thesis_nmos{1.5, 1.0, 2.7, 2.50, -1.40};
+const ThesisFactors thesis_pmos{1.3, 1.1, 4.0, 1.45, -0.45};
+
+std::string picoseconds(const json& value) {
+    return value.is_number() ? format_g(value.get<double>() * 1e12, 4) + " ps" : value.get<std::string>();
+}
+std::string per_milliamp(double value) { return format_g(value * 1e-3, 4) + " /mA"; }
+std::string per_femtofarad(double value) { return format_g(value * 1e-15, 4) + " /fF"; }
+
+void write_stack_report(const Context& context) {
+    std::ostringstream out;
+    out << "# Stack model\n\nMade by `etch-sigma stack --scope " << context.scope.file.string() << "` on commit " << source_commit()
+        << ". The model is that of the thesis \"Relationship between manufacturing variation and error rate in a time-domain "
+           "minimum-distance search associative memory\" (sections 3.2 and 3.3), applied to each SLEEP-gated series stack with "
+           "the device tables of build/devices at the corner's temperature. The simulated delay is the pulled node's swing from "
+           "10% to 90% of VDD on the extracted netlist, driven by the arc's input at the grid's smallest slew. The simulated "
+           "coefficient a = (1/T) dT/dI comes from 2% width steps and the width decks' Idsat at each step. The series "
+           "device's width is swept at " << sweep_count << " widths inside its model card; two are held out of the fit, and the "
+           "fitted model (corrected currents and the mean-ratio line) is compared with the direct runs there. The thesis's "
+           "factors are printed for comparison only.\n";
+
+    // Stacks of the whole family
+    out << "\n## Stacks found\n\n| Cell | Stack | Series (SLEEP-gated) | Drive (data) | Pulls | Node | Arc edges pulled |\n"
+           "|---|---|---|---|---|---|---|\n";
+    for (const auto& cell : context.kit.cells) {
+        Netlist netlist = context.netlist(cell);
+        auto stacks = find_stacks(netlist, context.kit, context.kit.enables);
+        bool built = fs::exists(context.cell_dir(cell) / "arcs.json");
+        if (stacks.empty()) out << "| " << cell << " | none | | | | | |\n";
+        for (const auto& stack : stacks) {
+            auto group = [](const StackGroup& g) {
+                return join(g.devices) + " (" + g.model.substr(g.model.find("__") + 2) + ", W " + format_g(g.w_um, 4) + " um, gate " + g.gate + ")";
+            };
+            std::string edges = "arcs not built yet";
+            if (built) {
+                edges.clear();
+                CellArcs arcs = load_arcs(context, cell);
+                for (const auto& edge : pulled_edges(stack, netlist, context.kit, arcs))
+                    edges += (edges.empty() ? "" : ", ") + edge.from + " " + (edge.input_rise ? "rise" : "fall") + " to " + edge.to + " " +
+                             (edge.output_rise ? "rise" : "fall");
+                if (edges.empty()) edges = "none";
+            }
+            out << "| " << cell << " | " << stack.name() << " | " << group(stack.series) << " | " << group(stack.drive) << " | "
+                << (stack.pmos ? "up from " : "down to ") << stack.rail << " | " << stack.node << (stack.series_on_top ? " (series on top)" : " (drive on top)")
+                << " | " << edges << " |\n";
+        }
+    }
+
+    // Held-out errors of every modelled stack
+    std::ostringstream summary, detail;
+    summary << "\n## Held-out errors\n\n| Cell | Stack | Corner | Width (um) | Delay ratio | a series | a drive | a load |\n"
+               "|---|---|---|---|---|---|---|---|\n";
+    for (const auto& cell : context.scope.cells)
+        for (const auto& corner : context.scope.device_corners) {
+            json file = read_json(context.corner_dir(cell, corner) / "stack.json");
+            for (const auto& stack : file.at("stacks")) {
+                std::string name = stack.at("name").get<std::string>();
+                for (const auto& row : stack.at("held_out"))
+                    summary << "| " << cell << " | " << name << " | " << corner << " | " << format_g(row.at("w_um").get<double>(), 4) << " | "
+                            << percent(row.at("ratio_error").get<double>()) << " | " << percent(row.at("a_series_error").get<double>()) << " | "
+                            << percent(row.at("a_drive_error").get<double>()) << " | " << percent(row.at("a_load_error").get<double>()) << " |\n";
+
+                const json& drawn = stack.at("drawn");
+                const json& fit = stack.at("fit");
+                const json& capacitance = stack.at("capacitance_f");
+                const json& modelled = stack.at("modelled");
+                bool pmos = stack.at("pulls") == "up";
+                const ThesisFactors& thesis = pmos ? thesis_pmos : thesis_nmos;
+                double simulated = drawn.at("simulated_s").get<double>();
+                auto against = [&](const json& model) {
+                    return model.is_number() ? relative_error(model.get<double>(), simulated) : std::string("");
+                };
+                detail << "\n## " << cell << " " << name << " at " << corner << " (" << file.at("liberty_corner").get<std::string>() << ")\n\n"
+                       << "Series " << join(stack.at("series").at("devices").get<std::vector<std::string>>()) << " (W "
+                       << format_g(stack.at("series").at("w_um").get<double>(), 4) << " um, card " << stack.at("series").at("bin").get<std::string>()
+                       << "), drive " << join(stack.at("drive").at("devices").get<std::vector<std::string>>()) << " (W "
+                       << format_g(stack.at("drive").at("w_um").get<double>(), 4) << " um); the " << stack.at("top").get<std::string>()
+                       << " device is at node " << stack.at("node").get<std::string>() << ", which it pulls " << stack.at("pulls").get<std::string>()
+                       << ". Modelled on " << modelled.at("from").get<std::string>() << " to " << modelled.at("to").get<std::string>() << " "
+                       << modelled.at("output_edge").get<std::string>() << " at " << format_g(modelled.at("slew_ns").get<double>() * 1e3, 4)
+                       << " ps slew and " << format_g(modelled.at("load_pf").get<double>() * 1e3, 4) << " fF load. Counted capacitance "
+                       << format_g(capacitance.at("total").get<double>() * 1e15, 4) << " fF (wiring " << format_g(capacitance.at("wiring").get<double>() * 1e15, 4)
+                       << ", load " << format_g(capacitance.at("load").get<double>() * 1e15, 4) << ", gates " << format_g(capacitance.at("gates").get<double>() * 1e15, 4)
+                       << "; junctions are not counted).\n\n"
+                       << "| Quantity at the drawn widths | Model | Simulated | Model error |\n|---|---|---|---|\n"
+                       << "| alpha, equation 3.12 | " << format_g(drawn.at("alpha").get<double>(), 4) << " | | |\n"
+                       << "| Delay, log form from equation 3.13 | " << picoseconds(drawn.at("log_form_s")) << " | " << picoseconds(simulated) << " | "
+                       << against(drawn.at("log_form_s")) << " |\n"
+                       << "| Delay, saturation-current form, equation 3.19 (A0 " << format_g(drawn.at("a0").get<double>(), 4) << ") | "
+                       << picoseconds(drawn.at("saturation_form_s")) << " | " << picoseconds(simulated) << " | " << against(drawn.at("saturation_form_s")) << " |\n"
+                       << "| a series, equation 3.23 | " << per_milliamp(drawn.at("a_series_equation_per_a").get<double>()) << " | "
+                       << per_milliamp(drawn.at("a_series_simulated_per_a").get<double>()) << " | "
+                       << relative_error(drawn.at("a_series_equation_per_a").get<double>(), drawn.at("a_series_simulated_per_a").get<double>()) << " |\n"
+                       << "| a drive, equation 3.24 | " << per_milliamp(drawn.at("a_drive_equation_per_a").get<double>()) << " | "
+                       << per_milliamp(drawn.at("a_drive_simulated_per_a").get<double>()) << " | "
+                       << relative_error(drawn.at("a_drive_equation_per_a").get<double>(), drawn.at("a_drive_simulated_per_a").get<double>()) << " |\n"
+                       << "| a load, 1/C | " << per_femtofarad(1 / capacitance.at("total").get<double>()) << " | "
+                       << per_femtofarad(drawn.at("a_load_simulated_per_f").get<double>()) << " | "
+                       << relative_error(1 / capacitance.at("total").get<double>(), drawn.at("a_load_simulated_per_f").get<double>()) << " |\n\n"
+                       << "| Factor | Fitted over " << fit.at("points").get<size_t>() << " widths | Thesis, " << (pmos ? "PMOS (even bit)" : "NMOS (odd bit)") << " |\n|---|---|---|\n"
+                       << "| Series current | " << format_g(fit.at("series_factor").get<double>(), 4) << " | " << format_g(thesis.series, 3) << " |\n"
+                       << "| Drive current | " << format_g(fit.at("drive_factor").get<double>(), 4) << " (held) | " << format_g(thesis.drive, 3) << " |\n"
+                       << "| Series over drive | " << format_g(fit.at("series_factor").get<double>() / fit.at("drive_factor").get<double>(), 4) << " | "
+                       << format_g(thesis.series / thesis.drive, 3) << " |\n"
+                       << "| Load | " << format_g(fit.at("load_factor").get<double>(), 4) << " | " << format_g(thesis.load, 3) << " |\n"
+                       << "| Mean-ratio slope | " << format_g(fit.at("ratio_slope").get<double>(), 4) << " | " << format_g(thesis.slope, 3) << " |\n"
+                       << "| Mean-ratio intercept | " << format_g(fit.at("ratio_intercept").get<double>(), 4) << " | " << format_g(thesis.intercept, 3) << " |\n\n"
+                       << "| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |\n"
+                          "|---|---|---|---|---|---|---|\n";
+                for (const auto& row : stack.at("held_out"))
+                    detail << "| " << format_g(row.at("w_um").get<double>(), 4) << " | " << format_g(row.at("ratio_simulated").get<double>(), 5) << " | "
+                           << format_g(row.at("ratio_model").get<double>(), 5) << " | " << percent(row.at("ratio_error").get<double>()) << " | "
+                           << percent(row.at("a_series_error").get<double>()) << " | " << percent(row.at("a_drive_error").get<double>()) << " | "
+                           << percent(row.at("a_load_error").get<double>()) << " |\n";
+            }
+        }
+    out << summary.str() << detail.str();
+    write_atomic(context.build / "reports" / "stack.md", out.str());
+    std::cerr << "stack: wrote " << (context.build / "reports" / "stack.md").string() << "\n";
+}
+
+}  // namespace
+
+void stage_stack(Context& context) {
+    Pool pool(context.pool);
+    std::vector<Job> jobs;
+    std::vector<StackRun> runs;
+    std::map<std::string, std::map<std::string, double>> cell_defaults;
+    std::map<std::string, std::map<std::string, std::string>> cell_loads;
+    std::map<std::string, fs::path> cell_netlists;
+    std::map<std::string, CellArcs> cell_arcs;
+
+    for (const auto& cell : context.scope.cells) {
+        Netlist netlist = context.netlist(cell);
+        cell_arcs[cell] = load_arcs(context, cell);
+        cell_netlists[cell] = write_parameter_netlist(context, cell, cell_defaults[cell], cell_loads[cell]);
+        auto stacks = find_stacks(netlist, context.kit, context.kit.enables);
+        std::cerr << "stack: " << cell << " has " << stacks.size() << " SLEEP-gated stacks\n";
+        for (const auto& stack : stacks) {
+            auto edges = pulled_edges(stack, netlist, context.kit, cell_arcs[cell]);
+            if (edges.empty()) throw Error(cell + ": stack " + stack.name() + " pulls no arc edge of arcs.json");
+
+            // Model the data arc, where the series device holds still
+            size_t modelled = 0;
+            while (modelled < edges.size() &&
+                   std::find(context.kit.enables.begin(), context.kit.enables.end(), edges[modelled].from) != context.kit.enables.end())
+                ++modelled;
+            if (modelled == edges.size()) modelled = 0;
+            const PulledEdge& edge = edges[modelled];
+
+            for (const auto& corner_name : context.scope.device_corners) {
+                const Corner& corner = context.kit.corner(corner_name);
+                fs::path cards = context.models_path(corner_name, false);
+                StackRun run;
+                run.cell = cell;
+                run.corner = corner_name;
+                run.stack = stack;
+                run.edges = edges;
+                run.modelled = modelled;
+                const CellConfig& config = context.cells.at(cell);
+                run.slew_ns = config.slew_ns.front();
+                run.load_pf = config.load_pf[middle(config.load_pf.size())];
+
+                // Series sweep and drive steps inside their model bins
+                run.series.bin = model_bin(cards, stack.series.model, stack.series.w_um, stack.series.l_um);
+                for (double w : sweep_widths(run.series.bin, stack.series.w_um, run.drawn))
+                    run.series.widths.push_back(stepped(run.series.bin, cards, stack.series.model, w, stack.series.l_um));
+                for (size_t index : held_out_order)
+                    if (index != run.drawn && run.held_out.size() < 2) run.held_out.push_back(index);
+                run.drive.bin = model_bin(cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um);
+                run.drive.widths.push_back(stepped(run.drive.bin, cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um));
+
+                // Counted capacitance of the pulled node: wiring, the load if it is the output, and the gates it drives
+                auto wiring = netlist.node_wiring_f.find(stack.node);
+                run.wiring_f = wiring == netlist.node_wiring_f.end() ? 0 : wiring->second;
+                run.load_f = stack.node == edge.to ? run.load_pf * 1e-12 : 0;
+                for (const auto& device : netlist.devices)
+                    if (device.gate == stack.node) run.gates_f += gate_capacitance(context, device, corner_name);
+                run.capacitance_f = run.wiring_f + run.load_f + run.gates_f;
+                if (!(run.capacitance_f > 0)) throw Error(cell + ": node " + stack.node + " has no counted capacitance");
+                auto element = cell_loads[cell].find(stack.node);
+                if (element == cell_loads[cell].end()) throw Error(cell + ": node " + stack.node + " has no added load capacitor");
+                run.load_element = "@c.xdut." + lower(element->second) + "[capacitance]";
+
+                std::string label = cell + " " + corner_name + " stack " + stack.name();
+                run.series.deck = jobs.size();
+                jobs.push_back(width_job(context, corner_name, stack.series, deck_widths(run.series), label + " series widths"));
+                run.drive.deck = jobs.size();
+                jobs.push_back(width_job(context, corner_name, stack.drive, deck_widths(run.drive), label + " drive widths"));
+
+                // One transient deck per sweep width: nominal, two series steps, two drive steps, two load steps
+                const Arc& arc = cell_arcs[cell].arcs.at(edge.arc);
+                double max_transition = read_liberty_header(context.kit.liberty_path(corner)).attribute("default_max_transition");
+                for (size_t k = 0; k < run.series.widths.size(); ++k) {
+                    const Stepped& series = run.series.widths[k];
+                    const Stepped& drive = run.drive.widths.front();
+                    auto widths = [&](double series_w, double drive_w) {
+                        std::vector<std::pair<std::string, double>> parameters;
+                        for (const auto& device : stack.series.devices) parameters.push_back({parameter_name("w_", device), series_w});
+                        for (const auto& device : stack.drive.devices) parameters.push_back({parameter_name("w_", device), drive_w});
+                        return parameters;
+                    };
+                    DeckPoint base;
+                    base.slew_ns = run.slew_ns;
+                    base.load_pf = run.load_pf;
+                    base.stop_ns = 0.02 + run.slew_ns / 0.6 + 4 * max_transition;
+                    std::vector<DeckPoint> points;
+                    auto add = [&](const std::string& tag, double series_w, double drive_w, double added_f) {
+                        DeckPoint point = base;
+                        point.tag = tag;
+                        point.parameters = widths(series_w, drive_w);
+                        if (added_f != 0) point.alters = {{run.load_element, added_f, 0}};
+                        points.push_back(point);
+                    };
+                    add("n", series.w_um, drive.w_um, 0);
+                    add("s1", series.widths()[0], drive.w_um, 0);
+                    add("s2", series.widths()[1], drive.w_um, 0);
+                    add("d1", series.w_um, drive.widths()[0], 0);
+                    add("d2", series.w_um, drive.widths()[1], 0);
+                    add("c1", series.w_um, drive.w_um, -load_step * run.capacitance_f);
+                    add("c2", series.w_um, drive.w_um, load_step * run.capacitance_f);
+                    ArcDeck spec{cell, corner_name, &arc, edge.state, edge.output_rise, stack_steps, stack_options,
+                                 cell_netlists[cell], cell_defaults[cell], stack_trtol};
+                    spec.swing_node = (std::find(netlist.ports.begin(), netlist.ports.end(), stack.node) != netlist.ports.end() ? "" : "xdut.") + lower(stack.node);
+                    spec.swing_rise = stack.pmos;
+                    run.transients.push_back(jobs.size());
+                    jobs.push_back(arc_job(context, spec, points, label + " at " + format_g(series.w_um, 4) + " um"));
+                }
+                runs.push_back(run);
+            }
+        }
+    }
+    auto results = pool.run(jobs, "stack");
+
+    // Assemble each stack's sweep, fit it and compare the held-out widths
+    std::map<std::string, json> outputs;
+    for (const auto& cell : context.scope.cells)
+        for (const auto& corner : context.scope.device_corners)
+            outputs[cell + "/" + corner] = {{"cell", cell_arcs[cell].cell}, {"corner", corner}, {"liberty_corner", context.kit.corner(corner).liberty},
+                                            {"vdd_v", context.kit.corner(corner).vdd}, {"temp_c", context.kit.corner(corner).temp},
+                                            {"stacks", json::array()}};
+    std::vector<std::string> summary;
+    for (const auto& run : runs) {
+        const Corner& corner = context.kit.corner(run.corner);
+        const Stack& stack = run.stack;
+        double vdd = corner.vdd;
+        size_t series_count = stack.series.devices.size(), drive_count = stack.drive.devices.size();
+        bool series_pmos = model_is_pmos(stack.series.model), drive_pmos = model_is_pmos(stack.drive.model);
+        const auto& series_deck = results[run.series.deck];
+        const auto& drive_deck = results[run.drive.deck];
+        std::string label = run.cell + " " + run.corner + " stack " + stack.name();
+
+        // Drive widths: the drawn one and its steps
+        Measured drive_at = measured(drive_deck, 0, drive_pmos, vdd);
+        Measured drive_first = measured(drive_deck, 1, drive_pmos, vdd), drive_second = measured(drive_deck, 2, drive_pmos, vdd);
+        const Stepped& drive_step = run.drive.widths.front();
+        double drive_idsat = drive_count * drive_at.idsat;
+        double drive_slope = drive_count * drive_step.slope(drive_at.idsat, drive_first.idsat, drive_second.idsat);
+
+        std::vector<SweepPoint> sweep;
+        json sweep_json = json::array();
+        for (size_t k = 0; k < run.series.widths.size(); ++k) {
+            const Stepped& series = run.series.widths[k];
+            Measured at = measured(series_deck, 3 * k, series_pmos, vdd);
+            Measured first = measured(series_deck, 3 * k + 1, series_pmos, vdd), second = measured(series_deck, 3 * k + 2, series_pmos, vdd);
+            const auto& values = results[run.transients[k]].values;
+            double delay = values.at("s_n");
+            double series_slope = series_count * series.slope(at.idsat, first.idsat, second.idsat);
+            SweepPoint point;
+            point.w_um = series.w_um;
+            point.series_idsat = series_count * at.idsat;
+            point.drive_idsat = drive_idsat;
+            point.delay = delay;
+            point.a_series = series.slope(delay, values.at("s_s1"), values.at("s_s2")) / series_slope / delay;
+            point.a_drive = drive_step.slope(delay, values.at("s_d1"), values.at("s_d2")) / drive_slope / delay;
+            point.a_load = (values.at("s_c2") - values.at("s_c1")) / (2 * load_step * run.capacitance_f) / delay;
+            point.held_out = std::find(run.held_out.begin(), run.held_out.end(), k) != run.held_out.end();
+            sweep.push_back(point);
+            sweep_json.push_back({{"w_um", point.w_um}, {"series_idsat_a", point.series_idsat}, {"series_vth_v", at.vth},
+                                  {"drive_idsat_a", point.drive_idsat}, {"delay_s", point.delay}, {"a_series_per_a", point.a_series},
+                                  {"a_drive_per_a", point.a_drive}, {"a_load_per_f", point.a_load}, {"held_out", point.held_out},
+                                  {"difference", series.kind == Difference::central ? "central" : "one-sided"}});
+        }
+        const SweepPoint& drawn = sweep.at(run.drawn);
+        Measured series_drawn = measured(series_deck, 3 * run.drawn, series_pmos, vdd);
+
+        // The width decks must reproduce the device tables at the drawn widths
+        TableDevice series_table = table_device(context, stack.series.model, stack.series.w_um, stack.series.l_um, run.corner);
+        TableDevice drive_table = table_device(context, stack.drive.model, stack.drive.w_um, stack.drive.l_um, run.corner);
+        for (const auto& [what, deck, table] : {std::tuple<std::string, Measured, TableDevice>{"series", series_drawn, series_table},
+                                                {"drive", drive_at, drive_table}})
+            if (std::abs(deck.idsat - table.idsat) > 0.005 * table.idsat || std::abs(deck.vth - table.vth) > 0.001)
+                throw Error(label + ": the " + what + " width deck gives Idsat " + format_g(deck.idsat, 6) + " A and Vth " +
+                            format_g(deck.vth, 5) + " V, the device table " + format_g(table.idsat, 6) + " A and " + format_g(table.vth, 5) + " V");
+
+        // Model at the drawn widths from the device tables
+        StackDevice series_device{vdd - series_table.vth, series_count * series_table.idsat};
+        StackDevice drive_device{vdd - drive_table.vth, drive_count * drive_table.idsat};
+        const StackDevice& top = stack.series_on_top ? series_device : drive_device;
+        const StackDevice& bottom = stack.series_on_top ? drive_device : series_device;
+        double alpha = pinch_off_alpha(top, bottom);
+        json log_form;
+        try {
+            log_form = log_form_delay(run.capacitance_f, alpha, top, vdd);
+        } catch (const Error& failure) {
+            log_form = std::string("not applicable: ") + failure.what();
+        }
+        double a0 = integral_coefficient(top.vp, vdd);
+        double saturation = saturation_form_delay(run.capacitance_f, vdd, top, series_device.idsat, drive_device.idsat);
+        Coefficients equation = relative_coefficients(series_device.idsat, drive_device.idsat);
+
+        // Fit and held-out comparison
+        StackFit fit = fit_stack(sweep, stack.series.w_um, run.capacitance_f);
+        json held = json::array();
+        double worst = 0;
+        for (size_t k : run.held_out) {
+            StackPrediction model = predict_stack(fit, sweep[k], drawn, run.capacitance_f);
+            double ratio = sweep[k].delay / drawn.delay;
+            json row = {{"w_um", sweep[k].w_um}, {"ratio_simulated", ratio}, {"ratio_model", model.ratio},
+                        {"ratio_error", (model.ratio - ratio) / ratio}, {"a_series_simulated", sweep[k].a_series},
+                        {"a_series_model", model.a_series}, {"a_series_error", (model.a_series - sweep[k].a_series) / sweep[k].a_series},
+                        {"a_drive_simulated", sweep[k].a_drive}, {"a_drive_model", model.a_drive},
+                        {"a_drive_error", (model.a_drive - sweep[k].a_drive) / sweep[k].a_drive},
+                        {"a_load_simulated", sweep[k].a_load}, {"a_load_model", model.a_load},
+                        {"a_load_error", (model.a_load - sweep[k].a_load) / sweep[k].a_load}};
+            for (const auto* key : {"ratio_error", "a_series_error", "a_drive_error", "a_load_error"})
+                worst = std::max(worst, std::abs(row.at(key).get<double>()));
+            held.push_back(row);
+        }
+        summary.push_back(label + ": worst held-out error " + percent(worst));
+
+        const PulledEdge& edge = run.edges[run.modelled];
+        json edges = json::array();
+        for (const auto& pulled : run.edges)
+            edges.push_back({{"from", pulled.from}, {"to", pulled.to}, {"output_edge", pulled.output_rise ? "rise" : "fall"},
+                             {"input_edge", pulled.input_rise ? "rise" : "fall"}, {"state", cell_arcs[run.cell].arcs[pulled.arc].states[pulled.state].label()}});
+        auto group_json = [&](const StackGroup& group, const ModelBin& bin) {
+            return json{{"devices", group.devices}, {"model", group.model}, {"w_um", group.w_um}, {"l_um", group.l_um},
+                        {"gate", group.gate}, {"bin", bin.card}, {"bin_w_um", {bin.wmin_um, bin.wmax_um}}};
+        };
+        json out = {
+            {"name", stack.name()}, {"series", group_json(stack.series, run.series.bin)}, {"drive", group_json(stack.drive, run.drive.bin)},
+            {"node", stack.node}, {"middle", stack.middle}, {"rail", stack.rail}, {"pulls", stack.pmos ? "up" : "down"},
+            {"top", stack.series_on_top ? "series" : "drive"}, {"edges", edges},
+            {"modelled", {{"from", edge.from}, {"to", edge.to}, {"output_edge", edge.output_rise ? "rise" : "fall"},
+                          {"slew_ns", run.slew_ns}, {"load_pf", run.load_pf}}},
+            {"capacitance_f", {{"wiring", run.wiring_f}, {"load", run.load_f}, {"gates", run.gates_f}, {"total", run.capacitance_f}}},
+            {"drawn", {{"series_vp_v", series_device.vp}, {"series_idsat_a", series_device.idsat}, {"drive_vp_v", drive_device.vp},
+                       {"drive_idsat_a", drive_device.idsat}, {"alpha", alpha}, {"a0", a0}, {"log_form_s", log_form},
+                       {"saturation_form_s", saturation}, {"simulated_s", drawn.delay},
+                       {"a_series_equation_per_a", equation.series}, {"a_drive_equation_per_a", equation.drive},
+                       {"a_series_simulated_per_a", drawn.a_series}, {"a_drive_simulated_per_a", drawn.a_drive},
+                       {"a_load_simulated_per_f", drawn.a_load}}},
+            {"reference_w_um", stack.series.w_um},
+            {"sweep", sweep_json},
+            {"fit", {{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"load_factor", fit.load_factor},
+                     {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points}}},
+            {"held_out", held}};
+        outputs.at(run.cell + "/" + run.corner)["stacks"].push_back(out);
+    }
+    for (const auto& [key, out] : outputs) {
+        auto slash = key.find('/');
+        write_json(context.corner_dir(key.substr(0, slash), key.substr(slash + 1)) / "stack.json", out);
+    }
+    write_stack_report(context);
+    for (const auto& line : summary) std::cerr << "stack: " << line << "\n";
+}
+
+}  // namespace etch

@@ -115,19 +115,23 @@ std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std
     };
 
     // A middle net joins exactly two groups and nothing else
+    auto groups_at = [&](const std::string& net) {
+        std::set<std::string> keys;
+        if (is_supply(kit, net) || is_port(netlist, net)) return keys;
+        for (const auto& device : netlist.devices) {
+            if (device.gate == net) return std::set<std::string>();
+            if (device.drain == net || device.source == net) keys.insert(group_of[device.name]);
+        }
+        return keys;
+    };
     std::vector<Stack> stacks;
     std::set<std::string> middles;
     for (const auto& device : netlist.devices)
         for (const auto& net : {device.drain, device.source})
             if (!is_supply(kit, net) && !is_port(netlist, net)) middles.insert(net);
     for (const auto& middle : middles) {
-        std::set<std::string> keys;
-        bool gate_load = false;
-        for (const auto& device : netlist.devices) {
-            if (device.drain == middle || device.source == middle) keys.insert(group_of[device.name]);
-            gate_load |= device.gate == middle;
-        }
-        if (keys.size() != 2 || gate_load) continue;
+        auto keys = groups_at(middle);
+        if (keys.size() != 2) continue;
         const StackGroup& first = groups[*keys.begin()];
         const StackGroup& second = groups[*keys.rbegin()];
         bool pmos = model_is_pmos(first.model);
@@ -151,6 +155,9 @@ std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std
         stack.drive = *drive;
         stack.middle = middle;
         stack.pmos = pmos;
+        std::string three = netlist.cell + ": " + series->devices.front() + " and " + drive->devices.front() + " share " + middle +
+                            " but another device is in series with them, so the stack has three or more devices, which is not modelled";
+        if (groups_at(series_end).size() == 2 || groups_at(drive_end).size() == 2) throw Error(three);
         if (rail(series_end) && !is_supply(kit, drive_end)) {
             stack.rail = series_end;
             stack.node = drive_end;
@@ -160,7 +167,7 @@ std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std
             stack.series_on_top = true;
         } else {
             throw Error(netlist.cell + ": " + series->devices.front() + " and " + drive->devices.front() + " share " + middle +
-                        " but do not run from a rail to a node, so the stack has three or more devices, which is not modelled");
+                        " but do not run from the " + (pmos ? "power" : "ground") + " rail to a node");
         }
         stacks.push_back(stack);
     }
@@ -356,6 +363,51 @@ StackPrediction predict_stack(const StackFit& fit, const SweepPoint& point, cons
     out.a_drive = scale * a.drive;
     out.a_load = 1 / (fit.load_factor * capacitance);
     return out;
+}
+
+double HeldOutError::worst() const {
+    double out = ratio;
+    for (double value : {a_series, a_drive, a_load})
+        if (std::abs(value) > std::abs(out)) out = value;
+    return out;
+}
+
+HeldOutError held_out_error(const StackPrediction& model, const SweepPoint& point, const SweepPoint& reference) {
+    auto error = [](double predicted, double simulated) { return (predicted - simulated) / simulated; };
+    return {error(model.ratio, point.delay / reference.delay), error(model.a_series, point.a_series),
+            error(model.a_drive, point.a_drive), error(model.a_load, point.a_load)};
+}
+
+std::vector<double> sweep_widths(double wmin_um, double wmax_um, double drawn_um, size_t count, size_t& drawn_index) {
+    if (count < 6) throw Error("a sweep needs six or more widths, not " + std::to_string(count));
+    if (!(wmax_um > wmin_um) || drawn_um < wmin_um - 1e-3 || drawn_um > wmax_um + 1e-3)
+        throw Error("the drawn width " + format_g(drawn_um, 6) + " um is outside the card's " + format_g(wmin_um, 6) + " to " +
+                    format_g(wmax_um, 6) + " um");
+    std::vector<double> widths;
+    for (size_t i = 0; i < count; ++i) widths.push_back(wmin_um + (wmax_um - wmin_um) * (i + 0.5) / count);
+    drawn_index = 0;
+    for (size_t i = 1; i < widths.size(); ++i)
+        if (std::abs(widths[i] - drawn_um) < std::abs(widths[drawn_index] - drawn_um)) drawn_index = i;
+    widths[drawn_index] = drawn_um;
+    return widths;
+}
+
+std::vector<size_t> held_out_indices(size_t count, size_t drawn_index) {
+    // A third and two thirds of the way along, moved one place inward when the drawn width is there
+    std::vector<size_t> out;
+    for (size_t index : {count / 3, (2 * count) / 3, count / 3 + 1, (2 * count) / 3 - 1})
+        if (index != drawn_index && index > 0 && index + 1 < count && out.size() < 2 &&
+            std::find(out.begin(), out.end(), index) == out.end())
+            out.push_back(index);
+    if (out.size() != 2) throw Error("no two widths to hold out of a sweep of " + std::to_string(count));
+    std::sort(out.begin(), out.end());
+    return out;
+}
+
+void check_against_table(const std::string& what, double deck_idsat, double deck_vth, double table_idsat, double table_vth) {
+    if (std::abs(deck_idsat - table_idsat) > 0.005 * std::abs(table_idsat) || std::abs(deck_vth - table_vth) > 0.001)
+        throw Error(what + ": the width deck gives Idsat " + format_g(deck_idsat, 6) + " A and Vth " + format_g(deck_vth, 5) +
+                    " V, the device table " + format_g(table_idsat, 6) + " A and " + format_g(table_vth, 5) + " V");
 }
 
 std::vector<SweepPoint> sweep_from_json(const json& value, const std::string& what) {

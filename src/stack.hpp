@@ -99,8 +99,23 @@ struct StackPrediction {
 };
 StackPrediction predict_stack(const StackFit& fit, const SweepPoint& point, const SweepPoint& reference, double capacitance);
 
+// Signed relative errors of the model at a held-out width, and the one of greatest magnitude
+struct HeldOutError {
+    double ratio = 0, a_series = 0, a_drive = 0, a_load = 0;
+    double worst() const;
+};
+HeldOutError held_out_error(const StackPrediction& model, const SweepPoint& point, const SweepPoint& reference);
+
 // The sweep and drawn width of a stack from a JSON case: {"reference_w_um", "capacitance_f", "sweep": [...]}
 std::vector<SweepPoint> sweep_from_json(const json& value, const std::string& what);
+
+// Widths of the series sweep, evenly inside the card's range with the one nearest the drawn width replaced by it
+std::vector<double> sweep_widths(double wmin_um, double wmax_um, double drawn_um, size_t count, size_t& drawn_index);
+// Two sweep indices held out of the fit, never the drawn width's
+std::vector<size_t> held_out_indices(size_t count, size_t drawn_index);
+
+// The width deck at a drawn width must give the device table's Idsat within 0.5% and Vth within 1 mV
+void check_against_table(const std::string& what, double deck_idsat, double deck_vth, double table_idsat, double table_vth);
 
 void stage_stack(Context& context);
 

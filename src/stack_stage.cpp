@@ -17,7 +17,6 @@ namespace {
 const double width_step = 0.02;  // share of the width
 const double load_step = 0.02;   // share of the node's counted capacitance
 const size_t sweep_count = 8;
-const std::vector<size_t> held_out_order = {2, 5, 3, 4, 1, 6};
 // Tight truncation tolerance, because a 2% width step moves the swing by about 1%
 const char* stack_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.03";
 const double stack_trtol = 0.03;
@@ -80,17 +79,6 @@ struct StackRun {
     std::string load_element;
     std::vector<size_t> transients;  // one deck per sweep width
 };
-
-// Sweep widths: evenly inside the bin, with the one nearest the drawn width replaced by it
-std::vector<double> sweep_widths(const ModelBin& bin, double drawn, size_t& drawn_index) {
-    std::vector<double> widths;
-    for (size_t i = 0; i < sweep_count; ++i) widths.push_back(bin.wmin_um + (bin.wmax_um - bin.wmin_um) * (i + 0.5) / sweep_count);
-    drawn_index = 0;
-    for (size_t i = 1; i < widths.size(); ++i)
-        if (std::abs(widths[i] - drawn) < std::abs(widths[drawn_index] - drawn)) drawn_index = i;
-    widths[drawn_index] = drawn;
-    return widths;
-}
 
 std::string number_tag(size_t k) { return std::to_string(k); }
 
@@ -337,10 +325,9 @@ void stage_stack(Context& context) {
 
                 // Series sweep and drive steps inside their model bins
                 run.series.bin = model_bin(cards, stack.series.model, stack.series.w_um, stack.series.l_um);
-                for (double w : sweep_widths(run.series.bin, stack.series.w_um, run.drawn))
+                for (double w : sweep_widths(run.series.bin.wmin_um, run.series.bin.wmax_um, stack.series.w_um, sweep_count, run.drawn))
                     run.series.widths.push_back(stepped(run.series.bin, cards, stack.series.model, w, stack.series.l_um));
-                for (size_t index : held_out_order)
-                    if (index != run.drawn && run.held_out.size() < 2) run.held_out.push_back(index);
+                run.held_out = held_out_indices(sweep_count, run.drawn);
                 run.drive.bin = model_bin(cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um);
                 run.drive.widths.push_back(stepped(run.drive.bin, cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um));
 
@@ -461,11 +448,8 @@ void stage_stack(Context& context) {
         // The width decks must reproduce the device tables at the drawn widths
         TableDevice series_table = table_device(context, stack.series.model, stack.series.w_um, stack.series.l_um, run.corner);
         TableDevice drive_table = table_device(context, stack.drive.model, stack.drive.w_um, stack.drive.l_um, run.corner);
-        for (const auto& [what, deck, table] : {std::tuple<std::string, Measured, TableDevice>{"series", series_drawn, series_table},
-                                                {"drive", drive_at, drive_table}})
-            if (std::abs(deck.idsat - table.idsat) > 0.005 * table.idsat || std::abs(deck.vth - table.vth) > 0.001)
-                throw Error(label + ": the " + what + " width deck gives Idsat " + format_g(deck.idsat, 6) + " A and Vth " +
-                            format_g(deck.vth, 5) + " V, the device table " + format_g(table.idsat, 6) + " A and " + format_g(table.vth, 5) + " V");
+        check_against_table(label + " series", series_drawn.idsat, series_drawn.vth, series_table.idsat, series_table.vth);
+        check_against_table(label + " drive", drive_at.idsat, drive_at.vth, drive_table.idsat, drive_table.vth);
 
         // Model at the drawn widths from the device tables
         StackDevice series_device{vdd - series_table.vth, series_count * series_table.idsat};
@@ -489,17 +473,13 @@ void stage_stack(Context& context) {
         double worst = 0;
         for (size_t k : run.held_out) {
             StackPrediction model = predict_stack(fit, sweep[k], drawn, run.capacitance_f);
-            double ratio = sweep[k].delay / drawn.delay;
-            json row = {{"w_um", sweep[k].w_um}, {"ratio_simulated", ratio}, {"ratio_model", model.ratio},
-                        {"ratio_error", (model.ratio - ratio) / ratio}, {"a_series_simulated", sweep[k].a_series},
-                        {"a_series_model", model.a_series}, {"a_series_error", (model.a_series - sweep[k].a_series) / sweep[k].a_series},
-                        {"a_drive_simulated", sweep[k].a_drive}, {"a_drive_model", model.a_drive},
-                        {"a_drive_error", (model.a_drive - sweep[k].a_drive) / sweep[k].a_drive},
-                        {"a_load_simulated", sweep[k].a_load}, {"a_load_model", model.a_load},
-                        {"a_load_error", (model.a_load - sweep[k].a_load) / sweep[k].a_load}};
-            for (const auto* key : {"ratio_error", "a_series_error", "a_drive_error", "a_load_error"})
-                worst = std::max(worst, std::abs(row.at(key).get<double>()));
-            held.push_back(row);
+            HeldOutError error = held_out_error(model, sweep[k], drawn);
+            if (std::abs(error.worst()) > std::abs(worst)) worst = error.worst();
+            held.push_back({{"w_um", sweep[k].w_um}, {"ratio_simulated", sweep[k].delay / drawn.delay}, {"ratio_model", model.ratio},
+                            {"ratio_error", error.ratio}, {"a_series_simulated", sweep[k].a_series}, {"a_series_model", model.a_series},
+                            {"a_series_error", error.a_series}, {"a_drive_simulated", sweep[k].a_drive}, {"a_drive_model", model.a_drive},
+                            {"a_drive_error", error.a_drive}, {"a_load_simulated", sweep[k].a_load}, {"a_load_model", model.a_load},
+                            {"a_load_error", error.a_load}});
         }
         summary.push_back(label + ": worst held-out error " + percent(worst));
 

@@ -1,0 +1,294 @@
+// Stack finder, stack model and fit tests
+#include "helpers.hpp"
+#include "stack.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <gtest/gtest.h>
+
+namespace etch {
+namespace {
+
+Kit case_kit() {
+    Kit kit;
+    kit.supplies = {{"VPWR", "power"}, {"VGND", "ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
+    kit.enables = {"SLEEP", "SLEEP_B"};
+    return kit;
+}
+
+std::vector<Stack> stacks_of(const std::string& name) { return find_stacks(read_netlist(case_path(name)), case_kit(), case_kit().enables); }
+
+Arc arc(const std::string& from, const std::string& to, const std::string& pin, int level, int sense) {
+    Arc out;
+    out.from = from;
+    out.to = to;
+    out.states.push_back(SideState{{{pin, level}}});
+    out.state_senses.push_back(sense);
+    return out;
+}
+
+// Finder on the case netlists
+TEST(FindStacks, DataDeviceAtTheOutput) {
+    auto stacks = stacks_of("stack_drive_on_top.spice");
+    ASSERT_EQ(stacks.size(), 1u);
+    EXPECT_EQ(stacks[0].name(), "X2+X0");
+    EXPECT_EQ(stacks[0].series.gate, "SLEEP");
+    EXPECT_EQ(stacks[0].drive.gate, "inv_a");
+    EXPECT_EQ(stacks[0].node, "X");
+    EXPECT_EQ(stacks[0].middle, "mid");
+    EXPECT_EQ(stacks[0].rail, "VPWR");
+    EXPECT_TRUE(stacks[0].pmos);
+    EXPECT_FALSE(stacks[0].series_on_top);
+}
+
+TEST(FindStacks, DerivedEnableOnTop) {
+    auto stacks = stacks_of("stack_series_on_top.spice");
+    ASSERT_EQ(stacks.size(), 1u);
+    EXPECT_EQ(stacks[0].name(), "X4+X2");
+    EXPECT_EQ(stacks[0].series.gate, "sleep");
+    EXPECT_EQ(stacks[0].drive.gate, "A");
+    EXPECT_EQ(stacks[0].node, "node");
+    EXPECT_TRUE(stacks[0].series_on_top);
+}
+
+TEST(FindStacks, ParallelFingersFormOneGroup) {
+    auto stacks = stacks_of("stack_fingers.spice");
+    ASSERT_EQ(stacks.size(), 1u);
+    EXPECT_EQ(stacks[0].series.devices, (std::vector<std::string>{"X0", "X1"}));
+    EXPECT_EQ(stacks[0].drive.devices, (std::vector<std::string>{"X2", "X3"}));
+    EXPECT_TRUE(stacks[0].series_on_top);
+    EXPECT_EQ(stacks[0].node, "X");
+}
+
+TEST(FindStacks, EnablesInSeriesAreNoStack) { EXPECT_TRUE(stacks_of("stack_enables_only.spice").empty()); }
+
+TEST(FindStacks, NoEnableMeansNoStack) {
+    Kit kit = case_kit();
+    kit.enables = {"ISO"};
+    EXPECT_TRUE(find_stacks(read_netlist(case_path("stack_drive_on_top.spice")), kit, kit.enables).empty());
+}
+
+TEST(FindStacks, ThreeHighIsRefused) {
+    std::string message = failure([] { stacks_of("stack_three_high.spice"); });
+    EXPECT_TRUE(mentions(message, "three or more devices")) << message;
+}
+
+TEST(FindStacks, MissingNetlistFails) {
+    std::string message = failure([] { stacks_of("stack_no_such_cell.spice"); });
+    EXPECT_FALSE(message.empty());
+}
+
+// Switch levels and pulled edges
+TEST(SwitchLevels, BufferLevels) {
+    Netlist netlist = read_netlist(case_path("stack_drive_on_top.spice"));
+    auto levels = switch_levels(netlist, case_kit(), {{"A", 1}, {"SLEEP", 0}});
+    EXPECT_EQ(levels.at("inv_a"), 0);
+    EXPECT_EQ(levels.at("X"), 1);
+    EXPECT_EQ(levels.at("mid"), 1);
+    levels = switch_levels(netlist, case_kit(), {{"A", 1}, {"SLEEP", 1}});
+    EXPECT_EQ(levels.at("X"), 0);
+    levels = switch_levels(netlist, case_kit(), {{"A", 0}});
+    EXPECT_EQ(levels.at("inv_a"), 1);
+    EXPECT_EQ(levels.at("X"), 0);
+    EXPECT_EQ(levels.at("mid"), -1);
+}
+
+TEST(PulledEdges, DataDeviceAtTheOutput) {
+    Netlist netlist = read_netlist(case_path("stack_drive_on_top.spice"));
+    auto stacks = find_stacks(netlist, case_kit(), case_kit().enables);
+    CellArcs arcs;
+    arcs.arcs = {arc("A", "X", "SLEEP", 0, 1), arc("SLEEP", "X", "A", 1, -1)};
+    auto edges = pulled_edges(stacks.at(0), netlist, case_kit(), arcs);
+    ASSERT_EQ(edges.size(), 2u);
+    EXPECT_EQ(edges[0].from, "A");
+    EXPECT_TRUE(edges[0].input_rise);
+    EXPECT_TRUE(edges[0].output_rise);
+    EXPECT_EQ(edges[1].from, "SLEEP");
+    EXPECT_FALSE(edges[1].input_rise);
+    EXPECT_TRUE(edges[1].output_rise);
+}
+
+TEST(PulledEdges, DerivedEnableOnTop) {
+    Netlist netlist = read_netlist(case_path("stack_series_on_top.spice"));
+    auto stacks = find_stacks(netlist, case_kit(), case_kit().enables);
+    CellArcs arcs;
+    arcs.arcs = {arc("A", "X", "SLEEP_B", 1, 1), arc("SLEEP_B", "X", "A", 0, -1)};
+    auto edges = pulled_edges(stacks.at(0), netlist, case_kit(), arcs);
+    ASSERT_EQ(edges.size(), 2u);
+    EXPECT_EQ(edges[0].from, "A");
+    EXPECT_FALSE(edges[0].input_rise);
+    EXPECT_FALSE(edges[0].output_rise);
+    EXPECT_EQ(edges[1].from, "SLEEP_B");
+    EXPECT_TRUE(edges[1].input_rise);
+    EXPECT_FALSE(edges[1].output_rise);
+}
+
+// Model against hand calculations
+TEST(StackModel, AlphaAtOnePoint) {
+    // R_top = 1.2 V / 100 uA = 12 kohm, R_bottom = 1.4 V / 200 uA = 7 kohm, alpha = 12 / 19
+    EXPECT_NEAR(pinch_off_alpha({1.2, 100e-6}, {1.4, 200e-6}), 12.0 / 19.0, 1e-12);
+    // Swapping the devices gives the other share
+    EXPECT_NEAR(pinch_off_alpha({1.4, 200e-6}, {1.2, 100e-6}), 7.0 / 19.0, 1e-12);
+    EXPECT_FALSE(failure([] { pinch_off_alpha({0, 100e-6}, {1.4, 200e-6}); }).empty());
+}
+
+TEST(StackModel, LogFormReducesToTheInverter) {
+    // alpha = 1 and Vth = 0.1 VDD: T = C / (beta 0.9 VDD) ln 17 = 3.148 C / (beta VDD), the thesis's 2 x 1.574
+    double vdd = 1.8, capacitance = 10e-15, idsat = 100e-6, vp = 0.9 * vdd;
+    double beta = 2 * idsat / (vp * vp);
+    double delay = log_form_delay(capacitance, 1.0, {vp, idsat}, vdd);
+    EXPECT_NEAR(delay / (capacitance / (beta * vdd)), 3.148014827, 1e-8);
+    EXPECT_NEAR(delay / (3 * capacitance / (beta * vdd)), 1, 0.05);
+    EXPECT_NEAR(integral_coefficient(vp, vdd), 3.148014827, 1e-8);
+}
+
+TEST(StackModel, LogFormAtASky130Point) {
+    // Vp = 1.4 V, VDD = 1.8 V, alpha = 0.5, Idsat = 100 uA, C = 10 fF: k = 0.75, beta = 102.04 uA/V^2,
+    // C / (alpha beta Vp) = 140 ps, ln(9 x 1.265 / 0.185) = 4.11971, T = 576.76 ps
+    EXPECT_NEAR(log_form_delay(10e-15, 0.5, {1.4, 100e-6}, 1.8), 576.7574615e-12, 1e-17);
+}
+
+TEST(StackModel, LogFormConditionJustMetAndJustMissed) {
+    // alpha = 0.5 at 1.8 V puts 0.9 k VDD at 1.215 V
+    EXPECT_GT(log_form_delay(10e-15, 0.5, {1.2151, 100e-6}, 1.8), 0);
+    std::string message = failure([] { log_form_delay(10e-15, 0.5, {1.2149, 100e-6}, 1.8); });
+    EXPECT_TRUE(mentions(message, "Vp3 > 0.9 k VDD")) << message;
+    EXPECT_TRUE(mentions(message, "1.215")) << message;
+}
+
+TEST(StackModel, SaturationFormAtOnePoint) {
+    // A0 at Vp = 1.4 V: (1.8 / 1.4) ln(9 x 1.31 / 0.59) = 3.850566; T = A0 C Vp^2 / (2 VDD) (150 + 100) / (150 x 100) uA
+    EXPECT_NEAR(saturation_form_delay(10e-15, 1.8, {1.4, 100e-6}, 150e-6, 100e-6), 349.4031866e-12, 1e-17);
+    // A series device far stronger than the drive leaves the inverter's A0 C / (beta VDD)
+    double beta = 2 * 100e-6 / (1.4 * 1.4);
+    EXPECT_NEAR(saturation_form_delay(10e-15, 1.8, {1.4, 100e-6}, 1e3, 100e-6) / (3.850566 * 10e-15 / (beta * 1.8)), 1, 1e-6);
+}
+
+TEST(StackModel, RelativeCoefficientsAtOnePoint) {
+    // Equations 3.23 and 3.24 with no parallel device: a_s = -I_d / (I_s (I_s + I_d)), a_d = -I_s / (I_d (I_s + I_d))
+    Coefficients a = relative_coefficients(100e-6, 200e-6);
+    EXPECT_NEAR(a.series, -200e-6 / (100e-6 * 300e-6), 1e-6);
+    EXPECT_NEAR(a.drive, -100e-6 / (200e-6 * 300e-6), 1e-6);
+    // A series factor of 1.5: a_s = -(1 / 100 uA) x 200 / 350
+    a = relative_coefficients(100e-6, 200e-6, 1.5, 1.0);
+    EXPECT_NEAR(a.series, -1e4 * 200.0 / 350.0, 1e-6);
+    EXPECT_NEAR(a.series * 100e-6 + a.drive * 200e-6, -1, 1e-12);
+}
+
+// Fit on synthetic sweeps
+struct FitCase {
+    const char* file;
+    double ratio, load, slope, intercept;
+};
+
+void check_recovery(const FitCase& item) {
+    json value = read_json(case_path(item.file));
+    auto sweep = sweep_from_json(value, item.file);
+    double capacitance = value.at("capacitance_f").get<double>();
+    double reference_w = value.at("reference_w_um").get<double>();
+    StackFit fit = fit_stack(sweep, reference_w, capacitance);
+    EXPECT_EQ(fit.points, 6u);
+    EXPECT_NEAR(fit.series_factor / fit.drive_factor, item.ratio, 1e-9 * item.ratio);
+    EXPECT_NEAR(fit.load_factor, item.load, 1e-9 * item.load);
+    EXPECT_NEAR(fit.ratio_slope, item.slope, 1e-8);
+    EXPECT_NEAR(fit.ratio_intercept, item.intercept, 1e-8);
+
+    // The held-out points come back exactly
+    const SweepPoint& reference = sweep.back();
+    for (const auto& point : sweep) {
+        if (!point.held_out) continue;
+        HeldOutError error = held_out_error(predict_stack(fit, point, reference, capacitance), point, reference);
+        EXPECT_NEAR(error.worst(), 0, 1e-9) << item.file << " at " << point.w_um;
+    }
+}
+
+TEST(StackFit, RecoversAStrongSeriesFactor) { check_recovery({"stack_fit_series_strong.json", 1.5, 2.7, 2.50, -1.50}); }
+
+TEST(StackFit, RecoversAStrongDriveFactor) { check_recovery({"stack_fit_drive_strong.json", 1.0 / 1.5, 4.0, 1.45, -0.45}); }
+
+TEST(StackFit, HeldOutPointsDoNotMoveTheFit) {
+    json value = read_json(case_path("stack_fit_series_strong.json"));
+    auto sweep = sweep_from_json(value, "series strong");
+    StackFit clean = fit_stack(sweep, 1.0, 10e-15);
+    sweep[2].delay *= 1.3;
+    sweep[5].a_series *= 2;
+    StackFit moved = fit_stack(sweep, 1.0, 10e-15);
+    EXPECT_DOUBLE_EQ(moved.series_factor, clean.series_factor);
+    EXPECT_DOUBLE_EQ(moved.ratio_slope, clean.ratio_slope);
+}
+
+TEST(StackFit, MissingOrGarbledCasesFail) {
+    for (const char* name : {"stack_fit_missing_field.json", "stack_fit_garbled.json"}) {
+        std::string message = failure([&] { sweep_from_json(read_json(case_path(name)), name); });
+        EXPECT_TRUE(mentions(message, "garbled")) << message;
+    }
+    EXPECT_FALSE(failure([] { read_json(case_path("stack_fit_absent.json")); }).empty());
+}
+
+TEST(StackFit, RefusesBadSweeps) {
+    auto sweep = sweep_from_json(read_json(case_path("stack_fit_series_strong.json")), "series strong");
+
+    // A current step that slows the delay
+    auto wrong_sign = sweep;
+    wrong_sign[1].a_series = -wrong_sign[1].a_series;
+    EXPECT_TRUE(mentions(failure([&] { fit_stack(wrong_sign, 1.0, 10e-15); }), "must fall")) << "sign";
+
+    // Too few points left to fit
+    auto few = sweep;
+    for (size_t k = 0; k + 2 < few.size(); ++k) few[k].held_out = true;
+    EXPECT_TRUE(mentions(failure([&] { fit_stack(few, 1.0, 10e-15); }), "at least three")) << "count";
+
+    // The reference width held out or absent
+    auto held = sweep;
+    held.back().held_out = true;
+    EXPECT_TRUE(mentions(failure([&] { fit_stack(held, 1.0, 10e-15); }), "held out")) << "reference";
+    EXPECT_TRUE(mentions(failure([&] { fit_stack(sweep, 0.97, 10e-15); }), "no point at the reference width")) << "absent";
+}
+
+TEST(HeldOutError, WorstKeepsItsSignInEitherOrder) {
+    EXPECT_DOUBLE_EQ((HeldOutError{0.01, -0.05, 0.02, 0.0}).worst(), -0.05);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.01, 0.02, -0.05, 0.0}).worst(), -0.05);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.03, 0.0, 0.0, -0.02}).worst(), 0.03);
+    EXPECT_DOUBLE_EQ((HeldOutError{-0.02, 0.0, 0.0, 0.03}).worst(), 0.03);
+}
+
+// Sweep widths and the held-out choice
+TEST(SweepWidths, DrawnWidthAtTheTopOfTheCard) {
+    size_t drawn = 99;
+    auto widths = sweep_widths(0.55, 1.0, 1.0, 8, drawn);
+    ASSERT_EQ(widths.size(), 8u);
+    EXPECT_EQ(drawn, 7u);
+    EXPECT_DOUBLE_EQ(widths[7], 1.0);
+    EXPECT_NEAR(widths[0], 0.55 + 0.45 / 16, 1e-12);
+    for (size_t k = 1; k < widths.size(); ++k) EXPECT_GT(widths[k], widths[k - 1]);
+    EXPECT_EQ(held_out_indices(8, drawn), (std::vector<size_t>{2, 5}));
+}
+
+TEST(SweepWidths, DrawnWidthInsideTheCard) {
+    size_t drawn = 99;
+    auto widths = sweep_widths(0.42, 0.55, 0.46, 8, drawn);
+    EXPECT_EQ(drawn, 2u);
+    EXPECT_DOUBLE_EQ(widths[2], 0.46);
+    EXPECT_EQ(held_out_indices(8, drawn), (std::vector<size_t>{3, 5}));
+}
+
+TEST(SweepWidths, LimitsOfTheSweep) {
+    size_t drawn = 0;
+    EXPECT_EQ(sweep_widths(0.42, 0.55, 0.42, 6, drawn).size(), 6u);
+    EXPECT_TRUE(mentions(failure([&] { sweep_widths(0.42, 0.55, 0.42, 5, drawn); }), "six or more")) << "count";
+    EXPECT_EQ(sweep_widths(0.42, 0.55, 0.5509, 8, drawn).size(), 8u);
+    EXPECT_TRUE(mentions(failure([&] { sweep_widths(0.42, 0.55, 0.5511, 8, drawn); }), "outside the card")) << "above";
+    EXPECT_TRUE(mentions(failure([&] { sweep_widths(0.42, 0.55, 0.4189, 8, drawn); }), "outside the card")) << "below";
+}
+
+TEST(CheckAgainstTable, JustInsideAndJustPast) {
+    check_against_table("inside", 100.49e-6, 0.5009, 100e-6, 0.5);
+    check_against_table("inside below", 99.51e-6, 0.4991, 100e-6, 0.5);
+    EXPECT_TRUE(mentions(failure([] { check_against_table("idsat above", 100.51e-6, 0.5, 100e-6, 0.5); }), "device table"));
+    EXPECT_TRUE(mentions(failure([] { check_against_table("idsat below", 99.49e-6, 0.5, 100e-6, 0.5); }), "device table"));
+    EXPECT_TRUE(mentions(failure([] { check_against_table("vth above", 100e-6, 0.5011, 100e-6, 0.5); }), "device table"));
+    EXPECT_TRUE(mentions(failure([] { check_against_table("vth below", 100e-6, 0.4989, 100e-6, 0.5); }), "device table"));
+}
+
+}  // namespace
+}  // namespace etch

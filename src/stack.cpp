@@ -62,13 +62,14 @@ std::set<std::string> derived_nets(const Netlist& netlist, const Kit& kit, const
     return derived;
 }
 
-// Nets in the fan-out of the seeds through gates and channels
+// Nets in the fan-out of the seeds through gates and channels, as a latch's stored state is reached through its pass devices
 std::set<std::string> fan_out(const Netlist& netlist, const Kit& kit, const std::set<std::string>& seeds) {
     std::set<std::string> reached = seeds;
     for (bool grew = true; grew;) {
         grew = false;
         for (const auto& device : netlist.devices) {
-            if (!reached.count(device.gate)) continue;
+            bool driven = reached.count(device.gate) || reached.count(device.drain) || reached.count(device.source);
+            if (!driven) continue;
             for (const auto& net : {device.drain, device.source})
                 if (!is_supply(kit, net) && reached.insert(net).second) grew = true;
         }

@@ -60,6 +60,15 @@ TEST(FindStacks, ParallelFingersFormOneGroup) {
     EXPECT_EQ(stacks[0].node, "X");
 }
 
+TEST(FindStacks, LatchInputAndFeedbackStacks) {
+    auto stacks = stacks_of("stack_latch.spice");
+    std::vector<std::string> names;
+    for (const auto& stack : stacks) names.push_back(stack.name() + "@" + stack.node);
+    std::sort(names.begin(), names.end());
+    EXPECT_EQ(names, (std::vector<std::string>{"X1+X4@state", "X14+X8@state", "X2+X0@state", "X3+X12@state"}));
+    for (const auto& stack : stacks) EXPECT_TRUE(stack.series_on_top) << stack.name();
+}
+
 TEST(FindStacks, EnablesInSeriesAreNoStack) { EXPECT_TRUE(stacks_of("stack_enables_only.spice").empty()); }
 
 TEST(FindStacks, NoEnableMeansNoStack) {

@@ -11,8 +11,6 @@ namespace etch {
 
 namespace {
 
-constexpr double tolerance = 1e-9;
-
 // One card or element line with its continuation lines joined
 struct Statement {
     std::string text;
@@ -22,13 +20,21 @@ struct Statement {
 struct Card {
     std::string name;
     fs::path file;
+    bool inner = false;  // read inside a .subckt
     double lmin = 0, lmax = 0, wmin = 0, wmax = 0;  // micrometres
 };
 
-// ngspice 45 takes a size within 1e-9 m (1e-3 um) of either end of a card as inside it
+// ngspice 45 takes a size within 1e-9 m (1e-3 um) of either end of a top-level card as inside it
 constexpr double edge_um = 1e-3;
 
+// Allow for decimal rounding only, because ngspice gives cards inside a subcircuit no margin
+constexpr double rounding_um = 1e-9;
+
 bool serves(double value, double low, double high) { return value >= low - edge_um && value <= high + edge_um; }
+
+bool serves_exactly(double value, double low, double high) {
+    return value >= low - rounding_um && value < high - rounding_um;
+}
 
 // Strictly inside, clear of both edges, so that no other card can claim the size
 bool clear_inside(double value, double low, double high) { return value > low + edge_um && value < high - edge_um; }
@@ -156,9 +162,11 @@ Card read_card(const Statement& statement, const std::string& model) {
 
 }  // namespace
 
-// As ngspice 45 binds a size: every card within 1e-9 m of the size at either end serves it, and the card defined
-// last wins. In the kit that puts pfet_01v8_hvt at W = 1 um in phighvt_model.40 (0.55 to 1 um).
-ModelBin model_bin(const fs::path& model_cards, const std::string& model, double w_um, double l_um) {
+// Bind as ngspice 45 does. Cards inside the device's subcircuit, reached with W and L given as numbers, serve
+// min <= size < max with no margin, so a size on a shared edge takes the card that begins there: pfet_01v8_hvt at
+// W = 1 um is phighvt_model.32. Top-level cards, and sizes given as expressions such as {w_x0}, are served up to
+// 1e-9 m past either end, which puts that size in phighvt_model.40. Of the cards that serve, the last defined wins.
+ModelBin model_bin(const fs::path& model_cards, const std::string& model, double w_um, double l_um, SizeText sizes) {
     if (!fs::exists(model_cards))
         throw Error("model " + model + ": model file " + model_cards.string() + " does not exist");
 
@@ -169,20 +177,30 @@ ModelBin model_bin(const fs::path& model_cards, const std::string& model, double
     std::string base = card_base(statements, model, model_cards);
 
     std::vector<Card> cards;
+    int depth = 0;
     for (const auto& statement : statements) {
         auto words = leading_words(statement.text, 2);
-        if (words[0] == ".model" && words.size() > 1 && belongs(words[1], base))
+        if (words[0] == ".subckt") {
+            ++depth;
+        } else if (words[0] == ".ends") {
+            depth = std::max(0, depth - 1);
+        } else if (words[0] == ".model" && words.size() > 1 && belongs(words[1], base)) {
             cards.push_back(read_card(statement, model));
+            cards.back().inner = depth > 0;
+        }
     }
     if (cards.empty())
         throw Error("model " + model + ": no subcircuit or model card of that name in " + model_cards.string() +
                     " or the files it includes");
 
-    // Find the one card that serves the size
+    // Find the cards that serve the size, each by its own rule
     std::string size = "W = " + micrometres(w_um) + ", L = " + micrometres(l_um);
     std::vector<const Card*> serving;
-    for (const auto& card : cards)
-        if (serves(l_um, card.lmin, card.lmax) && serves(w_um, card.wmin, card.wmax)) serving.push_back(&card);
+    for (const auto& card : cards) {
+        bool exact = card.inner && sizes == SizeText::numbers;
+        bool (*holds)(double, double, double) = exact ? serves_exactly : serves;
+        if (holds(l_um, card.lmin, card.lmax) && holds(w_um, card.wmin, card.wmax)) serving.push_back(&card);
+    }
     if (serving.empty())
         throw Error("model " + model + ": none of its " + std::to_string(cards.size()) + " cards (" + base +
                     ") serves " + size);

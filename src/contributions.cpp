@@ -98,7 +98,8 @@ std::vector<Parameter> cell_parameters(const Context& context, const std::string
         idsat.netlist_parameter = parameter_name("w_", item.name);
         idsat.nominal = defaults.at(idsat.netlist_parameter);
         idsat.per_sigma = idsat.nominal * sigma_idsat / mean_idsat;
-        ModelBin bin = model_bin(cards, item.size.model, item.size.w_um, item.size.l_um);
+        // Bind as ngspice reads the parameterised netlist, whose widths are expressions such as {w_x0}
+        ModelBin bin = model_bin(cards, item.size.model, item.size.w_um, item.size.l_um, SizeText::expressions);
         WidthRoom room = width_room(bin, idsat.nominal, 2 * idsat.per_sigma);
         if (!room.up && !room.down)
             throw Error(cell + " " + item.name + ": a 2 sigma width step leaves model card " + bin.card + " in both directions");

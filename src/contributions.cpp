@@ -99,7 +99,7 @@ std::vector<Parameter> cell_parameters(const Context& context, const std::string
         idsat.nominal = defaults.at(idsat.netlist_parameter);
         idsat.per_sigma = idsat.nominal * sigma_idsat / mean_idsat;
         // Bind as ngspice reads the parameterised netlist, whose widths are expressions such as {w_x0}
-        ModelBin bin = model_bin(cards, item.size.model, item.size.w_um, item.size.l_um, SizeText::expressions);
+        ModelBin bin = model_bin(cards, item.size.model, idsat.nominal, item.size.l_um, SizeText::expressions);
         WidthRoom room = width_room(bin, idsat.nominal, 2 * idsat.per_sigma);
         if (!room.up && !room.down)
             throw Error(cell + " " + item.name + ": a 2 sigma width step leaves model card " + bin.card + " in both directions");
@@ -210,6 +210,19 @@ std::string parameter_name(const std::string& prefix, const std::string& net) {
     return out;
 }
 
+double bound_like_drawn(const fs::path& cards, const Device& device) {
+    ModelBin drawn = model_bin(cards, device.model, device.w_um, device.l_um, SizeText::numbers);
+    if (model_bin(cards, device.model, device.w_um, device.l_um, SizeText::expressions).card == drawn.card) return device.w_um;
+
+    // Move 2 nm inside the drawn card, past the 1 nm that ngspice allows an expression at either end of a card
+    double moved = device.w_um + (device.w_um - drawn.wmin_um < drawn.wmax_um - device.w_um ? edge_shift_um : -edge_shift_um);
+    std::string card = model_bin(cards, device.model, moved, device.l_um, SizeText::expressions).card;
+    if (card != drawn.card)
+        throw Error(device.name + " (" + device.model + ", W " + format_g(device.w_um, 6) + " um) binds to " + drawn.card +
+                    " as drawn, but a width parameter near it binds to " + card);
+    return moved;
+}
+
 std::string level_code(double k) {
     long hundredths = std::lround(std::abs(k) * 100);
     return std::string(k < 0 ? "m" : "p") + std::to_string(hundredths);
@@ -224,7 +237,8 @@ fs::path write_parameter_netlist(const Context& context, const std::string& cell
     if (ground.empty()) throw Error(cell + ": no ground port for the added load capacitors");
 
     std::istringstream in(read_text(context.netlist_path(cell)));
-    std::string line, body;
+    std::string line, body, nudged;
+    fs::path cards = context.models_path(context.scope.corners.front(), false);
     static const std::regex width(R"((\sw=)([0-9.eE+-]+))");
     while (std::getline(in, line)) {
         auto words = split_words(line);
@@ -245,13 +259,19 @@ fs::path write_parameter_netlist(const Context& context, const std::string& cell
             std::smatch match;
             if (!std::regex_search(line, match, width)) throw Error(cell + ": device line without w=: " + line);
             std::string name = parameter_name("w_", words[0]);
-            defaults[name] = parse_number(match[2].str(), cell + " " + words[0] + " width");
+            double drawn = parse_number(match[2].str(), cell + " " + words[0] + " width");
+            defaults[name] = drawn;
+            for (const auto& device : netlist.devices)
+                if (device.name == words[0]) defaults[name] = bound_like_drawn(cards, device);
+            if (defaults[name] != drawn) nudged += " " + words[0] + " " + format_g(drawn, 6) + " to " + format_g(defaults[name], 6) + " um;";
             line = std::regex_replace(line, width, "$1{" + name + "}");
         }
         body += line + "\n";
     }
 
-    std::string header = "* " + cell + " with widths and added loads as parameters, written by etch-sigma regression\n.param";
+    std::string header = "* " + cell + " with widths and added loads as parameters, written by etch-sigma regression\n";
+    if (!nudged.empty()) header += "* widths moved onto the drawn device's model card:" + nudged + "\n";
+    header += ".param";
     for (const auto& [name, value] : defaults) header += " " + name + "=" + format_g(value, 12);
     fs::path path = context.cell_dir(cell) / "parameterised.spice";
     std::string text = header + "\n" + body;

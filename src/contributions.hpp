@@ -11,6 +11,11 @@ std::string level_code(double k);
 // Netlist parameter of a device or net: w_ and X3 give w_x3
 std::string parameter_name(const std::string& prefix, const std::string& net);
 
+// Width parameter's default for a device: the drawn width, unless ngspice binds a width written as an expression there
+// to another card than the drawn number, in which case it moves 2 nm inside the drawn card
+constexpr double edge_shift_um = 0.002;
+double bound_like_drawn(const fs::path& cards, const Device& device);
+
 // Extracted netlist with every width as a parameter and a capacitor of 0 F added on each loaded net
 fs::path write_parameter_netlist(const Context& context, const std::string& cell, std::map<std::string, double>& defaults,
                                  std::map<std::string, std::string>& loads);

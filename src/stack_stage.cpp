@@ -52,11 +52,16 @@ Stepped stepped(const ModelBin& bin, const fs::path& cards, const std::string& m
     else if (far.up) out.kind = Difference::forward;
     else if (far.down) out.kind = Difference::backward;
     else throw Error(model + " at " + format_g(w_um, 6) + " um: no room for a width step inside card " + bin.card);
-    for (double w : out.widths()) {
-        std::string card = model_bin(cards, model, w, l_um).card;
-        if (card != bin.card)
-            throw Error(model + ": the step to " + format_g(w, 6) + " um leaves card " + bin.card + " for " + card);
-    }
+
+    // The width decks write numbers and the transient decks expressions, so both must bind to the card
+    std::vector<double> widths = out.widths();
+    widths.push_back(w_um);
+    for (double w : widths)
+        for (SizeText sizes : {SizeText::numbers, SizeText::expressions}) {
+            std::string card = model_bin(cards, model, w, l_um, sizes).card;
+            if (card != bin.card)
+                throw Error(model + ": " + format_g(w, 6) + " um leaves card " + bin.card + " for " + card);
+        }
     return out;
 }
 
@@ -73,6 +78,7 @@ struct StackRun {
     size_t modelled = 0;  // index into edges
     GroupRun series, drive;
     size_t drawn = 0;     // sweep index of the drawn width
+    double reference_w_um = 0, drive_w_um = 0;  // width parameters' defaults
     std::vector<size_t> held_out;
     double load_pf = 0, slew_ns = 0;
     double wiring_f = 0, gates_f = 0, load_f = 0, capacitance_f = 0;
@@ -236,7 +242,22 @@ void write_stack_report(const Context& context) {
                        << "Series " << join(stack.at("series").at("devices").get<std::vector<std::string>>()) << " (W "
                        << format_g(stack.at("series").at("w_um").get<double>(), 4) << " um, card " << stack.at("series").at("bin").get<std::string>()
                        << "), drive " << join(stack.at("drive").at("devices").get<std::vector<std::string>>()) << " (W "
-                       << format_g(stack.at("drive").at("w_um").get<double>(), 4) << " um); the " << stack.at("top").get<std::string>()
+                       << format_g(stack.at("drive").at("w_um").get<double>(), 4) << " um)";
+                std::vector<std::string> moved;
+                double moved_to = 0, moved_from = 0;
+                for (const auto* group : {"series", "drive"}) {
+                    double drawn_w = stack.at(group).at("w_um").get<double>();
+                    double simulated_w = stack.at(std::string(group) == "series" ? "reference_w_um" : "drive_w_um").get<double>();
+                    if (simulated_w == drawn_w) continue;
+                    moved.push_back(group);
+                    moved_to = simulated_w;
+                    moved_from = drawn_w;
+                }
+                if (!moved.empty())
+                    detail << ". The " << join(moved, " and ") << (moved.size() > 1 ? " widths are" : " width is") << " simulated at "
+                           << format_g(moved_to, 6) << " um, inside the card that ngspice gives the drawn device, because a width parameter at "
+                           << format_g(moved_from, 6) << " um binds to the neighbouring card";
+                detail << ". The " << stack.at("top").get<std::string>()
                        << " device is at node " << stack.at("node").get<std::string>() << ", which it pulls " << stack.at("pulls").get<std::string>()
                        << ". Modelled on " << modelled.at("from").get<std::string>() << " to " << modelled.at("to").get<std::string>() << " "
                        << modelled.at("output_edge").get<std::string>() << " at " << format_g(modelled.at("slew_ns").get<double>() * 1e3, 4)
@@ -324,12 +345,15 @@ void stage_stack(Context& context) {
                 run.load_pf = config.load_pf[middle(config.load_pf.size())];
 
                 // Series sweep and drive steps inside their model bins
+                // Sweep around the width parameter's default, which binds to the drawn device's card
+                run.reference_w_um = cell_defaults[cell].at(parameter_name("w_", stack.series.devices.front()));
+                run.drive_w_um = cell_defaults[cell].at(parameter_name("w_", stack.drive.devices.front()));
                 run.series.bin = model_bin(cards, stack.series.model, stack.series.w_um, stack.series.l_um);
-                for (double w : sweep_widths(run.series.bin.wmin_um, run.series.bin.wmax_um, stack.series.w_um, sweep_count, run.drawn))
+                for (double w : sweep_widths(run.series.bin.wmin_um, run.series.bin.wmax_um, run.reference_w_um, sweep_count, run.drawn))
                     run.series.widths.push_back(stepped(run.series.bin, cards, stack.series.model, w, stack.series.l_um));
                 run.held_out = held_out_indices(sweep_count, run.drawn);
                 run.drive.bin = model_bin(cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um);
-                run.drive.widths.push_back(stepped(run.drive.bin, cards, stack.drive.model, stack.drive.w_um, stack.drive.l_um));
+                run.drive.widths.push_back(stepped(run.drive.bin, cards, stack.drive.model, run.drive_w_um, stack.drive.l_um));
 
                 // Counted capacitance of the pulled node: wiring, the load if it is the output, and the gates it drives
                 auto wiring = netlist.node_wiring_f.find(stack.node);
@@ -468,7 +492,7 @@ void stage_stack(Context& context) {
         Coefficients equation = relative_coefficients(series_device.idsat, drive_device.idsat);
 
         // Fit and held-out comparison
-        StackFit fit = fit_stack(sweep, stack.series.w_um, run.capacitance_f);
+        StackFit fit = fit_stack(sweep, run.reference_w_um, run.capacitance_f);
         json held = json::array();
         double worst = 0;
         for (size_t k : run.held_out) {
@@ -505,7 +529,7 @@ void stage_stack(Context& context) {
                        {"a_series_equation_per_a", equation.series}, {"a_drive_equation_per_a", equation.drive},
                        {"a_series_simulated_per_a", drawn.a_series}, {"a_drive_simulated_per_a", drawn.a_drive},
                        {"a_load_simulated_per_f", drawn.a_load}}},
-            {"reference_w_um", stack.series.w_um},
+            {"reference_w_um", run.reference_w_um}, {"drive_w_um", run.drive_w_um},
             {"sweep", sweep_json},
             {"fit", {{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"load_factor", fit.load_factor},
                      {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points}}},

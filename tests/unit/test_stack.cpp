@@ -1,4 +1,6 @@
 // Stack finder, stack model and fit tests
+#include "bins.hpp"
+#include "contributions.hpp"
 #include "helpers.hpp"
 #include "stack.hpp"
 
@@ -297,6 +299,34 @@ TEST(CheckAgainstTable, JustInsideAndJustPast) {
     EXPECT_TRUE(mentions(failure([] { check_against_table("idsat below", 99.49e-6, 0.5, 100e-6, 0.5); }), "device table"));
     EXPECT_TRUE(mentions(failure([] { check_against_table("vth above", 100e-6, 0.5011, 100e-6, 0.5); }), "device table"));
     EXPECT_TRUE(mentions(failure([] { check_against_table("vth below", 100e-6, 0.4989, 100e-6, 0.5); }), "device table"));
+}
+
+// Width parameters of devices on a card edge
+TEST(BoundLikeDrawn, MovesOnlyWhereTheRulesDisagree) {
+    Device device;
+    device.name = "X1";
+    device.model = "nokit_fet";
+    device.w_um = 0.42;
+    device.l_um = 0.15;
+
+    // Cards defined upper last: both rules give the upper card at 0.42 um
+    EXPECT_DOUBLE_EQ(bound_like_drawn(case_path("bins_nokit_inner.spice"), device), 0.42);
+
+    // Upper card defined first: an expression at 0.42 um takes the lower card, so the parameter moves 2 nm up
+    fs::path reversed = case_path("bins_nokit_inner_reversed.spice");
+    double moved = bound_like_drawn(reversed, device);
+    EXPECT_DOUBLE_EQ(moved, 0.42 + edge_shift_um);
+    EXPECT_EQ(model_bin(reversed, "nokit_fet", moved, 0.15, SizeText::expressions).card,
+              model_bin(reversed, "nokit_fet", 0.42, 0.15, SizeText::numbers).card);
+
+    // Inside a card nothing moves
+    device.w_um = 0.65;
+    EXPECT_DOUBLE_EQ(bound_like_drawn(reversed, device), 0.65);
+
+    // A drawn card narrower than the move is refused
+    device.w_um = 0.42;
+    std::string message = failure([&] { bound_like_drawn(case_path("bins_nokit_inner_narrow.spice"), device); });
+    EXPECT_TRUE(mentions(message, "binds to nokit_model.2 as drawn")) << message;
 }
 
 }  // namespace

@@ -30,6 +30,7 @@ The stages run in this order, and `run` runs all of them. Each stage reads what 
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the grid's corners and centre, the standardised regression and its contribution ratios; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
+| stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, correction factors fitted over a sweep of the series device's width, and the fitted model's error at two held-out widths |
 
 A scope file (scopes/*.toml) names the cells, corners and variation profile, and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`) and the corners of the mismatch decks (`sigma_corners`). The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
@@ -45,7 +46,7 @@ The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` s
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool and cache, parsers, arcs, tables, the variation model, the Liberty reader). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks, runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget.
+`./test.sh` runs the GoogleTest suite (pool and cache, parsers, arcs, tables, the variation model, the Liberty reader, the stack finder, model and fit). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, and tests/reference/stack_check.py, which calculates each kind of stack figure a second time), runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget.
 
 ## Dependencies
 
@@ -58,4 +59,4 @@ The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` s
 | OpenSSL (libssl-dev) | SHA-256 cache keys |
 | ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction and sign-off, as installed on the machine |
 
-doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.
+reports/stack.md is the stack report of the full scope. doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.

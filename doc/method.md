@@ -133,13 +133,63 @@ rho is the correlation of the two path delays. With R = I and no shared device, 
 | idsat:Xn | a width change of W sigma(Idsat)/Idsat, through `alterparam` and `reset` on a parameterised copy of the netlist | sigma(Idsat) of the device file; Idsat is taken as proportional to W, which the device tables bear out within 3% |
 | load:NET | an added capacitor of load_sigma_rel times the net's extracted capacitance, through `alter` | the variation profile, which names its source |
 
-The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma are run but never fitted. A width must stay inside its model card's bin as ngspice binds it (a size within 1 nm of either end of a card belongs to it, and of two cards the one defined last wins), so a device at an end of its bin is stepped one way only (nfet_01v8 and pfet_01v8_hvt at 0.42 um upward, pfet_01v8_hvt at 1 um downward).
+The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma are run but never fitted. A width must stay inside the model card that ngspice binds the drawn device to. On the shared edge of two cards ngspice binds a size written as a number (the extracted netlist's w=1) to the card whose range begins there, and a size written as an expression (the parameterised netlist's w={w_x0}) to the card defined last, which for the kit's cards is the one ending there. pfet_01v8_hvt at W = 1 um is thus phighvt_model.32 (1 to 3 um) as drawn and phighvt_model.40 (0.55 to 1 um) as a parameter, as the ngspice test of tests/unit/test_bins.cpp shows on made-up cards. The parameterised netlist therefore sets the width parameter of such a device 2 nm inside its drawn card (1.002 um), and the steps stay in that card. A device at an end of its card is stepped one way only (nfet_01v8 and pfet_01v8_hvt at 0.42 um and pfet_01v8_hvt at 1 um, all upward).
 
 Every parameter is normalised by its sigma, and one least-squares problem (Eigen) is solved over all runs, through the nominal run. Each parameter has a linear column, whose solution is its standardised partial regression coefficient in the sense of section 3.1.2 of the thesis, and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The contribution ratio of a parameter is the absolute value of its coefficient over the sum of absolute coefficients of the judged parameters. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
 
 The noise floor of a parameter is the larger of the measure's printed resolution (ngspice prints a measure with seven significant digits) and the spread of four runs at plus and minus 0.01 sigma under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.
 
 The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. reports/contributions.md shows, at the middle point of each arc, every parameter's delay ratio beside each transistor's share of the arc's delay variance under the kit profile, with the transistor of the largest share first.
+
+## Stack model
+
+An isolation cell gates its data path with a device whose gate is SLEEP, SLEEP_B or a net derived from them, placed in series with a device that the data drives. `etch-sigma stack` finds these stacks, applies the stack model of sections 3.2 and 3.3 of the thesis to them at every device corner, and fits its correction factors on sky130. It writes build/cells/CELL/CORNER/stack.json and build/reports/stack.md, and reports/stack.md is a copy from a full-scope run.
+
+### Finding the stacks
+
+The finder reads only the netlist graph. The isolation enables are the pins listed as `enables` in config/kit.toml (SLEEP and SLEEP_B). A net is derived from the enables when every device whose channel reaches it, through channels that stop at the supplies, is gated by an enable or by a net already derived. A data net is any other net that the data inputs reach through gates and channels. Devices with the same model, size, gate and channel nets are parallel fingers and form one group. A stack is a net that is not a port and drives no gate, joining exactly two groups of one polarity, one gated by a derived net (the series group) and one by a data net (the drive group), which run from the rail of their polarity to the node they pull. A longer chain is refused with an error, because the model covers two devices.
+
+An arc edge is pulled by a stack when the stack conducts after the arc's input edge and not before it, with the arc's side state held. Conduction is decided on switch-level levels: a net takes a rail's level when conducting channels reach that rail and not the other. Each stack is modelled on the data arc that it pulls, during which the series device is held on as the thesis's series transistor is. The finder runs on every cell of the family, so reports/stack.md lists the stacks of cells that are not characterised yet, without their arc edges.
+
+### Model
+
+The thesis's names are kept. The top device is the one at the pulled node and the bottom device the one at the rail. Each device is reduced to its pinch-off voltage Vp = VDD - |Vth| and its Idsat, read from the device tables at the corner's temperature and |VDS| = VDD and multiplied by the group's finger count.
+
+| Quantity | Formula |
+|---|---|
+| Pinch-off resistance ratio, equation 3.12 | alpha = R_top / (R_top + R_bottom), R = Vp / Idsat |
+| Log form | T = C / (alpha beta Vp) ln(9 (Vp - 0.1 k VDD) / (Vp - 0.9 k VDD)), k = 1 - alpha/2, beta = 2 Idsat / Vp^2 of the top device |
+| Saturation-current form, equation 3.19 | T = A0 C Vp^2 / (2 VDD) (I_s + I_d) / (I_s I_d), Vp of the top device |
+| A0 | (VDD / Vp) ln(9 (Vp - 0.05 VDD) / (Vp - 0.45 VDD)), the log form's delay over C / (beta VDD) at alpha = 1 |
+| Relative coefficients, equations 3.23 and 3.24 | a_s = -I_d / (I_s (I_s + I_d)), a_d = -I_s / (I_d (I_s + I_d)) |
+
+The log form is derived again from the current of equation 3.13, I = alpha beta (Vp - k V) V, where V is the pulled node's distance from its final rail. Integrating C dV/dt = -I from 0.9 VDD to 0.1 VDD with the partial fractions 1 / (V (Vp - k V)) = (1/Vp) (1/V + k / (Vp - k V)) gives
+
+```
+T = C / (alpha beta Vp) [ ln 9 + ln((Vp - 0.1 k VDD) / (Vp - 0.9 k VDD)) ]
+```
+
+For alpha = 1 and Vth = 0.1 VDD this is C / (0.9 beta VDD) ln 17 = 3.148 C / (beta VDD), the thesis's inverter result of about 3 C / (beta VDD). The form needs Vp > 0.9 k VDD, because the current turns negative inside the swing otherwise, and the stage reports the form as not applicable with both voltages where that fails. The copy of equation 3.14 has the denominator 0.1 Vp - 0.9 (1 - alpha/2) VDD, which is negative at sky130 values (Vp = 1.4 V, VDD = 1.8 V, alpha = 0.5 give -1.08 V), so it is not used. Note that the pfet_01v8_hvt stacks of the built cells miss the condition at every corner: their constant-current Vth leaves Vp near 1.0 V at 1.8 V, against 0.9 k VDD = 1.2 V at alpha = 0.5.
+
+The capacitance C is the pulled node's counted capacitance: its extracted wiring, the arc's load when the node is the output, and the Cgg of every gate it drives at VGS = VDS = VDD/2. Junction capacitance is not counted, so the absolute delays of both forms are expected to fall short, as the thesis found for its own (section 3.3).
+
+### Simulated delay and coefficients
+
+The simulated T is the pulled node's swing from 10% to 90% of VDD, measured on the extracted netlist with widths as parameters, with the data arc's input ramp at the grid's smallest slew (10 ps) and the middle grid load. The series group's width is swept at eight widths spread evenly over its model card's width range, with the one nearest the drawn width replaced by it, and every finger of the group takes the same width. At each sweep width the deck also steps the series width and the drive width by 2% and the node's added capacitor by 2% of C. Central differences are used where both steps stay inside the card and three-point one-sided ones at its edges, and every stepped width is checked against the card. A width deck of each group measures Idsat and Vth at every width and step, so the simulated coefficient is a = (dT/dW) / (dI/dW) / T for each group and a_load = (dT/dC) / T. The width deck must reproduce the device table at the drawn width (Idsat within 0.5%, Vth within 1 mV), or the stage stops.
+
+### Fit and held-out widths
+
+The factors take the roles of the thesis's. The currents are corrected as I_s' = f_s I_s and I_d' = f_d I_d (equations 3.26 and 3.27), the load as C' = f_C C (equation 3.33), and the mean ratio follows a line mu = p mu_eq + q (equation 3.36). Three least-squares problems (Eigen) are solved over the six widths that are not held out.
+
+| Factor | Least squares of | Because |
+|---|---|---|
+| f_s / f_d | y = (a_d I_d) / (a_s I_s) on x = I_s / I_d, through the origin | the corrected equation 3.28 gives y = (f_s / f_d) x |
+| f_C | a_load on 1 / C | the corrected model gives a_load = 1 / (f_C C) |
+| p and q | T(W) / T(W_drawn) on mu_eq = T_eq(W) / T_eq(W_drawn) with T_eq = 1 / (f_s I_s) + 1 / (f_d I_d) | equation 3.36 |
+
+The relative coefficients fix only the ratio of the two current factors, because T_eq scales as 1/I, so f_d is held at 1 as the thesis's NMOS drive factor is. The ratio is printed beside the thesis's (1.5 for NMOS and 1.3/1.1 = 1.18 for PMOS). Every ratio here is taken against the drawn width, so a line that the model follows exactly passes through 1 there and p + q = 1; the thesis's lines (2.50 and -1.40, 1.45 and -0.45) compare two data states instead and need not. The thesis's factors are printed for comparison only and never judge anything.
+
+The fitted model is the corrected equation 3.28 with the line. At a width W it predicts the delay ratio p mu_eq + q, and its coefficients are those of equation 3.28 with the corrected currents, scaled by p mu_eq / (p mu_eq + q), which is the line's effect on (1/T) dT/dI. Two widths, a third and two thirds of the way along the sweep and never the drawn one, are held out. There the predicted delay ratio, both current coefficients and the load coefficient are compared with the direct runs. The specification sets no limit on these errors, so the stage and CI fail only when the comparison cannot be made, and the errors are printed in the report and by CI.
 
 ## Mean tables
 
@@ -168,7 +218,6 @@ The following parts of the architecture are not built yet. Each has a row in sig
 
 | Part | Pending row |
 |---|---|
-| Stack model | `plan:stage:stack` |
 | Race report and its benches | `plan:stage:race` |
 | Spatial profile, its benches and the second calculation of sigma | `plan:stage:spatial` |
 | Gate placement from Magic and KLayout | `plan:stage:placement` |

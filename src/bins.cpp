@@ -170,28 +170,36 @@ ModelBin model_bin(const fs::path& model_cards, const std::string& model, double
     if (!fs::exists(model_cards))
         throw Error("model " + model + ": model file " + model_cards.string() + " does not exist");
 
-    // Read the cards
-    std::set<fs::path> seen;
-    std::vector<Statement> statements;
-    read_statements(model_cards, model, seen, statements);
-    std::string base = card_base(statements, model, model_cards);
+    // Read the cards once per file and model, because a stage asks for many sizes
+    static std::map<std::string, std::pair<std::string, std::vector<Card>>> read_before;
+    std::string key = fs::absolute(model_cards).string() + "|" + lower(model);
+    auto found = read_before.find(key);
+    if (found == read_before.end()) {
+        std::set<fs::path> seen;
+        std::vector<Statement> statements;
+        read_statements(model_cards, model, seen, statements);
+        std::string base = card_base(statements, model, model_cards);
 
-    std::vector<Card> cards;
-    int depth = 0;
-    for (const auto& statement : statements) {
-        auto words = leading_words(statement.text, 2);
-        if (words[0] == ".subckt") {
-            ++depth;
-        } else if (words[0] == ".ends") {
-            depth = std::max(0, depth - 1);
-        } else if (words[0] == ".model" && words.size() > 1 && belongs(words[1], base)) {
-            cards.push_back(read_card(statement, model));
-            cards.back().inner = depth > 0;
+        std::vector<Card> read;
+        int depth = 0;
+        for (const auto& statement : statements) {
+            auto words = leading_words(statement.text, 2);
+            if (words[0] == ".subckt") {
+                ++depth;
+            } else if (words[0] == ".ends") {
+                depth = std::max(0, depth - 1);
+            } else if (words[0] == ".model" && words.size() > 1 && belongs(words[1], base)) {
+                read.push_back(read_card(statement, model));
+                read.back().inner = depth > 0;
+            }
         }
+        if (read.empty())
+            throw Error("model " + model + ": no subcircuit or model card of that name in " + model_cards.string() +
+                        " or the files it includes");
+        found = read_before.emplace(key, std::make_pair(base, read)).first;
     }
-    if (cards.empty())
-        throw Error("model " + model + ": no subcircuit or model card of that name in " + model_cards.string() +
-                    " or the files it includes");
+    const std::string& base = found->second.first;
+    const std::vector<Card>& cards = found->second.second;
 
     // Find the cards that serve the size, each by its own rule
     std::string size = "W = " + micrometres(w_um) + ", L = " + micrometres(l_um);

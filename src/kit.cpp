@@ -54,20 +54,20 @@ Kit load_kit(const fs::path& config) {
             throw Error(config.string() + ": corner " + corner.name + " needs liberty, process, vdd and temp");
         kit.corners[corner.name] = corner;
     }
-    auto* cells = table["cells"].as_array();
-    if (!cells || cells->empty()) throw Error(config.string() + ": cells must list the family's cells");
-    for (auto& cell : *cells) {
-        auto name = cell.value<std::string>();
-        if (!name) throw Error(config.string() + ": cells must hold strings");
-        kit.cells.push_back(*name);
-    }
-    auto* enables = table["enables"].as_array();
-    if (!enables || enables->empty()) throw Error(config.string() + ": enables must list the isolation enable pins");
-    for (auto& pin : *enables) {
-        auto name = pin.value<std::string>();
-        if (!name) throw Error(config.string() + ": enables must hold strings");
-        kit.enables.push_back(*name);
-    }
+    // Read a list of names
+    auto names = [&](const char* key, const std::string& what) {
+        auto* array = table[key].as_array();
+        if (!array || array->empty()) throw Error(config.string() + ": " + key + " must list " + what);
+        std::vector<std::string> out;
+        for (auto& item : *array) {
+            auto name = item.value<std::string>();
+            if (!name) throw Error(config.string() + ": " + key + " must hold strings");
+            out.push_back(*name);
+        }
+        return out;
+    };
+    kit.cells = names("cells", "the family's cells");
+    kit.enables = names("enables", "the isolation enable pins");
     auto* supplies = table["supplies"].as_table();
     if (!supplies) throw Error(config.string() + ": no [supplies] table");
     for (auto& [port, role] : *supplies) {

@@ -79,6 +79,7 @@ TEST(LoadKit, ProjectKit) {
     EXPECT_EQ(kit.supplies.size(), 5u);
     EXPECT_EQ(kit.supplies.at("KAPWR"), "power");
     EXPECT_EQ(kit.cells.size(), 6u);
+    EXPECT_EQ(kit.enables, (std::vector<std::string>{"SLEEP", "SLEEP_B"}));
 }
 
 TEST(LoadKit, BadConfigsThrow) {
@@ -87,6 +88,8 @@ TEST(LoadKit, BadConfigsThrow) {
     EXPECT_TRUE(mentions(message, "kit nokit is not installed")) << message;
     message = failure([] { load_kit(case_path("kit_no_vdd.toml")); });
     EXPECT_TRUE(mentions(message, "corner tt needs")) << message;
+    message = failure([] { load_kit(case_path("kit_no_enables.toml")); });
+    EXPECT_TRUE(mentions(message, "enables must list the isolation enable pins")) << message;
 }
 
 // Liberty header and LEF

@@ -282,6 +282,23 @@ Coefficients relative_coefficients(double series_idsat, double drive_idsat, doub
     return {-drive / (series + drive) / series_idsat, -series / (series + drive) / drive_idsat};
 }
 
+std::vector<double> Stepped::widths() const {
+    switch (kind) {
+        case Difference::central: return {w_um - step_um, w_um + step_um};
+        case Difference::forward: return {w_um + step_um, w_um + 2 * step_um};
+        default: return {w_um - step_um, w_um - 2 * step_um};
+    }
+}
+
+double Stepped::slope(double at, double first, double second) const {
+    if (!(step_um > 0)) throw Error("a width step must be positive");
+    switch (kind) {
+        case Difference::central: return (second - first) / (2 * step_um);
+        case Difference::forward: return (-3 * at + 4 * first - second) / (2 * step_um);
+        default: return (3 * at - 4 * first + second) / (2 * step_um);
+    }
+}
+
 namespace {
 
 double model_delay(const StackFit& fit, const SweepPoint& point) {

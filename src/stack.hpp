@@ -69,6 +69,18 @@ struct Coefficients {
 };
 Coefficients relative_coefficients(double series_idsat, double drive_idsat, double series_factor = 1, double drive_factor = 1);
 
+// Finite difference around a width: central, or three-point one-sided at a card edge
+enum class Difference { central, forward, backward };
+
+struct Stepped {
+    double w_um = 0, step_um = 0;
+    Difference kind = Difference::central;
+    // The two stepped widths
+    std::vector<double> widths() const;
+    // Slope from the value at w_um and at the two stepped widths, in their order
+    double slope(double at, double first, double second) const;
+};
+
 // One width of the series group's sweep, as simulated
 struct SweepPoint {
     double w_um = 0;

@@ -23,28 +23,6 @@ const double stack_trtol = 0.03;
 const int stack_steps = 200;
 const double threshold_step_v = 0.002;
 
-// Finite difference around a point: central, or three-point one-sided at a bin edge
-enum class Difference { central, forward, backward };
-
-struct Stepped {
-    double w_um = 0, step_um = 0;
-    Difference kind = Difference::central;
-    std::vector<double> widths() const {
-        switch (kind) {
-            case Difference::central: return {w_um - step_um, w_um + step_um};
-            case Difference::forward: return {w_um + step_um, w_um + 2 * step_um};
-            default: return {w_um - step_um, w_um - 2 * step_um};
-        }
-    }
-    double slope(double at, double first, double second) const {
-        switch (kind) {
-            case Difference::central: return (second - first) / (2 * step_um);
-            case Difference::forward: return (-3 * at + 4 * first - second) / (2 * step_um);
-            default: return (3 * at - 4 * first + second) / (2 * step_um);
-        }
-    }
-};
-
 Stepped stepped(const ModelBin& bin, const fs::path& cards, const std::string& model, double w_um, double l_um) {
     Stepped out{w_um, width_step * w_um, Difference::central};
     WidthRoom near = width_room(bin, w_um, out.step_um), far = width_room(bin, w_um, 2 * out.step_um);

@@ -301,6 +301,23 @@ TEST(CheckAgainstTable, JustInsideAndJustPast) {
     EXPECT_TRUE(mentions(failure([] { check_against_table("vth below", 100e-6, 0.4989, 100e-6, 0.5); }), "device table"));
 }
 
+// Finite differences, exact on a quadratic
+TEST(Stepped, AllThreeFormsAreExactOnAQuadratic) {
+    auto value = [](double w) { return 3 * w * w - 2 * w + 5; };
+    for (Difference kind : {Difference::central, Difference::forward, Difference::backward}) {
+        Stepped step{0.8, 0.016, kind};
+        auto widths = step.widths();
+        EXPECT_NEAR(step.slope(value(0.8), value(widths[0]), value(widths[1])), 6 * 0.8 - 2, 1e-9);
+    }
+    auto forward = (Stepped{0.8, 0.016, Difference::forward}).widths();
+    auto backward = (Stepped{0.8, 0.016, Difference::backward}).widths();
+    EXPECT_NEAR(forward[0], 0.816, 1e-12);
+    EXPECT_NEAR(forward[1], 0.832, 1e-12);
+    EXPECT_NEAR(backward[0], 0.784, 1e-12);
+    EXPECT_NEAR(backward[1], 0.768, 1e-12);
+    EXPECT_FALSE(failure([] { (Stepped{0.8, 0, Difference::central}).slope(1, 1, 1); }).empty());
+}
+
 // Width parameters of devices on a card edge
 TEST(BoundLikeDrawn, MovesOnlyWhereTheRulesDisagree) {
     Device device;

@@ -169,7 +169,7 @@ The log form is derived again from the current of equation 3.13, I = alpha beta 
 T = C / (alpha beta Vp) [ ln 9 + ln((Vp - 0.1 k VDD) / (Vp - 0.9 k VDD)) ]
 ```
 
-For alpha = 1 and Vth = 0.1 VDD this is C / (0.9 beta VDD) ln 17 = 3.148 C / (beta VDD), the thesis's inverter result of about 3 C / (beta VDD). The form needs Vp > 0.9 k VDD, because the current turns negative inside the swing otherwise, and the stage reports the form as not applicable with both voltages where that fails. The copy of equation 3.14 has the denominator 0.1 Vp - 0.9 (1 - alpha/2) VDD, which is negative at sky130 values (Vp = 1.4 V, VDD = 1.8 V, alpha = 0.5 give -1.08 V), so it is not used. Note that the pfet_01v8_hvt stacks of the built cells miss the condition at every corner: their constant-current Vth leaves Vp near 1.0 V at 1.8 V, against 0.9 k VDD = 1.2 V at alpha = 0.5.
+For alpha = 1 and Vth = 0.1 VDD this is C / (0.9 beta VDD) ln 17 = 3.148 C / (beta VDD), the thesis's inverter result of about 3 C / (beta VDD). The form needs Vp > 0.9 k VDD, because the current turns negative inside the swing otherwise, and the stage reports the form as not applicable with both voltages where that fails. The copy of equation 3.14 has the denominator 0.1 Vp - 0.9 (1 - alpha/2) VDD, which is negative at sky130 values (Vp = 1.4 V, VDD = 1.8 V, alpha = 0.5 give -1.08 V), so it is not used. Note that the pfet_01v8_hvt stacks of the built cells miss the condition at every corner in reports/stack.md: their constant-current Vth leaves Vp near 1.0 V at 1.8 V, against 0.9 k VDD = 1.2 V at alpha = 0.5.
 
 The capacitance C is the pulled node's counted capacitance: its extracted wiring, the arc's load when the node is the output, and the Cgg of every gate it drives at VGS = VDS = VDD/2. Junction capacitance is not counted, so the absolute delays of both forms are expected to fall short, as the thesis found for its own (section 3.3).
 

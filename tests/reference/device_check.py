@@ -2,14 +2,13 @@
 # Device tables against ngspice
 
 import argparse
-import json
 import math
 import sys
 import time
 from dataclasses import dataclass
 
 from reference_tools import (FAILURE_LINE, REPOSITORY, SPICEINIT, InputError, Ngspice, SelfTest, SimulationError,
-                             Tally, display, field, number, scratch_folder, verdict)
+                             Tally, display, field, number, read_json, scratch_folder, verdict)
 
 DEVICE_DIR = REPOSITORY / "build" / "devices"
 MODEL_DIR = REPOSITORY / "build" / "models"
@@ -182,10 +181,7 @@ def read_corner(name, data, where):
 # Read one device file
 def read_device(path):
     where = display(path)
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise InputError(f"{where} is garbled: {error}") from None
+    data = read_json(path)
 
     model = field(data, "model", where)
     if not isinstance(model, str) or not model.startswith(MODEL_PREFIX):

@@ -1,10 +1,12 @@
 # Reference check tools
 
+import json
 import math
 import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -42,6 +44,106 @@ def number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise InputError(f"{where}: {value!r} is not a number")
     return float(value)
+
+
+def numbers(table, keys, where):
+    return {key: number(field(table, key, where), f"{where} {key}") for key in keys}
+
+
+def read_json(path):
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+
+# Read the scope
+def read_scope(path):
+    scope = read_toml(path)
+    cells = scope.get("cells")
+    corners = scope.get("corners")
+    names = re.compile(r"[A-Za-z0-9_]+")
+    if not isinstance(cells, list) or not all(isinstance(cell, str) and names.fullmatch(cell) for cell in cells):
+        raise InputError(f"{display(path)}: cells must be a list of cell names")
+    if not isinstance(corners, list) or not all(isinstance(corner, str) and names.fullmatch(corner) for corner in corners):
+        raise InputError(f"{display(path)}: corners must be a list of corner names")
+    if not cells or not corners:
+        raise InputError(f"{display(path)} names no cell or no corner")
+    return cells, corners
+
+
+# Read one corner of config/kit.toml and find its models
+def read_kit_corner(kit, corner):
+    corner_table = kit.get("corner")
+    corner_table = corner_table.get(corner) if isinstance(corner_table, dict) else None
+    if not isinstance(corner_table, dict):
+        raise InputError(f"config/kit.toml has no [corner.{corner}]")
+    vdd = number(field(corner_table, "vdd", f"config/kit.toml corner.{corner}"), f"corner.{corner}.vdd")
+    temp = number(field(corner_table, "temp", f"config/kit.toml corner.{corner}"), f"corner.{corner}.temp")
+    if vdd <= 0:
+        raise InputError(f"config/kit.toml: vdd of {corner} is not positive")
+    models = REPOSITORY / "build" / "models" / f"{corner}.spice"
+    if not models.is_file():
+        raise InputError(f"{display(models)} is missing")
+    return vdd, temp, models
+
+
+def read_spiceinit():
+    try:
+        return SPICEINIT.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read decks/spiceinit: {error}") from None
+
+
+# Read a subcircuit's ports and device lines
+def read_subcircuit(path, name):
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+
+    # Join continuation lines
+    statements = []
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statements:
+            statements[-1] += " " + stripped[1:]
+        else:
+            statements.append(stripped)
+
+    # Keep the ports and the instance lines of the named subcircuit
+    ports = None
+    devices = []
+    inside = False
+    for statement in statements:
+        words = statement.split()
+        card = words[0].lower()
+        if card == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
+        elif card == ".ends":
+            inside = False
+        elif inside and card.startswith("x"):
+            devices.append(statement)
+    if not ports:
+        raise InputError(f"{display(path)}: no .subckt {name} with ports")
+    return ports, devices
 
 
 # Batch ngspice
@@ -116,6 +218,16 @@ class Tally:
     def finish(self, title):
         print(f"{title}: {self.passed} of {self.total} within bounds")
         return 0 if self.total and self.passed == self.total else 1
+
+
+# Judge one comparison against a relative share and floor
+def allowed(reported, bound):
+    relative, floor = bound
+    return max(relative * abs(reported), floor)
+
+
+def within(second, reported, bound):
+    return abs(second - reported) <= allowed(reported, bound)
 
 
 def verdict(passed, word="within"):

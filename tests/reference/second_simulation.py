@@ -2,18 +2,15 @@
 # Second simulation at the grid middle
 
 import argparse
-import json
 import math
-import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from reference_tools import (REPOSITORY, SPICEINIT, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest,
-                             SimulationError, Tally, display, field, number, parse_scope_options, scratch_folder,
-                             verdict)
+from reference_tools import (REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest, SimulationError, Tally,
+                             allowed, display, field, number, parse_scope_options, read_json, read_kit_corner,
+                             read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder, verdict, within)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 PROFILE = "kit_mismatch"
@@ -79,36 +76,7 @@ class Stimulus:
     window_ns: float
 
 
-# Judge one comparison
-def allowed(reported, bound):
-    relative, floor = bound
-    return max(relative * abs(reported), floor)
-
-
-def within(second, reported, bound):
-    return abs(second - reported) <= allowed(reported, bound)
-
-
 # Input readers
-def read_json(path):
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-
 def mapping(value, where):
     if not isinstance(value, dict) or not value:
         raise InputError(f"{where}: not a table")
@@ -139,59 +107,15 @@ def axis(table, key, where):
     return values
 
 
-# Read the scope
-def read_scope(path):
-    scope = read_toml(path)
-    cells = scope.get("cells")
-    corners = scope.get("corners")
-    names = re.compile(r"[A-Za-z0-9_]+")
-    if not isinstance(cells, list) or not all(isinstance(cell, str) and names.fullmatch(cell) for cell in cells):
-        raise InputError(f"{display(path)}: cells must be a list of cell names")
-    if not isinstance(corners, list) or not all(isinstance(corner, str) and names.fullmatch(corner) for corner in corners):
-        raise InputError(f"{display(path)}: corners must be a list of corner names")
-    if not cells or not corners:
-        raise InputError(f"{display(path)} names no cell or no corner")
-    return cells, corners
-
-
-# Read the subcircuit's ports and devices
-def read_subcircuit(path, name):
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-    statements = []
-    for line in lines:
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and statements:
-            statements[-1] += " " + text[1:]
-        else:
-            statements.append(text)
-
-    ports = None
+# Read the model on each device line
+def read_device_models(path, devices):
     device_models = {}
-    inside = False
-    for text in statements:
-        words = text.split()
-        card = words[0].lower()
-        if card == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif card == ".ends":
-            inside = False
-        elif inside and card.startswith("x"):
-            plain = [word for word in words if "=" not in word]
-            if len(plain) < 3:
-                raise InputError(f"{display(path)}: cannot read device line {text!r}")
-            device_models[plain[0].upper()] = plain[-1]
-    if not ports:
-        raise InputError(f"{display(path)}: no .subckt {name} with ports")
-    return ports, device_models
+    for statement in devices:
+        plain = [word for word in statement.split() if "=" not in word]
+        if len(plain) < 3:
+            raise InputError(f"{display(path)}: cannot read device line {statement!r}")
+        device_models[plain[0].upper()] = plain[-1]
+    return device_models
 
 
 # Check that the stage files agree
@@ -217,20 +141,11 @@ def check_arcs(cell, files):
 def load_cell(name, corner, kit):
     cell_dir = REPOSITORY / "build" / "cells" / name
     corner_dir = cell_dir / corner
-    corner_table = kit.get("corner")
-    corner_table = corner_table.get(corner) if isinstance(corner_table, dict) else None
-    if not isinstance(corner_table, dict):
-        raise InputError(f"config/kit.toml has no [corner.{corner}]")
-    vdd = number(field(corner_table, "vdd", f"config/kit.toml corner.{corner}"), f"corner.{corner}.vdd")
-    temp = number(field(corner_table, "temp", f"config/kit.toml corner.{corner}"), f"corner.{corner}.temp")
-    if vdd <= 0:
-        raise InputError(f"config/kit.toml: vdd of {corner} is not positive")
-    models = REPOSITORY / "build" / "models" / f"{corner}.spice"
-    if not models.is_file():
-        raise InputError(f"{display(models)} is missing")
+    vdd, temp, models = read_kit_corner(kit, corner)
 
     netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
-    ports, device_models = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    ports, devices = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    device_models = read_device_models(netlist, devices)
     cell = Cell(name, corner, vdd, temp, models, netlist, ports, device_models,
                 read_json(cell_dir / "arcs.json"), read_json(corner_dir / "nldm.json"),
                 read_json(corner_dir / "sensitivity.json"), read_json(corner_dir / "sigma.json"))
@@ -466,10 +381,7 @@ def compare(scope_path):
     started = time.monotonic()
     cells, corners = read_scope(scope_path)
     kit = read_toml(REPOSITORY / "config" / "kit.toml")
-    try:
-        spiceinit = SPICEINIT.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read decks/spiceinit: {error}") from None
+    spiceinit = read_spiceinit()
     print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
     tally = Tally()
 

@@ -2,16 +2,15 @@
 # sigma(Vth) against the kit formula
 
 import argparse
-import json
 import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from reference_tools import REPOSITORY, SelfTest, display, parse_scope_options
+from reference_tools import (REPOSITORY, InputError, SelfTest, display, numbers, parse_scope_options, read_json,
+                             read_toml)
 
 MODEL_PREFIX = "sky130_fd_pr__"
 
@@ -36,10 +35,6 @@ BARE_VALUE = re.compile(r"[^\s{}']+")
 
 
 class FormulaError(Exception):
-    pass
-
-
-class DeviceError(Exception):
     pass
 
 
@@ -393,62 +388,45 @@ def formula_sigma(subcircuit, kit_parameters, w_um, l_um):
 
 
 # Read device figures
-def device_number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DeviceError(f"{where}: {key} is missing or not a number")
-    return float(value)
-
-
 def read_device(path, corners):
-    try:
-        device = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise DeviceError(f"{path.name}: cannot read: {error}") from None
+    device = read_json(path)
     if not isinstance(device, dict):
-        raise DeviceError(f"{path.name}: not a JSON object")
+        raise InputError(f"{path.name}: not a JSON object")
     model = device.get("model")
     if not isinstance(model, str) or not re.fullmatch(r"\w+", model):
-        raise DeviceError(f"{path.name}: model is missing or not a name")
-    w_um = device_number(device, "w_um", path.name)
-    l_um = device_number(device, "l_um", path.name)
+        raise InputError(f"{path.name}: model is missing or not a name")
+    sizes = numbers(device, ("w_um", "l_um"), path.name)
+    w_um, l_um = sizes["w_um"], sizes["l_um"]
     if w_um <= 0 or l_um <= 0:
-        raise DeviceError(f"{path.name}: w_um and l_um must be positive")
+        raise InputError(f"{path.name}: w_um and l_um must be positive")
     if not isinstance(device.get("corners"), dict):
-        raise DeviceError(f"{path.name}: corners is missing")
+        raise InputError(f"{path.name}: corners is missing")
 
     figures = {}
     for corner in corners:
         entry = device["corners"].get(corner)
         where = f"{path.name} at {corner}"
         if not isinstance(entry, dict):
-            raise DeviceError(f"{path.name}: no entry for corner {corner}")
-        sigma_vth = device_number(entry, "sigma_vth_v", where)
-        gain = device_number(entry, "vth_per_delvto", where)
-        reported = device_number(entry, "delvto_per_sigma_v", where)
+            raise InputError(f"{path.name}: no entry for corner {corner}")
+        values = numbers(entry, ("sigma_vth_v", "vth_per_delvto", "delvto_per_sigma_v"), where)
+        sigma_vth, gain, reported = values["sigma_vth_v"], values["vth_per_delvto"], values["delvto_per_sigma_v"]
         instances = entry.get("instances")
         if sigma_vth <= 0 or gain == 0:
-            raise DeviceError(f"{where}: sigma_vth_v must be positive and vth_per_delvto not zero")
+            raise InputError(f"{where}: sigma_vth_v must be positive and vth_per_delvto not zero")
         if isinstance(instances, bool) or not isinstance(instances, int):
-            raise DeviceError(f"{where}: instances is missing or not a whole number")
+            raise InputError(f"{where}: instances is missing or not a whole number")
 
         # Recompute the reported step from its parts
         measured = sigma_vth / abs(gain)
         if not math.isclose(abs(reported), measured, rel_tol=1e-6):
-            raise DeviceError(f"{where}: delvto_per_sigma_v {reported:g} is not sigma_vth_v / |vth_per_delvto| = {measured:g}")
+            raise InputError(f"{where}: delvto_per_sigma_v {reported:g} is not sigma_vth_v / |vth_per_delvto| = {measured:g}")
         figures[corner] = (measured, instances)
     return model, w_um, l_um, figures
 
 
-# Read the scope
+# Read the scope's corners
 def read_corners(path):
-    try:
-        with open(path, "rb") as handle:
-            scope = tomllib.load(handle)
-    except FileNotFoundError:
-        raise FormulaError(f"scope file {path} is missing") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise FormulaError(f"cannot read scope file {path}: {error}") from None
+    scope = read_toml(path)
     corners = scope.get("corners")
     if not isinstance(corners, list) or not corners or not all(
             isinstance(corner, str) and re.fullmatch(r"[a-z0-9_]+", corner) for corner in corners):
@@ -493,7 +471,7 @@ def compare(arguments):
         print(f"reading {display(path)}")
         try:
             model, w_um, l_um, figures = read_device(path, corners)
-        except DeviceError as error:
+        except InputError as error:
             print(f"  {error}")
             compared += len(corners)
             failed = True
@@ -618,7 +596,7 @@ def main():
         return self_test()
     try:
         return compare(arguments)
-    except FormulaError as error:
+    except (FormulaError, InputError) as error:
         print(f"sigma_vth_by_formula: {error}")
         return 1
 

@@ -3,20 +3,19 @@
 
 import argparse
 import copy
-import json
 import math
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from reference_tools import (FAILURE_LINE, REPOSITORY, SPICEINIT, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest,
-                             SimulationError, Tally, display, field, number, parse_scope_options, scratch_folder,
-                             verdict)
+from reference_tools import (FAILURE_LINE, REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest,
+                             SimulationError, Tally, display, field, number, numbers, parse_scope_options, read_json,
+                             read_kit_corner, read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder,
+                             verdict, within)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 MODEL_PREFIX = "sky130_fd_pr__"
@@ -141,16 +140,7 @@ class Cell:
         return f"{self.name} {self.corner}"
 
 
-# Judge one comparison
-def allowed(reported, bound):
-    relative, floor = bound
-    return max(relative * abs(reported), floor)
-
-
-def within(second, reported, bound):
-    return abs(second - reported) <= allowed(reported, bound)
-
-
+# Write a bound as text
 def bound_text(bound):
     relative, floor = bound
     parts = ([f"{relative * 100:g}%"] if relative else []) + ([f"{floor:g}"] if floor else [])
@@ -166,25 +156,6 @@ def report(tally, label, second, reported, bound, scale=1.0, unit="", note=""):
 
 
 # Input readers
-def read_json(path):
-    try:
-        return json.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-
 def text(value, where):
     if not isinstance(value, str) or not value:
         raise InputError(f"{where}: {value!r} is not a name")
@@ -207,25 +178,6 @@ def choice(value, options, where):
     if value not in options:
         raise InputError(f"{where}: {value!r} is not one of {', '.join(options)}")
     return value
-
-
-def numbers(table, keys, where):
-    return {key: number(field(table, key, where), f"{where} {key}") for key in keys}
-
-
-# Read the scope
-def read_scope(path):
-    scope = read_toml(path)
-    cells = scope.get("cells")
-    corners = scope.get("corners")
-    names = re.compile(r"[A-Za-z0-9_]+")
-    if not isinstance(cells, list) or not all(isinstance(cell, str) and names.fullmatch(cell) for cell in cells):
-        raise InputError(f"{display(path)}: cells must be a list of cell names")
-    if not isinstance(corners, list) or not all(isinstance(corner, str) and names.fullmatch(corner) for corner in corners):
-        raise InputError(f"{display(path)}: corners must be a list of corner names")
-    if not cells or not corners:
-        raise InputError(f"{display(path)} names no cell or no corner")
-    return cells, corners
 
 
 # Read one device group
@@ -336,66 +288,28 @@ def read_stack(data, where):
                  number(field(stack, "reference_w_um", where), f"{where} reference_w_um"), sweep, fit, held_out)
 
 
-# Read the subcircuit's ports and device widths
-def read_subcircuit(path, name):
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-
-    statements = []
-    for line in lines:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and statements:
-            statements[-1] += " " + stripped[1:]
-        else:
-            statements.append(stripped)
-
-    ports = None
+# Read the width on each device line
+def read_device_widths(path, devices):
     widths = {}
-    inside = False
-    for statement in statements:
+    for statement in devices:
         words = statement.split()
-        card = words[0].lower()
-        if card == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif card == ".ends":
-            inside = False
-        elif inside and card.startswith("x"):
-            found = [word[2:] for word in words if word.lower().startswith("w=")]
-            if len(found) != 1:
-                raise InputError(f"{display(path)}: device line {statement!r} has {len(found)} w= entries")
-            try:
-                widths[words[0].upper()] = float(found[0])
-            except ValueError:
-                raise InputError(f"{display(path)}: width {found[0]!r} of {words[0]} is not a number") from None
-    if not ports:
-        raise InputError(f"{display(path)}: no .subckt {name} with ports")
-    return ports, widths
+        found = [word[2:] for word in words if word.lower().startswith("w=")]
+        if len(found) != 1:
+            raise InputError(f"{display(path)}: device line {statement!r} has {len(found)} w= entries")
+        try:
+            widths[words[0].upper()] = float(found[0])
+        except ValueError:
+            raise InputError(f"{display(path)}: width {found[0]!r} of {words[0]} is not a number") from None
+    return widths
 
 
 # Read one cell's stack at one corner
 def load_cell(name, corner, kit):
     cell_dir = REPOSITORY / "build" / "cells" / name
-    corner_table = kit.get("corner")
-    corner_table = corner_table.get(corner) if isinstance(corner_table, dict) else None
-    if not isinstance(corner_table, dict):
-        raise InputError(f"config/kit.toml has no [corner.{corner}]")
-    vdd = number(field(corner_table, "vdd", f"config/kit.toml corner.{corner}"), f"corner.{corner}.vdd")
-    temp = number(field(corner_table, "temp", f"config/kit.toml corner.{corner}"), f"corner.{corner}.temp")
-    if vdd <= 0:
-        raise InputError(f"config/kit.toml: vdd of {corner} is not positive")
+    vdd, temp, models = read_kit_corner(kit, corner)
     roles = field(kit, "supplies", "config/kit.toml")
     if not isinstance(roles, dict) or not all(role in ("power", "nwell", "ground", "pwell") for role in roles.values()):
         raise InputError("config/kit.toml: [supplies] must give each supply power, nwell, ground or pwell")
-    models = REPOSITORY / "build" / "models" / f"{corner}.spice"
-    if not models.is_file():
-        raise InputError(f"{display(models)} is missing")
 
     # Read stack.json against the kit's corner
     path = cell_dir / corner / "stack.json"
@@ -409,7 +323,8 @@ def load_cell(name, corner, kit):
     stack = read_stack(data, where)
 
     netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
-    ports, widths = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    ports, devices = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    widths = read_device_widths(netlist, devices)
     arcs = read_json(cell_dir / "arcs.json")
     supplies = {port: roles[port] in ("power", "nwell") for port in ports if port in roles}
     cell = Cell(name, corner, vdd, temp, supplies, models, netlist, ports, widths, arcs, stack)
@@ -850,10 +765,7 @@ def compare(scope_path):
     cells, corners = read_scope(scope_path)
     corner = corners[0]
     kit = read_toml(REPOSITORY / "config" / "kit.toml")
-    try:
-        spiceinit = SPICEINIT.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read decks/spiceinit: {error}") from None
+    spiceinit = read_spiceinit()
     print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corner {corner}")
     tally = Tally()
     stacks = 0

@@ -269,7 +269,7 @@ fs::path write_parameter_netlist(const Context& context, const std::string& cell
         body += line + "\n";
     }
 
-    std::string header = "* " + cell + " with widths and added loads as parameters, written by etch-sigma regression\n";
+    std::string header = "* " + cell + " with widths and added loads as parameters, written by etch-sigma for the regression and stack stages\n";
     if (!nudged.empty()) header += "* widths moved onto the drawn device's model card:" + nudged + "\n";
     header += ".param";
     for (const auto& [name, value] : defaults) header += " " + name + "=" + format_g(value, 12);

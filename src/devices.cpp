@@ -104,6 +104,26 @@ double neighbour_correlation(const std::vector<double>& values) {
     return sab / std::sqrt(saa * sbb);
 }
 
+ThresholdInstances threshold_instances(const std::string& model, const std::vector<double>& widths, double l_um, double vdd) {
+    bool pmos = model_is_pmos(model);
+    ThresholdInstances out;
+    for (size_t k = 0; k < widths.size(); ++k) {
+        std::string n = std::to_string(k);
+        out.instances += pmos ? "vm" + n + " d" + n + " drain 0\n" : "vm" + n + " drain d" + n + " 0\n";
+        out.instances += "xm" + n + " d" + n + " gate source source " + model + " w=" + format_g(widths[k], 12) + " l=" + format_g(l_um) + "\n";
+
+        // Constant-current threshold: Id = 100 nA * W / L at |VDS| = VDD
+        double target = 100e-9 * widths[k] / l_um;
+        out.measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
+
+        // Idsat at |VGS| = VDD: the gate at VDD for NMOS, at 0 for PMOS
+        out.measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : vdd) + "\nprint is" + n + "\n";
+        out.measures_printed.push_back("vg" + n);
+        out.measures_printed.push_back("is" + n);
+    }
+    return out;
+}
+
 namespace {
 
 const int deck_count = 8;
@@ -113,27 +133,10 @@ const int instances_per_deck = 250;
 Job mismatch_job(const Context& context, const DeviceSize& size, const std::string& corner_name, int deck) {
     const Corner& corner = context.kit.corner(corner_name);
     bool pmos = model_is_pmos(size.model);
-    std::string instances, measures;
     Job job;
-    // Constant-current threshold: Id = 100 nA * W / L at |VDS| = VDD
-    double target = 100e-9 * size.w_um / size.l_um;
-    for (int k = 0; k < instances_per_deck; ++k) {
-        std::string n = std::to_string(k);
-        if (pmos) {
-            instances += "vm" + n + " d" + n + " drain 0\n";
-            instances += "xm" + n + " d" + n + " gate source source " + size.model + " w=" + format_g(size.w_um) +
-                         " l=" + format_g(size.l_um) + "\n";
-        } else {
-            instances += "vm" + n + " drain d" + n + " 0\n";
-            instances += "xm" + n + " d" + n + " gate source source " + size.model + " w=" + format_g(size.w_um) +
-                         " l=" + format_g(size.l_um) + "\n";
-        }
-        measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
-        // Idsat at |VGS| = VDD: the gate at VDD for NMOS, at 0 for PMOS
-        measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : corner.vdd) + "\nprint is" + n + "\n";
-        job.measures.push_back("vg" + n);
-        job.measures.push_back("is" + n);
-    }
+    ThresholdInstances block = threshold_instances(size.model, std::vector<double>(instances_per_deck, size.w_um), size.l_um, corner.vdd);
+    std::string instances = block.instances, measures = block.measures;
+    job.measures = block.measures_printed;
     std::map<std::string, std::string> values = {
         {"device", size.id()}, {"corner", corner.name}, {"count", std::to_string(instances_per_deck)},
         {"seed", std::to_string(1 + deck)}, {"models", context.models_path(corner.name, true).string()},

@@ -25,6 +25,14 @@ double delvto_gain(const std::vector<double>& gates, bool pmos, double vdd, doub
 // delvto that moves |Vth| by one sigma, signed
 double delvto_step(const Context& context, const DeviceSize& size, const std::string& corner);
 
+// Instances on a shared gate sweep, each with its own drain source, and the measures of each one's
+// constant-current threshold (vg<k>, the gate voltage) and Idsat (is<k>)
+struct ThresholdInstances {
+    std::string instances, measures;
+    std::vector<std::string> measures_printed;
+};
+ThresholdInstances threshold_instances(const std::string& model, const std::vector<double>& widths, double l_um, double vdd);
+
 // sigma(Vth) in volts of one device size at one corner
 double sigma_vth(const Context& context, const DeviceSize& size, const std::string& corner);
 

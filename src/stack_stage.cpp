@@ -1,6 +1,7 @@
 // Stack stage: width sweeps, the fit and the report
 #include "bins.hpp"
 #include "contributions.hpp"
+#include "devices.hpp"
 #include "lookup.hpp"
 #include "stack.hpp"
 #include "tables.hpp"
@@ -71,20 +72,11 @@ Job width_job(const Context& context, const std::string& corner_name, const Stac
               const std::string& name) {
     const Corner& corner = context.kit.corner(corner_name);
     bool pmos = model_is_pmos(group.model);
-    std::string instances, measures;
+    ThresholdInstances block = threshold_instances(group.model, widths, group.l_um, corner.vdd);
     Job job;
     job.name = name;
-    for (size_t k = 0; k < widths.size(); ++k) {
-        std::string n = number_tag(k);
-        instances += pmos ? "vm" + n + " d" + n + " drain 0\n" : "vm" + n + " drain d" + n + " 0\n";
-        instances += "xm" + n + " d" + n + " gate source source " + group.model + " w=" + format_g(widths[k], 12) + " l=" +
-                     format_g(group.l_um) + "\n";
-        double target = 100e-9 * widths[k] / group.l_um;
-        measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
-        measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : corner.vdd) + "\nprint is" + n + "\n";
-        job.measures.push_back("vg" + n);
-        job.measures.push_back("is" + n);
-    }
+    job.measures = block.measures_printed;
+    std::string instances = block.instances, measures = block.measures;
     std::map<std::string, std::string> values = {
         {"model", group.model}, {"count", std::to_string(widths.size())}, {"corner", corner.name},
         {"models", context.models_path(corner.name, false).string()}, {"temp", format_g(corner.temp)},

@@ -1,6 +1,8 @@
 // Truth table, arcs and deck set-up shared by the transient stages
 #include "arcs.hpp"
 
+#include <algorithm>
+
 #include <iostream>
 #include <set>
 
@@ -184,6 +186,22 @@ CellArcs arcs_from_json(const json& value) {
 
 CellArcs load_arcs(const Context& context, const std::string& cell) {
     return arcs_from_json(read_json(context.cell_dir(cell) / "arcs.json"));
+}
+
+CellArcs scoped_arcs(const Context& context, const std::string& cell) {
+    CellArcs arcs = load_arcs(context, cell);
+    const auto& pins = context.scope.related_pins;
+    if (pins.empty()) return arcs;
+    std::vector<Arc> kept;
+    for (const auto& arc : arcs.arcs)
+        if (std::find(pins.begin(), pins.end(), arc.from) != pins.end()) kept.push_back(arc);
+    for (const auto& pin : pins) {
+        bool found = false;
+        for (const auto& arc : arcs.arcs) found |= arc.from == pin;
+        if (!found) throw Error(context.scope.file.string() + ": related pin " + pin + " starts no arc of " + cell);
+    }
+    arcs.arcs = kept;
+    return arcs;
 }
 
 std::map<std::string, std::string> deck_values(const Context& context, const std::string& cell,

@@ -41,6 +41,8 @@ CellArcs arcs_from_truth(const std::string& cell, const std::vector<std::string>
 json arcs_to_json(const CellArcs& arcs);
 CellArcs arcs_from_json(const json& value);
 CellArcs load_arcs(const Context& context, const std::string& cell);
+// The arcs past the tables stage: those from the scope's related pins, or every arc when it names none
+CellArcs scoped_arcs(const Context& context, const std::string& cell);
 
 // Common deck values: models, temperature, netlist, supplies and the instance line
 std::map<std::string, std::string> deck_values(const Context& context, const std::string& cell,

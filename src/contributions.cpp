@@ -10,6 +10,7 @@
 #include <cmath>
 #include <iostream>
 #include <regex>
+#include <set>
 #include <sstream>
 
 namespace etch {
@@ -138,8 +139,11 @@ void write_contribution_report(const Context& context) {
            "rate in a time-domain minimum-distance search associative memory\", section 3.1.2, was fitted to the delay. The "
            "contribution ratio is a parameter's share of the sum of absolute standardised coefficients; the Vth share is the "
            "transistor's share of the arc's delay variance under the kit profile (sigma.json). Both are shown at the middle grid "
-           "point. A parameter whose change at 2 sigma is under 60 times its noise floor is not judged and has no ratio. "
-           "The load sigma comes from " << context.profile.load_sigma_source << ".\n";
+           "point. The slope gate ran at the scope's regression points (";
+    for (size_t p = 0; p < context.scope.regression_points.size(); ++p) out << (p ? ", " : "") << context.scope.regression_points[p];
+    out << "). A parameter whose change at 2 sigma is under 60 times its noise floor is not judged and has no ratio; the floor "
+           "is measured once for each parameter, cell and corner (noise_point in regression.json). The load sigma comes from "
+        << context.profile.load_sigma_source << ".\n";
     for (const auto& cell : context.scope.cells)
         for (const auto& corner : context.scope.corners) {
             json regression = read_json(context.corner_dir(cell, corner) / "regression.json");
@@ -156,8 +160,7 @@ void write_contribution_report(const Context& context) {
                     double worst = 0;
                     std::string worst_name;
                     for (const auto& point : points) {
-                        if (point.at("slew_index") == points.back().at("slew_index") && point.at("load_index") == points.back().at("load_index"))
-                            middle_point = &point;
+                        if (point.at("point") == "middle") middle_point = &point;
                         for (const auto& measure : {"delay", "transition"})
                             for (const auto& parameter : point.at(measure).at("parameters"))
                                 for (const auto& check : parameter.at("unseen"))
@@ -168,7 +171,8 @@ void write_contribution_report(const Context& context) {
                     }
                     out << "\n## " << cell << " " << corner << ", " << arc.at("from").get<std::string>() << " to "
                         << arc.at("to").get<std::string>() << " " << edge << "\n\n";
-                    out << "Worst unseen-level slope error over the five points and both measures: " << format_g(worst * 100, 3)
+                    if (!middle_point) throw Error(cell + " " + corner + ": regression.json has no middle point");
+                    out << "Worst unseen-level slope error over the points (" << points.size() << ") and both measures: " << format_g(worst * 100, 3)
                         << "% (" << (worst_name.empty() ? "no judged parameter" : worst_name) << ").\n\n";
                     out << "| Parameter | Delay ratio | Vth share of variance | Change at 2 sigma (ps) | Judged |\n|---|---|---|---|---|\n";
 
@@ -281,97 +285,195 @@ fs::path write_parameter_netlist(const Context& context, const std::string& cell
 
 void stage_regression(Context& context) {
     Pool pool(context.pool);
+    // A deck: the nominal under both step limits, then the fit and unseen runs of some parameters
     struct Slot {
         std::string cell, corner;
         size_t arc;
         std::string edge;
         size_t i, j;
+        std::vector<size_t> parameters;
+        std::string point;  // its name in the scope
+    };
+    // The noise deck of one cell and corner
+    struct Noise {
+        std::string cell, corner;
+        size_t job;
+        std::string arc, edge;
+        size_t i, j;
     };
     std::vector<Job> jobs;
     std::vector<Slot> slots;
+    std::vector<Noise> noises;
     std::map<std::string, std::vector<Parameter>> all_parameters;
+    std::map<std::string, CellArcs> cell_arcs;
 
     for (const auto& cell : context.scope.cells) {
         std::map<std::string, double> defaults;
         std::map<std::string, std::string> loads;
         fs::path netlist = write_parameter_netlist(context, cell, defaults, loads);
-        CellArcs arcs = load_arcs(context, cell);
+        CellArcs arcs = scoped_arcs(context, cell);
+        cell_arcs[cell] = arcs;
         for (const auto& corner : context.scope.corners) {
             auto parameters = cell_parameters(context, cell, corner, defaults, loads);
             all_parameters[cell + "/" + corner] = parameters;
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
-            std::vector<std::pair<size_t, size_t>> grid = {{0, 0}, {0, m - 1}, {n - 1, 0}, {n - 1, m - 1}, {middle(n), middle(m)}};
-            for (size_t a = 0; a < arcs.arcs.size(); ++a)
-                for (const auto& [edge, table] : tables.arcs[a].edges)
-                    for (auto [i, j] : grid) {
-                        DeckPoint base;
-                        base.slew_ns = tables.slew_ns[i];
-                        base.load_pf = tables.load_pf[j];
-                        base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
-                        std::vector<DeckPoint> points;
-                        DeckPoint nominal = base;
-                        nominal.tag = "n";
-                        points.push_back(nominal);
-                        nominal.tag = "n_b";
-                        nominal.trtol = noise_trtol;
-                        points.push_back(nominal);
-                        for (size_t p = 0; p < parameters.size(); ++p) {
-                            const Parameter& parameter = parameters[p];
-                            std::string prefix = "p" + std::to_string(p) + "_";
-                            for (double k : levels_of(parameter, fit_levels)) points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
-                            for (double k : levels_of(parameter, unseen_levels)) points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
-                            for (double k : {noise_level, -noise_level}) {
-                                if (parameter.one_sided && k < 0) continue;
-                                points.push_back(perturbed(base, parameter, k, prefix + level_code(k)));
-                                DeckPoint fine = perturbed(base, parameter, k, prefix + level_code(k) + "_b");
-                                fine.trtol = noise_trtol;
-                                points.push_back(fine);
-                            }
+            auto table_of = [&](const Arc& arc) -> const ArcTable& {
+                for (const auto& candidate : tables.arcs)
+                    if (candidate.from == arc.from && candidate.to == arc.to) return candidate;
+                throw Error(cell + ": nldm.json has no arc " + arc.from + " to " + arc.to);
+            };
+            auto base_point = [&](const EdgeTable& table, size_t i, size_t j) {
+                DeckPoint base;
+                base.slew_ns = tables.slew_ns[i];
+                base.load_pf = tables.load_pf[j];
+                base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
+                return base;
+            };
+            auto deck_spec = [&](const Arc& arc, const EdgeTable& table, const std::string& edge, size_t i, size_t j) {
+                ArcDeck spec = make_arc_deck(cell, corner, &arc, size_t(table.state[i][j]), edge == "rise", regression_steps, regression_options);
+                spec.netlist = netlist;
+                spec.parameter_values = defaults;
+                spec.trtol = regression_trtol;
+                return spec;
+            };
+            auto nominal_pair = [](const DeckPoint& base) {
+                std::vector<DeckPoint> points;
+                DeckPoint nominal = base;
+                nominal.tag = "n";
+                points.push_back(nominal);
+                nominal.tag = "n_b";
+                nominal.trtol = noise_trtol;
+                points.push_back(nominal);
+                return points;
+            };
+
+            // The noise deck: every parameter at plus and minus 0.01 sigma under both step limits, once for the cell and
+            // corner, at the greatest-slew, greatest-load point of the arc and edge with the longest window, where the
+            // integration error of a whole value is greatest
+            {
+                const Arc* widest = nullptr;
+                std::string widest_edge;
+                double window = -1;
+                for (const auto& arc : arcs.arcs)
+                    for (const auto& [edge, table] : table_of(arc).edges) {
+                        double stop = base_point(table, n - 1, m - 1).stop_ns;
+                        if (stop > window) {
+                            window = stop;
+                            widest = &arc;
+                            widest_edge = edge;
                         }
-                        ArcDeck spec{cell, corner, &arcs.arcs[a], size_t(table.state[i][j]), edge == "rise", regression_steps,
-                                     regression_options, netlist, defaults, regression_trtol};
-                        jobs.push_back(arc_job(context, spec, points,
-                                               cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to + " " + edge +
-                                                   " regression at " + std::to_string(i) + "," + std::to_string(j)));
-                        slots.push_back({cell, corner, a, edge, i, j});
+                    }
+                if (!widest) throw Error(cell + ": no arc for the noise deck");
+                const EdgeTable& table = table_of(*widest).edges.at(widest_edge);
+                DeckPoint base = base_point(table, n - 1, m - 1);
+                std::vector<DeckPoint> points = nominal_pair(base);
+                for (size_t p = 0; p < parameters.size(); ++p) {
+                    std::string prefix = "p" + std::to_string(p) + "_";
+                    for (double k : {noise_level, -noise_level}) {
+                        if (parameters[p].one_sided && k < 0) continue;
+                        points.push_back(perturbed(base, parameters[p], k, prefix + level_code(k)));
+                        DeckPoint fine = perturbed(base, parameters[p], k, prefix + level_code(k) + "_b");
+                        fine.trtol = noise_trtol;
+                        points.push_back(fine);
+                    }
+                }
+                noises.push_back({cell, corner, jobs.size(), widest->from + "->" + widest->to, widest_edge, n - 1, m - 1});
+                jobs.push_back(arc_job(context, deck_spec(*widest, table, widest_edge, n - 1, m - 1), points,
+                                       cell + " " + corner + " regression noise at " + widest->from + "->" + widest->to + " " + widest_edge));
+            }
+
+            // The slope gate's decks, split by whole parameters under the deck cap
+            std::vector<size_t> runs;
+            for (const auto& parameter : parameters)
+                runs.push_back(levels_of(parameter, fit_levels).size() + levels_of(parameter, unseen_levels).size());
+            auto groups = pack_parameters(runs, 2, deck_point_cap);
+            for (size_t a = 0; a < arcs.arcs.size(); ++a)
+                for (const auto& [edge, table] : table_of(arcs.arcs[a]).edges)
+                    for (const auto& point_name : context.scope.regression_points) {
+                        auto [i, j] = regression_point(point_name, n, m);
+                        // On a two-point axis the middle is the greatest point; it is run once
+                        bool again = false;
+                        for (const auto& earlier : context.scope.regression_points) {
+                            if (earlier == point_name) break;
+                            again |= regression_point(earlier, n, m) == std::make_pair(i, j);
+                        }
+                        if (again) continue;
+                        DeckPoint base = base_point(table, i, j);
+                        for (size_t g = 0; g < groups.size(); ++g) {
+                            std::vector<DeckPoint> points = nominal_pair(base);
+                            for (size_t p : groups[g]) {
+                                std::string prefix = "p" + std::to_string(p) + "_";
+                                for (double k : levels_of(parameters[p], fit_levels)) points.push_back(perturbed(base, parameters[p], k, prefix + level_code(k)));
+                                for (double k : levels_of(parameters[p], unseen_levels)) points.push_back(perturbed(base, parameters[p], k, prefix + level_code(k)));
+                            }
+                            jobs.push_back(arc_job(context, deck_spec(arcs.arcs[a], table, edge, i, j), points,
+                                                   cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to + " " + edge +
+                                                       " regression at " + point_name + " deck " + std::to_string(g + 1) + " of " +
+                                                       std::to_string(groups.size())));
+                            slots.push_back({cell, corner, a, edge, i, j, groups[g], point_name});
+                        }
                     }
         }
     }
     auto results = pool.run(jobs, "regression");
+    std::vector<size_t> slot_jobs;
+    {
+        std::set<size_t> noise_jobs;
+        for (const auto& noise : noises) noise_jobs.insert(noise.job);
+        for (size_t k = 0; k < jobs.size(); ++k)
+            if (!noise_jobs.count(k)) slot_jobs.push_back(k);
+        if (slot_jobs.size() != slots.size()) throw Error("regression: decks and slots disagree");
+    }
 
-    // Fit each arc, edge, point and measure
+    // Fit each arc, edge, point and measure over all of its decks
     std::map<std::string, json> outputs;
     std::vector<std::string> misses;
-    std::map<std::string, CellArcs> cell_arcs;
-    for (const auto& cell : context.scope.cells) cell_arcs[cell] = load_arcs(context, cell);
-    for (size_t s = 0; s < slots.size(); ++s) {
+    std::map<std::string, std::pair<size_t, size_t>> slot_ranges;  // first slot and count of each arc, edge and point
+    for (size_t s = 0; s < slots.size();) {
+        size_t e = s;
+        while (e < slots.size() && slots[e].cell == slots[s].cell && slots[e].corner == slots[s].corner && slots[e].arc == slots[s].arc &&
+               slots[e].edge == slots[s].edge && slots[e].i == slots[s].i && slots[e].j == slots[s].j)
+            ++e;
         const Slot& slot = slots[s];
         const auto& parameters = all_parameters.at(slot.cell + "/" + slot.corner);
-        const auto& values = results[s].values;
+        const Noise* noise = nullptr;
+        for (const auto& candidate : noises)
+            if (candidate.cell == slot.cell && candidate.corner == slot.corner) noise = &candidate;
+        const auto& noise_values = results.at(noise->job).values;
         json& out = outputs[slot.cell + "/" + slot.corner];
         const CellArcs& arcs = cell_arcs.at(slot.cell);
-        json point = {{"slew_index", slot.i}, {"load_index", slot.j}};
+        json point = {{"point", slot.point}, {"slew_index", slot.i}, {"load_index", slot.j}, {"decks", e - s}};
         for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
-            auto value = [&](const std::string& tag) { return values.at(letter + "_" + tag); };
-            double nominal = value("n");
-            std::vector<ParameterRuns> runs;
-            for (size_t p = 0; p < parameters.size(); ++p) {
-                const Parameter& parameter = parameters[p];
-                std::string prefix = "p" + std::to_string(p) + "_";
-                ParameterRuns run;
-                run.name = parameter.name;
-                run.one_sided = parameter.one_sided;
-                for (double k : levels_of(parameter, fit_levels)) run.fit.push_back({k, value(prefix + level_code(k))});
-                for (double k : levels_of(parameter, unseen_levels)) run.unseen.push_back({k, value(prefix + level_code(k))});
-                run.noise_plus_a = value(prefix + level_code(noise_level));
-                run.noise_plus_b = value(prefix + level_code(noise_level) + "_b");
-                run.noise_minus_a = parameter.one_sided ? nominal : value(prefix + level_code(-noise_level));
-                run.noise_minus_b = parameter.one_sided ? value("n_b") : value(prefix + level_code(-noise_level) + "_b");
-                runs.push_back(run);
+            // Each deck's runs are taken against its own nominal and placed on the first deck's
+            double nominal = results[slot_jobs[s]].values.at(letter + "_n");
+            double nominal_b = results[slot_jobs[s]].values.at(letter + "_n_b");
+            std::vector<ParameterRuns> runs(parameters.size());
+            std::vector<bool> filled(parameters.size(), false);
+            for (size_t d = s; d < e; ++d) {
+                const auto& values = results[slot_jobs[d]].values;
+                double shift = nominal - values.at(letter + "_n");
+                auto value = [&](const std::string& tag) { return values.at(letter + "_" + tag) + shift; };
+                for (size_t p : slots[d].parameters) {
+                    const Parameter& parameter = parameters[p];
+                    std::string prefix = "p" + std::to_string(p) + "_";
+                    ParameterRuns& run = runs[p];
+                    run.name = parameter.name;
+                    run.one_sided = parameter.one_sided;
+                    for (double k : levels_of(parameter, fit_levels)) run.fit.push_back({k, value(prefix + level_code(k))});
+                    for (double k : levels_of(parameter, unseen_levels)) run.unseen.push_back({k, value(prefix + level_code(k))});
+                    auto noise_value = [&](const std::string& tag) { return noise_values.at(letter + "_" + tag); };
+                    run.noise_plus_a = noise_value(prefix + level_code(noise_level));
+                    run.noise_plus_b = noise_value(prefix + level_code(noise_level) + "_b");
+                    run.noise_minus_a = parameter.one_sided ? noise_value("n") : noise_value(prefix + level_code(-noise_level));
+                    run.noise_minus_b = parameter.one_sided ? noise_value("n_b") : noise_value(prefix + level_code(-noise_level) + "_b");
+                    filled[p] = true;
+                }
             }
+            for (size_t p = 0; p < parameters.size(); ++p)
+                if (!filled[p]) throw Error("regression: no deck ran " + parameters[p].name);
             // ngspice prints a measure with seven significant digits, which sets its resolution
-            RegressionFit fit = fit_regression(nominal, runs, 60, 0.05, 7);
+            RegressionFit fit = fit_regression(nominal, runs, 60, 0.05, 7, std::abs(nominal - nominal_b));
             json list = json::array();
             for (const auto& result : fit.parameters) {
                 json checks = json::array();
@@ -389,13 +491,16 @@ void stage_regression(Context& context) {
                                 {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
                                 {"floor_ns", result.floor * 1e9}, {"judged", result.judged}, {"unseen", checks}});
             }
-            point[measure] = {{"nominal_ns", nominal * 1e9}, {"passes", fit.passes}, {"parameters", list}};
+            point[measure] = {{"nominal_ns", nominal * 1e9}, {"nominal_step_limits_ns", std::abs(nominal - nominal_b) * 1e9},
+                              {"passes", fit.passes}, {"parameters", list}};
         }
         out["cell"] = arcs.cell;
         out["corner"] = slot.corner;
+        out["noise_point"] = {{"arc", noise->arc}, {"edge", noise->edge}, {"slew_index", noise->i}, {"load_index", noise->j}};
         out["arcs"][std::to_string(slot.arc)]["from"] = arcs.arcs[slot.arc].from;
         out["arcs"][std::to_string(slot.arc)]["to"] = arcs.arcs[slot.arc].to;
         out["arcs"][std::to_string(slot.arc)]["edges"][slot.edge].push_back(point);
+        s = e;
     }
 
     // Parameters and their sigmas
@@ -405,6 +510,7 @@ void stage_regression(Context& context) {
             list.push_back({{"name", parameter.name}, {"one_sided", parameter.one_sided}, {"direction", parameter.direction},
                             {"about", parameter.about}});
         out["parameters"] = list;
+        out["points"] = context.scope.regression_points;
         out["load_sigma_source"] = context.profile.load_sigma_source;
         auto slash = key.find('/');
         write_json(context.corner_dir(key.substr(0, slash), key.substr(slash + 1)) / "regression.json", out);

@@ -1,37 +1,93 @@
 // Job pool and result cache
 #include "pool.hpp"
 
+#include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <csignal>
 #include <cstdio>
 #include <fcntl.h>
 #include <iostream>
 #include <regex>
+#include <mutex>
 #include <set>
+#include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 namespace etch {
 
+namespace {
+
+// What one included file gives a cache key: its own includes and the digest of its text with the project's folder
+// named by a placeholder. Each file is read and hashed once a run; a file rewritten since (another size, time or
+// inode) is read again.
+struct IncludedFile {
+    std::uintmax_t size = 0;
+    std::int64_t modified = 0;
+    ino_t inode = 0;
+    std::string digest;
+    std::vector<std::string> names;  // include names in the order the file gives them
+};
+
+std::mutex included_lock;
+std::map<std::string, IncludedFile> included_files;
+
+std::string project_relative(std::string text) {
+    std::string root = fs::current_path().string() + "/";
+    for (size_t at = text.find(root); at != std::string::npos; at = text.find(root, at)) text.replace(at, root.size(), "$ROOT/");
+    return text;
+}
+
+// Names that a deck or file includes through .include, .inc and .lib
+std::vector<std::string> include_names(const std::string& text) {
+    std::vector<std::string> names;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (words.size() < 2) continue;
+        std::string card = lower(words[0]);
+        if (card != ".include" && card != ".inc" && card != ".lib") continue;
+        // A two-word .lib line opens a section inside a library file
+        if (card == ".lib" && words.size() < 3) continue;
+        std::string name = words[1];
+        if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'')) name = name.substr(1, name.size() - 2);
+        names.push_back(name);
+    }
+    return names;
+}
+
+IncludedFile included_file(const fs::path& path) {
+    struct stat status {};
+    if (stat(path.c_str(), &status) != 0) throw Error("deck includes a missing file: " + path.string());
+    std::int64_t modified = std::int64_t(status.st_mtim.tv_sec) * 1000000000 + status.st_mtim.tv_nsec;
+    std::lock_guard<std::mutex> guard(included_lock);
+    auto found = included_files.find(path.string());
+    if (found != included_files.end() && found->second.size == std::uintmax_t(status.st_size) &&
+        found->second.modified == modified && found->second.inode == status.st_ino)
+        return found->second;
+    IncludedFile file;
+    file.size = std::uintmax_t(status.st_size);
+    file.modified = modified;
+    file.inode = status.st_ino;
+    std::string text = read_text(path);
+    file.digest = sha256_hex(project_relative(text));
+    file.names = include_names(text);
+    return included_files[path.string()] = file;
+}
+
+}  // namespace
+
 std::vector<fs::path> deck_includes(const std::string& deck, const fs::path& base) {
     std::vector<fs::path> found;
     std::set<std::string> seen;
-    std::vector<std::pair<std::string, fs::path>> pending = {{deck, base}};
+    std::vector<std::pair<std::vector<std::string>, fs::path>> pending = {{include_names(deck), base}};
     while (!pending.empty()) {
-        auto [text, folder] = pending.back();
+        auto [names, folder] = pending.back();
         pending.pop_back();
-        std::istringstream in(text);
-        std::string line;
-        std::vector<std::pair<std::string, fs::path>> children;
-        while (std::getline(in, line)) {
-            auto words = split_words(line);
-            if (words.size() < 2) continue;
-            std::string card = lower(words[0]);
-            if (card != ".include" && card != ".inc" && card != ".lib") continue;
-            // A two-word .lib line opens a section inside a library file
-            if (card == ".lib" && words.size() < 3) continue;
-            std::string name = words[1];
-            if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'')) name = name.substr(1, name.size() - 2);
+        std::vector<std::pair<std::vector<std::string>, fs::path>> children;
+        for (const auto& name : names) {
             // ngspice reads the deck in a worker folder, so its own includes must be whole paths
             if (folder.empty() && !fs::path(name).is_absolute())
                 throw Error("deck includes " + name + " by a relative path; decks must name whole paths");
@@ -40,7 +96,7 @@ std::vector<fs::path> deck_includes(const std::string& deck, const fs::path& bas
             if (!seen.insert(path.string()).second) continue;
             if (!fs::exists(path)) throw Error("deck includes a missing file: " + path.string());
             found.push_back(path);
-            children.push_back({read_text(path), path.parent_path()});
+            children.push_back({included_file(path).names, path.parent_path()});
         }
         for (auto it = children.rbegin(); it != children.rend(); ++it) pending.push_back(*it);
     }
@@ -58,14 +114,9 @@ std::string ngspice_version_line() {
 
 std::string cache_key(const std::string& deck, const std::string& spiceinit, const std::string& version_line) {
     // Name the project's own folder by a placeholder, so that a copy of the project finds the same entries
-    std::string root = fs::current_path().string() + "/";
-    auto relative = [&root](std::string text) {
-        for (size_t at = text.find(root); at != std::string::npos; at = text.find(root, at)) text.replace(at, root.size(), "$ROOT/");
-        return text;
-    };
-    std::string bytes = "deck\n" + relative(deck) + "\nspiceinit\n" + spiceinit + "\nversion\n" + version_line + "\n";
+    std::string bytes = "deck\n" + project_relative(deck) + "\nspiceinit\n" + spiceinit + "\nversion\n" + version_line + "\n";
     for (const auto& path : deck_includes(deck, fs::path()))
-        bytes += "file " + relative(path.string()) + "\n" + relative(read_text(path)) + "\n";
+        bytes += "file " + project_relative(path.string()) + "\n" + included_file(path).digest + "\n";
     return sha256_hex(bytes);
 }
 
@@ -112,6 +163,7 @@ struct Running {
     size_t job;
     int worker;
     std::string key;
+    std::chrono::steady_clock::time_point start;
 };
 
 fs::path entry_path(const fs::path& cache_dir, const std::string& key) {
@@ -163,6 +215,8 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
         }
         todo.push_back(i);
     }
+    // Longest decks first, by their count of measures, so that the last to finish are short ones
+    std::stable_sort(todo.begin(), todo.end(), [&jobs](size_t a, size_t b) { return jobs[a].measures.size() > jobs[b].measures.size(); });
     if (!options_.quiet)
         std::cerr << stage << ": " << jobs.size() << " jobs, " << cached << " from the cache, " << todo.size()
                   << " to run on " << options_.workers << " workers\n";
@@ -193,7 +247,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
             std::string command = options_.command.empty() ? std::string("exec ngspice -b deck.sp") : options_.command;
             command = std::regex_replace(command, std::regex(R"(\{deck\})"), "deck.sp");
             pid_t pid = start(folders[worker], command);
-            running[pid] = {job, worker, keys[job]};
+            running[pid] = {job, worker, keys[job], std::chrono::steady_clock::now()};
         }
 
         // Collect one finished job
@@ -240,7 +294,8 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
         }
         if (!options_.quiet)
             std::cerr << stage << ": " << finished << "/" << todo.size() << (failure.empty() ? " done " : " FAILED ")
-                      << job.name << "\n";
+                      << job.name << " ("
+                      << format_g(std::chrono::duration<double>(std::chrono::steady_clock::now() - done.start).count(), 3) << " s)\n";
     }
 
     if (!failures.empty()) {

@@ -81,15 +81,34 @@ double printed_resolution(double value, int digits) {
 double noise_floor(const ParameterRuns& runs, double nominal, int digits) {
     for (double value : {runs.noise_plus_a, runs.noise_minus_a, runs.noise_plus_b, runs.noise_minus_b})
         if (!std::isfinite(value)) throw Error(runs.name + ": a noise run is not finite");
-    // Spread of the four runs: a perturbed run takes another time-step sequence than the nominal, so the floor must
-    // hold the integration error of a whole value, which two step limits expose, not only that of a tiny change
-    auto [low, high] = std::minmax({runs.noise_plus_a, runs.noise_minus_a, runs.noise_plus_b, runs.noise_minus_b});
-    return std::max(printed_resolution(nominal, digits), high - low);
+    // A perturbed run takes another time-step sequence than the nominal, so the floor holds the integration error of
+    // a whole value, which the two step limits expose at each level; the change between the levels is the slope's
+    double plus = std::abs(runs.noise_plus_a - runs.noise_plus_b), minus = std::abs(runs.noise_minus_a - runs.noise_minus_b);
+    return std::max({printed_resolution(nominal, digits), plus, minus});
+}
+
+std::vector<std::vector<size_t>> pack_parameters(const std::vector<size_t>& runs, size_t shared, size_t cap) {
+    std::vector<std::vector<size_t>> decks;
+    size_t used = 0;
+    for (size_t p = 0; p < runs.size(); ++p) {
+        if (runs[p] == 0) throw Error("parameter " + std::to_string(p) + " has no runs");
+        if (shared + runs[p] > cap)
+            throw Error("parameter " + std::to_string(p) + " needs " + std::to_string(runs[p]) + " runs, which with the " +
+                        std::to_string(shared) + " shared runs exceed the deck cap of " + std::to_string(cap));
+        if (decks.empty() || used + runs[p] > cap) {
+            decks.push_back({});
+            used = shared;
+        }
+        decks.back().push_back(p);
+        used += runs[p];
+    }
+    return decks;
 }
 
 RegressionFit fit_regression(double nominal, const std::vector<ParameterRuns>& parameters, double floor_ratio,
-                             double tolerance, int digits) {
+                             double tolerance, int digits, double point_noise) {
     if (!std::isfinite(nominal)) throw Error("regression: the nominal run is not finite");
+    if (!std::isfinite(point_noise) || point_noise < 0) throw Error("regression: the point's noise must be finite and not negative");
     if (!(floor_ratio >= 0) || !(tolerance >= 0)) throw Error("regression: floor ratio and tolerance must not be negative");
 
     // Check every parameter
@@ -143,7 +162,7 @@ RegressionFit fit_regression(double nominal, const std::vector<ParameterRuns>& p
         double high = value_at(runs.fit, 2, runs.name, "fit");
         if (runs.one_sided) result.change = std::abs(high - nominal);
         else result.change = std::abs(high - value_at(runs.fit, -2, runs.name, "fit")) / 2;
-        result.floor = noise_floor(runs, nominal, digits);
+        result.floor = std::max(noise_floor(runs, nominal, digits), point_noise);
         result.judged = result.change >= floor_ratio * result.floor;
         if (result.judged) total += std::abs(result.coefficient);
         fit.parameters.push_back(result);

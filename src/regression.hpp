@@ -20,7 +20,8 @@ struct ParameterRuns {
     bool one_sided = false;  // stepped upward only: a device at its model bin's minimum width
     std::vector<Level> fit;     // symmetric -2, -1, +1, +2; one-sided +1, +2
     std::vector<Level> unseen;  // symmetric -1.5, -0.5, +0.5, +1.5; one-sided +0.5, +1.5
-    // Runs at +0.01 and -0.01 sigma (one-sided +0.01 and 0) under the deck's step limit (a) and a finer one (b)
+    // Runs at +0.01 and -0.01 sigma (one-sided: +0.01 and the nominal) under the deck's step limit (a) and a finer
+    // one (b), taken once for the parameter, cell and corner in the noise deck
     double noise_plus_a = 0;
     double noise_minus_a = 0;
     double noise_plus_b = 0;
@@ -57,11 +58,17 @@ struct RegressionFit {
 // Resolution of a value printed with this many significant digits; for 0 the smallest positive double
 double printed_resolution(double value, int digits = 10);
 
-// Larger of the nominal's printed resolution and the spread of the runs at plus and minus 0.01 sigma under two step limits
+// Largest of the nominal's printed resolution and the change between the two step limits of the run at plus 0.01
+// sigma and of the run at minus 0.01 sigma: the integration error of a whole value, without the parameter's slope
 double noise_floor(const ParameterRuns& runs, double nominal, int digits = 10);
 
-// Fit every parameter at once; throws naming the parameter on bad runs
+// Fit every parameter at once; throws naming the parameter on bad runs. A parameter's floor is the larger of its
+// noise_floor and point_noise, the change of this point's nominal run between the two step limits.
 RegressionFit fit_regression(double nominal, const std::vector<ParameterRuns>& parameters, double floor_ratio = 60,
-                             double tolerance = 0.05, int digits = 10);
+                             double tolerance = 0.05, int digits = 10, double point_noise = 0);
+
+// Whole parameters packed in order into decks of at most cap runs, each deck also holding the shared runs;
+// throws when one parameter with the shared runs exceeds the cap
+std::vector<std::vector<size_t>> pack_parameters(const std::vector<size_t>& runs, size_t shared, size_t cap);
 
 }  // namespace etch

@@ -53,8 +53,28 @@ void check_axis(const std::vector<double>& axis, const std::string& what) {
     }
 }
 
+const std::vector<std::string>& regression_point_names() {
+    static const std::vector<std::string> names = {"slew_max_load_max", "middle", "slew_min_load_min", "slew_min_load_max",
+                                                   "slew_max_load_min"};
+    return names;
+}
+
+std::pair<size_t, size_t> regression_point(const std::string& name, size_t n, size_t m) {
+    if (n == 0 || m == 0) throw Error("regression point " + name + " on an empty grid");
+    if (name == "slew_max_load_max") return {n - 1, m - 1};
+    if (name == "middle") return {n / 2, m / 2};
+    if (name == "slew_min_load_min") return {0, 0};
+    if (name == "slew_min_load_max") return {0, m - 1};
+    if (name == "slew_max_load_min") return {n - 1, 0};
+    throw Error("unknown regression point " + name);
+}
+
 Scope load_scope(const fs::path& file) {
     auto table = parse(file);
+    static const std::set<std::string> known = {"cells", "corners", "profile", "device_cells", "device_corners",
+                                                "sigma_corners", "related_pins", "regression_points"};
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     Scope scope;
     scope.file = file;
     scope.cells = strings(table, "cells", file);
@@ -62,7 +82,22 @@ Scope load_scope(const fs::path& file) {
     scope.profile = table["profile"].value_or(std::string());
     if (scope.profile.empty()) throw Error(file.string() + ": profile is required");
     scope.device_cells = table.contains("device_cells") ? strings(table, "device_cells", file) : scope.cells;
-    scope.device_corners = table.contains("device_corners") ? strings(table, "device_corners", file) : scope.corners;
+    // An empty list of device corners writes no sweep tables, only the mismatch at the sigma corners
+    auto* device_corners = table["device_corners"].as_array();
+    if (device_corners && device_corners->empty()) scope.device_corners.clear();
+    else scope.device_corners = table.contains("device_corners") ? strings(table, "device_corners", file) : scope.corners;
+    if (table.contains("related_pins")) scope.related_pins = strings(table, "related_pins", file);
+    scope.regression_points = table.contains("regression_points") ? strings(table, "regression_points", file)
+                                                                    : std::vector<std::string>{"slew_max_load_max", "middle"};
+    std::set<std::string> points;
+    for (const auto& point : scope.regression_points) {
+        const auto& names = regression_point_names();
+        if (std::find(names.begin(), names.end(), point) == names.end())
+            throw Error(file.string() + ": regression_points holds " + point + ", which is none of slew_max_load_max, middle, "
+                        "slew_min_load_min, slew_min_load_max and slew_max_load_min");
+        if (!points.insert(point).second) throw Error(file.string() + ": regression_points names " + point + " twice");
+    }
+    if (!points.count("middle")) throw Error(file.string() + ": regression_points must hold middle, where the report shows the ratios");
     scope.sigma_corners = table.contains("sigma_corners") ? strings(table, "sigma_corners", file) : scope.corners;
     for (const auto& corner : scope.corners)
         if (std::find(scope.sigma_corners.begin(), scope.sigma_corners.end(), corner) == scope.sigma_corners.end())

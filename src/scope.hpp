@@ -22,7 +22,16 @@ struct Scope {
     std::vector<std::string> device_cells;    // device tables; empty means cells
     std::vector<std::string> device_corners;  // device sweeps; defaults to corners
     std::vector<std::string> sigma_corners;   // mismatch decks; defaults to corners and must hold them
+    // Arcs from these input pins only, past the tables stage (Liberty's related_pin); empty for every arc
+    std::vector<std::string> related_pins;
+    // Grid points of the regression's slope gate, by name (see regression_point_names)
+    std::vector<std::string> regression_points;
 };
+
+// Names of the regression points: the grid's four corners and its middle
+const std::vector<std::string>& regression_point_names();
+// Grid indices of a named regression point on an n by m grid
+std::pair<size_t, size_t> regression_point(const std::string& name, size_t n, size_t m);
 
 struct Profile {
     std::string name;

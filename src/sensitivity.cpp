@@ -2,9 +2,13 @@
 #include "sensitivity.hpp"
 
 #include "devices.hpp"
+#include "stack.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <iostream>
+#include <limits>
+#include <set>
 
 namespace etch {
 
@@ -27,68 +31,157 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
     return classes;
 }
 
+std::vector<std::string> held_off_devices(const Netlist& netlist, const Kit& kit, const Arc& arc, size_t state) {
+    if (state >= arc.states.size()) throw Error(netlist.cell + ": arc " + arc.from + " to " + arc.to + " has no side state " + std::to_string(state));
+    auto supply = [&kit](const std::string& net) { return kit.supplies.count(net) > 0; };
+
+    // Nets that the switching input can move: through a gate it drives, and on along any channel from a moved net
+    std::set<std::string> moved = {arc.from};
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (const auto& device : netlist.devices) {
+            bool touches = moved.count(device.gate) || moved.count(device.drain) || moved.count(device.source);
+            if (!touches) continue;
+            for (const auto& net : {device.drain, device.source})
+                if (!supply(net) && moved.insert(net).second) grew = true;
+        }
+    }
+
+    std::map<std::string, int> inputs = arc.states[state].levels;
+    std::vector<std::map<std::string, int>> levels;
+    for (int level : {0, 1}) {
+        inputs[arc.from] = level;
+        levels.push_back(switch_levels(netlist, kit, inputs));
+    }
+    std::vector<std::string> held;
+    for (const auto& device : netlist.devices) {
+        if (moved.count(device.gate)) continue;
+        int off = device.pmos() ? 1 : 0;
+        if (levels[0].at(device.gate) == off && levels[1].at(device.gate) == off) held.push_back(device.name);
+    }
+    return held;
+}
+
+const double held_off_limit = 0.01;
+
+std::vector<HeldOffCheck> check_held_off(const std::vector<double>& stepped,
+                                         const std::vector<std::pair<std::string, double>>& held_off, double limit) {
+    if (stepped.empty()) throw Error("held-off check: no stepped class to compare with");
+    if (!(limit > 0)) throw Error("held-off check: the limit must be positive");
+    double sum = 0;
+    for (double slope : stepped) {
+        if (!std::isfinite(slope)) throw Error("held-off check: a stepped slope is not finite");
+        sum += slope * slope;
+    }
+    double root = std::sqrt(sum);
+    std::vector<HeldOffCheck> checks;
+    for (const auto& [name, slope] : held_off) {
+        if (!std::isfinite(slope)) throw Error("held-off check: the slope of " + name + " is not finite");
+        HeldOffCheck check;
+        check.name = name;
+        check.slope = slope;
+        if (root > 0) check.ratio = std::abs(slope) / root;
+        else check.ratio = slope == 0 ? 0 : std::numeric_limits<double>::infinity();
+        check.passes = check.ratio <= limit;
+        checks.push_back(check);
+    }
+    return checks;
+}
+
 // Tighter than the tables, because a slope is a small difference of two delays
 const char* sensitivity_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15";
 const int sensitivity_steps = 20;
 
+namespace {
+
+const ArcTable& table_of(const CellTables& tables, const Arc& arc, const std::string& cell) {
+    for (const auto& candidate : tables.arcs)
+        if (candidate.from == arc.from && candidate.to == arc.to) return candidate;
+    throw Error(cell + ": nldm.json has no arc " + arc.from + " to " + arc.to);
+}
+
+std::string point_tag(size_t i, size_t j) { return std::to_string(i) + "_" + std::to_string(j); }
+
+}  // namespace
+
 void stage_sensitivity(Context& context) {
     Pool pool(context.pool);
     const size_t max_points = 195;
-    struct Slot {
+    struct Group {
         std::string cell, corner;
         size_t arc;
         std::string edge;
+        int state;
+        std::vector<size_t> stepped, held;  // class indices
+        std::pair<size_t, size_t> check;    // the point where the held-off classes are stepped too
+    };
+    struct Slot {
+        size_t group;
         std::vector<std::pair<size_t, size_t>> grid;
     };
+    std::vector<Group> groups;
     std::vector<Job> jobs;
     std::vector<Slot> slots;
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
-        CellArcs arcs = load_arcs(context, cell);
+        CellArcs arcs = scoped_arcs(context, cell);
         auto classes = device_classes(netlist);
         for (const auto& corner : context.scope.corners) {
             for (auto& item : classes) item.delvto_step_v = delvto_step(context, item.size, corner);
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
-            if (tables.arcs.size() != arcs.arcs.size()) throw Error(cell + ": nldm.json and arcs.json disagree");
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
-                for (const auto& [edge, table] : tables.arcs[a].edges) {
+                const Arc& arc = arcs.arcs[a];
+                for (const auto& [edge, table] : table_of(tables, arc, cell).edges) {
                     // One deck run per side state, in chunks of whole grid points
                     std::map<int, std::vector<std::pair<size_t, size_t>>> by_state;
                     for (size_t i = 0; i < tables.slew_ns.size(); ++i)
                         for (size_t j = 0; j < tables.load_pf.size(); ++j) by_state[table.state[i][j]].push_back({i, j});
                     for (const auto& [state, grid] : by_state) {
-                        size_t per_deck = max_points / (1 + 2 * classes.size());
-                        if (per_deck == 0) throw Error(cell + ": too many device classes for one deck");
-                        for (size_t start = 0; start < grid.size(); start += per_deck) {
-                            Slot slot{cell, corner, a, edge, {}};
+                        Group group{cell, corner, a, edge, state, {}, {}, grid.front()};
+                        auto held = held_off_devices(netlist, context.kit, arc, size_t(state));
+                        for (size_t c = 0; c < classes.size(); ++c)
+                            (std::find(held.begin(), held.end(), classes[c].name) != held.end() ? group.held : group.stepped).push_back(c);
+                        if (group.stepped.empty()) throw Error(cell + ": every device is held off through " + arc.from + " to " + arc.to);
+                        std::pair<size_t, size_t> centre = {middle(tables.slew_ns.size()), middle(tables.load_pf.size())};
+                        if (std::find(grid.begin(), grid.end(), centre) != grid.end()) group.check = centre;
+                        size_t g = groups.size();
+                        groups.push_back(group);
+
+                        auto point_runs = [&](std::pair<size_t, size_t> at) {
+                            return 2 * (group.stepped.size() + (at == group.check ? group.held.size() : 0));
+                        };
+                        size_t begin = 0, deck = 0;
+                        while (begin < grid.size()) {
+                            Slot slot{g, {}};
                             std::vector<DeckPoint> points;
-                            for (size_t g = start; g < std::min(grid.size(), start + per_deck); ++g) {
-                                auto [i, j] = grid[g];
+                            size_t end = begin;
+                            while (end < grid.size() && points.size() + point_runs(grid[end]) <= max_points) {
+                                auto [i, j] = grid[end];
                                 slot.grid.push_back({i, j});
                                 DeckPoint base;
                                 base.slew_ns = tables.slew_ns[i];
                                 base.load_pf = tables.load_pf[j];
                                 base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
-                                std::string tag = std::to_string(i) + "_" + std::to_string(j);
-                                DeckPoint nominal = base;
-                                nominal.tag = tag + "_n";
-                                points.push_back(nominal);
-                                for (size_t c = 0; c < classes.size(); ++c)
+                                std::vector<size_t> stepped = group.stepped;
+                                if (grid[end] == group.check) stepped.insert(stepped.end(), group.held.begin(), group.held.end());
+                                for (size_t c : stepped)
                                     for (int sign : {1, -1}) {
                                         DeckPoint point = base;
-                                        point.tag = tag + "_c" + std::to_string(c) + (sign > 0 ? "_p" : "_m");
+                                        point.tag = point_tag(i, j) + "_c" + std::to_string(c) + (sign > 0 ? "_p" : "_m");
                                         for (const auto& device : netlist.devices)
-                                            if (device.name == classes[c].name)
-                                                point.perturbation.devices.push_back(device.inner("xdut"));
+                                            if (device.name == classes[c].name) point.perturbation.devices.push_back(device.inner("xdut"));
                                         point.perturbation.delta_v = sign * classes[c].delvto_step_v;
                                         points.push_back(point);
                                     }
+                                ++end;
                             }
-                            ArcDeck spec{cell, corner, &arcs.arcs[a], size_t(state), edge == "rise", sensitivity_steps, sensitivity_options};
+                            if (end == begin) throw Error(cell + ": one grid point needs more than " + std::to_string(max_points) + " runs");
+                            ArcDeck spec = make_arc_deck(cell, corner, &arc, size_t(state), edge == "rise", sensitivity_steps, sensitivity_options);
                             jobs.push_back(arc_job(context, spec, points,
-                                                   cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to +
-                                                       " " + edge + " sensitivity " + std::to_string(start / per_deck + 1)));
+                                                   cell + " " + corner + " " + arc.from + "->" + arc.to + " " + edge + " sensitivity " +
+                                                       std::to_string(++deck)));
                             slots.push_back(slot);
+                            begin = end;
                         }
                     }
                 }
@@ -97,15 +190,17 @@ void stage_sensitivity(Context& context) {
     }
     auto results = pool.run(jobs, "sensitivity");
 
+    std::vector<std::string> misses;
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
-        CellArcs arcs = load_arcs(context, cell);
+        CellArcs arcs = scoped_arcs(context, cell);
         auto classes = device_classes(netlist);
         for (const auto& corner : context.scope.corners) {
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
             json out = {{"cell", arcs.cell}, {"corner", corner}, {"slew_ns", tables.slew_ns}, {"load_pf", tables.load_pf},
-                        {"step", "delvto moving |Vth| by plus and minus one sigma(Vth)"}, {"classes", json::array()}, {"arcs", json::array()}};
+                        {"step", "delvto moving |Vth| by plus and minus one sigma(Vth)"}, {"held_off_limit", held_off_limit},
+                        {"classes", json::array()}, {"arcs", json::array()}};
             for (auto& item : classes) {
                 item.sigma_vth_v = sigma_vth(context, item.size, corner);
                 item.delvto_step_v = delvto_step(context, item.size, corner);
@@ -114,41 +209,74 @@ void stage_sensitivity(Context& context) {
                                           {"delvto_step_v", item.delvto_step_v}});
             }
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
+                const Arc& arc = arcs.arcs[a];
                 json edges;
                 for (const auto& edge_name : {"rise", "fall"}) {
                     using Cube = std::vector<std::vector<std::vector<double>>>;
-                    Cube delay(n, std::vector<std::vector<double>>(m, std::vector<double>(classes.size())));
+                    Cube delay(n, std::vector<std::vector<double>>(m, std::vector<double>(classes.size(), 0.0)));
                     Cube transition = delay;
-                    std::vector<std::vector<double>> nominal(n, std::vector<double>(m)), nominal_transition = nominal;
                     std::vector<std::vector<int>> seen(n, std::vector<int>(m, 0));
+                    json held_off = json::array();
                     for (size_t k = 0; k < slots.size(); ++k) {
-                        const Slot& slot = slots[k];
-                        if (slot.cell != cell || slot.corner != corner || slot.arc != a || slot.edge != edge_name) continue;
+                        const Group& group = groups[slots[k].group];
+                        if (group.cell != cell || group.corner != corner || group.arc != a || group.edge != edge_name) continue;
                         const auto& values = results[k].values;
-                        for (auto [i, j] : slot.grid) {
-                            std::string tag = std::to_string(i) + "_" + std::to_string(j);
-                            nominal[i][j] = values.at("d_" + tag + "_n") * 1e9;
-                            nominal_transition[i][j] = values.at("t_" + tag + "_n") * 1e9;
-                            for (size_t c = 0; c < classes.size(); ++c) {
-                                std::string p = tag + "_c" + std::to_string(c) + "_p", q = tag + "_c" + std::to_string(c) + "_m";
-                                // Central difference over plus and minus one sigma, per sigma
-                                delay[i][j][c] = (values.at("d_" + p) - values.at("d_" + q)) / 2 * 1e9;
-                                transition[i][j][c] = (values.at("t_" + p) - values.at("t_" + q)) / 2 * 1e9;
+                        auto slope = [&](const std::string& letter, const std::string& tag, size_t c) {
+                            std::string p = tag + "_c" + std::to_string(c) + "_p", q = tag + "_c" + std::to_string(c) + "_m";
+                            // Central difference over plus and minus one sigma, per sigma
+                            return (values.at(letter + "_" + p) - values.at(letter + "_" + q)) / 2 * 1e9;
+                        };
+                        for (auto [i, j] : slots[k].grid) {
+                            std::string tag = point_tag(i, j);
+                            for (size_t c : group.stepped) {
+                                delay[i][j][c] = slope("d", tag, c);
+                                transition[i][j][c] = slope("t", tag, c);
                             }
                             ++seen[i][j];
+                            if (std::make_pair(i, j) != group.check || group.held.empty()) continue;
+
+                            // The held-off classes, stepped at this point only, against the stepped ones
+                            json entry = {{"state", arc.states.at(size_t(group.state)).label()}, {"check_slew_index", i},
+                                          {"check_load_index", j}, {"classes", json::array()}};
+                            std::map<std::string, std::vector<HeldOffCheck>> measures;
+                            for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
+                                std::vector<double> stepped;
+                                std::vector<std::pair<std::string, double>> held;
+                                for (size_t c : group.stepped) stepped.push_back(slope(letter, tag, c));
+                                for (size_t c : group.held) held.push_back({classes[c].name, slope(letter, tag, c)});
+                                measures[measure] = check_held_off(stepped, held, held_off_limit);
+                            }
+                            for (size_t h = 0; h < group.held.size(); ++h) {
+                                json item = {{"class", classes[group.held[h]].name}};
+                                for (const auto& [measure, checks] : measures) {
+                                    item[measure + "_slope_ns"] = checks[h].slope;
+                                    item[measure + "_ratio"] = checks[h].ratio;
+                                    if (!checks[h].passes)
+                                        misses.push_back(cell + " " + corner + " " + arc.from + "->" + arc.to + " " + edge_name + " " +
+                                                         measure + ": held-off " + checks[h].name + " has " + format_g(checks[h].ratio * 100, 3) +
+                                                         "% of the stepped slopes' root sum of squares at " + tag);
+                                }
+                                entry["classes"].push_back(item);
+                            }
+                            held_off.push_back(entry);
                         }
                     }
                     for (size_t i = 0; i < n; ++i)
                         for (size_t j = 0; j < m; ++j)
                             if (seen[i][j] != 1) throw Error(cell + ": grid point " + std::to_string(i) + "," + std::to_string(j) + " has no sensitivity run");
-                    edges[edge_name] = {{"nominal_delay_ns", nominal}, {"nominal_transition_ns", nominal_transition},
-                                        {"delay_slope_ns", delay}, {"transition_slope_ns", transition}};
+                    edges[edge_name] = {{"delay_slope_ns", delay}, {"transition_slope_ns", transition}, {"held_off", held_off}};
                 }
-                out["arcs"].push_back({{"from", arcs.arcs[a].from}, {"to", arcs.arcs[a].to}, {"edges", edges}});
+                out["arcs"].push_back({{"from", arc.from}, {"to", arc.to}, {"edges", edges}});
             }
             write_json(context.corner_dir(cell, corner) / "sensitivity.json", out);
             std::cerr << "sensitivity: " << cell << " " << corner << " written\n";
         }
+    }
+    if (!misses.empty()) {
+        std::string message = "sensitivity: " + std::to_string(misses.size()) + " held-off slopes exceed " +
+                              format_g(held_off_limit * 100) + "% of the stepped slopes";
+        for (const auto& miss : misses) message += "\n  " + miss;
+        throw Error(message);
     }
 }
 

@@ -17,6 +17,23 @@ struct DeviceClass {
 };
 std::vector<DeviceClass> device_classes(const Netlist& netlist);
 
+// Devices held off through an arc: the switching input reaches neither their gate net nor, through any channel,
+// a net that feeds it, and their gate sits at the level that turns them off under the side state
+std::vector<std::string> held_off_devices(const Netlist& netlist, const Kit& kit, const Arc& arc, size_t state);
+
+// Share of the arc's slope that a held-off class may have at its check point: its slope over the root sum of
+// squares of the stepped classes' slopes, so its share of the variance stays under the square of this
+extern const double held_off_limit;
+struct HeldOffCheck {
+    std::string name;
+    double slope = 0;  // per sigma
+    double ratio = 0;  // |slope| / root sum of squares of the stepped slopes
+    bool passes = false;
+};
+// Judge each held-off slope against the stepped classes' slopes; throws on non-finite values or no stepped slope
+std::vector<HeldOffCheck> check_held_off(const std::vector<double>& stepped,
+                                         const std::vector<std::pair<std::string, double>>& held_off, double limit);
+
 void stage_sensitivity(Context& context);
 
 // sigma^2 = s^T R s; R must be square, symmetric and match s

@@ -374,8 +374,10 @@ void stage_stack(Context& context) {
                     add("d2", series.w_um, drive.widths()[1], 0);
                     add("c1", series.w_um, drive.w_um, -load_step * run.capacitance_f);
                     add("c2", series.w_um, drive.w_um, load_step * run.capacitance_f);
-                    ArcDeck spec{cell, corner_name, &arc, edge.state, edge.output_rise, stack_steps, stack_options,
-                                 cell_netlists[cell], cell_defaults[cell], stack_trtol};
+                    ArcDeck spec = make_arc_deck(cell, corner_name, &arc, edge.state, edge.output_rise, stack_steps, stack_options);
+                    spec.netlist = cell_netlists[cell];
+                    spec.parameter_values = cell_defaults[cell];
+                    spec.trtol = stack_trtol;
                     spec.swing_node = (std::find(netlist.ports.begin(), netlist.ports.end(), stack.node) != netlist.ports.end() ? "" : "xdut.") + lower(stack.node);
                     spec.swing_rise = stack.pmos;
                     run.transients.push_back(jobs.size());

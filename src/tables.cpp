@@ -27,6 +27,19 @@ bool input_rises(const Arc& arc, size_t state, bool output_rise) {
 
 size_t middle(size_t count) { return count / 2; }
 
+ArcDeck make_arc_deck(const std::string& cell, const std::string& corner, const Arc* arc, size_t state, bool output_rise,
+                      int steps, const std::string& options) {
+    ArcDeck deck;
+    deck.cell = cell;
+    deck.corner = corner;
+    deck.arc = arc;
+    deck.state = state;
+    deck.output_rise = output_rise;
+    deck.steps = steps;
+    deck.options = options;
+    return deck;
+}
+
 double settle_window_ns(double slew_ns, double delay_ns, double transition_ns) {
     return 0.02 + slew_ns / 0.6 + 2 * (std::max(delay_ns, 0.0) + 2 * transition_ns) + 0.05;
 }
@@ -34,6 +47,13 @@ double settle_window_ns(double slew_ns, double delay_ns, double transition_ns) {
 // Gear integration with a tight truncation limit; against a 1 ps fixed-step run it agreed within 0.2%
 const char* table_options = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15";
 const int table_steps = 20;
+
+const size_t deck_point_cap = 200;
+
+void check_deck_points(size_t count, const std::string& name) {
+    if (count == 0 || count > deck_point_cap)
+        throw Error(name + ": a deck holds 1 to " + std::to_string(deck_point_cap) + " points, not " + std::to_string(count));
+}
 
 Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name) {
     const Corner& corner = context.kit.corner(spec.corner);
@@ -45,9 +65,7 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
     std::string in = lower(arc.from), out = lower(arc.to);
     double slew_share = ((in_rise ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall)) / 100;
     const double delay_start_ns = 0.02;
-    const size_t max_points = 200;
-    if (points.empty() || points.size() > max_points)
-        throw Error(name + ": a deck holds 1 to " + std::to_string(max_points) + " points");
+    check_deck_points(points.size(), name);
 
     auto values = deck_values(context, spec.cell, spec.corner, false);
     std::string sources = "v_" + in + " " + in + " 0 " + format_g(in_rise ? 0.0 : vdd) + "\n";
@@ -246,7 +264,7 @@ void stage_tables(Context& context) {
                 const Arc& arc = all_arcs[cell].arcs[a];
                 for (size_t s = 0; s < arc.states.size(); ++s)
                     for (bool rise : {true, false}) {
-                        ArcDeck spec{cell, corner, &arc, s, rise, table_steps, table_options};
+                        ArcDeck spec = make_arc_deck(cell, corner, &arc, s, rise, table_steps, table_options);
                         std::vector<DeckPoint> points;
                         for (size_t i = 0; i < config.slew_ns.size(); ++i)
                             for (size_t j = 0; j < config.load_pf.size(); ++j) {

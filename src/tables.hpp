@@ -50,8 +50,17 @@ struct ArcDeck {
     bool swing_rise = true;
 };
 
+// A deck on the extracted netlist; callers set the parameterised netlist, trtol and swing node where they need them
+ArcDeck make_arc_deck(const std::string& cell, const std::string& corner, const Arc* arc, size_t state, bool output_rise,
+                      int steps, const std::string& options);
+
 // Input edge that gives the requested output edge under a side state
 bool input_rises(const Arc& arc, size_t state, bool output_rise);
+
+// Most points (runs) one arc deck may hold
+extern const size_t deck_point_cap;
+// Throws naming the deck unless it holds 1 to deck_point_cap points
+void check_deck_points(size_t count, const std::string& name);
 
 Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name);
 

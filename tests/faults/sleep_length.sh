@@ -22,9 +22,15 @@ open(path, "w").write("\n".join(lines))
 print(f"sleep_length: doubled the length of the SLEEP-gated nfet in {path}")
 PY
 
-# Characterise again from the changed netlist, without extracting it anew; "means" leaves the sigma as it was
-stages="devices arcs tables sensitivity sigma liberty benches"
-[ "${1:-all}" = means ] && stages="tables liberty"
+# Characterise again from the changed netlist, without extracting it anew, on the scope file beside this script:
+# only the faulted cell at the faulted corner, through the stages that the row it must fail reads. "means" writes
+# the mean tables again and leaves the sigma as it was.
+mode=${1:-sigma}
+case "$mode" in
+  means) scope=tests/faults/sleep_length_arcs.toml; stages="tables liberty" ;;
+  sigma) scope=tests/faults/sleep_length_sigma.toml; stages="devices tables sensitivity sigma liberty benches" ;;
+  *) echo "sleep_length: unknown mode $mode (means or sigma)"; exit 1 ;;
+esac
 for stage in $stages; do
-  build/cmake/etch-sigma "$stage" --scope scopes/ci.toml -j "$(nproc)"
+  build/cmake/etch-sigma "$stage" --scope "$scope" -j "$(nproc)"
 done

@@ -1,6 +1,7 @@
 // Model bin tests
 #include "bins.hpp"
 #include "helpers.hpp"
+#include "kit.hpp"
 #include "pool.hpp"
 
 #include <cmath>
@@ -208,12 +209,21 @@ TEST(WidthRoom, AtOrPastWmaxMinusTheStepOnlyDown) {
     EXPECT_FALSE(past.up);
 }
 
-// The kit's own cards
-const fs::path kit_cards = fs::path(ETCH_SOURCE_DIR) / "build/models/tt.spice";
+// The kit's own tt cards, written by the test from the kit that config/kit.toml names; a kit that can't be read fails
+fs::path kit_cards() {
+    static fs::path path;
+    if (path.empty()) {
+        Kit kit = load_kit(fs::path(ETCH_SOURCE_DIR) / "config/kit.toml");
+        fs::path folder = fs::temp_directory_path() / ("etch_bins_kit_" + std::to_string(getpid()));
+        fs::create_directories(folder);
+        path = folder / "tt.spice";
+        write_atomic(path, model_cards(kit, "tt"));
+    }
+    return path;
+}
 
 TEST(ModelBinKit, WidthsAtAndInsideTheirBins) {
-    fs::path cards = kit_cards;
-    if (!fs::exists(cards)) GTEST_SKIP() << cards.string() << " is absent; write it with etch-sigma netlists";
+    fs::path cards = kit_cards();
 
     ModelBin nfet = model_bin(cards, "sky130_fd_pr__nfet_01v8", 0.42, 0.15);
     EXPECT_NEAR(nfet.wmin_um, 0.42, 1e-9);
@@ -237,13 +247,13 @@ TEST(ModelBinKit, WidthsAtAndInsideTheirBins) {
 }
 
 TEST(ModelBinKit, LengthEdgeAndExpressionWidth) {
-    if (!fs::exists(kit_cards)) GTEST_SKIP() << kit_cards.string() << " is absent; write it with etch-sigma netlists";
+    fs::path cards = kit_cards();
 
     // L = 0.18 um begins phighvt_model.39, which is defined before .40 that ends there
-    EXPECT_EQ(model_bin(kit_cards, "sky130_fd_pr__pfet_01v8_hvt", 0.8, 0.18).card, "phighvt_model.39");
+    EXPECT_EQ(model_bin(cards, "sky130_fd_pr__pfet_01v8_hvt", 0.8, 0.18).card, "phighvt_model.39");
 
     // The regression's netlist gives W as {w_x0}, and there W = 1 um stays in the card defined last
-    ModelBin bin = model_bin(kit_cards, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15, SizeText::expressions);
+    ModelBin bin = model_bin(cards, "sky130_fd_pr__pfet_01v8_hvt", 1, 0.15, SizeText::expressions);
     EXPECT_EQ(bin.card, "phighvt_model.40");
     EXPECT_TRUE(width_room(bin, 1, 0.02).down);
 }

@@ -148,7 +148,8 @@ TEST_F(PoolTest, VersionLineAndSpiceinitChangeTheKey) {
 
 TEST_F(PoolTest, WidthBelowTheBinFailsUncached) {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) GTEST_SKIP() << "PDK_ROOT is not set";
+    // The test needs the kit's cards; without them it fails rather than skip
+    ASSERT_NE(root, nullptr) << "PDK_ROOT is not set, so the kit's cards can't be read";
     fs::path library = fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice";
     write_atomic(folder_ / "tt_cards.spice", tt_cards(library));
     std::string text = read_text(case_path("pool_bin_step.sp"));

@@ -85,11 +85,11 @@ TEST(FitRegression, RecoversKnownCoefficients) {
     EXPECT_NEAR(named(fit, "idsat:X4").curvature, 0.4, 1e-9);
     EXPECT_EQ(named(fit, "vth:X3").curvature, 0);
 
-    // Change at 2 sigma: (106 - 94) / 2 = 6 and |105.6 - 100| = 5.6; floor 100.030000002 - 99.97, the spread of the
-    // noise runs, over the 1e-7 resolution of 100; 60 floors are 3.6, under 6, so X3 is judged
+    // Change at 2 sigma: (106 - 94) / 2 = 6 and |105.6 - 100| = 5.6; the two step limits differ by 2e-9 at plus
+    // 0.01 sigma, under the 1e-7 resolution of 100, which is the floor
     EXPECT_NEAR(named(fit, "vth:X3").change, 6, 1e-9);
     EXPECT_NEAR(named(fit, "idsat:X4").change, 5.6, 1e-9);
-    EXPECT_NEAR(named(fit, "vth:X3").floor, 0.060000002, 1e-9);
+    EXPECT_DOUBLE_EQ(named(fit, "vth:X3").floor, 1e-7);
     EXPECT_TRUE(named(fit, "vth:X3").judged);
 
     // Ratios over 3 + 1 + 0.5 + 2 = 6.5
@@ -188,27 +188,84 @@ TEST(NoiseFloor, PrintedResolution) {
 }
 
 TEST(NoiseFloor, TakesTheLargerTerm) {
-    // Spread 100.03 - 99.97 = 0.06 beats the 1e-7 resolution
+    // The step limits differ by 0.01 at plus 0.01 sigma and by 0.03 at minus 0.01 sigma; the 0.06 between the levels
+    // is the slope's and stays out
     ParameterRuns runs;
     runs.noise_plus_a = 100.03;
     runs.noise_minus_a = 99.97;
     runs.noise_plus_b = 100.02;
+    runs.noise_minus_b = 100.00;
+    EXPECT_NEAR(noise_floor(runs, 100), 0.03, 1e-12);
+
+    // The greater difference may sit at either level
+    runs.noise_plus_a = 100.03;
+    runs.noise_minus_a = 99.97;
+    runs.noise_plus_b = 100.00;
     runs.noise_minus_b = 99.98;
-    EXPECT_NEAR(noise_floor(runs, 100), 0.06, 1e-12);
+    EXPECT_NEAR(noise_floor(runs, 100), 0.03, 1e-12);
 
-    // The greatest and least may sit in either step limit
-    runs.noise_plus_a = 100.02;
-    runs.noise_minus_a = 99.98;
-    runs.noise_plus_b = 100.03;
-    runs.noise_minus_b = 99.97;
-    EXPECT_NEAR(noise_floor(runs, 100), 0.06, 1e-12);
-
-    // A spread of 2e-9 loses to the resolution
+    // Differences of 1e-9 lose to the resolution
     runs.noise_plus_a = 100.000000001;
     runs.noise_minus_a = 100;
     runs.noise_plus_b = 100.000000002;
-    runs.noise_minus_b = 100;
+    runs.noise_minus_b = 100.000000001;
     EXPECT_DOUBLE_EQ(noise_floor(runs, 100), 1e-7);
+
+    // A noise run that is not finite fails
+    runs.noise_minus_b = std::nan("");
+    runs.name = "vth:X3";
+    EXPECT_TRUE(mentions(failure([&] { noise_floor(runs, 100); }), "vth:X3"));
+}
+
+TEST(NoiseFloor, PointNoiseWinsWhenLarger) {
+    // The parameter's own floor is 1e-3 (jitter); the point's nominal moves 2e-3 between the step limits
+    ParameterRuns runs = symmetric("vth:X3", 0.0301, 0.0301, 1e-3);
+    EXPECT_NEAR(fit_regression(100, {runs}, 60, 0.05, 10, 2e-3).parameters[0].floor, 2e-3, 1e-12);
+    // and the other way round
+    EXPECT_NEAR(fit_regression(100, {runs}, 60, 0.05, 10, 5e-4).parameters[0].floor, 1e-3, 1e-12);
+    // With the point's 2e-3 the bar is 0.12, so a change of 0.0602 is no longer judged
+    EXPECT_FALSE(fit_regression(100, {runs}, 60, 0.05, 10, 2e-3).parameters[0].judged);
+    EXPECT_TRUE(mentions(failure([&] { fit_regression(100, {runs}, 60, 0.05, 10, -1); }), "point's noise"));
+    EXPECT_TRUE(mentions(failure([&] { fit_regression(100, {runs}, 60, 0.05, 10, std::nan("")); }), "point's noise"));
+}
+
+// Decks split by whole parameters
+TEST(PackParameters, ExactlyTheCapAndOneOver) {
+    // 2 shared runs and 22 + 22 + 22 + 22 + 22 + 22 + 22 + 22 + 22 = 198 fill a deck of 200 exactly
+    std::vector<size_t> runs(9, 22);
+    auto decks = pack_parameters(runs, 2, 200);
+    ASSERT_EQ(decks.size(), 1u);
+    EXPECT_EQ(decks[0].size(), 9u);
+
+    // One run more spills the last parameter into a second deck
+    runs.back() = 23;
+    decks = pack_parameters(runs, 2, 200);
+    ASSERT_EQ(decks.size(), 2u);
+    EXPECT_EQ(decks[0].size(), 8u);
+    EXPECT_EQ(decks[1], std::vector<size_t>({8}));
+}
+
+TEST(PackParameters, NoDeckPastTheCapAndEveryParameterOnce) {
+    std::vector<size_t> runs = {8, 4, 8, 8, 4, 8, 8, 8, 4, 8, 8, 8, 8, 4, 8, 8, 8, 8, 8, 8, 4, 8, 8, 8, 8, 8, 8, 4, 8, 8};
+    auto decks = pack_parameters(runs, 2, 50);
+    std::vector<size_t> seen;
+    for (const auto& deck : decks) {
+        size_t used = 2;
+        for (size_t p : deck) {
+            used += runs[p];
+            seen.push_back(p);
+        }
+        EXPECT_LE(used, 50u);
+    }
+    ASSERT_EQ(seen.size(), runs.size());
+    for (size_t p = 0; p < runs.size(); ++p) EXPECT_EQ(seen[p], p);
+}
+
+TEST(PackParameters, OneParameterPastTheCapFails) {
+    // 2 shared runs and 198 fit; 199 does not
+    EXPECT_EQ(pack_parameters({198}, 2, 200).size(), 1u);
+    EXPECT_TRUE(mentions(failure([] { pack_parameters({8, 199}, 2, 200); }), "parameter 1 needs 199 runs"));
+    EXPECT_TRUE(mentions(failure([] { pack_parameters({8, 0}, 2, 200); }), "no runs"));
 }
 
 // Bad runs

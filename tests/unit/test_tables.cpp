@@ -154,3 +154,16 @@ TEST(RecordCapacitance, GreaterChargeStandsInBothOrders) {
     EXPECT_THROW(etch::record_capacitance(first, "A", false, 0.0, 1.8), etch::Error);
     EXPECT_THROW(etch::record_capacitance(first, "A", false, 1e-15, 0.0), etch::Error);
 }
+
+// The deck cap: exactly the cap passes, one over and an empty deck fail
+TEST(DeckCap, ExactlyTheCapAndOneOver) {
+    EXPECT_NO_THROW(etch::check_deck_points(etch::deck_point_cap, "full deck"));
+    EXPECT_NO_THROW(etch::check_deck_points(1, "one point"));
+    try {
+        etch::check_deck_points(etch::deck_point_cap + 1, "deck one over");
+        ADD_FAILURE() << "a deck one over the cap passed";
+    } catch (const etch::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("deck one over: a deck holds 1 to 200 points, not 201"), std::string::npos) << error.what();
+    }
+    EXPECT_THROW(etch::check_deck_points(0, "empty deck"), etch::Error);
+}

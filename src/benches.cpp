@@ -79,6 +79,8 @@ void stage_benches(Context& context) {
                         if (candidate.from == timing.related_pin && candidate.to == output) arc = &candidate;
                     if (!arc) throw Error(cell + ": the written library has an arc " + timing.related_pin + " to " + output + " that arcs.json lacks");
                     for (const std::string edge : {"rise", "fall"}) {
+                        // A library of some output edges only, from a scope that names them, has rows for those
+                        if (!timing.tables.count("ocv_sigma_cell_" + edge) && !context.scope.edge_in_scope(edge)) continue;
                         const auto& delay_sigma = timing.tables.at("ocv_sigma_cell_" + edge);
                         const auto& transition_sigma = timing.tables.at("ocv_sigma_" + edge + "_transition");
                         size_t n = delay_sigma.slew_s.size(), m = delay_sigma.load_f.size();

@@ -357,6 +357,7 @@ void stage_regression(Context& context) {
                 double window = -1;
                 for (const auto& arc : arcs.arcs)
                     for (const auto& [edge, table] : table_of(arc).edges) {
+                        if (!context.scope.edge_in_scope(edge)) continue;
                         double stop = base_point(table, n - 1, m - 1).stop_ns;
                         if (stop > window) {
                             window = stop;
@@ -390,6 +391,7 @@ void stage_regression(Context& context) {
             auto groups = pack_parameters(runs, 2, deck_point_cap);
             for (size_t a = 0; a < arcs.arcs.size(); ++a)
                 for (const auto& [edge, table] : table_of(arcs.arcs[a]).edges)
+                    if (context.scope.edge_in_scope(edge))
                     for (const auto& point_name : context.scope.regression_points) {
                         auto [i, j] = regression_point(point_name, n, m);
                         // On a two-point axis the middle is the greatest point; it is run once

@@ -69,10 +69,14 @@ std::pair<size_t, size_t> regression_point(const std::string& name, size_t n, si
     throw Error("unknown regression point " + name);
 }
 
+bool Scope::edge_in_scope(const std::string& edge) const {
+    return std::find(output_edges.begin(), output_edges.end(), edge) != output_edges.end();
+}
+
 Scope load_scope(const fs::path& file) {
     auto table = parse(file);
     static const std::set<std::string> known = {"cells", "corners", "profile", "device_cells", "device_corners",
-                                                "sigma_corners", "related_pins", "regression_points"};
+                                                "sigma_corners", "related_pins", "output_edges", "regression_points"};
     for (const auto& [key, value] : table)
         if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     Scope scope;
@@ -87,6 +91,13 @@ Scope load_scope(const fs::path& file) {
     if (device_corners && device_corners->empty()) scope.device_corners.clear();
     else scope.device_corners = table.contains("device_corners") ? strings(table, "device_corners", file) : scope.corners;
     if (table.contains("related_pins")) scope.related_pins = strings(table, "related_pins", file);
+    scope.output_edges = table.contains("output_edges") ? strings(table, "output_edges", file) : std::vector<std::string>{"rise", "fall"};
+    for (size_t e = 0; e < scope.output_edges.size(); ++e) {
+        const auto& edge = scope.output_edges[e];
+        if (edge != "rise" && edge != "fall") throw Error(file.string() + ": output_edges holds " + edge + "; edges are rise and fall");
+        if (std::count(scope.output_edges.begin(), scope.output_edges.end(), edge) > 1)
+            throw Error(file.string() + ": output_edges names " + edge + " twice");
+    }
     scope.regression_points = table.contains("regression_points") ? strings(table, "regression_points", file)
                                                                     : std::vector<std::string>{"slew_max_load_max", "middle"};
     std::set<std::string> points;

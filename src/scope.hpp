@@ -24,6 +24,9 @@ struct Scope {
     std::vector<std::string> sigma_corners;   // mismatch decks; defaults to corners and must hold them
     // Arcs from these input pins only, past the tables stage (Liberty's related_pin); empty for every arc
     std::vector<std::string> related_pins;
+    // Output edges past the tables stage, rise and fall by default
+    std::vector<std::string> output_edges;
+    bool edge_in_scope(const std::string& edge) const;
     // Grid points of the regression's slope gate, by name (see regression_point_names)
     std::vector<std::string> regression_points;
 };

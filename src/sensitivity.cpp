@@ -132,6 +132,7 @@ void stage_sensitivity(Context& context) {
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 const Arc& arc = arcs.arcs[a];
                 for (const auto& [edge, table] : table_of(tables, arc, cell).edges) {
+                    if (!context.scope.edge_in_scope(edge)) continue;
                     // One deck run per side state, in chunks of whole grid points
                     std::map<int, std::vector<std::pair<size_t, size_t>>> by_state;
                     for (size_t i = 0; i < tables.slew_ns.size(); ++i)
@@ -211,7 +212,7 @@ void stage_sensitivity(Context& context) {
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 const Arc& arc = arcs.arcs[a];
                 json edges;
-                for (const auto& edge_name : {"rise", "fall"}) {
+                for (const auto& edge_name : context.scope.output_edges) {
                     using Cube = std::vector<std::vector<std::vector<double>>>;
                     Cube delay(n, std::vector<std::vector<double>>(m, std::vector<double>(classes.size(), 0.0)));
                     Cube transition = delay;

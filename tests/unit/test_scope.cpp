@@ -20,6 +20,8 @@ TEST(Scope, DefaultsAndTheTwoFixedPoints) {
     Scope scope = load_scope(scope_file("plain.toml", base));
     EXPECT_EQ(scope.device_corners, std::vector<std::string>({"tt"}));
     EXPECT_TRUE(scope.related_pins.empty());
+    EXPECT_EQ(scope.output_edges, std::vector<std::string>({"rise", "fall"}));
+    EXPECT_TRUE(scope.edge_in_scope("rise") && scope.edge_in_scope("fall"));
     EXPECT_EQ(scope.regression_points, std::vector<std::string>({"slew_max_load_max", "middle"}));
 }
 
@@ -28,6 +30,15 @@ TEST(Scope, ReleasePointsAndRelatedPins) {
                                                                "\"slew_min_load_max\", \"slew_max_load_min\", \"slew_max_load_max\", \"middle\"]\n"));
     EXPECT_EQ(scope.related_pins, std::vector<std::string>({"SLEEP"}));
     EXPECT_EQ(scope.regression_points.size(), 5u);
+}
+
+TEST(Scope, OneOutputEdge) {
+    Scope scope = load_scope(scope_file("fall.toml", base + "output_edges = [\"fall\"]\n"));
+    EXPECT_TRUE(scope.edge_in_scope("fall"));
+    EXPECT_FALSE(scope.edge_in_scope("rise"));
+    EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("up.toml", base + "output_edges = [\"up\"]\n")); }), "edges are rise and fall"));
+    EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("fall2.toml", base + "output_edges = [\"fall\", \"fall\"]\n")); }),
+                         "names fall twice"));
 }
 
 TEST(Scope, EmptyDeviceCornersWriteNoSweeps) {

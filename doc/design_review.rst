@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The architecture was worked through with concrete failing cases in a design review (DR1 to DR10) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
+The architecture was worked through with concrete failing cases in a design review (DR1 to DR12; DR13 to DR15 belong to cells and stages not built yet) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
 
-The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
+The figures in the failing cases of DR1 to DR12 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the rev
    * - DR6
      - A nominal run repeats to the last printed digit, so a noise floor taken from repeated runs is zero, and every parameter is judged, including those whose change is lost in the integration error.
      - high
-     - The regression stage compares symmetric slopes, takes the floor from the measure's printed resolution and from the spread of runs at plus and minus 0.01 sigma under two time-step limits, judges a parameter only when its change at 2 sigma is at least 60 floors, and lists the others by name with their change (src/regression.cpp, src/contributions.cpp). Sensitivity decks integrate more tightly than the table decks (reltol 1e-5 against 1e-4), and the regression decks more tightly still (trtol 0.03).
+     - The regression stage compares symmetric slopes, takes the floor from the measure's printed resolution and from the change between two time-step limits of runs at plus and minus 0.01 sigma (since DR11 once for each parameter, cell and corner, and with the point's own nominal under both limits), judges a parameter only when its change at 2 sigma is at least 60 floors, and lists the others by name with their change (src/regression.cpp, src/contributions.cpp). Sensitivity decks integrate more tightly than the table decks (reltol 1e-5 against 1e-4), and the regression decks more tightly still (trtol 0.03).
      - ``FitRegression.*``, ``SlopeGate.*``, ``NoiseFloor.*`` (tests/unit/test_regression.cpp), and the regression stage in every CI run, which fails on a miss.
    * - DR7
      - A race row near P = 5% with 1,000 trials sits 2.2 binomial sigmas inside its 30% bound, so a correct model would fail about one such row in twenty, and with a fixed seed the same rows would fail on every run.
@@ -64,6 +64,16 @@ The figures in the failing cases of DR1 to DR10 and SR1 to SR4 are those the rev
      - medium
      - Decks of 250 instances, 8 for each device size and corner (src/devices.cpp).
      - The devices step of the CI run.
+   * - DR11
+     - A regression deck held 2 runs plus 12 for each parameter stepped both ways and 6 for each stepped one way, one deck for each arc, edge and point, at five points. CI spent about 540 s of 860 s of characterisation on it, and the latch's 428 runs a deck would pass the 200-run cap, so the stage would throw.
+     - high
+     - The slope gate runs at the scope's ``regression_points``: the greatest-slew, greatest-load corner and the middle point in CI and by default, all five in scopes/release.toml (``regression_point`` in src/scope.cpp). The noise floor is measured once for each parameter, cell and corner in one noise deck (``stage_regression`` in src/contributions.cpp), and no longer holds the parameter's own slope (``noise_floor`` in src/regression.cpp). Decks are packed by whole parameters under the cap (``pack_parameters``), and every arc deck is checked against the cap (``check_deck_points`` in src/tables.cpp). The sensitivity stage steps a device that an arc holds off at one point only and fails when its slope there passes 1% of the others' (``held_off_devices`` and ``check_held_off`` in src/sensitivity.cpp). Each included file is hashed once a run (``cache_key`` in src/pool.cpp).
+     - ``PackParameters.*``, ``NoiseFloor.*`` (tests/unit/test_regression.cpp), ``DeckCap.ExactlyTheCapAndOneOver`` (tests/unit/test_tables.cpp), ``Scope.*``, ``RegressionPoint.*`` (tests/unit/test_scope.cpp), ``HeldOff.*``, ``HeldOffCheck.*`` (tests/unit/test_sensitivity.cpp); the regression and sensitivity stages of the CI run. ``plan:budget:characterisation`` while the step is over 450 s.
+   * - DR12
+     - The sleep-length fault characterised the whole CI scope again on the one core that ``signoff`` gives a fault build, 504 to 580 s against 360 s.
+     - high
+     - Each fault build runs on a scope file committed beside it (tests/faults/sleep_length_sigma.toml, tests/faults/sleep_length_arcs.toml): the faulted cell at the faulted corner, and for the sigma fault only the arc and output edge of the row it must fail (``related_pins``, ``output_edges``) and no sweep tables (``device_corners = []``), through the stages that row reads. The mean-table fault runs the tables and liberty stages.
+     - The faults check of the CI run, which must still catch ``sleep_length_arcs`` on the arcs check and ``sleep_length_sigma`` on its sigma row. ``plan:budget:faults`` while the step is over 240 s.
    * - SR1
      - Nothing read the sigma tables back from the written Liberty files, so a writer that exchanged rise and fall sigma, the slew and load axes, or the units would still pass.
      - high
@@ -103,7 +113,7 @@ DR5
    The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 15 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 6 for faults and 4 for the own checks, 52 in all. The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
 
 DR6
-   In the regression decks the step sequence is set by the truncation error, not by the longest step. Runs at plus and minus 0.01 sigma with 20 and with 40 steps over the window printed the same seven digits, so a floor taken from them was the printed resolution alone, and parameters whose change was lost in the integration error were judged (95 misses on the CI scope). The second time-step limit of the noise runs therefore halves the truncation tolerance (trtol 0.015 against 0.03), and the floor is the spread of the four runs. With only a linear column the fit then still missed on 14 parameter and point pairs whose response is cubic over 2 sigma (worst 9.8%, vth:X7 of lpflow_inputiso1n_1, A to X fall at 1.5 ns slew), so each parameter stepped both ways has a k^3 column beside its linear one.
+   In the regression decks the step sequence is set by the truncation error, not by the longest step. Runs at plus and minus 0.01 sigma with 20 and with 40 steps over the window printed the same seven digits, so a floor taken from them was the printed resolution alone, and parameters whose change was lost in the integration error were judged (95 misses on the CI scope). The second time-step limit of the noise runs therefore halves the truncation tolerance (trtol 0.015 against 0.03). The floor was first the spread of the four runs; since DR11 it is the change between the two limits at each level, measured once for each parameter, cell and corner, because the spread also held 0.02 sigma of the parameter's own slope. With only a linear column the fit then still missed on 14 parameter and point pairs whose response is cubic over 2 sigma (worst 9.8%, vth:X7 of lpflow_inputiso1n_1, A to X fall at 1.5 ns slew), so each parameter stepped both ways has a k^3 column beside its linear one.
 
    The architecture asks for a 1 ps longest step in sensitivity decks. One 81-point table deck run at a fixed 1 ps step took 30 s, and the table settings (gear, reltol 1e-4, longest step a twentieth of the window) agreed with it within 0.2% on every delay and transition of that deck. The sensitivity decks use the tighter settings given in the DR6 row instead of the 1 ps step.
 

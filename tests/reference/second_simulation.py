@@ -19,6 +19,8 @@ PROFILE = "kit_mismatch"
 CAPACITANCE_BOUND = (0.02, 0.0)
 DELAY_BOUND = (0.01, 0.001)
 SLOPE_BOUND = (0.02, 0.00005)
+# A held-off class's slope over the root sum of squares of the stepped classes' slopes
+HELD_OFF_LIMIT = 0.01
 
 # Stimulus and integration
 RAMP_START_NS = 0.02
@@ -365,6 +367,9 @@ def check_arc(cell, folder, tally):
     except SimulationError as error:
         tally.record(False, f"{name} delay slope of {top}: MISS, {error}")
 
+    # A held-off class is written with a zero slope; simulate it here
+    check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_edge, slopes, i, j, classes)
+
     # Check the largest slope under the kit profile
     others = [(abs(slope), field(classes[index], "name", "sensitivity.json class"))
               for index, slope in enumerate(slopes) if index != owners[0]]
@@ -374,6 +379,53 @@ def check_arc(cell, folder, tally):
     note = "" if profile == PROFILE else f", but sigma.json is under profile {profile!r}, not {PROFILE}"
     tally.record(passed, f"{name} delay top device {top}: |slope| {abs(reported_slope) * 1e3:.4f} ps, largest other "
                          f"{runner_up[0] * 1e3:.4f} ps ({runner_up[1]}){note}: {'largest' if passed else 'MISS'}")
+
+
+# Whether a held-off slope stays within the limit's share of the stepped slopes' root sum of squares
+def held_off_passes(slope, stepped, limit=HELD_OFF_LIMIT):
+    root = math.sqrt(sum(value * value for value in stepped))
+    if root == 0:
+        return slope == 0
+    return abs(slope) / root <= limit
+
+
+# Simulate each held-off class of the arc's rise at the middle point and compare with sensitivity.json
+def check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_edge, slopes, i, j, classes):
+    entries = field(sensitivity_edge, "held_off", "sensitivity.json arc 0 rise")
+    if not isinstance(entries, list):
+        raise InputError("sensitivity.json: held_off of arc 0 rise is not a list")
+    here = [entry for entry in entries
+            if field(entry, "check_slew_index", "held_off") == i and field(entry, "check_load_index", "held_off") == j]
+    if not here or not field(here[0], "classes", "held_off"):
+        tally.record(False, f"{name} held-off classes: MISS, sensitivity.json checks none at the middle point, so there "
+                            f"is nothing to simulate on this arc")
+        return
+    for item in field(here[0], "classes", "held_off"):
+        held = field(item, "class", "held_off class")
+        reported = number(field(item, "delay_slope_ns", "held_off class"), f"held-off delay slope of {held}")
+        owners = [index for index, entry in enumerate(classes) if field(entry, "name", "sensitivity.json class") == held]
+        if len(owners) != 1:
+            raise InputError(f"sensitivity.json: held-off class {held} is in {len(owners)} classes, not one")
+        owner = classes[owners[0]]
+        step_v = number(field(owner, "delvto_step_v", "sensitivity.json class"), f"delvto_step_v of {held}")
+        model = field(owner, "model", "sensitivity.json class")
+        stepped = [slope for index, slope in enumerate(slopes) if index != owners[0]]
+        try:
+            delays = {}
+            for sign, word in ((1, "plus"), (-1, "minus")):
+                print(f"{cell.label}: simulating {name}, held-off {held} delvto {word} {abs(step_v) * 1e3:.2f} mV")
+                deck = deck_text(cell, f"{name} delay, held-off {held} {word} one sigma, second simulation", stimulus,
+                                 measures, Shift(held, model, sign * step_v))
+                delays[sign] = NGSPICE.simulate(folder, deck, ["nominal", "applied", "delay"])["delay"] * 1e9
+            second = (delays[1] - delays[-1]) / 2
+            passed = within(second, reported, SLOPE_BOUND) and held_off_passes(second, stepped)
+            root = math.sqrt(sum(value * value for value in stepped))
+            tally.record(passed, f"{name} held-off {held}: second slope {second * 1e3:.5f} ps, sensitivity.json "
+                                 f"{reported * 1e3:.5f} ps, {abs(second) / root * 100 if root else 0:.3f}% of the stepped "
+                                 f"slopes' root sum of squares ({root * 1e3:.3f} ps), limit {HELD_OFF_LIMIT * 100:g}%: "
+                                 f"{verdict(passed)}")
+        except SimulationError as error:
+            tally.record(False, f"{name} held-off {held}: MISS, {error}")
 
 
 # Check every cell of the scope
@@ -456,6 +508,16 @@ def self_test():
     ]
     for label, second, reported, bound, expected in cases:
         test.check(f"{label} {'within' if expected else 'misses'}", within(second, reported, bound) == expected)
+
+    # Held-off limit: stepped slopes 3 and -4 ps give 5 ps, so 1% is 0.05 ps either way
+    for label, slope, stepped, expected in [
+        ("held-off just inside", 0.0000499, [0.003, -0.004], True),
+        ("held-off just past", 0.0000501, [0.003, -0.004], False),
+        ("held-off negative just past", -0.0000501, [-0.004, 0.003], False),
+        ("held-off zero against zero stepped", 0.0, [0.0, 0.0], True),
+        ("held-off nonzero against zero stepped", 1e-12, [0.0, 0.0], False),
+    ]:
+        test.check(f"{label} {'passes' if expected else 'fails'}", held_off_passes(slope, stepped) == expected)
 
     return test.finish()
 

@@ -391,8 +391,8 @@ void stage_regression(Context& context) {
             auto groups = pack_parameters(runs, 2, deck_point_cap);
             for (size_t a = 0; a < arcs.arcs.size(); ++a)
                 for (const auto& [edge, table] : table_of(arcs.arcs[a]).edges)
-                    if (context.scope.edge_in_scope(edge))
                     for (const auto& point_name : context.scope.regression_points) {
+                        if (!context.scope.edge_in_scope(edge)) break;
                         auto [i, j] = regression_point(point_name, n, m);
                         // On a two-point axis the middle is the greatest point; it is run once
                         bool again = false;

@@ -33,19 +33,8 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
 
 std::vector<std::string> held_off_devices(const Netlist& netlist, const Kit& kit, const Arc& arc, size_t state) {
     if (state >= arc.states.size()) throw Error(netlist.cell + ": arc " + arc.from + " to " + arc.to + " has no side state " + std::to_string(state));
-    auto supply = [&kit](const std::string& net) { return kit.supplies.count(net) > 0; };
-
-    // Nets that the switching input can move: through a gate it drives, and on along any channel from a moved net
-    std::set<std::string> moved = {arc.from};
-    for (bool grew = true; grew;) {
-        grew = false;
-        for (const auto& device : netlist.devices) {
-            bool touches = moved.count(device.gate) || moved.count(device.drain) || moved.count(device.source);
-            if (!touches) continue;
-            for (const auto& net : {device.drain, device.source})
-                if (!supply(net) && moved.insert(net).second) grew = true;
-        }
-    }
+    // Nets that the switching input can move
+    std::set<std::string> moved = fan_out(netlist, kit, {arc.from});
 
     std::map<std::string, int> inputs = arc.states[state].levels;
     std::vector<std::map<std::string, int>> levels;

@@ -62,6 +62,14 @@ std::set<std::string> derived_nets(const Netlist& netlist, const Kit& kit, const
     return derived;
 }
 
+std::string group_key(const Device& device) {
+    std::string a = device.drain, b = device.source;
+    if (b < a) std::swap(a, b);
+    return device.model + "|" + format_g(device.w_um) + "|" + format_g(device.l_um) + "|" + device.gate + "|" + a + "|" + b;
+}
+
+}  // namespace
+
 // Nets in the fan-out of the seeds through gates and channels, as a latch's stored state is reached through its pass devices
 std::set<std::string> fan_out(const Netlist& netlist, const Kit& kit, const std::set<std::string>& seeds) {
     std::set<std::string> reached = seeds;
@@ -76,14 +84,6 @@ std::set<std::string> fan_out(const Netlist& netlist, const Kit& kit, const std:
     }
     return reached;
 }
-
-std::string group_key(const Device& device) {
-    std::string a = device.drain, b = device.source;
-    if (b < a) std::swap(a, b);
-    return device.model + "|" + format_g(device.w_um) + "|" + format_g(device.l_um) + "|" + device.gate + "|" + a + "|" + b;
-}
-
-}  // namespace
 
 std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std::vector<std::string>& enables) {
     std::vector<std::string> inputs, outputs;

@@ -1,6 +1,8 @@
 // SLEEP-gated series stacks and the thesis's stack model
 #pragma once
 
+#include <set>
+
 #include "tables.hpp"
 
 #include <optional>
@@ -29,6 +31,10 @@ struct Stack {
 
 // Stacks of one netlist; enables are the isolation enable pins (SLEEP, SLEEP_B)
 std::vector<Stack> find_stacks(const Netlist& netlist, const Kit& kit, const std::vector<std::string>& enables);
+
+// Nets in the fan-out of the seeds through gates and channels: a net is reached through the gate of a device whose
+// drain or source it is, and through any channel that touches a reached net, whatever that channel's gate
+std::set<std::string> fan_out(const Netlist& netlist, const Kit& kit, const std::set<std::string>& seeds);
 
 // Switch-level levels of every net for one input vector: 1, 0, or -1 where the net is not driven to one rail
 std::map<std::string, int> switch_levels(const Netlist& netlist, const Kit& kit, const std::map<std::string, int>& inputs);

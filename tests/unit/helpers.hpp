@@ -1,6 +1,7 @@
 // Shared test helpers
 #pragma once
 
+#include "kit.hpp"
 #include "util.hpp"
 
 #include <gtest/gtest.h>
@@ -19,6 +20,14 @@ std::string failure(Call call) {
     }
     ADD_FAILURE() << "no error";
     return "";
+}
+
+// A kit with the four supplies of the family and its enables, for tests that need no installed kit
+inline Kit case_kit() {
+    Kit kit;
+    kit.supplies = {{"VPWR", "power"}, {"VGND", "ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
+    kit.enables = {"SLEEP", "SLEEP_B"};
+    return kit;
 }
 
 inline bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }

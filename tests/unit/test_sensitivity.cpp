@@ -8,12 +8,6 @@
 namespace etch {
 namespace {
 
-Kit case_kit() {
-    Kit kit;
-    kit.supplies = {{"VPWR", "power"}, {"VGND", "ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
-    return kit;
-}
-
 Arc arc_with(const std::string& from, const std::string& to, const std::map<std::string, int>& side) {
     Arc arc;
     arc.from = from;

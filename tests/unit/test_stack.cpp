@@ -11,13 +11,6 @@
 namespace etch {
 namespace {
 
-Kit case_kit() {
-    Kit kit;
-    kit.supplies = {{"VPWR", "power"}, {"VGND", "ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
-    kit.enables = {"SLEEP", "SLEEP_B"};
-    return kit;
-}
-
 std::vector<Stack> stacks_of(const std::string& name) { return find_stacks(read_netlist(case_path(name)), case_kit(), case_kit().enables); }
 
 Arc arc(const std::string& from, const std::string& to, const std::string& pin, int level, int sense) {

@@ -46,7 +46,7 @@ The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` s
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool and cache, parsers, arcs, tables, the variation model, the Liberty reader, the stack finder, model and fit). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, and tests/reference/stack_check.py, which calculates each kind of stack figure a second time), runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget.
+`./test.sh` runs the GoogleTest suite (pool and cache, parsers, scopes, arcs, tables and the deck cap, held-off devices, the variation model, the regression and its packing, the Liberty reader, the stack finder, model and fit). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, and tests/reference/stack_check.py, which calculates each kind of stack figure a second time), runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads.
 
 ## Dependencies
 

@@ -3,17 +3,12 @@
 #include "helpers.hpp"
 
 #include <gtest/gtest.h>
+#include <unistd.h>
 
 namespace etch {
 namespace {
 
 const std::vector<std::string> two_inputs = {"A", "SLEEP"};
-
-Kit hd_kit() {
-    Kit kit;
-    kit.supplies = {{"VPWR", "power"}, {"VGND", "ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
-    return kit;
-}
 
 // Truth tables
 TEST(ArcsFromTruth, IsolationBuffer) {
@@ -64,7 +59,7 @@ TEST(ArcsFromTruth, BadTablesThrow) {
 TEST(ClassifyPorts, IsolationBuffer) {
     Netlist netlist = read_netlist(case_path("netlist_isobufsrc.spice"));
     std::vector<std::string> inputs, outputs;
-    classify_ports(netlist, hd_kit(), inputs, outputs);
+    classify_ports(netlist, case_kit(), inputs, outputs);
     EXPECT_EQ(inputs, two_inputs);
     EXPECT_EQ(outputs, std::vector<std::string>{"X"});
 }
@@ -74,7 +69,7 @@ TEST(ClassifyPorts, UnconnectedPortThrows) {
     netlist.ports.push_back("NC");
     std::vector<std::string> inputs, outputs;
     try {
-        classify_ports(netlist, hd_kit(), inputs, outputs);
+        classify_ports(netlist, case_kit(), inputs, outputs);
         ADD_FAILURE() << "a port that reaches no device was accepted";
     } catch (const Error& error) {
         EXPECT_NE(std::string(error.what()).find("NC"), std::string::npos) << error.what();
@@ -109,6 +104,26 @@ TEST(ArcsJson, MissingKeyThrows) {
     value = arcs_to_json(arcs_from_truth("iso", two_inputs, {"X"}, {{0}, {1}, {0}, {0}}));
     value["arcs"][0].erase("side_states");
     EXPECT_THROW(arcs_from_json(value), Error);
+}
+
+
+// Arcs past the tables stage under a scope that names related pins
+TEST(ScopedArcs, RelatedPinsKeepTheirArcs) {
+    Context context;
+    context.build = fs::temp_directory_path() / ("etch_scoped_arcs_" + std::to_string(getpid()));
+    context.scope.file = "scope.toml";
+    write_json(context.cell_dir("iso") / "arcs.json", arcs_to_json(arcs_from_truth("iso", two_inputs, {"X"}, {{0}, {1}, {0}, {0}})));
+    EXPECT_EQ(scoped_arcs(context, "iso").arcs.size(), 2u);
+
+    context.scope.related_pins = {"SLEEP"};
+    CellArcs kept = scoped_arcs(context, "iso");
+    ASSERT_EQ(kept.arcs.size(), 1u);
+    EXPECT_EQ(kept.arcs[0].from, "SLEEP");
+    EXPECT_EQ(kept.inputs.size(), 2u);
+
+    context.scope.related_pins = {"SLEEP", "B"};
+    EXPECT_TRUE(mentions(failure([&] { scoped_arcs(context, "iso"); }), "related pin B starts no arc of iso"));
+    fs::remove_all(context.build);
 }
 
 }  // namespace

@@ -469,6 +469,7 @@ void stage_regression(Context& context) {
                     run.noise_plus_b = noise_value(prefix + level_code(noise_level) + "_b");
                     run.noise_minus_a = parameter.one_sided ? noise_value("n") : noise_value(prefix + level_code(-noise_level));
                     run.noise_minus_b = parameter.one_sided ? noise_value("n_b") : noise_value(prefix + level_code(-noise_level) + "_b");
+                    run.noise_nominal = noise_value("n");
                     filled[p] = true;
                 }
             }

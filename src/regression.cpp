@@ -79,12 +79,15 @@ double printed_resolution(double value, int digits) {
 }
 
 double noise_floor(const ParameterRuns& runs, double nominal, int digits) {
-    for (double value : {runs.noise_plus_a, runs.noise_minus_a, runs.noise_plus_b, runs.noise_minus_b})
+    for (double value : {runs.noise_plus_a, runs.noise_minus_a, runs.noise_plus_b, runs.noise_minus_b, runs.noise_nominal})
         if (!std::isfinite(value)) throw Error(runs.name + ": a noise run is not finite");
+    if (!(std::abs(runs.noise_nominal) > 0)) throw Error(runs.name + ": the noise deck's nominal is zero");
     // A perturbed run takes another time-step sequence than the nominal, so the floor holds the integration error of
-    // a whole value, which the two step limits expose at each level; the change between the levels is the slope's
+    // a whole value, which the two step limits expose at each level; the change between the levels is the slope's.
+    // The error is taken as a share of the measure where it was found and scaled to this point's measure.
     double plus = std::abs(runs.noise_plus_a - runs.noise_plus_b), minus = std::abs(runs.noise_minus_a - runs.noise_minus_b);
-    return std::max({printed_resolution(nominal, digits), plus, minus});
+    double share = std::max(plus, minus) / std::abs(runs.noise_nominal);
+    return std::max(printed_resolution(nominal, digits), share * std::abs(nominal));
 }
 
 std::vector<std::vector<size_t>> pack_parameters(const std::vector<size_t>& runs, size_t shared, size_t cap) {

@@ -26,6 +26,8 @@ struct ParameterRuns {
     double noise_minus_a = 0;
     double noise_plus_b = 0;
     double noise_minus_b = 0;
+    // The nominal measure of the noise deck, which scales its integration error to this point's nominal
+    double noise_nominal = 0;
 };
 
 struct UnseenCheck {
@@ -58,8 +60,9 @@ struct RegressionFit {
 // Resolution of a value printed with this many significant digits; for 0 the smallest positive double
 double printed_resolution(double value, int digits = 10);
 
-// Largest of the nominal's printed resolution and the change between the two step limits of the run at plus 0.01
-// sigma and of the run at minus 0.01 sigma: the integration error of a whole value, without the parameter's slope
+// Larger of the nominal's printed resolution and the integration error of a whole value: the greater change between
+// the two step limits of the run at plus 0.01 sigma and of the run at minus 0.01 sigma (not the change between the
+// levels, which is the parameter's slope), as a share of the noise deck's nominal, times this point's nominal
 double noise_floor(const ParameterRuns& runs, double nominal, int digits = 10);
 
 // Fit every parameter at once; throws naming the parameter on bad runs. A parameter's floor is the larger of its

@@ -31,6 +31,7 @@ std::vector<ParameterRuns> synthetic_runs() {
         runs.noise_minus_a = noise.at("minus_a").get<double>();
         runs.noise_plus_b = noise.at("plus_b").get<double>();
         runs.noise_minus_b = noise.at("minus_b").get<double>();
+        runs.noise_nominal = noise.at("nominal").get<double>();
         result.push_back(runs);
     }
     return result;
@@ -47,6 +48,7 @@ ParameterRuns symmetric(const std::string& name, double slope, double unseen_slo
     runs.noise_minus_a = 100;
     runs.noise_plus_b = 100 + jitter;
     runs.noise_minus_b = 100;
+    runs.noise_nominal = 100;
     return runs;
 }
 
@@ -61,6 +63,7 @@ ParameterRuns one_sided(const std::string& name, double slope, double curvature,
     runs.noise_minus_a = 100;
     runs.noise_plus_b = runs.noise_plus_a;
     runs.noise_minus_b = 100;
+    runs.noise_nominal = 100;
     return runs;
 }
 
@@ -191,6 +194,7 @@ TEST(NoiseFloor, TakesTheLargerTerm) {
     // The step limits differ by 0.01 at plus 0.01 sigma and by 0.03 at minus 0.01 sigma; the 0.06 between the levels
     // is the slope's and stays out
     ParameterRuns runs;
+    runs.noise_nominal = 100;
     runs.noise_plus_a = 100.03;
     runs.noise_minus_a = 99.97;
     runs.noise_plus_b = 100.02;
@@ -211,10 +215,28 @@ TEST(NoiseFloor, TakesTheLargerTerm) {
     runs.noise_minus_b = 100.000000001;
     EXPECT_DOUBLE_EQ(noise_floor(runs, 100), 1e-7);
 
-    // A noise run that is not finite fails
-    runs.noise_minus_b = std::nan("");
+    // A noise run that is not finite fails, and so does a zero nominal of the noise deck
     runs.name = "vth:X3";
-    EXPECT_TRUE(mentions(failure([&] { noise_floor(runs, 100); }), "vth:X3"));
+    runs.noise_minus_b = std::nan("");
+    EXPECT_TRUE(mentions(failure([&] { noise_floor(runs, 100); }), "vth:X3: a noise run is not finite"));
+    runs.noise_minus_b = 100;
+    runs.noise_nominal = 0;
+    EXPECT_TRUE(mentions(failure([&] { noise_floor(runs, 100); }), "vth:X3: the noise deck's nominal is zero"));
+}
+
+TEST(NoiseFloor, ScalesToThePointsNominal) {
+    // 0.03 of integration error on a nominal of 1000 is 3e-5 of it, so 3e-3 at a point whose nominal is 100
+    ParameterRuns runs;
+    runs.noise_nominal = 1000;
+    runs.noise_plus_a = 1000.03;
+    runs.noise_plus_b = 1000.00;
+    runs.noise_minus_a = 999.99;
+    runs.noise_minus_b = 999.99;
+    EXPECT_NEAR(noise_floor(runs, 100), 3e-3, 1e-12);
+    // A negative nominal scales by its magnitude
+    EXPECT_NEAR(noise_floor(runs, -100), 3e-3, 1e-12);
+    // At the noise deck's own point the floor is the change itself
+    EXPECT_NEAR(noise_floor(runs, 1000), 0.03, 1e-9);
 }
 
 TEST(NoiseFloor, PointNoiseWinsWhenLarger) {
@@ -305,6 +327,7 @@ TEST(FitRegression, EvenResponseDoesNotMoveOtherSlopes) {
     for (double k : {-1.5, -0.5, 0.5, 1.5}) bowed.unseen.push_back({k, 100 + 3 * k + 0.8 * k * k});
     bowed.noise_plus_a = bowed.noise_plus_b = 100.03;
     bowed.noise_minus_a = bowed.noise_minus_b = 99.97;
+    bowed.noise_nominal = 100;
 
     ParameterRuns upward;
     upward.name = "idsat:X4";
@@ -313,6 +336,7 @@ TEST(FitRegression, EvenResponseDoesNotMoveOtherSlopes) {
     for (double k : {0.5, 1.5}) upward.unseen.push_back({k, 100 + 2 * k + 0.4 * k * k});
     upward.noise_plus_a = upward.noise_plus_b = 100.02;
     upward.noise_minus_a = upward.noise_minus_b = 100;
+    upward.noise_nominal = 100;
 
     // Slopes 3 and 2, curvature 0.4, whatever the first parameter's 0.8 k^2 does
     RegressionFit fit = fit_regression(100, {bowed, upward});
@@ -338,6 +362,7 @@ TEST(FitRegression, CubicTermFollowsTheCurvature) {
     for (double k : {-1.5, -0.5, 0.5, 1.5}) runs.unseen.push_back({k, response(k)});
     runs.noise_plus_a = runs.noise_plus_b = response(0.01);
     runs.noise_minus_a = runs.noise_minus_b = response(-0.01);
+    runs.noise_nominal = response(0);
 
     RegressionFit fit = fit_regression(100, {runs});
     EXPECT_NEAR(fit.parameters[0].coefficient, -7.6, 1e-9);

@@ -46,7 +46,7 @@ s_c = (d(+1 sigma) - d(-1 sigma)) / 2
 
 in ns per sigma of |Vth|, and the transition slope is formed the same way. A positive slope means that the arc slows down as the device's |Vth| rises.
 
-A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well, and the stage fails when one of their delay or transition slopes exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance (`held_off` in sensitivity.json). In the two cells built so far the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, which removes 27% of the sensitivity runs of the CI scope. The regression stage still steps every device at its points.
+A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well, and the stage fails when one of their delay or transition slopes exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance (`held_off` in sensitivity.json). In the two cells built so far the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage still steps every device at its points, and tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
 
 The sensitivity decks integrate more tightly than the table decks, because a slope is a small difference of two delays.
 
@@ -139,7 +139,8 @@ The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma 
 
 Every parameter is normalised by its sigma, and one least-squares problem (Eigen) is solved over all runs, through the nominal run. Each parameter has a linear column, whose solution is its standardised partial regression coefficient in the sense of section 3.1.2 of the thesis, and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The contribution ratio of a parameter is the absolute value of its coefficient over the sum of absolute coefficients of the judged parameters. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
 
-The noise floor of a parameter is measured once for each parameter, cell and corner, in one noise deck: the parameter at plus and minus 0.01 sigma (a parameter stepped one way: plus 0.01 sigma and the nominal), each under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). The noise deck runs at the greatest-slew, greatest-load point of the arc and edge whose window there is longest, where the integration error of a whole value is greatest, and its floor stands for every arc and point of the cell. The floor is the largest of the measure's printed resolution at the point (ngspice prints a measure with seven significant digits), the change between the two step limits at plus 0.01 sigma and at minus 0.01 sigma, and the change of the point's own nominal run between the two limits, which each regression deck runs. The change between the two levels, 0.02 sigma times the slope, is left out: it belongs to the parameter and the arc, not to the integration, and it would make one arc's floor silence a parameter on another. A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.
+The noise floor of a parameter is measured once for each parameter, cell and corner, in one noise deck: the parameter at plus and minus 0.01 sigma (a parameter stepped one way: plus 0.01 sigma and the nominal), each under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). The noise deck runs at the greatest-slew, greatest-load point of the arc and edge whose window there is longest, where the integration error of a whole value is greatest. There the parameter's integration error is the greater change between the two step limits, at plus 0.01 sigma and at minus 0.01 sigma, taken as a share of the noise deck's nominal measure. At each regression point the floor is the largest of the measure's printed resolution (ngspice prints a measure with seven significant digits), that share times the point's nominal measure, and the change of the point's own nominal run between the two limits, which each regression deck runs. The change between the two levels, 0.02 sigma times the slope, is left out: it belongs to the parameter and the arc, not to the integration, and it would let one arc's slope silence a parameter on another. An absolute floor from the longest window, not scaled, judged 171 parameter, point and measure triples of the CI scope where the per-deck floors had judged 240 at the same two points; the scaled floor judges 246 (13 of the 240 fall below it and 19 others rise above it), from the regression decks of the CI scope as built on commit 85dcc9b, whose cached runs were fitted with each floor, against the per-deck floors of commit 06b644c.
+A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.
 
 A deck holds at most 200 runs. Each regression deck holds the point's nominal run under both step limits and the fit and unseen runs of as many whole parameters as fit, in the order of the parameter list, so a cell with many devices (the latch) takes several decks for one point, and each deck's runs are taken against its own nominal.
 

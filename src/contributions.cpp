@@ -201,6 +201,13 @@ void write_contribution_report(const Context& context) {
                     out << "\nNo influence on the delay at the middle point: ";
                     for (size_t q = 0; q < quiet.size(); ++q) out << (q ? ", " : "") << quiet[q];
                     out << (quiet.empty() ? "none" : "") << ".\n";
+                    const json& held = middle_point->at("held_off");
+                    if (!held.empty()) {
+                        out << "\nHeld off by the arc, so their Vth is not stepped here (the sensitivity stage checks it, held_off in "
+                               "sensitivity.json): ";
+                        for (size_t h = 0; h < held.size(); ++h) out << (h ? ", " : "") << held[h].get<std::string>();
+                        out << ".\n";
+                    }
                 }
             }
         }
@@ -292,7 +299,9 @@ void stage_regression(Context& context) {
         std::string edge;
         size_t i, j;
         std::vector<size_t> parameters;
-        std::string point;  // its name in the scope
+        std::string point;                    // its name in the scope
+        std::vector<size_t> kept;             // every parameter of the point's decks
+        std::vector<std::string> held_off;    // Vth parameters of devices the arc holds off
     };
     // The noise deck of one cell and corner
     struct Noise {
@@ -384,11 +393,9 @@ void stage_regression(Context& context) {
                                        cell + " " + corner + " regression noise at " + widest->from + "->" + widest->to + " " + widest_edge));
             }
 
-            // The slope gate's decks, split by whole parameters under the deck cap
-            std::vector<size_t> runs;
-            for (const auto& parameter : parameters)
-                runs.push_back(levels_of(parameter, fit_levels).size() + levels_of(parameter, unseen_levels).size());
-            auto groups = pack_parameters(runs, 2, deck_point_cap);
+            // The slope gate's decks, split by whole parameters under the deck cap. The Vth of a device that the arc
+            // holds off is left out, as in the sensitivity decks, whose check covers it; its width and loads stay.
+            Netlist cell_netlist = context.netlist(cell);
             for (size_t a = 0; a < arcs.arcs.size(); ++a)
                 for (const auto& [edge, table] : table_of(arcs.arcs[a]).edges)
                     for (const auto& point_name : context.scope.regression_points) {
@@ -401,6 +408,22 @@ void stage_regression(Context& context) {
                             again |= regression_point(earlier, n, m) == std::make_pair(i, j);
                         }
                         if (again) continue;
+                        auto held = held_off_devices(cell_netlist, context.kit, arcs.arcs[a], size_t(table.state[i][j]));
+                        std::vector<size_t> kept, runs;
+                        std::vector<std::string> held_names;
+                        for (size_t p = 0; p < parameters.size(); ++p) {
+                            bool off = false;
+                            for (const auto& device : held) off |= parameters[p].name == "vth:" + device;
+                            if (off) {
+                                held_names.push_back(parameters[p].name);
+                                continue;
+                            }
+                            kept.push_back(p);
+                            runs.push_back(levels_of(parameters[p], fit_levels).size() + levels_of(parameters[p], unseen_levels).size());
+                        }
+                        auto groups = pack_parameters(runs, 2, deck_point_cap);
+                        for (auto& group : groups)
+                            for (auto& index : group) index = kept[index];
                         DeckPoint base = base_point(table, i, j);
                         for (size_t g = 0; g < groups.size(); ++g) {
                             std::vector<DeckPoint> points = nominal_pair(base);
@@ -413,7 +436,7 @@ void stage_regression(Context& context) {
                                                    cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to + " " + edge +
                                                        " regression at " + point_name + " deck " + std::to_string(g + 1) + " of " +
                                                        std::to_string(groups.size())));
-                            slots.push_back({cell, corner, a, edge, i, j, groups[g], point_name});
+                            slots.push_back({cell, corner, a, edge, i, j, groups[g], point_name, kept, held_names});
                         }
                     }
         }
@@ -445,13 +468,15 @@ void stage_regression(Context& context) {
         const auto& noise_values = results.at(noise->job).values;
         json& out = outputs[slot.cell + "/" + slot.corner];
         const CellArcs& arcs = cell_arcs.at(slot.cell);
-        json point = {{"point", slot.point}, {"slew_index", slot.i}, {"load_index", slot.j}, {"decks", e - s}};
+        json point = {{"point", slot.point}, {"slew_index", slot.i}, {"load_index", slot.j}, {"decks", e - s}, {"held_off", slot.held_off}};
         for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
             // Each deck's runs are taken against its own nominal and placed on the first deck's
             double nominal = results[slot_jobs[s]].values.at(letter + "_n");
             double nominal_b = results[slot_jobs[s]].values.at(letter + "_n_b");
-            std::vector<ParameterRuns> runs(parameters.size());
-            std::vector<bool> filled(parameters.size(), false);
+            std::map<size_t, size_t> row_of;
+            for (size_t r = 0; r < slot.kept.size(); ++r) row_of[slot.kept[r]] = r;
+            std::vector<ParameterRuns> runs(slot.kept.size());
+            std::vector<bool> filled(slot.kept.size(), false);
             for (size_t d = s; d < e; ++d) {
                 const auto& values = results[slot_jobs[d]].values;
                 double shift = nominal - values.at(letter + "_n");
@@ -459,7 +484,7 @@ void stage_regression(Context& context) {
                 for (size_t p : slots[d].parameters) {
                     const Parameter& parameter = parameters[p];
                     std::string prefix = "p" + std::to_string(p) + "_";
-                    ParameterRuns& run = runs[p];
+                    ParameterRuns& run = runs.at(row_of.at(p));
                     run.name = parameter.name;
                     run.one_sided = parameter.one_sided;
                     for (double k : levels_of(parameter, fit_levels)) run.fit.push_back({k, value(prefix + level_code(k))});
@@ -470,11 +495,11 @@ void stage_regression(Context& context) {
                     run.noise_minus_a = parameter.one_sided ? noise_value("n") : noise_value(prefix + level_code(-noise_level));
                     run.noise_minus_b = parameter.one_sided ? noise_value("n_b") : noise_value(prefix + level_code(-noise_level) + "_b");
                     run.noise_nominal = noise_value("n");
-                    filled[p] = true;
+                    filled[row_of.at(p)] = true;
                 }
             }
-            for (size_t p = 0; p < parameters.size(); ++p)
-                if (!filled[p]) throw Error("regression: no deck ran " + parameters[p].name);
+            for (size_t r = 0; r < slot.kept.size(); ++r)
+                if (!filled[r]) throw Error("regression: no deck ran " + parameters[slot.kept[r]].name);
             // ngspice prints a measure with seven significant digits, which sets its resolution
             RegressionFit fit = fit_regression(nominal, runs, 60, 0.05, 7, std::abs(nominal - nominal_b));
             json list = json::array();
@@ -489,7 +514,7 @@ void stage_regression(Context& context) {
                                          " " + result.name + " k=" + format_g(check.k) + ": " + format_g(check.error * 100, 3) + "%");
                 }
                 // A downward-only parameter was fitted against -k, so its slope turns back here
-                double direction = parameters[&result - &fit.parameters[0]].direction;
+                double direction = parameters[slot.kept[size_t(&result - &fit.parameters[0])]].direction;
                 list.push_back({{"name", result.name}, {"one_sided", result.one_sided}, {"coefficient_ns", direction * result.coefficient * 1e9},
                                 {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
                                 {"floor_ns", result.floor * 1e9}, {"judged", result.judged}, {"unseen", checks}});

@@ -46,7 +46,7 @@ s_c = (d(+1 sigma) - d(-1 sigma)) / 2
 
 in ns per sigma of |Vth|, and the transition slope is formed the same way. A positive slope means that the arc slows down as the device's |Vth| rises.
 
-A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well, and the stage fails when one of their delay or transition slopes exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance (`held_off` in sensitivity.json). In the two cells built so far the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage still steps every device at its points, and tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
+A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well, and the stage fails when one of their delay or transition slopes exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance (`held_off` in sensitivity.json). In the two cells built so far the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage leaves out the Vth of the same devices at its points, and steps their width and the loads of their nets; in the CI run on commit 85dcc9b, which still stepped them, no such Vth was judged at either point (its change at 2 sigma stayed under 60 floors). tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
 
 The sensitivity decks integrate more tightly than the table decks, because a slope is a small difference of two delays.
 

@@ -123,6 +123,9 @@ DR9
 DR10
    One 250-instance deck of nfet_01v8 at W = 0.42 um, run alone with ``ngspice -b``, took about 220 MB and 5 s to 8 s. No test checks the memory of a worker.
 
+DR12
+   In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines.
+
 SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.
 

@@ -127,7 +127,7 @@ rho is the correlation of the two path delays. With R = I and no shared device, 
 
 ## Regression and contribution ratios
 
-`etch-sigma regression` asks which transistor, and which property of it, moves each arc. At the scope's regression points, for every arc and output edge, it steps each parameter alone and measures delay and transition. The CI and default scopes name two fixed points of each arc: the greatest-slew, greatest-load corner of the grid, where the cubic responses were found, and the middle point. The release scope (scopes/release.toml) names all four corners and the middle point.
+`etch-sigma regression` asks which transistor, and which property of it, moves each arc. At the scope's regression points, for every arc and output edge, it steps each parameter alone and measures delay and transition. The CI and default scopes name two fixed points of each arc: the greatest-slew, greatest-load corner of the grid, where the cubic responses were found, and the middle point. The release scope (scopes/release.toml) names all four corners and the middle point; its regression stage, run on commit 5e58acb after the default scope on 2 cores (42 decks, 18 of them cached), judged 685 parameter, point and measure triples and passed, the worst unseen-level slope 4.52% from the fit (idsat:X0 of lpflow_inputiso1n_1, SLEEP_B to X rise delay at the least-slew, greatest-load corner).
 
 | Parameter | Step of one sigma | Sigma from |
 |---|---|---|

@@ -110,7 +110,7 @@ DR3
    special_nfet_01v8 occurs in no cell of the current scope, whose two cells use nfet_01v8 and pfet_01v8_hvt only, so its sigma(Vth) has not been measured yet. It will be measured with the latch.
 
 DR5
-   The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 15 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 6 for faults and 4 for the own checks, 52 in all. The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
+   The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 7.5 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 4 for faults and 4 for the own checks, 42.5 in all (characterisation and faults were 15 and 6 until DR11 and DR12). The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
 
 DR6
    In the regression decks the step sequence is set by the truncation error, not by the longest step. Runs at plus and minus 0.01 sigma with 20 and with 40 steps over the window printed the same seven digits, so a floor taken from them was the printed resolution alone, and parameters whose change was lost in the integration error were judged (95 misses on the CI scope). The second time-step limit of the noise runs therefore halves the truncation tolerance (trtol 0.015 against 0.03). The floor was first the spread of the four runs; since DR11 it is the change between the two limits at each level, measured once for each parameter, cell and corner, because the spread also held 0.02 sigma of the parameter's own slope. With only a linear column the fit then still missed on 14 parameter and point pairs whose response is cubic over 2 sigma (worst 9.8%, vth:X7 of lpflow_inputiso1n_1, A to X fall at 1.5 ns slew), so each parameter stepped both ways has a k^3 column beside its linear one.
@@ -123,8 +123,11 @@ DR9
 DR10
    One 250-instance deck of nfet_01v8 at W = 0.42 um, run alone with ``ngspice -b``, took about 220 MB and 5 s to 8 s. No test checks the memory of a worker.
 
+DR11
+   ``.ci/run`` on a clean clone of commit 5e58acb, pinned to 2 cores with an empty HOME, characterised the CI scope in 395 s against 450 s: tables 16 s, sensitivity 255 s (7,152 runs in 44 decks), regression 122 s (16 decks at the two points and one noise deck for each cell) and the rest under 1 s. The same run on commit 06b644c had taken 860 s, and ``.ci/run`` on 85dcc9b, before the regression left out the Vth of held-off devices, 456 s. A run costs about 0.07 core-s in the sensitivity decks and about 0.12 core-s in the regression decks (trtol 0.03), from the stage times and run counts of that run, so the sensitivity stage is now the larger part, and it grows with the grid and the classes of each cell. The devices step took 135 s, down from 166 s, because each included file is hashed once a run. The five-point regression of scopes/release.toml passed on commit 5e58acb (doc/method.md, Regression and contribution ratios). No deck of the CI scope is split today; ``PackParameters.*`` shows the split at the cap.
+
 DR12
-   In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines.
+   In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines. On commit 5e58acb the same check took 244 s, because the nine mismatch decks took 72 s instead of 45 s (6 s to 10 s a deck against about 5 s), so the 240 s budget is not met reliably and ``plan:budget:faults`` stays.
 
 SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.

@@ -65,7 +65,7 @@ The figures in the failing cases of DR1 to DR12 and SR1 to SR4 are those the rev
      - Decks of 250 instances, 8 for each device size and corner (src/devices.cpp).
      - The devices step of the CI run.
    * - DR11
-     - A regression deck held 2 runs plus 12 for each parameter stepped both ways and 6 for each stepped one way, one deck for each arc, edge and point, at five points. CI spent about 540 s of 860 s of characterisation on it, and the latch's 428 runs a deck would pass the 200-run cap, so the stage would throw.
+     - A regression deck held 2 runs plus 12 for each parameter stepped both ways and 6 for each stepped one way, one deck for each arc, edge and point, at five points. On commit 06b644c, run stage by stage on 2 cores from an empty cache, the regression took 504 s and the sensitivity stage 378 s of 901 s of characterisation, and the latch's 428 runs a deck would pass the 200-run cap, so the stage would throw.
      - high
      - The slope gate runs at the scope's ``regression_points``: the greatest-slew, greatest-load corner and the middle point in CI and by default, all five in scopes/release.toml (``regression_point`` in src/scope.cpp). The noise floor is measured once for each parameter, cell and corner in one noise deck (``stage_regression`` in src/contributions.cpp), as a share of that deck's nominal, scaled to each point's nominal, and no longer holds the parameter's own slope (``noise_floor`` in src/regression.cpp). Decks are packed by whole parameters under the cap (``pack_parameters``), and every arc deck is checked against the cap (``check_deck_points`` in src/tables.cpp). The sensitivity stage steps a device that an arc holds off at one point only and fails when its slope there passes 1% of the others' (``held_off_devices`` and ``check_held_off`` in src/sensitivity.cpp), and the regression leaves out that device's Vth. Each included file is hashed once a run (``cache_key`` in src/pool.cpp).
      - ``PackParameters.*``, ``NoiseFloor.*`` (tests/unit/test_regression.cpp), ``DeckCap.ExactlyTheCapAndOneOver`` (tests/unit/test_tables.cpp), ``Scope.*``, ``RegressionPoint.*`` (tests/unit/test_scope.cpp), ``HeldOff.*``, ``HeldOffCheck.*`` (tests/unit/test_sensitivity.cpp); the regression and sensitivity stages of the CI run. ``plan:budget:characterisation`` while the step is over 450 s.

@@ -86,9 +86,7 @@ void stage_benches(Context& context) {
                         size_t n = delay_sigma.slew_s.size(), m = delay_sigma.load_f.size();
                         // The middle point and one point off the diagonal
                         std::vector<BenchPoint> points = {{"mid", middle(n), middle(m)}, {"off", n / 4, (3 * m) / 4}};
-                        const EdgeTable* edge_table = nullptr;
-                        for (const auto& candidate : tables.arcs)
-                            if (candidate.from == arc->from && candidate.to == arc->to) edge_table = &candidate.edges.at(edge);
+                        const EdgeTable* edge_table = &arc_table(tables, *arc, cell).edges.at(edge);
                         for (const auto& point : points) {
                             double slew = delay_sigma.slew_s.at(point.slew_index), load = delay_sigma.load_f.at(point.load_index);
                             size_t state = size_t(edge_table->state.at(point.slew_index).at(point.load_index));

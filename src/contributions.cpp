@@ -302,6 +302,7 @@ void stage_regression(Context& context) {
         std::string point;                    // its name in the scope
         std::vector<size_t> kept;             // every parameter of the point's decks
         std::vector<std::string> held_off;    // Vth parameters of devices the arc holds off
+        size_t job = 0;                       // its deck among the stage's jobs
     };
     // The noise deck of one cell and corner
     struct Noise {
@@ -327,11 +328,7 @@ void stage_regression(Context& context) {
             all_parameters[cell + "/" + corner] = parameters;
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
-            auto table_of = [&](const Arc& arc) -> const ArcTable& {
-                for (const auto& candidate : tables.arcs)
-                    if (candidate.from == arc.from && candidate.to == arc.to) return candidate;
-                throw Error(cell + ": nldm.json has no arc " + arc.from + " to " + arc.to);
-            };
+            auto table_of = [&](const Arc& arc) -> const ArcTable& { return arc_table(tables, arc, cell); };
             auto base_point = [&](const EdgeTable& table, size_t i, size_t j) {
                 DeckPoint base;
                 base.slew_ns = tables.slew_ns[i];
@@ -432,24 +429,16 @@ void stage_regression(Context& context) {
                                 for (double k : levels_of(parameters[p], fit_levels)) points.push_back(perturbed(base, parameters[p], k, prefix + level_code(k)));
                                 for (double k : levels_of(parameters[p], unseen_levels)) points.push_back(perturbed(base, parameters[p], k, prefix + level_code(k)));
                             }
+                            slots.push_back({cell, corner, a, edge, i, j, groups[g], point_name, kept, held_names, jobs.size()});
                             jobs.push_back(arc_job(context, deck_spec(arcs.arcs[a], table, edge, i, j), points,
                                                    cell + " " + corner + " " + arcs.arcs[a].from + "->" + arcs.arcs[a].to + " " + edge +
                                                        " regression at " + point_name + " deck " + std::to_string(g + 1) + " of " +
                                                        std::to_string(groups.size())));
-                            slots.push_back({cell, corner, a, edge, i, j, groups[g], point_name, kept, held_names});
                         }
                     }
         }
     }
     auto results = pool.run(jobs, "regression");
-    std::vector<size_t> slot_jobs;
-    {
-        std::set<size_t> noise_jobs;
-        for (const auto& noise : noises) noise_jobs.insert(noise.job);
-        for (size_t k = 0; k < jobs.size(); ++k)
-            if (!noise_jobs.count(k)) slot_jobs.push_back(k);
-        if (slot_jobs.size() != slots.size()) throw Error("regression: decks and slots disagree");
-    }
 
     // Fit each arc, edge, point and measure over all of its decks
     std::map<std::string, json> outputs;
@@ -471,14 +460,14 @@ void stage_regression(Context& context) {
         json point = {{"point", slot.point}, {"slew_index", slot.i}, {"load_index", slot.j}, {"decks", e - s}, {"held_off", slot.held_off}};
         for (const auto& [measure, letter] : {std::pair<std::string, std::string>{"delay", "d"}, {"transition", "t"}}) {
             // Each deck's runs are taken against its own nominal and placed on the first deck's
-            double nominal = results[slot_jobs[s]].values.at(letter + "_n");
-            double nominal_b = results[slot_jobs[s]].values.at(letter + "_n_b");
+            double nominal = results[slots[s].job].values.at(letter + "_n");
+            double nominal_b = results[slots[s].job].values.at(letter + "_n_b");
             std::map<size_t, size_t> row_of;
             for (size_t r = 0; r < slot.kept.size(); ++r) row_of[slot.kept[r]] = r;
             std::vector<ParameterRuns> runs(slot.kept.size());
             std::vector<bool> filled(slot.kept.size(), false);
             for (size_t d = s; d < e; ++d) {
-                const auto& values = results[slot_jobs[d]].values;
+                const auto& values = results[slots[d].job].values;
                 double shift = nominal - values.at(letter + "_n");
                 auto value = [&](const std::string& tag) { return values.at(letter + "_" + tag) + shift; };
                 for (size_t p : slots[d].parameters) {

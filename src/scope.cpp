@@ -92,8 +92,7 @@ Scope load_scope(const fs::path& file) {
     else scope.device_corners = table.contains("device_corners") ? strings(table, "device_corners", file) : scope.corners;
     if (table.contains("related_pins")) scope.related_pins = strings(table, "related_pins", file);
     scope.output_edges = table.contains("output_edges") ? strings(table, "output_edges", file) : std::vector<std::string>{"rise", "fall"};
-    for (size_t e = 0; e < scope.output_edges.size(); ++e) {
-        const auto& edge = scope.output_edges[e];
+    for (const auto& edge : scope.output_edges) {
         if (edge != "rise" && edge != "fall") throw Error(file.string() + ": output_edges holds " + edge + "; edges are rise and fall");
         if (std::count(scope.output_edges.begin(), scope.output_edges.end(), edge) > 1)
             throw Error(file.string() + ": output_edges names " + edge + " twice");

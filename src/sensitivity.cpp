@@ -83,12 +83,6 @@ const int sensitivity_steps = 20;
 
 namespace {
 
-const ArcTable& table_of(const CellTables& tables, const Arc& arc, const std::string& cell) {
-    for (const auto& candidate : tables.arcs)
-        if (candidate.from == arc.from && candidate.to == arc.to) return candidate;
-    throw Error(cell + ": nldm.json has no arc " + arc.from + " to " + arc.to);
-}
-
 std::string point_tag(size_t i, size_t j) { return std::to_string(i) + "_" + std::to_string(j); }
 
 }  // namespace
@@ -120,7 +114,7 @@ void stage_sensitivity(Context& context) {
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 const Arc& arc = arcs.arcs[a];
-                for (const auto& [edge, table] : table_of(tables, arc, cell).edges) {
+                for (const auto& [edge, table] : arc_table(tables, arc, cell).edges) {
                     if (!context.scope.edge_in_scope(edge)) continue;
                     // One deck run per side state, in chunks of whole grid points
                     std::map<int, std::vector<std::pair<size_t, size_t>>> by_state;

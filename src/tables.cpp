@@ -48,6 +48,12 @@ double settle_window_ns(double slew_ns, double delay_ns, double transition_ns) {
 const char* table_options = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15";
 const int table_steps = 20;
 
+const ArcTable& arc_table(const CellTables& tables, const Arc& arc, const std::string& cell) {
+    for (const auto& candidate : tables.arcs)
+        if (candidate.from == arc.from && candidate.to == arc.to) return candidate;
+    throw Error(cell + ": nldm.json has no arc " + arc.from + " to " + arc.to);
+}
+
 const size_t deck_point_cap = 200;
 
 void check_deck_points(size_t count, const std::string& name) {

@@ -79,6 +79,9 @@ struct CellTables {
     std::vector<ArcTable> arcs;
     std::map<std::string, std::map<std::string, double>> pins;  // pin -> rise_capacitance_pf, fall_capacitance_pf
 };
+// The tables of one arc, by its pins; throws naming the cell when nldm.json lacks the arc
+const ArcTable& arc_table(const CellTables& tables, const Arc& arc, const std::string& cell);
+
 json tables_to_json(const CellTables& tables);
 CellTables tables_from_json(const json& value);
 

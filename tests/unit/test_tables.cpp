@@ -167,3 +167,23 @@ TEST(DeckCap, ExactlyTheCapAndOneOver) {
     }
     EXPECT_THROW(etch::check_deck_points(0, "empty deck"), etch::Error);
 }
+
+// An arc's tables by its pins; an arc that nldm.json lacks is an error naming the cell
+TEST(ArcTable, FoundByPinsOrNamed) {
+    etch::CellTables tables;
+    tables.arcs.push_back({"A", "X", "positive_unate", {}});
+    tables.arcs.push_back({"SLEEP", "X", "negative_unate", {}});
+    etch::Arc sleep;
+    sleep.from = "SLEEP";
+    sleep.to = "X";
+    EXPECT_EQ(etch::arc_table(tables, sleep, "iso").sense, "negative_unate");
+    etch::Arc missing;
+    missing.from = "B";
+    missing.to = "X";
+    try {
+        etch::arc_table(tables, missing, "iso");
+        ADD_FAILURE() << "an arc that nldm.json lacks was found";
+    } catch (const etch::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("iso: nldm.json has no arc B to X"), std::string::npos) << error.what();
+    }
+}

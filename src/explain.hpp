@@ -5,4 +5,34 @@
 
 namespace etch {
 
+struct ExplainRequest {
+    std::string pin, output, edge;  // A, X, rise (output edge)
+    double slew = 0, load = 0;      // library units
+    double time_scale = 1;          // library time units per ns
+    double cap_scale = 1;           // library capacitance units per pF
+    std::string time_unit = "ns", cap_unit = "pF";
+};
+
+struct ExplainedDevice {
+    std::string name, model, gate, role;
+    double w_um = 0, l_um = 0;
+    size_t fingers = 0;
+    double share = 0;  // of the variance at the point
+};
+
+struct Explanation {
+    std::string cell, corner, profile;
+    ExplainRequest request;
+    bool on_grid = false;
+    double delay = 0, transition = 0, delay_sigma = 0, transition_sigma = 0;  // library time units
+    std::vector<ExplainedDevice> delay_devices, transition_devices;             // greatest share first
+};
+
+// Interpolates nldm.json and sigma.json of one cell and corner at the request's point. Mean and sigma are bilinear in
+// the grid cell around the point, as a timer reads the written tables; each device's share is its bilinear variance
+// over the sum of all devices' bilinear variances. A point outside the grid is an error naming the axis.
+Explanation explain(const json& nldm, const json& sigma, const ExplainRequest& request);
+
+std::string explanation_text(const Explanation& explanation);
+
 }  // namespace etch

@@ -3,6 +3,8 @@
 #include "benches.hpp"
 #include "contributions.hpp"
 #include "devices.hpp"
+#include "explain.hpp"
+#include "kit.hpp"
 #include "liberty.hpp"
 #include "lookup.hpp"
 #include "sensitivity.hpp"
@@ -23,6 +25,9 @@ const char* usage =
     "stages, in order: netlists devices arcs tables sensitivity sigma liberty benches regression stack; run does them all\n"
     "       etch-sigma device-lookup DEVICE CORNER QUANTITY AXIS=VALUE ...\n"
     "  reads build/devices/DEVICE.json, e.g. nfet_01v8_w0.42_l0.15 tt id_a temp_c=25 vds_v=1.8 vgs_v=0.9\n"
+    "       etch-sigma explain CELL PIN OUTPUT EDGE --slew S --load C [--corner CORNER]\n"
+    "  mean, sigma and ranked device shares of an arc at any point of its grid, in the library's units, e.g.\n"
+    "  lpflow_isobufsrc_1 SLEEP X fall --slew 0.1 --load 0.005 (corner tt by default; EDGE is the output's)\n"
     "  --scope FILE      scope to characterise (default scopes/full.toml)\n"
     "  -j N              ngspice workers (default: the number of cores)\n"
     "  --command T       hand each deck to a command such as \"srun -n1 -c1 ngspice -b {deck}\"\n";
@@ -59,6 +64,57 @@ int main(int argc, char** argv) {
             }
             if (!given.empty()) throw Error(grid.what + " has no axis " + given.begin()->first);
             std::cout << format_g(grid.at(point), 10) << "\n";
+        } catch (const std::exception& failure) {
+            std::cerr << "etch-sigma: " << failure.what() << "\n";
+            return 1;
+        }
+        return 0;
+    }
+    // Arc at one point
+    if (stage == "explain") {
+        try {
+            if (args.size() < 5) throw Error("explain needs CELL PIN OUTPUT EDGE, then --slew S and --load C");
+            ExplainRequest request;
+            request.pin = args[2];
+            request.output = args[3];
+            request.edge = args[4];
+            std::string corner_name = "tt";
+            bool slew = false, load = false;
+            for (size_t i = 5; i < args.size(); ++i) {
+                auto value = [&](const std::string& flag) {
+                    if (i + 1 >= args.size()) throw Error(flag + " needs a value");
+                    return args[++i];
+                };
+                if (args[i] == "--slew") request.slew = parse_number(value("--slew"), "--slew"), slew = true;
+                else if (args[i] == "--load") request.load = parse_number(value("--load"), "--load"), load = true;
+                else if (args[i] == "--corner") corner_name = value("--corner");
+                else throw Error("unknown argument " + args[i]);
+            }
+            if (!slew || !load) throw Error("explain needs both --slew and --load");
+            if (!fs::exists("config/kit.toml")) throw Error("run etch-sigma from the project's root (config/kit.toml not found)");
+            Kit kit = load_kit("config/kit.toml");
+            std::string cell = args[1];
+            if (starts_with(cell, kit.library + "__")) cell = cell.substr(kit.library.size() + 2);
+            if (std::find(kit.cells.begin(), kit.cells.end(), cell) == kit.cells.end()) {
+                std::string known;
+                for (const auto& name : kit.cells) known += (known.empty() ? "" : ", ") + name;
+                throw Error("unknown cell " + args[1] + " (the family: " + known + ")");
+            }
+            const Corner& corner = kit.corner(corner_name);
+            LibertyHeader header = read_liberty_header(kit.liberty_path(corner));
+            request.time_scale = 1e-9 / time_unit_seconds(header.attributes.at("time_unit"));
+            request.cap_scale = 1e-12 / cap_unit_farads(header.attributes.at("capacitive_load_unit"));
+            // Unit names as the library states them, such as 1ns and 1 pf
+            request.time_unit = header.attributes.at("time_unit");
+            request.time_unit.erase(std::remove(request.time_unit.begin(), request.time_unit.end(), '"'), request.time_unit.end());
+            if (starts_with(request.time_unit, "1") && request.time_unit.find_first_of("0.") != 1) request.time_unit = request.time_unit.substr(1);
+            request.cap_unit = request.cap_scale == 1 ? "pF" : request.cap_scale == 1000 ? "fF" : format_g(1 / request.cap_scale, 6) + " pF";
+            fs::path folder = fs::path("build/cells") / cell / corner_name;
+            for (const char* file : {"nldm.json", "sigma.json"})
+                if (!fs::exists(folder / file))
+                    throw Error((folder / file).string() + " not found: characterise " + cell + " at " + corner_name + " first (stages up to sigma)");
+            Explanation explanation = explain(read_json(folder / "nldm.json"), read_json(folder / "sigma.json"), request);
+            std::cout << explanation_text(explanation);
         } catch (const std::exception& failure) {
             std::cerr << "etch-sigma: " << failure.what() << "\n";
             return 1;
@@ -109,6 +165,9 @@ int main(int argc, char** argv) {
             std::cerr << "etch-sigma: unknown stage " << stage << "\n" << usage;
             return 2;
         }
+    } catch (const Interrupted& stop) {
+        std::cerr << "etch-sigma: " << stop.what() << "\n";
+        return 128 + stop.signal;
     } catch (const std::exception& failure) {
         std::cerr << "etch-sigma: " << failure.what() << "\n";
         return 1;

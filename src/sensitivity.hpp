@@ -42,6 +42,10 @@ double quadratic_sigma(const Eigen::VectorXd& s, const Eigen::MatrixXd& R);
 Eigen::VectorXd contributions(const Eigen::VectorXd& s, const Eigen::MatrixXd& R);
 // Index of the greatest value; on a tie the first
 size_t largest(const Eigen::VectorXd& values);
+// Shares of each drawn device: the shares of its fingers summed, wherever they stand in the instance order
+std::vector<double> drawn_shares(const Eigen::VectorXd& instance_shares, const std::vector<size_t>& drawn_of, size_t drawn);
+// Indices by share, greatest first; equal shares keep their order
+std::vector<size_t> rank_shares(const std::vector<double>& shares);
 
 void stage_sigma(Context& context);
 

@@ -44,6 +44,45 @@ The quantities are `id_a` and `cgg_f` (axes temp_c, vds_v, vgs_v), `vth_v` (temp
 
 The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` simulates the written libraries again with ngspice, compares them with the kit's own tables, and runs the Monte Carlo sigma rows of build/signoff/spec.toml. A result is signed off only when the last line of that run reads SIGNOFF PASS. Items not met yet stand in signoff/pending, one row each with its reason, and CI prints that list.
 
+## Statistical timing in OpenSTA
+
+tcl/statistical_path.tcl times a small design in OpenSTA with the sigma that etch-sigma writes. The design (tcl/iso_path.v) drives input A through the kit's sky130_fd_sc_hd__buf_1 into pin A of sky130_fd_sc_hd__lpflow_isobufsrc_1, whose X is the output, and ties SLEEP to 0 in the netlist, so only the A to X arc of the isolation buffer is timed. The recipe switches OpenSTA to its normal POCV mode with a quantile of 3, reads the kit's Liberty and then every written library, and reports the latest and the earliest path with `report_checks -fields {slew cap variation input_pin}`. Run it from the project's root after the liberty stage:
+
+    sta -no_init -exit tcl/statistical_path.tcl
+
+You can change its inputs with environment variables:
+
+| Variable | Default |
+|---|---|
+| ETCH_KIT_LIBERTY | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib |
+| ETCH_WRITTEN_LIBERTY | build/lib/tt/*.lib (a glob pattern) |
+| ETCH_LIBERTY_ORDER | written_last (kit_last reads the kit's library after the written ones) |
+| ETCH_INPUT_SLEW | 0.1 (ns at A) |
+| ETCH_OUTPUT_LOAD | 0.01 (pF at X) |
+
+The order of the libraries matters. When a cell is read twice, OpenSTA times it with the library read last. With the kit's library last, the kit's tables time the isolation buffer, and because they hold no `ocv_sigma` tables every sigma reads 0 without a warning. Note that `get_lib_cells -of_objects [get_cells iso]` names the kit's library in either order, so it cannot tell you which tables were used. Set `sta_pocv_mode` before the first timing update.
+
+SLEEP is tied in the netlist rather than held by `set_case_analysis` on an input port. In a scratch run with the case analysis, the SLEEP to X arc still set the slew at X. The min path showed 0.054030 ns there, which is that arc's fall transition at the SLEEP port's slew of 0, against 0.063881 ns from the A to X table.
+
+In the report, the line marked sigma above a cell's output row holds the delay sigma of that arc. On the max path the Delay and Time columns hold the mean plus 3 sigma, and on the min path the mean minus 3 sigma. The Slew of the cell's output row is shifted by 3 transition sigmas in the same way, while the port row below it shows the mean. On commit 4a9904e, with the written library that build/lib/tt held from an earlier run (it was not rebuilt), the command above printed this max path:
+
+            Cap        Slew       Delay   Variation        Time   Description
+    --------------------------------------------------------------------------------------------------
+       0.002191    0.100000    0.000000                0.000000 ^ A (in)
+                   0.100000    0.000000                0.000000 ^ drive/A (sky130_fd_sc_hd__buf_1)
+                                           0.000000               sigma
+       0.001602    0.033050    0.085832                0.085832 ^ drive/X (sky130_fd_sc_hd__buf_1)
+                   0.033050    0.000000                0.085832 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+                                           0.004789               sigma
+       0.010000    0.263967    0.252266                0.338097 ^ iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+                   0.251836    0.000000                0.338097 ^ X (out)
+
+The sigma of 0.004789 ns is the written `ocv_sigma_cell_rise` at the slew at iso/A (0.033050 ns) and the load at X (0.010 pF), and 0.252266 ns is the written `cell_rise` there (0.237899 ns) plus 3 times that sigma. The min path showed a fall sigma of 0.004884 ns. The buffer's rows come from the kit's own tables and are not figures of this project. With `ETCH_LIBERTY_ORDER=kit_last` the same command printed a sigma of 0.000000 on both paths. A scratch run with two isolation buffers in series showed that the Time column and the slack add the mean plus 3 sigma of each arc, and do not combine the sigmas as a root sum of squares.
+
+Switching the mode after a timing update, with a cell defined in two libraries, has been reported to crash OpenSTA 3.1 on this machine. It was tried once with OpenSTA 3.1.0 on commit 4a9904e, in a scratch folder with a 120 s limit and a copy of the design whose SLEEP input was held at 0 by `set_case_analysis`. Both libraries were read in the recipe's order, the path was reported in the scalar mode, and then `sta_pocv_mode` was set to normal and the path reported again. OpenSTA did not crash. It exited with 0 in under 1 s, and the second report showed a sigma of 0.00479 ns and a delay of 0.25227 ns, as a run that sets the mode first does. One run does not rule the crash out, so the recipe still sets the mode first.
+
+tests/reference/statistical_path_check.py runs the recipe twice with `sta -no_init -no_splash -threads 1 -exit`. With the written library read last, sta must exit with 0 and print no Error or Warning line. On both paths the sigma must be above 0 and within 0.5% (or 1e-6 ns, whichever is larger) of the written `ocv_sigma_cell` table interpolated by hand at the path's slew and load, and the delay and the output slew must lie within the same bound of the written mean plus or minus 3 sigma. With the kit's library read last, the sigma must be 0 or missing on both paths, which shows that the check can tell the two orders apart. A missing sta, an empty build/lib/tt, a missing table or a report line it cannot read fails the check, and `--self-test` checks its readers and bounds on canned text. On commit 4a9904e the check passed 13 of 13 items in 1.6 s to 2.0 s over three runs, and its self-test passed 62 of 62.
+
 ## Tests and CI
 
 `./test.sh` runs the GoogleTest suite (pool and cache, parsers, scopes, arcs, tables and the deck cap, held-off devices, the variation model, the regression and its packing, the Liberty reader, the stack finder, model and fit). `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, and tests/reference/stack_check.py, which calculates each kind of stack figure a second time), runs `signoff run` whole, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads.

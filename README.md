@@ -64,7 +64,7 @@ The order of the libraries matters. When a cell is read twice, OpenSTA times it 
 
 SLEEP is tied in the netlist rather than held by `set_case_analysis` on an input port. In a scratch run with the case analysis, the SLEEP to X arc still set the slew at X. The min path showed 0.054030 ns there, which is that arc's fall transition at the SLEEP port's slew of 0, against 0.063881 ns from the A to X table.
 
-In the report, the line marked sigma above a cell's output row holds the delay sigma of that arc. On the max path the Delay and Time columns hold the mean plus 3 sigma, and on the min path the mean minus 3 sigma. The Slew of the cell's output row is shifted by 3 transition sigmas in the same way, while the port row below it shows the mean. On commit 4a9904e, with the written library that build/lib/tt held from an earlier run (it was not rebuilt), the command above printed this max path:
+In the report, the line marked sigma above a cell's output row holds the delay sigma of that arc. On the max path the Delay and Time columns hold the mean plus 3 sigma, and on the min path the mean minus 3 sigma. The Slew of the cell's output row is shifted by 3 transition sigmas in the same way, while the port row below it shows the mean. On commit 2663eb6, with the written library that build/lib/tt held from an earlier run (it was not rebuilt), the command above printed this max path:
 
             Cap        Slew       Delay   Variation        Time   Description
     --------------------------------------------------------------------------------------------------
@@ -81,7 +81,7 @@ The sigma of 0.004789 ns is the written `ocv_sigma_cell_rise` at the slew at iso
 
 Switching the mode after a timing update, with a cell defined in two libraries, has been reported to crash OpenSTA 3.1 on this machine. It was tried once with OpenSTA 3.1.0 on commit 4a9904e, in a scratch folder with a 120 s limit and a copy of the design whose SLEEP input was held at 0 by `set_case_analysis`. Both libraries were read in the recipe's order, the path was reported in the scalar mode, and then `sta_pocv_mode` was set to normal and the path reported again. OpenSTA did not crash. It exited with 0 in under 1 s, and the second report showed a sigma of 0.00479 ns and a delay of 0.25227 ns, as a run that sets the mode first does. One run does not rule the crash out, so the recipe still sets the mode first.
 
-tests/reference/statistical_path_check.py runs the recipe twice with `sta -no_init -no_splash -threads 1 -exit`. With the written library read last, sta must exit with 0 and print no Error or Warning line. On both paths the sigma must be above 0 and within 0.5% (or 1e-6 ns, whichever is larger) of the written `ocv_sigma_cell` table interpolated by hand at the path's slew and load, and the delay and the output slew must lie within the same bound of the written mean plus or minus 3 sigma. With the kit's library read last, the sigma must be 0 or missing on both paths, which shows that the check can tell the two orders apart. A missing sta, an empty build/lib/tt, a missing table or a report line it cannot read fails the check, and `--self-test` checks its readers and bounds on canned text. On commit 4a9904e the check passed 13 of 13 items in 1.6 s to 2.0 s over three runs, and its self-test passed 62 of 62.
+tests/reference/statistical_path_check.py runs the recipe twice with `sta -no_init -no_splash -threads 1 -exit`. With the written library read last, sta must exit with 0 and print no Error or Warning line. On both paths the sigma must be above 0 and within 0.5% (or 1e-6 ns, whichever is larger) of the written `ocv_sigma_cell` table interpolated by hand at the path's slew and load, and the delay and the output slew must lie within the same bound of the written mean plus or minus 3 sigma. With the kit's library read last, the sigma must be 0 or missing on both paths, which shows that the check can tell the two orders apart. A missing sta, an empty build/lib/tt, a missing table or a report line it cannot read fails the check, and `--self-test` checks its readers and bounds on canned text. On commit 2663eb6 the check passed 13 of 13 items in 2.1 s to 2.5 s over three runs, and its self-test passed 62 of 62.
 
 ## Tests and CI
 

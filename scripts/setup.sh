@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages="cmake g++ make python3 libeigen3-dev libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev"
+packages="cmake g++ make python3 python3-matplotlib libeigen3-dev libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev"
 
 # Install missing Debian packages
 missing=""

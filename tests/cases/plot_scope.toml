@@ -1,0 +1,3 @@
+cells = ["lpflow_isobufsrc_1"]
+corners = ["tt"]
+profile = "kit_mismatch"

@@ -1,0 +1,2 @@
+cells = ["lpflow_isobufsrc_1"
+corners = ["tt"]

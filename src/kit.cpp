@@ -5,8 +5,6 @@
 #include <regex>
 #include <sstream>
 
-#include <toml++/toml.hpp>
-
 namespace etch {
 
 fs::path Kit::liberty_path(const Corner& corner) const {
@@ -17,18 +15,28 @@ fs::path Kit::lef_path() const { return pdk_root / pdk / "libs.ref" / library / 
 
 const Corner& Kit::corner(const std::string& name) const {
     auto found = corners.find(name);
-    if (found == corners.end()) throw Error("corner " + name + " is not in the kit configuration");
+    if (found == corners.end())
+        throw Error("corner " + name + " is not in " + (config.empty() ? std::string("the kit configuration") : config.string()) +
+                    ", whose corners are " + corner_names());
     return found->second;
 }
 
-Kit load_kit(const fs::path& config) {
-    toml::table table;
-    try {
-        table = toml::parse_file(config.string());
-    } catch (const toml::parse_error& failure) {
-        throw Error(config.string() + ": " + std::string(failure.description()));
+std::string Kit::corner_names() const {
+    if (corners.empty()) return "none";
+    std::string out;
+    size_t index = 0;
+    for (const auto& entry : corners) {
+        if (index > 0) out += index + 1 == corners.size() ? " and " : ", ";
+        out += entry.first;
+        ++index;
     }
+    return out;
+}
+
+Kit load_kit(const fs::path& config) {
+    toml::table table = read_toml(config);
     Kit kit;
+    kit.config = config;
     const char* root = std::getenv("PDK_ROOT");
     if (!root) throw Error("PDK_ROOT is not set");
     kit.pdk_root = root;
@@ -44,6 +52,7 @@ Kit load_kit(const fs::path& config) {
     if (!corners) throw Error(config.string() + ": no [corner.NAME] tables");
     for (auto& [name, value] : *corners) {
         auto* entry = value.as_table();
+        if (!entry) throw Error(config.string() + ": corner." + std::string(name.str()) + " must be a table");
         Corner corner;
         corner.name = std::string(name.str());
         corner.liberty = (*entry)["liberty"].value_or(std::string());

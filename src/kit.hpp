@@ -14,6 +14,7 @@ struct Corner {
 };
 
 struct Kit {
+    fs::path config;  // config/kit.toml
     fs::path pdk_root;
     std::string pdk;
     std::string library;
@@ -27,6 +28,7 @@ struct Kit {
     fs::path liberty_path(const Corner& corner) const;
     fs::path lef_path() const;
     const Corner& corner(const std::string& name) const;
+    std::string corner_names() const;  // ff, ss and tt
     std::string full_name(const std::string& cell) const { return library + "__" + cell; }
 };
 

@@ -27,16 +27,21 @@ double cap_unit_farads(const std::string& text) {
 }
 
 bool withheld(const fs::path& pending, const std::string& full_cell, const std::string& corner) {
-    if (!fs::exists(pending)) return false;
+    return withholding_row(pending, full_cell, corner).has_value();
+}
+
+std::optional<PendingRow> withholding_row(const fs::path& pending, const std::string& full_cell, const std::string& corner) {
+    if (!fs::exists(pending)) return std::nullopt;
     std::istringstream in(read_text(pending));
     std::string line;
     while (std::getline(in, line)) {
         auto words = split_words(line);
         if (words.empty() || words[0][0] == '#') continue;
         auto colon = words[0].find(':');
-        if (colon != std::string::npos && words[0].substr(colon) == ":liberty:" + full_cell + "/" + corner + "/present") return true;
+        if (colon != std::string::npos && words[0].substr(colon) == ":liberty:" + full_cell + "/" + corner + "/present")
+            return PendingRow{words[0], trim(trim(line).substr(words[0].size()))};
     }
-    return false;
+    return std::nullopt;
 }
 
 std::string liberty_path(const Context& context, const std::string& cell, const std::string& corner) {
@@ -200,6 +205,7 @@ void stage_liberty(Context& context) {
             fs::path path = liberty_path(context, cell, corner_name);
             for (const char* folder : {"lib", "withheld"}) fs::remove(context.build / folder / corner_name / (cell + ".lib"));
             write_atomic(path, out.str());
+            context.libraries.push_back({cell, corner_name, path, withholding_row(context.pending, context.kit.full_name(cell), corner_name)});
             std::cerr << "liberty: wrote " << path.string()
                       << (path.parent_path().parent_path().filename() == "withheld" ? " (withheld: signoff/pending leaves it out of the library)" : "")
                       << "\n";

@@ -11,6 +11,7 @@ double cap_unit_farads(const std::string& text);
 
 // Cells left out of the written library: rows NAME:liberty:CELL/CORNER/present of signoff/pending
 bool withheld(const fs::path& pending, const std::string& full_cell, const std::string& corner);
+std::optional<PendingRow> withholding_row(const fs::path& pending, const std::string& full_cell, const std::string& corner);
 
 // build/lib/CORNER/CELL.lib, or build/withheld/CORNER/CELL.lib for a withheld cell
 std::string liberty_path(const Context& context, const std::string& cell, const std::string& corner);

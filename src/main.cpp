@@ -150,7 +150,9 @@ int main(int argc, char** argv) {
         if (!fs::exists("config/kit.toml")) throw Error("run etch-sigma from the project's root (config/kit.toml not found)");
         Context context = make_context(scope, workers);
         context.pool.command = command;
+        for (const auto& notice : signoff_notices(context)) std::cerr << "etch-sigma: " << notice << "\n";
         write_model_files(context);
+        FileTimes before = output_times(context.build);
         bool found = false;
         for (const auto& [name, function] : stages) {
             if (stage != "run" && stage != name) continue;
@@ -165,6 +167,9 @@ int main(int argc, char** argv) {
             std::cerr << "etch-sigma: unknown stage " << stage << "\n" << usage;
             return 2;
         }
+
+        // Summarise what a run or the liberty stage wrote
+        if (stage == "run" || stage == "liberty") std::cerr << run_summary(context, written_files(before, output_times(context.build)));
     } catch (const Interrupted& stop) {
         std::cerr << "etch-sigma: " << stop.what() << "\n";
         return 128 + stop.signal;

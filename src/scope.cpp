@@ -3,20 +3,17 @@
 
 #include <algorithm>
 #include <set>
-
-#include <toml++/toml.hpp>
+#include <sstream>
 
 namespace etch {
 
 namespace {
 
-toml::table parse(const fs::path& file) {
-    if (!fs::exists(file)) throw Error(file.string() + " does not exist");
-    try {
-        return toml::parse_file(file.string());
-    } catch (const toml::parse_error& failure) {
-        throw Error(file.string() + ": " + std::string(failure.description()));
-    }
+// Names as "a, b and c"
+std::string listing(const std::vector<std::string>& names) {
+    std::string out;
+    for (size_t i = 0; i < names.size(); ++i) out += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
+    return out.empty() ? "none" : out;
 }
 
 std::vector<std::string> strings(const toml::table& table, const char* key, const fs::path& file) {
@@ -74,7 +71,7 @@ bool Scope::edge_in_scope(const std::string& edge) const {
 }
 
 Scope load_scope(const fs::path& file) {
-    auto table = parse(file);
+    auto table = read_toml(file);
     static const std::set<std::string> known = {"cells", "corners", "profile", "device_cells", "device_corners",
                                                 "sigma_corners", "related_pins", "output_edges", "regression_points"};
     for (const auto& [key, value] : table)
@@ -115,8 +112,28 @@ Scope load_scope(const fs::path& file) {
     return scope;
 }
 
+void check_scope(const Scope& scope, const Kit& kit) {
+    std::string file = scope.file.string();
+    std::string kit_file = kit.config.empty() ? std::string("the kit configuration") : kit.config.string();
+
+    // Check cells against the family
+    for (const auto& [key, cells] : {std::pair{"cells", &scope.cells}, std::pair{"device_cells", &scope.device_cells}})
+        for (const auto& cell : *cells)
+            if (std::find(kit.cells.begin(), kit.cells.end(), cell) == kit.cells.end())
+                throw Error(file + ": " + key + " holds " + cell + ", which is not a cell of the family in " + kit_file +
+                            ": " + listing(kit.cells));
+
+    // Check corners against the kit
+    for (const auto& [key, corners] : {std::pair{"corners", &scope.corners}, std::pair{"device_corners", &scope.device_corners},
+                                       std::pair{"sigma_corners", &scope.sigma_corners}})
+        for (const auto& corner : *corners)
+            if (!kit.corners.count(corner))
+                throw Error(file + ": " + key + " holds " + corner + ", which is not a corner of " + kit_file + ": " +
+                            kit.corner_names());
+}
+
 CellConfig load_cell(const fs::path& file, const Kit& kit) {
-    auto table = parse(file);
+    auto table = read_toml(file);
     CellConfig cell;
     cell.name = file.stem().string();
     cell.full_name = kit.full_name(cell.name);
@@ -128,7 +145,7 @@ CellConfig load_cell(const fs::path& file, const Kit& kit) {
 }
 
 Profile load_profile(const fs::path& file) {
-    auto table = parse(file);
+    auto table = read_toml(file);
     Profile profile;
     profile.name = file.stem().string();
     profile.correlated_ratio = table["correlated_ratio"].value_or(-1.0);
@@ -148,14 +165,145 @@ Context make_context(const fs::path& scope_file, int workers) {
     context.kit = load_kit("config/kit.toml");
     context.scope = load_scope(scope_file);
     context.profile = load_profile(fs::path("config/variation") / (context.scope.profile + ".toml"));
+    check_scope(context.scope, context.kit);
     for (const auto& name : context.scope.cells)
         context.cells[name] = load_cell(fs::path("config/cells") / (name + ".toml"), context.kit);
-    for (const auto& list : {context.scope.corners, context.scope.device_corners, context.scope.sigma_corners})
-        for (const auto& corner : list) context.kit.corner(corner);
+    context.signed_off_corners = signoff_corners(context.signoff);
     context.pool.workers = workers;
     context.pool.cache_dir = context.build / "cache";
     context.pool.run_dir = context.build / "run";
     return context;
+}
+
+std::vector<std::string> Context::unsigned_corners() const {
+    std::vector<std::string> out;
+    for (const auto& corner : scope.corners)
+        if (std::find(signed_off_corners.begin(), signed_off_corners.end(), corner) == signed_off_corners.end())
+            out.push_back(corner);
+    return out;
+}
+
+std::vector<std::string> signoff_corners(const fs::path& file) {
+    auto table = read_toml(file);
+    std::vector<std::string> out;
+    if (!table.contains("corner")) return out;
+    auto* corners = table["corner"].as_array();
+    if (!corners || corners->empty() || !corners->is_array_of_tables())
+        throw Error(file.string() + ": corner must be [[corner]] tables");
+    for (auto& item : *corners) {
+        const toml::table& corner = *item.as_table();
+        auto name = corner["name"].value<std::string>();
+        if (!name || name->empty()) throw Error(file.string() + ": a [[corner]] has no name");
+
+        // Skip a corner left out of sign-off by dropping its lib
+        if (!corner.contains("lib")) continue;
+        auto* globs = corner["lib"].as_array();
+        if (!globs || globs->empty()) throw Error(file.string() + ": lib of corner " + *name + " must be a non-empty list");
+        for (auto& glob : *globs)
+            if (!glob.is_string()) throw Error(file.string() + ": lib of corner " + *name + " must hold strings");
+        if (std::find(out.begin(), out.end(), *name) != out.end())
+            throw Error(file.string() + ": corner " + *name + " names libraries twice");
+        out.push_back(*name);
+    }
+    return out;
+}
+
+std::vector<std::string> signoff_notices(const Context& context) {
+    std::vector<std::string> out;
+    for (const auto& corner : context.unsigned_corners())
+        out.push_back("corner " + corner + " has no [[corner]] with lib in " + context.signoff.string() +
+                      ", so the libraries of " + corner + " are not signed off");
+    return out;
+}
+
+FileTimes output_times(const fs::path& build) {
+    FileTimes out;
+    if (!fs::is_directory(build)) return out;
+    static const std::set<std::string> skipped = {"cmake", "cache", "run", "models"};
+    for (auto entry = fs::recursive_directory_iterator(build); entry != fs::recursive_directory_iterator(); ++entry) {
+        std::string top = entry->path().lexically_relative(build).begin()->string();
+        bool folder = entry->is_directory();
+
+        // Skip the compiler's, the pool's and the model folders, and signoff's own output below build/signoff
+        if (folder && ((entry.depth() == 0 && skipped.count(top)) || (entry.depth() == 1 && top == "signoff"))) {
+            entry.disable_recursion_pending();
+            continue;
+        }
+        if (!entry->is_regular_file()) continue;
+
+        // Leave out a file that another process removed during the walk
+        std::error_code error;
+        auto time = fs::last_write_time(entry->path(), error);
+        if (error && !fs::exists(entry->path())) continue;
+        if (error) throw Error("cannot read the modification time of " + entry->path().string() + ": " + error.message());
+        out[entry->path()] = time;
+    }
+    return out;
+}
+
+std::vector<fs::path> written_files(const FileTimes& before, const FileTimes& after) {
+    std::vector<fs::path> out;
+    for (const auto& [path, time] : after) {
+        auto found = before.find(path);
+        if (found == before.end() || found->second != time) out.push_back(path);
+    }
+    return out;
+}
+
+namespace {
+
+// The first words of a pending row's reason
+std::string first_words(const std::string& reason, size_t count) {
+    auto words = split_words(reason);
+    std::string out;
+    for (size_t i = 0; i < words.size() && i < count; ++i) out += (i ? " " : "") + words[i];
+    return words.size() > count ? out + " ..." : out;
+}
+
+}  // namespace
+
+std::string run_summary(const Context& context, const std::vector<fs::path>& written) {
+    std::ostringstream out;
+    out << "== summary of " << context.scope.file.string() << "\n";
+    auto unsigned_corners = context.unsigned_corners();
+    auto signed_off = [&](const std::string& corner) {
+        return std::find(unsigned_corners.begin(), unsigned_corners.end(), corner) == unsigned_corners.end();
+    };
+
+    // List libraries and withheld cells
+    std::vector<const WrittenLibrary*> libraries, withheld;
+    for (const auto& library : context.libraries) (library.withheld_by ? withheld : libraries).push_back(&library);
+    out << "libraries written:" << (libraries.empty() ? " none" : "") << "\n";
+    for (const auto* library : libraries)
+        out << "  " << library->path.string() << (signed_off(library->corner) ? "" : " (corner not signed off)") << "\n";
+    out << "cells withheld by " << context.pending.string() << ":" << (withheld.empty() ? " none" : "") << "\n";
+    for (const auto* library : withheld)
+        out << "  " << library->cell << " at " << library->corner << " in " << library->path.string() << ", row "
+            << library->withheld_by->key << " (" << first_words(library->withheld_by->reason, 8) << ")\n";
+
+    // Sort written files into reports and the rest
+    std::vector<std::string> reports;
+    std::map<std::string, size_t> others;
+    for (const auto& path : written) {
+        fs::path relative = path.lexically_relative(context.build);
+        std::string top = relative.empty() ? std::string() : relative.begin()->string();
+        if (top == "reports" || top == "signoff") reports.push_back(path.string());
+        else if (std::distance(relative.begin(), relative.end()) == 1) others[path.string()] = 0;
+        else if (top != "lib" && top != "withheld") ++others[(context.build / top).string()];
+    }
+    std::sort(reports.begin(), reports.end());
+    out << "reports written:" << (reports.empty() ? " none" : "") << "\n";
+    for (const auto& report : reports) out << "  " << report << "\n";
+    out << "other files written:" << (others.empty() ? " none" : "") << "\n";
+    for (const auto& [folder, count] : others) {
+        out << "  " << folder;
+        if (count > 0) out << ": " << count << (count == 1 ? " file" : " files");
+        out << "\n";
+    }
+
+    // Name corners not signed off
+    for (const auto& notice : signoff_notices(context)) out << "not signed off: " << notice << "\n";
+    return out.str();
 }
 
 fs::path Context::models_path(const std::string& corner, bool mismatch) const {

@@ -5,6 +5,8 @@
 #include "netlist.hpp"
 #include "pool.hpp"
 
+#include <optional>
+
 namespace etch {
 
 struct CellConfig {
@@ -44,6 +46,20 @@ struct Profile {
     std::string load_sigma_source;
 };
 
+// A row of signoff/pending: its key and its reason
+struct PendingRow {
+    std::string key;
+    std::string reason;
+};
+
+// A library the liberty stage wrote, and the pending row that withholds it, if any
+struct WrittenLibrary {
+    std::string cell;
+    std::string corner;
+    fs::path path;
+    std::optional<PendingRow> withheld_by;
+};
+
 struct Context {
     Kit kit;
     Scope scope;
@@ -52,6 +68,11 @@ struct Context {
     PoolOptions pool;
     fs::path build = "build";
     fs::path pending = "signoff/pending";
+    fs::path signoff = "signoff/etch_sigma.toml";
+    std::vector<std::string> signed_off_corners;  // corners of the sign-off configuration that name libraries
+    std::vector<WrittenLibrary> libraries;        // filled by the liberty stage
+
+    std::vector<std::string> unsigned_corners() const;
 
     fs::path netlist_path(const std::string& cell) const { return build / "netlists" / (cell + ".spice"); }
     fs::path cell_dir(const std::string& cell) const { return build / "cells" / cell; }
@@ -61,9 +82,24 @@ struct Context {
 };
 
 Scope load_scope(const fs::path& file);
+// Every cell and corner of a scope must be one of the kit's
+void check_scope(const Scope& scope, const Kit& kit);
 CellConfig load_cell(const fs::path& file, const Kit& kit);
 Profile load_profile(const fs::path& file);
 Context make_context(const fs::path& scope_file, int workers);
+
+// Corners of a sign-off configuration whose [[corner]] names libraries (lib)
+std::vector<std::string> signoff_corners(const fs::path& file);
+// One line for each corner of the scope whose libraries are not signed off
+std::vector<std::string> signoff_notices(const Context& context);
+
+// Stage outputs under the build folder and their modification times
+using FileTimes = std::map<fs::path, fs::file_time_type>;
+FileTimes output_times(const fs::path& build);
+std::vector<fs::path> written_files(const FileTimes& before, const FileTimes& after);
+
+// End-of-run summary: libraries, withheld cells, reports and other files written, corners not signed off
+std::string run_summary(const Context& context, const std::vector<fs::path>& written);
 
 // Write the model cards of a corner where decks include them
 void write_model_files(const Context& context);

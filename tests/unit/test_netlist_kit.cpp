@@ -92,6 +92,34 @@ TEST(LoadKit, BadConfigsThrow) {
     EXPECT_TRUE(mentions(message, "enables must list the isolation enable pins")) << message;
 }
 
+TEST(LoadKit, GarbledAndMissingFiles) {
+    use_pdk_root();
+    std::string message = failure([] { load_kit(case_path("kit_garbled.toml")); });
+    EXPECT_TRUE(mentions(message, "kit_garbled.toml:6:11: ")) << message;
+    message = failure([] { load_kit(case_path("kit_missing.toml")); });
+    EXPECT_TRUE(mentions(message, "kit_missing.toml does not exist")) << message;
+    message = failure([] { load_kit(case_path("kit_corner_not_table.toml")); });
+    EXPECT_TRUE(mentions(message, "kit_corner_not_table.toml: corner.tt must be a table")) << message;
+}
+
+TEST(KitCorner, UnknownCornerListsTheKitCorners) {
+    use_pdk_root();
+    Kit kit = load_kit(fs::path(ETCH_SOURCE_DIR) / "config/kit.toml");
+    EXPECT_EQ(kit.corner_names(), "ff, ss and tt");
+    std::string message = failure([&] { kit.corner("TT"); });
+    EXPECT_TRUE(mentions(message, "corner TT is not in " + (fs::path(ETCH_SOURCE_DIR) / "config/kit.toml").string() +
+                                      ", whose corners are ff, ss and tt"))
+        << message;
+
+    // One corner alone, and none
+    Kit single = case_kit();
+    single.corners["tt"].name = "tt";
+    EXPECT_EQ(single.corner_names(), "tt");
+    message = failure([&] { single.corner("ss"); });
+    EXPECT_TRUE(mentions(message, "corner ss is not in the kit configuration, whose corners are tt")) << message;
+    EXPECT_EQ(case_kit().corner_names(), "none");
+}
+
 // Liberty header and LEF
 TEST(ReadLibertyHeader, Attributes) {
     LibertyHeader header = read_liberty_header(case_path("liberty_header.lib"));
@@ -179,6 +207,18 @@ TEST(Withheld, PendingRows) {
     EXPECT_TRUE(withheld(pending, iso_cell, "tt"));
     EXPECT_FALSE(withheld(pending, iso_cell, "ss"));
     EXPECT_FALSE(withheld(pending, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "tt"));
+}
+
+TEST(Withheld, RowKeyAndReason) {
+    auto row = withholding_row(case_path("liberty_pending"), iso_cell, "tt");
+    ASSERT_TRUE(row);
+    EXPECT_EQ(row->key, "etch_sigma:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/present");
+    EXPECT_EQ(row->reason, "kit median above the gate at tt");
+    row = withholding_row(case_path("liberty_pending_summary"), "sky130_fd_sc_hd__lpflow_inputiso1n_1", "tt");
+    ASSERT_TRUE(row);
+    EXPECT_EQ(row->reason, "one two three four five six seven eight nine");
+    EXPECT_FALSE(withholding_row(case_path("liberty_pending"), "sky130_fd_sc_hd__lpflow_inputiso1n_1", "tt"));
+    EXPECT_FALSE(withholding_row(case_path("liberty_pending"), iso_cell, "ff"));
 }
 
 // Text helpers

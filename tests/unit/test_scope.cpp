@@ -2,6 +2,8 @@
 #include "helpers.hpp"
 #include "scope.hpp"
 
+#include <chrono>
+#include <tuple>
 #include <unistd.h>
 
 namespace etch {
@@ -61,6 +63,186 @@ TEST(Scope, BadKeysAndPointsFail) {
                          "related_pins must be a non-empty list"));
     EXPECT_TRUE(mentions(failure([] { load_scope(fs::path(ETCH_SOURCE_DIR) / "tests/cases/no_such_scope.toml"); }), "does not exist"));
     EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("garbled.toml", "cells = [\"lpflow_isobufsrc_1\"\n")); }), "garbled.toml"));
+}
+
+TEST(Scope, GarbledFilesGiveLineAndColumn) {
+    std::string message = failure([] { load_scope(case_path("scope_garbled.toml")); });
+    EXPECT_TRUE(mentions(message, "scope_garbled.toml:4:11: ")) << message;
+    message = failure([] { load_cell(case_path("cell_garbled.toml"), case_kit()); });
+    EXPECT_TRUE(mentions(message, "cell_garbled.toml:3:27: ")) << message;
+    message = failure([] { load_profile(case_path("profile_garbled.toml")); });
+    EXPECT_TRUE(mentions(message, "profile_garbled.toml:3:18: ")) << message;
+    message = failure([] { load_scope(fs::path(ETCH_SOURCE_DIR) / "tests/cases"); });
+    EXPECT_TRUE(mentions(message, "tests/cases is not a file")) << message;
+}
+
+// Scope checked against a kit
+Kit family_kit() {
+    Kit kit = case_kit();
+    kit.config = "config/kit.toml";
+    kit.cells = {"lpflow_inputiso0p_1", "lpflow_inputiso1n_1", "lpflow_isobufsrc_1", "lpflow_isobufsrc_8", "lpflow_clkinvkapwr_4",
+                 "lpflow_inputisolatch_1"};
+    for (const char* name : {"tt", "ss", "ff"}) kit.corners[name].name = name;
+    return kit;
+}
+
+TEST(CheckScope, KnownCellsAndCorners) {
+    Scope scope = load_scope(scope_file("known.toml", base + "device_cells = [\"lpflow_inputisolatch_1\"]\n"
+                                                             "device_corners = [\"ss\", \"ff\"]\nsigma_corners = [\"tt\", \"ff\"]\n"));
+    check_scope(scope, family_kit());
+}
+
+TEST(CheckScope, UnknownCellListsTheFamily) {
+    const std::string family = "lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, lpflow_isobufsrc_8, "
+                               "lpflow_clkinvkapwr_4 and lpflow_inputisolatch_1";
+    // A drive strength the family does not have, in the scope's cells
+    Scope scope = load_scope(scope_file("cell.toml", "cells = [\"lpflow_isobufsrc_2\"]\ncorners = [\"tt\"]\nprofile = \"kit_mismatch\"\n"));
+    std::string message = failure([&] { check_scope(scope, family_kit()); });
+    EXPECT_TRUE(mentions(message, "cell.toml: cells holds lpflow_isobufsrc_2")) << message;
+    EXPECT_TRUE(mentions(message, "config/kit.toml: " + family)) << message;
+
+    // The same in device_cells, with the full name of a known cell
+    scope = load_scope(scope_file("device_cell.toml", base + "device_cells = [\"sky130_fd_sc_hd__lpflow_isobufsrc_1\"]\n"));
+    message = failure([&] { check_scope(scope, family_kit()); });
+    EXPECT_TRUE(mentions(message, "device_cells holds sky130_fd_sc_hd__lpflow_isobufsrc_1")) << message;
+    EXPECT_TRUE(mentions(message, family)) << message;
+}
+
+TEST(CheckScope, UnknownCornerListsTheKitCorners) {
+    for (const auto& [key, text] : std::vector<std::pair<std::string, std::string>>{
+             {"corners", "cells = [\"lpflow_isobufsrc_1\"]\ncorners = [\"sf\"]\nsigma_corners = [\"sf\"]\nprofile = \"kit_mismatch\"\n"},
+             {"device_corners", base + "device_corners = [\"tt\", \"TT\"]\n"},
+             {"sigma_corners", base + "sigma_corners = [\"tt\", \"fs\"]\n"}}) {
+        SCOPED_TRACE(key);
+        Scope scope = load_scope(scope_file(key + ".toml", text));
+        std::string message = failure([&] { check_scope(scope, family_kit()); });
+        EXPECT_TRUE(mentions(message, key + ".toml: " + key + " holds ")) << message;
+        EXPECT_TRUE(mentions(message, "which is not a corner of config/kit.toml: ff, ss and tt")) << message;
+    }
+}
+
+// Sign-off corners
+TEST(SignoffCorners, CornersWithLibrariesOnly) {
+    EXPECT_EQ(signoff_corners(case_path("signoff_corners.toml")), std::vector<std::string>{"tt"});
+    EXPECT_TRUE(signoff_corners(case_path("signoff_no_corners.toml")).empty());
+    EXPECT_EQ(signoff_corners(fs::path(ETCH_SOURCE_DIR) / "signoff/etch_sigma.toml"), std::vector<std::string>{"tt"});
+}
+
+TEST(SignoffCorners, BadFilesFail) {
+    auto read = [](const std::string& name) { return failure([&] { signoff_corners(case_path(name)); }); };
+    std::string message = read("signoff_missing.toml");
+    EXPECT_TRUE(mentions(message, "signoff_missing.toml does not exist")) << message;
+    message = read("signoff_garbled.toml");
+    EXPECT_TRUE(mentions(message, "signoff_garbled.toml:3:11: ")) << message;
+    message = read("signoff_no_name.toml");
+    EXPECT_TRUE(mentions(message, "signoff_no_name.toml: a [[corner]] has no name")) << message;
+    message = read("signoff_lib_string.toml");
+    EXPECT_TRUE(mentions(message, "lib of corner tt must be a non-empty list")) << message;
+    message = read("signoff_lib_empty.toml");
+    EXPECT_TRUE(mentions(message, "lib of corner tt must be a non-empty list")) << message;
+    message = read("signoff_corner_string.toml");
+    EXPECT_TRUE(mentions(message, "corner must be [[corner]] tables")) << message;
+    message = read("signoff_corner_twice.toml");
+    EXPECT_TRUE(mentions(message, "corner tt names libraries twice")) << message;
+}
+
+TEST(SignoffCorners, NoticeForEachCornerLeftOut) {
+    // Take the two corners in both orders, each time with the other one signed off
+    for (const auto& [corners, signed_off, left_out] :
+         std::vector<std::tuple<std::vector<std::string>, std::string, std::string>>{{{"tt", "ss"}, "tt", "ss"}, {{"ss", "tt"}, "ss", "tt"}}) {
+        Context context;
+        context.scope.corners = corners;
+        context.signed_off_corners = {signed_off};
+        EXPECT_EQ(context.unsigned_corners(), std::vector<std::string>{left_out});
+        auto notices = signoff_notices(context);
+        ASSERT_EQ(notices.size(), 1u);
+        EXPECT_EQ(notices[0], "corner " + left_out + " has no [[corner]] with lib in signoff/etch_sigma.toml, so the libraries of " +
+                                  left_out + " are not signed off");
+    }
+    Context context;
+    context.scope.corners = {"tt"};
+    context.signed_off_corners = {"tt"};
+    EXPECT_TRUE(signoff_notices(context).empty());
+}
+
+// Files a run wrote
+fs::path build_folder() {
+    fs::path folder = fs::temp_directory_path() / ("etch_build_" + std::to_string(getpid()));
+    fs::remove_all(folder);
+    for (const char* file : {"reports/devices.md", "cells/lpflow_isobufsrc_1/arcs.json", "cache/ab/cd.json", "cmake/Makefile",
+                             "run/worker0/deck.sp", "models/tt.spice", "signoff/spec.toml", "signoff/etch_sigma/report.json",
+                             "inventory.json"})
+        write_atomic(folder / file, "x\n");
+    return folder;
+}
+
+TEST(OutputTimes, LeavesOutOtherToolsFolders) {
+    fs::path build = build_folder();
+    std::vector<fs::path> seen;
+    for (const auto& entry : output_times(build)) seen.push_back(entry.first.lexically_relative(build));
+    std::sort(seen.begin(), seen.end());
+    EXPECT_EQ(seen, (std::vector<fs::path>{"cells/lpflow_isobufsrc_1/arcs.json", "inventory.json", "reports/devices.md",
+                                           "signoff/spec.toml"}));
+    EXPECT_TRUE(output_times(build / "none").empty());
+    fs::remove_all(build);
+}
+
+TEST(OutputTimes, NewAndChangedFilesOnly) {
+    fs::path build = build_folder();
+    FileTimes before = output_times(build);
+
+    // Change one file's time, add one, remove one and leave the rest
+    fs::path changed = build / "reports/devices.md";
+    fs::last_write_time(changed, fs::last_write_time(changed) + std::chrono::seconds(1));
+    write_atomic(build / "reports/stack.md", "x\n");
+    fs::remove(build / "inventory.json");
+    write_atomic(build / "cache/ab/ef.json", "x\n");
+
+    auto written = written_files(before, output_times(build));
+    EXPECT_EQ(written, (std::vector<fs::path>{build / "reports/devices.md", build / "reports/stack.md"}));
+    fs::remove_all(build);
+}
+
+// End-of-run summary
+TEST(RunSummary, LibrariesWithheldCellsAndReports) {
+    Context context;
+    context.scope.file = "scopes/ci.toml";
+    context.scope.corners = {"tt", "ss"};
+    context.signed_off_corners = {"tt"};
+    context.libraries = {
+        {"lpflow_isobufsrc_1", "tt", "build/withheld/tt/lpflow_isobufsrc_1.lib",
+         PendingRow{"etch_sigma:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/present", "one two three four five six seven eight"}},
+        {"lpflow_inputiso1n_1", "tt", "build/withheld/tt/lpflow_inputiso1n_1.lib",
+         PendingRow{"etch_sigma:liberty:sky130_fd_sc_hd__lpflow_inputiso1n_1/tt/present", "one two three four five six seven eight nine"}},
+        {"lpflow_isobufsrc_1", "ss", "build/lib/ss/lpflow_isobufsrc_1.lib", std::nullopt},
+        {"lpflow_inputiso1n_1", "tt", "build/lib/tt/lpflow_inputiso1n_1.lib", std::nullopt}};
+    std::string summary = run_summary(context, {"build/reports/stack.md", "build/cells/a/tt/nldm.json", "build/reports/devices.md",
+                                                "build/cells/b/tt/nldm.json", "build/signoff/spec.toml", "build/inventory.json",
+                                                "build/lib/ss/lpflow_isobufsrc_1.lib"});
+
+    EXPECT_TRUE(starts_with(summary, "== summary of scopes/ci.toml\nlibraries written:\n"
+                                     "  build/lib/ss/lpflow_isobufsrc_1.lib (corner not signed off)\n"
+                                     "  build/lib/tt/lpflow_inputiso1n_1.lib\n"))
+        << summary;
+    // A reason of eight words is whole and one of nine is cut
+    EXPECT_TRUE(mentions(summary, "  lpflow_isobufsrc_1 at tt in build/withheld/tt/lpflow_isobufsrc_1.lib, row "
+                                  "etch_sigma:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/present (one two three four five six seven eight)\n"))
+        << summary;
+    EXPECT_TRUE(mentions(summary, "/tt/present (one two three four five six seven eight ...)\n")) << summary;
+    EXPECT_TRUE(mentions(summary, "reports written:\n  build/reports/devices.md\n  build/reports/stack.md\n  build/signoff/spec.toml\n"))
+        << summary;
+    EXPECT_TRUE(mentions(summary, "other files written:\n  build/cells: 2 files\n  build/inventory.json\n")) << summary;
+    EXPECT_TRUE(mentions(summary, "not signed off: corner ss has no [[corner]]")) << summary;
+    EXPECT_FALSE(mentions(summary, "corner tt has no")) << summary;
+}
+
+TEST(RunSummary, NothingWritten) {
+    Context context;
+    context.scope.file = "scopes/ci.toml";
+    context.scope.corners = {"tt"};
+    context.signed_off_corners = {"tt"};
+    EXPECT_EQ(run_summary(context, {}), "== summary of scopes/ci.toml\nlibraries written: none\ncells withheld by signoff/pending: none\n"
+                                        "reports written: none\nother files written: none\n");
 }
 
 TEST(RegressionPoint, NamedPointsOnAGridOfUnequalSides) {

@@ -1,0 +1,2 @@
+# corner as a string rather than [[corner]] tables
+corner = "tt"

@@ -1,0 +1,4 @@
+# Sign-off configuration with an unterminated string
+[[corner]]
+name = "tt
+lib = ["build/lib/tt/*.lib"]

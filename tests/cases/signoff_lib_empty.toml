@@ -1,0 +1,4 @@
+# lib as an empty list
+[[corner]]
+name = "tt"
+lib = []

@@ -1,0 +1,2 @@
+# Sign-off configuration without any [[corner]]
+include = ["signoff/etch_sigma.limits.toml"]

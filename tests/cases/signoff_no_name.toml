@@ -1,0 +1,3 @@
+# A [[corner]] without its name
+[[corner]]
+lib = ["build/lib/tt/*.lib"]

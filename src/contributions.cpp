@@ -130,87 +130,174 @@ std::vector<Parameter> cell_parameters(const Context& context, const std::string
 
 }  // namespace
 
+namespace {
+
+std::string ps(double ns) { return format_g(ns * 1e3, 3); }
+
+// Regression point of an edge at grid indices i, j, or null
+const json* regression_at(const json& points, size_t i, size_t j) {
+    for (const auto& point : points)
+        if (point.at("slew_index").get<size_t>() == i && point.at("load_index").get<size_t>() == j) return &point;
+    return nullptr;
+}
+
+// Linear slope per sigma and ratio of one parameter at a regression point
+const json* parameter_at(const json* point, const std::string& name) {
+    if (!point) return nullptr;
+    for (const auto& parameter : point->at("delay").at("parameters"))
+        if (parameter.at("name") == name) return &parameter;
+    return nullptr;
+}
+
+}  // namespace
+
 void write_contribution_report(const Context& context) {
     std::string commit = source_commit();
-    std::ostringstream out;
+    std::ostringstream out, summary, sections;
     out << "# Contributions\n\nMade by `etch-sigma regression --scope " << context.scope.file.string() << "` on commit " << commit
-        << ". For each arc, every transistor's Vth and Idsat and every loaded net's capacitance was stepped alone by plus and minus "
-           "1 and 2 sigma, and the standardised regression of the thesis \"Relationship between manufacturing variation and error "
-           "rate in a time-domain minimum-distance search associative memory\", section 3.1.2, was fitted to the delay. The "
-           "contribution ratio is a parameter's share of the sum of absolute standardised coefficients; the Vth share is the "
-           "transistor's share of the arc's delay variance under the kit profile (sigma.json). Both are shown at the middle grid "
-           "point. The slope gate ran at the scope's regression points (";
+        << ", from the sigma.json and regression.json of the same run. Each arc's delay sigma is the written ocv_sigma_cell "
+           "table, and a transistor's share is its share of that sigma's variance under the " << context.profile.name
+        << " profile, summed over the fingers of each drawn device. Devices are ranked by their share at the middle grid point "
+           "and also shown at the greatest-slew, greatest-load corner. The role of each device comes from the netlist graph.\n\n"
+           "The ratio column is the contribution ratio of the thesis \"Relationship between manufacturing variation and error "
+           "rate in a time-domain minimum-distance search associative memory\", section 3.1.2: each transistor's Vth was stepped "
+           "alone by plus and minus 1 and 2 sigma, a straight line through the nominal was fitted over those four levels, and the "
+           "ratio is its slope's share of the sum of absolute slopes of the judged Vth parameters. It ranks like the share but "
+           "weighs slopes, not variances. Width and load steps are reported apart as sensitivities outside the local sigma, "
+           "because the kit's mismatch of these models is a delvto term alone (a width step sized by sigma(Idsat) is the same "
+           "random variable as the Vth step) and the load sigma is a global process spread, " << context.profile.load_sigma_source
+        << ".\n\nThe slope gate ran at the scope's regression points (";
     for (size_t p = 0; p < context.scope.regression_points.size(); ++p) out << (p ? ", " : "") << context.scope.regression_points[p];
-    out << "). A parameter whose change at 2 sigma is under 60 times its noise floor is not judged and has no ratio; the floor "
-           "is measured once for each parameter, cell and corner (noise_point in regression.json). The load sigma comes from "
-        << context.profile.load_sigma_source << ".\n";
+    out << "): a judged parameter's slope at 0.5 and 1.5 sigma must lie within 5% of the fit with its curvature column. A "
+           "parameter whose change at 2 sigma is under 60 times its noise floor is not judged and takes no ratio; the floor is "
+           "measured once for each parameter, cell and corner (noise_point in regression.json).\n\n";
+    summary << "## Top device of every arc\n\n"
+            << "| Cell | Corner | Arc | Edge | Delay sigma at middle (ps) | Top device | Role | Share | Delay sigma at greatest corner (ps) | Top device | Role | Share |\n"
+            << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
     for (const auto& cell : context.scope.cells)
         for (const auto& corner : context.scope.corners) {
             json regression = read_json(context.corner_dir(cell, corner) / "regression.json");
             json sigma = read_json(context.corner_dir(cell, corner) / "sigma.json");
+            size_t n = sigma.at("slew_ns").size(), m = sigma.at("load_pf").size();
+            std::vector<std::pair<size_t, size_t>> points = {{middle(n), middle(m)}, {n - 1, m - 1}};
+            std::map<std::string, json> drawn;
+            for (const auto& device : sigma.at("drawn_devices")) drawn[device.at("name").get<std::string>()] = device;
+            std::map<std::string, std::string> about;
+            for (const auto& parameter : regression.at("parameters"))
+                about[parameter.at("name").get<std::string>()] = parameter.at("about").get<std::string>();
+
             for (const auto& [index, arc] : regression.at("arcs").items()) {
-                for (const auto& [edge, points] : arc.at("edges").items()) {
-                    // Vth shares at the middle point, from the sigma stage
-                    std::map<std::string, double> shares;
-                    for (const auto& sigma_arc : sigma.at("arcs"))
-                        if (sigma_arc.at("from") == arc.at("from") && sigma_arc.at("to") == arc.at("to"))
-                            for (const auto& share : sigma_arc.at("edges").at(edge).at("delay_shares_at_middle"))
-                                shares[share.at("device").get<std::string>()] = share.at("share").get<double>();
-                    const json* middle_point = nullptr;
+                const json* sigma_arc = nullptr;
+                for (const auto& candidate : sigma.at("arcs"))
+                    if (candidate.at("from") == arc.at("from") && candidate.at("to") == arc.at("to")) sigma_arc = &candidate;
+                if (!sigma_arc) throw Error(cell + " " + corner + ": sigma.json has no arc " + arc.at("from").get<std::string>());
+                for (const auto& [edge, regression_points] : arc.at("edges").items()) {
+                    const json& shares = sigma_arc->at("edges").at(edge).at("delay_shares");
+                    const auto sigma_table = sigma_arc->at("edges").at(edge).at("delay_sigma_ns").get<std::vector<std::vector<double>>>();
+                    std::string title = cell + " " + corner + ", " + arc.at("from").get<std::string>() + " to " + arc.at("to").get<std::string>() + " " + edge;
+
+                    // Shares at both points, ranked at the middle
+                    std::vector<std::string> names;
+                    std::vector<std::vector<double>> at(points.size());
+                    for (const auto& [name, table] : shares.items()) {
+                        names.push_back(name);
+                        for (size_t p = 0; p < points.size(); ++p) at[p].push_back(table.at(points[p].first).at(points[p].second).get<double>());
+                    }
+                    auto order = rank_shares(at[0]);
+                    std::vector<const json*> regression_point = {regression_at(regression_points, points[0].first, points[0].second),
+                                                                 regression_at(regression_points, points[1].first, points[1].second)};
+
+                    summary << "| " << cell << " | " << corner << " | " << arc.at("from").get<std::string>() << " to "
+                            << arc.at("to").get<std::string>() << " | " << edge;
+                    for (size_t p = 0; p < points.size(); ++p) {
+                        size_t top = rank_shares(at[p]).front();
+                        summary << " | " << ps(sigma_table[points[p].first][points[p].second]) << " | " << names[top] << " | "
+                                << drawn.at(names[top]).at("role").get<std::string>() << " | " << format_g(at[p][top], 3);
+                    }
+                    summary << " |\n";
+
+                    sections << "\n## " << title << "\n\nDelay sigma " << ps(sigma_table[points[0].first][points[0].second])
+                             << " ps at the middle point (slew " << format_g(sigma.at("slew_ns").at(points[0].first).get<double>(), 4) << " ns, load "
+                             << format_g(sigma.at("load_pf").at(points[0].second).get<double>(), 4) << " pF) and "
+                             << ps(sigma_table[points[1].first][points[1].second]) << " ps at the greatest corner (slew "
+                             << format_g(sigma.at("slew_ns").at(points[1].first).get<double>(), 4) << " ns, load "
+                             << format_g(sigma.at("load_pf").at(points[1].second).get<double>(), 4) << " pF).\n\n";
+                    sections << "| Rank | Device | Model | W (um) | L (um) | Fingers | Gate | Role | Share at middle | Share at greatest corner | Ratio at middle | Ratio at greatest corner |\n"
+                             << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+                    for (size_t r = 0; r < order.size(); ++r) {
+                        const std::string& name = names[order[r]];
+                        const json& device = drawn.at(name);
+                        std::string model = device.at("model").get<std::string>();
+                        sections << "| " << r + 1 << " | " << name;
+                        auto instances = device.at("instances").get<std::vector<std::string>>();
+                        if (instances.size() > 1) {
+                            sections << " (";
+                            for (size_t f = 0; f < instances.size(); ++f) sections << (f ? ", " : "") << instances[f];
+                            sections << ")";
+                        }
+                        sections << " | " << model.substr(model.find("__") == std::string::npos ? 0 : model.find("__") + 2) << " | "
+                                 << format_g(device.at("w_um").get<double>(), 4) << " | " << format_g(device.at("l_um").get<double>(), 4) << " | "
+                                 << device.at("fingers").get<size_t>() << " | " << device.at("gate").get<std::string>() << " | "
+                                 << device.at("role").get<std::string>() << " | " << format_g(at[0][order[r]], 3) << " | "
+                                 << format_g(at[1][order[r]], 3);
+                        for (const json* point : regression_point) {
+                            const json* parameter = parameter_at(point, "vth:" + name);
+                            sections << " | ";
+                            if (!point) sections << "not run";
+                            else if (!parameter) sections << "held off";
+                            else if (!parameter->at("judged").get<bool>()) sections << "not judged";
+                            else sections << format_g(parameter->at("ratio").get<double>(), 3);
+                        }
+                        sections << " |\n";
+                    }
+
+                    // Width and load, outside the local sigma
+                    sections << "\nOutside the local sigma, the delay's change per sigma of each width and load step (a straight "
+                                "line over the four levels):\n\n| Parameter | Step | Middle (ps per sigma) | Greatest corner (ps per sigma) |\n|---|---|---|---|\n";
+                    for (const auto& [name, text] : about) {
+                        if (starts_with(name, "vth:")) continue;
+                        sections << "| " << name << " | " << text;
+                        for (const json* point : regression_point) {
+                            const json* parameter = parameter_at(point, name);
+                            sections << " | " << (parameter ? ps(parameter->at("linear_ns").get<double>()) : std::string("not run"));
+                        }
+                        sections << " |\n";
+                    }
+
+                    // Slope gate
                     double worst = 0;
                     std::string worst_name;
-                    for (const auto& point : points) {
-                        if (point.at("point") == "middle") middle_point = &point;
+                    std::vector<std::string> quiet;
+                    for (const auto& point : regression_points)
                         for (const auto& measure : {"delay", "transition"})
-                            for (const auto& parameter : point.at(measure).at("parameters"))
+                            for (const auto& parameter : point.at(measure).at("parameters")) {
                                 for (const auto& check : parameter.at("unseen"))
                                     if (check.at("error").get<double>() >= worst) {
                                         worst = check.at("error").get<double>();
-                                        worst_name = parameter.at("name").get<std::string>() + " " + measure;
+                                        worst_name = parameter.at("name").get<std::string>() + " " + measure + " at " + point.at("point").get<std::string>();
                                     }
+                                if (std::string(measure) == "delay" && !parameter.at("judged").get<bool>() && point.at("point") == "middle")
+                                    quiet.push_back(parameter.at("name").get<std::string>() + " (" + ps(parameter.at("change_ns").get<double>()) + " ps)");
+                            }
+                    sections << "\nSlope gate: the worst unseen-level slope error over " << regression_points.size() << " points and both measures is "
+                             << format_g(worst * 100, 3) << "% (" << (worst_name.empty() ? "no judged parameter" : worst_name) << "). ";
+                    sections << "Not judged at the middle point, with the change at 2 sigma: ";
+                    for (size_t q = 0; q < quiet.size(); ++q) sections << (q ? ", " : "") << quiet[q];
+                    sections << (quiet.empty() ? "none" : "") << ".";
+                    const json* middle_regression = regression_point[0];
+                    if (middle_regression && !middle_regression->at("held_off").empty()) {
+                        sections << " Held off by the arc, so its Vth is stepped only where the sensitivity stage checks it (held_off in "
+                                    "sensitivity.json): ";
+                        const json& held = middle_regression->at("held_off");
+                        for (size_t h = 0; h < held.size(); ++h) sections << (h ? ", " : "") << held[h].get<std::string>();
+                        sections << ".";
                     }
-                    out << "\n## " << cell << " " << corner << ", " << arc.at("from").get<std::string>() << " to "
-                        << arc.at("to").get<std::string>() << " " << edge << "\n\n";
-                    if (!middle_point) throw Error(cell + " " + corner + ": regression.json has no middle point");
-                    out << "Worst unseen-level slope error over the points (" << points.size() << ") and both measures: " << format_g(worst * 100, 3)
-                        << "% (" << (worst_name.empty() ? "no judged parameter" : worst_name) << ").\n\n";
-                    out << "| Parameter | Delay ratio | Vth share of variance | Change at 2 sigma (ps) | Judged |\n|---|---|---|---|---|\n";
-
-                    // Transistor with the largest Vth share first, then the loads
-                    std::vector<json> rows(middle_point->at("delay").at("parameters").begin(), middle_point->at("delay").at("parameters").end());
-                    auto device_of = [](const json& row) {
-                        std::string name = row.at("name").get<std::string>();
-                        return name.substr(name.find(':') + 1);
-                    };
-                    auto rank = [&](const json& row) {
-                        std::string name = row.at("name").get<std::string>();
-                        if (starts_with(name, "load:")) return -1.0;
-                        auto found = shares.find(device_of(row));
-                        return found == shares.end() ? 0.0 : found->second;
-                    };
-                    std::stable_sort(rows.begin(), rows.end(), [&](const json& a, const json& b) { return rank(a) > rank(b); });
-                    std::vector<std::string> quiet;
-                    for (const auto& row : rows) {
-                        std::string name = row.at("name").get<std::string>();
-                        bool judged = row.at("judged").get<bool>();
-                        std::string share = starts_with(name, "vth:") && shares.count(device_of(row)) ? format_g(shares.at(device_of(row)), 3) : "";
-                        out << "| " << name << " | " << (judged ? format_g(row.at("ratio").get<double>(), 3) : "") << " | " << share << " | "
-                            << format_g(row.at("change_ns").get<double>() * 1e3, 3) << " | " << (judged ? "yes" : "no") << " |\n";
-                        if (!judged) quiet.push_back(name + " (" + format_g(row.at("change_ns").get<double>() * 1e3, 3) + " ps)");
-                    }
-                    out << "\nNo influence on the delay at the middle point: ";
-                    for (size_t q = 0; q < quiet.size(); ++q) out << (q ? ", " : "") << quiet[q];
-                    out << (quiet.empty() ? "none" : "") << ".\n";
-                    const json& held = middle_point->at("held_off");
-                    if (!held.empty()) {
-                        out << "\nHeld off by the arc, so their Vth is not stepped here (the sensitivity stage checks it, held_off in "
-                               "sensitivity.json): ";
-                        for (size_t h = 0; h < held.size(); ++h) out << (h ? ", " : "") << held[h].get<std::string>();
-                        out << ".\n";
-                    }
+                    sections << "\n";
                 }
             }
         }
+    out << summary.str() << sections.str();
     write_atomic(context.build / "reports" / "contributions.md", out.str());
     std::cerr << "regression: wrote " << (context.build / "reports" / "contributions.md").string() << "\n";
 }
@@ -476,6 +563,7 @@ void stage_regression(Context& context) {
                     ParameterRuns& run = runs.at(row_of.at(p));
                     run.name = parameter.name;
                     run.one_sided = parameter.one_sided;
+                    run.local = parameter.kind == "vth";
                     for (double k : levels_of(parameter, fit_levels)) run.fit.push_back({k, value(prefix + level_code(k))});
                     for (double k : levels_of(parameter, unseen_levels)) run.unseen.push_back({k, value(prefix + level_code(k))});
                     auto noise_value = [&](const std::string& tag) { return noise_values.at(letter + "_" + tag); };
@@ -505,7 +593,8 @@ void stage_regression(Context& context) {
                 // A downward-only parameter was fitted against -k, so its slope turns back here
                 double direction = parameters[slot.kept[size_t(&result - &fit.parameters[0])]].direction;
                 list.push_back({{"name", result.name}, {"one_sided", result.one_sided}, {"coefficient_ns", direction * result.coefficient * 1e9},
-                                {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
+                                {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9},
+                                {"linear_ns", direction * result.linear * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
                                 {"floor_ns", result.floor * 1e9}, {"judged", result.judged}, {"unseen", checks}});
             }
             point[measure] = {{"nominal_ns", nominal * 1e9}, {"nominal_step_limits_ns", std::abs(nominal - nominal_b) * 1e9},

@@ -167,13 +167,23 @@ RegressionFit fit_regression(double nominal, const std::vector<ParameterRuns>& p
         else result.change = std::abs(high - value_at(runs.fit, -2, runs.name, "fit")) / 2;
         result.floor = std::max(noise_floor(runs, nominal, digits), point_noise);
         result.judged = result.change >= floor_ratio * result.floor;
-        if (result.judged) total += std::abs(result.coefficient);
+
+        // Straight line through the nominal over the fit levels, as the contribution ratio takes it
+        double moment = 0, spread = 0;
+        for (const auto& level : runs.fit) {
+            moment += level.k * (level.value - nominal);
+            spread += level.k * level.k;
+        }
+        result.linear = moment / spread;
+        if (result.judged && runs.local) total += std::abs(result.linear);
         fit.parameters.push_back(result);
     }
 
-    // Share the judged coefficients
-    for (auto& result : fit.parameters)
-        if (result.judged && total > 0) result.ratio = std::abs(result.coefficient) / total;
+    // Share the judged local slopes
+    for (size_t p = 0; p < parameters.size(); ++p) {
+        auto& result = fit.parameters[p];
+        if (result.judged && parameters[p].local && total > 0) result.ratio = std::abs(result.linear) / total;
+    }
 
     // Check slopes at the unseen levels
     for (size_t p = 0; p < parameters.size(); ++p) {

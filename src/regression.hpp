@@ -18,6 +18,7 @@ struct Level {
 struct ParameterRuns {
     std::string name;        // vth:X3, idsat:X3, load:a_74_47
     bool one_sided = false;  // stepped upward only: a device at its model bin's minimum width
+    bool local = true;       // a local random variable, which enters the contribution ratio
     std::vector<Level> fit;     // symmetric -2, -1, +1, +2; one-sided +1, +2
     std::vector<Level> unseen;  // symmetric -1.5, -0.5, +0.5, +1.5; one-sided +0.5, +1.5
     // Runs at +0.01 and -0.01 sigma (one-sided: +0.01 and the nominal) under the deck's step limit (a) and a finer
@@ -41,10 +42,11 @@ struct UnseenCheck {
 struct ParameterResult {
     std::string name;
     bool one_sided = false;
-    double coefficient = 0;  // value per sigma
+    double coefficient = 0;  // value per sigma, the tangent at nominal from the fit with its curvature column
+    double linear = 0;       // value per sigma from a straight line through the nominal over the fit levels
     double curvature = 0;    // value per sigma squared, one-sided only
     double cubic = 0;        // value per sigma cubed, symmetric only
-    double ratio = 0;        // contribution ratio, 0 when not judged
+    double ratio = 0;        // contribution ratio from the linear slopes; 0 when not judged or not local
     double change = 0;       // change at 2 sigma
     double floor = 0;        // noise floor
     bool judged = false;     // change >= floor_ratio * floor

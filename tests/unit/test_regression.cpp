@@ -95,17 +95,20 @@ TEST(FitRegression, RecoversKnownCoefficients) {
     EXPECT_DOUBLE_EQ(named(fit, "vth:X3").floor, 1e-7);
     EXPECT_TRUE(named(fit, "vth:X3").judged);
 
-    // Ratios over 3 + 1 + 0.5 + 2 = 6.5
+    // Ratios from the linear slopes: the one-sided line through 100 gives (1 * 2.4 + 2 * 5.6) / (1 + 4) = 2.72, so
+    // the sum is 3 + 1 + 0.5 + 2.72 = 7.22
+    EXPECT_NEAR(named(fit, "idsat:X4").linear, 2.72, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X3").linear, 3, 1e-9);
     double sum = 0;
     for (const auto& result : fit.parameters) {
         EXPECT_TRUE(result.judged) << result.name;
         EXPECT_EQ(result.unseen.size(), 2u) << result.name;
         sum += result.ratio;
     }
-    EXPECT_NEAR(named(fit, "vth:X3").ratio, 3 / 6.5, 1e-9);
-    EXPECT_NEAR(named(fit, "vth:X5").ratio, 1 / 6.5, 1e-9);
-    EXPECT_NEAR(named(fit, "load:a_74_47").ratio, 0.5 / 6.5, 1e-9);
-    EXPECT_NEAR(named(fit, "idsat:X4").ratio, 2 / 6.5, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X3").ratio, 3 / 7.22, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X5").ratio, 1 / 7.22, 1e-9);
+    EXPECT_NEAR(named(fit, "load:a_74_47").ratio, 0.5 / 7.22, 1e-9);
+    EXPECT_NEAR(named(fit, "idsat:X4").ratio, 2.72 / 7.22, 1e-9);
     EXPECT_NEAR(sum, 1, 1e-12);
 
     // One-sided at 0.5: (101.1 - 100) / 0.5 = 2.2 against 2 + 0.4 * 0.5 = 2.2
@@ -370,6 +373,46 @@ TEST(FitRegression, CubicTermFollowsTheCurvature) {
     ASSERT_EQ(fit.parameters[0].unseen.size(), 2u);
     EXPECT_NEAR(fit.parameters[0].unseen[0].predicted, -7.6 - 0.25 * 0.25, 1e-9);
     EXPECT_TRUE(fit.passes);
+}
+
+}  // namespace
+}  // namespace etch
+
+namespace etch {
+namespace {
+
+// Symmetric runs about 100 on a cubic response, noise-free
+ParameterRuns cubic_runs(const std::string& name, double slope, double cubic, bool local) {
+    ParameterRuns runs;
+    runs.name = name;
+    runs.local = local;
+    auto response = [&](double k) { return 100 + slope * k + cubic * k * k * k; };
+    for (double k : {-2.0, -1.0, 1.0, 2.0}) runs.fit.push_back({k, response(k)});
+    for (double k : {-1.5, -0.5, 0.5, 1.5}) runs.unseen.push_back({k, response(k)});
+    runs.noise_plus_a = runs.noise_plus_b = response(0.01);
+    runs.noise_minus_a = runs.noise_minus_b = response(-0.01);
+    runs.noise_nominal = 100;
+    return runs;
+}
+
+// The contribution ratio takes a straight line over the fit levels, as the thesis fits it
+TEST(FitRegression, LinearRatioMatchesAHandFit) {
+    // By hand, sum(k * change) / sum(k^2) over k = -2, -1, 1, 2 with sum(k^2) = 10 and sum(k^4) = 34:
+    // 100 + 2 k + 0.5 k^3 gives (20 + 17) / 10 = 3.7, and 100 - k + 0.1 k^3 gives (-10 + 3.4) / 10 = -0.66.
+    // The load is no local variable, so it takes no ratio and leaves the others' sum at 4.36.
+    RegressionFit fit = fit_regression(100, {cubic_runs("vth:X1", 2, 0.5, true), cubic_runs("vth:X2", -1, 0.1, true),
+                                             cubic_runs("load:X", 5, 0, false)});
+    EXPECT_NEAR(named(fit, "vth:X1").linear, 3.7, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X2").linear, -0.66, 1e-9);
+    EXPECT_NEAR(named(fit, "load:X").linear, 5, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X1").ratio, 3.7 / 4.36, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X2").ratio, 0.66 / 4.36, 1e-9);
+    EXPECT_EQ(named(fit, "load:X").ratio, 0);
+    EXPECT_TRUE(named(fit, "load:X").judged);
+
+    // The tangent stays with the slope gate
+    EXPECT_NEAR(named(fit, "vth:X1").coefficient, 2, 1e-9);
+    EXPECT_NEAR(named(fit, "vth:X2").coefficient, -1, 1e-9);
 }
 
 }  // namespace

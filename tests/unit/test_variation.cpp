@@ -1,4 +1,5 @@
 // Variation model tests
+#include "helpers.hpp"
 #include "sensitivity.hpp"
 
 #include <cmath>
@@ -102,7 +103,13 @@ TEST(SigmaStage, MissingOrGarbledSensitivityFails) {
     context.scope.cells = {"nokit_cell"};
     context.scope.corners = {"tt"};
     context.profile.name = "kit_mismatch";
-    EXPECT_THROW(stage_sigma(context), Error);
+    context.kit = case_kit();
+    write_atomic(context.build / "netlists" / "nokit_cell.spice",
+                 ".subckt nokit_cell A VGND VNB VPB VPWR Y\n"
+                 "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                 ".ends nokit_cell\n");
+    EXPECT_TRUE(mentions(failure([&] { stage_sigma(context); }), "sensitivity.json"));
 
     write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", "{\"cell\": \"nokit_cell\", \"classes\": [");
     EXPECT_THROW(stage_sigma(context), Error);
@@ -115,6 +122,55 @@ TEST(SigmaStage, MissingOrGarbledSensitivityFails) {
         EXPECT_NE(std::string(error.what()).find("garbled"), std::string::npos) << error.what();
     }
     fs::remove_all(context.build);
+}
+
+}  // namespace
+}  // namespace etch
+
+namespace etch {
+namespace {
+
+// Fingers of one drawn device summed, wherever they stand in the instance order
+TEST(DrawnShares, FingersSummedAcrossAClassBoundary) {
+    // X0 and X1 are fingers of one device, X2 another device, X3 a further finger of the first
+    Netlist netlist;
+    netlist.devices = {nfet("X0", "Y", "A", "VGND", 0.65), nfet("X1", "VGND", "A", "Y", 0.65), nfet("X2", "Y", "B", "VGND", 0.65),
+                       nfet("X3", "Y", "A", "VGND", 0.65)};
+    auto classes = device_classes(netlist);
+    ASSERT_EQ(classes.size(), 2u);
+    EXPECT_EQ(classes[0].devices, (std::vector<std::string>{"X0", "X1", "X3"}));
+
+    std::vector<size_t> drawn_of = {0, 0, 1, 0};
+    Eigen::VectorXd instance_shares(4);
+    instance_shares << 0.1, 0.2, 0.3, 0.4;
+    auto shares = drawn_shares(instance_shares, drawn_of, 2);
+    EXPECT_NEAR(shares[0], 0.7, 1e-12);
+    EXPECT_NEAR(shares[1], 0.3, 1e-12);
+
+    // Three fingers of one slope each take a third of their device's variance
+    Eigen::VectorXd s(4);
+    s << 2, 2, 1, 2;
+    auto by_device = drawn_shares(contributions(s, Eigen::MatrixXd::Identity(4, 4)), drawn_of, 2);
+    EXPECT_NEAR(by_device[0], 12.0 / 13, 1e-12);
+    EXPECT_NEAR(by_device[1], 1.0 / 13, 1e-12);
+}
+
+TEST(DrawnShares, GarbledInputsFail) {
+    Eigen::VectorXd two(2);
+    two << 0.5, 0.5;
+    EXPECT_THROW(drawn_shares(two, {0, 0, 1}, 2), Error);
+    EXPECT_THROW(drawn_shares(two, {0, 2}, 2), Error);
+    two[1] = std::nan("");
+    EXPECT_THROW(drawn_shares(two, {0, 1}, 2), Error);
+}
+
+// Unequal shares in both orders
+TEST(RankShares, GreatestFirstEitherWay) {
+    EXPECT_EQ(rank_shares({0.2, 0.7, 0.1}), (std::vector<size_t>{1, 0, 2}));
+    EXPECT_EQ(rank_shares({0.7, 0.2, 0.1}), (std::vector<size_t>{0, 1, 2}));
+    EXPECT_EQ(rank_shares({0.1, 0.2, 0.7}), (std::vector<size_t>{2, 1, 0}));
+    EXPECT_EQ(rank_shares({0.5, 0.5}), (std::vector<size_t>{0, 1}));
+    EXPECT_THROW(rank_shares({0.5, std::nan("")}), Error);
 }
 
 }  // namespace

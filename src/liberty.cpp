@@ -31,7 +31,7 @@ bool withheld(const fs::path& pending, const std::string& full_cell, const std::
 }
 
 std::optional<PendingRow> withholding_row(const fs::path& pending, const std::string& full_cell, const std::string& corner) {
-    if (!fs::exists(pending)) return std::nullopt;
+    if (!fs::is_regular_file(pending)) throw Error(pending.string() + " not found: the liberty stage reads which cells it withholds from it");
     std::istringstream in(read_text(pending));
     std::string line;
     while (std::getline(in, line)) {

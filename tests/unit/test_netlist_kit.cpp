@@ -209,6 +209,11 @@ TEST(Withheld, PendingRows) {
     EXPECT_FALSE(withheld(pending, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "tt"));
 }
 
+// A missing list must not read as nothing withheld
+TEST(Withheld, MissingPendingFileFails) {
+    EXPECT_TRUE(mentions(failure([] { withheld(case_path("liberty_no_such_pending"), iso_cell, "tt"); }), "liberty_no_such_pending not found"));
+}
+
 TEST(Withheld, RowKeyAndReason) {
     auto row = withholding_row(case_path("liberty_pending"), iso_cell, "tt");
     ASSERT_TRUE(row);

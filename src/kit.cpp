@@ -1,5 +1,6 @@
 // Process kit: corners, model files, Liberty header and LEF
 #include "kit.hpp"
+#include "toml_file.hpp"
 
 #include <cstdlib>
 #include <regex>

@@ -1,5 +1,6 @@
 // Scope, cell configuration and the shared run context
 #include "scope.hpp"
+#include "toml_file.hpp"
 
 #include <algorithm>
 #include <set>

@@ -46,18 +46,6 @@ json read_json(const fs::path& path) {
 
 void write_json(const fs::path& path, const json& value) { write_atomic(path, value.dump(1) + "\n"); }
 
-toml::table read_toml(const fs::path& path) {
-    if (!fs::exists(path)) throw Error(path.string() + " does not exist");
-    if (!fs::is_regular_file(path)) throw Error(path.string() + " is not a file");
-    try {
-        return toml::parse_file(path.string());
-    } catch (const toml::parse_error& failure) {
-        const auto& begin = failure.source().begin;
-        throw Error(path.string() + ":" + std::to_string(begin.line) + ":" + std::to_string(begin.column) + ": " +
-                    std::string(failure.description()));
-    }
-}
-
 std::string sha256_hex(const std::string& bytes) {
     unsigned char digest[EVP_MAX_MD_SIZE];
     unsigned int length = 0;

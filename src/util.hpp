@@ -8,7 +8,6 @@
 #include <vector>
 
 #include <nlohmann/json.hpp>
-#include <toml++/toml.hpp>
 
 namespace etch {
 
@@ -23,9 +22,6 @@ std::string read_text(const fs::path& path);
 void write_atomic(const fs::path& path, const std::string& text);
 json read_json(const fs::path& path);
 void write_json(const fs::path& path, const json& value);
-
-// TOML file, or an error that names it (FILE:LINE:COLUMN for a parse error)
-toml::table read_toml(const fs::path& path);
 
 std::string sha256_hex(const std::string& bytes);
 std::string lower(std::string text);

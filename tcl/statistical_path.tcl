@@ -59,8 +59,10 @@ read_verilog $recipe_folder/iso_path.v
 link_design iso_path
 
 # Drive the path
-# SLEEP is tied low in the netlist. Held low by set_case_analysis on an input port instead, the
-# SLEEP to X arc still sets the slew at X, which then no longer matches the A to X tables.
+# Port A drives iso/A with no cell between them, so the input transition is the slew of the timed arc
+# and no table of the kit is used. SLEEP is tied low in the netlist. Held low by set_case_analysis on
+# an input port instead, the SLEEP to X arc still sets the slew at X, which then no longer matches the
+# A to X tables.
 set_input_transition $input_slew [get_ports A]
 set_load $output_load [get_ports X]
 puts "statistical_path: order $liberty_order, input slew $input_slew ns, output load $output_load pF"

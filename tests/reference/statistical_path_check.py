@@ -102,6 +102,10 @@ def read_path(lines, where):
         match = CELL_ROW.match(row.description)
         if match and match.group(2) == INSTANCE and match.group(4) == CELL:
             places.setdefault(match.group(3), []).append(number)
+    others = [row.description for row in rows
+              if (match := CELL_ROW.match(row.description)) and (match.group(2), match.group(4)) != (INSTANCE, CELL)]
+    if others:
+        raise InputError(f"{where}: the path times other cells: {'; '.join(others)}")
     if [len(places.get(pin, [])) for pin in (RELATED_PIN, OUTPUT_PIN)] != [1, 1]:
         raise InputError(f"{where}: no single {INSTANCE}/{RELATED_PIN} and {INSTANCE}/{OUTPUT_PIN} row of {CELL}")
     source, target = places[RELATED_PIN][0], places[OUTPUT_PIN][0]
@@ -255,15 +259,12 @@ Path Type: min
         Cap        Slew       Delay   Variation        Time   Description
 --------------------------------------------------------------------------------------------------
                            0.000000                0.000000 v input external delay
-   0.002015    0.100000    0.000000                0.000000 v A (in)
-               0.100000    0.000000                0.000000 v drive/A (sky130_fd_sc_hd__buf_1)
-                                       0.000000               sigma
-   0.001602    0.021774    0.104982                0.104982 v drive/X (sky130_fd_sc_hd__buf_1)
-               0.021774    0.000000                0.104982 v iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-                                       0.004884               sigma
-   0.010000    0.057755    0.142242                0.247224 v iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-               0.063881    0.000000                0.247224 v X (out)
-                                                   0.247224   data arrival time
+   0.001602    0.100000    0.000000                0.000000 v A (in)
+               0.100000    0.000000                0.000000 v iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+                                       0.005135               sigma
+   0.010000    0.057806    0.176322                0.176322 v iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+               0.063924    0.000000                0.176322 v X (out)
+                                                   0.176322   data arrival time
 --------------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
@@ -276,21 +277,18 @@ Path Type: max
         Cap        Slew       Delay   Variation        Time   Description
 --------------------------------------------------------------------------------------------------
                            0.000000                0.000000 ^ input external delay
-   0.002191    0.100000    0.000000                0.000000 ^ A (in)
-               0.100000    0.000000                0.000000 ^ drive/A (sky130_fd_sc_hd__buf_1)
-                                       0.000000               sigma
-   0.001602    0.033050    0.085832                0.085832 ^ drive/X (sky130_fd_sc_hd__buf_1)
-               0.033050    0.000000                0.085832 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-                                       0.004789               sigma
-   0.010000    0.263967    0.252266                0.338097 ^ iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-               0.251836    0.000000                0.338097 ^ X (out)
-                                                   0.338097   data arrival time
+   0.001602    0.100000    0.000000                0.000000 ^ A (in)
+               0.100000    0.000000                0.000000 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+                                       0.007134               sigma
+   0.010000    0.263970    0.279111                0.279111 ^ iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+               0.251847    0.000000                0.279111 ^ X (out)
+                                                   0.279111   data arrival time
 --------------------------------------------------------------------------------------------------
 (Path is unconstrained)
 
 """
 
-# The written tables of the arc around the canned point, slew 0.02 to 0.04 ns and load 0.0055 to 0.011 pF
+# The written tables of the arc around the canned point, slew 0.08 to 0.16 ns and load 0.0055 to 0.011 pF
 CANNED_LIBERTY = """\
 library ("canned") {
     time_unit : "1ns";
@@ -298,7 +296,7 @@ library ("canned") {
     lu_table_template ("etch_2x2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("0.02, 0.04");
+        index_1("0.08, 0.16");
         index_2("0.0055, 0.011");
     }
     cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
@@ -307,7 +305,7 @@ library ("canned") {
             timing () {
                 related_pin : "SLEEP";
                 cell_rise ("etch_2x2") {
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
                   values("1, 1", "1, 1");
                 }
@@ -316,56 +314,56 @@ library ("canned") {
                 related_pin : "A";
                 /* canned comment */
                 cell_rise ("etch_2x2") {
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.1640797, 0.2488028", \\
-                    "0.1708772, 0.2557215");
+                  values("0.1836515, 0.2686083", \\
+                    "0.2019042, 0.2867898");
                 }
                 ocv_sigma_cell_rise ("etch_2x2") {
                   sigma_type : "early_and_late";
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.0035473007, 0.0047724637", \\
-                    "0.0040218058, 0.0051153876");
+                  values("0.0054841307, 0.0063287518", \\
+                    "0.0095885766, 0.010101896");
                 }
                 cell_fall ("etch_2x2") {
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.1379499, 0.1602153", \\
-                    "0.1461295, 0.1683969");
+                  values("0.164129, 0.186399", \\
+                    "0.2015889, 0.2239165");
                 }
                 ocv_sigma_cell_fall ("etch_2x2") {
                   sigma_type : "early_and_late";
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.0043949711, 0.0049869211", \\
-                    "0.0044479046, 0.0050360982");
+                  values("0.0045851566, 0.0051616134", \\
+                    "0.0049190542, 0.0054691994");
                 }
                 rise_transition ("etch_2x2") {
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.158229, 0.2726129", \\
-                    "0.158236, 0.2726483");
+                  values("0.1582448, 0.2726542", \\
+                    "0.1583303, 0.2726075");
                 }
                 ocv_sigma_rise_transition ("etch_2x2") {
                   sigma_type : "early_and_late";
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.0024721279, 0.0043896521", \\
-                    "0.0024718037, 0.0043947959");
+                  values("0.0024756009, 0.0043902645", \\
+                    "0.0024596333, 0.0043878044");
                 }
                 fall_transition ("etch_2x2") {
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.04614529, 0.06782229", \\
-                    "0.04615365, 0.06782328");
+                  values("0.04618224, 0.06784125", \\
+                    "0.04631137, 0.06791568");
                 }
                 ocv_sigma_fall_transition ("etch_2x2") {
                   sigma_type : "early_and_late";
-                  index_1("0.02, 0.04");
+                  index_1("0.08, 0.16");
                   index_2("0.0055, 0.011");
-                  values("0.0012814709, 0.0022110664", \\
-                    "0.0012803416, 0.002211367");
+                  values("0.0012795522, 0.0022104963", \\
+                    "0.0012683169, 0.0022039366");
                 }
             }
         }
@@ -373,8 +371,16 @@ library ("canned") {
 }
 """
 
-MAX_SIGMA_LINE = "                                       0.004789               sigma"
-MIN_SIGMA_LINE = "                                       0.004884               sigma"
+MAX_SIGMA_LINE = "                                       0.007134               sigma"
+MIN_SIGMA_LINE = "                                       0.005135               sigma"
+MAX_INPUT_ROW = "               0.100000    0.000000                0.000000 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)"
+
+# Made-up buffer stage ahead of the isolation buffer
+BUFFER_ROWS = """\
+               0.100000    0.000000                0.000000 ^ drive/A (sky130_fd_sc_hd__buf_1)
+                                       0.000000               sigma
+   0.001602    0.050000    0.080000                0.080000 ^ drive/X (sky130_fd_sc_hd__buf_1)
+               0.050000    0.000000                0.080000 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)"""
 
 
 # Tally that prints only its misses
@@ -424,57 +430,57 @@ def self_test():
 
     # Judge the canned run
     tables = read_arc(CANNED_LIBERTY, CELL, RELATED_PIN, OUTPUT_PIN, "canned liberty")
-    sigma_rise = interpolate(tables["ocv_sigma_cell_rise"], 0.033050, 0.01, "canned")
-    sigma_fall = interpolate(tables["ocv_sigma_cell_fall"], 0.021774, 0.01, "canned")
-    delay_rise = interpolate(tables["cell_rise"], 0.033050, 0.01, "canned") + 3 * sigma_rise
-    delay_fall = interpolate(tables["cell_fall"], 0.021774, 0.01, "canned") + 3 * sigma_fall
+    sigma_rise = interpolate(tables["ocv_sigma_cell_rise"], 0.100000, 0.01, "canned")
+    sigma_fall = interpolate(tables["ocv_sigma_cell_fall"], 0.100000, 0.01, "canned")
+    delay_rise = interpolate(tables["cell_rise"], 0.100000, 0.01, "canned") + 3 * sigma_rise
+    delay_fall = interpolate(tables["cell_fall"], 0.100000, 0.01, "canned") + 3 * sigma_fall
     print(f"  canned point: rise sigma {sigma_rise:.7f} ns, fall sigma {sigma_fall:.7f} ns by hand")
     test.check("canned run passes", judged(CANNED))
     test.check("canned run with the kit read last fails", not judged(CANNED, kit_last=True))
     for factor, expected in ((1.0045, True), (1.0055, False), (0.9955, True), (0.9945, False)):
-        changed = CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.004789", f"{sigma_rise * factor:.6f}"))
+        changed = CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.007134", f"{sigma_rise * factor:.6f}"))
         test.check(f"max sigma times {factor} {'passes' if expected else 'fails'}", judged(changed) == expected)
     for factor, expected in ((1.0045, True), (1.0055, False), (0.9955, True), (0.9945, False)):
-        changed = CANNED.replace("0.252266    ", f"{delay_rise * factor:.6f}    ")
+        changed = CANNED.replace("0.279111    ", f"{delay_rise * factor:.6f}    ")
         test.check(f"max delay times {factor} {'passes' if expected else 'fails'}", judged(changed) == expected)
-    test.check("min delay with the sigma added fails", not judged(CANNED.replace("0.142242    ", f"{delay_fall:.6f}    ")))
-    slew_rise = (interpolate(tables["rise_transition"], 0.033050, 0.01, "canned")
-                 + 3 * interpolate(tables["ocv_sigma_rise_transition"], 0.033050, 0.01, "canned"))
+    test.check("min delay with the sigma added fails", not judged(CANNED.replace("0.176322    ", f"{delay_fall:.6f}    ")))
+    slew_rise = (interpolate(tables["rise_transition"], 0.100000, 0.01, "canned")
+                 + 3 * interpolate(tables["ocv_sigma_rise_transition"], 0.100000, 0.01, "canned"))
     for factor, expected in ((1.0045, True), (1.0055, False), (0.9955, True), (0.9945, False)):
-        changed = CANNED.replace("    0.263967    ", f"    {slew_rise * factor:.6f}    ")
+        changed = CANNED.replace("    0.263970    ", f"    {slew_rise * factor:.6f}    ")
         test.check(f"max output slew times {factor} {'passes' if expected else 'fails'}", judged(changed) == expected)
-    test.check("min output slew from the SLEEP arc fails", not judged(CANNED.replace("    0.057755    ", "    0.046980    ")))
+    test.check("min output slew from the SLEEP arc fails", not judged(CANNED.replace("    0.057806    ", "    0.046980    ")))
     test.check("non-zero exit fails", not judged(CANNED, code=1))
     test.check("Warning line fails", not judged(CANNED + "Warning: canned warning\n"))
     test.check("Error line fails", not judged(CANNED + "Error: canned error\n"))
-    test.check("zero sigma fails", not judged(CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.004789", "0.000000"))))
+    test.check("zero sigma fails", not judged(CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.007134", "0.000000"))))
     test.check("missing sigma line fails", not judged(CANNED.replace(MAX_SIGMA_LINE + "\n", "")))
     test.check("scalar mode fails", not judged(CANNED.replace("pocv mode normal", "pocv mode scalar")))
 
     # Tell the edges apart, each with the other's sigma
-    swapped = (CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.004789", "0.004884"))
-               .replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.004884", "0.004789")))
+    swapped = (CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.007134", "0.005135"))
+               .replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.005135", "0.007134")))
     test.check("rise and fall sigma exchanged fails", not judged(swapped))
     exchanged = CANNED_LIBERTY.replace("ocv_sigma_cell_rise", "ocv_sigma_cell_swap").replace(
         "ocv_sigma_cell_fall", "ocv_sigma_cell_rise").replace("ocv_sigma_cell_swap", "ocv_sigma_cell_fall")
     test.check("rise and fall tables exchanged fails", not judged(CANNED, exchanged))
 
     # Judge the kit read last
-    zero = (CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.004789", "0.000000"))
-            .replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.004884", "0.000000")))
+    zero = (CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.007134", "0.000000"))
+            .replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.005135", "0.000000")))
     test.check("kit last with zero sigma passes", judged(zero, kit_last=True))
     test.check("kit last with the sigma lines missing passes",
                judged(CANNED.replace(MAX_SIGMA_LINE + "\n", "").replace(MIN_SIGMA_LINE + "\n", ""), kit_last=True))
-    one_left = CANNED.replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.004884", "0.000000"))
+    one_left = CANNED.replace(MIN_SIGMA_LINE, MIN_SIGMA_LINE.replace("0.005135", "0.000000"))
     test.check("kit last with one sigma left fails", not judged(one_left, kit_last=True))
-    smallest = zero.replace(MAX_SIGMA_LINE.replace("0.004789", "0.000000"), MAX_SIGMA_LINE.replace("0.004789", "0.000001"))
+    smallest = zero.replace(MAX_SIGMA_LINE.replace("0.007134", "0.000000"), MAX_SIGMA_LINE.replace("0.007134", "0.000001"))
     test.check("kit last with a sigma of 0.000001 ns fails", not judged(smallest, kit_last=True))
     test.check("kit last with a non-zero exit fails", not judged(zero, code=1, kit_last=True))
 
     # Refuse garbled or missing output
     refusals = [
-        ("garbled sigma", CANNED.replace("0.004789", "0.00x789")),
-        ("number off its column", CANNED.replace("   0.010000    0.263967", "  0.010000     0.263967")),
+        ("garbled sigma", CANNED.replace("0.007134", "0.00x789")),
+        ("number off its column", CANNED.replace("   0.010000    0.263970", "  0.010000     0.263970")),
         ("no Variation column", CANNED.replace("Variation", "Varied")),
         ("no pocv mode line", CANNED.replace("statistical_path: pocv mode normal, quantile 3.0\n", "")),
         ("no units", CANNED.replace(" time 1ns\n", "")),
@@ -482,6 +488,7 @@ def self_test():
         ("only one path", CANNED[:CANNED.index("Startpoint: A (input port)\nEndpoint: X (output port)\n"
                                                "Path Group: unconstrained\nPath Type: max")]),
         ("path through another cell", CANNED.replace("lpflow_isobufsrc_1)", "buf_1)")),
+        ("buffer ahead of the isolation buffer", CANNED.replace(MAX_INPUT_ROW, BUFFER_ROWS)),
         ("no path at all", CANNED[:CANNED.index("Startpoint")]),
         ("empty output", ""),
         ("unclosed path table", CANNED[:CANNED.rindex("-" * 20)].rstrip("-\n")),
@@ -491,8 +498,8 @@ def self_test():
     arc_part = 'related_pin : "A"'
     before_arc, after_arc = CANNED_LIBERTY.split(arc_part)
     liberty_refusals = [
-        ("short values row", CANNED_LIBERTY.replace('"0.0035473007, 0.0047724637"', '"0.0035473007"')),
-        ("garbled value", CANNED_LIBERTY.replace("0.0040218058", "0.004O218058")),
+        ("short values row", CANNED_LIBERTY.replace('"0.0054841307, 0.0063287518"', '"0.0054841307"')),
+        ("garbled value", CANNED_LIBERTY.replace("0.0095885766", "0.0O95885766")),
         ("missing sigma table", CANNED_LIBERTY.replace("ocv_sigma_cell_fall", "ocv_sigma_fall_transition")),
         ("no arc from A", CANNED_LIBERTY.replace('related_pin : "A"', 'related_pin : "B"')),
         ("exchanged template variables", CANNED_LIBERTY.replace(
@@ -500,8 +507,8 @@ def self_test():
             '"total_output_net_capacitance"', '"input_net_transition"').replace(
             '"slew"', '"total_output_net_capacitance"')),
         ("separate early sigma", CANNED_LIBERTY.replace('sigma_type : "early_and_late"', 'sigma_type : "early"', 1)),
-        ("falling index", arc_part.join((before_arc, after_arc.replace('index_1("0.02, 0.04")',
-                                                                       'index_1("0.04, 0.02")', 1)))),
+        ("falling index", arc_part.join((before_arc, after_arc.replace('index_1("0.08, 0.16")',
+                                                                       'index_1("0.16, 0.08")', 1)))),
         ("time in ps", CANNED_LIBERTY.replace('time_unit : "1ns"', 'time_unit : "1ps"')),
         ("unbalanced braces", CANNED_LIBERTY.rstrip().rstrip("}")),
         ("empty file", ""),

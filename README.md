@@ -46,42 +46,33 @@ The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` s
 
 ## Statistical timing in OpenSTA
 
-tcl/statistical_path.tcl times a small design in OpenSTA with the sigma that etch-sigma writes. The design (tcl/iso_path.v) drives input A through the kit's sky130_fd_sc_hd__buf_1 into pin A of sky130_fd_sc_hd__lpflow_isobufsrc_1, whose X is the output, and ties SLEEP to 0 in the netlist, so only the A to X arc of the isolation buffer is timed. The recipe switches OpenSTA to its normal POCV mode with a quantile of 3, reads the kit's Liberty and then every written library, and reports the latest and the earliest path with `report_checks -fields {slew cap variation input_pin}`. Run it from the project's root after the liberty stage:
+tcl/statistical_path.tcl shows you how to time a design in OpenSTA with the sigma that etch-sigma writes. In the design (tcl/iso_path.v), input port A drives pin A of sky130_fd_sc_hd__lpflow_isobufsrc_1 directly and X is the output. Only the isolation buffer's A to X arc is timed, and no kit cell. The recipe sets the normal POCV mode with a quantile of 3, reads the kit's Liberty and then every written library, and reports the latest and earliest path. Run it from the project's root after the liberty stage:
 
     sta -no_init -exit tcl/statistical_path.tcl
-
-You can change its inputs with environment variables:
 
 | Variable | Default |
 |---|---|
 | ETCH_KIT_LIBERTY | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib |
 | ETCH_WRITTEN_LIBERTY | build/lib/tt/*.lib (a glob pattern) |
-| ETCH_LIBERTY_ORDER | written_last (kit_last reads the kit's library after the written ones) |
+| ETCH_LIBERTY_ORDER | written_last, or kit_last |
 | ETCH_INPUT_SLEW | 0.1 (ns at A) |
 | ETCH_OUTPUT_LOAD | 0.01 (pF at X) |
 
-The order of the libraries matters. When a cell is read twice, OpenSTA times it with the library read last. With the kit's library last, the kit's tables time the isolation buffer, and because they hold no `ocv_sigma` tables every sigma reads 0 without a warning. Note that `get_lib_cells -of_objects [get_cells iso]` names the kit's library in either order, so it cannot tell you which tables were used. Set `sta_pocv_mode` before the first timing update.
+The order of the libraries matters, because a cell read twice is timed with the library read last. If you read the kit's library last, its tables time the isolation buffer and every sigma reads 0 without a warning. SLEEP is tied to 0 in the netlist, because with `set_case_analysis` on a SLEEP port the SLEEP to X arc still sets the slew at X.
 
-SLEEP is tied in the netlist rather than held by `set_case_analysis` on an input port. In a scratch run with the case analysis, the SLEEP to X arc still set the slew at X. The min path showed 0.054030 ns there, which is that arc's fall transition at the SLEEP port's slew of 0, against 0.063881 ns from the A to X table.
-
-In the report, the line marked sigma above a cell's output row holds the delay sigma of that arc. On the max path the Delay and Time columns hold the mean plus 3 sigma, and on the min path the mean minus 3 sigma. The Slew of the cell's output row is shifted by 3 transition sigmas in the same way, while the port row below it shows the mean. On commit 2663eb6, with the written library that build/lib/tt held from an earlier run (it was not rebuilt), the command above printed this max path:
+On commit 931f30d, with the written library that build/lib/tt held from an earlier run, `sta -no_init -exit tcl/statistical_path.tcl` printed these rows of the max path:
 
             Cap        Slew       Delay   Variation        Time   Description
     --------------------------------------------------------------------------------------------------
-       0.002191    0.100000    0.000000                0.000000 ^ A (in)
-                   0.100000    0.000000                0.000000 ^ drive/A (sky130_fd_sc_hd__buf_1)
-                                           0.000000               sigma
-       0.001602    0.033050    0.085832                0.085832 ^ drive/X (sky130_fd_sc_hd__buf_1)
-                   0.033050    0.000000                0.085832 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-                                           0.004789               sigma
-       0.010000    0.263967    0.252266                0.338097 ^ iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
-                   0.251836    0.000000                0.338097 ^ X (out)
+                   0.100000    0.000000                0.000000 ^ iso/A (sky130_fd_sc_hd__lpflow_isobufsrc_1)
+                                           0.007134               sigma
+       0.010000    0.263970    0.279111                0.279111 ^ iso/X (sky130_fd_sc_hd__lpflow_isobufsrc_1)
 
-The sigma of 0.004789 ns is the written `ocv_sigma_cell_rise` at the slew at iso/A (0.033050 ns) and the load at X (0.010 pF), and 0.252266 ns is the written `cell_rise` there (0.237899 ns) plus 3 times that sigma. The min path showed a fall sigma of 0.004884 ns. The buffer's rows come from the kit's own tables and are not figures of this project. With `ETCH_LIBERTY_ORDER=kit_last` the same command printed a sigma of 0.000000 on both paths. A scratch run with two isolation buffers in series showed that the Time column and the slack add the mean plus 3 sigma of each arc, and do not combine the sigmas as a root sum of squares.
+The sigma line is the written `ocv_sigma_cell_rise` at 0.1 ns and 0.01 pF. The Delay and the Slew of iso/X are the written mean plus 3 sigma on the max path and minus 3 sigma on the min path. The Time column adds the mean plus 3 sigma of each arc and does not combine sigmas as a root sum of squares. In a scratch run of two isolation buffers in series, the arrival time was 0.405009 ns, the sum of both stage delays, where a root sum of squares gives 0.394243 ns.
 
-Switching the mode after a timing update, with a cell defined in two libraries, has been reported to crash OpenSTA 3.1 on this machine. It was tried once with OpenSTA 3.1.0 on commit 4a9904e, in a scratch folder with a 120 s limit and a copy of the design whose SLEEP input was held at 0 by `set_case_analysis`. Both libraries were read in the recipe's order, the path was reported in the scalar mode, and then `sta_pocv_mode` was set to normal and the path reported again. OpenSTA did not crash. It exited with 0 in under 1 s, and the second report showed a sigma of 0.00479 ns and a delay of 0.25227 ns, as a run that sets the mode first does. One run does not rule the crash out, so the recipe still sets the mode first.
+The recipe sets `sta_pocv_mode` before the first timing update. Switching it after a timing update, with a cell defined in two libraries, has been reported to crash OpenSTA 3.1 on this machine. One try on commit 4a9904e did not crash, but one run does not rule the crash out.
 
-tests/reference/statistical_path_check.py runs the recipe twice with `sta -no_init -no_splash -threads 1 -exit`. With the written library read last, sta must exit with 0 and print no Error or Warning line. On both paths the sigma must be above 0 and within 0.5% (or 1e-6 ns, whichever is larger) of the written `ocv_sigma_cell` table interpolated by hand at the path's slew and load, and the delay and the output slew must lie within the same bound of the written mean plus or minus 3 sigma. With the kit's library read last, the sigma must be 0 or missing on both paths, which shows that the check can tell the two orders apart. A missing sta, an empty build/lib/tt, a missing table or a report line it cannot read fails the check, and `--self-test` checks its readers and bounds on canned text. On commit 2663eb6 the check passed 13 of 13 items in 2.1 s to 2.5 s over three runs, and its self-test passed 62 of 62.
+tests/reference/statistical_path_check.py runs the recipe with each order. Every path must time the isolation buffer and no other cell. With the written library last, sta must exit with 0 and no Error or Warning line, and the sigma (above 0), delay and output slew must lie within 0.5% or 1e-6 ns of the written tables interpolated by hand. With the kit's library last, the sigma must be 0 or missing. On commit 931f30d the check passed 13 of 13 items, and `--self-test` passed 63 of 63.
 
 ## Tests and CI
 

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The architecture was worked through with concrete failing cases in a design review (DR1 to DR12; DR13 to DR15 belong to cells and stages not built yet) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
+The architecture was worked through with concrete failing cases in a design review (DR1 to DR15) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
 
-The figures in the failing cases of DR1 to DR12 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
+The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
 
 .. list-table::
    :header-rows: 1
@@ -74,6 +74,21 @@ The figures in the failing cases of DR1 to DR12 and SR1 to SR4 are those the rev
      - high
      - Each fault build runs on a scope file committed beside it (tests/faults/sleep_length_sigma.toml, tests/faults/sleep_length_arcs.toml): the faulted cell at the faulted corner, and for the sigma fault only the arc and output edge of the row it must fail (``related_pins``, ``output_edges``) and no sweep tables (``device_corners = []``), through the stages that row reads. The mean-table fault runs the tables and liberty stages.
      - The faults check of the CI run, which must still catch ``sleep_length_arcs`` on the arcs check and ``sleep_length_sigma`` on its sigma row. ``plan:budget:faults`` while the step is over 240 s.
+   * - DR13
+     - The Liberty writer makes every supply of kind "power" a primary_power pg_pin and takes related_power_pin from the last one in port order. lpflow_clkinvkapwr_4 (ports A KAPWR VGND VNB VPB VPWR Y) would name VPWR for A and Y, a rail that none of its devices touches, and write KAPWR as primary power. The decks hold both rails at one voltage, so no simulation would show it.
+     - high
+     - Not built yet. The reason on the cell's pending row states the rule.
+     - ``plan:cells:lpflow_clkinvkapwr_4``
+   * - DR14
+     - The contribution report named devices X0 to X7 with no definition, gave shares at the middle point only, mixed the thesis's ratio with the variance share (0.618 and 1.0 for one device of lpflow_isobufsrc_1 SLEEP to X fall), counted an Idsat step of a delvto-only model as a second random variable, treated the global field-oxide spread of the loads as local, took the ratio from the tangent of the cubic fit, and would show an eighth of an eight-finger device's share per finger.
+     - medium
+     - The sigma stage sums each finger's share into its drawn device at every grid point and writes the device's model, W, L, finger count, gate net and role (``drawn_shares``, ``rank_shares`` in src/variation.cpp, ``device_roles`` in src/roles.cpp). reports/contributions.md ranks drawn devices by their share of the written sigma's variance at the middle point and the greatest corner. The thesis's ratio comes from a straight line over the fit levels and covers the Vth parameters alone (``ParameterResult::linear`` and ``ParameterRuns::local`` in src/regression.cpp); the cubic column serves the slope gate only. Width and load steps are reported apart as sensitivities with their source. ``etch-sigma explain`` gives mean, sigma and ranked shares at any point of an arc's grid (src/explain.cpp).
+     - ``DrawnShares.*``, ``RankShares.*``, ``SigmaStage.*`` (tests/unit/test_variation.cpp), ``FitRegression.LinearRatioMatchesAHandFit`` (tests/unit/test_regression.cpp), ``Roles.*`` (tests/unit/test_roles.cpp), ``Explain.*`` (tests/unit/test_explain.cpp), tests/reference/explain_check.py in the own checks of the CI run
+   * - DR15
+     - special_nfet_01v8 varies vth0, voff and toxe per instance. A delvto step equal to its constant-current Vth spread (32.8 mV, mostly voff) moves Idsat by 4.40% where the kit's own draw moves it by 3.15%, so the latch's sigma would come out about 9% high on SLEEP_B to Q rise, inside the Monte Carlo bound, and its devices would rank too high.
+     - high
+     - Not built yet. The reason on the latch's pending row states the rule.
+     - ``plan:cells:lpflow_inputisolatch_1``
    * - SR1
      - Nothing read the sigma tables back from the written Liberty files, so a writer that exchanged rise and fall sigma, the slew and load axes, or the units would still pass.
      - high
@@ -128,6 +143,15 @@ DR11
 
 DR12
    In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines. On commit 5e58acb the same check took 244 s, because the nine mismatch decks took 72 s instead of 45 s (6 s to 10 s a deck against about 5 s), and on d883be0 and b93c2ed 228 s and 220 s, so the 240 s budget is not met reliably and ``plan:budget:faults`` stays.
+
+DR13
+   The reason on ``plan:cells:lpflow_clkinvkapwr_4`` holds the rule. Each pg_pin's pg_type and each signal pin's related power and ground pins must be read from the kit's Liberty cell header and the netlist, KAPWR must be written as backup_power and be the related power pin of A and Y, a check must fail when a pin's related rail is not the one its devices connect to, and both port orders must be tested.
+
+DR14
+   The fix was run on the CI scope (``etch-sigma run --scope scopes/ci.toml``); reports/contributions.md names the commit of the run that made it. The Idsat steps are still simulated, because the slope gate judges their linearity, but they take no ratio. A device held off by an arc has a zero share and is listed as held off in the ratio columns. Shares between grid points are not stored; ``explain`` interpolates each device's variance and normalises the sum.
+
+DR15
+   The reason on ``plan:cells:lpflow_inputisolatch_1`` holds the rule. Each random variable that the kit draws for a model must be stepped alone by its own sigma as its own entry of s (delvto alone for nfet_01v8 and pfet_01v8_hvt), and a device class must be accepted only when its steps reproduce both sigma(Vth) and sigma(Idsat) of the 2,000-instance run within 5%, the devices stage failing otherwise and naming the model.
 
 SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.

@@ -26,13 +26,15 @@ The stages run in this order, and `run` runs all of them. Each stage reads what 
 | arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
 | tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance |
 | sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point; a transistor that the arc holds off is stepped only at one point, where its slope must stay under 1% of the others' |
-| sigma | build/cells/CELL/CORNER/sigma.json: arc sigma and each transistor's share of the variance |
+| sigma | build/cells/CELL/CORNER/sigma.json: arc sigma at every grid point, and each drawn device's share of the variance there (its fingers summed) with its model, W, L, finger count, gate net and role |
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
-| regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the standardised regression and its contribution ratios; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
+| regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
 | stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, correction factors fitted over a sweep of the series device's width, and the fitted model's error at two held-out widths |
 
 A scope file (scopes/*.toml) names the cells, corners and variation profile, and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+
+A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written.
 
 You can read any device table at a point of your choice. Lookup is multilinear over the table's axes, and a point outside a table is an error that names the axis:
 

@@ -91,7 +91,15 @@ The share of device i in the arc's variance is
 share_i = s_i (R s)_i / sigma^2
 ```
 
-The shares sum to s^T R s / sigma^2 = 1. For R = I, (R s)_i = s_i and the share is s_i^2 / sigma^2, which cannot be negative. Under correlation a share can be negative when a device's slope opposes the correlated sum of the others. The sigma stage writes every device's share at the middle grid point to sigma.json, and the device with the largest delay share is named in a comment on each arc of the Liberty file.
+The shares sum to s^T R s / sigma^2 = 1. For R = I, (R s)_i = s_i and the share is s_i^2 / sigma^2, which cannot be negative. Under correlation a share can be negative when a device's slope opposes the correlated sum of the others.
+
+A drawn device with several fingers is extracted as one instance a finger, and each finger draws its own mismatch, so each finger is its own entry of s with the slope of its class. The share of the drawn device is the sum of its fingers' shares, wherever they stand in the netlist, and the report ranks drawn devices, never single fingers. With four fingers of slope s each, the device's variance is 4 s^2, not s^2 and not 16 s^2. The sigma stage writes each drawn device's delay and transition share at every grid point to sigma.json (`delay_shares`, `transition_shares`), with the device's instances, model, W, L, finger count, gate net and role (`drawn_devices`). The device with the largest delay share at the middle point is named in a comment on each arc of the Liberty file.
+
+The role is derived from the netlist graph (src/roles.cpp). Devices are grouped into channel-connected stages with the supply rails cut, a stage is named by what it drives (the output stage, an input inverter, a NAND or NOR from the series and parallel structure of its networks), and a device is named by its gate signal, its network (pull-up or pull-down), whether it sits in a series stack, and its stage, for example "SLEEP pull-down of the output NOR (X)".
+
+### Sigma and shares between grid points
+
+`etch-sigma explain CELL PIN OUTPUT EDGE --slew S --load C` prints an arc's mean, sigma and ranked shares at any point inside the grid, in the units of the kit's Liberty header for the corner (`--corner`, tt by default). Mean and sigma are bilinear in the grid cell around the point, as a timer reads the written tables. The share of a device is its variance, share times sigma^2 at each of the four surrounding grid points and bilinear between them, over the sum of all devices' variances there. The shares therefore sum to 1 and equal the stored shares at a grid point, while their sum of variances differs slightly from the square of the bilinear sigma between grid points. A point outside the grid is an error that names the axis. tests/reference/explain_check.py compares every printed figure with the written Liberty and sigma.json at the middle point of each arc and edge of lpflow_isobufsrc_1 at tt, and with a hand interpolation of both files at a point off the grid in the last interval of both axes.
 
 ### The form with the inverse of R
 
@@ -137,14 +145,18 @@ rho is the correlation of the two path delays. With R = I and no shared device, 
 
 The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma are run but never fitted. A width must stay inside the model card that ngspice binds the drawn device to. On the shared edge of two cards ngspice binds a size written as a number (the extracted netlist's w=1) to the card whose range begins there, and a size written as an expression (the parameterised netlist's w={w_x0}) to the card defined last, which for the kit's cards is the one ending there. pfet_01v8_hvt at W = 1 um is thus phighvt_model.32 (1 to 3 um) as drawn and phighvt_model.40 (0.55 to 1 um) as a parameter, as the ngspice test of tests/unit/test_bins.cpp shows on made-up cards. The parameterised netlist therefore sets the width parameter of such a device 2 nm inside its drawn card (1.002 um), and the steps stay in that card. A device at an end of its card is stepped one way only (nfet_01v8 and pfet_01v8_hvt at 0.42 um and pfet_01v8_hvt at 1 um, all upward).
 
-Every parameter is normalised by its sigma, and one least-squares problem (Eigen) is solved over all runs, through the nominal run. Each parameter has a linear column, whose solution is its standardised partial regression coefficient in the sense of section 3.1.2 of the thesis, and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The contribution ratio of a parameter is the absolute value of its coefficient over the sum of absolute coefficients of the judged parameters. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
+Every parameter is normalised by its sigma. For the slope gate, one least-squares problem (Eigen) is solved over all runs, through the nominal run, with a linear column for each parameter and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The linear solution of that fit is the tangent at the nominal. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
+
+The contribution ratio follows section 3.1.2 of the thesis, which fits a straight line to each normalised variable and takes the ratio of the standardised partial regression coefficients. Each parameter's coefficient is the least-squares line through the nominal over its fit levels, sum(k (d(k) - d0)) / sum(k^2), so for a response d0 + b k + c k^3 at plus and minus 1 and 2 sigma it is b + 3.4 c rather than the tangent b. On the CI run of this commit, vth:X7 of lpflow_inputiso1n_1, A to X fall at the greatest corner, has a tangent of -6.66 ps and a line of -7.42 ps per sigma. The ratio of a Vth parameter is the absolute value of its line's slope over the sum for the judged Vth parameters of the arc and point.
+
+Only the Vth parameters enter the ratio, because only they are local random variables under the kit profile. The kit draws the mismatch of nfet_01v8 and pfet_01v8_hvt as one delvto term an instance, and a delvto step reproduces the spread of Idsat of the 2,000-instance run (7.8% against 7.74% for nfet_01v8 at 0.42 um, from the review of the method as built, DR14), so a width step sized by sigma(Idsat) is the same random variable again and would count each device twice. The load sigma is the kit's global spread of field-oxide capacitance, one draw for the whole die, not a local variation. The report therefore lists width and load steps apart, as the delay's change per sigma of their source (the device's sigma(Idsat) and the profile's load_sigma_source), outside the written sigma. The ratio weighs slopes and the share weighs their squares, so the two rank the devices alike but differ in size (a device with 0.55 of the variance at the middle point of lpflow_isobufsrc_1 A to X fall has a ratio of 0.505).
 
 The noise floor of a parameter is measured once for each parameter, cell and corner, in one noise deck: the parameter at plus and minus 0.01 sigma (a parameter stepped one way: plus 0.01 sigma and the nominal), each under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). The noise deck runs at the greatest-slew, greatest-load point of the arc and edge whose window there is longest, where the integration error of a whole value is greatest. There the parameter's integration error is the greater change between the two step limits, at plus 0.01 sigma and at minus 0.01 sigma, taken as a share of the noise deck's nominal measure. At each regression point the floor is the largest of the measure's printed resolution (ngspice prints a measure with seven significant digits), that share times the point's nominal measure, and the change of the point's own nominal run between the two limits, which each regression deck runs. The change between the two levels, 0.02 sigma times the slope, is left out: it belongs to the parameter and the arc, not to the integration, and it would let one arc's slope silence a parameter on another. An absolute floor from the longest window, not scaled, judged 171 parameter, point and measure triples of the CI scope where the per-deck floors had judged 240 at the same two points; the scaled floor judges 246 (13 of the 240 fall below it and 19 others rise above it), from the regression decks of the CI scope as built on commit 85dcc9b, whose cached runs were fitted with each floor, against the per-deck floors of commit 06b644c.
 A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.
 
 A deck holds at most 200 runs. Each regression deck holds the point's nominal run under both step limits and the fit and unseen runs of as many whole parameters as fit, in the order of the parameter list, so a cell with many devices (the latch) takes several decks for one point, and each deck's runs are taken against its own nominal.
 
-The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. reports/contributions.md shows, at the middle point of each arc, every parameter's delay ratio beside each transistor's share of the arc's delay variance under the kit profile, with the transistor of the largest share first.
+The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. reports/contributions.md opens with the top-ranked device of every arc and edge at the middle point and the greatest-slew, greatest-load corner. For each arc it then ranks the drawn devices by their share of the written delay sigma's variance at the middle point, with the share at both points, the ratio at each regression point, and the width and load sensitivities, followed by the slope gate's worst error and the parameters not judged. scripts/plot_shares.py draws the same shares as bar charts (reports/plots).
 
 ## Stack model
 

@@ -2,10 +2,13 @@
 #include "pool.hpp"
 
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
 #include <csignal>
 #include <cstdio>
+#include <cstring>
+#include <ctime>
 #include <fcntl.h>
 #include <iostream>
 #include <regex>
@@ -159,6 +162,95 @@ Pool::Pool(PoolOptions options) : options_(std::move(options)) {
 
 namespace {
 
+volatile std::sig_atomic_t caught_signal = 0;
+
+void note_interrupt(int number) { caught_signal = number; }
+void note_child(int) {}
+
+// Grace after SIGTERM before SIGKILL: 250 polls of 20 ms
+constexpr int stop_polls = 250;
+constexpr long poll_nanoseconds = 20000000;
+
+std::string signal_name(int number) {
+    if (number == SIGINT) return "SIGINT";
+    if (number == SIGTERM) return "SIGTERM";
+    return "signal " + std::to_string(number);
+}
+
+std::string count(size_t number, const std::string& noun) {
+    return std::to_string(number) + " " + noun + (number == 1 ? "" : "s");
+}
+
+// SIGINT, SIGTERM and SIGCHLD for the length of one run. All three stay blocked except at a checkpoint or while the
+// pool sleeps in sigsuspend, so no job starts once an interrupt is pending and no child's exit is missed before a
+// sleep.
+class SignalScope {
+  public:
+    SignalScope() {
+        sigemptyset(&interrupts_);
+        sigaddset(&interrupts_, SIGINT);
+        sigaddset(&interrupts_, SIGTERM);
+        sigset_t blocked = interrupts_;
+        sigaddset(&blocked, SIGCHLD);
+        if (sigprocmask(SIG_BLOCK, &blocked, &previous_mask_) != 0) throw Error("cannot block SIGINT, SIGTERM and SIGCHLD");
+
+        struct sigaction action {};
+        sigemptyset(&action.sa_mask);
+        action.sa_handler = note_interrupt;
+        sigaction(SIGINT, &action, &previous_actions_[0]);
+        sigaction(SIGTERM, &action, &previous_actions_[1]);
+        action.sa_handler = note_child;
+        action.sa_flags = SA_NOCLDSTOP;
+        sigaction(SIGCHLD, &action, &previous_actions_[2]);
+
+        waiting_ = previous_mask_;
+        sigdelset(&waiting_, SIGINT);
+        sigdelset(&waiting_, SIGTERM);
+        sigdelset(&waiting_, SIGCHLD);
+    }
+
+    // After an interrupt, unblock first so that a second signal only sets the flag again. Otherwise restore the
+    // actions first, so that an interrupt which came after the last checkpoint takes its usual action.
+    ~SignalScope() {
+        if (caught_signal) {
+            sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
+            restore_actions();
+        } else {
+            restore_actions();
+            sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
+        }
+    }
+
+    SignalScope(const SignalScope&) = delete;
+    SignalScope& operator=(const SignalScope&) = delete;
+
+    // Let a pending SIGINT or SIGTERM reach its handler
+    void checkpoint() const {
+        sigprocmask(SIG_UNBLOCK, &interrupts_, nullptr);
+        sigprocmask(SIG_BLOCK, &interrupts_, nullptr);
+    }
+
+    void sleep() const { sigsuspend(&waiting_); }
+
+    // Give a forked child the dispositions and mask the process had before the run
+    void restore_in_child() const {
+        restore_actions();
+        sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
+    }
+
+  private:
+    void restore_actions() const {
+        sigaction(SIGINT, &previous_actions_[0], nullptr);
+        sigaction(SIGTERM, &previous_actions_[1], nullptr);
+        sigaction(SIGCHLD, &previous_actions_[2], nullptr);
+    }
+
+    sigset_t interrupts_;
+    sigset_t previous_mask_;
+    sigset_t waiting_;
+    struct sigaction previous_actions_[3];
+};
+
 struct Running {
     size_t job;
     int worker;
@@ -170,10 +262,13 @@ fs::path entry_path(const fs::path& cache_dir, const std::string& key) {
     return cache_dir / key.substr(0, 2) / (key + ".json");
 }
 
-pid_t start(const fs::path& folder, const std::string& command) {
+pid_t start(const fs::path& folder, const std::string& command, const SignalScope& signals) {
     pid_t pid = fork();
-    if (pid < 0) throw Error("fork failed");
+    if (pid < 0) throw Error(std::string("fork failed: ") + std::strerror(errno));
     if (pid == 0) {
+        // Lead a process group of its own, so that ending the job reaches every process its command starts
+        setpgid(0, 0);
+        signals.restore_in_child();
         if (chdir(folder.c_str()) != 0) _exit(127);
         int out = open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (out < 0) _exit(127);
@@ -185,7 +280,51 @@ pid_t start(const fs::path& folder, const std::string& command) {
         execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
+
+    // Set the group from this side as well, so that a signal sent before the child runs still finds it
+    setpgid(pid, pid);
     return pid;
+}
+
+// Reap one child across EINTR: 1 once it has ended, 0 while it runs, -1 on another error (in errno)
+int reap(pid_t pid, int& status, int flags) {
+    for (;;) {
+        pid_t done = waitpid(pid, &status, flags);
+        if (done == pid) return 1;
+        if (done == 0) return 0;
+        if (errno != EINTR) return -1;
+    }
+}
+
+// End the process groups of running jobs and reap their leaders. A group can outlive its leader when the command's
+// own children ignore SIGTERM, so SIGKILL goes to every group that still has a member after the grace polls.
+void end_groups(std::map<pid_t, Running>& running) {
+    std::set<pid_t> groups;
+    for (const auto& item : running) {
+        groups.insert(item.first);
+        kill(-item.first, SIGTERM);
+    }
+
+    // Poll for empty groups
+    for (int poll = 0; poll < stop_polls && !groups.empty(); ++poll) {
+        for (auto it = running.begin(); it != running.end();) {
+            int status = 0;
+            it = reap(it->first, status, WNOHANG) != 0 ? running.erase(it) : std::next(it);
+        }
+        for (auto it = groups.begin(); it != groups.end();)
+            it = (kill(-*it, 0) != 0 && errno == ESRCH) ? groups.erase(it) : std::next(it);
+        if (groups.empty()) break;
+        struct timespec pause = {0, poll_nanoseconds};
+        nanosleep(&pause, nullptr);
+    }
+
+    // Kill what is left
+    for (pid_t group : groups) kill(-group, SIGKILL);
+    for (const auto& item : running) {
+        int status = 0;
+        reap(item.first, status, 0);
+    }
+    running.clear();
 }
 
 }  // namespace
@@ -230,72 +369,119 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
         folders.push_back(folder);
     }
 
+    std::string command = options_.command.empty() ? std::string("exec ngspice -b deck.sp") : options_.command;
+    command = std::regex_replace(command, std::regex(R"(\{deck\})"), "deck.sp");
+    SignalScope signals;
     std::map<pid_t, Running> running;
     std::vector<int> idle;
     for (int w = options_.workers - 1; w >= 0; --w) idle.push_back(w);
     std::vector<std::string> failures;
-    size_t next = 0, finished = 0;
+    size_t next = 0, finished = 0, kept = 0;
 
-    while (next < todo.size() || !running.empty()) {
-        // Start jobs on idle workers
-        while (next < todo.size() && !idle.empty()) {
-            int worker = idle.back();
-            idle.pop_back();
-            size_t job = todo[next++];
-            write_atomic(folders[worker] / "deck.sp", jobs[job].deck);
-            fs::remove(folders[worker] / "ngspice.log");
-            std::string command = options_.command.empty() ? std::string("exec ngspice -b deck.sp") : options_.command;
-            command = std::regex_replace(command, std::regex(R"(\{deck\})"), "deck.sp");
-            pid_t pid = start(folders[worker], command);
-            running[pid] = {job, worker, keys[job], std::chrono::steady_clock::now()};
-        }
+    try {
+        for (;;) {
+            signals.checkpoint();
 
-        // Collect one finished job
-        int status = 0;
-        pid_t pid = waitpid(-1, &status, 0);
-        if (pid < 0) throw Error("waitpid failed while jobs were running");
-        auto found = running.find(pid);
-        if (found == running.end()) continue;
-        Running done = found->second;
-        running.erase(found);
-        idle.push_back(done.worker);
-        ++finished;
-
-        const Job& job = jobs[done.job];
-        std::string log = fs::exists(folders[done.worker] / "ngspice.log") ? read_text(folders[done.worker] / "ngspice.log") : "";
-        std::string failure;
-        if (!WIFEXITED(status)) {
-            failure = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
-        } else if (WEXITSTATUS(status) != 0) {
-            failure = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
-        } else {
-            auto errors = log_errors(log);
-            if (!errors.empty()) {
-                failure = "the log holds an error line: " + errors.front();
-            } else {
-                try {
-                    results[done.job].values = parse_measures(log, job.measures);
-                } catch (const Error& problem) {
-                    failure = problem.what();
+            // Collect finished jobs, also after an interrupt, so that every job that has ended is kept
+            for (auto it = running.begin(); it != running.end();) {
+                int status = 0;
+                int state = reap(it->first, status, WNOHANG);
+                if (state < 0) {
+                    std::string reason = std::strerror(errno);
+                    throw Error("waitpid failed for " + jobs[it->second.job].name + ": " + reason);
                 }
+                if (state == 0) {
+                    ++it;
+                    continue;
+                }
+                Running done = it->second;
+                it = running.erase(it);
+                idle.push_back(done.worker);
+                ++finished;
+
+                const Job& job = jobs[done.job];
+                std::string log = fs::exists(folders[done.worker] / "ngspice.log") ? read_text(folders[done.worker] / "ngspice.log") : "";
+                std::string failure;
+                if (!WIFEXITED(status)) {
+                    failure = "ngspice was killed by signal " + std::to_string(WTERMSIG(status));
+                } else if (WEXITSTATUS(status) != 0) {
+                    failure = "ngspice exited with status " + std::to_string(WEXITSTATUS(status));
+                } else {
+                    auto errors = log_errors(log);
+                    if (!errors.empty()) {
+                        failure = "the log holds an error line: " + errors.front();
+                    } else {
+                        try {
+                            results[done.job].values = parse_measures(log, job.measures);
+                        } catch (const Error& problem) {
+                            failure = problem.what();
+                        }
+                    }
+                }
+
+                if (failure.empty()) {
+                    json entry = {{"job", job.name}, {"key", done.key}, {"values", results[done.job].values}};
+                    write_json(entry_path(options_.cache_dir, done.key), entry);
+                    ++kept;
+                } else {
+                    // Keep the failed deck and log for the report
+                    fs::path kept_folder = options_.run_dir / "failed" / done.key.substr(0, 16);
+                    fs::create_directories(kept_folder);
+                    fs::copy_file(folders[done.worker] / "deck.sp", kept_folder / "deck.sp", fs::copy_options::overwrite_existing);
+                    write_atomic(kept_folder / "ngspice.log", log);
+                    failures.push_back(job.name + ": " + failure + " (deck and log in " + kept_folder.string() + ")");
+                }
+                if (!options_.quiet)
+                    std::cerr << stage << ": " << finished << "/" << todo.size() << (failure.empty() ? " done " : " FAILED ")
+                              << job.name << " ("
+                              << format_g(std::chrono::duration<double>(std::chrono::steady_clock::now() - done.start).count(), 3)
+                              << " s)\n";
             }
+            if (caught_signal || (next == todo.size() && running.empty())) break;
+
+            // Start jobs on idle workers
+            while (next < todo.size() && !idle.empty()) {
+                signals.checkpoint();
+                if (caught_signal) break;
+                int worker = idle.back();
+                idle.pop_back();
+                size_t job = todo[next++];
+                write_atomic(folders[worker] / "deck.sp", jobs[job].deck);
+                fs::remove(folders[worker] / "ngspice.log");
+                pid_t pid = start(folders[worker], command, signals);
+                running[pid] = {job, worker, keys[job], std::chrono::steady_clock::now()};
+            }
+
+            // Sleep until a job ends or an interrupt comes
+            if (!caught_signal) signals.sleep();
+        }
+    } catch (...) {
+        end_groups(running);
+        throw;
+    }
+
+    if (caught_signal) {
+        int number = caught_signal;
+        size_t ended = running.size();
+        if (!options_.quiet)
+            std::cerr << stage << ": " << signal_name(number) << " received, ending " << ended << " running ngspice\n";
+        std::vector<int> stopped;
+        for (const auto& item : running) stopped.push_back(item.second.worker);
+        end_groups(running);
+
+        // Clear the folders of the ended jobs, so that no deck or log of theirs is left behind
+        for (int worker : stopped) {
+            std::error_code ignored;
+            fs::remove(folders[worker] / "deck.sp", ignored);
+            fs::remove(folders[worker] / "ngspice.log", ignored);
         }
 
-        if (failure.empty()) {
-            json entry = {{"job", job.name}, {"key", done.key}, {"values", results[done.job].values}};
-            write_json(entry_path(options_.cache_dir, done.key), entry);
-        } else {
-            // Keep the failed deck and log for the report
-            fs::path kept = options_.run_dir / "failed" / done.key.substr(0, 16);
-            fs::create_directories(kept);
-            fs::copy_file(folders[done.worker] / "deck.sp", kept / "deck.sp", fs::copy_options::overwrite_existing);
-            write_atomic(kept / "ngspice.log", log);
-            failures.push_back(job.name + ": " + failure + " (deck and log in " + kept.string() + ")");
-        }
-        if (!options_.quiet)
-            std::cerr << stage << ": " << finished << "/" << todo.size() << (failure.empty() ? " done " : " FAILED ")
-                      << job.name << " ("
-                      << format_g(std::chrono::duration<double>(std::chrono::steady_clock::now() - done.start).count(), 3) << " s)\n";
+        std::string message = stage + ": interrupted by " + signal_name(number) + ": " + std::to_string(ended) +
+                              " running ngspice ended, " + count(kept, "result") + " kept in the cache, " +
+                              count(todo.size() - next, "job") + " not started";
+        if (!failures.empty()) message += ", " + std::to_string(failures.size()) + " failed";
+        for (const auto& line : failures) message += "\n  " + line;
+        throw Interrupted(message, number);
     }
 
     if (!failures.empty()) {

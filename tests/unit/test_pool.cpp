@@ -2,9 +2,17 @@
 #include "pool.hpp"
 #include "helpers.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <csignal>
 #include <cstdlib>
+#include <ctime>
+#include <fcntl.h>
+#include <fstream>
+#include <set>
 #include <sstream>
+#include <sys/prctl.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -254,6 +262,238 @@ TEST_F(PoolTest, TwoWorkersKeepJobOrder) {
     EXPECT_EQ(cache_entries(), 6);
     EXPECT_TRUE(fs::exists(folder_ / "run/worker1/.spiceinit"));
 }
+
+// Interrupts
+
+// One process as /proc/PID/stat gives it
+struct Process {
+    pid_t pid = 0;
+    std::string name;
+    char state = '?';
+    pid_t parent = 0;
+    pid_t group = 0;
+};
+
+std::vector<Process> processes() {
+    std::vector<Process> found;
+    for (const auto& entry : fs::directory_iterator("/proc")) {
+        std::string number = entry.path().filename().string();
+        if (number.find_first_not_of("0123456789") != std::string::npos) continue;
+        std::ifstream in(entry.path() / "stat");
+        std::string line;
+        // A process that ended since the listing has no stat left to read
+        if (!std::getline(in, line)) continue;
+        size_t open = line.find('('), close = line.rfind(')');
+        if (open == std::string::npos || close == std::string::npos || close + 2 > line.size())
+            throw Error("unparsed /proc stat line: " + line);
+        Process process;
+        process.pid = std::stoi(number);
+        process.name = line.substr(open + 1, close - open - 1);
+        std::istringstream rest(line.substr(close + 2));
+        rest >> process.state >> process.parent >> process.group;
+        if (!rest) throw Error("unparsed /proc stat line: " + line);
+        found.push_back(process);
+    }
+    return found;
+}
+
+// Every process whose parent chain leads to root, root excluded
+std::vector<Process> descendants(pid_t root) {
+    auto table = processes();
+    std::set<pid_t> inside = {root};
+    std::vector<Process> found;
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (const auto& process : table)
+            if (inside.count(process.parent) && inside.insert(process.pid).second) {
+                found.push_back(process);
+                grew = true;
+            }
+    }
+    return found;
+}
+
+void pause_polls(int count = 1) {
+    struct timespec pause = {0, 50000000L * count};
+    nanosleep(&pause, nullptr);
+}
+
+class PoolInterruptTest : public PoolTest {
+  protected:
+    void SetUp() override {
+        PoolTest::SetUp();
+        // Adopt whatever the pool's children leave behind, so that a stray process is seen and cleaned up here
+        ASSERT_EQ(prctl(PR_SET_CHILD_SUBREAPER, 1), 0);
+    }
+
+    void TearDown() override {
+        prctl(PR_SET_CHILD_SUBREAPER, 0);
+        PoolTest::TearDown();
+    }
+
+    std::vector<Job> jobs() const {
+        std::vector<Job> list = {{"quick1", divider("1k"), {"vmid"}}, {"quick2", divider("2k"), {"vmid"}}};
+        for (const std::string upper : {"1k", "2k", "3k"})
+            list.push_back({"slow" + upper, fill_template(read_text(case_path("pool_slow.sp")), {{"upper", upper}}), {"vend"}});
+        return list;
+    }
+
+    // Run the pool in a child of this test that exits as etch-sigma does, 128 + signal after an interrupt
+    [[noreturn]] void run_child(const std::string& command) {
+        int log = open((folder_ / "pool.log").c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (log >= 0) dup2(log, 2);
+        int code = 1;
+        try {
+            PoolOptions settings = options(2, command);
+            settings.quiet = false;
+            Pool pool(settings);
+            try {
+                pool.run(jobs(), "test");
+                std::cerr << "the first run ended without an interrupt\n";
+            } catch (const Interrupted& stop) {
+                std::cerr << stop.what() << "\n";
+                // Check that a later run starts nothing
+                try {
+                    pool.run({{"later", divider("5k"), {"vmid"}}}, "later");
+                    std::cerr << "a run after the interrupt ran its job\n";
+                } catch (const Interrupted& again) {
+                    std::cerr << again.what() << "\n";
+                    code = 128 + stop.signal;
+                }
+            }
+        } catch (const std::exception& failure) {
+            std::cerr << "child failed: " << failure.what() << "\n";
+        }
+        std::cerr.flush();
+        _exit(code);
+    }
+
+    // End a child and everything under it after a failed wait
+    void kill_all(pid_t child) {
+        for (const auto& process : descendants(child)) kill(process.pid, SIGKILL);
+        kill(child, SIGKILL);
+        int status = 0;
+        waitpid(child, &status, 0);
+        reap_adopted();
+    }
+
+    void reap_adopted() {
+        int status = 0;
+        while (waitpid(-1, &status, WNOHANG) > 0) {
+        }
+    }
+
+    std::string pool_log() const { return fs::exists(folder_ / "pool.log") ? read_text(folder_ / "pool.log") : ""; }
+
+    // Send the signal to the pool's process alone once both quick jobs are cached and two ngspice run
+    void interrupt(int number, const std::string& command) {
+        std::string name = number == SIGINT ? "SIGINT" : "SIGTERM";
+        std::cerr << "interrupt test: " << name << ", command \"" << (command.empty() ? "(local)" : command) << "\"\n";
+        pid_t child = fork();
+        ASSERT_GE(child, 0);
+        if (child == 0) run_child(command);
+
+        // Wait for the slow decks, at most 1,200 polls of 50 ms
+        std::vector<Process> seen;
+        int status = 0;
+        bool ready = false;
+        for (int poll = 0; poll < 1200 && !ready; ++poll) {
+            if (waitpid(child, &status, WNOHANG) == child) {
+                reap_adopted();
+                FAIL() << "the pool ended before the signal was sent:\n" << pool_log();
+            }
+            seen = descendants(child);
+            auto ngspice = std::count_if(seen.begin(), seen.end(), [](const Process& process) { return process.name == "ngspice"; });
+            ready = cache_entries() == 2 && ngspice == 2;
+            if (!ready) pause_polls();
+        }
+        if (!ready) {
+            kill_all(child);
+            FAIL() << "two quick entries and two running ngspice were not seen in 60 s:\n" << pool_log();
+        }
+        std::set<pid_t> groups;
+        for (const auto& process : seen) {
+            EXPECT_NE(process.group, getpgrp()) << process.name << " " << process.pid << " shares the test's process group";
+            if (process.group != getpgrp()) groups.insert(process.group);
+        }
+        std::cerr << "interrupt test: " << seen.size() << " processes in " << groups.size() << " groups under the pool, sending " << name << "\n";
+        ASSERT_EQ(kill(child, number), 0);
+
+        // Wait for the pool's exit, at most 600 polls of 50 ms
+        bool ended = false;
+        for (int poll = 0; poll < 600 && !ended; ++poll) {
+            ended = waitpid(child, &status, WNOHANG) == child;
+            if (!ended) pause_polls();
+        }
+        if (!ended) {
+            kill_all(child);
+            FAIL() << "the pool did not exit within 30 s of " << name << ":\n" << pool_log();
+        }
+
+        // Look for live processes of the run, at most 100 polls of 50 ms while the killed ones finish exiting
+        std::vector<Process> left;
+        std::set<pid_t> earlier;
+        for (const auto& process : seen) earlier.insert(process.pid);
+        for (int poll = 0; poll < 100; ++poll) {
+            left.clear();
+            for (const auto& process : processes()) {
+                if (process.state == 'Z' || process.pid == getpid()) continue;
+                if (groups.count(process.group) || earlier.count(process.pid) || process.parent == getpid())
+                    left.push_back(process);
+            }
+            if (left.empty()) break;
+            pause_polls();
+        }
+        for (const auto& process : left) {
+            ADD_FAILURE() << "still running after the pool exited: " << process.name << " " << process.pid;
+            kill(process.pid, SIGKILL);
+        }
+        if (!left.empty()) pause_polls(10);
+        reap_adopted();
+
+        std::string log = pool_log();
+        std::cerr << "interrupt test: the pool exited with " << (WIFEXITED(status) ? "status " + std::to_string(WEXITSTATUS(status)) : "signal " + std::to_string(WTERMSIG(status))) << "\n";
+        ASSERT_TRUE(WIFEXITED(status)) << log;
+        EXPECT_EQ(WEXITSTATUS(status), 128 + number) << log;
+        EXPECT_TRUE(mentions(log, "test: " + name + " received, ending 2 running ngspice")) << log;
+        EXPECT_TRUE(mentions(log, "test: interrupted by " + name +
+                                      ": 2 running ngspice ended, 2 results kept in the cache, 1 job not started\n"))
+            << log;
+        EXPECT_TRUE(mentions(log, "later: interrupted by " + name +
+                                      ": 0 running ngspice ended, 0 results kept in the cache, 1 job not started\n"))
+            << log;
+
+        // Every entry is whole, and only the quick jobs have one
+        std::string spiceinit = read_text("decks/spiceinit");
+        std::string version = ngspice_version_line();
+        std::set<std::string> expected, found;
+        for (const auto& job : jobs())
+            if (job.name.rfind("quick", 0) == 0) expected.insert(cache_key(job.deck, spiceinit, version));
+        for (const auto& entry : fs::recursive_directory_iterator(folder_ / "cache")) {
+            if (!entry.is_regular_file()) continue;
+            std::string file = entry.path().filename().string();
+            EXPECT_EQ(entry.path().extension(), ".json") << "left in the cache: " << file;
+            if (entry.path().extension() != ".json") continue;
+            json stored = read_json(entry.path());
+            ASSERT_TRUE(stored.contains("values") && stored["values"].contains("vmid")) << file;
+            EXPECT_TRUE(std::isfinite(stored["values"]["vmid"].get<double>())) << file;
+            found.insert(entry.path().stem().string());
+        }
+        EXPECT_EQ(found, expected);
+
+        // The ended jobs leave no deck or log in their folders
+        for (const char* worker : {"worker0", "worker1"}) {
+            EXPECT_FALSE(fs::exists(folder_ / "run" / worker / "deck.sp")) << worker;
+            EXPECT_FALSE(fs::exists(folder_ / "run" / worker / "ngspice.log")) << worker;
+        }
+        EXPECT_FALSE(fs::exists(folder_ / "run/failed"));
+    }
+};
+
+TEST_F(PoolInterruptTest, SigintEndsLocalNgspice) { interrupt(SIGINT, ""); }
+
+// The shell of this command ignores SIGTERM, and so does the ngspice it starts, so both need the SIGKILL
+TEST_F(PoolInterruptTest, SigtermEndsACommandThatIgnoresIt) { interrupt(SIGTERM, "trap '' TERM; ngspice -b {deck}; true"); }
 
 // Log and measure parsing
 

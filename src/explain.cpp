@@ -135,6 +135,13 @@ Explanation explain(const json& nldm, const json& sigma, const ExplainRequest& r
     return out;
 }
 
+Explanation explain_folder(const fs::path& folder, const ExplainRequest& request) {
+    for (const char* file : {"nldm.json", "sigma.json"})
+        if (!fs::is_regular_file(folder / file))
+            throw Error((folder / file).string() + " not found: characterise the cell at this corner first (stages up to sigma)");
+    return explain(read_json(folder / "nldm.json"), read_json(folder / "sigma.json"), request);
+}
+
 std::string explanation_text(const Explanation& explanation) {
     const ExplainRequest& request = explanation.request;
     std::ostringstream out;

@@ -33,6 +33,10 @@ struct Explanation {
 // over the sum of all devices' bilinear variances. A point outside the grid is an error naming the axis.
 Explanation explain(const json& nldm, const json& sigma, const ExplainRequest& request);
 
+// The same from nldm.json and sigma.json in one cell and corner folder (build/cells/CELL/CORNER); a missing or
+// garbled file is an error naming it
+Explanation explain_folder(const fs::path& folder, const ExplainRequest& request);
+
 std::string explanation_text(const Explanation& explanation);
 
 }  // namespace etch

@@ -109,11 +109,7 @@ int main(int argc, char** argv) {
             request.time_unit.erase(std::remove(request.time_unit.begin(), request.time_unit.end(), '"'), request.time_unit.end());
             if (starts_with(request.time_unit, "1") && request.time_unit.find_first_of("0.") != 1) request.time_unit = request.time_unit.substr(1);
             request.cap_unit = request.cap_scale == 1 ? "pF" : request.cap_scale == 1000 ? "fF" : format_g(1 / request.cap_scale, 6) + " pF";
-            fs::path folder = fs::path("build/cells") / cell / corner_name;
-            for (const char* file : {"nldm.json", "sigma.json"})
-                if (!fs::exists(folder / file))
-                    throw Error((folder / file).string() + " not found: characterise " + cell + " at " + corner_name + " first (stages up to sigma)");
-            Explanation explanation = explain(read_json(folder / "nldm.json"), read_json(folder / "sigma.json"), request);
+            Explanation explanation = explain_folder(fs::path("build/cells") / cell / corner_name, request);
             std::cout << explanation_text(explanation);
         } catch (const std::exception& failure) {
             std::cerr << "etch-sigma: " << failure.what() << "\n";

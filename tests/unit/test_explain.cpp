@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 namespace etch {
 namespace {
 
@@ -97,7 +99,17 @@ TEST(Explain, UnknownArcOrEdgeFails) {
 
 // Missing and garbled sigma files
 TEST(Explain, MissingOrGarbledSigmaFails) {
-    EXPECT_TRUE(mentions(failure([] { read_json(case_path("explain_no_such_sigma.json")); }), "explain_no_such_sigma.json"));
+    fs::path folder = fs::temp_directory_path() / ("etch_explain_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    fs::copy_file(case_path("explain_nldm.json"), folder / "nldm.json", fs::copy_options::overwrite_existing);
+    std::string message = failure([&] { explain_folder(folder, request(0.2, 0.02)); });
+    EXPECT_TRUE(mentions(message, "sigma.json not found")) << message;
+    write_atomic(folder / "sigma.json", "{\"cell\": \"sky130_fd_sc_hd__lpflow_isobufsrc_1\", \"arcs\": [");
+    message = failure([&] { explain_folder(folder, request(0.2, 0.02)); });
+    EXPECT_TRUE(mentions(message, "sigma.json: not valid JSON")) << message;
+    fs::copy_file(case_path("explain_sigma.json"), folder / "sigma.json", fs::copy_options::overwrite_existing);
+    EXPECT_NEAR(explain_folder(folder, request(0.2, 0.02)).delay, 0.16, 1e-12);
+    fs::remove_all(folder);
 
     json no_shares = sigma();
     no_shares["arcs"][0]["edges"]["rise"].erase("delay_shares");

@@ -19,6 +19,8 @@ You can also run one stage at a time from the project's root:
 
 The stages run in this order, and `run` runs all of them. Each stage reads what the previous one wrote, and every simulation goes through a cache in build/cache, so a second run costs only look-ups: each deck's key hashes its text and every file it includes, and each included file is read and hashed once a run. Progress is printed as jobs finish, with each job's time. On 2 cores (`taskset -c 2,3`, `etch-sigma run -j 2` on commit 85dcc9b), a first run of the default scope from an empty cache took 1,165 s and the re-run with every deck cached 16 s, 1.4% of the first.
 
+You can stop a run with Ctrl-C or SIGTERM. etch-sigma then ends every ngspice it started (SIGTERM to each job's process group, SIGKILL after 5 s), keeps every finished result in the cache, writes nothing for the jobs that did not finish, and exits with 130 or 143. A second run takes the finished results from the cache. A signal outside a simulation stage (during `signoff extract`, for example) still ends etch-sigma at once.
+
 | Stage | Writes |
 |---|---|
 | netlists | build/netlists/CELL.spice (from `signoff extract`, parasitics "c"), build/inventory.json (every device type, W and L) |

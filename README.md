@@ -44,6 +44,31 @@ You can read any device table at a point of your choice. Lookup is multilinear o
 
 The quantities are `id_a` and `cgg_f` (axes temp_c, vds_v, vgs_v), `vth_v` (temp_c, vds_v) and `idsat_a` (temp_c), in SI units, with PMOS values as magnitudes. Each cell's slew and load axes are in config/cells/CELL.toml, and the kit's paths, corners and supply pins are in config/kit.toml.
 
+## Which transistor causes the sigma
+
+Start with reports/contributions.md. Its first table gives, for every arc and output edge, the delay sigma at the middle grid point and at the greatest-slew, greatest-load corner, and the drawn device with the largest share of that sigma's variance at each, with its role. Each arc then has a table that ranks its drawn devices (every finger of a device summed) by their share, with model, W, L, finger count, gate net and role, and the thesis's contribution ratio beside the share. Width and load steps follow as sensitivities outside the written sigma, with the source of their sigma. doc/method.md gives the measures and why they differ.
+
+For a point of your own, on or between grid points, `explain` prints the arc's mean, sigma and ranked shares in the units of the kit's Liberty header for the corner (`--corner`, tt by default). EDGE is the output's edge, and a point outside the grid is an error that names the axis:
+
+    build/cmake/etch-sigma explain lpflow_isobufsrc_1 A X rise --slew 0.2 --load 0.015
+
+From the CI scope as `.ci/run` built it on a clean clone of commit dfebee0, this printed (transition shares left out):
+
+    sky130_fd_sc_hd__lpflow_isobufsrc_1 tt, A to X rise, at input slew 0.2 ns and load 0.015 pF (interpolated between grid points), profile kit_mismatch
+
+    Quantity                    Mean            Sigma
+    cell_rise                   0.35367         0.0126231
+    rise_transition             0.355816        0.00578217
+    Times in ns; sigma as in ocv_sigma_cell_rise and ocv_sigma_rise_transition.
+
+    Share of the delay variance by drawn device
+    Rank  Device  Share     Model                         W um    L um    Fingers  Gate        Role
+    1     X4      0.8366    sky130_fd_pr__nfet_01v8       0.42    0.15    1        A           A pull-down of the input inverter (A to a_74_47)
+    2     X0      0.1253    sky130_fd_pr__pfet_01v8_hvt   1       0.15    1        a_74_47     inverted A pull-up, in series, of the output NOR (X)
+    3     X2      0.0381    sky130_fd_pr__pfet_01v8_hvt   1       0.15    1        SLEEP       SLEEP pull-up, in series, of the output NOR (X)
+
+The plots in reports/plots show the same shares: one PNG for each cell, corner, arc and output edge (for example lpflow_isobufsrc_1_tt_A_X_rise.png) with the ranked shares of the delay and transition variance at the middle point and the greatest corner, and sigma-ratio.png, the histogram of model sigma over Monte Carlo sigma of every spec row. `/usr/bin/python3 scripts/plot_shares.py --scope scopes/ci.toml --run TEXT` draws them from build/cells and signoff's report of one run, which TEXT names in each figure. The script needs Debian's python3-matplotlib, which the set-up installs.
+
 ## Sign-off
 
 The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` simulates the written libraries again with ngspice, compares them with the kit's own tables, and runs the Monte Carlo sigma rows of build/signoff/spec.toml. A result is signed off only when the last line of that run reads SIGNOFF PASS. Items not met yet stand in signoff/pending, one row each with its reason, and CI prints that list.

@@ -147,9 +147,9 @@ The fit uses plus and minus 1 and 2 sigma, and plus and minus 0.5 and 1.5 sigma 
 
 Every parameter is normalised by its sigma. For the slope gate, one least-squares problem (Eigen) is solved over all runs, through the nominal run, with a linear column for each parameter and one more column for the curvature that 2 sigma steps meet: k^3 for a parameter stepped both ways and k^2 for one stepped one way. The linear solution of that fit is the tangent at the nominal. With the linear column alone, the cubic response of the input stage at 1.5 ns input slew made 14 parameter and point pairs miss the slope gate below, the worst by 9.8% (vth:X7 of lpflow_inputiso1n_1, A to X fall).
 
-The contribution ratio follows section 3.1.2 of the thesis, which fits a straight line to each normalised variable and takes the ratio of the standardised partial regression coefficients. Each parameter's coefficient is the least-squares line through the nominal over its fit levels, sum(k (d(k) - d0)) / sum(k^2), so for a response d0 + b k + c k^3 at plus and minus 1 and 2 sigma it is b + 3.4 c rather than the tangent b. On the CI run of this commit, vth:X7 of lpflow_inputiso1n_1, A to X fall at the greatest corner, has a tangent of -6.66 ps and a line of -7.42 ps per sigma. The ratio of a Vth parameter is the absolute value of its line's slope over the sum for the judged Vth parameters of the arc and point.
+The contribution ratio follows section 3.1.2 of the thesis, which fits a straight line to each normalised variable and takes the ratio of the standardised partial regression coefficients. Each parameter's coefficient is the least-squares line through the nominal over its fit levels, sum(k (d(k) - d0)) / sum(k^2), so for a response d0 + b k + c k^3 at plus and minus 1 and 2 sigma it is b + 3.4 c rather than the tangent b. In the regression.json of `.ci/run` on a clean clone of commit dfebee0, vth:X7 of lpflow_inputiso1n_1, A to X fall at the greatest corner, has a tangent of -6.66 ps and a line of -7.42 ps per sigma. The ratio of a Vth parameter is the absolute value of its line's slope over the sum for the judged Vth parameters of the arc and point.
 
-Only the Vth parameters enter the ratio, because only they are local random variables under the kit profile. The kit draws the mismatch of nfet_01v8 and pfet_01v8_hvt as one delvto term an instance, and a delvto step reproduces the spread of Idsat of the 2,000-instance run (7.8% against 7.74% for nfet_01v8 at 0.42 um, from the review of the method as built, DR14), so a width step sized by sigma(Idsat) is the same random variable again and would count each device twice. The load sigma is the kit's global spread of field-oxide capacitance, one draw for the whole die, not a local variation. The report therefore lists width and load steps apart, as the delay's change per sigma of their source (the device's sigma(Idsat) and the profile's load_sigma_source), outside the written sigma. The ratio weighs slopes and the share weighs their squares, so the two rank the devices alike but differ in size (a device with 0.55 of the variance at the middle point of lpflow_isobufsrc_1 A to X fall has a ratio of 0.505).
+Only the Vth parameters enter the ratio, because only they are local random variables under the kit profile. The kit draws the mismatch of nfet_01v8 and pfet_01v8_hvt as one delvto term an instance, and a delvto step reproduces the spread of Idsat of the 2,000-instance run (7.8% against 7.74% for nfet_01v8 at 0.42 um, from the review of the method as built, DR14), so a width step sized by sigma(Idsat) is the same random variable again and would count each device twice. The load sigma is the kit's global spread of field-oxide capacitance, one draw for the whole die, not a local variation. The report therefore lists width and load steps apart, as the delay's change per sigma of their source (the device's sigma(Idsat) and the profile's load_sigma_source), outside the written sigma. The ratio weighs slopes and the share weighs their squares, so the two rank the devices alike but differ in size (in the same run, X1 of lpflow_isobufsrc_1, A to X fall, has 0.55 of the variance at the middle point and a ratio of 0.505).
 
 The noise floor of a parameter is measured once for each parameter, cell and corner, in one noise deck: the parameter at plus and minus 0.01 sigma (a parameter stepped one way: plus 0.01 sigma and the nominal), each under two time-step limits. The step sequence of these decks is set by the truncation error rather than by the longest step, and two runs with 20 and 40 steps over the window printed the same numbers, so the second limit halves the truncation tolerance (trtol 0.03 and 0.015). The noise deck runs at the greatest-slew, greatest-load point of the arc and edge whose window there is longest, where the integration error of a whole value is greatest. There the parameter's integration error is the greater change between the two step limits, at plus 0.01 sigma and at minus 0.01 sigma, taken as a share of the noise deck's nominal measure. At each regression point the floor is the largest of the measure's printed resolution (ngspice prints a measure with seven significant digits), that share times the point's nominal measure, and the change of the point's own nominal run between the two limits, which each regression deck runs. The change between the two levels, 0.02 sigma times the slope, is left out: it belongs to the parameter and the arc, not to the integration, and it would let one arc's slope silence a parameter on another. An absolute floor from the longest window, not scaled, judged 171 parameter, point and measure triples of the CI scope where the per-deck floors had judged 240 at the same two points; the scaled floor judges 246 (13 of the 240 fall below it and 19 others rise above it), from the regression decks of the CI scope as built on commit 85dcc9b, whose cached runs were fitted with each floor, against the per-deck floors of commit 06b644c.
 A parameter is judged when its change at 2 sigma is at least 60 times its floor. The others are listed by name with their measured change as having no influence.

@@ -1,6 +1,6 @@
 # Model sigma against Monte Carlo
 
-Made by `python3 scripts/sigma_ratio_report.py` from report.json of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run on a clean clone` on commit 01d66b5. Each row is one spec row of build/signoff/spec.toml: the model's sigma, read from the written Liberty file, over the sigma of 200 Monte Carlo samples that signoff ran with the kit's mismatch models.
+Made by `python3 scripts/sigma_ratio_report.py` from report.json of `HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run on a clean clone` on commit dfebee0. Each row is one spec row of build/signoff/spec.toml: the model's sigma, read from the written Liberty file, over the sigma of 200 Monte Carlo samples that signoff ran with the kit's mismatch models.
 
 | Ratio | Rows | |
 |---|---|---|

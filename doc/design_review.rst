@@ -83,7 +83,7 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
      - The contribution report named devices X0 to X7 with no definition, gave shares at the middle point only, mixed the thesis's ratio with the variance share (0.618 and 1.0 for one device of lpflow_isobufsrc_1 SLEEP to X fall), counted an Idsat step of a delvto-only model as a second random variable, treated the global field-oxide spread of the loads as local, took the ratio from the tangent of the cubic fit, and would show an eighth of an eight-finger device's share per finger.
      - medium
      - The sigma stage sums each finger's share into its drawn device at every grid point and writes the device's model, W, L, finger count, gate net and role (``drawn_shares``, ``rank_shares`` in src/variation.cpp, ``device_roles`` in src/roles.cpp). reports/contributions.md ranks drawn devices by their share of the written sigma's variance at the middle point and the greatest corner. The thesis's ratio comes from a straight line over the fit levels and covers the Vth parameters alone (``ParameterResult::linear`` and ``ParameterRuns::local`` in src/regression.cpp); the cubic column serves the slope gate only. Width and load steps are reported apart as sensitivities with their source. ``etch-sigma explain`` gives mean, sigma and ranked shares at any point of an arc's grid (src/explain.cpp).
-     - ``DrawnShares.*``, ``RankShares.*``, ``SigmaStage.*`` (tests/unit/test_variation.cpp), ``FitRegression.LinearRatioMatchesAHandFit`` (tests/unit/test_regression.cpp), ``Roles.*`` (tests/unit/test_roles.cpp), ``Explain.*`` (tests/unit/test_explain.cpp), tests/reference/explain_check.py in the own checks of the CI run
+     - ``DrawnShares.*``, ``RankShares.*``, ``SigmaStage.*`` (tests/unit/test_variation.cpp), ``FitRegression.LinearRatioMatchesAHandFit`` (tests/unit/test_regression.cpp), ``Roles.*`` (tests/unit/test_roles.cpp), ``Explain.*`` (tests/unit/test_explain.cpp), tests/reference/explain_check.py and tests/reference/share_check.py in the own checks of the CI run
    * - DR15
      - special_nfet_01v8 varies vth0, voff and toxe per instance. A delvto step equal to its constant-current Vth spread (32.8 mV, mostly voff) moves Idsat by 4.40% where the kit's own draw moves it by 3.15%, so the latch's sigma would come out about 9% high on SLEEP_B to Q rise, inside the Monte Carlo bound, and its devices would rank too high.
      - high

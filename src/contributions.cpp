@@ -591,8 +591,12 @@ void stage_regression(Context& context) {
                                          " " + result.name + " k=" + format_g(check.k) + ": " + format_g(check.error * 100, 3) + "%");
                 }
                 // A downward-only parameter was fitted against -k, so its slope turns back here
-                double direction = parameters[slot.kept[size_t(&result - &fit.parameters[0])]].direction;
-                list.push_back({{"name", result.name}, {"one_sided", result.one_sided}, {"coefficient_ns", direction * result.coefficient * 1e9},
+                size_t row = size_t(&result - &fit.parameters[0]);
+                double direction = parameters[slot.kept[row]].direction;
+                json fit_runs = json::array();
+                for (const auto& level : runs[row].fit) fit_runs.push_back({direction * level.k, level.value * 1e9});
+                list.push_back({{"name", result.name}, {"one_sided", result.one_sided}, {"fit_runs_ns", fit_runs},
+                                {"coefficient_ns", direction * result.coefficient * 1e9},
                                 {"curvature_ns", result.curvature * 1e9}, {"cubic_ns", direction * result.cubic * 1e9},
                                 {"linear_ns", direction * result.linear * 1e9}, {"ratio", result.ratio}, {"change_ns", result.change * 1e9},
                                 {"floor_ns", result.floor * 1e9}, {"judged", result.judged}, {"unseen", checks}});

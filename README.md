@@ -105,7 +105,7 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes, arcs, tables and the deck cap, held-off devices, the variation model and the ranking of drawn devices, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, and tests/reference/statistical_path_check.py), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes, arcs, tables and the deck cap, held-off devices, the variation model and the ranking of drawn devices, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, and tests/reference/statistical_path_check.py), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads.
 
 ## Dependencies
 

@@ -20,15 +20,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from sigma_ratio_report import RatioInputError, ratio_bin, ratio_bins, read_rows  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 PREFIX = "sky130_fd_sc_hd__"
 SHARE_TOLERANCE = 1e-6
 KINDS = ("delay", "transition")
 EDGE_NAMES = ("rise", "fall")
 DPI = 100
-
-# Bins of scripts/sigma_ratio_report.py, written the same way so the float edges agree
-RATIO_EDGES = [0.70 + 0.05 * k for k in range(13)]
 
 
 class InputError(Exception):
@@ -275,42 +275,10 @@ def ranking_note(plot):
 # Sigma ratio
 
 def read_ratios(report_path, model_path):
-    report = read_json(report_path)
-    if not isinstance(report, dict) or not isinstance(report.get("figures"), dict):
-        fail(report_path, "has no figures")
-    figures = report["figures"]
-    model = read_json(model_path)
-    if not isinstance(model, dict):
-        fail(model_path, "not a JSON object")
-    if not model:
-        fail(model_path, "no spec rows")
-
-    # Pair each row with its Monte Carlo figure
-    ratios = []
-    for name, entry in sorted(model.items()):
-        if not isinstance(entry, dict) or not is_number(entry.get("sigma_ps")) or entry["sigma_ps"] < 0:
-            fail(model_path, f"row {name} has no sigma_ps")
-        figure = figures.get("spec." + name)
-        if figure is None:
-            fail(report_path, f"no figure for row {name}")
-        if not is_number(figure) or not figure > 0:
-            fail(report_path, f"row {name} has a Monte Carlo sigma of {figure!r}")
-        ratios.append(entry["sigma_ps"] / figure)
-    return ratios
-
-
-def ratio_bin(ratio):
-    return sum(ratio >= edge for edge in RATIO_EDGES)
-
-
-def ratio_bins(ratios):
-    counts = [0] * (len(RATIO_EDGES) + 1)
-    for ratio in ratios:
-        counts[ratio_bin(ratio)] += 1
-    labels = ([f"below {RATIO_EDGES[0]:.2f}"]
-              + [f"{low:.2f} to {high:.2f}" for low, high in zip(RATIO_EDGES, RATIO_EDGES[1:])]
-              + [f"{RATIO_EDGES[-1]:.2f} and above"])
-    return labels, counts
+    try:
+        return [row[3] for row in read_rows(report_path, model_path)]
+    except RatioInputError as error:
+        raise InputError(str(error)) from None
 
 
 def draw_ratios(ratios, folder, run, report_path, model_path):

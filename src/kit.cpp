@@ -2,6 +2,7 @@
 #include "kit.hpp"
 #include "toml_file.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <regex>
 #include <sstream>
@@ -23,15 +24,16 @@ const Corner& Kit::corner(const std::string& name) const {
 }
 
 std::string Kit::corner_names() const {
-    if (corners.empty()) return "none";
-    std::string out;
-    size_t index = 0;
-    for (const auto& entry : corners) {
-        if (index > 0) out += index + 1 == corners.size() ? " and " : ", ";
-        out += entry.first;
-        ++index;
-    }
-    return out;
+    std::vector<std::string> names;
+    for (const auto& entry : corners) names.push_back(entry.first);
+    return listing(names);
+}
+
+std::string Kit::family_cell(const std::string& name) const {
+    std::string cell = starts_with(name, library + "__") ? name.substr(library.size() + 2) : name;
+    if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+        throw Error("unknown cell " + name + ", which is not a cell of the family: " + listing(cells));
+    return cell;
 }
 
 Kit load_kit(const fs::path& config) {

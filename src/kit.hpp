@@ -30,6 +30,8 @@ struct Kit {
     const Corner& corner(const std::string& name) const;
     std::string corner_names() const;  // ff, ss and tt
     std::string full_name(const std::string& cell) const { return library + "__" + cell; }
+    // Short name of a cell of the family, given short or whole; an unknown cell is an error listing the family
+    std::string family_cell(const std::string& name) const;
 };
 
 Kit load_kit(const fs::path& config);

@@ -93,13 +93,7 @@ int main(int argc, char** argv) {
             if (!slew || !load) throw Error("explain needs both --slew and --load");
             if (!fs::exists("config/kit.toml")) throw Error("run etch-sigma from the project's root (config/kit.toml not found)");
             Kit kit = load_kit("config/kit.toml");
-            std::string cell = args[1];
-            if (starts_with(cell, kit.library + "__")) cell = cell.substr(kit.library.size() + 2);
-            if (std::find(kit.cells.begin(), kit.cells.end(), cell) == kit.cells.end()) {
-                std::string known;
-                for (const auto& name : kit.cells) known += (known.empty() ? "" : ", ") + name;
-                throw Error("unknown cell " + args[1] + " (the family: " + known + ")");
-            }
+            std::string cell = kit.family_cell(args[1]);
             const Corner& corner = kit.corner(corner_name);
             LibertyHeader header = read_liberty_header(kit.liberty_path(corner));
             request.time_scale = 1e-9 / time_unit_seconds(header.attributes.at("time_unit"));

@@ -10,13 +10,6 @@ namespace etch {
 
 namespace {
 
-// Names as "a, b and c"
-std::string listing(const std::vector<std::string>& names) {
-    std::string out;
-    for (size_t i = 0; i < names.size(); ++i) out += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
-    return out.empty() ? "none" : out;
-}
-
 std::vector<std::string> strings(const toml::table& table, const char* key, const fs::path& file) {
     auto* array = table[key].as_array();
     if (!array || array->empty()) throw Error(file.string() + ": " + key + " must be a non-empty list");

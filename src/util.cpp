@@ -59,6 +59,12 @@ std::string sha256_hex(const std::string& bytes) {
     return out;
 }
 
+std::string listing(const std::vector<std::string>& names) {
+    std::string out;
+    for (size_t i = 0; i < names.size(); ++i) out += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
+    return out.empty() ? "none" : out;
+}
+
 std::string lower(std::string text) {
     for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;

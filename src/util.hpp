@@ -25,6 +25,8 @@ void write_json(const fs::path& path, const json& value);
 
 std::string sha256_hex(const std::string& bytes);
 std::string lower(std::string text);
+// Names as "a, b and c", or "none"
+std::string listing(const std::vector<std::string>& names);
 std::string trim(const std::string& text);
 std::vector<std::string> split_words(const std::string& line);
 bool starts_with(const std::string& text, const std::string& prefix);

@@ -242,3 +242,22 @@ TEST(ParseSpiceNumber, Suffixes) {
 
 }  // namespace
 }  // namespace etch
+
+namespace etch {
+namespace {
+
+// Cells of the family by short or whole name
+TEST(FamilyCell, ShortWholeAndUnknown) {
+    Kit kit;
+    kit.library = "sky130_fd_sc_hd";
+    kit.cells = {"lpflow_isobufsrc_1", "lpflow_inputiso1n_1"};
+    EXPECT_EQ(kit.family_cell("lpflow_isobufsrc_1"), "lpflow_isobufsrc_1");
+    EXPECT_EQ(kit.family_cell("sky130_fd_sc_hd__lpflow_inputiso1n_1"), "lpflow_inputiso1n_1");
+    std::string message = failure([&] { kit.family_cell("lpflow_isobufsrc_2"); });
+    EXPECT_TRUE(mentions(message, "unknown cell lpflow_isobufsrc_2")) << message;
+    EXPECT_TRUE(mentions(message, "lpflow_isobufsrc_1 and lpflow_inputiso1n_1")) << message;
+    EXPECT_TRUE(mentions(failure([&] { kit.family_cell("nokit__lpflow_isobufsrc_1"); }), "unknown cell")) ;
+}
+
+}  // namespace
+}  // namespace etch

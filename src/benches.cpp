@@ -150,6 +150,7 @@ void stage_benches(Context& context) {
         }
     }
     write_atomic(context.build / "signoff" / "spec.toml", spec.str());
+    context.reports.push_back(context.build / "signoff" / "spec.toml");
     write_json(context.build / "signoff" / "spec_model.json", model);
     std::cerr << "benches: " << rows << " sigma rows in " << (context.build / "signoff" / "spec.toml").string() << "\n";
 }

@@ -627,6 +627,7 @@ void stage_regression(Context& context) {
         std::cerr << "regression: " << key << " written\n";
     }
     write_contribution_report(context);
+    context.reports.push_back(context.build / "reports" / "contributions.md");
     if (!misses.empty()) {
         std::string message = "regression: " + std::to_string(misses.size()) + " unseen-level slopes miss the fit by more than 5%";
         for (const auto& miss : misses) message += "\n  " + miss;

@@ -388,6 +388,7 @@ void stage_devices(Context& context) {
         write_json(path, device);
     }
     write_device_report(context, inventory);
+    context.reports.push_back(context.build / "reports" / "devices.md");
 }
 
 void write_device_report(const Context& context, const std::vector<InventoryEntry>& inventory) {

@@ -142,7 +142,6 @@ int main(int argc, char** argv) {
         context.pool.command = command;
         for (const auto& notice : signoff_notices(context)) std::cerr << "etch-sigma: " << notice << "\n";
         write_model_files(context);
-        FileTimes before = output_times(context.build);
         bool found = false;
         for (const auto& [name, function] : stages) {
             if (stage != "run" && stage != name) continue;
@@ -159,7 +158,7 @@ int main(int argc, char** argv) {
         }
 
         // Summarise what a run or the liberty stage wrote
-        if (stage == "run" || stage == "liberty") std::cerr << run_summary(context, written_files(before, output_times(context.build)));
+        if (stage == "run" || stage == "liberty") std::cerr << run_summary(context);
     } catch (const Interrupted& stop) {
         std::cerr << "etch-sigma: " << stop.what() << "\n";
         return 128 + stop.signal;

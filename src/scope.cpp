@@ -210,40 +210,6 @@ std::vector<std::string> signoff_notices(const Context& context) {
     return out;
 }
 
-FileTimes output_times(const fs::path& build) {
-    FileTimes out;
-    if (!fs::is_directory(build)) return out;
-    static const std::set<std::string> skipped = {"cmake", "cache", "run", "models"};
-    for (auto entry = fs::recursive_directory_iterator(build); entry != fs::recursive_directory_iterator(); ++entry) {
-        std::string top = entry->path().lexically_relative(build).begin()->string();
-        bool folder = entry->is_directory();
-
-        // Skip the compiler's, the pool's and the model folders, and signoff's own output below build/signoff
-        if (folder && ((entry.depth() == 0 && skipped.count(top)) || (entry.depth() == 1 && top == "signoff"))) {
-            entry.disable_recursion_pending();
-            continue;
-        }
-        if (!entry->is_regular_file()) continue;
-
-        // Leave out a file that another process removed during the walk
-        std::error_code error;
-        auto time = fs::last_write_time(entry->path(), error);
-        if (error && !fs::exists(entry->path())) continue;
-        if (error) throw Error("cannot read the modification time of " + entry->path().string() + ": " + error.message());
-        out[entry->path()] = time;
-    }
-    return out;
-}
-
-std::vector<fs::path> written_files(const FileTimes& before, const FileTimes& after) {
-    std::vector<fs::path> out;
-    for (const auto& [path, time] : after) {
-        auto found = before.find(path);
-        if (found == before.end() || found->second != time) out.push_back(path);
-    }
-    return out;
-}
-
 namespace {
 
 // The first words of a pending row's reason
@@ -256,7 +222,7 @@ std::string first_words(const std::string& reason, size_t count) {
 
 }  // namespace
 
-std::string run_summary(const Context& context, const std::vector<fs::path>& written) {
+std::string run_summary(const Context& context) {
     std::ostringstream out;
     out << "== summary of " << context.scope.file.string() << "\n";
     auto unsigned_corners = context.unsigned_corners();
@@ -275,25 +241,12 @@ std::string run_summary(const Context& context, const std::vector<fs::path>& wri
         out << "  " << library->cell << " at " << library->corner << " in " << library->path.string() << ", row "
             << library->withheld_by->key << " (" << first_words(library->withheld_by->reason, 8) << ")\n";
 
-    // Sort written files into reports and the rest
-    std::vector<std::string> reports;
-    std::map<std::string, size_t> others;
-    for (const auto& path : written) {
-        fs::path relative = path.lexically_relative(context.build);
-        std::string top = relative.empty() ? std::string() : relative.begin()->string();
-        if (top == "reports" || top == "signoff") reports.push_back(path.string());
-        else if (std::distance(relative.begin(), relative.end()) == 1) others[path.string()] = 0;
-        else if (top != "lib" && top != "withheld") ++others[(context.build / top).string()];
-    }
+    // List reports
+    std::vector<fs::path> reports = context.reports;
     std::sort(reports.begin(), reports.end());
+    reports.erase(std::unique(reports.begin(), reports.end()), reports.end());
     out << "reports written:" << (reports.empty() ? " none" : "") << "\n";
-    for (const auto& report : reports) out << "  " << report << "\n";
-    out << "other files written:" << (others.empty() ? " none" : "") << "\n";
-    for (const auto& [folder, count] : others) {
-        out << "  " << folder;
-        if (count > 0) out << ": " << count << (count == 1 ? " file" : " files");
-        out << "\n";
-    }
+    for (const auto& report : reports) out << "  " << report.string() << "\n";
 
     // Name corners not signed off
     for (const auto& notice : signoff_notices(context)) out << "not signed off: " << notice << "\n";

@@ -71,6 +71,7 @@ struct Context {
     fs::path signoff = "signoff/etch_sigma.toml";
     std::vector<std::string> signed_off_corners;  // corners of the sign-off configuration that name libraries
     std::vector<WrittenLibrary> libraries;        // filled by the liberty stage
+    std::vector<fs::path> reports;                // filled by each stage that writes a report or the spec rows
 
     std::vector<std::string> unsigned_corners() const;
 
@@ -93,13 +94,9 @@ std::vector<std::string> signoff_corners(const fs::path& file);
 // One line for each corner of the scope whose libraries are not signed off
 std::vector<std::string> signoff_notices(const Context& context);
 
-// Stage outputs under the build folder and their modification times
-using FileTimes = std::map<fs::path, fs::file_time_type>;
-FileTimes output_times(const fs::path& build);
-std::vector<fs::path> written_files(const FileTimes& before, const FileTimes& after);
 
-// End-of-run summary: libraries, withheld cells, reports and other files written, corners not signed off
-std::string run_summary(const Context& context, const std::vector<fs::path>& written);
+// End-of-run summary: libraries, withheld cells and reports written, corners not signed off
+std::string run_summary(const Context& context);
 
 // Write the model cards of a corner where decks include them
 void write_model_files(const Context& context);

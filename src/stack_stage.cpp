@@ -513,6 +513,7 @@ void stage_stack(Context& context) {
         write_json(context.corner_dir(key.substr(0, slash), key.substr(slash + 1)) / "stack.json", out);
     }
     write_stack_report(context);
+    context.reports.push_back(context.build / "reports" / "stack.md");
     for (const auto& line : summary) std::cerr << "stack: " << line << "\n";
 }
 

@@ -165,44 +165,6 @@ TEST(SignoffCorners, NoticeForEachCornerLeftOut) {
     EXPECT_TRUE(signoff_notices(context).empty());
 }
 
-// Files a run wrote
-fs::path build_folder() {
-    fs::path folder = fs::temp_directory_path() / ("etch_build_" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    for (const char* file : {"reports/devices.md", "cells/lpflow_isobufsrc_1/arcs.json", "cache/ab/cd.json", "cmake/Makefile",
-                             "run/worker0/deck.sp", "models/tt.spice", "signoff/spec.toml", "signoff/etch_sigma/report.json",
-                             "inventory.json"})
-        write_atomic(folder / file, "x\n");
-    return folder;
-}
-
-TEST(OutputTimes, LeavesOutOtherToolsFolders) {
-    fs::path build = build_folder();
-    std::vector<fs::path> seen;
-    for (const auto& entry : output_times(build)) seen.push_back(entry.first.lexically_relative(build));
-    std::sort(seen.begin(), seen.end());
-    EXPECT_EQ(seen, (std::vector<fs::path>{"cells/lpflow_isobufsrc_1/arcs.json", "inventory.json", "reports/devices.md",
-                                           "signoff/spec.toml"}));
-    EXPECT_TRUE(output_times(build / "none").empty());
-    fs::remove_all(build);
-}
-
-TEST(OutputTimes, NewAndChangedFilesOnly) {
-    fs::path build = build_folder();
-    FileTimes before = output_times(build);
-
-    // Change one file's time, add one, remove one and leave the rest
-    fs::path changed = build / "reports/devices.md";
-    fs::last_write_time(changed, fs::last_write_time(changed) + std::chrono::seconds(1));
-    write_atomic(build / "reports/stack.md", "x\n");
-    fs::remove(build / "inventory.json");
-    write_atomic(build / "cache/ab/ef.json", "x\n");
-
-    auto written = written_files(before, output_times(build));
-    EXPECT_EQ(written, (std::vector<fs::path>{build / "reports/devices.md", build / "reports/stack.md"}));
-    fs::remove_all(build);
-}
-
 // End-of-run summary
 TEST(RunSummary, LibrariesWithheldCellsAndReports) {
     Context context;
@@ -216,9 +178,9 @@ TEST(RunSummary, LibrariesWithheldCellsAndReports) {
          PendingRow{"etch_sigma:liberty:sky130_fd_sc_hd__lpflow_inputiso1n_1/tt/present", "one two three four five six seven eight nine"}},
         {"lpflow_isobufsrc_1", "ss", "build/lib/ss/lpflow_isobufsrc_1.lib", std::nullopt},
         {"lpflow_inputiso1n_1", "tt", "build/lib/tt/lpflow_inputiso1n_1.lib", std::nullopt}};
-    std::string summary = run_summary(context, {"build/reports/stack.md", "build/cells/a/tt/nldm.json", "build/reports/devices.md",
-                                                "build/cells/b/tt/nldm.json", "build/signoff/spec.toml", "build/inventory.json",
-                                                "build/lib/ss/lpflow_isobufsrc_1.lib"});
+    // Reports as the stages record them, one twice as a re-run of a stage would
+    context.reports = {"build/reports/stack.md", "build/signoff/spec.toml", "build/reports/devices.md", "build/reports/stack.md"};
+    std::string summary = run_summary(context);
 
     EXPECT_TRUE(starts_with(summary, "== summary of scopes/ci.toml\nlibraries written:\n"
                                      "  build/lib/ss/lpflow_isobufsrc_1.lib (corner not signed off)\n"
@@ -231,7 +193,6 @@ TEST(RunSummary, LibrariesWithheldCellsAndReports) {
     EXPECT_TRUE(mentions(summary, "/tt/present (one two three four five six seven eight ...)\n")) << summary;
     EXPECT_TRUE(mentions(summary, "reports written:\n  build/reports/devices.md\n  build/reports/stack.md\n  build/signoff/spec.toml\n"))
         << summary;
-    EXPECT_TRUE(mentions(summary, "other files written:\n  build/cells: 2 files\n  build/inventory.json\n")) << summary;
     EXPECT_TRUE(mentions(summary, "not signed off: corner ss has no [[corner]]")) << summary;
     EXPECT_FALSE(mentions(summary, "corner tt has no")) << summary;
 }
@@ -241,8 +202,8 @@ TEST(RunSummary, NothingWritten) {
     context.scope.file = "scopes/ci.toml";
     context.scope.corners = {"tt"};
     context.signed_off_corners = {"tt"};
-    EXPECT_EQ(run_summary(context, {}), "== summary of scopes/ci.toml\nlibraries written: none\ncells withheld by signoff/pending: none\n"
-                                        "reports written: none\nother files written: none\n");
+    EXPECT_EQ(run_summary(context), "== summary of scopes/ci.toml\nlibraries written: none\ncells withheld by signoff/pending: none\n"
+                                    "reports written: none\n");
 }
 
 TEST(RegressionPoint, NamedPointsOnAGridOfUnequalSides) {

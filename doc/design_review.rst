@@ -22,8 +22,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR2
      - The spatial bench adds a correlated draw as large as the mismatch on top of the kit's own draw, while the model scales the slopes by the mismatch alone, so a correct build would disagree with its bench by about a factor of sqrt 2.
      - high
-     - Not built yet. ``load_profile`` (src/scope.cpp) refuses a variation profile with a correlated part, so no spatial sigma can be written.
-     - ``plan:stage:spatial``
+     - The covariance of the delvto draws is diag(m^2) + diag(c) E diag(c), R is that matrix normalised by the total sigmas sqrt(m_i^2 + c_i^2), and s is scaled by the total sigma (``delvto_covariance``, ``correlation_matrix`` and ``write_sigma`` in src/variation.cpp). The spatial bench injects the correlated part alone on top of the kit's own draw (tests/reference/spatial_bench.py).
+     - ``SpatialCovariance.*`` and ``SigmaStage.StudyProfileByHand`` (tests/unit/test_spatial.cpp), the spatial spec rows of ``signoff run``, ``spatial_bench.py --check-covariance`` in the own checks
    * - DR3
      - special_nfet_01v8 carries its mismatch in vth0, voff and toxe of its own model card, so its delvto never varies. A sigma(Vth) taken from the delvto spread would be zero and would drop the latch's devices from its sigma.
      - high
@@ -32,8 +32,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR4
      - The faults planted in the spatial model (R replaced by its inverse, the distance unit off by 1000, one slope's sign flipped) would move one arc's sigma by 1% to 10%, which a Monte Carlo row with a 20% bound cannot see.
      - high
-     - Not built yet.
-     - ``plan:stage:spatial``, ``plan:fault:r-inverse``, ``plan:fault:distance-unit``, ``plan:fault:sign-flip``
+     - tests/reference/recompute_sigma.py calculates every sigma of the study's Liberty files again from sensitivity.json and the KLayout gate centres with NumPy and fails past 0.1%. The three faults are patches in tests/faults, each a ``[[fault]]`` command entry on its own arc of lpflow_isobufsrc_1. No arc of the built cells has a single sign flip that swaps its greatest and least sigma corners.
+     - ``signoff run`` faults ``spatial_r_inverse``, ``spatial_distance_unit`` and ``spatial_sign_flip``, the self-test of recompute_sigma.py, recompute_sigma.py in the own checks
    * - DR5
      - The planned CI scope needs about 55 minutes on 2 cores before installs, compiles and the other checks, so CI overruns its 60 minutes, and no step has a budget to show where.
      - high
@@ -52,8 +52,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR8
      - Magic's .ext gives the lower-left corner of each gate and KLayout gives its centre, so the 10 nm placement cross-check would fail for every device.
      - medium
-     - Placement not built yet.
-     - ``plan:stage:placement``
+     - The gate centre is the Magic corner plus L/2 and W/2 along the gate, whose direction comes from the transistor paint at the corner (tcl/placement.tcl, ``gate_centre`` in src/placement.cpp). The placement stage extracts in a scratch folder, build/placement/CELL, and fails naming the device when a count differs or a device has no KLayout gate within 10 nm.
+     - ``GateMatch.*`` and the other tests of tests/unit/test_placement.cpp, the self-test of tests/reference/gds_gates.py, the placement step of ``.ci/run``
    * - DR9
      - The kit's own ss and ff tables are about 11% from ngspice at the median on the extracted netlist, above the 10% reference gate, so those corners would fail the reference check whatever the written tables hold.
      - medium
@@ -107,8 +107,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - SR4
      - The check that DR2's fix proposed compares the bench's injected covariance with the model's whole covariance, which includes the kit's mismatch. A bench that injects that whole matrix on top of the kit's own draw would count the mismatch twice and still pass.
      - high
-     - Not built yet.
-     - ``plan:stage:spatial``
+     - The bench injects the Cholesky factor of diag(c) E diag(c) alone as delvto offsets on top of each instance's own mismatch draw (tests/reference/spatial_bench.py). Its self-test checks that matrix against a hand case, and ``--check-covariance`` checks apart that the matrix plus diag(m^2) equals the covariance that the sigma stage wrote.
+     - The self-test of spatial_bench.py in ``./test.sh``, ``spatial_bench.py --check-covariance`` in the own checks
    * - P1
      - The constant-current \|Vth\| of pfet_01v8_hvt moves only 0.91 V per volt of delvto (nfet_01v8 1.01 to 1.02), so a delvto step equal to sigma(Vth) would understate every PMOS slope by about 9%.
      - medium
@@ -163,7 +163,7 @@ SR3
    The reason on ``plan:stage:race`` holds the rule. A swap must be defined against the order of the input events, P must be computed from the signed difference and may exceed 50%, and the bench must count swaps the same way.
 
 SR4
-   The reason on ``plan:stage:spatial`` holds the rule. The bench must inject only diag(c) E diag(c) on top of the kit's own mismatch. Its test must check that matrix, and separately that the matrix plus diag(m^2) equals the model's covariance.
+   The model's covariance is written to the study's sigma.json (``covariance_v2``, over the file's ``devices``), from Magic's gate centres. The bench builds its matrix from the KLayout centres, so the check between them also compares the two coordinate paths.
 
 P1
    The gain is measured with delvto at its nominal value and 20 mV either side. The sign of the gain is negative for pfet_01v8_hvt, whose \|Vth\| falls as delvto rises, and the step takes that sign. A gain whose magnitude lies outside 0.5 to 1.5 stops the run. The sigma spec rows compare the sigma that results with Monte Carlo under the kit's own mismatch.

@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages="cmake g++ make python3 python3-matplotlib libeigen3-dev libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev"
+packages="cmake ccache g++ make python3 python3-matplotlib libeigen3-dev libgtest-dev libtomlplusplus-dev nlohmann-json3-dev libssl-dev"
 
 # Install missing Debian packages
 missing=""
@@ -26,7 +26,9 @@ for tool in ngspice signoff magic netgen sta yosys; do
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT must hold sky130A"; exit 1; }
 
-# Build
-cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+# Build through a compiler cache inside build/, which signoff copies with the project, so that a planted fault's
+# rebuild in that copy compiles only the file its patch touches
+export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD"
+cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 cmake --build build/cmake -j "$(nproc)"
 echo "setup: built build/cmake/etch-sigma"

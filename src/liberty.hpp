@@ -15,6 +15,8 @@ std::optional<PendingRow> withholding_row(const fs::path& pending, const std::st
 
 // build/lib/CORNER/CELL.lib, or build/withheld/CORNER/CELL.lib for a withheld cell
 std::string liberty_path(const Context& context, const std::string& cell, const std::string& corner);
+// build/study/PROFILE/CORNER/CELL.lib: a study profile's sigma beside the same mean tables, never in build/lib
+fs::path study_liberty_path(const Context& context, const Profile& profile, const std::string& cell, const std::string& corner);
 void stage_liberty(Context& context);
 
 }  // namespace etch

@@ -3,6 +3,7 @@
 #include "toml_file.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <sstream>
 
@@ -66,7 +67,7 @@ bool Scope::edge_in_scope(const std::string& edge) const {
 
 Scope load_scope(const fs::path& file) {
     auto table = read_toml(file);
-    static const std::set<std::string> known = {"cells", "corners", "profile", "device_cells", "device_corners",
+    static const std::set<std::string> known = {"cells", "corners", "profile", "study_profiles", "device_cells", "device_corners",
                                                 "sigma_corners", "related_pins", "output_edges", "regression_points"};
     for (const auto& [key, value] : table)
         if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
@@ -76,6 +77,12 @@ Scope load_scope(const fs::path& file) {
     scope.corners = strings(table, "corners", file);
     scope.profile = table["profile"].value_or(std::string());
     if (scope.profile.empty()) throw Error(file.string() + ": profile is required");
+    if (table.contains("study_profiles")) scope.study_profiles = strings(table, "study_profiles", file);
+    for (const auto& name : scope.study_profiles) {
+        if (name == scope.profile) throw Error(file.string() + ": study_profiles names " + name + ", the scope's own profile");
+        if (std::count(scope.study_profiles.begin(), scope.study_profiles.end(), name) > 1)
+            throw Error(file.string() + ": study_profiles names " + name + " twice");
+    }
     scope.device_cells = table.contains("device_cells") ? strings(table, "device_cells", file) : scope.cells;
     // An empty list of device corners writes no sweep tables, only the mismatch at the sigma corners
     auto* device_corners = table["device_corners"].as_array();
@@ -140,17 +147,33 @@ CellConfig load_cell(const fs::path& file, const Kit& kit) {
 
 Profile load_profile(const fs::path& file) {
     auto table = read_toml(file);
+    static const std::set<std::string> known = {"correlated_ratio", "lambda_um", "study", "source", "load_sigma_rel",
+                                                "load_sigma_source"};
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     Profile profile;
     profile.name = file.stem().string();
-    profile.correlated_ratio = table["correlated_ratio"].value_or(-1.0);
-    profile.lambda_um = table["lambda_um"].value_or(0.0);
-    if (profile.correlated_ratio < 0) throw Error(file.string() + ": correlated_ratio is required");
-    profile.load_sigma_rel = table["load_sigma_rel"].value_or(-1.0);
+    auto number = [&](const char* key, double fallback) {
+        if (!table.contains(key)) return fallback;
+        auto value = table[key].value<double>();
+        if (!value || !std::isfinite(*value)) throw Error(file.string() + ": " + key + " must be a number");
+        return *value;
+    };
+    profile.correlated_ratio = number("correlated_ratio", -1.0);
+    profile.lambda_um = number("lambda_um", 0.0);
+    if (profile.correlated_ratio < 0) throw Error(file.string() + ": correlated_ratio is required and must not be negative");
+    if (profile.lambda_um < 0) throw Error(file.string() + ": lambda_um must not be negative");
+    if (profile.correlated_ratio > 0 && !(profile.lambda_um > 0))
+        throw Error(file.string() + ": a correlated component (correlated_ratio > 0) needs a positive lambda_um");
+    if (table.contains("study") && !table["study"].is_boolean()) throw Error(file.string() + ": study must be true or false");
+    profile.study = table["study"].value_or(false);
+    profile.source = table["source"].value_or(std::string());
+    if (profile.source.empty()) throw Error(file.string() + ": source must say where the profile comes from");
+    profile.load_sigma_rel = number("load_sigma_rel", -1.0);
     profile.load_sigma_source = table["load_sigma_source"].value_or(std::string());
-    if (!(profile.load_sigma_rel > 0) || profile.load_sigma_source.empty())
+    // The regression's load steps read these, and only the scope's own profile runs the regression
+    if (!profile.study && (!(profile.load_sigma_rel > 0) || profile.load_sigma_source.empty()))
         throw Error(file.string() + ": load_sigma_rel must be positive and load_sigma_source must name where it comes from");
-    if (profile.correlated_ratio > 0)
-        throw Error(file.string() + ": a correlated component is not built yet; only the kit profile (ratio 0) runs");
     return profile;
 }
 
@@ -159,6 +182,14 @@ Context make_context(const fs::path& scope_file, int workers) {
     context.kit = load_kit("config/kit.toml");
     context.scope = load_scope(scope_file);
     context.profile = load_profile(fs::path("config/variation") / (context.scope.profile + ".toml"));
+    if (context.profile.study)
+        throw Error(scope_file.string() + ": profile " + context.profile.name +
+                    " is a study profile, whose sigma must not reach build/lib; name it under study_profiles");
+    for (const auto& name : context.scope.study_profiles) {
+        context.study_profiles.push_back(load_profile(fs::path("config/variation") / (name + ".toml")));
+        if (!context.study_profiles.back().study)
+            throw Error(scope_file.string() + ": study_profiles names " + name + ", which is not a study profile (study = true)");
+    }
     check_scope(context.scope, context.kit);
     for (const auto& name : context.scope.cells)
         context.cells[name] = load_cell(fs::path("config/cells") / (name + ".toml"), context.kit);
@@ -251,6 +282,11 @@ std::string run_summary(const Context& context) {
     // Name corners not signed off
     for (const auto& notice : signoff_notices(context)) out << "not signed off: " << notice << "\n";
     return out.str();
+}
+
+fs::path Context::sigma_path(const Profile& profile, const std::string& cell, const std::string& corner) const {
+    if (!profile.study) return corner_dir(cell, corner) / "sigma.json";
+    return build / "study" / profile.name / "cells" / cell / corner / "sigma.json";
 }
 
 fs::path Context::models_path(const std::string& corner, bool mismatch) const {

@@ -21,6 +21,8 @@ struct Scope {
     std::vector<std::string> cells;
     std::vector<std::string> corners;
     std::string profile;
+    // Study profiles whose sigma is written apart, under build/study/PROFILE, never into build/lib
+    std::vector<std::string> study_profiles;
     std::vector<std::string> device_cells;    // device tables; empty means cells
     std::vector<std::string> device_corners;  // device sweeps; defaults to corners
     std::vector<std::string> sigma_corners;   // mismatch decks; defaults to corners and must hold them
@@ -42,6 +44,8 @@ struct Profile {
     std::string name;
     double correlated_ratio = 0;  // c / m
     double lambda_um = 0;         // 0 for none
+    bool study = false;           // a study point, written apart from the libraries
+    std::string source;
     double load_sigma_rel = 0;    // sigma of a node's extracted capacitance, as a share of it
     std::string load_sigma_source;
 };
@@ -64,6 +68,7 @@ struct Context {
     Kit kit;
     Scope scope;
     Profile profile;
+    std::vector<Profile> study_profiles;
     std::map<std::string, CellConfig> cells;
     PoolOptions pool;
     fs::path build = "build";
@@ -78,6 +83,9 @@ struct Context {
     fs::path netlist_path(const std::string& cell) const { return build / "netlists" / (cell + ".spice"); }
     fs::path cell_dir(const std::string& cell) const { return build / "cells" / cell; }
     fs::path corner_dir(const std::string& cell, const std::string& corner) const { return cell_dir(cell) / corner; }
+    // sigma.json of a profile: beside the tables for the scope's profile, under build/study for a study profile
+    fs::path sigma_path(const Profile& profile, const std::string& cell, const std::string& corner) const;
+    fs::path placement_path(const std::string& cell) const { return cell_dir(cell) / "placement.json"; }
     fs::path models_path(const std::string& corner, bool mismatch) const;
     Netlist netlist(const std::string& cell) const { return read_netlist(netlist_path(cell)); }
 };

@@ -40,6 +40,20 @@ void stage_sensitivity(Context& context);
 double quadratic_sigma(const Eigen::VectorXd& s, const Eigen::MatrixXd& R);
 // Share of each device in the variance, s_i (R s)_i / sigma^2
 Eigen::VectorXd contributions(const Eigen::VectorXd& s, const Eigen::MatrixXd& R);
+// Gate centre of an instance, in the unit of its placement file
+struct GatePosition {
+    double x = 0, y = 0;
+};
+// Length of one placement unit in um: nm or um
+double length_unit_um(const std::string& unit);
+// Covariance of the instances' delvto draws, diag(m^2) + diag(c) E diag(c) with c = ratio m and E_ij = exp(-d_ij / lambda):
+// m in V, positions in units of unit_um, lambda in um
+Eigen::MatrixXd delvto_covariance(const std::vector<GatePosition>& positions, double unit_um, const Eigen::VectorXd& m,
+                                  double ratio, double lambda_um);
+// Correlation matrix of a covariance; total_sigma receives the square root of its diagonal
+Eigen::MatrixXd correlation_matrix(const Eigen::MatrixXd& covariance, Eigen::VectorXd& total_sigma);
+// Gate centres of the named instances from placement.json, in that order, and the file's unit in um
+std::vector<GatePosition> placement_positions(const fs::path& path, const std::vector<std::string>& instances, double& unit_um);
 // Index of the greatest value; on a tie the first
 size_t largest(const Eigen::VectorXd& values);
 // Shares of each drawn device: the shares of its fingers summed, wherever they stand in the instance order

@@ -76,6 +76,43 @@ TEST(Scope, GarbledFilesGiveLineAndColumn) {
     EXPECT_TRUE(mentions(message, "tests/cases is not a file")) << message;
 }
 
+// Study profiles, apart from the scope's own
+TEST(Scope, StudyProfiles) {
+    Scope scope = load_scope(scope_file("study.toml", base + "study_profiles = [\"spatial_study\"]\n"));
+    EXPECT_EQ(scope.study_profiles, std::vector<std::string>({"spatial_study"}));
+    EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("own.toml", base + "study_profiles = [\"kit_mismatch\"]\n")); }),
+                         "the scope's own profile"));
+    EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("two.toml", base + "study_profiles = [\"spatial_study\", \"spatial_study\"]\n")); }),
+                         "names spatial_study twice"));
+}
+
+TEST(Profile, StudyAndKitFiles) {
+    Profile kit = load_profile(fs::path(ETCH_SOURCE_DIR) / "config/variation/kit_mismatch.toml");
+    EXPECT_FALSE(kit.study);
+    EXPECT_EQ(kit.correlated_ratio, 0);
+    Profile study = load_profile(fs::path(ETCH_SOURCE_DIR) / "config/variation/spatial_study.toml");
+    EXPECT_TRUE(study.study);
+    EXPECT_EQ(study.correlated_ratio, 1);
+    EXPECT_EQ(study.lambda_um, 1);
+}
+
+TEST(Profile, BadProfilesFail) {
+    const std::string source = "source = \"nokit\"\n";
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("no_lambda.toml", source + "study = true\ncorrelated_ratio = 1\n")); }),
+                         "needs a positive lambda_um"));
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("negative.toml", source + "study = true\ncorrelated_ratio = -0.5\n")); }),
+                         "must not be negative"));
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("typo.toml", source + "study = true\ncorrelated_ratio = 1\nlamda_um = 1\n")); }),
+                         "unknown key lamda_um"));
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("word.toml", source + "study = \"yes\"\ncorrelated_ratio = 0\n")); }),
+                         "study must be true or false"));
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("no_source.toml", "study = true\ncorrelated_ratio = 0\n")); }),
+                         "source must say"));
+    // A profile for the libraries needs the load sigma that the regression reads
+    EXPECT_TRUE(mentions(failure([&] { load_profile(scope_file("no_load.toml", source + "correlated_ratio = 0\n")); }),
+                         "load_sigma_rel must be positive"));
+}
+
 // Scope checked against a kit
 Kit family_kit() {
     Kit kit = case_kit();

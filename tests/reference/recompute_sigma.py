@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# Spatial sigma calculated a second time
+"""Calculate every sigma of a study profile's Liberty files again, at every grid point, from sensitivity.json and
+the KLayout gate centres with NumPy, and compare it with the written table within 0.1%."""
+
+import argparse
+import math
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from liberty_reader import parse_liberty, only, read_table
+from reference_tools import (REPOSITORY, InputError, SelfTest, display, parse_scope_options, read_json, read_scope,
+                             read_toml)
+
+# Relative bound of the written sigma against this calculation
+BOUND = 1e-3
+# Largest distance between a Magic gate centre and the KLayout gate that takes its name; distances are rounded
+# to a micro-nanometre first, so that a gate exactly at the limit is not lost to the binary form of um decimals
+PAIRING_LIMIT_UM = 0.010
+KINDS = {"delay": "ocv_sigma_cell_{edge}", "transition": "ocv_sigma_{edge}_transition"}
+
+
+# Read a study profile
+def read_profile(name, folder=REPOSITORY / "config" / "variation"):
+    path = folder / f"{name}.toml"
+    profile = read_toml(path)
+    ratio, length = profile.get("correlated_ratio"), profile.get("lambda_um")
+    for key, value in (("correlated_ratio", ratio), ("lambda_um", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(f"{display(path)}: {key} must be a positive number, not {value!r}")
+    return float(ratio), float(length)
+
+
+# Name each KLayout gate after the Magic device whose centre lies within the pairing limit
+def name_gates(placement, gates, where, limit_um=PAIRING_LIMIT_UM):
+    for source, unit in ((placement, "placement.json"), (gates, "gds_gates.json")):
+        if source.get("unit") != "um":
+            raise InputError(f"{where}: {unit} unit is {source.get('unit')!r}, not um")
+    try:
+        devices = [(entry["name"], float(entry["x"]), float(entry["y"])) for entry in placement["devices"]]
+        centres = [(float(entry["x"]), float(entry["y"])) for entry in gates["gates"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{where}: placement.json or gds_gates.json is garbled: {error!r}") from None
+    if len(devices) != len(centres):
+        raise InputError(f"{where}: {len(devices)} devices in placement.json, {len(centres)} gates in gds_gates.json")
+    named, taken = {}, set()
+    for name, x, y in devices:
+        distances = [math.hypot(x - gx, y - gy) for gx, gy in centres]
+        nearest = min(range(len(centres)), key=distances.__getitem__)
+        if round(distances[nearest] * 1e3, 6) > limit_um * 1e3:
+            raise InputError(f"{where}: {name} has no KLayout gate within {limit_um * 1e3:g} nm "
+                             f"(nearest {distances[nearest] * 1e3:.4g} nm)")
+        if nearest in taken:
+            raise InputError(f"{where}: {name} would share a KLayout gate with another device")
+        taken.add(nearest)
+        named[name] = centres[nearest]
+    return named
+
+
+# Delvto covariance of the instances: independent mismatch plus the correlated part over distance
+def delvto_covariance(centres, mismatch, ratio, length_um):
+    points = np.asarray(centres, dtype=float)
+    distance = np.sqrt(((points[:, None, :] - points[None, :, :]) ** 2).sum(axis=2))
+    correlated = ratio * np.asarray(mismatch, dtype=float)
+    return np.diag(np.asarray(mismatch, dtype=float) ** 2) + np.outer(correlated, correlated) * np.exp(-distance / length_um)
+
+
+# Sigma of every point of one edge table: slopes per volt of delvto through the covariance
+def sigma_grid(slopes, class_of, steps, covariance, where):
+    grid = np.asarray(slopes, dtype=float)
+    if grid.ndim != 3 or grid.shape[2] != len(steps) or not np.all(np.isfinite(grid)):
+        raise InputError(f"{where}: slopes are not a finite slew by load by class table")
+    per_volt = grid[:, :, class_of] / np.asarray(steps)[class_of]
+    return np.sqrt(np.einsum("abi,ij,abj->ab", per_volt, covariance, per_volt))
+
+
+# Every arc of one cell and corner: recalculated tables, keyed by (from, to, edge, kind)
+def recompute_cell(sensitivity, named, ratio, length_um, where):
+    try:
+        classes = sensitivity["classes"]
+        instances, class_of = [], []
+        for index, entry in enumerate(classes):
+            for device in entry["devices"]:
+                instances.append(device)
+                class_of.append(index)
+        steps = [float(entry["delvto_step_v"]) for entry in classes]
+        if not all(math.isfinite(step) and step != 0 for step in steps):
+            raise InputError(f"{where}: a class has no delvto step")
+        missing = [name for name in instances if name not in named]
+        if missing:
+            raise InputError(f"{where}: no gate centre for {', '.join(missing)}")
+        covariance = delvto_covariance([named[name] for name in instances], [abs(steps[c]) for c in class_of], ratio, length_um)
+        tables = {}
+        for arc in sensitivity["arcs"]:
+            for edge, data in arc["edges"].items():
+                for kind in KINDS:
+                    label = f"{where} {arc['from']} to {arc['to']} {edge} {kind}"
+                    tables[(arc["from"], arc["to"], edge, kind)] = sigma_grid(data[f"{kind}_slope_ns"], class_of, steps, covariance, label)
+        return tables, [float(value) for value in sensitivity["slew_ns"]], [float(value) for value in sensitivity["load_pf"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{where}: sensitivity.json is garbled: {error!r}") from None
+
+
+# Written sigma tables of one cell from a study Liberty file
+def written_tables(path, cell_name, keys, where):
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{display(path)} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{display(path)} is garbled: {error}") from None
+    library = parse_liberty(text, display(path))
+    if library is None or library.kind != "library":
+        raise InputError(f"{display(path)}: no library group")
+    cell = only(library.children("cell", cell_name), f"cell {cell_name}", display(path))
+    tables = {}
+    for source, output, edge, kind in keys:
+        pin = only(cell.children("pin", output), f"pin {output}", display(path))
+        timing = only([group for group in pin.children("timing") if group.simple.get("related_pin") == source],
+                      f"timing from {source}", display(path))
+        tables[(source, output, edge, kind)] = read_table(library, timing, KINDS[kind].format(edge=edge), f"{where} {output} from {source}")
+    return tables
+
+
+# Compare every point; returns the misses as lines naming arc and point
+def compare(recomputed, written, slews, loads, arcs, where):
+    misses, points, worst = [], 0, 0.0
+    for key in arcs:
+        table, second = written[key], recomputed[key]
+        if [round(value, 9) for value in table.slews] != [round(value, 9) for value in slews] or \
+                [round(value, 9) for value in table.loads] != [round(value, 9) for value in loads]:
+            raise InputError(f"{where} {key[0]} to {key[1]} {key[2]} {key[3]}: the Liberty index is not the sensitivity grid")
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                value, expected = table.values[i][j], float(second[i, j])
+                error = abs(value - expected) / expected if expected > 0 else (0.0 if value == 0 else math.inf)
+                points += 1
+                worst = max(worst, error)
+                if not error <= BOUND:
+                    misses.append(f"{where} {key[0]} to {key[1]} {key[2]} {key[3]} at slew {slew:g} ns, load {load:g} pF: "
+                                  f"written {value * 1e3:.6g} ps, recomputed {expected * 1e3:.6g} ps ({error * 100:.4g}%)")
+    return misses, points, worst
+
+
+def check(scope_path, only_arc=None, profile_name=None):
+    scope = read_toml(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
+    cells, corners = read_scope(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
+    profiles = [profile_name] if profile_name else scope.get("study_profiles", [])
+    if not profiles:
+        raise InputError(f"{scope_path} names no study profile, so there is no spatial sigma to recalculate")
+    wanted = only_arc.split() if only_arc else None
+    if wanted and len(wanted) != 4:
+        raise InputError(f"--arc takes CELL FROM TO EDGE, not {only_arc!r}")
+    build = REPOSITORY / "build"
+    misses, points, checked = [], 0, 0
+    for profile in profiles:
+        ratio, length_um = read_profile(profile)
+        for cell in cells:
+            if wanted and cell != wanted[0]:
+                continue
+            placement = read_json(build / "cells" / cell / "placement.json")
+            gates = read_json(build / "cells" / cell / "gds_gates.json")
+            named = name_gates(placement, gates, f"{cell}")
+            for corner in corners:
+                where = f"{cell} {corner} {profile}"
+                start = time.monotonic()
+                sensitivity = read_json(build / "cells" / cell / corner / "sensitivity.json")
+                recomputed, slews, loads = recompute_cell(sensitivity, named, ratio, length_um, where)
+                arcs = [key for key in recomputed
+                        if not wanted or (key[0], key[1], key[2]) == (wanted[1], wanted[2], wanted[3])]
+                if not arcs:
+                    raise InputError(f"{where}: no arc {' '.join(wanted[1:])} in sensitivity.json")
+                cell_name = placement.get("cell")
+                if not isinstance(cell_name, str):
+                    raise InputError(f"{cell}: placement.json names no cell")
+                library = build / "study" / profile / corner / f"{cell}.lib"
+                written = written_tables(library, cell_name, arcs, where)
+                found, count, worst = compare(recomputed, written, slews, loads, arcs, where)
+                misses += found
+                points += count
+                checked += 1
+                print(f"{where}: {len(arcs)} tables, {count} points, largest difference {worst * 100:.3g}% "
+                      f"({'MISS' if found else 'within'} {BOUND * 100:g}%), {time.monotonic() - start:.2f} s")
+    for line in misses:
+        print(f"MISS {line}")
+    print(f"recompute_sigma: {points - len(misses)} of {points} points within {BOUND * 100:g}% in {checked} cell corners")
+    return 0 if points and not misses else 1
+
+
+def self_test():
+    test = SelfTest(InputError)
+
+    # Hand case: slopes 3 ps and -2 ps per sigma, steps 0.05 V and -0.02 V, gates 1 um apart, c = m and lambda 1 um,
+    # so s = (4.242641, 2.828427) ps and sigma^2 = 18 + 8 + 2 (12)(exp(-1) / 2) = 30.414553 ps^2
+    sensitivity = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02],
+                   "classes": [{"name": "X0", "devices": ["X0"], "delvto_step_v": 0.05},
+                               {"name": "X1", "devices": ["X1"], "delvto_step_v": -0.02}],
+                   "arcs": [{"from": "A", "to": "Y", "edges": {"fall": {
+                       "delay_slope_ns": [[[0.003, -0.002]] * 2] * 2,
+                       "transition_slope_ns": [[[0.001, 0.001]] * 2] * 2}}}]}
+    named = {"X0": (1.0, 0.5), "X1": (1.0, 1.5)}
+    tables, slews, loads = recompute_cell(sensitivity, named, 1.0, 1.0, "hand")
+    hand = math.sqrt(30.414553) * 1e-3
+    test.check("hand case of two gates 1 um apart", abs(tables[("A", "Y", "fall", "delay")][0, 1] - hand) < 1e-9)
+    # Transition: both slopes per volt are 0.02 and -0.05 ns/V, s = (1.414214, -1.414214) ps, sigma^2 = 4 - 4 exp(-1) / 2
+    test.check("hand case with opposite signs", abs(tables[("A", "Y", "fall", "transition")][1, 0] - math.sqrt(4 - 2 * math.exp(-1)) * 1e-3) < 1e-9)
+
+    # Fingers of one class each take their own centre
+    fingers = dict(sensitivity, classes=[{"name": "X0", "devices": ["X0", "X2"], "delvto_step_v": 0.05},
+                                         {"name": "X1", "devices": ["X1"], "delvto_step_v": -0.02}])
+    with_finger, _, _ = recompute_cell(fingers, dict(named, X2=(3.0, 0.5)), 1.0, 1.0, "fingers")
+    test.check("a finger adds its own variance", with_finger[("A", "Y", "fall", "delay")][0, 0] > tables[("A", "Y", "fall", "delay")][0, 0])
+    test.check("a finger without a centre fails", test.refused(recompute_cell, fingers, named, 1.0, 1.0, "fingers"))
+
+    # Written tables just inside and just past the bound
+    class Written:
+        def __init__(self, scale):
+            self.slews, self.loads = slews, loads
+            self.values = [[float(value) * scale for value in row] for row in tables[("A", "Y", "fall", "delay")]]
+    key = [("A", "Y", "fall", "delay")]
+    for scale, passes, label in ((1.0009, True, "0.09% high passes"), (1.0011, False, "0.11% high fails"),
+                                 (0.9989, False, "0.11% low fails"), (2.0, False, "a factor of 2 fails")):
+        misses, _, _ = compare(tables, {key[0]: Written(scale)}, slews, loads, key, "hand")
+        test.check(label, (not misses) == passes)
+    shifted = Written(1.0)
+    shifted.loads = [0.01, 0.03]
+    test.check("another load index fails", test.refused(compare, tables, {key[0]: shifted}, slews, loads, key, "hand"))
+
+    # Pairing with the KLayout gates: at 10 nm and just past, unequal distances in both orders
+    placement = {"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]}
+    at_limit = {"unit": "um", "gates": [{"x": 1.0, "y": 1.51}, {"x": 1.0, "y": 0.5}]}
+    test.check("a gate exactly 10 nm away is paired", name_gates(placement, at_limit, "hand")["X1"] == (1.0, 1.51))
+    past = {"unit": "um", "gates": [{"x": 1.0, "y": 1.51001}, {"x": 1.0, "y": 0.5}]}
+    test.check("a gate 10.01 nm away fails", test.refused(name_gates, placement, past, "hand"))
+    near_far = {"unit": "um", "gates": [{"x": 1.0, "y": 0.502}, {"x": 1.0, "y": 1.497}]}
+    far_near = {"unit": "um", "gates": [{"x": 1.0, "y": 1.497}, {"x": 1.0, "y": 0.502}]}
+    test.check("nearest gate in one order", name_gates(placement, near_far, "hand") == {"X0": (1.0, 0.502), "X1": (1.0, 1.497)})
+    test.check("nearest gate in the other order", name_gates(placement, far_near, "hand") == {"X0": (1.0, 0.502), "X1": (1.0, 1.497)})
+    test.check("a count mismatch fails", test.refused(name_gates, placement, {"unit": "um", "gates": at_limit["gates"][:1]}, "hand"))
+    test.check("a gate in nm fails", test.refused(name_gates, placement, dict(at_limit, unit="nm"), "hand"))
+    shared = {"unit": "um", "gates": [{"x": 1.0, "y": 1.0}, {"x": 5.0, "y": 5.0}]}
+    test.check("two devices on one gate fail", test.refused(name_gates, dict(placement, devices=[
+        {"name": "X0", "x": 1.0, "y": 1.0}, {"name": "X1", "x": 1.0, "y": 1.005}]), shared, "hand"))
+
+    # Missing and garbled inputs
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        test.check("a missing Liberty file fails", test.refused(written_tables, folder / "none.lib", "nokit_cell", key, "hand"))
+        (folder / "garbled.lib").write_text("library (nokit) { cell (\"nokit_cell\") { pin (Y) { timing ( {")
+        test.check("a garbled Liberty file fails", test.refused(written_tables, folder / "garbled.lib", "nokit_cell", key, "hand"))
+        (folder / "garbled.toml").write_text("correlated_ratio = one\n")
+        test.check("a garbled profile fails", test.refused(read_profile, "garbled", folder))
+        (folder / "flat.toml").write_text("correlated_ratio = 1\nlambda_um = 0\n")
+        test.check("a profile without lambda fails", test.refused(read_profile, "flat", folder))
+    garbled = dict(sensitivity, arcs=[{"from": "A", "to": "Y", "edges": {"fall": {"delay_slope_ns": [[[0.003]]]}}}])
+    test.check("garbled slopes fail", test.refused(recompute_cell, garbled, named, 1.0, 1.0, "hand"))
+    test.check("sensitivity without classes fails", test.refused(recompute_cell, {"arcs": []}, named, 1.0, 1.0, "hand"))
+    return test.finish()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--scope")
+    parser.add_argument("--arc", help="only CELL FROM TO EDGE, such as 'lpflow_isobufsrc_1 A X rise'")
+    parser.add_argument("--profile", help="one study profile (default: the scope's study_profiles)")
+    parser.add_argument("--self-test", action="store_true")
+    arguments = parse_scope_options(parser)
+    try:
+        return self_test() if arguments.self_test else check(arguments.scope, arguments.arc, arguments.profile)
+    except InputError as error:
+        print(f"recompute_sigma: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,60 +13,19 @@ from pathlib import Path
 import numpy as np
 
 from liberty_reader import parse_liberty, only, read_table
-from reference_tools import (REPOSITORY, InputError, SelfTest, display, parse_scope_options, read_json, read_scope,
-                             read_toml)
+from reference_tools import REPOSITORY, InputError, SelfTest, display, parse_scope_options, read_json, read_scope, read_toml
+from spatial_bench import (LIBRARY_PREFIX, correlation, injected_covariance, pair_gates, read_gates, read_placement,
+                           read_profile)
 
 # Relative bound of the written sigma against this calculation
 BOUND = 1e-3
-# Largest distance between a Magic gate centre and the KLayout gate that takes its name; distances are rounded
-# to a micro-nanometre first, so that a gate exactly at the limit is not lost to the binary form of um decimals
-PAIRING_LIMIT_UM = 0.010
 KINDS = {"delay": "ocv_sigma_cell_{edge}", "transition": "ocv_sigma_{edge}_transition"}
-
-
-# Read a study profile
-def read_profile(name, folder=REPOSITORY / "config" / "variation"):
-    path = folder / f"{name}.toml"
-    profile = read_toml(path)
-    ratio, length = profile.get("correlated_ratio"), profile.get("lambda_um")
-    for key, value in (("correlated_ratio", ratio), ("lambda_um", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise InputError(f"{display(path)}: {key} must be a positive number, not {value!r}")
-    return float(ratio), float(length)
-
-
-# Name each KLayout gate after the Magic device whose centre lies within the pairing limit
-def name_gates(placement, gates, where, limit_um=PAIRING_LIMIT_UM):
-    for source, unit in ((placement, "placement.json"), (gates, "gds_gates.json")):
-        if source.get("unit") != "um":
-            raise InputError(f"{where}: {unit} unit is {source.get('unit')!r}, not um")
-    try:
-        devices = [(entry["name"], float(entry["x"]), float(entry["y"])) for entry in placement["devices"]]
-        centres = [(float(entry["x"]), float(entry["y"])) for entry in gates["gates"]]
-    except (KeyError, TypeError, ValueError) as error:
-        raise InputError(f"{where}: placement.json or gds_gates.json is garbled: {error!r}") from None
-    if len(devices) != len(centres):
-        raise InputError(f"{where}: {len(devices)} devices in placement.json, {len(centres)} gates in gds_gates.json")
-    named, taken = {}, set()
-    for name, x, y in devices:
-        distances = [math.hypot(x - gx, y - gy) for gx, gy in centres]
-        nearest = min(range(len(centres)), key=distances.__getitem__)
-        if round(distances[nearest] * 1e3, 6) > limit_um * 1e3:
-            raise InputError(f"{where}: {name} has no KLayout gate within {limit_um * 1e3:g} nm "
-                             f"(nearest {distances[nearest] * 1e3:.4g} nm)")
-        if nearest in taken:
-            raise InputError(f"{where}: {name} would share a KLayout gate with another device")
-        taken.add(nearest)
-        named[name] = centres[nearest]
-    return named
 
 
 # Delvto covariance of the instances: independent mismatch plus the correlated part over distance
 def delvto_covariance(centres, mismatch, ratio, length_um):
-    points = np.asarray(centres, dtype=float)
-    distance = np.sqrt(((points[:, None, :] - points[None, :, :]) ** 2).sum(axis=2))
-    correlated = ratio * np.asarray(mismatch, dtype=float)
-    return np.diag(np.asarray(mismatch, dtype=float) ** 2) + np.outer(correlated, correlated) * np.exp(-distance / length_um)
+    mismatch = np.asarray(mismatch, dtype=float)
+    return np.diag(mismatch ** 2) + injected_covariance(ratio * mismatch, correlation(centres, length_um))
 
 
 # Sigma of every point of one edge table: slopes per volt of delvto through the covariance
@@ -158,13 +117,15 @@ def check(scope_path, only_arc=None, profile_name=None):
     build = REPOSITORY / "build"
     misses, points, checked = [], 0, 0
     for profile in profiles:
-        ratio, length_um = read_profile(profile)
+        ratio, length_um = read_profile(REPOSITORY / "config" / "variation" / f"{profile}.toml")
+        if ratio <= 0:
+            raise InputError(f"{profile} has no correlated part, so it is no spatial profile")
         for cell in cells:
             if wanted and cell != wanted[0]:
                 continue
-            placement = read_json(build / "cells" / cell / "placement.json")
-            gates = read_json(build / "cells" / cell / "gds_gates.json")
-            named = name_gates(placement, gates, f"{cell}")
+            placement = build / "cells" / cell / "placement.json"
+            gates = build / "cells" / cell / "gds_gates.json"
+            named = pair_gates(read_placement(placement), read_gates(gates), display(placement), display(gates))
             for corner in corners:
                 where = f"{cell} {corner} {profile}"
                 start = time.monotonic()
@@ -174,11 +135,8 @@ def check(scope_path, only_arc=None, profile_name=None):
                         if not wanted or (key[0], key[1], key[2]) == (wanted[1], wanted[2], wanted[3])]
                 if not arcs:
                     raise InputError(f"{where}: no arc {' '.join(wanted[1:])} in sensitivity.json")
-                cell_name = placement.get("cell")
-                if not isinstance(cell_name, str):
-                    raise InputError(f"{cell}: placement.json names no cell")
                 library = build / "study" / profile / corner / f"{cell}.lib"
-                written = written_tables(library, cell_name, arcs, where)
+                written = written_tables(library, LIBRARY_PREFIX + cell, arcs, where)
                 found, count, worst = compare(recomputed, written, slews, loads, arcs, where)
                 misses += found
                 points += count
@@ -230,32 +188,12 @@ def self_test():
     shifted.loads = [0.01, 0.03]
     test.check("another load index fails", test.refused(compare, tables, {key[0]: shifted}, slews, loads, key, "hand"))
 
-    # Pairing with the KLayout gates: at 10 nm and just past, unequal distances in both orders
-    placement = {"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]}
-    at_limit = {"unit": "um", "gates": [{"x": 1.0, "y": 1.51}, {"x": 1.0, "y": 0.5}]}
-    test.check("a gate exactly 10 nm away is paired", name_gates(placement, at_limit, "hand")["X1"] == (1.0, 1.51))
-    past = {"unit": "um", "gates": [{"x": 1.0, "y": 1.51001}, {"x": 1.0, "y": 0.5}]}
-    test.check("a gate 10.01 nm away fails", test.refused(name_gates, placement, past, "hand"))
-    near_far = {"unit": "um", "gates": [{"x": 1.0, "y": 0.502}, {"x": 1.0, "y": 1.497}]}
-    far_near = {"unit": "um", "gates": [{"x": 1.0, "y": 1.497}, {"x": 1.0, "y": 0.502}]}
-    test.check("nearest gate in one order", name_gates(placement, near_far, "hand") == {"X0": (1.0, 0.502), "X1": (1.0, 1.497)})
-    test.check("nearest gate in the other order", name_gates(placement, far_near, "hand") == {"X0": (1.0, 0.502), "X1": (1.0, 1.497)})
-    test.check("a count mismatch fails", test.refused(name_gates, placement, {"unit": "um", "gates": at_limit["gates"][:1]}, "hand"))
-    test.check("a gate in nm fails", test.refused(name_gates, placement, dict(at_limit, unit="nm"), "hand"))
-    shared = {"unit": "um", "gates": [{"x": 1.0, "y": 1.0}, {"x": 5.0, "y": 5.0}]}
-    test.check("two devices on one gate fail", test.refused(name_gates, dict(placement, devices=[
-        {"name": "X0", "x": 1.0, "y": 1.0}, {"name": "X1", "x": 1.0, "y": 1.005}]), shared, "hand"))
-
     # Missing and garbled inputs
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         test.check("a missing Liberty file fails", test.refused(written_tables, folder / "none.lib", "nokit_cell", key, "hand"))
         (folder / "garbled.lib").write_text("library (nokit) { cell (\"nokit_cell\") { pin (Y) { timing ( {")
         test.check("a garbled Liberty file fails", test.refused(written_tables, folder / "garbled.lib", "nokit_cell", key, "hand"))
-        (folder / "garbled.toml").write_text("correlated_ratio = one\n")
-        test.check("a garbled profile fails", test.refused(read_profile, "garbled", folder))
-        (folder / "flat.toml").write_text("correlated_ratio = 1\nlambda_um = 0\n")
-        test.check("a profile without lambda fails", test.refused(read_profile, "flat", folder))
     garbled = dict(sensitivity, arcs=[{"from": "A", "to": "Y", "edges": {"fall": {"delay_slope_ns": [[[0.003]]]}}}])
     test.check("garbled slopes fail", test.refused(recompute_cell, garbled, named, 1.0, 1.0, "hand"))
     test.check("sensitivity without classes fails", test.refused(recompute_cell, {"arcs": []}, named, 1.0, 1.0, "hand"))

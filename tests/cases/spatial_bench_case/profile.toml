@@ -1,0 +1,2 @@
+correlated_ratio = 1
+lambda_um = 1

@@ -1,0 +1,2 @@
+cells = ["spatial_case"]
+corners = ["tt"]

@@ -24,17 +24,18 @@ You can stop a run with Ctrl-C or SIGTERM. etch-sigma then ends every ngspice it
 | Stage | Writes |
 |---|---|
 | netlists | build/netlists/CELL.spice (from `signoff extract`, parasitics "c"), build/inventory.json (every device type, W and L) |
+| placement | build/cells/CELL/placement.json: each device's gate centre in um from Magic's .ext (extracted in build/placement/CELL), named as in the netlist; build/cells/CELL/gds_gates.json: every gate of the kit's GDS through KLayout (`$PYTHON_EXE tests/reference/gds_gates.py`). The stage fails naming the device when the counts differ or a device has no KLayout gate within 10 nm |
 | devices | build/devices/TYPE_wW_lL.json, one file per device type and size: Id and Cgg over VGS and VDS (0 to VDD in 50 mV steps) at -40, 25 and 100 C, the constant-current Vth over VDS and temperature, Idsat, and at the sigma corners sigma(Vth) and sigma(Idsat) from 2,000 instances under the kit's mismatch models; build/reports/devices.md |
 | arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
 | tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance |
 | sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point; a transistor that the arc holds off is stepped only at one point, where its slope must stay under 1% of the others' |
-| sigma | build/cells/CELL/CORNER/sigma.json: arc sigma at every grid point, and each drawn device's share of the variance there (its fingers summed) with its model, W, L, finger count, gate net and role |
-| liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld) |
+| sigma | build/cells/CELL/CORNER/sigma.json: arc sigma at every grid point, and each drawn device's share of the variance there (its fingers summed) with its model, W, L, finger count, gate net and role; for each study profile the same under build/study/PROFILE/cells |
+| liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld); for each study profile build/study/PROFILE/CORNER/CELL.lib, never read for timing |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
 | stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, correction factors fitted over a sweep of the series device's width, and the fitted model's error at two held-out widths |
 
-A scope file (scopes/*.toml) names the cells, corners and variation profile, and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
 A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written.
 
@@ -68,6 +69,21 @@ From the CI scope as `.ci/run` built it on a clean clone of commit dfebee0, this
     3     X2      0.0381    sky130_fd_pr__pfet_01v8_hvt   1       0.15    1        SLEEP       SLEEP pull-up, in series, of the output NOR (X)
 
 The plots in reports/plots show the same shares: one PNG for each cell, corner, arc and output edge (for example lpflow_isobufsrc_1_tt_A_X_rise.png) with the ranked shares of the delay and transition variance at the middle point and the greatest corner, and sigma-ratio.png, the histogram of model sigma over Monte Carlo sigma of every spec row. `/usr/bin/python3 scripts/plot_shares.py --scope scopes/ci.toml --run TEXT` draws them from build/cells and signoff's report of one run, which TEXT names in each figure. The script needs Debian's python3-matplotlib, which the set-up installs.
+
+## Spatial correlation study
+
+The kit's mismatch models draw every transistor independently, so the libraries in build/lib use R = I. To see how a spatially correlated part of the threshold spread would change an arc's sigma, name the study profile in the scope, as scopes/ci.toml does:
+
+    study_profiles = ["spatial_study"]
+
+config/variation/spatial_study.toml adds to each device a correlated part as large as its mismatch (c/m = 1), correlated as exp(-d / 1 um) over the distance between gate centres. That is a study point, not a property of sky130. The placement stage gives the gate centres, the sigma stage writes the study's sigma beside the kit's, and the liberty stage writes build/study/spatial_study/CORNER/CELL.lib with the same mean tables. These files are for reading and comparison only. Because they never sit in build/lib, no timing flow picks them up.
+
+| Command | What it does |
+|---|---|
+| `python3 tests/reference/spatial_bench.py --scope scopes/ci.toml` | writes the study's Monte Carlo benches (build/benches/spatial_*.sp) and rows (build/signoff/spatial_spec.toml), which inject the correlated part on top of the kit's own mismatch |
+| `python3 tests/reference/recompute_sigma.py --scope scopes/ci.toml` | calculates every study sigma again from sensitivity.json and the KLayout gate centres and fails past 0.1% |
+
+doc/method.md (Spatial correlation study) gives the model, the middle-point sigma of each arc under both profiles and the planted faults that the second calculation catches.
 
 ## Sign-off
 
@@ -105,7 +121,7 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes, arcs, tables and the deck cap, held-off devices, the variation model and the ranking of drawn devices, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, and tests/reference/statistical_path_check.py), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
 
 ## Dependencies
 
@@ -116,7 +132,10 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 | toml++ (libtomlplusplus-dev) | configuration and scope files |
 | nlohmann-json (nlohmann-json3-dev) | stage files and the cache |
 | OpenSSL (libssl-dev) | SHA-256 cache keys |
+| ccache | the compiler cache that lets a planted fault's build compile one file |
+| NumPy (python3) | the spatial bench, the second calculation of the spatial sigma and the stack check |
+| KLayout (the klayout module of `$PYTHON_EXE`) | the second reader of gate centres |
 | matplotlib (python3-matplotlib, for /usr/bin/python3) | the plots in reports/plots |
-| ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction and sign-off, as installed on the machine |
+| ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction (Magic also for gate placement) and sign-off, as installed on the machine |
 
 reports/stack.md is the stack report of the full scope. doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.

@@ -63,7 +63,7 @@ Let x_i be the threshold deviation of device i divided by its sigma(Vth), so tha
 sigma^2 = s^T R s
 ```
 
-The kit_mismatch profile (config/variation/kit_mismatch.toml, `correlated_ratio = 0`) gives R = I, because the kit's mismatch models draw every instance independently. sigma^2 is then the sum of the squared slopes, one term for each device. At present the code refuses any profile with a correlated part.
+The kit_mismatch profile (config/variation/kit_mismatch.toml, `correlated_ratio = 0`) gives R = I, because the kit's mismatch models draw every instance independently. sigma^2 is then the sum of the squared slopes, one term for each device. A profile with a correlated part is a study, written apart from the libraries (Spatial correlation study, below).
 
 ### Derivation
 
@@ -132,6 +132,76 @@ rho = a^T R_ab b / sqrt(V1 V2)
 ```
 
 rho is the correlation of the two path delays. With R = I and no shared device, rho = 0 and the variances add. The difference variance printed in the same section (equation 4.12) does not reduce to V1 + V2 at zero correlation and is not used. The race report, which will use this variance, is not built yet.
+
+## Spatial correlation study
+
+The spatial_study profile (config/variation/spatial_study.toml) adds to each device's threshold a correlated component as large as the kit's own mismatch, correlated over the distance between gate centres. It is a study point chosen so that R, the distance unit and the sign of each slope change the answer, not a property of sky130, whose mismatch models draw every instance independently. Its sigma tables are written to Liberty files of their own, build/study/spatial_study/CORNER/CELL.lib, beside the same mean tables, and never to build/lib. You add it to a scope with `study_profiles = ["spatial_study"]`. A scope's own `profile` must not be a study profile.
+
+| Key | Value | Meaning |
+|---|---|---|
+| `correlated_ratio` | 1 | c_i / m_i |
+| `lambda_um` | 1 | correlation length |
+| `study` | true | written under build/study only |
+
+### Gate placement
+
+`etch-sigma placement` extracts each cell's layout from the kit's GDS with Magic (tcl/placement.tcl) in a scratch folder, build/placement/CELL, because `extract all` writes the .ext beside the layout. A device record of the .ext gives the gate's lower-left corner, W and L in the file's units (5 nm for sky130A, from the `scale` line and the extract style's lambda). The gate centre is that corner plus L/2 and W/2 along the gate, whose direction comes from the transistor paint that Magic selects at the corner. W and L times the unit must equal the netlist's within 1 nm. Devices are matched to netlist instances by model, W, L, gate net and the source and drain nets, and identical fingers in order of x, then y. The stage writes build/cells/CELL/placement.json in um with the netlist's instance names.
+
+A second reader, tests/reference/gds_gates.py, takes every poly (66/20) and diffusion (65/20) overlap of the same cell in the kit's GDS through KLayout and writes its centre to build/cells/CELL/gds_gates.json. The counts must agree and every Magic device must have a KLayout gate within 10 nm, or the stage fails naming the device. On the six cells of the family the two readers agree to under 1e-12 nm. The sigma stage uses the Magic centres. The spatial benches and the second calculation use the KLayout centres, naming each KLayout gate after the Magic device within 10 nm of it, so that the model and its references share no coordinate arithmetic.
+
+### Model
+
+Let v_i be the delvto deviation of instance i in volts, with the same sign convention for nfet and pfet. The kit's mismatch gives it an independent part of sigma m_i = |delvto step| of its class, the delvto change that moves |Vth| by one sigma(Vth) (Threshold mismatch of a device). The study adds a correlated part of sigma c_i = ratio m_i whose correlation between instances at distance d_ij is E_ij = exp(-d_ij / lambda). The two parts are independent, so
+
+```
+Sigma = Cov(v) = diag(m^2) + diag(c) E diag(c)
+R_ij  = Sigma_ij / (sigma_i sigma_j),   sigma_i = sqrt(m_i^2 + c_i^2)
+s_i   = g_i sigma_i,                    g_i = slope_i / step_i
+```
+
+g_i is the arc's slope per volt of delvto, the measured slope per step divided by the signed step. By the derivation under Arc sigma, Var(d) = g^T Sigma g = s^T R s, so the total sigma scales s while R carries only the correlation. Scaling s by m_i alone while R_ij = E_ij / 2 would give A + B/2 where the bench gives 2A + B, with A the independent and B the correlated sum, short by about sqrt 2 (design review DR2). With c = m every R_ii is 1 and R_ij = E_ij / 2, and a lone device's sigma grows by sqrt 2. The kit profile is the case c = 0, where R = I and s_i = ±slope_i, so one code path serves both (`delvto_covariance`, `correlation_matrix` and `write_sigma` in src/variation.cpp). As lambda goes to 0, E goes to I and R to the identity.
+
+Each finger of a drawn device is its own entry of s at its own gate centre, with its class's slope. The study's sigma.json (build/study/spatial_study/cells/CELL/CORNER/sigma.json) also holds the gate centres, the covariance `covariance_v2` over its `devices` and the total sigmas.
+
+### Difference of two arcs under spatial R
+
+With the study's covariance the difference variance of Difference of two arcs becomes
+
+```
+Var(d1 - d2) = (g1 - g2)^T Sigma (g1 - g2)
+             = sum_i m_i^2 (g1_i - g2_i)^2 + sum_i sum_j c_i c_j E_ij (g1_i - g2_i)(g1_j - g2_j)
+```
+
+The first sum is the kit's and drops every device that both arcs pass through with the same slope. The second couples devices that are near each other, so two arcs with no device in common are no longer independent. On lpflow_isobufsrc_1 at tt at the middle point (0.16 ns, 0.011 pF), A to X fall runs through X1 and X5 and SLEEP to X fall through X3, 0.42 um from X5. Under the kit profile their covariance is 0.015 ps^2 and sigma_diff is 7.64 ps, the root sum of squares of 5.47 and 5.34 ps. Under the study the sigmas are 7.26 and 7.56 ps, the covariance 7.09 ps^2 (rho = 0.13) and sigma_diff 9.78 ps, where independent arcs would give 10.48 ps.
+
+### Sigma under both profiles
+
+Delay and transition sigma at the middle grid point (0.16 ns, 0.011 pF) at tt, from RUN_NAME:
+
+| Cell | Arc | Edge | Delay, kit (ps) | Delay, study (ps) | Ratio | Transition, kit (ps) | Transition, study (ps) | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_1 | A to X | rise | 10.10 | 13.99 | 1.38 | 4.39 | 7.13 | 1.62 |
+| lpflow_isobufsrc_1 | A to X | fall | 5.47 | 7.26 | 1.33 | 2.20 | 3.04 | 1.38 |
+| lpflow_isobufsrc_1 | SLEEP to X | rise | 4.45 | 7.27 | 1.63 | 4.39 | 7.14 | 1.62 |
+| lpflow_isobufsrc_1 | SLEEP to X | fall | 5.34 | 7.56 | 1.42 | 0.53 | 0.76 | 1.44 |
+| lpflow_inputiso1n_1 | A to X | rise | 9.79 | 13.50 | 1.38 | 2.82 | 3.99 | 1.41 |
+| lpflow_inputiso1n_1 | A to X | fall | 8.33 | 11.68 | 1.40 | 2.19 | 2.98 | 1.36 |
+| lpflow_inputiso1n_1 | SLEEP_B to X | rise | 6.42 | 8.57 | 1.34 | 2.83 | 3.99 | 1.41 |
+| lpflow_inputiso1n_1 | SLEEP_B to X | fall | 11.99 | 16.64 | 1.39 | 2.20 | 2.98 | 1.36 |
+
+A ratio of sqrt 2 = 1.41 is that of one dominant device or of devices far apart. Above it, nearby devices push the delay the same way per volt of delvto (SLEEP to X rise of lpflow_isobufsrc_1 runs through the series pull-ups X2 and X0, 0.36 um apart, whose slopes share a sign). Below it, they push it opposite ways.
+
+### Second calculation and planted faults
+
+tests/reference/recompute_sigma.py calculates every sigma of the study's Liberty files again at every grid point, from sensitivity.json and the KLayout gate centres, as sqrt(g^T Sigma g) with NumPy, without R or the total sigmas. It fails, naming the arc and point, where the written value differs by more than 0.1%, and `.ci/run` runs it among the own checks. Three planted faults of the model are patches in tests/faults that `signoff` applies to a copy of the project. tests/faults/spatial_rebuild.sh compiles the copy and writes lpflow_isobufsrc_1's sigma and study Liberty again (tests/faults/spatial_faults.toml), and each fault's command runs the second calculation on one arc.
+
+| Fault | Patch | Arc it is judged on | Largest change there |
+|---|---|---|---|
+| R replaced by its inverse in the quadratic form | spatial_r_inverse.patch | A to X fall | FAULT_R |
+| Gate distance 1000 times too long in the correlation builder | spatial_distance_unit.patch | SLEEP to X rise | FAULT_D |
+| The first instance's slope (X0) negated in the assembly of s | spatial_sign_flip.patch | A to X rise | FAULT_S |
+
+Each arc is the one where that fault moves the study's sigma most, with A to X rise going to the sign flip, whose largest change it is, and the distance fault taking its largest on another arc. Under the kit profile R = I and none of the three changes anything. The sign flip was meant to be judged on a table whose greatest and least sigma corners swap under it, but no single flip of any instance of the two built cells does that for any of their 16 delay and transition tables, because one device dominates each table's corners. Its largest effect is on A to X rise of lpflow_isobufsrc_1 (FAULT_S_DETAIL).
 
 ## Regression and contribution ratios
 
@@ -236,5 +306,3 @@ The following parts of the architecture are not built yet. Each has a row in sig
 | Part | Pending row |
 |---|---|
 | Race report and its benches | `plan:stage:race` |
-| Spatial profile, its benches and the second calculation of sigma | `plan:stage:spatial` |
-| Gate placement from Magic and KLayout | `plan:stage:placement` |

@@ -5,7 +5,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from reference_tools import InputError
+from reference_tools import InputError, display
 
 @dataclass
 class Table:
@@ -157,8 +157,8 @@ def read_table(library, timing, kind, where):
     return Table(slews, loads, values)
 
 
-# Read the mean and sigma tables of one arc
-def read_arc(text, cell_name, related_pin, output_pin, where):
+# Parse a library in ns and pF, the units the checks compare in
+def read_library(text, where):
     library = parse_liberty(text, where)
     if library is None or library.kind != "library":
         raise InputError(f"{where}: no library group")
@@ -168,6 +168,23 @@ def read_arc(text, cell_name, related_pin, output_pin, where):
     if (not capacitance or len(capacitance[0]) != 2 or float_of(capacitance[0][0], where) != 1.0
             or capacitance[0][1].lower() != "pf"):
         raise InputError(f"{where}: capacitive_load_unit is {capacitance}, not 1 pF")
+    return library
+
+
+def read_library_file(path):
+    where = display(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{where} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{where} is garbled: {error}") from None
+    return read_library(text, where)
+
+
+# Read the mean and sigma tables of one arc
+def read_arc(text, cell_name, related_pin, output_pin, where):
+    library = read_library(text, where)
     cell = only(library.children("cell", cell_name), f"cell {cell_name}", where)
     pin = only(cell.children("pin", output_pin), f"pin {output_pin}", where)
     arcs = [timing for timing in pin.children("timing") if timing.simple.get("related_pin") == related_pin]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liberty_reader import parse_liberty, only, read_table
+from liberty_reader import only, read_library_file, read_table
 from reference_tools import REPOSITORY, InputError, SelfTest, display, parse_scope_options, read_json, read_scope, read_toml
 from spatial_bench import (LIBRARY_PREFIX, correlation, injected_covariance, pair_gates, read_gates, read_placement,
                            read_profile)
@@ -66,15 +66,7 @@ def recompute_cell(sensitivity, named, ratio, length_um, where):
 
 # Written sigma tables of one cell from a study Liberty file
 def written_tables(path, cell_name, keys, where):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{display(path)} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{display(path)} is garbled: {error}") from None
-    library = parse_liberty(text, display(path))
-    if library is None or library.kind != "library":
-        raise InputError(f"{display(path)}: no library group")
+    library = read_library_file(path)
     cell = only(library.children("cell", cell_name), f"cell {cell_name}", display(path))
     tables = {}
     for source, output, edge, kind in keys:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liberty_reader import Table, float_of, only, parse_liberty, read_table
+from liberty_reader import Table, float_of, only, read_library_file, read_table
 from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, display, field, number, read_json, read_scope,
                              read_subcircuit, read_toml, verdict)
 
@@ -287,21 +287,7 @@ def build_injection(tree, cell, corner, ratio, length_um):
 # Study library: thresholds and the sigma tables of every timing group
 def read_study_liberty(path, cell_name):
     where = display(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(f"{where} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{where} is garbled: {error}") from None
-    library = parse_liberty(text, where)
-    if library.kind != "library":
-        raise InputError(f"{where}: no library group")
-    if library.simple.get("time_unit") != "1ns":
-        raise InputError(f"{where}: time_unit is {library.simple.get('time_unit')}, not 1ns")
-    capacitance = library.complex.get("capacitive_load_unit")
-    if (not capacitance or len(capacitance[0]) != 2 or float_of(capacitance[0][0], where) != 1.0
-            or capacitance[0][1].lower() != "pf"):
-        raise InputError(f"{where}: capacitive_load_unit is {capacitance}, not 1 pF")
+    library = read_library_file(path)
     derate = float_of(library.simple.get("slew_derate_from_library", "1"), f"{where} slew_derate_from_library")
     if derate != 1.0:
         raise InputError(f"{where}: slew_derate_from_library is {derate:g}; only 1 is handled")

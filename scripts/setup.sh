@@ -25,6 +25,8 @@ for tool in ngspice signoff magic netgen sta yosys; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT must hold sky130A"; exit 1; }
+[ -n "${PYTHON_EXE:-}" ] && "$PYTHON_EXE" -c "import klayout.db, numpy" 2>/dev/null || {
+  echo "setup: PYTHON_EXE must name a Python with the klayout module and NumPy (the placement stage reads the GDS with it)"; exit 1; }
 
 # Build through a compiler cache inside build/, which signoff copies with the project, so that a planted fault's
 # rebuild in that copy compiles only the file its patch touches

@@ -80,6 +80,9 @@ def main():
     parser.add_argument("--model", default="build/signoff/spec_model.json")
     parser.add_argument("--out", default="reports/sigma-ratio.md")
     parser.add_argument("--command", default="build/cmake/etch-sigma run --scope scopes/ci.toml; signoff run signoff/etch_sigma.toml")
+    parser.add_argument("--about", default="Each row is one spec row of build/signoff/spec.toml: the model's sigma, read from the written Liberty file, "
+                        "over the sigma of 200 Monte Carlo samples that signoff ran with the kit's mismatch models.",
+                        help="the sentence that says what a row is")
     parser.add_argument("--commit", help="commit of the run, when report.json comes from another checkout (default: this one's HEAD)")
     args = parser.parse_args()
 
@@ -96,9 +99,7 @@ def main():
     lines = [
         "# Model sigma against Monte Carlo",
         "",
-        f"Made by `python3 scripts/sigma_ratio_report.py` from report.json of `{args.command}` on commit {commit}. "
-        "Each row is one spec row of build/signoff/spec.toml: the model's sigma, read from the written Liberty file, "
-        "over the sigma of 200 Monte Carlo samples that signoff ran with the kit's mismatch models.",
+        f"Made by `python3 scripts/sigma_ratio_report.py` from report.json of `{args.command}` on commit {commit}. " + args.about,
         "",
         "| Ratio | Rows | |",
         "|---|---|---|",

@@ -147,7 +147,7 @@ The spatial_study profile (config/variation/spatial_study.toml) adds to each dev
 
 `etch-sigma placement` extracts each cell's layout from the kit's GDS with Magic (tcl/placement.tcl) in a scratch folder, build/placement/CELL, because `extract all` writes the .ext beside the layout. A device record of the .ext gives the gate's lower-left corner, W and L in the file's units (5 nm for sky130A, from the `scale` line and the extract style's lambda). The gate centre is that corner plus L/2 and W/2 along the gate, whose direction comes from the transistor paint that Magic selects at the corner. W and L times the unit must equal the netlist's within 1 nm. Devices are matched to netlist instances by model, W, L, gate net and the source and drain nets, and identical fingers in order of x, then y. The stage writes build/cells/CELL/placement.json in um with the netlist's instance names.
 
-A second reader, tests/reference/gds_gates.py, takes every poly (66/20) and diffusion (65/20) overlap of the same cell in the kit's GDS through KLayout and writes its centre to build/cells/CELL/gds_gates.json. The counts must agree and every Magic device must have a KLayout gate within 10 nm, or the stage fails naming the device. On the six cells of the family the two readers agree to under 1e-12 nm. The sigma stage uses the Magic centres. The spatial benches and the second calculation use the KLayout centres, naming each KLayout gate after the Magic device within 10 nm of it, so that the model and its references share no coordinate arithmetic.
+A second reader, tests/reference/gds_gates.py, takes every poly (66/20) and diffusion (65/20) overlap of the same cell in the kit's GDS through KLayout and writes its centre to build/cells/CELL/gds_gates.json. The counts must agree and every Magic device must have a KLayout gate within 10 nm, or the stage fails naming the device. On the two cells of scopes/ci.toml the largest distance is 0 nm, and in one run of the stage on all six cells of the family (a scratch scope with stand-in grid files for the four cells that have none yet) it was under 1e-12 nm. The sigma stage uses the Magic centres. The spatial benches and the second calculation use the KLayout centres, naming each KLayout gate after the Magic device within 10 nm of it, so that the model and its references share no coordinate arithmetic.
 
 ### Model
 
@@ -298,6 +298,8 @@ high = max(sigma / 0.8, sigma + 0.5 ps)
 ```
 
 The 0.5 ps band sets the upper bound below a model sigma of 2 ps and the lower bound below 3 ps. A row needs a positive model sigma.
+
+The spatial study has rows of its own, written by a separate generator, tests/reference/spatial_bench.py, to build/benches/spatial_CELL_CORNER.sp and build/signoff/spatial_spec.toml. Each arc and output edge has delay and transition rows at the middle grid point and at the two of the table's four corners where the study's delay sigma is greatest and least, with the bounds above on the study Liberty's sigma. At the start of each sample the deck draws one standard normal per instance with ngspice's `sgauss`, under the seed that `signoff` gives the sample (`.option seed`), forms the correlated offsets z = diag(c) L n, where L L^T = E is the Cholesky factor of the correlation over the KLayout gate centres, and adds each z_i to the delvto that the instance already holds from the kit's own mismatch draw. The bench therefore injects diag(c) E diag(c) alone, and the kit's draw supplies diag(m^2) (design review SR4). `spatial_bench.py --self-test` checks the injected matrix against a hand case, and `--check-covariance`, in the own checks, checks apart that it plus diag(m^2) equals the covariance that the sigma stage wrote.
 
 ## Not built yet
 

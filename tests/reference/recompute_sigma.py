@@ -29,16 +29,18 @@ def delvto_covariance(centres, mismatch, ratio, length_um):
 
 
 # Sigma of every point of one edge table: slopes per volt of delvto through the covariance
-def sigma_grid(slopes, class_of, steps, covariance, where):
+def sigma_grid(slopes, class_of, steps, covariance, where, flipped=None):
     grid = np.asarray(slopes, dtype=float)
     if grid.ndim != 3 or grid.shape[2] != len(steps) or not np.all(np.isfinite(grid)):
         raise InputError(f"{where}: slopes are not a finite slew by load by class table")
     per_volt = grid[:, :, class_of] / np.asarray(steps)[class_of]
+    if flipped is not None:
+        per_volt[:, :, flipped] *= -1
     return np.sqrt(np.einsum("abi,ij,abj->ab", per_volt, covariance, per_volt))
 
 
 # Every arc of one cell and corner: recalculated tables, keyed by (from, to, edge, kind)
-def recompute_cell(sensitivity, named, ratio, length_um, where):
+def recompute_cell(sensitivity, named, ratio, length_um, where, flipped=None):
     try:
         classes = sensitivity["classes"]
         instances, class_of = [], []
@@ -52,14 +54,17 @@ def recompute_cell(sensitivity, named, ratio, length_um, where):
         missing = [name for name in instances if name not in named]
         if missing:
             raise InputError(f"{where}: no gate centre for {', '.join(missing)}")
+        if flipped is not None and not 0 <= flipped < len(instances):
+            raise InputError(f"{where}: no instance {flipped} to flip")
         covariance = delvto_covariance([named[name] for name in instances], [abs(steps[c]) for c in class_of], ratio, length_um)
         tables = {}
         for arc in sensitivity["arcs"]:
             for edge, data in arc["edges"].items():
                 for kind in KINDS:
                     label = f"{where} {arc['from']} to {arc['to']} {edge} {kind}"
-                    tables[(arc["from"], arc["to"], edge, kind)] = sigma_grid(data[f"{kind}_slope_ns"], class_of, steps, covariance, label)
-        return tables, [float(value) for value in sensitivity["slew_ns"]], [float(value) for value in sensitivity["load_pf"]]
+                    tables[(arc["from"], arc["to"], edge, kind)] = sigma_grid(data[f"{kind}_slope_ns"], class_of, steps, covariance,
+                                                                              label, flipped)
+        return tables, [float(value) for value in sensitivity["slew_ns"]], [float(value) for value in sensitivity["load_pf"]], instances
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"{where}: sensitivity.json is garbled: {error!r}") from None
 
@@ -97,6 +102,50 @@ def compare(recomputed, written, slews, loads, arcs, where):
     return misses, points, worst
 
 
+# Indices of the greatest and least of a table's four corners
+def corner_order(table):
+    corners = [table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]]
+    return int(np.argmax(corners)), int(np.argmin(corners))
+
+
+# Each table under a sign flip of each instance in turn: whether its greatest and least corners swap, and the
+# largest relative change of any point
+def sign_flip_survey(sensitivity, named, ratio, length_um, where):
+    tables, _, _, instances = recompute_cell(sensitivity, named, ratio, length_um, where)
+    survey = {key: [] for key in tables}
+    for index, name in enumerate(instances):
+        flipped, _, _, _ = recompute_cell(sensitivity, named, ratio, length_um, where, index)
+        for key, table in tables.items():
+            greatest, least = corner_order(table)
+            swapped = corner_order(flipped[key]) == (least, greatest)
+            change = float(np.max(np.abs(flipped[key] / table - 1)))
+            survey[key].append((name, swapped, change))
+    return survey
+
+
+def flip_report(scope_path, profile_name=None):
+    scope = read_toml(REPOSITORY / scope_path)
+    cells, corners = read_scope(REPOSITORY / scope_path)
+    build = REPOSITORY / "build"
+    swaps = 0
+    for profile in [profile_name] if profile_name else scope.get("study_profiles", []):
+        ratio, length_um = read_profile(REPOSITORY / "config" / "variation" / f"{profile}.toml")
+        for cell in cells:
+            placement, gates = build / "cells" / cell / "placement.json", build / "cells" / cell / "gds_gates.json"
+            named = pair_gates(read_placement(placement), read_gates(gates), display(placement), display(gates))
+            for corner in corners:
+                where = f"{cell} {corner} {profile}"
+                survey = sign_flip_survey(read_json(build / "cells" / cell / corner / "sensitivity.json"), named, ratio, length_um, where)
+                for key, flips in survey.items():
+                    name, _, change = max(flips, key=lambda flip: flip[2])
+                    swapping = [flip[0] for flip in flips if flip[1]]
+                    swaps += len(swapping)
+                    print(f"{where} {key[0]} to {key[1]} {key[2]} {key[3]}: largest change {change * 100:.2f}% from {name}; "
+                          f"corners swap under {', '.join(swapping) if swapping else 'no flip'}")
+    print(f"sign flips: {swaps} flips swap a table's greatest and least corners")
+    return 0
+
+
 def check(scope_path, only_arc=None, profile_name=None):
     scope = read_toml(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
     cells, corners = read_scope(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
@@ -122,7 +171,7 @@ def check(scope_path, only_arc=None, profile_name=None):
                 where = f"{cell} {corner} {profile}"
                 start = time.monotonic()
                 sensitivity = read_json(build / "cells" / cell / corner / "sensitivity.json")
-                recomputed, slews, loads = recompute_cell(sensitivity, named, ratio, length_um, where)
+                recomputed, slews, loads, _ = recompute_cell(sensitivity, named, ratio, length_um, where)
                 arcs = [key for key in recomputed
                         if not wanted or (key[0], key[1], key[2]) == (wanted[1], wanted[2], wanted[3])]
                 if not arcs:
@@ -153,16 +202,34 @@ def self_test():
                        "delay_slope_ns": [[[0.003, -0.002]] * 2] * 2,
                        "transition_slope_ns": [[[0.001, 0.001]] * 2] * 2}}}]}
     named = {"X0": (1.0, 0.5), "X1": (1.0, 1.5)}
-    tables, slews, loads = recompute_cell(sensitivity, named, 1.0, 1.0, "hand")
+    tables, slews, loads, _ = recompute_cell(sensitivity, named, 1.0, 1.0, "hand")
     hand = math.sqrt(30.414553) * 1e-3
     test.check("hand case of two gates 1 um apart", abs(tables[("A", "Y", "fall", "delay")][0, 1] - hand) < 1e-9)
     # Transition: both slopes per volt are 0.02 and -0.05 ns/V, s = (1.414214, -1.414214) ps, sigma^2 = 4 - 4 exp(-1) / 2
     test.check("hand case with opposite signs", abs(tables[("A", "Y", "fall", "transition")][1, 0] - math.sqrt(4 - 2 * math.exp(-1)) * 1e-3) < 1e-9)
 
+    # A flip that swaps corners: two devices on one spot (E = 1, so Sigma = [[2, 1], [1, 2]] V^2 with unit steps) give
+    # 6 V^2 at slopes (1, 1) and 2 V^2 at (1, -1); flipping the second device exchanges them
+    swapping = {"slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02],
+                "classes": [{"name": "X0", "devices": ["X0"], "delvto_step_v": 1.0},
+                            {"name": "X1", "devices": ["X1"], "delvto_step_v": 1.0}],
+                "arcs": [{"from": "A", "to": "Y", "edges": {"fall": {
+                    "delay_slope_ns": [[[1.0, 1.0], [1.1, 0.0]], [[1.2, 0.0], [1.0, -1.0]]],
+                    "transition_slope_ns": [[[1.0, 0.1], [1.3, 0.0]], [[1.1, 0.0], [1.05, 0.0]]]}}}]}
+    together = {"X0": (0.0, 0.0), "X1": (0.0, 0.0)}
+    survey = sign_flip_survey(swapping, together, 1.0, 1.0, "hand")
+    test.check("corners (0, 0) and (n, m) read 6 and 2 V^2", corner_order(recompute_cell(swapping, together, 1.0, 1.0, "hand")[0][("A", "Y", "fall", "delay")]) == (0, 3))
+    test.check("flipping X1 swaps the greatest and least corners", survey[("A", "Y", "fall", "delay")][1][:2] == ("X1", True))
+    test.check("flipping X0 swaps them too", survey[("A", "Y", "fall", "delay")][0][1])
+    # Transition corners read 2.22, 3.38, 2.42 and 2.205 V^2; flipping X1 takes the first to 1.82, the least, while
+    # the greatest stays
+    test.check("a flip that moves the least corner only swaps nothing", not survey[("A", "Y", "fall", "transition")][1][1])
+    test.check("an instance that is not there fails", test.refused(recompute_cell, swapping, together, 1.0, 1.0, "hand", 2))
+
     # Fingers of one class each take their own centre
     fingers = dict(sensitivity, classes=[{"name": "X0", "devices": ["X0", "X2"], "delvto_step_v": 0.05},
                                          {"name": "X1", "devices": ["X1"], "delvto_step_v": -0.02}])
-    with_finger, _, _ = recompute_cell(fingers, dict(named, X2=(3.0, 0.5)), 1.0, 1.0, "fingers")
+    with_finger, _, _, _ = recompute_cell(fingers, dict(named, X2=(3.0, 0.5)), 1.0, 1.0, "fingers")
     test.check("a finger adds its own variance", with_finger[("A", "Y", "fall", "delay")][0, 0] > tables[("A", "Y", "fall", "delay")][0, 0])
     test.check("a finger without a centre fails", test.refused(recompute_cell, fingers, named, 1.0, 1.0, "fingers"))
 
@@ -197,10 +264,15 @@ def main():
     parser.add_argument("--scope")
     parser.add_argument("--arc", help="only CELL FROM TO EDGE, such as 'lpflow_isobufsrc_1 A X rise'")
     parser.add_argument("--profile", help="one study profile (default: the scope's study_profiles)")
+    parser.add_argument("--sign-flips", action="store_true", help="survey each table under a sign flip of each instance")
     parser.add_argument("--self-test", action="store_true")
     arguments = parse_scope_options(parser)
     try:
-        return self_test() if arguments.self_test else check(arguments.scope, arguments.arc, arguments.profile)
+        if arguments.self_test:
+            return self_test()
+        if arguments.sign_flips:
+            return flip_report(arguments.scope, arguments.profile)
+        return check(arguments.scope, arguments.arc, arguments.profile)
     except InputError as error:
         print(f"recompute_sigma: {error}")
         return 1

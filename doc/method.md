@@ -201,7 +201,7 @@ tests/reference/recompute_sigma.py calculates every sigma of the study's Liberty
 | Gate distance 1000 times too long in the correlation builder | spatial_distance_unit.patch | SLEEP to X rise | FAULT_D |
 | The first instance's slope (X0) negated in the assembly of s | spatial_sign_flip.patch | A to X rise | FAULT_S |
 
-Each arc is the one where that fault moves the study's sigma most, with A to X rise going to the sign flip, whose largest change it is, and the distance fault taking its largest on another arc. Under the kit profile R = I and none of the three changes anything. The sign flip was meant to be judged on a table whose greatest and least sigma corners swap under it, but no single flip of any instance of the two built cells does that for any of their 16 delay and transition tables, because one device dominates each table's corners. Its largest effect is on A to X rise of lpflow_isobufsrc_1 (FAULT_S_DETAIL).
+Each arc is the one where that fault moves the study's sigma most, with A to X rise going to the sign flip, whose largest change it is, and the distance fault taking its largest on another arc. Under the kit profile R = I and none of the three changes anything. The sign flip was meant to be judged on a table whose greatest and least sigma corners swap under it. `python3 tests/reference/recompute_sigma.py --sign-flips --scope scopes/ci.toml` flips each instance of each built cell in turn and reports, for each of the 16 delay and transition tables, whether its greatest and least corners swap and the largest change. On the build of RUN_NAME no flip swaps them, because one device dominates each table's corners, so the fault is judged on the arc of its largest change (FAULT_S_DETAIL).
 
 ## Regression and contribution ratios
 

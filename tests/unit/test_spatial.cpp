@@ -168,5 +168,18 @@ TEST(SigmaStage, StudyProfileByHand) {
     EXPECT_TRUE(mentions(failure([&] { stage_sigma(context); }), "placement.json"));
 }
 
+// A study profile's files stay under build/study, apart from the libraries
+TEST(StudyPaths, NeverInTheLibrary) {
+    Context context;
+    Profile kit, study;
+    kit.name = "kit_mismatch";
+    study.name = "spatial_study";
+    study.study = true;
+    EXPECT_EQ(context.sigma_path(kit, "lpflow_isobufsrc_1", "tt"), fs::path("build/cells/lpflow_isobufsrc_1/tt/sigma.json"));
+    EXPECT_EQ(context.sigma_path(study, "lpflow_isobufsrc_1", "tt"),
+              fs::path("build/study/spatial_study/cells/lpflow_isobufsrc_1/tt/sigma.json"));
+    EXPECT_EQ(study_liberty_path(context, study, "lpflow_isobufsrc_1", "tt"), fs::path("build/study/spatial_study/tt/lpflow_isobufsrc_1.lib"));
+}
+
 }  // namespace
 }  // namespace etch

@@ -37,7 +37,7 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR5
      - The planned CI scope needs about 55 minutes on 2 cores before installs, compiles and the other checks, so CI overruns its 60 minutes, and no step has a budget to show where.
      - high
-     - ``.ci/run`` prints each step's time beside the budget table. One bench per cell and corner carries every sigma row of that cell (src/benches.cpp). Race and spatial rows are not built yet.
+     - ``.ci/run`` prints each step's time beside the budget table. One bench per cell and corner carries every sigma row of that cell (src/benches.cpp), and one spatial bench per cell and corner every spatial row (tests/reference/spatial_bench.py). The three faults of the spatial model are judged by the second calculation, and their builds compile only the patched file through build/ccache. Race rows are not built yet.
      - The CI run's step table. Race and spatial rows: ``plan:stage:race``, ``plan:stage:spatial``.
    * - DR6
      - A nominal run repeats to the last printed digit, so a noise floor taken from repeated runs is zero, and every parameter is judged, including those whose change is lost in the integration error.

@@ -176,7 +176,7 @@ The first sum is the kit's and drops every device that both arcs pass through wi
 
 ### Sigma under both profiles
 
-Delay and transition sigma at the middle grid point (0.16 ns, 0.011 pF) at tt, from RUN_NAME:
+Delay and transition sigma at the middle grid point (0.16 ns, 0.011 pF) at tt, from .ci/run on a clean clone of commit f22bfea (2 cores, empty HOME):
 
 | Cell | Arc | Edge | Delay, kit (ps) | Delay, study (ps) | Ratio | Transition, kit (ps) | Transition, study (ps) | Ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -197,11 +197,11 @@ tests/reference/recompute_sigma.py calculates every sigma of the study's Liberty
 
 | Fault | Patch | Arc it is judged on | Largest change there |
 |---|---|---|---|
-| R replaced by its inverse in the quadratic form | spatial_r_inverse.patch | A to X fall | FAULT_R |
-| Gate distance 1000 times too long in the correlation builder | spatial_distance_unit.patch | SLEEP to X rise | FAULT_D |
-| The first instance's slope (X0) negated in the assembly of s | spatial_sign_flip.patch | A to X rise | FAULT_S |
+| R replaced by its inverse in the quadratic form | spatial_r_inverse.patch | A to X fall | delay 16.6% (0.55 ns, 0.068 pF: 23.51 ps written, 20.17 ps correct), transition 26.6% |
+| Gate distance 1000 times too long in the correlation builder | spatial_distance_unit.patch | SLEEP to X rise | delay 13.8% (0.55 ns, 0.05 pF: 23.46 ps written, 27.22 ps correct), transition 13.4% |
+| The first instance's slope (X0) negated in the assembly of s | spatial_sign_flip.patch | A to X rise | delay 25.8% (0.01 ns, 0.068 pF: 23.70 ps written, 31.94 ps correct), transition 30.6% |
 
-Each arc is the one where that fault moves the study's sigma most, with A to X rise going to the sign flip, whose largest change it is, and the distance fault taking its largest on another arc. Under the kit profile R = I and none of the three changes anything. The sign flip was meant to be judged on a table whose greatest and least sigma corners swap under it. `python3 tests/reference/recompute_sigma.py --sign-flips --scope scopes/ci.toml` flips each instance of each built cell in turn and reports, for each of the 16 delay and transition tables, whether its greatest and least corners swap and the largest change. On the build of RUN_NAME no flip swaps them, because one device dominates each table's corners, so the fault is judged on the arc of its largest change (FAULT_S_DETAIL).
+The changes are those that each fault's command printed in `signoff run` of that run, as the written (faulted) sigma against the second calculation. Each arc is the one where that fault moves the study's sigma most, except that the distance fault, whose largest change (14.0% on the transition, by the same calculation on that build with every distance multiplied by 1000) is also on A to X rise, is judged on its next arc so that each fault has an arc of its own. All 48 spatial rows met their bounds in that run, with model over Monte Carlo sigma from 0.80 to 1.08 and a median of 0.98 (reports/sigma-ratio-spatial.md). Under the kit profile R = I and none of the three changes anything. The sign flip was meant to be judged on a table whose greatest and least sigma corners swap under it. `python3 tests/reference/recompute_sigma.py --sign-flips --scope scopes/ci.toml` flips each instance of each built cell in turn and reports, for each of the 16 delay and transition tables, whether its greatest and least corners swap and the largest change. On the build of .ci/run on a clean clone of commit f22bfea (2 cores, empty HOME) no flip swaps them, because one device dominates each table's corners, so the fault is judged on the arc of its largest change (changes in the table above).
 
 ## Regression and contribution ratios
 

@@ -87,7 +87,7 @@ doc/method.md (Spatial correlation study) gives the model, the middle-point sigm
 
 ## Sign-off
 
-The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` simulates the written libraries again with ngspice, compares them with the kit's own tables, and runs the Monte Carlo sigma rows of build/signoff/spec.toml. A result is signed off only when the last line of that run reads SIGNOFF PASS. Items not met yet stand in signoff/pending, one row each with its reason, and CI prints that list.
+The project needs the `signoff` command. `signoff run signoff/etch_sigma.toml` simulates the written libraries again with ngspice, compares them with the kit's own tables, and runs the Monte Carlo sigma rows of build/signoff/spec.toml and the spatial study's rows of build/signoff/spatial_spec.toml. A result is signed off only when the last line of that run reads SIGNOFF PASS. Items not met yet stand in signoff/pending, one row each with its reason, and CI prints that list.
 
 ## Statistical timing in OpenSTA
 
@@ -121,7 +121,7 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell, corner, arc and edge, so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
 
 ## Dependencies
 

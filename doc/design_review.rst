@@ -53,7 +53,7 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
      - Magic's .ext gives the lower-left corner of each gate and KLayout gives its centre, so the 10 nm placement cross-check would fail for every device.
      - medium
      - The gate centre is the Magic corner plus L/2 and W/2 along the gate, whose direction comes from the transistor paint at the corner (tcl/placement.tcl, ``gate_centre`` in src/placement.cpp). The placement stage extracts in a scratch folder, build/placement/CELL, and fails naming the device when a count differs or a device has no KLayout gate within 10 nm.
-     - ``GateMatch.*`` and the other tests of tests/unit/test_placement.cpp, the self-test of tests/reference/gds_gates.py, the placement step of ``.ci/run``
+     - ``PlacementKlayout.TenNanometresPassJustPastFails``, ``PlacementCentre.CornerPlusHalfOfLAndW`` and the other tests of tests/unit/test_placement.cpp, the self-test of tests/reference/gds_gates.py, the placement step of ``.ci/run``
    * - DR9
      - The kit's own ss and ff tables are about 11% from ngspice at the median on the extracted netlist, above the 10% reference gate, so those corners would fail the reference check whatever the written tables hold.
      - medium

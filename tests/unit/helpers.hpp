@@ -30,6 +30,14 @@ inline Kit case_kit() {
     return kit;
 }
 
+// An inverter cell that no kit holds, for the stage tests
+inline void write_nokit_inverter(const fs::path& path) {
+    write_atomic(path, ".subckt nokit_cell A VGND VNB VPB VPWR Y\n"
+                       "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                       "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                       ".ends nokit_cell\n");
+}
+
 inline bool mentions(const std::string& message, const std::string& part) { return message.find(part) != std::string::npos; }
 
 }  // namespace etch

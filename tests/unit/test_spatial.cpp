@@ -135,11 +135,7 @@ TEST(SigmaStage, StudyProfileByHand) {
     study.lambda_um = 1;
     context.study_profiles = {study};
     context.kit = case_kit();
-    write_atomic(context.build / "netlists" / "nokit_cell.spice",
-                 ".subckt nokit_cell A VGND VNB VPB VPWR Y\n"
-                 "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
-                 "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
-                 ".ends nokit_cell\n");
+    write_nokit_inverter(context.build / "netlists" / "nokit_cell.spice");
     write_atomic(context.placement_path("nokit_cell"),
                  R"({"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]})");
     // X0 slows by 3 ps and X1 speeds up by 2 ps per sigma of |Vth|; the pfet's step lowers delvto

@@ -104,11 +104,7 @@ TEST(SigmaStage, MissingOrGarbledSensitivityFails) {
     context.scope.corners = {"tt"};
     context.profile.name = "kit_mismatch";
     context.kit = case_kit();
-    write_atomic(context.build / "netlists" / "nokit_cell.spice",
-                 ".subckt nokit_cell A VGND VNB VPB VPWR Y\n"
-                 "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
-                 "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
-                 ".ends nokit_cell\n");
+    write_nokit_inverter(context.build / "netlists" / "nokit_cell.spice");
     EXPECT_TRUE(mentions(failure([&] { stage_sigma(context); }), "sensitivity.json"));
 
     write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", "{\"cell\": \"nokit_cell\", \"classes\": [");

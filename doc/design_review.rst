@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was worked through with concrete failing cases in a design review (DR1 to DR15) and in a second review of the plan (SR1 to SR4). The project's own runs found one more case (P1). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
+The architecture was worked through with concrete failing cases in a design review (DR1 to DR15) and in a second review of the plan (SR1 to SR4). The project's own runs found two more cases (P1 and P2). The table gives each case, its severity, the fix as built and what covers it. Where a part is not built yet, the last column names its row in signoff/pending, and where the fix needs a rule, the reason on that row states it. ``.ci/run`` prints those rows at the end of every run.
 
 The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the reviews gave. Every other figure comes from ``etch-sigma run --scope scopes/ci.toml`` followed by ``signoff run signoff/etch_sigma.toml``, on the commit that carries this table, unless a note names another run.
 
@@ -114,6 +114,11 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
      - medium
      - The devices stage measures the gain on a nominal device, and the sensitivity stage steps delvto by sigma(Vth) divided by the gain (``delvto_gain`` in src/devices.cpp, ``delvto_per_sigma_v`` in build/devices/\*.json).
      - ``DelvtoGain.Limits`` (tests/unit/test_netlist_kit.cpp), the sigma spec rows of ``signoff run``
+   * - P2
+     - The stack model's drive coefficient at a held-out width of lpflow_isobufsrc_1 X2+X0 was 6.66% off the direct run at 1.625 um at tt (12.4% at ff, and the series coefficient 8.35% at 2.375 um at ff), and the stage compared the model with its second calculation but never with the 5% limit for points that a fit never saw.
+     - high
+     - The held-out widths are an accuracy gate: the delay ratio, the delay, and the series, drive and load coefficients must each lie within 5% of the direct run (a delay may instead lie within 2 ps), a stack and corner that miss are printed as a miss and fail the stage (``held_out_misses``, ``stack_gate_failures`` in src/stack.cpp). The model fits f_s, f_d, a combining exponent q and a fixed part T0 to the delays and both coefficients together, with K of equation 3.19 (``fit_stack``).
+     - ``HeldOutGate.*`` and ``StackFit.*`` (tests/unit/test_stack.cpp), the stack stage and tests/reference/stack_check.py in the own checks of ``.ci/run``
 
 Notes
 -----
@@ -167,3 +172,6 @@ SR4
 
 P1
    The gain is measured with delvto at its nominal value and 20 mV either side. The sign of the gain is negative for pfet_01v8_hvt, whose \|Vth\| falls as delvto rises, and the step takes that sign. A gain whose magnitude lies outside 0.5 to 1.5 stops the run. The sigma spec rows compare the sigma that results with Monte Carlo under the kit's own mismatch.
+
+P2
+   The errors before the fix are those of reports/stack.md on commit 95f49dd (full scope). After it, the worst held-out error of any quantity is 2.26% (the series coefficient of lpflow_isobufsrc_1 X2+X0 at 1.625 um at ff), from the stack stage on the CI scope at tt, ss and ff; reports/stack.md names the run that made it.

@@ -5,7 +5,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
+#include <sstream>
 
 namespace etch {
 
@@ -268,11 +270,15 @@ double integral_coefficient(double vp, double vdd) {
     return vdd / vp * std::log(9 * (vp - 0.05 * vdd) / (vp - 0.45 * vdd));
 }
 
+double saturation_form_prefactor(double capacitance, double vdd, const StackDevice& top) {
+    if (!(capacitance > 0)) throw Error("the saturation-current form needs C > 0");
+    return integral_coefficient(top.vp, vdd) * capacitance * top.vp * top.vp / (2 * vdd);
+}
+
 double saturation_form_delay(double capacitance, double vdd, const StackDevice& top, double series_idsat, double drive_idsat) {
     if (!(capacitance > 0) || !(series_idsat > 0) || !(drive_idsat > 0))
         throw Error("the saturation-current form needs C > 0 and positive Idsat of both devices");
-    double a0 = integral_coefficient(top.vp, vdd);
-    return a0 * capacitance * top.vp * top.vp / (2 * vdd) * (series_idsat + drive_idsat) / (series_idsat * drive_idsat);
+    return saturation_form_prefactor(capacitance, vdd, top) * (series_idsat + drive_idsat) / (series_idsat * drive_idsat);
 }
 
 Coefficients relative_coefficients(double series_idsat, double drive_idsat, double series_factor, double drive_factor) {
@@ -299,10 +305,21 @@ double Stepped::slope(double at, double first, double second) const {
     }
 }
 
+const double held_out_limit = 0.05;
+const double held_out_delay_floor_s = 2e-12;
+
 namespace {
 
-double model_delay(const StackFit& fit, const SweepPoint& point) {
-    return 1 / (fit.series_factor * point.series_idsat) + 1 / (fit.drive_factor * point.drive_idsat);
+// Resistance sum of the model and the series device's share of it
+struct Resistances {
+    double sum = 0, series_share = 0;
+};
+Resistances resistances(double series_factor, double drive_factor, double exponent, double series_idsat, double drive_idsat) {
+    double series = 1 / (series_factor * series_idsat), drive = 1 / (drive_factor * drive_idsat);
+    // Scale by the larger one so that the powers stay in range
+    double larger = std::max(series, drive);
+    double s = std::pow(series / larger, exponent), d = std::pow(drive / larger, exponent);
+    return {larger * std::pow(s + d, 1 / exponent), s / (s + d)};
 }
 
 const SweepPoint& reference_point(const std::vector<SweepPoint>& sweep, double reference_w_um) {
@@ -314,10 +331,47 @@ const SweepPoint& reference_point(const std::vector<SweepPoint>& sweep, double r
     throw Error("the sweep has no point at the reference width " + format_g(reference_w_um, 6) + " um");
 }
 
+// Model from the fit's free parameters: log f_s, log f_d, log q and T0 over the reference delay
+StackFit from_parameters(const Eigen::VectorXd& parameters, double prefactor, double reference_delay) {
+    StackFit fit;
+    fit.series_factor = std::exp(parameters(0));
+    fit.drive_factor = std::exp(parameters(1));
+    fit.exponent = std::exp(parameters(2));
+    fit.fixed_s = parameters(3) * reference_delay;
+    fit.prefactor = prefactor;
+    return fit;
+}
+
+// Relative residuals of the delay and both coefficients at each point
+Eigen::VectorXd residuals(const StackFit& fit, const std::vector<const SweepPoint*>& used) {
+    Eigen::VectorXd out(3 * Eigen::Index(used.size()));
+    for (size_t k = 0; k < used.size(); ++k) {
+        const SweepPoint& point = *used[k];
+        Coefficients a = stack_coefficients(fit, point.series_idsat, point.drive_idsat);
+        out(3 * k) = (stack_delay(fit, point.series_idsat, point.drive_idsat) - point.delay) / point.delay;
+        out(3 * k + 1) = (a.series - point.a_series) / point.a_series;
+        out(3 * k + 2) = (a.drive - point.a_drive) / point.a_drive;
+    }
+    return out;
+}
+
+const size_t fit_iteration_limit = 200;
+
 }  // namespace
 
-StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, double capacitance) {
+double stack_delay(const StackFit& fit, double series_idsat, double drive_idsat) {
+    return fit.fixed_s + fit.prefactor * resistances(fit.series_factor, fit.drive_factor, fit.exponent, series_idsat, drive_idsat).sum;
+}
+
+Coefficients stack_coefficients(const StackFit& fit, double series_idsat, double drive_idsat) {
+    Resistances r = resistances(fit.series_factor, fit.drive_factor, fit.exponent, series_idsat, drive_idsat);
+    double share = fit.prefactor * r.sum / (fit.fixed_s + fit.prefactor * r.sum);
+    return {-share * r.series_share / series_idsat, -share * (1 - r.series_share) / drive_idsat};
+}
+
+StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, double capacitance, double prefactor) {
     if (!(capacitance > 0)) throw Error("the stack fit needs a positive capacitance");
+    if (!(prefactor > 0)) throw Error("the stack fit needs a positive prefactor K");
     std::vector<const SweepPoint*> used;
     for (const auto& point : sweep) {
         std::string where = "sweep point at " + format_g(point.w_um, 6) + " um";
@@ -332,68 +386,126 @@ StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, 
     if (used.size() < 3) throw Error("the stack fit needs at least three points that are not held out, not " + std::to_string(used.size()));
     const SweepPoint& reference = reference_point(sweep, reference_w_um);
     size_t n = used.size();
-    StackFit fit;
-    fit.points = n;
 
-    // Current ratio from the ratio of the two elasticities: e_drive / e_series = (f_s I_s) / (f_d I_d)
-    Eigen::VectorXd x(n), y(n);
-    for (size_t k = 0; k < n; ++k) {
-        x(k) = used[k]->series_idsat / used[k]->drive_idsat;
-        y(k) = (used[k]->a_drive * used[k]->drive_idsat) / (used[k]->a_series * used[k]->series_idsat);
+    // Start from the thesis's sum, where K / f_s = -a_s T I_s^2 and K / f_d = -a_d T I_d^2 at every point
+    double series_inverse = 0, drive_inverse = 0, fixed = 0;
+    for (const auto* point : used) {
+        series_inverse += -point->a_series * point->delay * point->series_idsat * point->series_idsat / double(n);
+        drive_inverse += -point->a_drive * point->delay * point->drive_idsat * point->drive_idsat / double(n);
     }
-    fit.series_factor = x.colPivHouseholderQr().solve(y)(0);
-    if (!(fit.series_factor > 0)) throw Error("the fitted series factor " + format_g(fit.series_factor, 4) + " is not positive");
+    for (const auto* point : used) fixed += (point->delay - series_inverse / point->series_idsat - drive_inverse / point->drive_idsat) / double(n);
+    Eigen::VectorXd parameters(4);
+    parameters << std::log(prefactor / series_inverse), std::log(prefactor / drive_inverse), 0.0, fixed / reference.delay;
+
+    // Levenberg-Marquardt on the relative residuals, with central-difference derivatives
+    auto cost_of = [&](const Eigen::VectorXd& values) {
+        Eigen::VectorXd r = residuals(from_parameters(values, prefactor, reference.delay), used);
+        double cost = r.squaredNorm();
+        return std::isfinite(cost) ? cost : std::numeric_limits<double>::infinity();
+    };
+    Eigen::VectorXd r = residuals(from_parameters(parameters, prefactor, reference.delay), used);
+    double cost = r.squaredNorm(), damping = 1e-3;
+    if (!std::isfinite(cost)) throw Error("the stack fit's starting point gives no finite residuals");
+    size_t iteration = 0;
+    bool converged = false;
+    while (!converged) {
+        if (++iteration > fit_iteration_limit)
+            throw Error("the stack fit did not converge in " + std::to_string(fit_iteration_limit) + " iterations");
+        Eigen::MatrixXd jacobian(r.size(), 4);
+        for (Eigen::Index j = 0; j < 4; ++j) {
+            Eigen::VectorXd up = parameters, down = parameters;
+            double step = 1e-6 * std::max(1.0, std::abs(parameters(j)));
+            up(j) += step;
+            down(j) -= step;
+            jacobian.col(j) = (residuals(from_parameters(up, prefactor, reference.delay), used) -
+                               residuals(from_parameters(down, prefactor, reference.delay), used)) / (2 * step);
+        }
+        Eigen::MatrixXd normal = jacobian.transpose() * jacobian;
+        Eigen::VectorXd gradient = jacobian.transpose() * r;
+        while (true) {
+            Eigen::MatrixXd damped = normal;
+            damped.diagonal() *= 1 + damping;
+            Eigen::VectorXd step = damped.ldlt().solve(-gradient);
+            Eigen::VectorXd trial = parameters + step;
+            double trial_cost = cost_of(trial);
+            if (trial_cost < cost) {
+                converged = cost - trial_cost <= 1e-12 * cost || step.cwiseAbs().maxCoeff() < 1e-10;
+                parameters = trial;
+                cost = trial_cost;
+                r = residuals(from_parameters(parameters, prefactor, reference.delay), used);
+                damping = std::max(damping / 10, 1e-12);
+                break;
+            }
+            // No step lowers the cost: at the minimum when the gradient vanishes there
+            damping *= 10;
+            if (damping > 1e12) {
+                if (gradient.cwiseAbs().maxCoeff() > 1e-8)
+                    throw Error("the stack fit stopped where the gradient is " + format_g(gradient.cwiseAbs().maxCoeff(), 3) + ", not a minimum");
+                converged = true;
+                break;
+            }
+        }
+    }
+    StackFit fit = from_parameters(parameters, prefactor, reference.delay);
+    fit.points = n;
+    fit.iterations = iteration;
+    if (!(fit.exponent > 0) || !std::isfinite(fit.exponent) || !std::isfinite(fit.fixed_s))
+        throw Error("the stack fit gives q " + format_g(fit.exponent, 4) + " and T0 " + format_g(fit.fixed_s, 4) + " s");
 
     // Load: a_load = 1 / (f_C C)
-    Eigen::VectorXd inverse(n), loads(n);
-    for (size_t k = 0; k < n; ++k) {
-        inverse(k) = 1 / capacitance;
-        loads(k) = used[k]->a_load;
-    }
-    fit.load_factor = 1 / inverse.colPivHouseholderQr().solve(loads)(0);
+    double loads = 0;
+    for (const auto* point : used) loads += point->a_load;
+    fit.load_factor = 1 / (capacitance * loads / double(n));
 
-    // Mean-ratio line: simulated T / T_ref against the corrected equation's
-    Eigen::MatrixXd design(n, 2);
-    Eigen::VectorXd ratios(n);
-    double reference_delay = model_delay(fit, reference);
-    for (size_t k = 0; k < n; ++k) {
-        design(k, 0) = model_delay(fit, *used[k]) / reference_delay;
-        design(k, 1) = 1;
-        ratios(k) = used[k]->delay / reference.delay;
-    }
-    if (design.col(0).maxCoeff() - design.col(0).minCoeff() < 1e-6)
-        throw Error("the corrected equation gives one delay ratio at every width, so the mean-ratio line has no slope to fit");
-    Eigen::Vector2d line = design.colPivHouseholderQr().solve(ratios);
-    fit.ratio_slope = line(0);
-    fit.ratio_intercept = line(1);
+    // Mean-ratio line at the reference width
+    double modelled = stack_delay(fit, reference.series_idsat, reference.drive_idsat);
+    fit.ratio_intercept = fit.fixed_s / modelled;
+    fit.ratio_slope = 1 - fit.ratio_intercept;
     return fit;
 }
 
 StackPrediction predict_stack(const StackFit& fit, const SweepPoint& point, const SweepPoint& reference, double capacitance) {
-    double equation_ratio = model_delay(fit, point) / model_delay(fit, reference);
     StackPrediction out;
-    out.ratio = fit.ratio_slope * equation_ratio + fit.ratio_intercept;
-    if (!(out.ratio > 0)) throw Error("the fitted line gives a delay ratio of " + format_g(out.ratio, 4) + " at " + format_g(point.w_um, 6) + " um");
-    // The line scales the equation's relative change, so it scales both coefficients too
-    double scale = fit.ratio_slope * equation_ratio / out.ratio;
-    Coefficients a = relative_coefficients(point.series_idsat, point.drive_idsat, fit.series_factor, fit.drive_factor);
-    out.a_series = scale * a.series;
-    out.a_drive = scale * a.drive;
+    out.delay = stack_delay(fit, point.series_idsat, point.drive_idsat);
+    double reference_delay = stack_delay(fit, reference.series_idsat, reference.drive_idsat);
+    if (!(out.delay > 0) || !(reference_delay > 0))
+        throw Error("the fitted model gives a delay of " + format_g(out.delay, 4) + " s at " + format_g(point.w_um, 6) + " um");
+    out.ratio = out.delay / reference_delay;
+    Coefficients a = stack_coefficients(fit, point.series_idsat, point.drive_idsat);
+    out.a_series = a.series;
+    out.a_drive = a.drive;
     out.a_load = 1 / (fit.load_factor * capacitance);
     return out;
 }
 
 double HeldOutError::worst() const {
     double out = ratio;
-    for (double value : {a_series, a_drive, a_load})
+    for (double value : {delay, a_series, a_drive, a_load})
         if (std::abs(value) > std::abs(out)) out = value;
     return out;
 }
 
 HeldOutError held_out_error(const StackPrediction& model, const SweepPoint& point, const SweepPoint& reference) {
     auto error = [](double predicted, double simulated) { return (predicted - simulated) / simulated; };
-    return {error(model.ratio, point.delay / reference.delay), error(model.a_series, point.a_series),
-            error(model.a_drive, point.a_drive), error(model.a_load, point.a_load)};
+    HeldOutError out;
+    out.ratio = error(model.ratio, point.delay / reference.delay);
+    out.delay = error(model.delay, point.delay);
+    out.a_series = error(model.a_series, point.a_series);
+    out.a_drive = error(model.a_drive, point.a_drive);
+    out.a_load = error(model.a_load, point.a_load);
+    out.delay_difference_s = model.delay - point.delay;
+    return out;
+}
+
+std::vector<std::string> held_out_misses(const HeldOutError& error) {
+    std::vector<std::string> out;
+    auto signed_percent = [](double value) { return (value >= 0 ? "+" : "") + format_g(value * 100, 3) + "%"; };
+    for (const auto& [name, value] : std::vector<std::pair<std::string, double>>{
+             {"delay ratio", error.ratio}, {"a series", error.a_series}, {"a drive", error.a_drive}, {"a load", error.a_load}})
+        if (!(std::abs(value) <= held_out_limit)) out.push_back(name + " " + signed_percent(value));
+    if (!(std::abs(error.delay) <= held_out_limit) && !(std::abs(error.delay_difference_s) <= held_out_delay_floor_s))
+        out.push_back("delay " + signed_percent(error.delay) + " (" + format_g(error.delay_difference_s * 1e12, 3) + " ps)");
+    return out;
 }
 
 std::vector<double> sweep_widths(double wmin_um, double wmax_um, double drawn_um, size_t count, size_t& drawn_index) {
@@ -448,6 +560,71 @@ std::vector<SweepPoint> sweep_from_json(const json& value, const std::string& wh
     }
     if (sweep.empty()) throw Error(what + " has no sweep points");
     return sweep;
+}
+
+std::vector<StackRecord> read_stack_records(const fs::path& file) {
+    json value = read_json(file);
+    std::vector<StackRecord> out;
+    std::string what = file.string();
+    try {
+        for (const auto& stack : value.at("stacks")) {
+            StackRecord record;
+            record.name = stack.at("name").get<std::string>();
+            std::string verdict = stack.at("verdict").get<std::string>();
+            if (verdict != "modelled" && verdict != "miss")
+                throw Error(what + ": stack " + record.name + " has verdict '" + verdict + "', not modelled or miss");
+            for (const auto& item : stack.at("held_out")) {
+                HeldOutRow row;
+                row.w_um = item.at("w_um").get<double>();
+                row.error.ratio = item.at("ratio_error").get<double>();
+                row.error.delay = item.at("delay_error").get<double>();
+                row.error.delay_difference_s = item.at("delay_difference_s").get<double>();
+                row.error.a_series = item.at("a_series_error").get<double>();
+                row.error.a_drive = item.at("a_drive_error").get<double>();
+                row.error.a_load = item.at("a_load_error").get<double>();
+                row.misses = held_out_misses(row.error);
+                record.rows.push_back(row);
+            }
+            if (record.rows.empty()) throw Error(what + ": stack " + record.name + " has no held-out width");
+            record.modelled = std::all_of(record.rows.begin(), record.rows.end(), [](const HeldOutRow& row) { return row.misses.empty(); });
+            if (record.modelled != (verdict == "modelled"))
+                throw Error(what + ": stack " + record.name + " says " + verdict + ", but its held-out errors say " +
+                            (record.modelled ? "modelled" : "miss"));
+            out.push_back(record);
+        }
+    } catch (const json::exception& failure) {
+        throw Error(what + " is garbled: " + failure.what());
+    }
+    return out;
+}
+
+std::vector<std::string> stack_gate_failures(const std::map<std::string, StackRecord>& judged, const fs::path& pending) {
+    std::vector<std::string> out;
+    for (const auto& [key, record] : judged) {
+        if (record.modelled) continue;
+        std::string errors;
+        for (const auto& row : record.rows)
+            if (!row.misses.empty()) {
+                std::string list;
+                for (const auto& miss : row.misses) list += (list.empty() ? "" : ", ") + miss;
+                errors += (errors.empty() ? "" : "; ") + list + " at " + format_g(row.w_um, 4) + " um";
+            }
+        out.push_back("stack " + key + " misses the " + format_g(held_out_limit * 100, 3) + "% limit at its held-out widths: " + errors);
+    }
+
+    // Rows of stacks that pass are stale
+    if (!fs::is_regular_file(pending)) throw Error(pending.string() + " not found: the stack gate reads its plan:stack rows");
+    std::istringstream in(read_text(pending));
+    std::string line;
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (words.empty() || words[0][0] == '#' || !starts_with(words[0], "plan:stack:")) continue;
+        std::string key = words[0].substr(std::string("plan:stack:").size());
+        auto found = judged.find(key);
+        if (found != judged.end() && found->second.modelled)
+            out.push_back("signoff/pending lists " + words[0] + ", but that stack is within the limit at every held-out width; remove the row");
+    }
+    return out;
 }
 
 }  // namespace etch

@@ -68,6 +68,8 @@ double integral_coefficient(double vp, double vdd);
 
 // Saturation-current form, equation 3.19, with Vp of the top device
 double saturation_form_delay(double capacitance, double vdd, const StackDevice& top, double series_idsat, double drive_idsat);
+// Its factor K = A0 C Vp^2 / (2 VDD) on the sum of the two resistances 1 / Idsat, in s A
+double saturation_form_prefactor(double capacitance, double vdd, const StackDevice& top);
 
 // Relative coefficients (1/T) dT/dI of equations 3.23 and 3.24, with correction factors on each current
 struct Coefficients {
@@ -97,21 +99,30 @@ struct SweepPoint {
     bool held_out = false;
 };
 
-// Factors in the roles of the thesis's: currents (equations 3.26, 3.27), load (3.33), mean-ratio line (3.36)
+// Fitted stack model: T = T0 + K ((1 / (f_s I_s))^q + (1 / (f_d I_d))^q)^(1/q), with K of equation 3.19 at the drawn
+// widths. The thesis's form is q = 1 and T0 = 0; the mean-ratio line (3.36) follows from T0 at the reference width.
 struct StackFit {
-    double series_factor = 0;
-    double drive_factor = 1;  // the coefficients fix only the ratio of the two, so the drive factor is held at 1
-    double load_factor = 0;
+    double series_factor = 0, drive_factor = 0;  // currents, equations 3.26 and 3.27
+    double exponent = 1;                         // q
+    double fixed_s = 0;                          // T0, the part of the delay that neither current sets
+    double prefactor = 0;                        // K, s A
+    double load_factor = 0;                      // equation 3.33
     double ratio_slope = 0, ratio_intercept = 0;
-    size_t points = 0;
+    size_t points = 0, iterations = 0;
 };
 
-// Least-squares fit over the points that are not held out; capacitance is the pulled node's counted capacitance
-StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, double capacitance);
+// Delay and relative coefficients (1/T) dT/dI of the fitted model at one pair of currents
+double stack_delay(const StackFit& fit, double series_idsat, double drive_idsat);
+Coefficients stack_coefficients(const StackFit& fit, double series_idsat, double drive_idsat);
 
-// Fitted model at one width, relative to the reference width's delay
+// Least-squares fit of the factors, q and T0 to the delays and both coefficients of the points that are not held out,
+// and of the load factor to their load coefficients; prefactor is K, capacitance the pulled node's counted capacitance
+StackFit fit_stack(const std::vector<SweepPoint>& sweep, double reference_w_um, double capacitance, double prefactor);
+
+// Fitted model at one width, and its delay relative to the reference width's
 struct StackPrediction {
     double ratio = 0;                  // T(W) / T(reference)
+    double delay = 0;                  // s
     double a_series = 0, a_drive = 0;  // per A
     double a_load = 0;                 // per F
 };
@@ -119,13 +130,39 @@ StackPrediction predict_stack(const StackFit& fit, const SweepPoint& point, cons
 
 // Signed relative errors of the model at a held-out width, and the one of greatest magnitude
 struct HeldOutError {
-    double ratio = 0, a_series = 0, a_drive = 0, a_load = 0;
+    double ratio = 0, delay = 0, a_series = 0, a_drive = 0, a_load = 0;
+    double delay_difference_s = 0;  // model minus simulation
     double worst() const;
 };
 HeldOutError held_out_error(const StackPrediction& model, const SweepPoint& point, const SweepPoint& reference);
 
+// Limit on points that a fit never saw: 5% of the direct run, or 2 ps for a delay
+extern const double held_out_limit;
+extern const double held_out_delay_floor_s;
+
+// Quantities of one held-out width that miss the limit, as "a drive +5.1%", empty when every one is within
+std::vector<std::string> held_out_misses(const HeldOutError& error);
+
 // The sweep and drawn width of a stack from a JSON case: {"reference_w_um", "capacitance_f", "sweep": [...]}
 std::vector<SweepPoint> sweep_from_json(const json& value, const std::string& what);
+
+// One held-out row and one stack of a corner's stack.json, as the report and the gate read them
+struct HeldOutRow {
+    double w_um = 0;
+    HeldOutError error;
+    std::vector<std::string> misses;
+};
+struct StackRecord {
+    std::string name;
+    bool modelled = false;  // every held-out quantity within the limit
+    std::vector<HeldOutRow> rows;
+};
+// Stacks of stack.json; a missing file, a missing field or a verdict that disagrees with the errors fails
+std::vector<StackRecord> read_stack_records(const fs::path& file);
+
+// Failures of the stack gate: every stack that misses (keyed CELL/STACK/CORNER), and every row plan:stack:KEY of
+// signoff/pending whose stack now passes
+std::vector<std::string> stack_gate_failures(const std::map<std::string, StackRecord>& judged, const fs::path& pending);
 
 // Widths of the series sweep, evenly inside the card's range with the one nearest the drawn width replaced by it
 std::vector<double> sweep_widths(double wmin_um, double wmax_um, double drawn_um, size_t count, size_t& drawn_index);

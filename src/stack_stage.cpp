@@ -153,9 +153,15 @@ void write_stack_report(const Context& context) {
            "the device tables of build/devices at the corner's temperature. The simulated delay is the pulled node's swing from "
            "10% to 90% of VDD on the extracted netlist, driven by the arc's input at the grid's smallest slew. The simulated "
            "coefficient a = (1/T) dT/dI comes from 2% width steps and the width decks' Idsat at each step. The series "
-           "device's width is swept at " << sweep_count << " widths inside its model card; two are held out of the fit, and the "
-           "fitted model (corrected currents and the mean-ratio line) is compared with the direct runs there. The thesis's "
-           "factors are printed for comparison only.\n";
+           "device's width is swept at " << sweep_count << " widths inside its model card, and two are held out of the fit. "
+           "The fitted model is T = T0 + K ((1 / (f_s I_s))^q + (1 / (f_d I_d))^q)^(1/q), where K is the factor of equation 3.19 "
+           "at the drawn widths, f_s and f_d correct the two currents, q combines the two resistances (the thesis adds them, q = 1) "
+           "and T0 is the part of the delay that neither current sets. The four are fitted by least squares to the delays and "
+           "both coefficients of the fit widths together, and the load factor to their load coefficients. At each held-out width "
+           "the delay ratio, the delay, and the coefficients of the series device, the drive device and the load must lie within "
+           << format_g(held_out_limit * 100, 3) << "% of the direct run (a delay may instead lie within "
+           << format_g(held_out_delay_floor_s * 1e12, 3) << " ps). A stack and corner that miss are printed as a miss and fail the "
+           "stage. The thesis's factors are printed for comparison only.\n";
 
     // Stacks of the whole family
     out << "\n## Stacks found\n\n| Cell | Stack | Series (SLEEP-gated) | Drive (data) | Pulls | Node | Arc edges pulled |\n"
@@ -184,19 +190,23 @@ void write_stack_report(const Context& context) {
         }
     }
 
-    // Held-out errors of every modelled stack
+    // Held-out errors of every stack
     std::ostringstream summary, detail;
-    summary << "\n## Held-out errors\n\n| Cell | Stack | Corner | Width (um) | Delay ratio | a series | a drive | a load |\n"
-               "|---|---|---|---|---|---|---|---|\n";
+    summary << "\n## Held-out errors\n\n| Cell | Stack | Corner | Verdict | Width (um) | Delay ratio | Delay | a series | a drive | a load |\n"
+               "|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& cell : context.scope.cells)
         for (const auto& corner : context.scope.device_corners) {
-            json file = read_json(context.corner_dir(cell, corner) / "stack.json");
-            for (const auto& stack : file.at("stacks")) {
-                std::string name = stack.at("name").get<std::string>();
-                for (const auto& row : stack.at("held_out"))
-                    summary << "| " << cell << " | " << name << " | " << corner << " | " << format_g(row.at("w_um").get<double>(), 4) << " | "
-                            << percent(row.at("ratio_error").get<double>()) << " | " << percent(row.at("a_series_error").get<double>()) << " | "
-                            << percent(row.at("a_drive_error").get<double>()) << " | " << percent(row.at("a_load_error").get<double>()) << " |\n";
+            fs::path path = context.corner_dir(cell, corner) / "stack.json";
+            auto records = read_stack_records(path);
+            json file = read_json(path);
+            for (size_t index = 0; index < records.size(); ++index) {
+                const StackRecord& record = records[index];
+                const json& stack = file.at("stacks").at(index);
+                std::string name = record.name;
+                for (const auto& row : record.rows)
+                    summary << "| " << cell << " | " << name << " | " << corner << " | " << (record.modelled ? "modelled" : "**miss**") << " | "
+                            << format_g(row.w_um, 4) << " | " << percent(row.error.ratio) << " | " << percent(row.error.delay) << " | "
+                            << percent(row.error.a_series) << " | " << percent(row.error.a_drive) << " | " << percent(row.error.a_load) << " |\n";
 
                 const json& drawn = stack.at("drawn");
                 const json& fit = stack.at("fit");
@@ -251,20 +261,31 @@ void write_stack_report(const Context& context) {
                        << per_femtofarad(drawn.at("a_load_simulated_per_f").get<double>()) << " | "
                        << relative_error(1 / capacitance.at("total").get<double>(), drawn.at("a_load_simulated_per_f").get<double>()) << " |\n\n"
                        << "| Factor | Fitted over " << fit.at("points").get<size_t>() << " widths | Thesis, " << (pmos ? "PMOS (even bit)" : "NMOS (odd bit)") << " |\n|---|---|---|\n"
-                       << "| Series current | " << format_g(fit.at("series_factor").get<double>(), 4) << " | " << format_g(thesis.series, 3) << " |\n"
-                       << "| Drive current | " << format_g(fit.at("drive_factor").get<double>(), 4) << " (held) | " << format_g(thesis.drive, 3) << " |\n"
+                       << "| Series current f_s | " << format_g(fit.at("series_factor").get<double>(), 4) << " | " << format_g(thesis.series, 3) << " |\n"
+                       << "| Drive current f_d | " << format_g(fit.at("drive_factor").get<double>(), 4) << " | " << format_g(thesis.drive, 3) << " |\n"
                        << "| Series over drive | " << format_g(fit.at("series_factor").get<double>() / fit.at("drive_factor").get<double>(), 4) << " | "
                        << format_g(thesis.series / thesis.drive, 3) << " |\n"
+                       << "| Combining exponent q | " << format_g(fit.at("exponent").get<double>(), 4) << " | 1 |\n"
+                       << "| Fixed part T0 | " << picoseconds(fit.at("fixed_s")) << " | 0 |\n"
                        << "| Load | " << format_g(fit.at("load_factor").get<double>(), 4) << " | " << format_g(thesis.load, 3) << " |\n"
                        << "| Mean-ratio slope | " << format_g(fit.at("ratio_slope").get<double>(), 4) << " | " << format_g(thesis.slope, 3) << " |\n"
                        << "| Mean-ratio intercept | " << format_g(fit.at("ratio_intercept").get<double>(), 4) << " | " << format_g(thesis.intercept, 3) << " |\n\n"
-                       << "| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |\n"
-                          "|---|---|---|---|---|---|---|\n";
+                       << "K is " << format_g(fit.at("prefactor_s_a").get<double>() * 1e12 * 1e3, 4) << " ps mA. The mean-ratio line is the one the model "
+                          "gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.\n\n"
+                       << "| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | "
+                          "a series error | a drive error | a load error |\n|---|---|---|---|---|---|---|---|---|---|\n";
                 for (const auto& row : stack.at("held_out"))
                     detail << "| " << format_g(row.at("w_um").get<double>(), 4) << " | " << format_g(row.at("ratio_simulated").get<double>(), 5) << " | "
                            << format_g(row.at("ratio_model").get<double>(), 5) << " | " << percent(row.at("ratio_error").get<double>()) << " | "
+                           << picoseconds(row.at("delay_simulated_s")) << " | " << picoseconds(row.at("delay_model_s")) << " | "
+                           << percent(row.at("delay_error").get<double>()) << " | "
                            << percent(row.at("a_series_error").get<double>()) << " | " << percent(row.at("a_drive_error").get<double>()) << " | "
                            << percent(row.at("a_load_error").get<double>()) << " |\n";
+                if (!record.modelled) {
+                    detail << "\nThis stack misses the limit at this corner, so it is not claimed as modelled:";
+                    for (const auto& miss : stack.at("misses")) detail << " " << miss.get<std::string>() << ";";
+                    detail << " it stands in signoff/pending by name.\n";
+                }
             }
         }
     out << summary.str() << detail.str();
@@ -464,20 +485,26 @@ void stage_stack(Context& context) {
         Coefficients equation = relative_coefficients(series_device.idsat, drive_device.idsat);
 
         // Fit and held-out comparison
-        StackFit fit = fit_stack(sweep, run.reference_w_um, run.capacitance_f);
+        double prefactor = saturation_form_prefactor(run.capacitance_f, vdd, top);
+        StackFit fit = fit_stack(sweep, run.reference_w_um, run.capacitance_f, prefactor);
         json held = json::array();
+        std::vector<std::string> misses;
         double worst = 0;
         for (size_t k : run.held_out) {
             StackPrediction model = predict_stack(fit, sweep[k], drawn, run.capacitance_f);
             HeldOutError error = held_out_error(model, sweep[k], drawn);
             if (std::abs(error.worst()) > std::abs(worst)) worst = error.worst();
+            for (const auto& miss : held_out_misses(error)) misses.push_back(miss + " at " + format_g(sweep[k].w_um, 4) + " um");
             held.push_back({{"w_um", sweep[k].w_um}, {"ratio_simulated", sweep[k].delay / drawn.delay}, {"ratio_model", model.ratio},
-                            {"ratio_error", error.ratio}, {"a_series_simulated", sweep[k].a_series}, {"a_series_model", model.a_series},
+                            {"ratio_error", error.ratio}, {"delay_simulated_s", sweep[k].delay}, {"delay_model_s", model.delay},
+                            {"delay_error", error.delay}, {"delay_difference_s", error.delay_difference_s},
+                            {"a_series_simulated", sweep[k].a_series}, {"a_series_model", model.a_series},
                             {"a_series_error", error.a_series}, {"a_drive_simulated", sweep[k].a_drive}, {"a_drive_model", model.a_drive},
                             {"a_drive_error", error.a_drive}, {"a_load_simulated", sweep[k].a_load}, {"a_load_model", model.a_load},
                             {"a_load_error", error.a_load}});
         }
-        summary.push_back(label + ": worst held-out error " + percent(worst));
+        if (misses.empty()) summary.push_back(label + ": modelled, worst held-out error " + percent(worst));
+        else summary.push_back(label + ": MISS, " + join(misses, ", "));
 
         const PulledEdge& edge = run.edges[run.modelled];
         json edges = json::array();
@@ -503,9 +530,11 @@ void stage_stack(Context& context) {
                        {"a_load_simulated_per_f", drawn.a_load}}},
             {"reference_w_um", run.reference_w_um}, {"drive_w_um", run.drive_w_um},
             {"sweep", sweep_json},
-            {"fit", {{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"load_factor", fit.load_factor},
-                     {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points}}},
-            {"held_out", held}};
+            {"fit", {{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"exponent", fit.exponent},
+                     {"fixed_s", fit.fixed_s}, {"prefactor_s_a", fit.prefactor}, {"load_factor", fit.load_factor},
+                     {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points},
+                     {"iterations", fit.iterations}}},
+            {"held_out", held}, {"verdict", misses.empty() ? "modelled" : "miss"}, {"misses", misses}};
         outputs.at(run.cell + "/" + run.corner)["stacks"].push_back(out);
     }
     for (const auto& [key, out] : outputs) {
@@ -515,6 +544,21 @@ void stage_stack(Context& context) {
     write_stack_report(context);
     context.reports.push_back(context.build / "reports" / "stack.md");
     for (const auto& line : summary) std::cerr << "stack: " << line << "\n";
+
+    // Gate on the held-out widths of every stack and corner of this run
+    std::map<std::string, StackRecord> judged;
+    for (const auto& cell : context.scope.cells)
+        for (const auto& corner : context.scope.device_corners)
+            for (const auto& record : read_stack_records(context.corner_dir(cell, corner) / "stack.json"))
+                judged[cell + "/" + record.name + "/" + corner] = record;
+    auto failures = stack_gate_failures(judged, context.pending);
+    if (!failures.empty()) {
+        std::string message = "the stack gate fails:";
+        for (const auto& failure : failures) message += "\n  " + failure;
+        throw Error(message);
+    }
+    std::cerr << "stack: every one of " << judged.size() << " stacks and corners is within " << format_g(held_out_limit * 100, 3)
+              << "% (2 ps for a delay) at its held-out widths\n";
 }
 
 }  // namespace etch

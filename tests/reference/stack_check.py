@@ -26,6 +26,12 @@ FIT_BOUND = (0.001, 0.0)
 # The intercept sits near 1 - slope, so it takes the slope's 0.1% of a unit ratio as its floor.
 INTERCEPT_BOUND = (0.001, 0.001)
 ERROR_BOUND = (0.0, 0.001)
+# T0 takes 0.1% of itself or 0.01 ps
+FIXED_BOUND = (0.001, 1e-14)
+# The specification's limit on points that a fit never saw, and the floor for a delay
+HELD_OUT_LIMIT = 0.05
+HELD_OUT_DELAY_FLOOR_S = 2e-12
+FIT_ITERATIONS = 100
 DELAY_BOUND = (0.01, 0.0)
 COEFFICIENT_BOUND = (0.10, 0.0)
 
@@ -104,6 +110,7 @@ class Stack:
     sweep: list
     fit: dict
     held_out: list
+    verdict: str = "modelled"
 
 
 @dataclass
@@ -116,9 +123,12 @@ class Device:
 class Fit:
     series_factor: float
     drive_factor: float
-    load_factor: float
-    slope: float
-    intercept: float
+    exponent: float
+    fixed_s: float
+    prefactor: float
+    load_factor: float = 0.0
+    slope: float = 0.0
+    intercept: float = 0.0
 
 
 @dataclass
@@ -278,14 +288,17 @@ def read_stack(data, where):
         raise InputError(f"{where}: capacitance_f total is not positive")
     sweep = [read_point(item, f"{where} sweep {index}")
              for index, item in enumerate(listed(field(stack, "sweep", where), f"{where} sweep"))]
-    fit = numbers(field(stack, "fit", where), ("series_factor", "drive_factor", "load_factor", "ratio_slope",
-                                                "ratio_intercept"), f"{where} fit")
-    held_out = [numbers(row, ("w_um", "ratio_model", "a_series_model", "a_drive_model", "a_load_model", "ratio_error",
-                              "a_series_error", "a_drive_error", "a_load_error"), f"{where} held_out {index}")
+    fit = numbers(field(stack, "fit", where), ("series_factor", "drive_factor", "exponent", "fixed_s", "prefactor_s_a",
+                                                "load_factor", "ratio_slope", "ratio_intercept"), f"{where} fit")
+    held_out = [numbers(row, ("w_um", "ratio_model", "delay_model_s", "a_series_model", "a_drive_model", "a_load_model",
+                              "ratio_error", "delay_error", "a_series_error", "a_drive_error", "a_load_error"),
+                        f"{where} held_out {index}")
                 for index, row in enumerate(listed(field(stack, "held_out", where), f"{where} held_out"))]
+    stack_verdict = choice(field(stack, "verdict", where), ("modelled", "miss"), f"{where} verdict")
     return Stack(name, series, drive, text(field(stack, "node", where), f"{where} node"), series.pmos, top == "series",
                  read_modelled(stack, where), capacitance, drawn, log_form,
-                 number(field(stack, "reference_w_um", where), f"{where} reference_w_um"), sweep, fit, held_out)
+                 number(field(stack, "reference_w_um", where), f"{where} reference_w_um"), sweep, fit, held_out,
+                 stack_verdict)
 
 
 # Read the width on each device line
@@ -420,19 +433,27 @@ def relative_coefficients(series_idsat, drive_idsat, series_factor=1.0, drive_fa
 
 
 # Compare the model at the drawn widths
-def check_hand(cell, tally):
+# Read both groups from the device tables at the drawn widths
+def drawn_devices(cell, quiet=True):
     stack = cell.stack
-    vdd = cell.vdd
     devices = {}
     for role, group in (("series", stack.series), ("drive", stack.drive)):
         name, idsat, vth = table_device(cell, group)
-        devices[role] = Device(vdd - vth, len(group.devices) * idsat)
-        print(f"{cell.label}: {role} {' '.join(group.devices)} from {name}: Idsat {idsat * 1e6:.4f} uA x {len(group.devices)}, "
-              f"Vth {vth:.5f} V, Vp {vdd - vth:.5f} V")
+        devices[role] = Device(cell.vdd - vth, len(group.devices) * idsat)
+        if not quiet:
+            print(f"{cell.label}: {role} {' '.join(group.devices)} from {name}: Idsat {idsat * 1e6:.4f} uA x "
+                  f"{len(group.devices)}, Vth {vth:.5f} V, Vp {cell.vdd - vth:.5f} V")
     series, drive = devices["series"], devices["drive"]
-    top, bottom = (series, drive) if stack.series_on_top else (drive, series)
     if min(series.vp, series.idsat, drive.vp, drive.idsat) <= 0:
         raise InputError("alpha needs positive Vp and Idsat of both groups")
+    return series, drive, series if stack.series_on_top else drive
+
+
+def check_hand(cell, tally):
+    stack = cell.stack
+    vdd = cell.vdd
+    series, drive, top = drawn_devices(cell, quiet=False)
+    bottom = drive if top is series else series
     label = f"{cell.label} {stack.name} drawn"
     drawn = stack.drawn
 
@@ -469,8 +490,19 @@ def least_squares(columns, target):
     return [float(value) for value in solution]
 
 
-def model_delay(fit, point):
-    return 1 / (fit.series_factor * point.series_idsat) + 1 / (fit.drive_factor * point.drive_idsat)
+def saturation_prefactor(capacitance, vdd, top):
+    return integral_coefficient(top.vp, vdd) * capacitance * top.vp ** 2 / (2 * vdd)
+
+
+# Delay and coefficients of T = T0 + K ((1 / (f_s I_s))^q + (1 / (f_d I_d))^q)^(1/q); complex values pass through
+def model_values(series_factor, drive_factor, exponent, fixed_s, prefactor, series_idsat, drive_idsat):
+    series_power = (1 / (series_factor * series_idsat)) ** exponent
+    drive_power = (1 / (drive_factor * drive_idsat)) ** exponent
+    total = prefactor * (series_power + drive_power) ** (1 / exponent)
+    delay = fixed_s + total
+    share = total / delay
+    series_share = series_power / (series_power + drive_power)
+    return delay, -share * series_share / series_idsat, -share * (1 - series_share) / drive_idsat
 
 
 def reference_point(sweep, reference_w_um):
@@ -482,46 +514,91 @@ def reference_point(sweep, reference_w_um):
     return found[0]
 
 
-# Fit the factors over the points kept in
-def fit_sweep(sweep, reference_w_um, capacitance):
+# Fit the factors, q and T0 over the points kept in, by Gauss-Newton with complex-step derivatives
+def fit_sweep(sweep, reference_w_um, capacitance, prefactor):
     used = [point for point in sweep if not point.held_out]
     if len(used) < 3:
         raise InputError(f"the fit needs three points that are not held out, not {len(used)}")
     reference = reference_point(sweep, reference_w_um)
+    if prefactor <= 0 or capacitance <= 0:
+        raise InputError("the fit needs a positive K and capacitance")
 
-    # Fit the series factor
-    x = [point.series_idsat / point.drive_idsat for point in used]
-    y = [(point.a_drive * point.drive_idsat) / (point.a_series * point.series_idsat) for point in used]
-    (series_factor,) = least_squares([x], y)
-    if series_factor <= 0:
-        raise InputError(f"the fitted series factor {series_factor:g} is not positive")
+    def residuals(parameters):
+        series_factor, drive_factor, exponent = (numpy.exp(value) for value in parameters[:3])
+        out = []
+        for point in used:
+            delay, a_series, a_drive = model_values(series_factor, drive_factor, exponent,
+                                                    parameters[3] * reference.delay, prefactor,
+                                                    point.series_idsat, point.drive_idsat)
+            out += [(delay - point.delay) / point.delay, (a_series - point.a_series) / point.a_series,
+                    (a_drive - point.a_drive) / point.a_drive]
+        return numpy.array(out)
+
+    # Start from the thesis's sum, where K / f_s = -a_s T I_s^2 and K / f_d = -a_d T I_d^2 at every point
+    series_inverse = sum(-point.a_series * point.delay * point.series_idsat ** 2 for point in used) / len(used)
+    drive_inverse = sum(-point.a_drive * point.delay * point.drive_idsat ** 2 for point in used) / len(used)
+    fixed = sum(point.delay - series_inverse / point.series_idsat - drive_inverse / point.drive_idsat
+                for point in used) / len(used)
+    parameters = numpy.array([math.log(prefactor / series_inverse), math.log(prefactor / drive_inverse), 0.0,
+                              fixed / reference.delay])
+    cost = float(residuals(parameters) @ residuals(parameters))
+    step_size = 1e-20
+    for iteration in range(1, FIT_ITERATIONS + 1):
+        jacobian = numpy.column_stack([
+            residuals(parameters + 1j * step_size * numpy.eye(4)[column]).imag / step_size for column in range(4)])
+        step = numpy.linalg.lstsq(jacobian, -residuals(parameters), rcond=None)[0]
+
+        # Halve the step until the cost falls
+        shrink = 1.0
+        while shrink > 1e-6:
+            trial = parameters + shrink * step
+            trial_cost = float(residuals(trial) @ residuals(trial))
+            if numpy.isfinite(trial_cost) and trial_cost <= cost:
+                break
+            shrink /= 2
+        else:
+            trial, trial_cost = parameters, cost
+        done = cost - trial_cost <= 1e-14 * cost or numpy.max(numpy.abs(shrink * step)) < 1e-11
+        parameters, cost = trial, trial_cost
+        if done:
+            break
+    else:
+        raise InputError(f"the fit did not converge in {FIT_ITERATIONS} iterations")
+
+    series_factor, drive_factor, exponent = (float(numpy.exp(value)) for value in parameters[:3])
+    fit = Fit(series_factor, drive_factor, exponent, float(parameters[3]) * reference.delay, prefactor)
 
     # Fit the load factor
     (gain,) = least_squares([[1 / capacitance] * len(used)], [point.a_load for point in used])
-    fit = Fit(series_factor, 1.0, 1 / gain, 0.0, 0.0)
+    fit.load_factor = 1 / gain
 
-    # Fit the mean-ratio line
-    reference_model = model_delay(fit, reference)
-    equation = [model_delay(fit, point) / reference_model for point in used]
-    ratios = [point.delay / reference.delay for point in used]
-    fit.slope, fit.intercept = ratio_line(equation, ratios)
+    # Take the mean-ratio line at the reference width
+    reference_delay = model_values(fit.series_factor, fit.drive_factor, fit.exponent, fit.fixed_s, fit.prefactor,
+                                   reference.series_idsat, reference.drive_idsat)[0]
+    fit.intercept = fit.fixed_s / reference_delay
+    fit.slope = 1 - fit.intercept
     return fit
-
-
-def ratio_line(equation, ratios):
-    return least_squares([equation, [1.0] * len(equation)], ratios)
 
 
 # Predict one held-out width
 def predict(fit, point, reference, capacitance):
-    equation = model_delay(fit, point) / model_delay(fit, reference)
-    ratio = fit.slope * equation + fit.intercept
-    if ratio <= 0:
-        raise InputError(f"the fitted line gives a delay ratio of {ratio:g} at {point.w_um:g} um")
-    scale = fit.slope * equation / ratio
-    a_series, a_drive = relative_coefficients(point.series_idsat, point.drive_idsat, fit.series_factor, fit.drive_factor)
-    return {"ratio": ratio, "a_series": scale * a_series, "a_drive": scale * a_drive,
+    def at(item):
+        return model_values(fit.series_factor, fit.drive_factor, fit.exponent, fit.fixed_s, fit.prefactor,
+                            item.series_idsat, item.drive_idsat)
+
+    delay, a_series, a_drive = at(point)
+    reference_delay = at(reference)[0]
+    if delay <= 0 or reference_delay <= 0:
+        raise InputError(f"the fitted model gives a delay of {delay:g} s at {point.w_um:g} um")
+    return {"ratio": delay / reference_delay, "delay": delay, "a_series": a_series, "a_drive": a_drive,
             "a_load": 1 / (fit.load_factor * capacitance)}
+
+
+# Judge one held-out width against the limit
+def held_out_within(errors, delay_difference_s):
+    coefficients = all(abs(errors[key]) <= HELD_OUT_LIMIT for key in ("ratio", "a_series", "a_drive", "a_load"))
+    delay = abs(errors["delay"]) <= HELD_OUT_LIMIT or abs(delay_difference_s) <= HELD_OUT_DELAY_FLOOR_S
+    return coefficients and delay
 
 
 # Compare the fit and the held-out model
@@ -529,10 +606,15 @@ def check_fit(cell, tally):
     stack = cell.stack
     label = f"{cell.label} {stack.name} fit"
     kept = sum(not point.held_out for point in stack.sweep)
+    series, drive, top = drawn_devices(cell)
+    prefactor = saturation_prefactor(stack.capacitance, cell.vdd, top)
+    report(tally, f"{label} K", prefactor, stack.fit["prefactor_s_a"], HAND_BOUND, 1e15, " ps mA")
     print(f"{cell.label}: fitting over {kept} of {len(stack.sweep)} sweep widths")
-    fit = fit_sweep(stack.sweep, stack.reference_w_um, stack.capacitance)
+    fit = fit_sweep(stack.sweep, stack.reference_w_um, stack.capacitance, prefactor)
     report(tally, f"{label} series factor", fit.series_factor, stack.fit["series_factor"], FIT_BOUND)
-    report(tally, f"{label} drive factor, held", fit.drive_factor, stack.fit["drive_factor"], FIT_BOUND)
+    report(tally, f"{label} drive factor", fit.drive_factor, stack.fit["drive_factor"], FIT_BOUND)
+    report(tally, f"{label} exponent q", fit.exponent, stack.fit["exponent"], FIT_BOUND)
+    report(tally, f"{label} fixed part T0", fit.fixed_s, stack.fit["fixed_s"], FIXED_BOUND, 1e12, " ps")
     report(tally, f"{label} load factor", fit.load_factor, stack.fit["load_factor"], FIT_BOUND)
     report(tally, f"{label} ratio slope", fit.slope, stack.fit["ratio_slope"], FIT_BOUND)
     report(tally, f"{label} ratio intercept", fit.intercept, stack.fit["ratio_intercept"], INTERCEPT_BOUND)
@@ -545,22 +627,33 @@ def check_fit(cell, tally):
     reference = reference_point(stack.sweep, stack.reference_w_um)
 
     # Predict each held-out width
+    modelled = True
     for point in held:
         row = rows[point.w_um]
         model = predict(fit, point, reference, stack.capacitance)
-        simulated = {"ratio": point.delay / reference.delay, "a_series": point.a_series, "a_drive": point.a_drive,
-                     "a_load": point.a_load}
-        for key, scale, unit in (("ratio", 1.0, ""), ("a_series", 1e-3, " /mA"), ("a_drive", 1e-3, " /mA"),
-                                 ("a_load", 1e-15, " /fF")):
-            error = (model[key] - simulated[key]) / simulated[key]
+        simulated = {"ratio": point.delay / reference.delay, "delay": point.delay, "a_series": point.a_series,
+                     "a_drive": point.a_drive, "a_load": point.a_load}
+        errors = {}
+        for key, scale, unit in (("ratio", 1.0, ""), ("delay", 1e12, " ps"), ("a_series", 1e-3, " /mA"),
+                                 ("a_drive", 1e-3, " /mA"), ("a_load", 1e-15, " /fF")):
+            errors[key] = (model[key] - simulated[key]) / simulated[key]
+            model_key = "delay_model_s" if key == "delay" else f"{key}_model"
             reported_error = row[f"{key}_error"]
-            model_passed = within(model[key], row[f"{key}_model"], FIT_BOUND)
-            error_passed = within(error, reported_error, ERROR_BOUND)
+            model_passed = within(model[key], row[model_key], FIT_BOUND)
+            error_passed = within(errors[key], reported_error, ERROR_BOUND)
             tally.record(model_passed and error_passed,
                          f"{cell.label} {stack.name} held out {point.w_um:g} um {key.replace('_', ' ')}: model second "
-                         f"{model[key] * scale:.6g}{unit}, stack.json {row[f'{key}_model'] * scale:.6g}{unit}, bound "
-                         f"{bound_text(FIT_BOUND)}; error second {error * 100:+.4f}%, stack.json {reported_error * 100:+.4f}%, "
-                         f"bound {ERROR_BOUND[1] * 100:g} percentage point: {verdict(model_passed and error_passed)}")
+                         f"{model[key] * scale:.6g}{unit}, stack.json {row[model_key] * scale:.6g}{unit}, bound "
+                         f"{bound_text(FIT_BOUND)}; error second {errors[key] * 100:+.4f}%, stack.json "
+                         f"{reported_error * 100:+.4f}%, bound {ERROR_BOUND[1] * 100:g} percentage point: "
+                         f"{verdict(model_passed and error_passed)}")
+        modelled = modelled and held_out_within(errors, model["delay"] - point.delay)
+
+    # Judge the stack a second time
+    second = "modelled" if modelled else "miss"
+    tally.record(second == stack.verdict, f"{cell.label} {stack.name} verdict against the {HELD_OUT_LIMIT * 100:g}% limit: "
+                                          f"second {second}, stack.json {stack.verdict}: "
+                                          f"{verdict(second == stack.verdict, 'agree')}")
 
 
 # Find the side state of the modelled edge
@@ -798,25 +891,20 @@ def compare(scope_path):
 
 
 # Make a sweep from known factors
-def synthetic_stack(series_factor, drive_factor, slope, intercept, load_factor):
+def synthetic_stack(series_factor, drive_factor, exponent, fixed_s, load_factor):
     capacitance = 6e-15
     drive_idsat = 1.2e-4
+    prefactor = 20e-15
     reference_w = 1.0
-    truth = Fit(series_factor, drive_factor, load_factor, slope, intercept)
     widths = [0.6 + 0.4 * index / 7 for index in range(8)]
     held = {2, 5}
-    reference = Point(reference_w, 1.3e-4 * reference_w, drive_idsat, 1.0, -1.0, -1.0, 1.0, False)
 
-    # Place each width on the known line and factors
+    # Place each width on the known model
     sweep = []
     for index, width in enumerate(widths):
         point = Point(width, 1.3e-4 * width, drive_idsat, 0.0, 0.0, 0.0, 1 / (load_factor * capacitance), index in held)
-        equation = model_delay(truth, point) / model_delay(truth, reference)
-        line = slope * equation + intercept
-        scale = slope * equation / line
-        a_series, a_drive = relative_coefficients(point.series_idsat, point.drive_idsat, series_factor, drive_factor)
-        point.delay = 4e-10 * line
-        point.a_series, point.a_drive = scale * a_series, scale * a_drive
+        point.delay, point.a_series, point.a_drive = model_values(series_factor, drive_factor, exponent, fixed_s, prefactor,
+                                                                  point.series_idsat, point.drive_idsat)
         sweep.append(point)
 
     # Write it as stack.json holds it
@@ -825,9 +913,9 @@ def synthetic_stack(series_factor, drive_factor, slope, intercept, load_factor):
     rows = []
     for point in sweep:
         if point.held_out:
-            row = {"w_um": point.w_um}
-            for key in ("ratio", "a_series", "a_drive", "a_load"):
-                row[f"{key}_model"] = 1.0
+            row = {"w_um": point.w_um, "delay_model_s": 1.0}
+            for key in ("ratio", "delay", "a_series", "a_drive", "a_load"):
+                row.setdefault(f"{key}_model", 1.0)
                 row[f"{key}_error"] = 0.0
             rows.append(row)
     stack = {
@@ -842,11 +930,12 @@ def synthetic_stack(series_factor, drive_factor, slope, intercept, load_factor):
         "sweep": [{"w_um": point.w_um, "series_idsat_a": point.series_idsat, "drive_idsat_a": point.drive_idsat,
                    "delay_s": point.delay, "a_series_per_a": point.a_series, "a_drive_per_a": point.a_drive,
                    "a_load_per_f": point.a_load, "held_out": point.held_out, "difference": "central"} for point in sweep],
-        "fit": {"series_factor": series_factor, "drive_factor": 1.0, "load_factor": load_factor, "ratio_slope": slope,
-                "ratio_intercept": intercept},
+        "fit": {"series_factor": series_factor, "drive_factor": drive_factor, "exponent": exponent, "fixed_s": fixed_s,
+                "prefactor_s_a": prefactor, "load_factor": load_factor, "ratio_slope": 1.0, "ratio_intercept": 0.0},
         "held_out": rows,
+        "verdict": "modelled",
     }
-    return {"stacks": [stack]}, capacitance
+    return {"stacks": [stack]}, capacitance, prefactor
 
 
 # Check the bounds, the model, the fit and the readers
@@ -874,6 +963,12 @@ def self_test():
         ("intercept 0.001 floor at 0.05, past", 0.05101, 0.05, INTERCEPT_BOUND, False),
         ("intercept 0.001 floor at 0.05 below", 0.04901, 0.05, INTERCEPT_BOUND, True),
         ("intercept 0.001 floor at 0.05 below, past", 0.04899, 0.05, INTERCEPT_BOUND, False),
+        ("T0 0.1% of 12.5 ps", 12.5124e-12, 12.5e-12, FIXED_BOUND, True),
+        ("T0 0.1% of 12.5 ps, past", 12.5126e-12, 12.5e-12, FIXED_BOUND, False),
+        ("T0 0.1% of 12.5 ps below", 12.4876e-12, 12.5e-12, FIXED_BOUND, True),
+        ("T0 0.1% of 12.5 ps below, past", 12.4874e-12, 12.5e-12, FIXED_BOUND, False),
+        ("T0 0.01 ps floor at 0", 0.0099e-12, 0.0, FIXED_BOUND, True),
+        ("T0 0.01 ps floor at 0, past", -0.0101e-12, 0.0, FIXED_BOUND, False),
         ("error 0.1 point above", 0.0009, -0.0000999, ERROR_BOUND, True),
         ("error 0.1 point above, past", 0.0009002, -0.0000999, ERROR_BOUND, False),
         ("error 0.1 point below", -0.0010998, -0.0000999, ERROR_BOUND, True),
@@ -904,50 +999,60 @@ def self_test():
                math.isclose(log_form_delay(6e-15, 1.0, steep, 1.8), integral_coefficient(1.5, 1.8) * 6e-15 / (beta * 1.8),
                             rel_tol=1e-12))
 
-    # Recover the line alone
-    equation = [0.9, 1.0, 1.2, 1.5, 1.7]
-    slope, intercept = ratio_line(equation, [2.5 * value - 1.4 for value in equation])
-    print(f"  line alone: slope {slope:.9f}, intercept {intercept:.9f}")
-    test.check("line 2.5 / -1.4 is recovered",
-               math.isclose(slope, 2.5, rel_tol=1e-9) and math.isclose(intercept, -1.4, rel_tol=1e-9))
+    # Check the model at one point: q = 1, T0 = 5 ps, K = 20 ps mA, f_s I_s = 0.1 mA, f_d I_d = 0.2 mA
+    delay, a_series, a_drive = model_values(0.5, 2.0, 1.0, 5e-12, 20e-15, 0.2e-3, 0.1e-3)
+    test.check("model delay by hand is 5 + 20 (10 + 5) = 305 ps", math.isclose(delay, 305e-12, rel_tol=1e-12))
+    test.check("model a series by hand is -(300 / 305) (10 / 15) / 0.2 mA",
+               math.isclose(a_series, -(300 / 305) * (10 / 15) / 0.2e-3, rel_tol=1e-12))
+    test.check("model a drive by hand is -(300 / 305) (5 / 15) / 0.1 mA",
+               math.isclose(a_drive, -(300 / 305) * (5 / 15) / 0.1e-3, rel_tol=1e-12))
+    delay = model_values(0.5, 2.0, 2.0, 5e-12, 20e-15, 0.2e-3, 0.1e-3)[0]
+    test.check("q = 2 combines 10 and 5 /mA as their root sum square",
+               math.isclose(delay, 5e-12 + 20e-12 * math.sqrt(125), rel_tol=1e-12))
 
-    # Recover the factors from a synthetic sweep
-    for series_factor in (1.5, 0.667):
-        data, capacitance = synthetic_stack(series_factor, 1.0, 2.5, -1.4, 2.7)
+    # Recover the factors from synthetic sweeps
+    for truth in ((1.5, 1.0, 1.2, 20e-12, 2.7), (0.7, 1.1, 1.0, 0.0, 4.0)):
+        series_factor, drive_factor, exponent, fixed_s, load_factor = truth
+        data, capacitance, prefactor = synthetic_stack(*truth)
         stack = read_stack(data, where)
-        fit = fit_sweep(stack.sweep, stack.reference_w_um, capacitance)
-        # The delay ratio is 1 at the reference width, so the sweep gives the line divided by its value there.
-        scale = 2.5 - 1.4
-        print(f"  series factor {series_factor}: fitted {fit.series_factor:.9f}, load {fit.load_factor:.9f}, "
-              f"line {fit.slope:.9f} / {fit.intercept:.9f}")
-        test.check(f"series factor {series_factor} is recovered",
-                   math.isclose(fit.series_factor, series_factor, rel_tol=1e-9))
-        test.check(f"drive factor is held at 1 with series factor {series_factor}", fit.drive_factor == 1.0)
-        test.check(f"load factor 2.7 is recovered with series factor {series_factor}",
-                   math.isclose(fit.load_factor, 2.7, rel_tol=1e-9))
-        test.check(f"line 2.5 / -1.4 over its reference value is recovered with series factor {series_factor}",
-                   math.isclose(fit.slope, 2.5 / scale, rel_tol=1e-9)
-                   and math.isclose(fit.intercept, -1.4 / scale, rel_tol=1e-9))
+        fit = fit_sweep(stack.sweep, stack.reference_w_um, capacitance, prefactor)
+        print(f"  truth {truth}: fitted f_s {fit.series_factor:.9f}, f_d {fit.drive_factor:.9f}, q {fit.exponent:.9f}, "
+              f"T0 {fit.fixed_s * 1e12:.6f} ps, load {fit.load_factor:.9f}")
+        test.check(f"factors {series_factor} and {drive_factor} are recovered",
+                   math.isclose(fit.series_factor, series_factor, rel_tol=1e-6)
+                   and math.isclose(fit.drive_factor, drive_factor, rel_tol=1e-6))
+        test.check(f"q {exponent} and T0 {fixed_s * 1e12:g} ps are recovered",
+                   math.isclose(fit.exponent, exponent, rel_tol=1e-6) and abs(fit.fixed_s - fixed_s) < 1e-17)
+        test.check(f"load factor {load_factor} is recovered", math.isclose(fit.load_factor, load_factor, rel_tol=1e-9))
+        test.check("slope and intercept sum to 1", math.isclose(fit.slope + fit.intercept, 1.0, rel_tol=1e-12))
 
         # Predict the held-out widths
         reference = reference_point(stack.sweep, stack.reference_w_um)
         for point in (point for point in stack.sweep if point.held_out):
             model = predict(fit, point, reference, capacitance)
-            exact = (math.isclose(model["ratio"], point.delay / reference.delay, rel_tol=1e-9)
-                     and math.isclose(model["a_series"], point.a_series, rel_tol=1e-9)
-                     and math.isclose(model["a_drive"], point.a_drive, rel_tol=1e-9)
+            exact = (math.isclose(model["ratio"], point.delay / reference.delay, rel_tol=1e-6)
+                     and math.isclose(model["delay"], point.delay, rel_tol=1e-6)
+                     and math.isclose(model["a_series"], point.a_series, rel_tol=1e-6)
+                     and math.isclose(model["a_drive"], point.a_drive, rel_tol=1e-6)
                      and math.isclose(model["a_load"], point.a_load, rel_tol=1e-9))
-            test.check(f"held-out {point.w_um:g} um is predicted with series factor {series_factor}", exact)
+            test.check(f"held-out {point.w_um:g} um is predicted with factors {series_factor} and {drive_factor}", exact)
 
-    # Recover the series over drive ratio with the drive factor other than 1
-    data, capacitance = synthetic_stack(1.5, 1.1, 2.5, -1.4, 2.7)
-    stack = read_stack(data, where)
-    fit = fit_sweep(stack.sweep, stack.reference_w_um, capacitance)
-    test.check("series over drive 1.5 / 1.1 is recovered with the drive factor held at 1",
-               math.isclose(fit.series_factor, 1.5 / 1.1, rel_tol=1e-9))
+    # Judge the limit either side, in both signs
+    for sign in (1, -1):
+        for key in ("ratio", "a_series", "a_drive", "a_load"):
+            errors = dict.fromkeys(("ratio", "delay", "a_series", "a_drive", "a_load"), 0.0)
+            errors[key] = sign * 0.0499
+            test.check(f"{key} {sign * 4.99:+g}% is within", held_out_within(errors, 0.0))
+            errors[key] = sign * 0.0501
+            test.check(f"{key} {sign * 5.01:+g}% misses", not held_out_within(errors, 0.0))
+        errors = dict.fromkeys(("ratio", "delay", "a_series", "a_drive", "a_load"), 0.0)
+        errors["delay"] = sign * 0.063
+        test.check(f"delay {sign * 6.3:+g}% and {sign * 1.9:+g} ps is within", held_out_within(errors, sign * 1.9e-12))
+        errors["delay"] = sign * 0.07
+        test.check(f"delay {sign * 7:+g}% and {sign * 2.1:+g} ps misses", not held_out_within(errors, sign * 2.1e-12))
 
     # Refuse garbled stack.json
-    data, _ = synthetic_stack(1.5, 1.0, 2.5, -1.4, 2.7)
+    data = synthetic_stack(1.5, 1.0, 1.2, 20e-12, 2.7)[0]
     test.check("well-formed synthetic stack.json is read", read_stack(data, where) is not None)
     test.check("stack.json with no stacks gives none", read_stack({"stacks": []}, where) is None)
     garbles = [
@@ -959,6 +1064,10 @@ def self_test():
         ("string for capacitance_f total", lambda stack: stack["capacitance_f"].update(total="6 fF")),
         ("string for a sweep a_series_per_a", lambda stack: stack["sweep"][0].update(a_series_per_a="fast")),
         ("string for held_out", lambda stack: stack["sweep"][1].update(held_out="no")),
+        ("missing fit exponent", lambda stack: stack["fit"].pop("exponent")),
+        ("missing held-out delay error", lambda stack: stack["held_out"][0].pop("delay_error")),
+        ("missing verdict", lambda stack: stack.pop("verdict")),
+        ("verdict that is neither modelled nor miss", lambda stack: stack.update(verdict="pass")),
         ("log form text that is not a reason", lambda stack: stack["drawn"].update(log_form_s="n/a")),
         ("stacks that is not a list", None),
     ]

@@ -182,42 +182,75 @@ TEST(StackModel, RelativeCoefficientsAtOnePoint) {
 // Fit on synthetic sweeps
 struct FitCase {
     const char* file;
-    double ratio, load, slope, intercept;
+    double series, drive, exponent, fixed_s, load;
 };
 
+struct Loaded {
+    std::vector<SweepPoint> sweep;
+    double capacitance = 0, reference_w = 0, prefactor = 0;
+};
+
+Loaded load_case(const std::string& file) {
+    json value = read_json(case_path(file));
+    return {sweep_from_json(value, file), value.at("capacitance_f").get<double>(), value.at("reference_w_um").get<double>(),
+            value.at("prefactor_s_a").get<double>()};
+}
+
 void check_recovery(const FitCase& item) {
-    json value = read_json(case_path(item.file));
-    auto sweep = sweep_from_json(value, item.file);
-    double capacitance = value.at("capacitance_f").get<double>();
-    double reference_w = value.at("reference_w_um").get<double>();
-    StackFit fit = fit_stack(sweep, reference_w, capacitance);
+    Loaded loaded = load_case(item.file);
+    StackFit fit = fit_stack(loaded.sweep, loaded.reference_w, loaded.capacitance, loaded.prefactor);
     EXPECT_EQ(fit.points, 6u);
-    EXPECT_NEAR(fit.series_factor / fit.drive_factor, item.ratio, 1e-9 * item.ratio);
-    EXPECT_NEAR(fit.load_factor, item.load, 1e-9 * item.load);
-    EXPECT_NEAR(fit.ratio_slope, item.slope, 1e-8);
-    EXPECT_NEAR(fit.ratio_intercept, item.intercept, 1e-8);
+    EXPECT_NEAR(fit.series_factor, item.series, 1e-6 * item.series) << item.file;
+    EXPECT_NEAR(fit.drive_factor, item.drive, 1e-6 * item.drive) << item.file;
+    EXPECT_NEAR(fit.exponent, item.exponent, 1e-6) << item.file;
+    EXPECT_NEAR(fit.fixed_s, item.fixed_s, 1e-17) << item.file;
+    EXPECT_NEAR(fit.load_factor, item.load, 1e-9 * item.load) << item.file;
+    EXPECT_NEAR(fit.ratio_slope + fit.ratio_intercept, 1, 1e-12);
 
     // The held-out points come back exactly
-    const SweepPoint& reference = sweep.back();
-    for (const auto& point : sweep) {
+    const SweepPoint& reference = loaded.sweep.back();
+    for (const auto& point : loaded.sweep) {
         if (!point.held_out) continue;
-        HeldOutError error = held_out_error(predict_stack(fit, point, reference, capacitance), point, reference);
-        EXPECT_NEAR(error.worst(), 0, 1e-9) << item.file << " at " << point.w_um;
+        HeldOutError error = held_out_error(predict_stack(fit, point, reference, loaded.capacitance), point, reference);
+        EXPECT_NEAR(error.worst(), 0, 1e-6) << item.file << " at " << point.w_um;
+        EXPECT_TRUE(held_out_misses(error).empty());
     }
 }
 
-TEST(StackFit, RecoversAStrongSeriesFactor) { check_recovery({"stack_fit_series_strong.json", 1.5, 2.7, 2.50, -1.50}); }
+TEST(StackFit, RecoversAStrongSeriesFactorWithQAndAFixedPart) {
+    check_recovery({"stack_fit_series_strong.json", 1.5, 1.0, 1.2, 20e-12, 2.7});
+}
 
-TEST(StackFit, RecoversAStrongDriveFactor) { check_recovery({"stack_fit_drive_strong.json", 1.0 / 1.5, 4.0, 1.45, -0.45}); }
+TEST(StackFit, RecoversAStrongDriveFactorWithTheThesisSum) { check_recovery({"stack_fit_drive_strong.json", 0.7, 1.1, 1.0, 0.0, 4.0}); }
+
+TEST(StackFit, ModelAtOnePointByHand) {
+    // q = 1, T0 = 5 ps, K = 20 ps mA, f_s I_s = 0.1 mA, f_d I_d = 0.2 mA: T = 5 + 20 (10 + 5) = 305 ps
+    StackFit fit;
+    fit.series_factor = 0.5;
+    fit.drive_factor = 2;
+    fit.exponent = 1;
+    fit.fixed_s = 5e-12;
+    fit.prefactor = 20e-15;
+    EXPECT_NEAR(stack_delay(fit, 0.2e-3, 0.1e-3), 305e-12, 1e-18);
+    // a_s = -(300 / 305) (10 / 15) / 0.2 mA
+    Coefficients a = stack_coefficients(fit, 0.2e-3, 0.1e-3);
+    EXPECT_NEAR(a.series, -(300.0 / 305) * (10.0 / 15) / 0.2e-3, 1e-6);
+    EXPECT_NEAR(a.drive, -(300.0 / 305) * (5.0 / 15) / 0.1e-3, 1e-6);
+    // q = 2: the resistances combine as sqrt(10^2 + 5^2) mA^-1
+    fit.exponent = 2;
+    EXPECT_NEAR(stack_delay(fit, 0.2e-3, 0.1e-3), 5e-12 + 20e-12 * std::sqrt(125.0), 1e-18);
+}
 
 TEST(StackFit, HeldOutPointsDoNotMoveTheFit) {
-    json value = read_json(case_path("stack_fit_series_strong.json"));
-    auto sweep = sweep_from_json(value, "series strong");
-    StackFit clean = fit_stack(sweep, 1.0, 10e-15);
+    Loaded loaded = load_case("stack_fit_series_strong.json");
+    StackFit clean = fit_stack(loaded.sweep, loaded.reference_w, loaded.capacitance, loaded.prefactor);
+    auto sweep = loaded.sweep;
     sweep[2].delay *= 1.3;
     sweep[5].a_series *= 2;
-    StackFit moved = fit_stack(sweep, 1.0, 10e-15);
+    StackFit moved = fit_stack(sweep, loaded.reference_w, loaded.capacitance, loaded.prefactor);
     EXPECT_DOUBLE_EQ(moved.series_factor, clean.series_factor);
+    EXPECT_DOUBLE_EQ(moved.drive_factor, clean.drive_factor);
+    EXPECT_DOUBLE_EQ(moved.exponent, clean.exponent);
     EXPECT_DOUBLE_EQ(moved.ratio_slope, clean.ratio_slope);
 }
 
@@ -230,30 +263,124 @@ TEST(StackFit, MissingOrGarbledCasesFail) {
 }
 
 TEST(StackFit, RefusesBadSweeps) {
-    auto sweep = sweep_from_json(read_json(case_path("stack_fit_series_strong.json")), "series strong");
+    Loaded loaded = load_case("stack_fit_series_strong.json");
+    auto fit = [&](const std::vector<SweepPoint>& sweep, double reference_w) {
+        return failure([&] { fit_stack(sweep, reference_w, loaded.capacitance, loaded.prefactor); });
+    };
 
     // A current step that slows the delay
-    auto wrong_sign = sweep;
+    auto wrong_sign = loaded.sweep;
     wrong_sign[1].a_series = -wrong_sign[1].a_series;
-    EXPECT_TRUE(mentions(failure([&] { fit_stack(wrong_sign, 1.0, 10e-15); }), "must fall")) << "sign";
+    EXPECT_TRUE(mentions(fit(wrong_sign, 1.0), "must fall")) << "sign";
 
     // Too few points left to fit
-    auto few = sweep;
+    auto few = loaded.sweep;
     for (size_t k = 0; k + 2 < few.size(); ++k) few[k].held_out = true;
-    EXPECT_TRUE(mentions(failure([&] { fit_stack(few, 1.0, 10e-15); }), "at least three")) << "count";
+    EXPECT_TRUE(mentions(fit(few, 1.0), "at least three")) << "count";
 
     // The reference width held out or absent
-    auto held = sweep;
+    auto held = loaded.sweep;
     held.back().held_out = true;
-    EXPECT_TRUE(mentions(failure([&] { fit_stack(held, 1.0, 10e-15); }), "held out")) << "reference";
-    EXPECT_TRUE(mentions(failure([&] { fit_stack(sweep, 0.97, 10e-15); }), "no point at the reference width")) << "absent";
+    EXPECT_TRUE(mentions(fit(held, 1.0), "held out")) << "reference";
+    EXPECT_TRUE(mentions(fit(loaded.sweep, 0.97), "no point at the reference width")) << "absent";
+
+    // No prefactor
+    EXPECT_TRUE(mentions(failure([&] { fit_stack(loaded.sweep, 1.0, loaded.capacitance, 0); }), "prefactor")) << "prefactor";
 }
 
 TEST(HeldOutError, WorstKeepsItsSignInEitherOrder) {
-    EXPECT_DOUBLE_EQ((HeldOutError{0.01, -0.05, 0.02, 0.0}).worst(), -0.05);
-    EXPECT_DOUBLE_EQ((HeldOutError{0.01, 0.02, -0.05, 0.0}).worst(), -0.05);
-    EXPECT_DOUBLE_EQ((HeldOutError{0.03, 0.0, 0.0, -0.02}).worst(), 0.03);
-    EXPECT_DOUBLE_EQ((HeldOutError{-0.02, 0.0, 0.0, 0.03}).worst(), 0.03);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.01, 0.0, -0.05, 0.02, 0.0}).worst(), -0.05);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.01, 0.0, 0.02, -0.05, 0.0}).worst(), -0.05);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.03, 0.0, 0.0, 0.0, -0.02}).worst(), 0.03);
+    EXPECT_DOUBLE_EQ((HeldOutError{-0.02, 0.0, 0.0, 0.0, 0.03}).worst(), 0.03);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.0, -0.04, 0.0, 0.0, 0.03}).worst(), -0.04);
+    EXPECT_DOUBLE_EQ((HeldOutError{0.0, 0.03, 0.0, 0.0, -0.04}).worst(), -0.04);
+}
+
+// The 5% gate on the held-out widths
+TEST(HeldOutGate, JustInsideAndJustPastInBothSigns) {
+    for (double sign : {1.0, -1.0})
+        for (double HeldOutError::*quantity : {&HeldOutError::ratio, &HeldOutError::a_series, &HeldOutError::a_drive, &HeldOutError::a_load}) {
+            HeldOutError error;
+            error.*quantity = sign * 0.0499;
+            EXPECT_TRUE(held_out_misses(error).empty()) << sign;
+            error.*quantity = sign * 0.0501;
+            EXPECT_EQ(held_out_misses(error).size(), 1u) << sign;
+        }
+}
+
+TEST(HeldOutGate, ADelayMayInsteadLieWithinTwoPicoseconds) {
+    // 6.3% of 30 ps is 1.9 ps, within; 7% is 2.1 ps, a miss
+    for (double sign : {1.0, -1.0}) {
+        HeldOutError error;
+        error.delay = sign * 0.063;
+        error.delay_difference_s = sign * 1.9e-12;
+        EXPECT_TRUE(held_out_misses(error).empty()) << sign;
+        error.delay = sign * 0.07;
+        error.delay_difference_s = sign * 2.1e-12;
+        ASSERT_EQ(held_out_misses(error).size(), 1u) << sign;
+        EXPECT_TRUE(mentions(held_out_misses(error).front(), "delay")) << sign;
+        // 4.9% of 400 ps is 19.6 ps, within through the 5%
+        error.delay = sign * 0.049;
+        error.delay_difference_s = sign * 19.6e-12;
+        EXPECT_TRUE(held_out_misses(error).empty()) << sign;
+    }
+}
+
+TEST(HeldOutGate, FailsOnACoefficientFivePointOnePercentOff) {
+    Loaded loaded = load_case("stack_fit_series_strong.json");
+    StackFit fit = fit_stack(loaded.sweep, loaded.reference_w, loaded.capacitance, loaded.prefactor);
+    const SweepPoint& reference = loaded.sweep.back();
+    double model_drive = predict_stack(fit, loaded.sweep[2], reference, loaded.capacitance).a_drive;
+    for (double off : {0.051, -0.051, 0.049, -0.049}) {
+        // Move the direct run's drive coefficient so that the model lies off it by exactly this share
+        SweepPoint point = loaded.sweep[2];
+        point.a_drive = model_drive / (1 + off);
+        HeldOutError error = held_out_error(predict_stack(fit, point, reference, loaded.capacitance), point, reference);
+        EXPECT_NEAR(error.a_drive, off, 1e-12);
+        auto misses = held_out_misses(error);
+        if (std::abs(off) < 0.05) {
+            EXPECT_TRUE(misses.empty()) << off;
+            continue;
+        }
+        ASSERT_EQ(misses.size(), 1u) << off;
+        EXPECT_TRUE(mentions(misses.front(), off > 0 ? "a drive +5.1%" : "a drive -5.1%")) << misses.front();
+    }
+}
+
+TEST(HeldOutGate, StackRecordsAndTheirFailures) {
+    fs::path pending = case_path("stack_pending");
+    std::map<std::string, StackRecord> judged;
+    for (const auto& record : read_stack_records(case_path("stack_record_modelled.json"))) judged["nokit_buf_1/" + record.name + "/tt"] = record;
+    ASSERT_EQ(judged.size(), 1u);
+    EXPECT_TRUE(judged.begin()->second.modelled);
+    EXPECT_TRUE(stack_gate_failures(judged, case_path("stack_pending_empty")).empty());
+
+    // A miss fails and names the quantity, its error and its width
+    auto missed = read_stack_records(case_path("stack_record_miss.json"));
+    ASSERT_EQ(missed.size(), 1u);
+    EXPECT_FALSE(missed.front().modelled);
+    std::map<std::string, StackRecord> with_miss = {{"nokit_buf_1/X2+X0/ss", missed.front()}};
+    auto failures = stack_gate_failures(with_miss, case_path("stack_pending_empty"));
+    ASSERT_EQ(failures.size(), 1u);
+    EXPECT_TRUE(mentions(failures.front(), "a drive +5.1% at 1.625 um")) << failures.front();
+
+    // A listed miss still fails, and a row for a stack that passes is stale
+    EXPECT_EQ(stack_gate_failures(with_miss, pending).size(), 1u);
+    auto stale = stack_gate_failures(judged, pending);
+    ASSERT_EQ(stale.size(), 1u);
+    EXPECT_TRUE(mentions(stale.front(), "plan:stack:nokit_buf_1/X2+X0/tt")) << stale.front();
+    EXPECT_TRUE(mentions(failure([&] { stack_gate_failures(judged, case_path("stack_pending_absent")); }), "not found"));
+}
+
+TEST(HeldOutGate, MissingOrGarbledStackFilesFail) {
+    EXPECT_TRUE(mentions(failure([] { read_stack_records(case_path("stack_record_absent.json")); }), "stack_record_absent.json"));
+    for (const char* name : {"stack_record_missing_field.json", "stack_record_garbled.json"}) {
+        std::string message = failure([&] { read_stack_records(case_path(name)); });
+        EXPECT_TRUE(mentions(message, "garbled") && mentions(message, name)) << message;
+    }
+    std::string message = failure([] { read_stack_records(case_path("stack_record_false_verdict.json")); });
+    EXPECT_TRUE(mentions(message, "says modelled")) << message;
 }
 
 // Sweep widths and the held-out choice

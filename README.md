@@ -33,7 +33,7 @@ You can stop a run with Ctrl-C or SIGTERM. etch-sigma then ends every ngspice it
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld); for each study profile build/study/PROFILE/CORNER/CELL.lib, never read for timing |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
-| stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, correction factors fitted over a sweep of the series device's width, and the fitted model's error at two held-out widths |
+| stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
 
 A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 

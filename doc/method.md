@@ -266,17 +266,19 @@ The simulated T is the pulled node's swing from 10% to 90% of VDD, measured on t
 
 ### Fit and held-out widths
 
-The factors take the roles of the thesis's. The currents are corrected as I_s' = f_s I_s and I_d' = f_d I_d (equations 3.26 and 3.27), the load as C' = f_C C (equation 3.33), and the mean ratio follows a line mu = p mu_eq + q (equation 3.36). Three least-squares problems (Eigen) are solved over the six widths that are not held out.
+The thesis corrects the currents as I_s' = f_s I_s and I_d' = f_d I_d (equations 3.26 and 3.27), the load as C' = f_C C (equation 3.33), and maps the corrected equation's delay ratio onto the simulated one with a line (equation 3.36). On sky130 the sum of the two resistances cannot follow the simulated coefficients, whatever its factors. Equation 3.28 gives (a_d I_d) / (a_s I_s) = (f_s I_s) / (f_d I_d), a line through the origin in I_s / I_d, but the sweeps give a line with a negative intercept: for lpflow_isobufsrc_1 X2+X0 at tt, the ratio runs from 0.747 at I_s / I_d = 1 to 2.705 at 2.93 (slope about 1.04, intercept about -0.35 between 1.39 and 2.93). The sum of the elasticities a_s I_s + a_d I_d is also -0.96 at every width rather than -1, so 4% of the delay moves with neither current. With the drive factor held at 1 and the factors fitted to the coefficient ratio alone, the drive coefficient missed by 6.66% at 1.625 um at tt and by 12.4% at ff.
 
-| Factor | Least squares of | Because |
-|---|---|---|
-| f_s / f_d | y = (a_d I_d) / (a_s I_s) on x = I_s / I_d, through the origin | the corrected equation 3.28 gives y = (f_s / f_d) x |
-| f_C | a_load on 1 / C | the corrected model gives a_load = 1 / (f_C C) |
-| p and q | T(W) / T(W_drawn) on mu_eq = T_eq(W) / T_eq(W_drawn) with T_eq = 1 / (f_s I_s) + 1 / (f_d I_d) | equation 3.36 |
+The stack stage therefore fits
 
-The relative coefficients fix only the ratio of the two current factors, because T_eq scales as 1/I, so f_d is held at 1 as the thesis's NMOS drive factor is. The ratio is printed beside the thesis's (1.5 for NMOS and 1.3/1.1 = 1.18 for PMOS). Every ratio here is taken against the drawn width, so a line that the model follows exactly passes through 1 there and p + q = 1; the thesis's lines (2.50 and -1.40, 1.45 and -0.45) compare two data states instead and need not. The thesis's factors are printed for comparison only and never judge anything.
+    T(W) = T0 + K ((1 / (f_s I_s))^q + (1 / (f_d I_d))^q)^(1/q)
 
-The fitted model is the corrected equation 3.28 with the line. At a width W it predicts the delay ratio p mu_eq + q, and its coefficients are those of equation 3.28 with the corrected currents, scaled by p mu_eq / (p mu_eq + q), which is the line's effect on (1/T) dT/dI. Two widths, a third and two thirds of the way along the sweep and never the drawn one, are held out. There the predicted delay ratio, both current coefficients and the load coefficient are compared with the direct runs. The specification sets no limit on these errors, so the stage and CI fail only when the comparison cannot be made, and the errors are printed in the report and by CI.
+where K = A0 C Vp^2 / (2 VDD) is the factor of the saturation-current form (equation 3.19) at the drawn widths, so the model gives an absolute delay and identifies f_s and f_d apart. The exponent q combines the two resistances (the thesis's sum is q = 1; a q above 1 lets the larger resistance dominate, which gives the negative intercept above), and T0 is the part of the delay that neither current sets. The relative coefficients follow from T: with r_s = 1 / (f_s I_s), r_d = 1 / (f_d I_d) and H = (r_s^q + r_d^q)^(1/q),
+
+    a_s = -(K H / T) r_s^q / (r_s^q + r_d^q) / I_s,    a_d = -(K H / T) r_d^q / (r_s^q + r_d^q) / I_d
+
+f_s, f_d, q and T0 are fitted together by least squares (Levenberg-Marquardt, at most 200 iterations, a fit that does not converge stops the stage) to the relative errors of the delay and both coefficients at the six widths that are not held out. The start is the thesis's sum, with K / f_s = -a_s T I_s^2 and K / f_d = -a_d T I_d^2 averaged over those widths. The load factor is fitted alone, as a_load = 1 / (f_C C). The mean-ratio line is the one that the model gives at the drawn width, slope K H / T and intercept T0 / T there, so its slope and intercept sum to 1. The thesis's factors (1.5 and 1.0 for NMOS, 1.3 and 1.1 for PMOS) and lines (2.50 and -1.40, 1.45 and -0.45) are printed for comparison only and judge nothing.
+
+Two widths, a third and two thirds of the way along the sweep and never the drawn one, are held out of the fit. There the delay ratio T(W) / T(W_drawn), the delay, both current coefficients and the load coefficient of the fitted model are compared with the direct runs. These are points that the fit never saw, so the specification's limit applies: each quantity must lie within 5% of the direct run, and a delay may instead lie within 2 ps. This is an accuracy gate. A stack and corner that miss are printed in the report as a miss with the error of each quantity, are not claimed as modelled, stand in signoff/pending by name (plan:stack:CELL/STACK/CORNER) with those errors, and fail the stage, so CI fails while a miss stands. A row for a stack that is within the limit is stale and fails the stage too. tests/reference/stack_check.py fits the same model a second time (Gauss-Newton with complex-step derivatives) and judges each held-out width against the limit again. reports/stack.md gives the fitted factors and the held-out errors of every stack and corner, and names the run that made it.
 
 ## Mean tables
 

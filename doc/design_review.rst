@@ -174,4 +174,4 @@ P1
    The gain is measured with delvto at its nominal value and 20 mV either side. The sign of the gain is negative for pfet_01v8_hvt, whose \|Vth\| falls as delvto rises, and the step takes that sign. A gain whose magnitude lies outside 0.5 to 1.5 stops the run. The sigma spec rows compare the sigma that results with Monte Carlo under the kit's own mismatch.
 
 P2
-   The errors before the fix are those of reports/stack.md on commit 95f49dd (full scope). After it, the worst held-out error of any quantity is 2.26% (the series coefficient of lpflow_isobufsrc_1 X2+X0 at 1.625 um at ff), from the stack stage on the CI scope at tt, ss and ff; reports/stack.md names the run that made it.
+   The errors before the fix are those of reports/stack.md on commit 95f49dd (full scope). After it, the worst held-out error of any quantity is 2.26% (the series coefficient of lpflow_isobufsrc_1 X2+X0 at 1.625 um at ff), in reports/stack.md, made by ``etch-sigma stack --scope scopes/full.toml`` on commit 941c824 at tt, ss (ss_100C_1v60, the slow corner that config/kit.toml names until the slow and fast corners are built) and ff.

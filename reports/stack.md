@@ -1,6 +1,6 @@
 # Stack model
 
-Made by `etch-sigma stack --scope scopes/full.toml` on commit 95f49dd. The model is that of the thesis "Relationship between manufacturing variation and error rate in a time-domain minimum-distance search associative memory" (sections 3.2 and 3.3), applied to each SLEEP-gated series stack with the device tables of build/devices at the corner's temperature. The simulated delay is the pulled node's swing from 10% to 90% of VDD on the extracted netlist, driven by the arc's input at the grid's smallest slew. The simulated coefficient a = (1/T) dT/dI comes from 2% width steps and the width decks' Idsat at each step. The series device's width is swept at 8 widths inside its model card; two are held out of the fit, and the fitted model (corrected currents and the mean-ratio line) is compared with the direct runs there. The thesis's factors are printed for comparison only.
+Made by `etch-sigma stack --scope scopes/full.toml` on commit 941c824. The model is that of the thesis "Relationship between manufacturing variation and error rate in a time-domain minimum-distance search associative memory" (sections 3.2 and 3.3), applied to each SLEEP-gated series stack with the device tables of build/devices at the corner's temperature. The simulated delay is the pulled node's swing from 10% to 90% of VDD on the extracted netlist, driven by the arc's input at the grid's smallest slew. The simulated coefficient a = (1/T) dT/dI comes from 2% width steps and the width decks' Idsat at each step. The series device's width is swept at 8 widths inside its model card, and two are held out of the fit. The fitted model is T = T0 + K ((1 / (f_s I_s))^q + (1 / (f_d I_d))^q)^(1/q), where K is the factor of equation 3.19 at the drawn widths, f_s and f_d correct the two currents, q combines the two resistances (the thesis adds them, q = 1) and T0 is the part of the delay that neither current sets. The four are fitted by least squares to the delays and both coefficients of the fit widths together, and the load factor to their load coefficients. At each held-out width the delay ratio, the delay, and the coefficients of the series device, the drive device and the load must lie within 5% of the direct run (a delay may instead lie within 2 ps). A stack and corner that miss are printed as a miss and fail the stage. The thesis's factors are printed for comparison only.
 
 ## Stacks found
 
@@ -18,20 +18,20 @@ Made by `etch-sigma stack --scope scopes/full.toml` on commit 95f49dd. The model
 
 ## Held-out errors
 
-| Cell | Stack | Corner | Width (um) | Delay ratio | a series | a drive | a load |
-|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | X2+X0 | tt | 1.625 | 0.302% | 0.246% | 6.66% | 0.0679% |
-| lpflow_isobufsrc_1 | X2+X0 | tt | 2.375 | -0.00425% | 4.55% | 3.51% | -0.207% |
-| lpflow_isobufsrc_1 | X2+X0 | ss | 1.625 | 0.165% | 0.187% | 3.21% | 0.09% |
-| lpflow_isobufsrc_1 | X2+X0 | ss | 2.375 | -0.0104% | 2.22% | 1.74% | -0.212% |
-| lpflow_isobufsrc_1 | X2+X0 | ff | 1.625 | 0.545% | 1.22% | 12.4% | 0.111% |
-| lpflow_isobufsrc_1 | X2+X0 | ff | 2.375 | -0.0383% | 8.35% | 6.56% | -0.349% |
-| lpflow_inputiso1n_1 | X4+X2 | tt | 0.4606 | 0.0499% | -1.49% | 3.33% | -0.115% |
-| lpflow_inputiso1n_1 | X4+X2 | tt | 0.5094 | 0.0267% | 3.16% | 0.944% | 0.161% |
-| lpflow_inputiso1n_1 | X4+X2 | ss | 0.4606 | -0.0221% | -0.0392% | 2% | 0.604% |
-| lpflow_inputiso1n_1 | X4+X2 | ss | 0.5094 | -0.00285% | -0.851% | -1.41% | -0.724% |
-| lpflow_inputiso1n_1 | X4+X2 | ff | 0.4606 | 0.0123% | -0.851% | 2.58% | -0.47% |
-| lpflow_inputiso1n_1 | X4+X2 | ff | 0.5094 | 0.0134% | 1.09% | 0.126% | 0.636% |
+| Cell | Stack | Corner | Verdict | Width (um) | Delay ratio | Delay | a series | a drive | a load |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_1 | X2+X0 | tt | modelled | 1.625 | -0.196% | -0.00649% | 0.781% | -0.13% | 0.0679% |
+| lpflow_isobufsrc_1 | X2+X0 | tt | modelled | 2.375 | -0.266% | -0.076% | 0.00466% | -0.586% | -0.207% |
+| lpflow_isobufsrc_1 | X2+X0 | ss | modelled | 1.625 | -0.148% | -0.00123% | 0.58% | -0.308% | 0.09% |
+| lpflow_isobufsrc_1 | X2+X0 | ss | modelled | 2.375 | -0.209% | -0.0629% | -0.0594% | -0.363% | -0.212% |
+| lpflow_isobufsrc_1 | X2+X0 | ff | modelled | 1.625 | -0.392% | 0.0154% | 2.26% | -0.11% | 0.111% |
+| lpflow_isobufsrc_1 | X2+X0 | ff | modelled | 2.375 | -0.59% | -0.183% | -0.123% | -1.24% | -0.349% |
+| lpflow_inputiso1n_1 | X4+X2 | tt | modelled | 0.4606 | 0.00893% | -0.00516% | -0.615% | 0.0526% | -0.115% |
+| lpflow_inputiso1n_1 | X4+X2 | tt | modelled | 0.5094 | 0.0247% | 0.0106% | -0.241% | 0.31% | 0.161% |
+| lpflow_inputiso1n_1 | X4+X2 | ss | modelled | 0.4606 | -0.111% | -0.0324% | 0.642% | 1.25% | 0.604% |
+| lpflow_inputiso1n_1 | X4+X2 | ss | modelled | 0.5094 | -0.103% | -0.0243% | -1.13% | -1.44% | -0.724% |
+| lpflow_inputiso1n_1 | X4+X2 | ff | modelled | 0.4606 | -0.0195% | -0.0167% | -0.503% | 0.518% | -0.47% |
+| lpflow_inputiso1n_1 | X4+X2 | ff | modelled | 0.5094 | 0.00456% | 0.00734% | -0.826% | -0.499% | 0.636% |
 
 ## lpflow_isobufsrc_1 X2+X0 at tt (tt_025C_1v80)
 
@@ -48,17 +48,21 @@ Series X2 (W 1 um, card phighvt_model.32), drive X0 (W 1 um). The series and dri
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 0.8895 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 0.8895 | 1.18 |
+| Series current f_s | 0.66 | 1.3 |
+| Drive current f_d | 0.8377 | 1.1 |
+| Series over drive | 0.7878 | 1.18 |
+| Combining exponent q | 1.195 | 1 |
+| Fixed part T0 | 12.48 ps | 0 |
 | Load | 1.146 | 4 |
-| Mean-ratio slope | 0.9952 | 1.45 |
-| Mean-ratio intercept | 0.002928 | -0.45 |
+| Mean-ratio slope | 0.9691 | 1.45 |
+| Mean-ratio intercept | 0.03087 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 1.625 | 0.78951 | 0.7919 | 0.302% | 0.246% | 6.66% | 0.0679% |
-| 2.375 | 0.6895 | 0.68947 | -0.00425% | 4.55% | 3.51% | -0.207% |
+K is 21.67 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.625 | 0.78951 | 0.78796 | -0.196% | 318.6 ps | 318.5 ps | -0.00649% | 0.781% | -0.13% | 0.0679% |
+| 2.375 | 0.6895 | 0.68767 | -0.266% | 278.2 ps | 278 ps | -0.076% | 0.00466% | -0.586% | -0.207% |
 
 ## lpflow_isobufsrc_1 X2+X0 at ss (ss_100C_1v60)
 
@@ -75,17 +79,21 @@ Series X2 (W 1 um, card phighvt_model.32), drive X0 (W 1 um). The series and dri
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 0.8412 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 0.8412 | 1.18 |
+| Series current f_s | 0.6835 | 1.3 |
+| Drive current f_d | 0.869 | 1.1 |
+| Series over drive | 0.7865 | 1.18 |
+| Combining exponent q | 1.101 | 1 |
+| Fixed part T0 | 21.2 ps | 0 |
 | Load | 1.156 | 4 |
-| Mean-ratio slope | 0.9762 | 1.45 |
-| Mean-ratio intercept | 0.02282 | -0.45 |
+| Mean-ratio slope | 0.9633 | 1.45 |
+| Mean-ratio intercept | 0.03669 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 1.625 | 0.78196 | 0.78325 | 0.165% | 0.187% | 3.21% | 0.09% |
-| 2.375 | 0.68024 | 0.68017 | -0.0104% | 2.22% | 1.74% | -0.212% |
+K is 19.31 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.625 | 0.78196 | 0.78081 | -0.148% | 451.2 ps | 451.2 ps | -0.00123% | 0.58% | -0.308% | 0.09% |
+| 2.375 | 0.68024 | 0.67882 | -0.209% | 392.5 ps | 392.2 ps | -0.0629% | -0.0594% | -0.363% | -0.212% |
 
 ## lpflow_isobufsrc_1 X2+X0 at ff (ff_n40C_1v95)
 
@@ -102,17 +110,21 @@ Series X2 (W 1 um, card phighvt_model.32), drive X0 (W 1 um). The series and dri
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 1.031 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 1.031 | 1.18 |
+| Series current f_s | 0.6718 | 1.3 |
+| Drive current f_d | 0.8242 | 1.1 |
+| Series over drive | 0.8151 | 1.18 |
+| Combining exponent q | 1.367 | 1 |
+| Fixed part T0 | 11.41 ps | 0 |
 | Load | 1.134 | 4 |
-| Mean-ratio slope | 1.017 | 1.45 |
-| Mean-ratio intercept | -0.01996 | -0.45 |
+| Mean-ratio slope | 0.9658 | 1.45 |
+| Mean-ratio intercept | 0.03418 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 1.625 | 0.79712 | 0.80147 | 0.545% | 1.22% | 12.4% | 0.111% |
-| 2.375 | 0.70824 | 0.70797 | -0.0383% | 8.35% | 6.56% | -0.349% |
+K is 23.58 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.625 | 0.79712 | 0.794 | -0.392% | 264.9 ps | 265 ps | 0.0154% | 2.26% | -0.11% | 0.111% |
+| 2.375 | 0.70824 | 0.70406 | -0.59% | 235.4 ps | 235 ps | -0.183% | -0.123% | -1.24% | -0.349% |
 
 ## lpflow_inputiso1n_1 X4+X2 at tt (tt_025C_1v80)
 
@@ -129,17 +141,21 @@ Series X4 (W 0.42 um, card phighvt_model.48), drive X2 (W 0.42 um). The series d
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 1.392 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 1.392 | 1.18 |
+| Series current f_s | 0.416 | 1.3 |
+| Drive current f_d | 0.3648 | 1.1 |
+| Series over drive | 1.14 | 1.18 |
+| Combining exponent q | 1.702 | 1 |
+| Fixed part T0 | 33.82 ps | 0 |
 | Load | 2.094 | 4 |
-| Mean-ratio slope | 0.8999 | 1.45 |
-| Mean-ratio intercept | 0.09953 | -0.45 |
+| Mean-ratio slope | 0.8869 | 1.45 |
+| Mean-ratio intercept | 0.1131 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 0.4606 | 0.96516 | 0.96564 | 0.0499% | -1.49% | 3.33% | -0.115% |
-| 0.5094 | 0.93366 | 0.93391 | 0.0267% | 3.16% | 0.944% | 0.161% |
+K is 3.799 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.4606 | 0.96516 | 0.96524 | 0.00893% | 288.7 ps | 288.7 ps | -0.00516% | -0.615% | 0.0526% | -0.115% |
+| 0.5094 | 0.93366 | 0.93389 | 0.0247% | 279.3 ps | 279.3 ps | 0.0106% | -0.241% | 0.31% | 0.161% |
 
 ## lpflow_inputiso1n_1 X4+X2 at ss (ss_100C_1v60)
 
@@ -156,17 +172,21 @@ Series X4 (W 0.42 um, card phighvt_model.48), drive X2 (W 0.42 um). The series d
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 1.139 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 1.139 | 1.18 |
+| Series current f_s | 0.458 | 1.3 |
+| Drive current f_d | 0.42 | 1.1 |
+| Series over drive | 1.091 | 1.18 |
+| Combining exponent q | 1.128 | 1 |
+| Fixed part T0 | 25.24 ps | 0 |
 | Load | 2.041 | 4 |
-| Mean-ratio slope | 0.9488 | 1.45 |
-| Mean-ratio intercept | 0.05143 | -0.45 |
+| Mean-ratio slope | 0.9475 | 1.45 |
+| Mean-ratio intercept | 0.05249 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 0.4606 | 0.94309 | 0.94288 | -0.0221% | -0.0392% | 2% | 0.604% |
-| 0.5094 | 0.89559 | 0.89557 | -0.00285% | -0.851% | -1.41% | -0.724% |
+K is 3.299 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.4606 | 0.94309 | 0.94204 | -0.111% | 453.2 ps | 453.1 ps | -0.0324% | 0.642% | 1.25% | 0.604% |
+| 0.5094 | 0.89559 | 0.89467 | -0.103% | 430.4 ps | 430.3 ps | -0.0243% | -1.13% | -1.44% | -0.724% |
 
 ## lpflow_inputiso1n_1 X4+X2 at ff (ff_n40C_1v95)
 
@@ -183,14 +203,18 @@ Series X4 (W 0.42 um, card phighvt_model.48), drive X2 (W 0.42 um). The series d
 
 | Factor | Fitted over 6 widths | Thesis, PMOS (even bit) |
 |---|---|---|
-| Series current | 1.345 | 1.3 |
-| Drive current | 1 (held) | 1.1 |
-| Series over drive | 1.345 | 1.18 |
+| Series current f_s | 0.6176 | 1.3 |
+| Drive current f_d | 0.5175 | 1.1 |
+| Series over drive | 1.193 | 1.18 |
+| Combining exponent q | 1.335 | 1 |
+| Fixed part T0 | 58.11 ps | 0 |
 | Load | 2.077 | 4 |
-| Mean-ratio slope | 0.7386 | 1.45 |
-| Mean-ratio intercept | 0.2612 | -0.45 |
+| Mean-ratio slope | 0.7314 | 1.45 |
+| Mean-ratio intercept | 0.2686 | -0.45 |
 
-| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | a series error | a drive error | a load error |
-|---|---|---|---|---|---|---|
-| 0.4606 | 0.96729 | 0.96741 | 0.0123% | -0.851% | 2.58% | -0.47% |
-| 0.5094 | 0.93796 | 0.93809 | 0.0134% | 1.09% | 0.126% | 0.636% |
+K is 4.311 ps mA. The mean-ratio line is the one the model gives at the reference width (slope K H / T and intercept T0 / T there), so its slope and intercept sum to 1.
+
+| Held-out width (um) | Delay ratio, simulated | Delay ratio, model | Error | Delay, simulated | Delay, model | Error | a series error | a drive error | a load error |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.4606 | 0.96729 | 0.9671 | -0.0195% | 209.2 ps | 209.2 ps | -0.0167% | -0.503% | 0.518% | -0.47% |
+| 0.5094 | 0.93796 | 0.93801 | 0.00456% | 202.9 ps | 202.9 ps | 0.00734% | -0.826% | -0.499% | 0.636% |

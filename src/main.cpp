@@ -15,6 +15,7 @@
 #include <chrono>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <thread>
 
 using namespace etch;
@@ -137,35 +138,61 @@ int main(int argc, char** argv) {
         {"sigma", stage_sigma},       {"liberty", stage_liberty},         {"benches", stage_benches},
         {"regression", stage_regression}, {"stack", stage_stack}};
 
+    bool known = stage == "run";
+    for (const auto& item : stages) known = known || item.first == stage;
+    if (!known) {
+        std::cerr << "etch-sigma: unknown stage " << stage << "\n" << usage;
+        return 2;
+    }
+
+    // Give every stop signal the same end, also outside the simulation stages
+    catch_stop_signals();
+
+    std::unique_ptr<Context> context;
+    std::string where = "before the first stage";
+    std::string problem;
+    int status = 0;
     try {
         if (!fs::exists("config/kit.toml")) throw Error("run etch-sigma from the project's root (config/kit.toml not found)");
-        Context context = make_context(scope, workers);
-        context.pool.command = command;
-        for (const auto& notice : signoff_notices(context)) std::cerr << "etch-sigma: " << notice << "\n";
-        write_model_files(context);
-        bool found = false;
+        context = std::make_unique<Context>(make_context(scope, workers));
+        context->pool.command = command;
+        for (const auto& notice : signoff_notices(*context)) std::cerr << "etch-sigma: " << notice << "\n";
+
+        // Remove what writers killed before their rename left, outside the build tool's own folders
+        for (const auto& path : remove_stale_temporaries(context->build, {"cmake", "ccache"}))
+            std::cerr << "etch-sigma: removed " << path.string() << ", left by a process that has ended\n";
+        write_model_files(*context);
+
         for (const auto& [name, function] : stages) {
             if (stage != "run" && stage != name) continue;
-            found = true;
+            if (int number = stop_signal()) throw Interrupted("interrupted by " + signal_name(number) + " " + where, number);
+            where = "in stage " + name;
             auto start = std::chrono::steady_clock::now();
             std::cerr << "== " << name << "\n";
-            function(context);
+            function(*context);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             std::cerr << "== " << name << " finished in " << format_g(seconds, 3) << " s\n";
+            where = "after stage " + name;
         }
-        if (!found) {
-            std::cerr << "etch-sigma: unknown stage " << stage << "\n" << usage;
-            return 2;
-        }
-
-        // Summarise what a run or the liberty stage wrote
-        if (stage == "run" || stage == "liberty") std::cerr << run_summary(context);
+        if (int number = stop_signal()) throw Interrupted("interrupted by " + signal_name(number) + " " + where, number);
     } catch (const Interrupted& stop) {
-        std::cerr << "etch-sigma: " << stop.what() << "\n";
-        return 128 + stop.signal;
+        problem = stop.what();
+        status = 128 + stop.signal;
     } catch (const std::exception& failure) {
-        std::cerr << "etch-sigma: " << failure.what() << "\n";
-        return 1;
+        problem = failure.what();
+        status = 1;
     }
-    return 0;
+    if (status != 0) std::cerr << "etch-sigma: " << problem << "\n";
+
+    // Summarise what a run or the liberty stage wrote, also when a stage failed
+    if (context && (stage == "run" || stage == "liberty")) {
+        try {
+            std::cerr << run_summary(*context);
+        } catch (const std::exception& failure) {
+            std::cerr << "etch-sigma: no run summary: " << failure.what() << "\n";
+            if (status == 0) status = 1;
+        }
+        if (status != 0) std::cerr << "== stopped " << where << ": " << problem.substr(0, problem.find('\n')) << "\n";
+    }
+    return status;
 }

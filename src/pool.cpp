@@ -5,10 +5,7 @@
 #include <cerrno>
 #include <chrono>
 #include <cmath>
-#include <csignal>
-#include <cstdio>
 #include <cstring>
-#include <ctime>
 #include <fcntl.h>
 #include <iostream>
 #include <regex>
@@ -156,100 +153,21 @@ std::map<std::string, double> parse_measures(const std::string& log, const std::
 
 Pool::Pool(PoolOptions options) : options_(std::move(options)) {
     if (options_.workers < 1) throw Error("the pool needs at least one worker");
+
+    // Remove what writers killed before their rename left
+    for (const auto& folder : {options_.cache_dir, options_.run_dir})
+        for (const auto& path : remove_stale_temporaries(folder))
+            if (!options_.quiet) std::cerr << "removed " << path.string() << ", left by a process that has ended\n";
+
     spiceinit_ = read_text(options_.spiceinit);
     version_ = ngspice_version_line();
 }
 
 namespace {
 
-volatile std::sig_atomic_t caught_signal = 0;
-
-void note_interrupt(int number) { caught_signal = number; }
-void note_child(int) {}
-
-// Grace after SIGTERM before SIGKILL: 250 polls of 20 ms
-constexpr int stop_polls = 250;
-constexpr long poll_nanoseconds = 20000000;
-
-std::string signal_name(int number) {
-    if (number == SIGINT) return "SIGINT";
-    if (number == SIGTERM) return "SIGTERM";
-    return "signal " + std::to_string(number);
-}
-
 std::string count(size_t number, const std::string& noun) {
     return std::to_string(number) + " " + noun + (number == 1 ? "" : "s");
 }
-
-// SIGINT, SIGTERM and SIGCHLD for the length of one run. All three stay blocked except at a checkpoint or while the
-// pool sleeps in sigsuspend, so no job starts once an interrupt is pending and no child's exit is missed before a
-// sleep.
-class SignalScope {
-  public:
-    SignalScope() {
-        sigemptyset(&interrupts_);
-        sigaddset(&interrupts_, SIGINT);
-        sigaddset(&interrupts_, SIGTERM);
-        sigset_t blocked = interrupts_;
-        sigaddset(&blocked, SIGCHLD);
-        if (sigprocmask(SIG_BLOCK, &blocked, &previous_mask_) != 0) throw Error("cannot block SIGINT, SIGTERM and SIGCHLD");
-
-        struct sigaction action {};
-        sigemptyset(&action.sa_mask);
-        action.sa_handler = note_interrupt;
-        sigaction(SIGINT, &action, &previous_actions_[0]);
-        sigaction(SIGTERM, &action, &previous_actions_[1]);
-        action.sa_handler = note_child;
-        action.sa_flags = SA_NOCLDSTOP;
-        sigaction(SIGCHLD, &action, &previous_actions_[2]);
-
-        waiting_ = previous_mask_;
-        sigdelset(&waiting_, SIGINT);
-        sigdelset(&waiting_, SIGTERM);
-        sigdelset(&waiting_, SIGCHLD);
-    }
-
-    // After an interrupt, unblock first so that a second signal only sets the flag again. Otherwise restore the
-    // actions first, so that an interrupt which came after the last checkpoint takes its usual action.
-    ~SignalScope() {
-        if (caught_signal) {
-            sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
-            restore_actions();
-        } else {
-            restore_actions();
-            sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
-        }
-    }
-
-    SignalScope(const SignalScope&) = delete;
-    SignalScope& operator=(const SignalScope&) = delete;
-
-    // Let a pending SIGINT or SIGTERM reach its handler
-    void checkpoint() const {
-        sigprocmask(SIG_UNBLOCK, &interrupts_, nullptr);
-        sigprocmask(SIG_BLOCK, &interrupts_, nullptr);
-    }
-
-    void sleep() const { sigsuspend(&waiting_); }
-
-    // Give a forked child the dispositions and mask the process had before the run
-    void restore_in_child() const {
-        restore_actions();
-        sigprocmask(SIG_SETMASK, &previous_mask_, nullptr);
-    }
-
-  private:
-    void restore_actions() const {
-        sigaction(SIGINT, &previous_actions_[0], nullptr);
-        sigaction(SIGTERM, &previous_actions_[1], nullptr);
-        sigaction(SIGCHLD, &previous_actions_[2], nullptr);
-    }
-
-    sigset_t interrupts_;
-    sigset_t previous_mask_;
-    sigset_t waiting_;
-    struct sigaction previous_actions_[3];
-};
 
 struct Running {
     size_t job;
@@ -262,68 +180,56 @@ fs::path entry_path(const fs::path& cache_dir, const std::string& key) {
     return cache_dir / key.substr(0, 2) / (key + ".json");
 }
 
+// Digest of an entry's job, key and values, stored beside them as sha256
+std::string entry_digest(const json& entry) {
+    return sha256_hex(json{{"job", entry.at("job")}, {"key", entry.at("key")}, {"values", entry.at("values")}}.dump());
+}
+
+// Why a cache entry can't be trusted, or empty when it can. Entries written before the digest was added carry none and
+// are read when the rest of them parses.
+std::string entry_problem(const fs::path& path, const std::string& key, json& stored) {
+    std::string text;
+    try {
+        text = read_text(path);
+    } catch (const Error& failure) {
+        return failure.what();
+    }
+    try {
+        stored = json::parse(text);
+    } catch (const json::exception&) {
+        return "not whole JSON";
+    }
+    if (!stored.is_object()) return "not a JSON object";
+    if (!stored.contains("job") || !stored["job"].is_string()) return "no job name";
+    if (!stored.contains("key") || stored["key"] != key) return "it does not name its own key";
+    if (!stored.contains("values") || !stored["values"].is_object()) return "no values";
+    for (const auto& [name, value] : stored["values"].items())
+        if (!value.is_number() || !std::isfinite(value.get<double>())) return "value " + name + " is not a finite number";
+    if (!stored.contains("sha256")) return "it has no digest";
+    if (stored["sha256"] != entry_digest(stored)) return "its values do not match its digest";
+    return "";
+}
+
 pid_t start(const fs::path& folder, const std::string& command, const SignalScope& signals) {
-    pid_t pid = fork();
-    if (pid < 0) throw Error(std::string("fork failed: ") + std::strerror(errno));
-    if (pid == 0) {
-        // Lead a process group of its own, so that ending the job reaches every process its command starts
-        setpgid(0, 0);
+    return start_command(command, [&] {
         signals.restore_in_child();
         if (chdir(folder.c_str()) != 0) _exit(127);
         int out = open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (out < 0) _exit(127);
         dup2(out, 1);
         dup2(out, 2);
+        if (out > 2) close(out);
         int null = open("/dev/null", O_RDONLY);
         if (null >= 0) dup2(null, 0);
         setenv("SPICE_USERINIT_DIR", folder.c_str(), 1);
-        execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char*>(nullptr));
-        _exit(127);
-    }
-
-    // Set the group from this side as well, so that a signal sent before the child runs still finds it
-    setpgid(pid, pid);
-    return pid;
+    });
 }
 
-// Reap one child across EINTR: 1 once it has ended, 0 while it runs, -1 on another error (in errno)
-int reap(pid_t pid, int& status, int flags) {
-    for (;;) {
-        pid_t done = waitpid(pid, &status, flags);
-        if (done == pid) return 1;
-        if (done == 0) return 0;
-        if (errno != EINTR) return -1;
-    }
-}
-
-// End the process groups of running jobs and reap their leaders. A group can outlive its leader when the command's
-// own children ignore SIGTERM, so SIGKILL goes to every group that still has a member after the grace polls.
-void end_groups(std::map<pid_t, Running>& running) {
-    std::set<pid_t> groups;
-    for (const auto& item : running) {
-        groups.insert(item.first);
-        kill(-item.first, SIGTERM);
-    }
-
-    // Poll for empty groups
-    for (int poll = 0; poll < stop_polls && !groups.empty(); ++poll) {
-        for (auto it = running.begin(); it != running.end();) {
-            int status = 0;
-            it = reap(it->first, status, WNOHANG) != 0 ? running.erase(it) : std::next(it);
-        }
-        for (auto it = groups.begin(); it != groups.end();)
-            it = (kill(-*it, 0) != 0 && errno == ESRCH) ? groups.erase(it) : std::next(it);
-        if (groups.empty()) break;
-        struct timespec pause = {0, poll_nanoseconds};
-        nanosleep(&pause, nullptr);
-    }
-
-    // Kill what is left
-    for (pid_t group : groups) kill(-group, SIGKILL);
-    for (const auto& item : running) {
-        int status = 0;
-        reap(item.first, status, 0);
-    }
+// End the process groups of running jobs and reap their leaders
+void end_jobs(std::map<pid_t, Running>& running) {
+    std::vector<pid_t> leaders;
+    for (const auto& item : running) leaders.push_back(item.first);
+    end_groups(leaders);
     running.clear();
 }
 
@@ -339,19 +245,34 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
     for (size_t i = 0; i < jobs.size(); ++i) {
         keys[i] = cache_key(jobs[i].deck, spiceinit_, version_);
         fs::path entry = entry_path(options_.cache_dir, keys[i]);
-        if (fs::exists(entry)) {
-            json stored = read_json(entry);
-            bool complete = true;
-            for (const auto& name : jobs[i].measures) {
-                if (!stored["values"].contains(name)) complete = false;
-                else results[i].values[name] = stored["values"][name].get<double>();
-            }
-            if (complete) {
-                results[i].cached = true;
-                ++cached;
-                continue;
-            }
+        std::error_code missing;
+        if (fs::symlink_status(entry, missing).type() == fs::file_type::not_found) {
+            todo.push_back(i);
+            continue;
         }
+        json stored;
+        std::string problem = entry_problem(entry, keys[i], stored);
+        if (!problem.empty()) {
+            // Remove the entry and run its deck again
+            std::string what = stage + ": cache entry " + entry.string() + " of " + jobs[i].name + " is truncated or garbled (" + problem + ")";
+            std::error_code failed;
+            fs::remove(entry, failed);
+            if (failed) throw Error(what + " and cannot be removed (" + failed.message() + "), so its job cannot run again");
+            std::cerr << what << ", running it again\n";
+            todo.push_back(i);
+            continue;
+        }
+        bool complete = true;
+        for (const auto& name : jobs[i].measures) {
+            if (!stored["values"].contains(name)) complete = false;
+            else results[i].values[name] = stored["values"][name].get<double>();
+        }
+        if (complete) {
+            results[i].cached = true;
+            ++cached;
+            continue;
+        }
+        results[i].values.clear();
         todo.push_back(i);
     }
     // Longest decks first, by their count of measures, so that the last to finish are short ones
@@ -421,6 +342,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
 
                 if (failure.empty()) {
                     json entry = {{"job", job.name}, {"key", done.key}, {"values", results[done.job].values}};
+                    entry["sha256"] = entry_digest(entry);
                     write_json(entry_path(options_.cache_dir, done.key), entry);
                     ++kept;
                 } else {
@@ -437,12 +359,12 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
                               << format_g(std::chrono::duration<double>(std::chrono::steady_clock::now() - done.start).count(), 3)
                               << " s)\n";
             }
-            if (caught_signal || (next == todo.size() && running.empty())) break;
+            if (stop_signal() || (next == todo.size() && running.empty())) break;
 
             // Start jobs on idle workers
             while (next < todo.size() && !idle.empty()) {
                 signals.checkpoint();
-                if (caught_signal) break;
+                if (stop_signal()) break;
                 int worker = idle.back();
                 idle.pop_back();
                 size_t job = todo[next++];
@@ -453,21 +375,20 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs, const std::string
             }
 
             // Sleep until a job ends or an interrupt comes
-            if (!caught_signal) signals.sleep();
+            if (!stop_signal()) signals.sleep();
         }
     } catch (...) {
-        end_groups(running);
+        end_jobs(running);
         throw;
     }
 
-    if (caught_signal) {
-        int number = caught_signal;
+    if (int number = stop_signal()) {
         size_t ended = running.size();
         if (!options_.quiet)
             std::cerr << stage << ": " << signal_name(number) << " received, ending " << ended << " running ngspice\n";
         std::vector<int> stopped;
         for (const auto& item : running) stopped.push_back(item.second.worker);
-        end_groups(running);
+        end_jobs(running);
 
         // Clear the folders of the ended jobs, so that no deck or log of theirs is left behind
         for (int worker : stopped) {

@@ -27,12 +27,6 @@ struct PoolOptions {
     bool quiet = false;
 };
 
-// A run stopped by SIGINT or SIGTERM once its running jobs were ended. etch-sigma exits with 128 + signal.
-struct Interrupted : Error {
-    Interrupted(const std::string& message, int number) : Error(message), signal(number) {}
-    int signal;
-};
-
 // Files a deck reads through .include and .lib, followed recursively
 std::vector<fs::path> deck_includes(const std::string& deck, const fs::path& base);
 std::string ngspice_version_line();
@@ -45,10 +39,12 @@ std::map<std::string, double> parse_measures(const std::string& log, const std::
 
 class Pool {
   public:
+    // Removes the temporary files of ended processes from the cache and run folders
     explicit Pool(PoolOptions options);
-    // Runs every job not in the cache. Failed jobs are reported together after the rest have finished.
-    // SIGINT or SIGTERM ends the running jobs' process groups, keeps what finished and throws Interrupted. Every
-    // later run in the same process then throws Interrupted before it starts a job.
+    // Runs every job not in the cache. Failed jobs are reported together after the rest have finished. A truncated or
+    // garbled cache entry is named on stderr, removed and run again.
+    // A stop signal (see stop_signals) ends the running jobs' process groups, keeps what finished and throws
+    // Interrupted. Every later run in the same process then throws Interrupted before it starts a job.
     std::vector<JobResult> run(const std::vector<Job>& jobs, const std::string& stage);
 
   private:

@@ -17,9 +17,11 @@ You can also run one stage at a time from the project's root:
 
     build/cmake/etch-sigma STAGE [--scope scopes/ci.toml] [-j N] [--command "srun -n1 -c1 ngspice -b {deck}"]
 
-The stages run in this order, and `run` runs all of them. Each stage reads what the previous one wrote, and every simulation goes through a cache in build/cache, so a second run costs only look-ups: each deck's key hashes its text and every file it includes, and each included file is read and hashed once a run. Progress is printed as jobs finish, with each job's time. On 2 cores (`taskset -c 2,3`, `etch-sigma run -j 2` on commit 85dcc9b), a first run of the default scope from an empty cache took 1,165 s and the re-run with every deck cached 16 s, 1.4% of the first.
+The stages run in this order, and `run` runs all of them. Each stage reads what the previous one wrote, and every simulation goes through a cache in build/cache, so a second run costs only look-ups: each deck's key hashes its text and every file it includes, and each included file is read and hashed once a run. Each entry also holds a SHA-256 of its job, key and values, and an entry that is truncated or garbled is never read as values. The stage names such an entry on stderr, removes it and runs its deck again, or stops with an error naming the entry when it can't be removed. An entry without a digest, such as one written before the digest was added, is run again. Progress is printed as jobs finish, with each job's time. On 2 cores (`taskset -c 2,3`, `etch-sigma run -j 2` on commit 85dcc9b), a first run of the default scope from an empty cache took 1,165 s and the re-run with every deck cached 16 s, 1.4% of the first.
 
-You can stop a run with Ctrl-C or SIGTERM. etch-sigma then ends every ngspice it started (SIGTERM to each job's process group, SIGKILL after 5 s), keeps every finished result in the cache, writes nothing for the jobs that did not finish, and exits with 130 or 143. A second run takes the finished results from the cache. A signal outside a simulation stage (during `signoff extract`, for example) still ends etch-sigma at once.
+You can stop a run with Ctrl-C, SIGTERM, SIGHUP or SIGQUIT, and every one of them ends it the same way. Each command that etch-sigma starts (every ngspice job, `signoff extract`, Magic and the KLayout reader) runs in a process group of its own. On a stop signal etch-sigma ends the running groups (SIGTERM, then SIGKILL after 5 s), keeps every finished result in the cache, writes nothing for the jobs that did not finish, prints "interrupted by SIGNAME" and exits with 128 plus the signal number (130 for Ctrl-C, 143 for SIGTERM, 129 for SIGHUP, 131 for SIGQUIT). A signal that comes while a stage calculates without a command running takes effect when the stage next starts a command or a simulation, or when the stage ends. A second run takes the finished results from the cache.
+
+Every command runs under a small guard process, which shows up in `ps` as a second etch-sigma. The guard has a parent-death signal, so when etch-sigma itself is killed (SIGKILL, or the out-of-memory killer) the guard kills its whole group. A process that leaves the group (through setsid, for example) is not covered. Files are written under a temporary name (NAME.tmp.HOST.PID) and then renamed. A run removes the temporary files under build/ (outside build/cmake and build/ccache) whose process on this host has ended, and it keeps those of live processes, such as another run on the same build.
 
 | Stage | Writes |
 |---|---|
@@ -37,7 +39,7 @@ You can stop a run with Ctrl-C or SIGTERM. etch-sigma then ends every ngspice it
 
 A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
-A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written.
+A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written. When a stage fails or is interrupted, they print the summary of what was written up to then, followed by a line that names the stage and the first line of its error (`== stopped in stage netlists: signoff extract failed:`), and exit with the failure's status.
 
 You can read any device table at a point of your choice. Lookup is multilinear over the table's axes, and a point outside a table is an error that names the axis:
 
@@ -117,11 +119,11 @@ The sigma line is the written `ocv_sigma_cell_rise` at 0.1 ns and 0.01 pF. The D
 
 The recipe sets `sta_pocv_mode` before the first timing update. Switching it after a timing update, with a cell defined in two libraries, has been reported to crash OpenSTA 3.1 on this machine. One try on commit 4a9904e did not crash, but one run does not rule the crash out.
 
-tests/reference/statistical_path_check.py runs the recipe with each order. Every path must time the isolation buffer and no other cell. With the written library last, sta must exit with 0 and no Error or Warning line, and the sigma (above 0), delay and output slew must lie within 0.5% or 1e-6 ns of the written tables interpolated by hand. With the kit's library last, the sigma must be 0 or missing. On commit 931f30d the check passed 13 of 13 items, and `--self-test` passed 63 of 63.
+tests/reference/statistical_path_check.py runs the recipe with each order. Every path must time the isolation buffer and no other cell. With the written library last, sta must exit with 0 and no Error or Warning line, and the sigma (above 0), delay and output slew must lie within 0.5% or 1e-6 ns of the written tables, which the check interpolates itself. With the kit's library last, the sigma must be 0 or missing. On commit 931f30d the check passed 13 of 13 items, and `--self-test` passed 63 of 63.
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. tests/unit/test_ends.cpp sends SIGHUP and SIGQUIT to a pool and to etch-sigma during a stand-in extraction, kills a running pool and etch-sigma with SIGKILL and checks that none of their commands is left after 2 s, truncates and garbles cache entries, leaves temporary files of dead and live processes, and makes the netlists and liberty stages fail to check the summary. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
 
 ## Dependencies
 

@@ -77,8 +77,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR13
      - The Liberty writer makes every supply of kind "power" a primary_power pg_pin and takes related_power_pin from the last one in port order. lpflow_clkinvkapwr_4 (ports A KAPWR VGND VNB VPB VPWR Y) would name VPWR for A and Y, a rail that none of its devices touches, and write KAPWR as primary power. The decks hold both rails at one voltage, so no simulation would show it.
      - high
-     - Not built yet. The reason on the cell's pending row states the rule.
-     - ``plan:cells:lpflow_clkinvkapwr_4``
+     - Each pg_pin's pg_type comes from the kit's Liberty cell group, and each pin's related power and ground pins from the rails that its channel-connected stages reach in the netlist. The two are compared with the kit's group and the stage stops on a difference (src/pins.cpp). KAPWR is written as backup_power and is the related power pin of A and Y. Every supply port has its own source in the decks and benches.
+     - ``CellPins.KeepAliveRailInEitherOrder``, ``CellPins.PullUpOnVpwrFailsTheKeepAliveHeader``, ``CellPins.HeaderNamingVpwrFailsTheKeepAliveNetlist``, ``CellPins.PgPinsAgainstTheSupplyRoles`` (tests/unit/test_pins.cpp), lpflow_clkinvkapwr_4 in the CI scope and ``signoff run``
    * - DR14
      - The contribution report named devices X0 to X7 with no definition, gave shares at the middle point only, mixed the thesis's ratio with the variance share (0.618 and 1.0 for one device of lpflow_isobufsrc_1 SLEEP to X fall), counted an Idsat step of a delvto-only model as a second random variable, treated the global field-oxide spread of the loads as local, took the ratio from the tangent of the cubic fit, and would show an eighth of an eight-finger device's share per finger.
      - medium
@@ -150,7 +150,7 @@ DR12
    In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines. On commit 5e58acb the same check took 244 s, because the nine mismatch decks took 72 s instead of 45 s (6 s to 10 s a deck against about 5 s), and on d883be0 and b93c2ed 228 s and 220 s, so the 240 s budget is not met reliably and ``plan:budget:faults`` stays.
 
 DR13
-   The reason on ``plan:cells:lpflow_clkinvkapwr_4`` holds the rule. Each pg_pin's pg_type and each signal pin's related power and ground pins must be read from the kit's Liberty cell header and the netlist, KAPWR must be written as backup_power and be the related power pin of A and Y, a check must fail when a pin's related rail is not the one its devices connect to, and both port orders must be tested.
+   lpflow_clkinvkapwr_4 connects no device to VPWR. The isolation attributes (is_isolation_cell, isolation_cell_enable_pin, isolation_cell_data_pin, power_down_function) are derived from the netlist and the truth table and compared with the kit's cell group in the same way; the latch is not built, and the rule would not mark it, because no level of SLEEP_B holds Q constant.
 
 DR14
    The fix was run on the CI scope (``etch-sigma run --scope scopes/ci.toml``); reports/contributions.md names the commit of the run that made it. The Idsat steps are still simulated, because the slope gate judges their linearity, but they take no ratio. A device held off by an arc has a zero share and is listed as held off in the ratio columns. Shares between grid points are not stored; ``explain`` interpolates each device's variance and normalises the sum.

@@ -478,8 +478,10 @@ void stage_regression(Context& context) {
             }
 
             // The slope gate's decks, split by whole parameters under the deck cap. The Vth of a device that the arc
-            // holds off is left out, as in the sensitivity decks, whose check covers it; its width and loads stay.
+            // holds off is left out, as in the sensitivity decks, whose check covers it; its width and loads stay. A
+            // held-off class that failed the check was stepped everywhere, so its Vth stays in.
             Netlist cell_netlist = context.netlist(cell);
+            json sensitivity = read_json(context.corner_dir(cell, corner) / "sensitivity.json");
             for (size_t a = 0; a < arcs.arcs.size(); ++a)
                 for (const auto& [edge, table] : table_of(arcs.arcs[a]).edges)
                     for (const auto& point_name : context.scope.regression_points) {
@@ -493,6 +495,11 @@ void stage_regression(Context& context) {
                         }
                         if (again) continue;
                         auto held = held_off_devices(cell_netlist, context.kit, arcs.arcs[a], size_t(table.state[i][j]));
+                        auto late = stepped_everywhere(sensitivity, arcs.arcs[a].from, arcs.arcs[a].to, edge,
+                                                       arcs.arcs[a].states.at(size_t(table.state[i][j])).label());
+                        held.erase(std::remove_if(held.begin(), held.end(),
+                                                  [&](const std::string& device) { return std::find(late.begin(), late.end(), device) != late.end(); }),
+                                   held.end());
                         std::vector<size_t> kept, runs;
                         std::vector<std::string> held_names;
                         for (size_t p = 0; p < parameters.size(); ++p) {

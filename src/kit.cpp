@@ -125,8 +125,9 @@ double LibertyHeader::attribute(const std::string& name) const {
     return parse_number(value, "Liberty header " + name);
 }
 
-LibertyHeader read_liberty_header(const fs::path& path) {
-    std::string text = read_text(path);
+LibertyHeader read_liberty_header(const fs::path& path) { return liberty_header_from_text(read_text(path), path); }
+
+LibertyHeader liberty_header_from_text(const std::string& text, const fs::path& path) {
     size_t cell = text.find("\n    cell (");
     if (cell == std::string::npos) cell = text.find("cell (");
     if (cell == std::string::npos) throw Error(path.string() + ": no cell group, so no header could be read");

@@ -47,6 +47,8 @@ struct LibertyHeader {
     double attribute(const std::string& name) const;
 };
 LibertyHeader read_liberty_header(const fs::path& path);
+// The same from the file's text, which the liberty stage reads once a corner for the header and every cell
+LibertyHeader liberty_header_from_text(const std::string& text, const fs::path& path);
 
 // Cell area from the kit's LEF (SIZE w BY h), in square micrometres
 double lef_area(const fs::path& lef, const std::string& macro);

@@ -1,7 +1,9 @@
 // Liberty writer
 #include "liberty.hpp"
+#include "leakage.hpp"
 
 #include "arcs.hpp"
+#include "pins.hpp"
 #include "tables.hpp"
 
 #include <iostream>
@@ -82,7 +84,9 @@ void table(std::ostringstream& out, const std::string& group, const std::string&
 void stage_liberty(Context& context) {
     for (const auto& corner_name : context.scope.corners) {
         const Corner& corner = context.kit.corner(corner_name);
-        LibertyHeader header = read_liberty_header(context.kit.liberty_path(corner));
+        fs::path kit_liberty = context.kit.liberty_path(corner);
+        std::string kit_text = read_text(kit_liberty);
+        LibertyHeader header = liberty_header_from_text(kit_text, kit_liberty);
         double time_scale = 1e-9 / time_unit_seconds(header.attributes.at("time_unit"));
         double cap_scale = 1e-12 / cap_unit_farads(header.attributes.at("capacitive_load_unit"));
         double max_transition = header.attribute("default_max_transition");
@@ -92,6 +96,9 @@ void stage_liberty(Context& context) {
         for (const auto& cell : context.scope.cells) {
             Netlist netlist = context.netlist(cell);
             CellArcs arcs = load_arcs(context, cell);
+            CellPins pins = cell_pins(netlist, context.kit, arcs, cell_header_from_text(kit_text, kit_liberty, netlist.cell));
+            std::cerr << "liberty: " << cell << " at " << corner_name << ": pg_pins, related rails and isolation attributes agree with "
+                      << kit_liberty.filename().string() << "\n";
             // Timing groups of the scope's arcs; a scope that names related pins writes a library of those arcs alone
             CellArcs written = scoped_arcs(context, cell);
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner_name) / "nldm.json"));
@@ -130,11 +137,17 @@ void stage_liberty(Context& context) {
                 out << "    capacitive_load_unit(" << header.attributes.at("capacitive_load_unit") << ");\n";
                 out << header.operating_conditions;
                 std::set<std::string> used_supplies(netlist.ports.begin(), netlist.ports.end());
+                std::set<std::string> mapped;
                 for (const auto& line : header.voltage_maps) {
                     std::smatch match;
                     static const std::regex name(R"(voltage_map\s*\(\s*\"?(\w+)\"?)");
-                    if (std::regex_search(line, match, name) && used_supplies.count(match[1])) out << "    " << line << "\n";
+                    if (std::regex_search(line, match, name) && used_supplies.count(match[1])) {
+                        out << "    " << line << "\n";
+                        mapped.insert(match[1]);
+                    }
                 }
+                for (const auto& [port, type] : pins.pg_pins)
+                    if (!mapped.count(port)) throw Error(kit_liberty.string() + ": the header has no voltage_map for " + port + ", a pg_pin of " + cell);
                 out << "    lu_table_template (\"" << template_name << "\") {\n"
                     << "        variable_1 : \"input_net_transition\";\n"
                     << "        variable_2 : \"total_output_net_capacitance\";\n"
@@ -143,17 +156,13 @@ void stage_liberty(Context& context) {
 
                 out << "    cell (\"" << netlist.cell << "\") {\n";
                 out << "        area : " << number(lef_area(context.kit.lef_path(), netlist.cell)) << ";\n";
-                std::string power, ground;
-                for (const auto& port : netlist.ports) {
-                    auto role = context.kit.supplies.find(port);
-                    if (role == context.kit.supplies.end()) continue;
-                    std::string type = role->second == "power" ? "primary_power" : role->second == "ground" ? "primary_ground" : role->second;
-                    if (role->second == "power") power = port;
-                    if (role->second == "ground") ground = port;
-                    out << "        pg_pin (\"" << port << "\") {\n            pg_type : \"" << type << "\";\n            voltage_name : \""
-                        << port << "\";\n        }\n";
-                }
-                if (power.empty() || ground.empty()) throw Error(cell + ": no primary power or ground port");
+                out << is_isolation_cell(pins, "        ");
+
+                // Leakage of each input state from the leakage stage's DC runs
+                fs::path leakage_file = context.corner_dir(cell, corner_name) / "leakage.json";
+                read_leakage(leakage_file);
+                out << leakage_groups(read_json(leakage_file), leakage_unit_watts(header.attributes.at("leakage_power_unit")));
+                out << pg_pin_groups(pins, "        ");
 
                 for (const auto& input : arcs.inputs) {
                     auto pin = tables.pins.find(input);
@@ -165,15 +174,14 @@ void stage_liberty(Context& context) {
                         << "            rise_capacitance : " << number(rise * cap_scale) << ";\n"
                         << "            fall_capacitance : " << number(fall * cap_scale) << ";\n"
                         << "            max_transition : " << number(max_transition) << ";\n"
-                        << "            related_power_pin : \"" << power << "\";\n            related_ground_pin : \"" << ground
-                        << "\";\n        }\n";
+                        << pin_attributes(pins, input, "            ") << "        }\n";
                 }
                 for (const auto& output : arcs.outputs) {
                     out << "        pin (\"" << output << "\") {\n            direction : \"output\";\n"
                         << "            function : \"" << arcs.function.at(output) << "\";\n"
                         << "            max_capacitance : " << number(tables.load_pf.back() * cap_scale) << ";\n"
                         << "            max_transition : " << number(max_transition) << ";\n"
-                        << "            related_power_pin : \"" << power << "\";\n            related_ground_pin : \"" << ground << "\";\n";
+                        << pin_attributes(pins, output, "            ");
                     for (const ArcTable& arc : tables.arcs) {
                         if (arc.to != output) continue;
                         bool scoped = false;

@@ -5,6 +5,7 @@
 #include "devices.hpp"
 #include "explain.hpp"
 #include "kit.hpp"
+#include "leakage.hpp"
 #include "liberty.hpp"
 #include "lookup.hpp"
 #include "placement.hpp"
@@ -24,7 +25,7 @@ namespace {
 
 const char* usage =
     "usage: etch-sigma STAGE [--scope FILE] [-j N] [--command TEMPLATE]\n"
-    "stages, in order: netlists placement devices arcs tables sensitivity sigma liberty benches regression stack; run does them all\n"
+    "stages, in order: netlists placement devices arcs tables leakage sensitivity sigma liberty benches regression stack; run does them all\n"
     "       etch-sigma device-lookup DEVICE CORNER QUANTITY AXIS=VALUE ...\n"
     "  reads build/devices/DEVICE.json, e.g. nfet_01v8_w0.42_l0.15 tt id_a temp_c=25 vds_v=1.8 vgs_v=0.9\n"
     "       etch-sigma explain CELL PIN OUTPUT EDGE --slew S --load C [--corner CORNER]\n"
@@ -134,7 +135,8 @@ int main(int argc, char** argv) {
 
     const std::vector<std::pair<std::string, std::function<void(Context&)>>> stages = {
         {"netlists", stage_netlists}, {"placement", stage_placement},     {"devices", stage_devices},
-        {"arcs", stage_arcs},         {"tables", stage_tables},           {"sensitivity", stage_sensitivity},
+        {"arcs", stage_arcs},         {"tables", stage_tables},           {"leakage", stage_leakage},
+        {"sensitivity", stage_sensitivity},
         {"sigma", stage_sigma},       {"liberty", stage_liberty},         {"benches", stage_benches},
         {"regression", stage_regression}, {"stack", stage_stack}};
 

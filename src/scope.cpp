@@ -135,6 +135,9 @@ void check_scope(const Scope& scope, const Kit& kit) {
 
 CellConfig load_cell(const fs::path& file, const Kit& kit) {
     auto table = read_toml(file);
+    static const std::set<std::string> known = {"slew_ns", "load_pf", "max_load_corner"};
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     CellConfig cell;
     cell.name = file.stem().string();
     cell.full_name = kit.full_name(cell.name);
@@ -142,6 +145,12 @@ CellConfig load_cell(const fs::path& file, const Kit& kit) {
     cell.load_pf = numbers(table, "load_pf", file);
     check_axis(cell.slew_ns, file.string() + ": slew_ns");
     check_axis(cell.load_pf, file.string() + ": load_pf");
+    if (table.contains("max_load_corner")) {
+        auto corner = table["max_load_corner"].value<std::string>();
+        if (!corner || !kit.corners.count(*corner))
+            throw Error(file.string() + ": max_load_corner must name a corner of the kit: " + kit.corner_names());
+        cell.max_load_corner = *corner;
+    }
     return cell;
 }
 

@@ -14,6 +14,8 @@ struct CellConfig {
     std::string full_name;  // sky130_fd_sc_hd__lpflow_isobufsrc_1
     std::vector<double> slew_ns;
     std::vector<double> load_pf;
+    // Corner at which the greatest load must put the slowest output transition at the library's max_transition
+    std::string max_load_corner;
 };
 
 struct Scope {

@@ -77,6 +77,30 @@ std::vector<HeldOffCheck> check_held_off(const std::vector<double>& stepped,
     return checks;
 }
 
+std::vector<std::string> stepped_everywhere(const json& sensitivity, const std::string& from, const std::string& to,
+                                            const std::string& edge, const std::string& state) {
+    std::vector<std::string> out;
+    try {
+        std::map<std::string, std::vector<std::string>> fingers;
+        for (const auto& item : sensitivity.at("classes"))
+            fingers[item.at("name").get<std::string>()] = item.at("devices").get<std::vector<std::string>>();
+        for (const auto& arc : sensitivity.at("arcs")) {
+            if (arc.at("from") != from || arc.at("to") != to) continue;
+            for (const auto& entry : arc.at("edges").at(edge).at("held_off")) {
+                if (entry.at("state") != state) continue;
+                for (const auto& item : entry.at("classes"))
+                    if (item.at("stepped_everywhere").get<bool>())
+                        for (const auto& device : fingers.at(item.at("class").get<std::string>())) out.push_back(device);
+            }
+        }
+    } catch (const json::exception& failure) {
+        throw Error(std::string("sensitivity.json is garbled: ") + failure.what());
+    } catch (const std::out_of_range&) {
+        throw Error("sensitivity.json names a held-off class that its classes lack");
+    }
+    return out;
+}
+
 // Tighter than the tables, because a slope is a small difference of two delays
 const char* sensitivity_options = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15";
 const int sensitivity_steps = 20;
@@ -97,21 +121,85 @@ void stage_sensitivity(Context& context) {
         int state;
         std::vector<size_t> stepped, held;  // class indices
         std::pair<size_t, size_t> check;    // the point where the held-off classes are stepped too
+        std::vector<size_t> late;           // held-off classes that failed the check, stepped everywhere after it
     };
     struct Slot {
         size_t group;
         std::vector<std::pair<size_t, size_t>> grid;
+        bool late = false;  // a deck of the second round
     };
     std::vector<Group> groups;
     std::vector<Job> jobs;
     std::vector<Slot> slots;
+    std::map<std::string, Netlist> netlists;
+    std::map<std::string, std::vector<DeviceClass>> cell_classes;
+    std::map<std::string, CellArcs> cell_arcs;
+    std::map<std::string, CellTables> cell_tables;
+
+    // Decks of one group in chunks of whole grid points. The first round steps the stepped classes everywhere and the
+    // held-off ones at the check point; the second steps the late classes everywhere but the check point.
+    auto add_decks = [&](size_t g, bool late) {
+        const Group& group = groups[g];
+        const Netlist& netlist = netlists.at(group.cell);
+        auto& classes = cell_classes.at(group.cell);
+        for (auto& item : classes) item.delvto_step_v = delvto_step(context, item.size, group.corner);
+        const CellTables& tables = cell_tables.at(group.cell + "/" + group.corner);
+        const Arc& arc = cell_arcs.at(group.cell).arcs[group.arc];
+        const EdgeTable& table = arc_table(tables, arc, group.cell).edges.at(group.edge);
+        std::vector<std::pair<size_t, size_t>> grid;
+        for (size_t i = 0; i < tables.slew_ns.size(); ++i)
+            for (size_t j = 0; j < tables.load_pf.size(); ++j)
+                if (table.state[i][j] == group.state && !(late && std::make_pair(i, j) == group.check)) grid.push_back({i, j});
+        auto classes_at = [&](std::pair<size_t, size_t> at) {
+            if (late) return group.late;
+            std::vector<size_t> out = group.stepped;
+            if (at == group.check) out.insert(out.end(), group.held.begin(), group.held.end());
+            return out;
+        };
+        size_t begin = 0, deck = 0;
+        while (begin < grid.size()) {
+            Slot slot{g, {}, late};
+            std::vector<DeckPoint> points;
+            size_t end = begin;
+            while (end < grid.size() && points.size() + 2 * classes_at(grid[end]).size() <= max_points) {
+                auto [i, j] = grid[end];
+                slot.grid.push_back({i, j});
+                DeckPoint base;
+                base.slew_ns = tables.slew_ns[i];
+                base.load_pf = tables.load_pf[j];
+                base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
+                for (size_t c : classes_at(grid[end]))
+                    for (int sign : {1, -1}) {
+                        DeckPoint point = base;
+                        point.tag = point_tag(i, j) + "_c" + std::to_string(c) + (sign > 0 ? "_p" : "_m");
+                        for (const auto& device : netlist.devices)
+                            if (device.name == classes[c].name) point.perturbation.devices.push_back(device.inner("xdut"));
+                        point.perturbation.delta_v = sign * classes[c].delvto_step_v;
+                        points.push_back(point);
+                    }
+                ++end;
+            }
+            if (end == begin) throw Error(group.cell + ": one grid point needs more than " + std::to_string(max_points) + " runs");
+            ArcDeck spec = make_arc_deck(group.cell, group.corner, &arc, size_t(group.state), group.edge == "rise", sensitivity_steps,
+                                         sensitivity_options);
+            jobs.push_back(arc_job(context, spec, points,
+                                   group.cell + " " + group.corner + " " + arc.from + "->" + arc.to + " " + group.edge + " sensitivity " +
+                                       (late ? "late " : "") + std::to_string(++deck)));
+            slots.push_back(slot);
+            begin = end;
+        }
+    };
+
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
         CellArcs arcs = scoped_arcs(context, cell);
         auto classes = device_classes(netlist);
+        netlists[cell] = netlist;
+        cell_classes[cell] = classes;
+        cell_arcs[cell] = arcs;
         for (const auto& corner : context.scope.corners) {
-            for (auto& item : classes) item.delvto_step_v = delvto_step(context, item.size, corner);
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
+            cell_tables[cell + "/" + corner] = tables;
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 const Arc& arc = arcs.arcs[a];
                 for (const auto& [edge, table] : arc_table(tables, arc, cell).edges) {
@@ -131,48 +219,53 @@ void stage_sensitivity(Context& context) {
                         size_t g = groups.size();
                         groups.push_back(group);
 
-                        auto point_runs = [&](std::pair<size_t, size_t> at) {
-                            return 2 * (group.stepped.size() + (at == group.check ? group.held.size() : 0));
-                        };
-                        size_t begin = 0, deck = 0;
-                        while (begin < grid.size()) {
-                            Slot slot{g, {}};
-                            std::vector<DeckPoint> points;
-                            size_t end = begin;
-                            while (end < grid.size() && points.size() + point_runs(grid[end]) <= max_points) {
-                                auto [i, j] = grid[end];
-                                slot.grid.push_back({i, j});
-                                DeckPoint base;
-                                base.slew_ns = tables.slew_ns[i];
-                                base.load_pf = tables.load_pf[j];
-                                base.stop_ns = settle_window_ns(tables.slew_ns[i], table.delay_ns[i][j], table.transition_ns[i][j]);
-                                std::vector<size_t> stepped = group.stepped;
-                                if (grid[end] == group.check) stepped.insert(stepped.end(), group.held.begin(), group.held.end());
-                                for (size_t c : stepped)
-                                    for (int sign : {1, -1}) {
-                                        DeckPoint point = base;
-                                        point.tag = point_tag(i, j) + "_c" + std::to_string(c) + (sign > 0 ? "_p" : "_m");
-                                        for (const auto& device : netlist.devices)
-                                            if (device.name == classes[c].name) point.perturbation.devices.push_back(device.inner("xdut"));
-                                        point.perturbation.delta_v = sign * classes[c].delvto_step_v;
-                                        points.push_back(point);
-                                    }
-                                ++end;
-                            }
-                            if (end == begin) throw Error(cell + ": one grid point needs more than " + std::to_string(max_points) + " runs");
-                            ArcDeck spec = make_arc_deck(cell, corner, &arc, size_t(state), edge == "rise", sensitivity_steps, sensitivity_options);
-                            jobs.push_back(arc_job(context, spec, points,
-                                                   cell + " " + corner + " " + arc.from + "->" + arc.to + " " + edge + " sensitivity " +
-                                                       std::to_string(++deck)));
-                            slots.push_back(slot);
-                            begin = end;
-                        }
+                        add_decks(g, false);
                     }
                 }
             }
         }
     }
     auto results = pool.run(jobs, "sensitivity");
+    auto slope_in = [](const std::map<std::string, double>& values, const std::string& letter, const std::string& tag, size_t c) {
+        std::string p = tag + "_c" + std::to_string(c) + "_p", q = tag + "_c" + std::to_string(c) + "_m";
+        // Central difference over plus and minus one sigma, per sigma
+        return (values.at(letter + "_" + p) - values.at(letter + "_" + q)) / 2 * 1e9;
+    };
+
+    // A held-off class that fails its check is stepped at every other point of its group as well
+    std::vector<std::string> late_notes;
+    for (size_t k = 0; k < slots.size(); ++k) {
+        Group& group = groups[slots[k].group];
+        if (group.held.empty()) continue;
+        for (auto [i, j] : slots[k].grid) {
+            if (std::make_pair(i, j) != group.check) continue;
+            std::string tag = point_tag(i, j);
+            for (const std::string letter : {"d", "t"}) {
+                std::vector<double> stepped;
+                std::vector<std::pair<std::string, double>> held;
+                for (size_t c : group.stepped) stepped.push_back(slope_in(results[k].values, letter, tag, c));
+                for (size_t c : group.held) held.push_back({cell_classes.at(group.cell)[c].name, slope_in(results[k].values, letter, tag, c)});
+                auto checks = check_held_off(stepped, held, held_off_limit);
+                for (size_t h = 0; h < checks.size(); ++h) {
+                    if (checks[h].passes || std::find(group.late.begin(), group.late.end(), group.held[h]) != group.late.end()) continue;
+                    group.late.push_back(group.held[h]);
+                    const Arc& arc = cell_arcs.at(group.cell).arcs[group.arc];
+                    late_notes.push_back(group.cell + " " + group.corner + " " + arc.from + "->" + arc.to + " " + group.edge + " " +
+                                         arc.states.at(size_t(group.state)).label() + ": held-off " + checks[h].name + " has " +
+                                         format_g(checks[h].ratio * 100, 3) + "% of the stepped slopes' root sum of squares in " +
+                                         (letter == "d" ? "delay" : "transition") + " at " + tag + ", so it is stepped at every point");
+                }
+            }
+        }
+    }
+    size_t first_round = jobs.size();
+    for (size_t g = 0; g < groups.size(); ++g)
+        if (!groups[g].late.empty()) add_decks(g, true);
+    for (const auto& note : late_notes) std::cerr << "sensitivity: " << note << "\n";
+    if (jobs.size() > first_round) {
+        auto more = pool.run(std::vector<Job>(jobs.begin() + long(first_round), jobs.end()), "sensitivity, late classes");
+        results.insert(results.end(), more.begin(), more.end());
+    }
 
     std::vector<std::string> misses;
     for (const auto& cell : context.scope.cells) {
@@ -205,19 +298,26 @@ void stage_sensitivity(Context& context) {
                         const Group& group = groups[slots[k].group];
                         if (group.cell != cell || group.corner != corner || group.arc != a || group.edge != edge_name) continue;
                         const auto& values = results[k].values;
-                        auto slope = [&](const std::string& letter, const std::string& tag, size_t c) {
-                            std::string p = tag + "_c" + std::to_string(c) + "_p", q = tag + "_c" + std::to_string(c) + "_m";
-                            // Central difference over plus and minus one sigma, per sigma
-                            return (values.at(letter + "_" + p) - values.at(letter + "_" + q)) / 2 * 1e9;
-                        };
+                        auto slope = [&](const std::string& letter, const std::string& tag, size_t c) { return slope_in(values, letter, tag, c); };
                         for (auto [i, j] : slots[k].grid) {
                             std::string tag = point_tag(i, j);
+                            if (slots[k].late) {
+                                for (size_t c : group.late) {
+                                    delay[i][j][c] = slope("d", tag, c);
+                                    transition[i][j][c] = slope("t", tag, c);
+                                }
+                                continue;
+                            }
                             for (size_t c : group.stepped) {
                                 delay[i][j][c] = slope("d", tag, c);
                                 transition[i][j][c] = slope("t", tag, c);
                             }
                             ++seen[i][j];
                             if (std::make_pair(i, j) != group.check || group.held.empty()) continue;
+                            for (size_t c : group.late) {
+                                delay[i][j][c] = slope("d", tag, c);
+                                transition[i][j][c] = slope("t", tag, c);
+                            }
 
                             // The held-off classes, stepped at this point only, against the stepped ones
                             json entry = {{"state", arc.states.at(size_t(group.state)).label()}, {"check_slew_index", i},
@@ -231,14 +331,15 @@ void stage_sensitivity(Context& context) {
                                 measures[measure] = check_held_off(stepped, held, held_off_limit);
                             }
                             for (size_t h = 0; h < group.held.size(); ++h) {
-                                json item = {{"class", classes[group.held[h]].name}};
+                                bool late = std::find(group.late.begin(), group.late.end(), group.held[h]) != group.late.end();
+                                json item = {{"class", classes[group.held[h]].name}, {"stepped_everywhere", late}};
                                 for (const auto& [measure, checks] : measures) {
                                     item[measure + "_slope_ns"] = checks[h].slope;
                                     item[measure + "_ratio"] = checks[h].ratio;
-                                    if (!checks[h].passes)
+                                    if (!checks[h].passes && !late)
                                         misses.push_back(cell + " " + corner + " " + arc.from + "->" + arc.to + " " + edge_name + " " +
                                                          measure + ": held-off " + checks[h].name + " has " + format_g(checks[h].ratio * 100, 3) +
-                                                         "% of the stepped slopes' root sum of squares at " + tag);
+                                                         "% of the stepped slopes' root sum of squares at " + tag + ", but was not stepped");
                                 }
                                 entry["classes"].push_back(item);
                             }

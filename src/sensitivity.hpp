@@ -34,6 +34,11 @@ struct HeldOffCheck {
 std::vector<HeldOffCheck> check_held_off(const std::vector<double>& stepped,
                                          const std::vector<std::pair<std::string, double>>& held_off, double limit);
 
+// Devices (every finger) of the held-off classes that failed their check and were stepped at every point, for one
+// arc, output edge and side state of a sensitivity.json
+std::vector<std::string> stepped_everywhere(const json& sensitivity, const std::string& from, const std::string& to,
+                                            const std::string& edge, const std::string& state);
+
 void stage_sensitivity(Context& context);
 
 // sigma^2 = s^T R s; R must be square, symmetric and match s

@@ -196,6 +196,34 @@ EdgeTable slowest_state(const std::vector<EdgeTable>& per_state) {
     return out;
 }
 
+const double max_load_tolerance = 0.02;
+
+MaxLoadCheck check_max_load(const CellTables& tables, double max_transition_ns) {
+    if (!(max_transition_ns > 0)) throw Error("max-load check: max_transition must be positive");
+    size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
+    if (n < 1 || m < 2) throw Error("max-load check: the grid needs a slew and two loads");
+    MaxLoadCheck out;
+    const EdgeTable* slowest = nullptr;
+    for (const auto& arc : tables.arcs)
+        for (const auto& [edge, table] : arc.edges) {
+            double value = table.transition_ns.at(n - 1).at(m - 1);
+            if (!std::isfinite(value) || !(value > 0)) throw Error("max-load check: " + arc.from + " to " + arc.to + " " + edge + " has no transition");
+            if (slowest && !(value > out.transition_ns)) continue;
+            slowest = &table;
+            out.arc = arc.from + " to " + arc.to;
+            out.edge = edge;
+            out.transition_ns = value;
+        }
+    if (!slowest) throw Error("max-load check: the tables hold no arc");
+
+    // Linear through the last two loads of the slowest edge
+    double low = slowest->transition_ns[n - 1][m - 2], high = out.transition_ns;
+    if (!(high > low)) throw Error("max-load check: the transition of " + out.arc + " " + out.edge + " does not grow with the load");
+    out.load_pf = tables.load_pf[m - 2] + (max_transition_ns - low) * (tables.load_pf[m - 1] - tables.load_pf[m - 2]) / (high - low);
+    out.passes = std::abs(out.transition_ns - max_transition_ns) <= max_load_tolerance * max_transition_ns;
+    return out;
+}
+
 json tables_to_json(const CellTables& tables) {
     json out = {{"cell", tables.cell}, {"corner", tables.corner}, {"slew_ns", tables.slew_ns},
                 {"load_pf", tables.load_pf}, {"pins", tables.pins}, {"arcs", json::array()}};
@@ -264,6 +292,10 @@ void stage_tables(Context& context) {
     for (const auto& cell : context.scope.cells) {
         all_arcs[cell] = load_arcs(context, cell);
         const CellConfig& config = context.cells.at(cell);
+        if (!config.max_load_corner.empty() &&
+            std::find(context.scope.corners.begin(), context.scope.corners.end(), config.max_load_corner) == context.scope.corners.end())
+            throw Error(cell + ": config/cells/" + cell + ".toml sets its greatest load at " + config.max_load_corner +
+                        ", which the scope " + context.scope.file.string() + " does not characterise, so the max-load check cannot run");
         for (const auto& corner : context.scope.corners) {
             double max_transition = read_liberty_header(context.kit.liberty_path(context.kit.corner(corner))).attribute("default_max_transition");
             for (size_t a = 0; a < all_arcs[cell].arcs.size(); ++a) {
@@ -335,6 +367,20 @@ void stage_tables(Context& context) {
             }
             write_json(context.corner_dir(cell, corner) / "nldm.json", tables_to_json(tables));
             std::cerr << "tables: " << cell << " " << corner << " written\n";
+
+            // The greatest load is the one where the output transition reaches the library's limit
+            if (config.max_load_corner == corner) {
+                double max_transition = read_liberty_header(context.kit.liberty_path(context.kit.corner(corner))).attribute("default_max_transition");
+                MaxLoadCheck check = check_max_load(tables, max_transition);
+                std::string said = cell + " " + corner + ": the slowest output transition at the greatest slew and load (" +
+                                   format_g(tables.slew_ns.back()) + " ns, " + format_g(tables.load_pf.back()) + " pF) is " +
+                                   format_g(check.transition_ns, 4) + " ns (" + check.arc + " " + check.edge + "), against max_transition " +
+                                   format_g(max_transition, 4) + " ns; " + format_g(check.load_pf, 4) + " pF would put it there";
+                if (!check.passes)
+                    throw Error(said + ", so set the last load of config/cells/" + cell + ".toml to it (the check allows " +
+                                format_g(max_load_tolerance * 100) + "%)");
+                std::cerr << "tables: " << said << ", within " << format_g(max_load_tolerance * 100) << "%\n";
+            }
         }
     }
 }

@@ -92,6 +92,16 @@ void record_capacitance(std::map<std::string, std::map<std::string, double>>& pi
 // Slowest side state at each grid point; ties keep the first state
 EdgeTable slowest_state(const std::vector<EdgeTable>& per_state);
 
+// The slowest output transition at the greatest slew and load, against the library's max_transition
+struct MaxLoadCheck {
+    std::string arc, edge;      // where the slowest transition is
+    double transition_ns = 0;   // at the greatest slew and load
+    double load_pf = 0;         // load that puts it at max_transition, linear between the last two loads
+    bool passes = false;        // within max_load_tolerance of max_transition
+};
+extern const double max_load_tolerance;
+MaxLoadCheck check_max_load(const CellTables& tables, double max_transition_ns);
+
 // Window of a perturbed run, from the nominal point's delay and transition, with room for both to double
 double settle_window_ns(double slew_ns, double delay_ns, double transition_ns);
 

@@ -30,7 +30,8 @@ OPTIONS = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 STEPS_PER_WINDOW = 50
 PRINTED_POINTS = 1000
 RUN_LIMIT_S = 600
-SUPPLY_HIGH = {"VPWR": True, "VPB": True, "VGND": False, "VNB": False}
+# Fingers of the class that is stepped one by one
+FINGER_COUNT = 4
 
 # Simulator
 NGSPICE = Ngspice(TRANSIENT_FAILURE_LINE, RUN_LIMIT_S)
@@ -45,6 +46,7 @@ class Cell:
     models: Path
     netlist: Path
     ports: list
+    supplies: dict
     device_models: dict
     arcs: dict
     nldm: dict
@@ -148,7 +150,13 @@ def load_cell(name, corner, kit):
     netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
     ports, devices = read_subcircuit(netlist, LIBRARY_PREFIX + name)
     device_models = read_device_models(netlist, devices)
-    cell = Cell(name, corner, vdd, temp, models, netlist, ports, device_models,
+
+    # Drive each supply port from its own source, power and nwell at VDD
+    roles = field(kit, "supplies", "config/kit.toml")
+    if not isinstance(roles, dict) or not all(role in ("power", "nwell", "ground", "pwell") for role in roles.values()):
+        raise InputError("config/kit.toml: [supplies] must give each supply power, nwell, ground or pwell")
+    supplies = {port: roles[port] in ("power", "nwell") for port in ports if port in roles}
+    cell = Cell(name, corner, vdd, temp, models, netlist, ports, supplies, device_models,
                 read_json(cell_dir / "arcs.json"), read_json(corner_dir / "nldm.json"),
                 read_json(corner_dir / "sensitivity.json"), read_json(corner_dir / "sigma.json"))
     if field(cell.arcs, "cell", "arcs.json") != LIBRARY_PREFIX + name:
@@ -161,8 +169,8 @@ def load_cell(name, corner, kit):
         if not isinstance(listed, list) or not listed or not all(isinstance(pin, str) for pin in listed):
             raise InputError(f"arcs.json: {key} must be a list of pin names")
         pins += listed
-    if sorted(ports) != sorted(pins + list(SUPPLY_HIGH)):
-        raise InputError(f"ports {' '.join(ports)} are not the inputs, outputs and supplies {', '.join(SUPPLY_HIGH)}")
+    if sorted(ports) != sorted(pins + list(supplies)):
+        raise InputError(f"ports {' '.join(ports)} are not the inputs, outputs and supplies {', '.join(supplies)}")
 
     check_arcs(cell, {"nldm.json": cell.nldm, "sensitivity.json": cell.sensitivity, "sigma.json": cell.sigma})
     return cell
@@ -185,8 +193,8 @@ def deck_text(cell, title, stimulus, measures, shift=None):
 
     # Drive supplies and inputs
     for port in cell.ports:
-        if port in SUPPLY_HIGH:
-            lines.append(f"vsupply_{port.lower()} {port.lower()} 0 {vdd if SUPPLY_HIGH[port] else 0:g}")
+        if port in cell.supplies:
+            lines.append(f"vsupply_{port.lower()} {port.lower()} 0 {vdd if cell.supplies[port] else 0:g}")
     for pin, level in stimulus.holds.items():
         lines.append(f"vhold_{pin.lower()} {pin.lower()} 0 {vdd if level else 0:g}")
     lines.append(f"vdrive {stimulus.pin.lower()} 0 pwl(0 {low:g} {RAMP_START_NS:.9g}n {low:g} "
@@ -418,14 +426,103 @@ def check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_ed
                                  measures, Shift(held, model, sign * step_v))
                 delays[sign] = NGSPICE.simulate(folder, deck, ["nominal", "applied", "delay"])["delay"] * 1e9
             second = (delays[1] - delays[-1]) / 2
-            passed = within(second, reported, SLOPE_BOUND) and held_off_passes(second, stepped)
             root = math.sqrt(sum(value * value for value in stepped))
+            share = f"{abs(second) / root * 100 if root else 0:.3f}% of the stepped slopes' root sum of squares ({root * 1e3:.3f} ps)"
+            # A class past the limit must have been stepped at every point, and one within it must not
+            everywhere = field(item, "stepped_everywhere", "held_off class")
+            if not isinstance(everywhere, bool):
+                raise InputError(f"sensitivity.json: stepped_everywhere of {held} is not true or false")
+            passed = within(second, reported, SLOPE_BOUND) and held_off_passes(second, stepped) != everywhere
+            rule = "past the limit, so stepped at every point" if everywhere else f"limit {HELD_OFF_LIMIT * 100:g}%"
             tally.record(passed, f"{name} held-off {held}: second slope {second * 1e3:.5f} ps, sensitivity.json "
-                                 f"{reported * 1e3:.5f} ps, {abs(second) / root * 100 if root else 0:.3f}% of the stepped "
-                                 f"slopes' root sum of squares ({root * 1e3:.3f} ps), limit {HELD_OFF_LIMIT * 100:g}%: "
-                                 f"{verdict(passed)}")
+                                 f"{reported * 1e3:.5f} ps, {share}, {rule}: {verdict(passed)}")
         except SimulationError as error:
             tally.record(False, f"{name} held-off {held}: MISS, {error}")
+
+
+# Whether the fingers' root sum of squares matches the class slope counted once for every finger
+def fingers_pass(finger_slopes, class_slope):
+    root = math.sqrt(sum(slope * slope for slope in finger_slopes))
+    return within(root, math.sqrt(len(finger_slopes)) * abs(class_slope), SLOPE_BOUND)
+
+
+# Step each finger of a class of four alone, and compare with the class's slope counted for every finger
+def check_fingers(cell, folder, tally):
+    classes = field(cell.sensitivity, "classes", "sensitivity.json")
+    if not isinstance(classes, list):
+        raise InputError("sensitivity.json: classes is not a list")
+    found = [index for index, item in enumerate(classes)
+             if isinstance(field(item, "devices", "sensitivity.json class"), list) and len(item["devices"]) == FINGER_COUNT]
+    if not found:
+        print(f"{cell.label}: no class of {FINGER_COUNT} fingers")
+        return False
+    index = found[0]
+    owner = classes[index]
+    name = field(owner, "name", "sensitivity.json class")
+    fingers = owner["devices"]
+    step_v = number(field(owner, "delvto_step_v", "sensitivity.json class"), f"delvto_step_v of {name}")
+    model = field(owner, "model", "sensitivity.json class")
+    slew_ns = axis(cell.nldm, "slew_ns", "nldm.json")
+    load_pf = axis(cell.nldm, "load_pf", "nldm.json")
+    i, j = len(slew_ns) // 2, len(load_pf) // 2
+
+    # Take the output edge of the first arc on which the class moves the delay most
+    arc = cell.arcs["arcs"][0]
+    sensitivity_edges = mapping(field(cell.sensitivity["arcs"][0], "edges", "sensitivity.json"), "sensitivity.json arc 0 edges")
+    slopes = {}
+    for edge, data in sensitivity_edges.items():
+        at = grid_value(field(data, "delay_slope_ns", f"sensitivity.json arc 0 {edge}"), i, j, "sensitivity.json delay_slope_ns")
+        if not isinstance(at, list) or len(at) != len(classes):
+            raise InputError(f"sensitivity.json: the {edge} slopes at the middle point do not match the classes")
+        slopes[edge] = number(at[index], f"sensitivity.json {edge} slope of {name}")
+    edge = max(sorted(slopes), key=lambda item: abs(slopes[item]))
+    table = field(field(cell.nldm["arcs"][0], "edges", "nldm.json"), edge, "nldm.json arc 0")
+    delay_ns = table_point(table, "delay_ns", i, j, f"nldm.json arc 0 {edge}")
+    transition_ns = table_point(table, "transition_ns", i, j, f"nldm.json arc 0 {edge}")
+    state = int(table_point(table, "state", i, j, f"nldm.json arc 0 {edge}"))
+    holds, sense = side_state(arc, state, f"arcs.json arc {arc['from']} to {arc['to']}")
+    check_holds(cell, arc["from"], holds, f"arcs.json arc {arc['from']} to {arc['to']}")
+    output_rises = edge == "rise"
+    input_rises = output_rises == (sense > 0)
+    window_ns = RAMP_START_NS + slew_ns[i] / SLEW_SHARE + 2 * (max(delay_ns, 0.0) + transition_ns) + SETTLE_NS
+    stimulus = Stimulus(arc["from"], input_rises, slew_ns[i], holds, arc["to"], load_pf[j], window_ns)
+    half = cell.vdd / 2
+    measures = [("delay", f"trig v({arc['from'].lower()}) val={half:g} {'rise' if input_rises else 'fall'}=1 "
+                          f"targ v({arc['to'].lower()}) val={half:g} {edge}=1")]
+    label = f"{cell.label} {arc['from']}->{arc['to']} {edge} class {name} of {FINGER_COUNT} fingers"
+
+    # Step every finger alone either way
+    finger_slopes = []
+    try:
+        for finger in fingers:
+            if cell.device_models.get(finger.upper()) != model:
+                raise InputError(f"{finger} is {cell.device_models.get(finger.upper())} in the netlist, {model} in sensitivity.json")
+            delays = {}
+            for sign, word in ((1, "plus"), (-1, "minus")):
+                print(f"{cell.label}: simulating {arc['from']}->{arc['to']} {edge}, finger {finger} delvto {word} "
+                      f"{abs(step_v) * 1e3:.2f} mV")
+                shift = Shift(finger, model, sign * step_v)
+                deck = deck_text(cell, f"{label}, {finger} {word} one sigma, second simulation", stimulus, measures, shift)
+                values = NGSPICE.simulate(folder, deck, ["nominal", "applied", "delay"])
+                if not math.isclose(values["applied"] - values["nominal"], sign * step_v, rel_tol=1e-6, abs_tol=1e-12):
+                    raise SimulationError(f"delvto of {shift.inner} reads {values['applied']:g}, not stepped")
+                delays[sign] = values["delay"] * 1e9
+            slope = (delays[1] - delays[-1]) / 2
+            finger_slopes.append(slope)
+            passed = within(slope, slopes[edge], SLOPE_BOUND)
+            tally.record(passed, f"{label}: {finger} alone {slope * 1e3:.4f} ps, class slope in sensitivity.json "
+                                 f"{slopes[edge] * 1e3:.4f} ps, bound {allowed(slopes[edge], SLOPE_BOUND) * 1e3:.4f} ps: "
+                                 f"{verdict(passed)}")
+    except SimulationError as error:
+        tally.record(False, f"{label}: MISS, {error}")
+        return True
+    root = math.sqrt(sum(slope * slope for slope in finger_slopes))
+    counted = math.sqrt(len(finger_slopes)) * abs(slopes[edge])
+    passed = fingers_pass(finger_slopes, slopes[edge])
+    tally.record(passed, f"{label}: root sum of squares of the fingers stepped alone {root * 1e3:.4f} ps, class slope "
+                         f"counted for each finger (sqrt {len(finger_slopes)} x {abs(slopes[edge]) * 1e3:.4f} ps) "
+                         f"{counted * 1e3:.4f} ps, bound {allowed(counted, SLOPE_BOUND) * 1e3:.4f} ps: {verdict(passed)}")
+    return True
 
 
 # Check every cell of the scope
@@ -437,6 +534,7 @@ def compare(scope_path):
     print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
     tally = Tally()
 
+    fingered = 0
     with scratch_folder("second_simulation_", spiceinit) as folder:
         for name in cells:
             for corner in corners:
@@ -450,8 +548,11 @@ def compare(scope_path):
                 try:
                     check_capacitance(cell, folder, tally)
                     check_arc(cell, folder, tally)
+                    fingered += check_fingers(cell, folder, tally)
                 except InputError as error:
                     tally.record(False, f"{cell.label}: MISS, garbled input: {error}")
+    if not fingered:
+        tally.record(False, f"scope {display(scope_path)}: MISS, no cell has a class of {FINGER_COUNT} fingers to step one by one")
 
     print(f"finished in {time.monotonic() - started:.1f} s")
     return tally.finish("second simulation")
@@ -518,6 +619,13 @@ def self_test():
         ("held-off nonzero against zero stepped", 1e-12, [0.0, 0.0], False),
     ]:
         test.check(f"{label} {'passes' if expected else 'fails'}", held_off_passes(slope, stepped) == expected)
+
+    # Fingers: four equal slopes of 2 ps give 4 ps; the bound is 2% of it
+    test.check("four fingers of 2 ps match a class slope of 2 ps", fingers_pass([0.002] * 4, 0.002))
+    test.check("four fingers of 2 ps match a class slope of -2 ps", fingers_pass([0.002] * 4, -0.002))
+    test.check("four fingers of 2 ps against 4.1 ps counted once for each finger miss", not fingers_pass([0.002] * 4, 0.00205))
+    test.check("one finger of 4 ps and three of 0 against 2 ps for each: root 4 ps matches", fingers_pass([0.004, 0, 0, 0], 0.002))
+    test.check("fingers counted once (2 ps) against their root sum of squares (4 ps) miss", not fingers_pass([0.002] * 4, 0.001))
 
     return test.finish()
 

@@ -76,6 +76,11 @@ TEST(Scope, GarbledFilesGiveLineAndColumn) {
     EXPECT_TRUE(mentions(message, "tests/cases is not a file")) << message;
 }
 
+TEST(Scope, CellFileKeys) {
+    EXPECT_TRUE(mentions(failure([] { load_cell(case_path("cell_unknown_key.toml"), case_kit()); }), "unknown key max_load")) << "key";
+    EXPECT_TRUE(mentions(failure([] { load_cell(case_path("cell_bad_corner.toml"), case_kit()); }), "max_load_corner must name a corner")) << "corner";
+}
+
 // Study profiles, apart from the scope's own
 TEST(Scope, StudyProfiles) {
     Scope scope = load_scope(scope_file("study.toml", base + "study_profiles = [\"spatial_study\"]\n"));

@@ -40,6 +40,16 @@ TEST(HeldOff, MissingStateFails) {
     EXPECT_TRUE(mentions(failure([&] { held_off_devices(netlist, case_kit(), arc_with("A", "X", {{"SLEEP", 0}}), 1); }), "no side state 1"));
 }
 
+TEST(SteppedEverywhere, FingersOfTheLateClassesOnly) {
+    json value = read_json(case_path("sensitivity_late.json"));
+    EXPECT_EQ(stepped_everywhere(value, "SLEEP", "X", "fall", "A=1"), (std::vector<std::string>{"X0", "X1", "X3"}));
+    EXPECT_TRUE(stepped_everywhere(value, "SLEEP", "X", "rise", "A=1").empty());
+    EXPECT_TRUE(stepped_everywhere(value, "SLEEP", "X", "fall", "A=0").empty());
+    EXPECT_TRUE(stepped_everywhere(value, "A", "X", "fall", "A=1").empty());
+    EXPECT_THROW(stepped_everywhere(read_json(case_path("sensitivity_late_garbled.json")), "SLEEP", "X", "fall", "A=1"), Error);
+    EXPECT_THROW(stepped_everywhere(read_json(case_path("sensitivity_late_unknown.json")), "SLEEP", "X", "fall", "A=1"), Error);
+}
+
 TEST(HeldOffCheck, JustInsideAndJustPastTheLimit) {
     // Stepped slopes 3 and -4 have a root sum of squares of 5, so 1% is 0.05
     auto checks = check_held_off({3, -4}, {{"X1", 0.0499}, {"X2", -0.0501}}, 0.01);

@@ -27,6 +27,56 @@ CellTables one_arc_tables() {
     return tables;
 }
 
+// Max-load check on a grid of two slews and two loads, two arcs whose last corners differ
+CellTables max_load_tables(double a_last, double sleep_last) {
+    CellTables tables = one_arc_tables();
+    tables.load_pf = {0.1, 0.2};
+    tables.arcs[0].edges["rise"] = edge({{0.1, 0.2}, {0.3, 0.4}}, {{0.5, 1.0}, {0.6, a_last}}, 0);
+    ArcTable sleep{"SLEEP", "X", "negative_unate", {}};
+    sleep.edges["fall"] = edge({{0.1, 0.2}, {0.3, 0.4}}, {{0.4, 0.9}, {0.7, sleep_last}}, 0);
+    tables.arcs.push_back(sleep);
+    return tables;
+}
+
+TEST(MaxLoad, JustInsideAndJustPastBothWays) {
+    // 2% of 1.5 ns is 0.03 ns
+    EXPECT_TRUE(check_max_load(max_load_tables(1.529, 1.0), 1.5).passes);
+    EXPECT_FALSE(check_max_load(max_load_tables(1.531, 1.0), 1.5).passes);
+    EXPECT_TRUE(check_max_load(max_load_tables(1.471, 1.0), 1.5).passes);
+    EXPECT_FALSE(check_max_load(max_load_tables(1.469, 1.0), 1.5).passes);
+}
+
+TEST(MaxLoad, SlowestEdgeInEitherOrder) {
+    MaxLoadCheck first = check_max_load(max_load_tables(1.2, 1.4), 1.5);
+    EXPECT_EQ(first.arc, "SLEEP to X");
+    EXPECT_EQ(first.edge, "fall");
+    EXPECT_DOUBLE_EQ(first.transition_ns, 1.4);
+    MaxLoadCheck second = check_max_load(max_load_tables(1.4, 1.2), 1.5);
+    EXPECT_EQ(second.arc, "A to X");
+    EXPECT_DOUBLE_EQ(second.transition_ns, 1.4);
+}
+
+TEST(MaxLoad, LoadByHandOnTheLastInterval) {
+    // A to X rise at the greatest slew runs from 0.6 ns at 0.1 pF to 1.4 ns at 0.2 pF: 1.5 ns at 0.1 + 0.9 / 8 pF
+    MaxLoadCheck check = check_max_load(max_load_tables(1.4, 1.0), 1.5);
+    EXPECT_NEAR(check.load_pf, 0.1 + 0.9 / 8.0, 1e-12);
+    // SLEEP to X fall from 0.7 to 1.6 ns: 1.5 ns at 0.1 + 0.8 / 9 pF
+    check = check_max_load(max_load_tables(1.0, 1.6), 1.5);
+    EXPECT_NEAR(check.load_pf, 0.1 + 0.8 / 9.0, 1e-12);
+}
+
+TEST(MaxLoad, RefusesFlatOrMissingTransitions) {
+    CellTables flat = max_load_tables(0.6, 0.5);
+    EXPECT_THROW(check_max_load(flat, 1.5), Error);
+    CellTables empty = one_arc_tables();
+    empty.arcs.clear();
+    EXPECT_THROW(check_max_load(empty, 1.5), Error);
+    EXPECT_THROW(check_max_load(max_load_tables(1.4, 1.0), 0), Error);
+    CellTables broken = max_load_tables(1.4, 1.0);
+    broken.arcs[1].edges["fall"].transition_ns[1][1] = std::nan("");
+    EXPECT_THROW(check_max_load(broken, 1.5), Error);
+}
+
 // Slowest side state
 TEST(SlowestState, GreaterDelayAtEveryPoint) {
     EdgeTable first = edge({{1.0, 3.0}}, {{0.1, 0.3}}, 0);

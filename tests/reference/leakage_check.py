@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+# Second simulation of leakage
+
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from reference_tools import (REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest, SimulationError, Tally,
+                             allowed, display, field, number, parse_scope_options, read_json, read_kit_corner,
+                             read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder, verdict, within)
+
+LIBRARY_PREFIX = "sky130_fd_sc_hd__"
+
+# Bound as relative share and floor
+POWER_BOUND = (0.02, 0.0)
+
+# The stage's own gmin and tolerances; the default gmin of 1 pS would add 1.8 pA across every reverse-biased junction
+OPTIONS = "gmin=1e-18 abstol=1e-16 reltol=1e-6"
+RUN_LIMIT_S = 300
+HIGH_ROLES = {"power": True, "nwell": True, "ground": False, "pwell": False}
+
+# Simulator
+NGSPICE = Ngspice(TRANSIENT_FAILURE_LINE, RUN_LIMIT_S)
+
+
+@dataclass
+class State:
+    levels: dict
+    when: str
+    power_w: float
+
+    @property
+    def label(self):
+        return ",".join(f"{pin}={level}" for pin, level in sorted(self.levels.items()))
+
+
+@dataclass
+class Cell:
+    name: str
+    corner: str
+    vdd: float
+    temp: float
+    models: Path
+    netlist: Path
+    ports: list
+    supplies: dict
+    inputs: list
+    states: list
+
+    @property
+    def label(self):
+        return f"{self.name} {self.corner}"
+
+
+# Input readers
+def when_of(levels):
+    return "&".join(("" if level else "!") + pin for pin, level in sorted(levels.items()))
+
+
+def read_supplies(kit):
+    supplies = field(kit, "supplies", "config/kit.toml")
+    if not isinstance(supplies, dict) or not supplies:
+        raise InputError("config/kit.toml: [supplies] is empty or not a table")
+    for port, role in supplies.items():
+        if role not in HIGH_ROLES:
+            raise InputError(f"config/kit.toml: supply {port} has role {role!r}, not one of {', '.join(HIGH_ROLES)}")
+    return supplies
+
+
+def read_states(leakage, full_name, corner, where):
+    if field(leakage, "cell", where) != full_name:
+        raise InputError(f"{where} describes {leakage['cell']!r}, not {full_name}")
+    if field(leakage, "corner", where) != corner:
+        raise InputError(f"{where} is of corner {leakage['corner']!r}, not {corner}")
+    inputs = field(leakage, "inputs", where)
+    if not isinstance(inputs, list) or not inputs or not all(isinstance(pin, str) for pin in inputs):
+        raise InputError(f"{where}: inputs must be a list of pin names")
+    items = field(leakage, "states", where)
+    if not isinstance(items, list) or len(items) != 2 ** len(inputs):
+        raise InputError(f"{where}: states must list each of the {2 ** len(inputs)} input vectors")
+
+    states, seen = [], set()
+    for index, item in enumerate(items):
+        label = f"{where} state {index}"
+        levels = field(item, "levels", label)
+        if not isinstance(levels, dict) or sorted(levels) != sorted(inputs):
+            raise InputError(f"{label}: levels must name exactly the inputs {', '.join(inputs)}")
+        if not all(type(level) is int and level in (0, 1) for level in levels.values()):
+            raise InputError(f"{label}: a level is not 0 or 1")
+        when = field(item, "when", label)
+        if when != when_of(levels):
+            raise InputError(f"{label}: when {when!r} is not that of its levels, {when_of(levels)!r}")
+        key = tuple(sorted(levels.items()))
+        if key in seen:
+            raise InputError(f"{label} repeats the levels {when}")
+        seen.add(key)
+        power = number(field(item, "power_w", label), f"{label} power_w")
+        if power <= 0:
+            raise InputError(f"{label}: power_w {power!r} is not positive")
+        states.append(State(levels, when, power))
+    return inputs, states
+
+
+# The state of greatest leakage; a tie keeps the first
+def greatest_state(states):
+    best = 0
+    for index, state in enumerate(states):
+        if state.power_w > states[best].power_w:
+            best = index
+    return best
+
+
+# Read one cell at one corner
+def load_cell(name, corner, kit):
+    vdd, temp, models = read_kit_corner(kit, corner)
+    supplies = read_supplies(kit)
+    netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
+    ports, _ = read_subcircuit(netlist, LIBRARY_PREFIX + name)
+    path = REPOSITORY / "build" / "cells" / name / corner / "leakage.json"
+    inputs, states = read_states(read_json(path), LIBRARY_PREFIX + name, corner, display(path))
+    missing = [pin for pin in inputs if pin not in ports]
+    if missing:
+        raise InputError(f"{display(path)}: inputs {', '.join(missing)} are not ports of {display(netlist)}")
+    held = {port: role for port, role in supplies.items() if port in ports}
+    if not held:
+        raise InputError(f"{display(netlist)}: no port of {LIBRARY_PREFIX + name} is a supply of config/kit.toml")
+    return Cell(name, corner, vdd, temp, models, netlist, ports, held, inputs, states)
+
+
+# Write the deck: one source per rail, and a zero-volt ammeter in series with every supply and input port
+def deck_text(cell, state):
+    lines = [
+        f"* leakage of {LIBRARY_PREFIX}{cell.name} at {cell.corner}, state {state.label}, second simulation with ammeters",
+        f".include {cell.models}",
+        f".temp {cell.temp:g}",
+        f".option {OPTIONS}",
+        f".include {cell.netlist}",
+        f"vrail_high rail_high 0 {cell.vdd:g}",
+        "vrail_low rail_low 0 0",
+    ]
+
+    # Current through every meter flows from the rail into the cell
+    high = {port: HIGH_ROLES[role] for port, role in cell.supplies.items()}
+    high.update({pin: bool(level) for pin, level in state.levels.items()})
+    for port, is_high in high.items():
+        node = port.lower()
+        if is_high:
+            lines.append(f"vmeter_{node} rail_high {node} 0")
+        else:
+            lines.append(f"vmeter_{node} rail_low {node} 0")
+    lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {LIBRARY_PREFIX}{cell.name}")
+
+    lines += [".control", "op", "let rail = -i(vrail_high)", "print rail"]
+    for port in high:
+        lines += [f"let into_{port.lower()} = i(vmeter_{port.lower()})", f"print into_{port.lower()}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), ["rail"] + [f"into_{port.lower()}" for port in high]
+
+
+# Power from the high rail, less what its meters send into the high inputs
+def second_power(values, vdd, state):
+    to_inputs = sum(values[f"into_{pin.lower()}"] for pin, level in state.levels.items() if level)
+    return vdd * (values["rail"] - to_inputs)
+
+
+# Check every cell of the scope
+def compare(scope_path):
+    started = time.monotonic()
+    cells, corners = read_scope(scope_path)
+    kit = read_toml(REPOSITORY / "config" / "kit.toml")
+    spiceinit = read_spiceinit()
+    print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
+    tally = Tally()
+
+    with scratch_folder("leakage_check_", spiceinit) as folder:
+        for name in cells:
+            for corner in corners:
+                try:
+                    cell = load_cell(name, corner, kit)
+                except InputError as error:
+                    tally.record(False, f"{name} {corner}: MISS, cannot read the inputs: {error}")
+                    continue
+                state = cell.states[greatest_state(cell.states)]
+                label = f"{cell.label} leakage of {state.when}"
+                print(f"{cell.label}: simulating state {state.label}, the greatest of {len(cell.states)} in leakage.json")
+                try:
+                    deck, names = deck_text(cell, state)
+                    values = NGSPICE.simulate(folder, deck, names)
+                except SimulationError as error:
+                    tally.record(False, f"{label}: MISS, {error}")
+                    continue
+                second = second_power(values, cell.vdd, state)
+                off = (second - state.power_w) / state.power_w * 100
+                passed = within(second, state.power_w, POWER_BOUND)
+                tally.record(passed, f"{label}: second {second * 1e12:.5f} pW, leakage.json {state.power_w * 1e12:.5f} pW, "
+                                     f"off {off:+.3f}%, bound 2%: {verdict(passed)}")
+
+    print(f"finished in {time.monotonic() - started:.1f} s")
+    return tally.finish("leakage check")
+
+
+# Check the readers, the choice of state, the deck and the bound
+def self_test():
+    test = SelfTest(InputError)
+    full = LIBRARY_PREFIX + "lpflow_isobufsrc_1"
+    good = read_json(REPOSITORY / "tests" / "cases" / "leakage_isobufsrc.json")
+
+    # Read the small case
+    inputs, states = read_states(good, full, "tt", "case")
+    test.check("case reads four states", inputs == ["A", "SLEEP"] and len(states) == 4)
+    test.check("case greatest is A&!SLEEP", states[greatest_state(states)].when == "A&!SLEEP")
+
+    # Refuse garbled and missing files
+    test.check("garbled leakage.json refused",
+               test.refused(read_json, REPOSITORY / "tests" / "cases" / "leakage_garbled.json"))
+    test.check("missing leakage.json refused", test.refused(read_json, REPOSITORY / "tests" / "cases" / "leakage_none.json"))
+    swapped = read_json(REPOSITORY / "tests" / "cases" / "leakage_when_swapped.json")
+    test.check("swapped when refused", test.refused(read_states, swapped, full, "tt", "case"))
+
+    def edited(change):
+        copy = read_json(REPOSITORY / "tests" / "cases" / "leakage_isobufsrc.json")
+        change(copy)
+        return copy
+
+    for label, change in [
+        ("other cell", lambda d: d.update(cell=LIBRARY_PREFIX + "lpflow_isobufsrc_8")),
+        ("other corner", lambda d: d.update(corner="ss")),
+        ("no states", lambda d: d.pop("states")),
+        ("a state left out", lambda d: d["states"].pop()),
+        ("level 2", lambda d: d["states"][1]["levels"].update(SLEEP=2)),
+        ("level true", lambda d: d["states"][1]["levels"].update(SLEEP=True)),
+        ("level of an unknown pin", lambda d: d["states"][1]["levels"].update(B=0)),
+        ("repeated levels", lambda d: d["states"][3].update(levels={"A": 0, "SLEEP": 0}, when="!A&!SLEEP")),
+        ("power as text", lambda d: d["states"][2].update(power_w="2e-9")),
+        ("negative power", lambda d: d["states"][2].update(power_w=-2e-9)),
+        ("inputs not a list", lambda d: d.update(inputs="A SLEEP")),
+    ]:
+        test.check(f"{label} refused", test.refused(read_states, edited(change), full, "tt", "case"))
+
+    # Greatest state in both orders and a tie
+    def powers(*values):
+        return [State({"A": index}, "", value) for index, value in enumerate(values)]
+
+    test.check("greatest last", greatest_state(powers(1e-12, 5e-12)) == 1)
+    test.check("greatest first", greatest_state(powers(5e-12, 1e-12)) == 0)
+    test.check("tie keeps the first", greatest_state(powers(2e-12, 4e-12, 4e-12)) == 1)
+
+    # Deck of a hand case
+    cell = Cell("lpflow_isobufsrc_1", "tt", 1.8, 25.0, Path("models.spice"), Path("cell.spice"),
+                ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"],
+                {"VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power"}, ["A", "SLEEP"], states)
+    deck, names = deck_text(cell, states[1])
+    lines = deck.splitlines()
+    test.check("high supply metered from the rail", "vmeter_vpwr rail_high vpwr 0" in lines)
+    test.check("ground metered to the rail", "vmeter_vgnd rail_low vgnd 0" in lines)
+    test.check("high input metered from the rail", "vmeter_a rail_high a 0" in lines)
+    test.check("low input metered to the rail", "vmeter_sleep rail_low sleep 0" in lines)
+    test.check("output left to the cell", not any(line.startswith("vmeter_x") for line in lines))
+    test.check("the stage's gmin", f".option {OPTIONS}" in lines)
+    test.check("every meter printed", sorted(names) == sorted(["rail"] + [f"into_{p}" for p in ("vgnd", "vnb", "vpb", "vpwr", "a", "sleep")]))
+
+    # Read a canned ngspice log and form the power
+    canned = "\n".join([
+        "Note: Compatibility modes selected: hs a",
+        "Circuit: * leakage of sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt, state A=1,SLEEP=0, second simulation with ammeters",
+        "No. of Data Rows : 1",
+        "rail = 2.5000000000e-12",
+        "into_a = 5.0000000000e-13",
+        "into_sleep = 0.0000000000e+00",
+        "Note: Simulation executed from .control section",
+    ])
+    read_log = NGSPICE.read_log
+    values = read_log(canned, 0, ["rail", "into_a", "into_sleep"])
+    test.check("canned log read", values == {"rail": 2.5e-12, "into_a": 5e-13, "into_sleep": 0.0})
+    test.check("power less the high input's current", math.isclose(second_power(values, 1.8, states[1]), 1.8 * 2e-12))
+    simulation = SelfTest(SimulationError)
+    test.check("Error: line fails", simulation.refused(read_log, canned + "\nError: no such vector i(vmeter_a)", 0, ["rail"]))
+    test.check("no convergence fails", simulation.refused(read_log, canned + "\nNote: No convergence", 0, ["rail"]))
+    test.check("missing value fails", simulation.refused(read_log, canned, 0, ["into_vpwr"]))
+    test.check("non-zero exit fails", simulation.refused(read_log, canned, 1, ["rail"]))
+
+    # Bound either side of 2%
+    for label, second, reported, expected in [
+        ("2% above", 1.0199, 1.0, True),
+        ("2% above, past", 1.0201, 1.0, False),
+        ("2% below", 0.9801, 1.0, True),
+        ("2% below, past", 0.9799, 1.0, False),
+        ("twice", 2.0, 1.0, False),
+        ("half", 0.5, 1.0, False),
+    ]:
+        test.check(f"{label} {'within' if expected else 'misses'}", within(second, reported, POWER_BOUND) == expected)
+    test.check("bound of 5 pW is 0.1 pW", math.isclose(allowed(5e-12, POWER_BOUND), 0.1e-12))
+
+    return test.finish()
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser(description="Simulate the state of greatest leakage of each cell again, with ammeters.")
+    parser.add_argument("--scope", type=Path, help="scope TOML file with its cells and corners")
+    parser.add_argument("--self-test", action="store_true", help="check the readers, the deck and the bound, then exit")
+    arguments = parse_scope_options(parser)
+
+    if arguments.self_test:
+        return self_test()
+    try:
+        return compare(arguments.scope)
+    except InputError as error:
+        print(f"leakage check: {error}")
+        print("leakage check: 0 of 0 within bounds")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

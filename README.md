@@ -2,7 +2,7 @@
 
 etch-sigma characterises the low-power isolation cells of the SkyWater sky130_fd_sc_hd library at transistor level. For each timing arc it tells you the delay and transition sigma that local mismatch causes and which transistor causes most of it, and it writes that sigma into Liberty (LVF `ocv_sigma_*` tables) beside mean NLDM tables measured in the same ngspice benches. It is meant for reliability and library engineers who need statistical timing of SLEEP-gated cells they can trace back to devices.
 
-Every number comes from the project's own ngspice runs on the layout extracted with capacitance by `signoff extract`. No table is copied from the kit's Liberty; only the kit's header (units, thresholds, operating conditions) and the cell area from its LEF are read.
+Every number comes from the project's own ngspice runs on the layout extracted with capacitance by `signoff extract`. No table is copied from the kit's Liberty. From it only the header (units, thresholds, operating conditions) and each cell's pg_pins and pin declarations are read, and from its LEF the cell area.
 
 ## Set-up and use
 
@@ -29,11 +29,12 @@ Every command runs under a small guard process, which shows up in `ps` as a seco
 | placement | build/cells/CELL/placement.json: each device's gate centre in um from Magic's .ext (extracted in build/placement/CELL), named as in the netlist; build/cells/CELL/gds_gates.json: every gate of the kit's GDS through KLayout (`$PYTHON_EXE tests/reference/gds_gates.py`). The stage fails naming the device when the counts differ or a device has no KLayout gate within 10 nm |
 | devices | build/devices/TYPE_wW_lL.json, one file per device type and size: Id and Cgg over VGS and VDS (0 to VDD in 50 mV steps) at -40, 25 and 100 C, the constant-current Vth over VDS and temperature, Idsat, and at the sigma corners sigma(Vth) and sigma(Idsat) from 2,000 instances under the kit's mismatch models; build/reports/devices.md |
 | arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
-| tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance |
-| sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point; a transistor that the arc holds off is stepped only at one point, where its slope must stay under 1% of the others' |
+| tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance. Where config/cells/CELL.toml sets `max_load_corner`, the stage fails at that corner unless the slowest output transition at the greatest slew and load lies within 2% of the library's max_transition, and it prints the load that would put it there (linear between the last two loads); that load is the output's max_capacitance |
+| leakage | build/cells/CELL/CORNER/leakage.json: leakage power of every input state (one DC operating point each, every supply port on its own source), each source's current, and cell_leakage_power as the mean over the states, each taken as equally likely; the stage fails naming the state when the supply currents don't balance within 1% or 1 pA |
+| sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point; a transistor that the arc holds off is stepped only at one point; where its slope there is more than 1% of the others' root sum of squares, it is stepped at every point of that arc, edge and side state in a second round, and sensitivity.json marks it `stepped_everywhere` |
 | sigma | build/cells/CELL/CORNER/sigma.json: arc sigma at every grid point, and each drawn device's share of the variance there (its fingers summed) with its model, W, L, finger count, gate net and role; for each study profile the same under build/study/PROFILE/cells |
-| liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld); for each study profile build/study/PROFILE/CORNER/CELL.lib, never read for timing |
-| benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff` |
+| liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld); for each study profile build/study/PROFILE/CORNER/CELL.lib, never read for timing. The stage fails naming the cell and pin when a pg_pin, a related rail or an isolation attribute derived from the netlist and truth table differs from the kit's Liberty (doc/method.md, Supply and isolation pins) |
+| benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff`; build/signoff/library.toml: the scope's cells, which signoff/etch_sigma.toml includes as its `[library]` |
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
 | stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
 
@@ -123,7 +124,9 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the stack finder, model and fit) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. tests/unit/test_ends.cpp sends SIGHUP and SIGQUIT to a pool and to etch-sigma during a stand-in extraction, kills a running pool and etch-sigma with SIGKILL and checks that none of their commands is left after 2 s, truncates and garbles cache entries, leaves temporary files of dead and live processes, and makes the netlists and liberty stages fail to check the summary. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the pins read from the kit's Liberty and checked against the netlist, the stack finder, model and fit, the leakage unit, groups, reader and current balance) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. tests/unit/test_ends.cpp sends SIGHUP and SIGQUIT to a pool and to etch-sigma during a stand-in extraction, kills a running pool and etch-sigma with SIGKILL and checks that none of their commands is left after 2 s, truncates and garbles cache entries, leaves temporary files of dead and live processes, and makes the netlists and liberty stages fail to check the summary. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
+
+`python3 tests/reference/leakage_check.py --scope scopes/ci.toml` simulates each cell's state of greatest leakage again, with a zero-volt ammeter in series with every supply and input port, and fails when the power differs from leakage.json by more than 2%. `./test.sh` runs its self-test.
 
 ## Dependencies
 

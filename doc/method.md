@@ -290,6 +290,64 @@ The mean tables are measured as follows.
 - Pin capacitance is the charge drawn from the input source over the run at the middle grid point, divided by VDD. Each arc, side state and output edge that starts at a pin gives a value for its rising or its falling input, and the greatest value of each direction is written. The pin's `capacitance` is the mean of the two.
 - The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads).
 
+## Leakage
+
+The leakage stage runs one deck per cell and corner (decks/leakage.sp) on the extracted netlist, with the corner's models and temperature. Every supply port has a source of its own, at VDD for the power and n-well ports and at 0 V for the ground and p-well ports, and every input is held at a rail by its own source. The deck takes one operating point for each of the 2^n input vectors and prints the current of every source and the voltage of every output.
+
+The leakage power of a state is the sum over the supply sources of their voltage times the current they drive into the cell, so the sources at 0 V add nothing. What the input sources deliver is written apart as `input_power_w` and is not leakage. It was 0 in every state run so far, because the kit's device models turn gate tunnelling off (igcmod = 0, igbmod = 0). `cell_leakage_power` is the mean over the states, each input state taken as equally likely. build/cells/CELL/CORNER/leakage.json holds each state's levels, its Liberty `when` string, its power and every source's voltage, current and power.
+
+Two checks stop the stage and name the cell, corner and state:
+
+- The current drawn from the sources at VDD must equal what returns to the ground and p-well sources plus what flows into the input sources, within 1% of the drawn current or 1 pA, whichever is greater.
+- Every output must settle within 10% of a rail, as in the truth table.
+
+A failed operating point or a missing value fails the job, and the stage names the first state whose currents the log lacks. An error line in a job whose states all printed their currents is reported for the cell and corner alone. Nothing is defaulted.
+
+The deck sets `gmin=1e-18 abstol=1e-16 reltol=1e-6` and uses the default sparse solver. At ngspice's default gmin of 1 pS, each reverse-biased junction carries an extra 1.8 pA at 1.8 V, which made the VPWR current of lpflow_isobufsrc_1 in state A&!SLEEP 3.83 pA instead of 0.229 pA. With KLU at the tolerances above, the same state returned 0.226 pA through VGND where the sparse solver gives 2.478 pA, so the currents no longer balanced.
+
+Most of the leakage flows from VPB into the drains of off pfet_01v8_hvt devices whose drain sits at 0 V. On one such device (W = 1 um, gate at VDD) this current is 1.5 pA whatever the drain area (ad of 0, 0.135 and 0.54 um^2), and it falls to 0.29 pA with the gate at 1.2 V, which is how the model's gate-induced drain leakage behaves.
+
+`leakage_groups` (src/leakage.hpp) writes the Liberty text of a cell's leakage: one `leakage_power` group with `value` and `when` for each state and a `cell_leakage_power` line, in the header's `leakage_power_unit`, which must be 1, 10 or 100 of mW, uW, nW or pW. It refuses a leakage.json whose `when` strings do not match their levels, which lacks an input vector or repeats one, or whose mean is not that of its states.
+
+`python3 tests/reference/leakage_check.py --scope FILE` simulates the state of greatest leakage of each cell and corner again with a deck of its own. That deck has one source for each rail and a zero-volt ammeter in series with every supply and input port, and it takes the power from the high rail's current less what its ammeters send into the high inputs. It must agree with leakage.json within 2%.
+
+The leakage stage gave the values below (tt, in nW) on the netlists of a CI build, and leakage_check.py agreed with each cell's state of greatest leakage within 0.003%.
+
+| Cell | State of greatest leakage | State of least leakage | cell_leakage_power |
+|---|---|---|---|
+| lpflow_isobufsrc_1 | A&!SLEEP, 0.004461 | !A&SLEEP, 0.002756 | 0.003539 |
+| lpflow_inputiso1n_1 | !A&SLEEP_B, 0.00687 | A&!SLEEP_B, 0.004309 | 0.004974 |
+| lpflow_inputiso0p_1 | A&!SLEEP, 0.008364 | !A&!SLEEP, 0.002805 | 0.006188 |
+| lpflow_isobufsrc_8 | A&SLEEP, 0.02707 | !A&!SLEEP, 0.001408 | 0.01479 |
+| lpflow_clkinvkapwr_4 | A, 0.01624 | !A, 0.0002186 | 0.00823 |
+
+## Supply and isolation pins
+
+The liberty stage derives each cell's supply pins, related rails and isolation attributes from the netlist and the truth table, and checks them against the cell's group in the kit's Liberty for the corner. From that group it reads only the pg_pin groups (name and pg_type), is_isolation_cell, and for each signal pin its direction, function, related_power_pin, related_ground_pin, isolation_cell_enable_pin, isolation_cell_data_pin and power_down_function. Every other group and attribute, leakage_power groups and capacitance values among them, is passed over by matching braces and never read as a value.
+
+| Written attribute | Source |
+|---|---|
+| pg_pin and pg_type | the kit's header, for every supply port of the netlist |
+| related_power_pin, related_ground_pin | the power and the ground rail at the ends of the pin's channel-connected stages, which for an input are the stages whose devices it gates and for an output the stages its channels belong to |
+| is_isolation_cell, isolation_cell_enable_pin | an input listed in `enables` of config/kit.toml that holds every output of the truth table constant at one of its levels |
+| isolation_cell_data_pin | every other input of such a cell |
+| power_down_function | (!POWER+GROUND) over the output's related rails, for example (!VPWR+VGND) |
+
+The stage stops and names the cell and pin when a pin's stages reach two power rails or none, or two ground rails or none. It also stops when the header differs from what was derived, and lists each difference with the pin, the header's value and the netlist's. The header must declare every supply port of the netlist as a pg_pin and no other, and each pg_type must suit the port's role in config/kit.toml:
+
+| Role | pg_type |
+|---|---|
+| power | primary_power or backup_power |
+| ground | primary_ground |
+| nwell | nwell |
+| pwell | pwell |
+
+Functions and power-down functions are compared as truth tables, so the kit's "(A) | (!SLEEP_B)" matches the truth table's "(!SLEEP_B|A)". A boolean may be written as true or "true". A cell group that is missing, declared twice or garbled (an unclosed group, an attribute without its semicolon, a brace too many) is an error that names the file and cell, and the line where it can. The library header must give a voltage_map for every pg_pin written.
+
+lpflow_clkinvkapwr_4 is why the rails come from the netlist and not from the port roles. Every PMOS of the cell sits on KAPWR and its VPWR port reaches no device, so A and Y are written with KAPWR as related power pin, KAPWR is written as backup_power and Y gets the power_down_function (!KAPWR+VGND). The cell has no enable, so it is no isolation cell, as the kit also says. The decks hold KAPWR and VPWR at the same voltage, so a wrong related pin would not show in any simulation (design review DR13).
+
+The pins derived from the extracted netlists and truth tables of lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_inputiso0p_1, lpflow_isobufsrc_8 and lpflow_clkinvkapwr_4 agree with the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files. The rule does not cover the latch lpflow_inputisolatch_1. The kit declares it an isolation cell with SLEEP_B as enable, but no level of SLEEP_B forces Q to a constant (SLEEP_B low makes the latch hold), so the rule does not mark it and the check fails for it.
+
 ## Monte Carlo rows
 
 `etch-sigma benches` writes one bench deck per cell and corner (build/benches/CELL_CORNER.sp) and the spec rows in build/signoff/spec.toml. Each arc and output edge has delay and transition rows at the middle grid point and at one point off the diagonal (slew index n/4 and load index 3m/4, counted from zero, which is 2 and 6 on a 9-point grid). The sigma, slew and load of each row are read back from the written Liberty file by a separate reader (src/libread.cpp), so each row judges what the file holds rather than what the flow meant to write. The benches use the sensitivity decks' integration options. `signoff` runs 200 samples of each bench under the kit's mismatch and compares the sample sigma with the row's bounds, which are the union of sigma/1.2 to sigma/0.8 and sigma plus or minus 0.5 ps:

@@ -585,8 +585,12 @@ std::vector<StackRecord> read_stack_records(const fs::path& file) {
                 row.misses = held_out_misses(row.error);
                 record.rows.push_back(row);
             }
-            if (record.rows.empty()) throw Error(what + ": stack " + record.name + " has no held-out width");
-            record.modelled = std::all_of(record.rows.begin(), record.rows.end(), [](const HeldOutRow& row) { return row.misses.empty(); });
+            // A stack that could not be fitted has no held-out rows, only the reason it missed
+            for (const auto& reason : stack.at("misses")) record.reasons.push_back(reason.get<std::string>());
+            if (record.rows.empty() && (verdict != "miss" || record.reasons.empty()))
+                throw Error(what + ": stack " + record.name + " has no held-out width and no reason for a miss");
+            record.modelled = !record.rows.empty() &&
+                              std::all_of(record.rows.begin(), record.rows.end(), [](const HeldOutRow& row) { return row.misses.empty(); });
             if (record.modelled != (verdict == "modelled"))
                 throw Error(what + ": stack " + record.name + " says " + verdict + ", but its held-out errors say " +
                             (record.modelled ? "modelled" : "miss"));
@@ -609,6 +613,8 @@ std::vector<std::string> stack_gate_failures(const std::map<std::string, StackRe
                 for (const auto& miss : row.misses) list += (list.empty() ? "" : ", ") + miss;
                 errors += (errors.empty() ? "" : "; ") + list + " at " + format_g(row.w_um, 4) + " um";
             }
+        if (record.rows.empty())
+            for (const auto& reason : record.reasons) errors += (errors.empty() ? "" : "; ") + reason;
         out.push_back("stack " + key + " misses the " + format_g(held_out_limit * 100, 3) + "% limit at its held-out widths: " + errors);
     }
 

@@ -156,6 +156,7 @@ struct StackRecord {
     std::string name;
     bool modelled = false;  // every held-out quantity within the limit
     std::vector<HeldOutRow> rows;
+    std::vector<std::string> reasons;  // the misses as stack.json lists them
 };
 // Stacks of stack.json; a missing file, a missing field or a verdict that disagrees with the errors fails
 std::vector<StackRecord> read_stack_records(const fs::path& file);

@@ -259,8 +259,14 @@ void write_stack_report(const Context& context) {
                        << relative_error(drawn.at("a_drive_equation_per_a").get<double>(), drawn.at("a_drive_simulated_per_a").get<double>()) << " |\n"
                        << "| a load, 1/C | " << per_femtofarad(1 / capacitance.at("total").get<double>()) << " | "
                        << per_femtofarad(drawn.at("a_load_simulated_per_f").get<double>()) << " | "
-                       << relative_error(1 / capacitance.at("total").get<double>(), drawn.at("a_load_simulated_per_f").get<double>()) << " |\n\n"
-                       << "| Factor | Fitted over " << fit.at("points").get<size_t>() << " widths | Thesis, " << (pmos ? "PMOS (even bit)" : "NMOS (odd bit)") << " |\n|---|---|---|\n"
+                       << relative_error(1 / capacitance.at("total").get<double>(), drawn.at("a_load_simulated_per_f").get<double>()) << " |\n\n";
+                if (fit.is_null()) {
+                    detail << "No model was fitted:";
+                    for (const auto& miss : stack.at("misses")) detail << " " << miss.get<std::string>() << ".";
+                    detail << " The stack stands in signoff/pending by name.\n";
+                    continue;
+                }
+                detail << "| Factor | Fitted over " << fit.at("points").get<size_t>() << " widths | Thesis, " << (pmos ? "PMOS (even bit)" : "NMOS (odd bit)") << " |\n|---|---|---|\n"
                        << "| Series current f_s | " << format_g(fit.at("series_factor").get<double>(), 4) << " | " << format_g(thesis.series, 3) << " |\n"
                        << "| Drive current f_d | " << format_g(fit.at("drive_factor").get<double>(), 4) << " | " << format_g(thesis.drive, 3) << " |\n"
                        << "| Series over drive | " << format_g(fit.at("series_factor").get<double>() / fit.at("drive_factor").get<double>(), 4) << " | "
@@ -486,11 +492,20 @@ void stage_stack(Context& context) {
 
         // Fit and held-out comparison
         double prefactor = saturation_form_prefactor(run.capacitance_f, vdd, top);
-        StackFit fit = fit_stack(sweep, run.reference_w_um, run.capacitance_f, prefactor);
+        // A sweep that the model cannot take is a miss with its reason, not a stop before the report
+        StackFit fit;
         json held = json::array();
         std::vector<std::string> misses;
         double worst = 0;
+        bool fitted = true;
+        try {
+            fit = fit_stack(sweep, run.reference_w_um, run.capacitance_f, prefactor);
+        } catch (const Error& failure) {
+            fitted = false;
+            misses.push_back(std::string("cannot be fitted: ") + failure.what());
+        }
         for (size_t k : run.held_out) {
+            if (!fitted) break;
             StackPrediction model = predict_stack(fit, sweep[k], drawn, run.capacitance_f);
             HeldOutError error = held_out_error(model, sweep[k], drawn);
             if (std::abs(error.worst()) > std::abs(worst)) worst = error.worst();
@@ -530,10 +545,11 @@ void stage_stack(Context& context) {
                        {"a_load_simulated_per_f", drawn.a_load}}},
             {"reference_w_um", run.reference_w_um}, {"drive_w_um", run.drive_w_um},
             {"sweep", sweep_json},
-            {"fit", {{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"exponent", fit.exponent},
-                     {"fixed_s", fit.fixed_s}, {"prefactor_s_a", fit.prefactor}, {"load_factor", fit.load_factor},
-                     {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points},
-                     {"iterations", fit.iterations}}},
+            {"fit", fitted ? json{{"series_factor", fit.series_factor}, {"drive_factor", fit.drive_factor}, {"exponent", fit.exponent},
+                                  {"fixed_s", fit.fixed_s}, {"prefactor_s_a", fit.prefactor}, {"load_factor", fit.load_factor},
+                                  {"ratio_slope", fit.ratio_slope}, {"ratio_intercept", fit.ratio_intercept}, {"points", fit.points},
+                                  {"iterations", fit.iterations}}
+                           : json(nullptr)},
             {"held_out", held}, {"verdict", misses.empty() ? "modelled" : "miss"}, {"misses", misses}};
         outputs.at(run.cell + "/" + run.corner)["stacks"].push_back(out);
     }

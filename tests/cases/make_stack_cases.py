@@ -68,7 +68,8 @@ def main():
         row = {"w_um": 1.625, "ratio_error": 0.003, "delay_error": -0.001, "delay_difference_s": -0.3e-12,
                "a_series_error": 0.002, "a_drive_error": a_drive_error, "a_load_error": 0.0007}
         return {"generated_by": "tests/cases/make_stack_cases.py", "cell": "nokit_buf_1", "corner": "tt",
-                "stacks": [{"name": "X2+X0", "verdict": verdict, "held_out": [row, dict(row, w_um=2.375, a_drive_error=0.01)]}]}
+                "stacks": [{"name": "X2+X0", "verdict": verdict, "misses": [] if verdict == "modelled" else ["a drive +5.1% at 1.625 um"],
+                            "held_out": [row, dict(row, w_um=2.375, a_drive_error=0.01)]}]}
 
     cases["stack_record_modelled.json"] = record(0.049, "modelled")
     cases["stack_record_miss.json"] = record(0.051, "miss")
@@ -79,6 +80,11 @@ def main():
     garbled_record = record(0.049, "modelled")
     garbled_record["stacks"][0]["held_out"][0]["delay_error"] = "0.1%"
     cases["stack_record_garbled.json"] = garbled_record
+    unfitted = {"generated_by": "tests/cases/make_stack_cases.py", "cell": "nokit_buf_1", "corner": "ff",
+                "stacks": [{"name": "X2+X0", "verdict": "miss", "held_out": [],
+                            "misses": ["cannot be fitted: sweep point at 2.875 um: the delay must fall as either current rises"]}]}
+    cases["stack_record_unfitted.json"] = unfitted
+    cases["stack_record_empty.json"] = dict(unfitted, stacks=[dict(unfitted["stacks"][0], misses=[])])
 
     for name, case in cases.items():
         (HERE / name).write_text(json.dumps(case, indent=1) + "\n")

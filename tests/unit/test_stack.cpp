@@ -381,6 +381,17 @@ TEST(HeldOutGate, MissingOrGarbledStackFilesFail) {
     }
     std::string message = failure([] { read_stack_records(case_path("stack_record_false_verdict.json")); });
     EXPECT_TRUE(mentions(message, "says modelled")) << message;
+    message = failure([] { read_stack_records(case_path("stack_record_empty.json")); });
+    EXPECT_TRUE(mentions(message, "no held-out width and no reason")) << message;
+}
+
+TEST(HeldOutGate, AStackThatCannotBeFittedIsAMiss) {
+    auto records = read_stack_records(case_path("stack_record_unfitted.json"));
+    ASSERT_EQ(records.size(), 1u);
+    EXPECT_FALSE(records.front().modelled);
+    auto failures = stack_gate_failures({{"nokit_buf_1/X2+X0/ff", records.front()}}, case_path("stack_pending_empty"));
+    ASSERT_EQ(failures.size(), 1u);
+    EXPECT_TRUE(mentions(failures.front(), "cannot be fitted")) << failures.front();
 }
 
 // Sweep widths and the held-out choice

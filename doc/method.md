@@ -36,7 +36,7 @@ A positive delvto lowers |Vth| of pfet_01v8_hvt, hence the negative sign. A gain
 
 ## Arc slopes
 
-The devices of a cell are grouped into classes of electrically identical devices, which have the same model, W and L, the same gate and body nets and the same pair of source and drain nets. One representative of each class is perturbed, and its slope is reused for every finger of the class. In the two cells built so far each class holds one device. The grouping matters for lpflow_isobufsrc_8, whose 36 devices fall into about six classes and which is not built yet (`plan:cells:lpflow_isobufsrc_8`).
+The devices of a cell are grouped into classes of electrically identical devices, which have the same model, W and L, the same gate and body nets and the same pair of source and drain nets. One representative of each class is perturbed, and its slope is reused for every finger of the class. In lpflow_isobufsrc_1, lpflow_inputiso1n_1 and lpflow_inputiso0p_1 each class holds one device. The 36 devices of lpflow_isobufsrc_8 fall into six classes (four of eight fingers and two of two), and the 10 devices of lpflow_clkinvkapwr_4 into two (six pull-up fingers on KAPWR and four pull-down fingers). tests/reference/second_simulation.py steps each of the four pull-down fingers of lpflow_clkinvkapwr_4 alone at the middle point of the edge where the class moves the delay most, and checks that every finger's slope is the class's and that their root sum of squares is the class slope times the square root of four, each within 2%.
 
 For each arc, output edge and grid point, the sensitivity deck runs the side state that the mean table chose at that point. It runs the point twice for each class, with the representative's delvto at its nominal value plus and minus the step above; the central difference needs no nominal run, so none is made. The nominal delvto of every perturbed device is read at the start of the deck, because it is not zero for every device, and it is restored after each point. The slope of class c is the central difference
 
@@ -46,7 +46,7 @@ s_c = (d(+1 sigma) - d(-1 sigma)) / 2
 
 in ns per sigma of |Vth|, and the transition slope is formed the same way. A positive slope means that the arc slows down as the device's |Vth| rises.
 
-A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well, and the stage fails when one of their delay or transition slopes exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance (`held_off` in sensitivity.json). In the two cells built so far the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage leaves out the Vth of the same devices at its points, and steps their width and the loads of their nets; in the CI run on commit 85dcc9b, which still stepped them, no such Vth was judged at either point (its change at 2 sigma stayed under 60 floors). tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
+A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well (`held_off` in sensitivity.json). A held-off class whose delay or transition slope there exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance, is not left out: a second round of decks steps it at every other point of that arc, edge and side state, sensitivity.json marks it `stepped_everywhere`, and the regression stage keeps its Vth. The stage fails only when such a class was not stepped. In lpflow_isobufsrc_8 the eight output pull-down fingers X0 (gate a_123_297, drain at X) are held off in SLEEP to X fall with A at 1, but their slope is 4.68% of the others' in the transition at the middle point (`etch-sigma run --scope scopes/full.toml` on commit c46f5d9), so they are stepped everywhere there; an off device whose drain is the output moves the transition through its capacitance at X. In lpflow_isobufsrc_1 and lpflow_inputiso1n_1 the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, and every check passes. Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage leaves out the Vth of the same devices at its points, and steps their width and the loads of their nets; in the CI run on commit 85dcc9b, which still stepped them, no such Vth was judged at either point (its change at 2 sigma stayed under 60 floors). tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
 
 The sensitivity decks integrate more tightly than the table decks, because a slope is a small difference of two delays.
 
@@ -288,7 +288,8 @@ The mean tables are measured as follows.
 - The delay and slew thresholds come from the kit's Liberty header for the corner. A header whose `slew_derate_from_library` is not 1 is refused.
 - Every side state that sensitises an arc is simulated. At each grid point the table takes the slowest state and that state's transition, because `signoff` judges a delay against the slowest state that its `when` allows.
 - Pin capacitance is the charge drawn from the input source over the run at the middle grid point, divided by VDD. Each arc, side state and output edge that starts at a pin gives a value for its rising or its falling input, and the greatest value of each direction is written. The pin's `capacitance` is the mean of the two.
-- The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads).
+- The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads). The last load is written as the output's max_capacitance.
+- For the cells whose file sets `max_load_corner` (lpflow_inputiso0p_1, lpflow_isobufsrc_8 and lpflow_clkinvkapwr_4, at tt), the last load is the one at which the project's own runs put the output transition at the library's max_transition (1.5 ns at tt). The tables stage takes the slowest transition over every arc, output edge and side state at the greatest slew and the last load, and fails unless it lies within 2% of max_transition. It prints the load that would put it there, linear between the last two loads, which is how the last loads were chosen. The other loads of these cells keep the shape of the 1x cells' axis, scaled to the last load. lpflow_isobufsrc_1 and lpflow_inputiso1n_1 keep their earlier axes, whose last load puts the slowest transition at 1.47 ns and 1.38 ns.
 
 ## Leakage
 

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 import time
 from dataclasses import dataclass
@@ -32,6 +33,10 @@ PRINTED_POINTS = 1000
 RUN_LIMIT_S = 600
 # Fingers of the class that is stepped one by one
 FINGER_COUNT = 4
+# The greatest load puts the slowest output transition within this share of max_transition
+MAX_LOAD_SHARE = 0.02
+HEADER_ATTRIBUTES = ("default_max_transition", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")
 
 # Simulator
 NGSPICE = Ngspice(TRANSIENT_FAILURE_LINE, RUN_LIMIT_S)
@@ -376,7 +381,7 @@ def check_arc(cell, folder, tally):
         tally.record(False, f"{name} delay slope of {top}: MISS, {error}")
 
     # A held-off class is written with a zero slope; simulate it here
-    check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_edge, slopes, i, j, classes)
+    held_checked = check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_edge, slopes, i, j, classes)
 
     # Check the largest slope under the kit profile
     others = [(abs(slope), field(classes[index], "name", "sensitivity.json class"))
@@ -387,6 +392,7 @@ def check_arc(cell, folder, tally):
     note = "" if profile == PROFILE else f", but sigma.json is under profile {profile!r}, not {PROFILE}"
     tally.record(passed, f"{name} delay top device {top}: |slope| {abs(reported_slope) * 1e3:.4f} ps, largest other "
                          f"{runner_up[0] * 1e3:.4f} ps ({runner_up[1]}){note}: {'largest' if passed else 'MISS'}")
+    return held_checked
 
 
 # Whether a held-off slope stays within the limit's share of the stepped slopes' root sum of squares
@@ -402,12 +408,15 @@ def check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_ed
     entries = field(sensitivity_edge, "held_off", "sensitivity.json arc 0 rise")
     if not isinstance(entries, list):
         raise InputError("sensitivity.json: held_off of arc 0 rise is not a list")
+    if not entries:
+        print(f"{name}: no class is held off on this arc, so no held-off class is simulated here")
+        return False
     here = [entry for entry in entries
             if field(entry, "check_slew_index", "held_off") == i and field(entry, "check_load_index", "held_off") == j]
     if not here or not field(here[0], "classes", "held_off"):
-        tally.record(False, f"{name} held-off classes: MISS, sensitivity.json checks none at the middle point, so there "
-                            f"is nothing to simulate on this arc")
-        return
+        tally.record(False, f"{name} held-off classes: MISS, sensitivity.json holds held-off classes but checks none at "
+                            f"the middle point, so there is nothing to simulate on this arc")
+        return True
     for item in field(here[0], "classes", "held_off"):
         held = field(item, "class", "held_off class")
         reported = number(field(item, "delay_slope_ns", "held_off class"), f"held-off delay slope of {held}")
@@ -438,6 +447,7 @@ def check_held_off(cell, folder, tally, name, stimulus, measures, sensitivity_ed
                                  f"{reported * 1e3:.5f} ps, {share}, {rule}: {verdict(passed)}")
         except SimulationError as error:
             tally.record(False, f"{name} held-off {held}: MISS, {error}")
+    return True
 
 
 # Whether the fingers' root sum of squares matches the class slope counted once for every finger
@@ -525,6 +535,78 @@ def check_fingers(cell, folder, tally):
     return True
 
 
+# Read the header attributes of the kit's Liberty that the max-load check needs
+def read_header(kit, corner):
+    corner_table = field(field(kit, "corner", "config/kit.toml"), corner, "config/kit.toml corner")
+    name = field(corner_table, "liberty", f"config/kit.toml corner.{corner}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+    path = Path(root) / field(kit, "pdk", "config/kit.toml") / "libs.ref" / field(kit, "library", "config/kit.toml") / "lib" / \
+        f"{field(kit, 'library', 'config/kit.toml')}__{name}.lib"
+    values = {}
+    try:
+        with path.open() as handle:
+            for line in handle:
+                if line.lstrip().startswith("cell ("):
+                    break
+                words = line.replace(";", " ").replace(":", " ").split()
+                if len(words) == 2 and words[0] in HEADER_ATTRIBUTES:
+                    values[words[0]] = number(float(words[1]), f"{display(path)} {words[0]}")
+    except (OSError, ValueError) as error:
+        raise InputError(f"cannot read the header of {path}: {error}") from None
+    missing = [name for name in HEADER_ATTRIBUTES if name not in values]
+    if missing:
+        raise InputError(f"{path}: the header lacks {', '.join(missing)}")
+    return values
+
+
+# Whether a transition lies within the share of max_transition
+def max_load_passes(transition_ns, max_transition_ns, share=MAX_LOAD_SHARE):
+    return abs(transition_ns - max_transition_ns) <= share * max_transition_ns
+
+
+# Simulate the slowest output transition at the greatest slew and load, where it should reach max_transition
+def check_max_load(cell, folder, tally, header):
+    slew_ns = axis(cell.nldm, "slew_ns", "nldm.json")
+    load_pf = axis(cell.nldm, "load_pf", "nldm.json")
+    i, j = len(slew_ns) - 1, len(load_pf) - 1
+    slowest = None
+    for index, arc_table in enumerate(field(cell.nldm, "arcs", "nldm.json")):
+        for edge, table in mapping(field(arc_table, "edges", "nldm.json"), f"nldm.json arc {index} edges").items():
+            value = table_point(table, "transition_ns", i, j, f"nldm.json arc {index} {edge}")
+            if slowest is None or value > slowest[0]:
+                slowest = (value, index, edge, table)
+    reported, index, edge, table = slowest
+    arc = cell.arcs["arcs"][index]
+    state = int(table_point(table, "state", i, j, f"nldm.json arc {index} {edge}"))
+    holds, sense = side_state(arc, state, f"arcs.json arc {arc['from']} to {arc['to']}")
+    check_holds(cell, arc["from"], holds, f"arcs.json arc {arc['from']} to {arc['to']}")
+    delay_ns = table_point(table, "delay_ns", i, j, f"nldm.json arc {index} {edge}")
+    output_rises = edge == "rise"
+    input_rises = output_rises == (sense > 0)
+    window_ns = RAMP_START_NS + slew_ns[i] / SLEW_SHARE + 2 * (max(delay_ns, 0.0) + reported) + SETTLE_NS
+    stimulus = Stimulus(arc["from"], input_rises, slew_ns[i], holds, arc["to"], load_pf[j], window_ns)
+    lower = header[f"slew_lower_threshold_pct_{edge}"] / 100 * cell.vdd
+    upper = header[f"slew_upper_threshold_pct_{edge}"] / 100 * cell.vdd
+    first, second = (lower, upper) if output_rises else (upper, lower)
+    out = arc["to"].lower()
+    measures = [("transition", f"trig v({out}) val={first:g} {edge}=1 targ v({out}) val={second:g} {edge}=1")]
+    label = f"{cell.label} {arc['from']}->{arc['to']} {edge} transition at {slew_ns[i]:g} ns and {load_pf[j]:g} pF"
+    print(f"{cell.label}: simulating the slowest transition at the greatest slew and load, {arc['from']}->{arc['to']} {edge}")
+    try:
+        deck = deck_text(cell, f"{label}, second simulation", stimulus, measures)
+        second_ns = NGSPICE.simulate(folder, deck, ["transition"])["transition"] * 1e9
+    except SimulationError as error:
+        tally.record(False, f"{label}: MISS, {error}")
+        return
+    limit = header["default_max_transition"]
+    passed = within(second_ns, reported, DELAY_BOUND) and max_load_passes(second_ns, limit)
+    tally.record(passed, f"{label}: second {second_ns * 1e3:.2f} ps, nldm.json {reported * 1e3:.2f} ps, max_transition "
+                         f"{limit * 1e3:.0f} ps within {MAX_LOAD_SHARE * 100:g}%, so {load_pf[j]:g} pF is the "
+                         f"max_capacitance: {verdict(passed)}")
+
+
 # Check every cell of the scope
 def compare(scope_path):
     started = time.monotonic()
@@ -534,7 +616,7 @@ def compare(scope_path):
     print(f"scope {display(scope_path)}: cells {', '.join(cells)}; corners {', '.join(corners)}")
     tally = Tally()
 
-    fingered = 0
+    fingered = held = 0
     with scratch_folder("second_simulation_", spiceinit) as folder:
         for name in cells:
             for corner in corners:
@@ -547,10 +629,15 @@ def compare(scope_path):
                 print(f"{cell.label}: read {display(cell.netlist)} and build/cells/{name}/{corner}")
                 try:
                     check_capacitance(cell, folder, tally)
-                    check_arc(cell, folder, tally)
+                    held += bool(check_arc(cell, folder, tally))
                     fingered += check_fingers(cell, folder, tally)
+                    cell_file = read_toml(REPOSITORY / "config" / "cells" / f"{name}.toml")
+                    if cell_file.get("max_load_corner") == corner:
+                        check_max_load(cell, folder, tally, read_header(kit, corner))
                 except InputError as error:
                     tally.record(False, f"{cell.label}: MISS, garbled input: {error}")
+    if not held:
+        tally.record(False, f"scope {display(scope_path)}: MISS, no cell has a held-off class to simulate")
     if not fingered:
         tally.record(False, f"scope {display(scope_path)}: MISS, no cell has a class of {FINGER_COUNT} fingers to step one by one")
 
@@ -619,6 +706,12 @@ def self_test():
         ("held-off nonzero against zero stepped", 1e-12, [0.0, 0.0], False),
     ]:
         test.check(f"{label} {'passes' if expected else 'fails'}", held_off_passes(slope, stepped) == expected)
+
+    # Max load: 2% of 1.5 ns is 30 ps
+    for label, transition, expected in [("1.529 ns", 1.529, True), ("1.531 ns", 1.531, False), ("1.471 ns", 1.471, True),
+                                        ("1.469 ns", 1.469, False)]:
+        test.check(f"transition {label} against max_transition 1.5 ns {'passes' if expected else 'fails'}",
+                   max_load_passes(transition, 1.5) == expected)
 
     # Fingers: four equal slopes of 2 ps give 4 ps; the bound is 2% of it
     test.check("four fingers of 2 ps match a class slope of 2 ps", fingers_pass([0.002] * 4, 0.002))

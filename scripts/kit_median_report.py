@@ -65,12 +65,12 @@ def row(name, delay, transition):
     return "| " + " | ".join(parts) + " |", unsigned
 
 
-def write_report(csv_paths, run, out):
+def write_report(csv_paths, run, out, subsets=()):
     lines = [
         "# Kit median",
         "",
-        f"Each written cell's own ngspice tables against the kit's, over every entry that signoff's reference check "
-        f"compares (models/reference.CORNER.csv of {run}). The error of an entry is (own - kit) / kit. The reference "
+        f"Made by `python3 scripts/kit_median_report.py`. Each written cell's own ngspice tables against the kit's, over "
+        f"every entry that signoff's reference check compares (models/reference.CORNER.csv of {run}). The error of an entry is (own - kit) / kit. The reference "
         f"check judges the median of its absolute value over the whole library of a corner, at most {LIMIT_PCT:g}%; "
         f"the cells' own medians are given beside it, delays (cell_rise, cell_fall) and transitions apart. The signed "
         f"median shows whether ngspice is slower (positive) or faster than the kit's tables.",
@@ -93,6 +93,15 @@ def write_report(csv_paths, run, out):
         lines.append(text.replace("| library |", "| **library** |"))
         lines += ["", f"The library's median is {library:.2f}%, "
                       f"{'within' if library <= LIMIT_PCT else 'above'} the {LIMIT_PCT:g}% limit."]
+        # Libraries of fewer cells, such as a scope's sample, from the same entries
+        for label, names in subsets:
+            chosen = [error for cell, _, error in entries if cell.replace(LIBRARY_PREFIX, "") in names]
+            missing = [name for name in names if LIBRARY_PREFIX + name not in cells]
+            if missing:
+                raise InputError(f"{label}: {', '.join(missing)} has no entries at {corner}")
+            value = medians(chosen)[0]
+            lines.append(f"The library of {label} ({', '.join(names)}) has a median of {value:.2f}% over {len(chosen)} "
+                         f"entries, {'within' if value <= LIMIT_PCT else 'above'} the limit.")
     lines += [""]
     if over:
         lines.append("Cells whose own median is above the limit (each stays in the library while the library's median "
@@ -156,6 +165,8 @@ def main():
     parser.add_argument("--csv", nargs="*", default=[], metavar="CORNER=PATH", help="models/reference.CORNER.csv of a run")
     parser.add_argument("--run", help="the run that made the tables, e.g. 'signoff run on commit abc1234, full scope'")
     parser.add_argument("--out", type=Path, default=Path("reports/kit-median.md"))
+    parser.add_argument("--subset", nargs="*", default=[], metavar="LABEL=CELL,CELL",
+                        help="a library of fewer cells whose median is given too, e.g. 'the CI scope=lpflow_isobufsrc_1,...'")
     parser.add_argument("--self-test", action="store_true", help="check the reader and the medians, then exit")
     arguments = parser.parse_args()
     if arguments.self_test:
@@ -171,7 +182,13 @@ def main():
             if not corner or not path:
                 raise InputError(f"--csv {item!r} is not CORNER=PATH")
             pairs.append((corner, Path(path)))
-        write_report(pairs, arguments.run, arguments.out)
+        subsets = []
+        for item in arguments.subset:
+            label, _, names = item.partition("=")
+            if not label or not names:
+                raise InputError(f"--subset {item!r} is not LABEL=CELL,CELL")
+            subsets.append((label, names.split(",")))
+        write_report(pairs, arguments.run, arguments.out, subsets)
     except InputError as error:
         print(f"kit median: {error}")
         return 1

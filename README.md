@@ -38,7 +38,7 @@ Every command runs under a small guard process, which shows up in `ps` as a seco
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
 | stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
 
-A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The default scope and the release scope hold the five combinational cells at tt; the CI scope, scopes/ci.toml, holds a fixed sample of three (lpflow_isobufsrc_1, lpflow_inputiso1n_1 and lpflow_clkinvkapwr_4, the last for its keep-alive supply and inverting arc). The benches stage writes the scope's cells to build/signoff/library.toml, which signoff/etch_sigma.toml includes, so signoff judges the cells that the scope characterised. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
 A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written. When a stage fails or is interrupted, they print the summary of what was written up to then, followed by a line that names the stage and the first line of its error (`== stopped in stage netlists: signoff extract failed:`), and exit with the failure's status.
 
@@ -143,4 +143,4 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 | matplotlib (python3-matplotlib, for /usr/bin/python3) | the plots in reports/plots |
 | ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction (Magic also for gate placement) and sign-off, as installed on the machine |
 
-reports/stack.md is the stack report of the full scope. doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.
+reports/stack.md is the stack report of the full scope. reports/kit-median.md gives each cell's own median error against the kit's tables beside the library's (`python3 scripts/kit_median_report.py --csv tt=build/signoff/etch_sigma/models/reference.tt.csv --run TEXT`), and reports/sigma-ratio.md the model's sigma over Monte Carlo for every spec row of the full scope (scripts/sigma_ratio_report.py). doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.

@@ -312,7 +312,7 @@ Most of the leakage flows from VPB into the drains of off pfet_01v8_hvt devices 
 
 `python3 tests/reference/leakage_check.py --scope FILE` simulates the state of greatest leakage of each cell and corner again with a deck of its own. That deck has one source for each rail and a zero-volt ammeter in series with every supply and input port, and it takes the power from the high rail's current less what its ammeters send into the high inputs. It must agree with leakage.json within 2%.
 
-The leakage stage gave the values below (tt, in nW) on the netlists of a CI build, and leakage_check.py agreed with each cell's state of greatest leakage within 0.003%.
+The leakage stage gave the values below (tt, in nW) in `etch-sigma run --scope scopes/full.toml` on commit c46f5d9, and `leakage_check.py --scope scopes/full.toml` on the same build agreed with each cell's state of greatest leakage within 0.003%.
 
 | Cell | State of greatest leakage | State of least leakage | cell_leakage_power |
 |---|---|---|---|

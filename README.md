@@ -143,4 +143,4 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 | matplotlib (python3-matplotlib, for /usr/bin/python3) | the plots in reports/plots |
 | ngspice 45, Magic, Netgen, OpenSTA, Yosys, signoff | simulation, extraction (Magic also for gate placement) and sign-off, as installed on the machine |
 
-reports/stack.md is the stack report of the full scope. reports/kit-median.md gives each cell's own median error against the kit's tables beside the library's (`python3 scripts/kit_median_report.py --csv tt=build/signoff/etch_sigma/models/reference.tt.csv --run TEXT`), and reports/sigma-ratio.md the model's sigma over Monte Carlo for every spec row of the full scope (scripts/sigma_ratio_report.py). doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.
+reports/stack.md is the stack report of the full scope. While a stack stands in signoff/pending as a miss (today the stack of lpflow_isobufsrc_8 at tt, ss and ff), the stack stage, the last of `run`, ends with an error on the default scope after every other stage has written its files. reports/kit-median.md gives each cell's own median error against the kit's tables beside the library's (`python3 scripts/kit_median_report.py --csv tt=build/signoff/etch_sigma/models/reference.tt.csv --run TEXT`), and reports/sigma-ratio.md the model's sigma over Monte Carlo for every spec row of the full scope (scripts/sigma_ratio_report.py). doc/method.md describes the method, and doc/design_review.rst lists the design review's findings with the test or run that covers each.

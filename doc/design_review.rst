@@ -57,8 +57,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR9
      - The kit's own ss and ff tables are about 11% from ngspice at the median on the extracted netlist, above the 10% reference gate, so those corners would fail the reference check whatever the written tables hold.
      - medium
-     - The median is measured per cell at tt. lpflow_inputiso1n_1 (12.1%) is withheld from build/lib/tt and written to build/withheld/tt, and its sigma rows still run. ss and ff are not characterised.
-     - Reference check of ``signoff run``, ``Withheld.PendingRows`` (tests/unit/test_netlist_kit.cpp). ``etch_sigma:liberty:sky130_fd_sc_hd__lpflow_inputiso1n_1/tt/present``, ``etch_sigma:liberty:ss/present``, ``etch_sigma:liberty:ff/present``.
+     - The median is measured for the library and for each cell at tt (reports/kit-median.md). A cell stays in the library while the library's median meets the limit, and a cell whose own median is above 10% is named in the report. The liberty stage writes a cell to build/withheld instead of build/lib while its ``present`` row stands in signoff/pending. ss and ff are not characterised.
+     - Reference check of ``signoff run``, ``Withheld.PendingRows`` (tests/unit/test_netlist_kit.cpp), the self-test of scripts/kit_median_report.py. ``etch_sigma:liberty:ss/present``, ``etch_sigma:liberty:ff/present``.
    * - DR10
      - One deck of 2,000 instances takes about 2 GB, so two such decks at once exceed the memory budget of a worker.
      - medium
@@ -138,7 +138,7 @@ DR6
    The architecture asks for a 1 ps longest step in sensitivity decks. One 81-point table deck run at a fixed 1 ps step took 30 s, and the table settings (gear, reltol 1e-4, longest step a twentieth of the window) agreed with it within 0.2% on every delay and transition of that deck. The sensitivity decks use the tighter settings given in the DR6 row instead of the 1 ps step.
 
 DR9
-   With both cells in the library, the reference check gave a median of 8.2% for lpflow_isobufsrc_1 and 12.1% for lpflow_inputiso1n_1 against the kit's tt tables, 10.24% over all 1,296 entries, above the 10% gate. The rise transitions of lpflow_inputiso1n_1 are 15% to 20% slower than the kit's tables at every load. The liberty stage writes a cell to build/withheld instead of build/lib while its ``present`` row stands in signoff/pending. The median over every ss and ff corner that the kit ships has not been measured, and the reasons on the ``ss`` and ``ff`` rows say so.
+   With the first two cells in the library, the reference check gave a median of 8.2% for lpflow_isobufsrc_1 and 12.1% for lpflow_inputiso1n_1 against the kit's tt tables, 10.24% over all 1,296 entries, above the 10% gate, so lpflow_inputiso1n_1 was withheld. The rise transitions of lpflow_inputiso1n_1 are 15% to 20% slower than the kit's tables at every load. With the five combinational cells the library's median is 9.17% over 2,808 entries (8.04% for the three cells of the CI scope), so lpflow_inputiso1n_1 is written to the library again; lpflow_isobufsrc_8 (15.2%) and lpflow_inputiso1n_1 (12.1%) are the cells above 10% (reports/kit-median.md names its run). The median over every ss and ff corner that the kit ships has not been measured, and the reasons on the ``ss`` and ``ff`` rows say so.
 
 DR10
    One 250-instance deck of nfet_01v8 at W = 0.42 um, run alone with ``ngspice -b``, took about 220 MB and 5 s to 8 s. No test checks the memory of a worker.

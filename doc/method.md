@@ -46,7 +46,7 @@ s_c = (d(+1 sigma) - d(-1 sigma)) / 2
 
 in ns per sigma of |Vth|, and the transition slope is formed the same way. A positive slope means that the arc slows down as the device's |Vth| rises.
 
-A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well (`held_off` in sensitivity.json). A held-off class whose delay or transition slope there exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance, is not left out: a second round of decks steps it at every other point of that arc, edge and side state, sensitivity.json marks it `stepped_everywhere`, and the regression stage keeps its Vth. The stage fails only when such a class was not stepped. In lpflow_isobufsrc_8 the eight output pull-down fingers X0 (gate a_123_297, drain at X) are held off in SLEEP to X fall with A at 1, but their slope is 4.68% of the others' in the transition at the middle point (`etch-sigma run --scope scopes/full.toml` on commit c46f5d9), so they are stepped everywhere there; an off device whose drain is the output moves the transition through its capacitance at X. In lpflow_isobufsrc_1 and lpflow_inputiso1n_1 the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, and every check passes. Leaving out the nominal run and the held-off classes takes the sensitivity runs of the CI scope from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage leaves out the Vth of the same devices at its points, and steps their width and the loads of their nets; in the CI run on commit 85dcc9b, which still stepped them, no such Vth was judged at either point (its change at 2 sigma stayed under 60 floors). tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
+A device that an arc holds off is not stepped at every point. A device is held off when the switching input can reach neither its gate net nor any net that feeds that gate (a net is reached through the gate of a device whose drain or source it is, and through any channel that touches a reached net, whatever that channel's gate), and when the switch-level value of its gate under the side state turns it off (an nfet's gate low, a pfet's gate high). Such a device carries only leakage through the arc, so its Vth moves the delay through its subthreshold current alone. Its slope is written as zero. The rule is checked where it is used: at the middle grid point of each arc, edge and side state (or at the first point of that state when the middle point takes another state) the held-off classes are stepped as well (`held_off` in sensitivity.json). A held-off class whose delay or transition slope there exceeds 1% of the root sum of squares of the stepped classes' slopes, that is 0.01% of the arc's variance, is not left out: a second round of decks steps it at every other point of that arc, edge and side state, sensitivity.json marks it `stepped_everywhere`, and the regression stage keeps its Vth. The stage fails only when such a class was not stepped. In lpflow_isobufsrc_8 the eight output pull-down fingers X0 (gate a_123_297, drain at X) are held off in SLEEP to X fall with A at 1, but their slope is 4.68% of the others' in the transition at the middle point (`etch-sigma run --scope scopes/full.toml` on commit c46f5d9), so they are stepped everywhere there; an off device whose drain is the output moves the transition through its capacitance at X. In lpflow_isobufsrc_1 and lpflow_inputiso1n_1 the rule holds off X3 of lpflow_isobufsrc_1 in its A arcs, X1 and X5 in its SLEEP arcs, X0 and X6 of lpflow_inputiso1n_1 in its A arcs and X7 in its SLEEP_B arcs, and every check passes. Leaving out the nominal run and the held-off classes took the sensitivity runs of the CI scope, when it held lpflow_isobufsrc_1 and lpflow_inputiso1n_1 alone, from 9,720 to 7,152 (counted from the two cells' classes and 81-point grids). The regression stage leaves out the Vth of the same devices at its points, and steps their width and the loads of their nets; in the CI run on commit 85dcc9b, which still stepped them, no such Vth was judged at either point (its change at 2 sigma stayed under 60 floors). tests/reference/second_simulation.py simulates each held-off class of one arc at the middle point with its own deck.
 
 The sensitivity decks integrate more tightly than the table decks, because a slope is a small difference of two delays.
 
@@ -147,7 +147,7 @@ The spatial_study profile (config/variation/spatial_study.toml) adds to each dev
 
 `etch-sigma placement` extracts each cell's layout from the kit's GDS with Magic (tcl/placement.tcl) in a scratch folder, build/placement/CELL, because `extract all` writes the .ext beside the layout. A device record of the .ext gives the gate's lower-left corner, W and L in the file's units (5 nm for sky130A, from the `scale` line and the extract style's lambda). The gate centre is that corner plus L/2 and W/2 along the gate, whose direction comes from the transistor paint that Magic selects at the corner. W and L times the unit must equal the netlist's within 1 nm. Devices are matched to netlist instances by model, W, L, gate net and the source and drain nets, and identical fingers in order of x, then y. The stage writes build/cells/CELL/placement.json in um with the netlist's instance names.
 
-A second reader, tests/reference/gds_gates.py, takes every poly (66/20) and diffusion (65/20) overlap of the same cell in the kit's GDS through KLayout and writes its centre to build/cells/CELL/gds_gates.json. The counts must agree and every Magic device must have a KLayout gate within 10 nm, or the stage fails naming the device. On the two cells of scopes/ci.toml the largest distance is 0 nm, and in one run of the stage on all six cells of the family (a scratch scope with stand-in grid files for the four cells that have none yet) it was under 1e-12 nm. The sigma stage uses the Magic centres. The spatial benches and the second calculation use the KLayout centres, naming each KLayout gate after the Magic device within 10 nm of it, so that the model and its references share no coordinate arithmetic.
+A second reader, tests/reference/gds_gates.py, takes every poly (66/20) and diffusion (65/20) overlap of the same cell in the kit's GDS through KLayout and writes its centre to build/cells/CELL/gds_gates.json. The counts must agree and every Magic device must have a KLayout gate within 10 nm, or the stage fails naming the device. On lpflow_isobufsrc_1 and lpflow_inputiso1n_1 the largest distance is 0 nm, and in one run of the stage on all six cells of the family (a scratch scope with stand-in grid files for the four cells that have none yet) it was under 1e-12 nm. The sigma stage uses the Magic centres. The spatial benches and the second calculation use the KLayout centres, naming each KLayout gate after the Magic device within 10 nm of it, so that the model and its references share no coordinate arithmetic.
 
 ### Model
 

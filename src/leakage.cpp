@@ -182,9 +182,8 @@ LeakageStates read_leakage(const fs::path& path) {
     }
 }
 
-std::string leakage_groups(const json& leakage, double watts_per_unit) {
+std::string leakage_groups(const LeakageStates& states, double watts_per_unit) {
     if (!std::isfinite(watts_per_unit) || watts_per_unit <= 0) throw Error("leakage unit of " + format_g(watts_per_unit) + " W is not positive");
-    LeakageStates states = leakage_from_json(leakage);
     std::ostringstream out;
     out << "        /* cell_leakage_power is the mean over the " << states.states.size()
         << " input states, each taken as equally likely */\n";

@@ -44,7 +44,7 @@ LeakageStates leakage_from_json(const json& leakage);
 LeakageStates read_leakage(const fs::path& path);
 
 // The leakage_power groups, one per state, and the cell_leakage_power line of a Liberty cell group, in the unit given
-std::string leakage_groups(const json& leakage, double watts_per_unit);
+std::string leakage_groups(const LeakageStates& states, double watts_per_unit);
 
 // Indices of the states of greatest and least leakage; a tie keeps the first state
 struct LeakageExtremes {

@@ -159,9 +159,8 @@ void stage_liberty(Context& context) {
                 out << is_isolation_cell(pins, "        ");
 
                 // Leakage of each input state from the leakage stage's DC runs
-                fs::path leakage_file = context.corner_dir(cell, corner_name) / "leakage.json";
-                read_leakage(leakage_file);
-                out << leakage_groups(read_json(leakage_file), leakage_unit_watts(header.attributes.at("leakage_power_unit")));
+                out << leakage_groups(read_leakage(context.corner_dir(cell, corner_name) / "leakage.json"),
+                                      leakage_unit_watts(header.attributes.at("leakage_power_unit")));
                 out << pg_pin_groups(pins, "        ");
 
                 for (const auto& input : arcs.inputs) {

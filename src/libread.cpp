@@ -1,5 +1,6 @@
 // Liberty reader for written libraries
 #include "libread.hpp"
+#include "liberty_tokens.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -15,26 +16,7 @@ namespace {
     throw Error(path + ":" + std::to_string(line) + ": " + message);
 }
 
-// Tokens
-struct Token {
-    enum class Kind { word, quoted, mark, end } kind = Kind::end;
-    std::string value;
-    int line = 0;
-};
-
-bool is_mark(char c) { return std::string_view("{}():;,").find(c) != std::string_view::npos; }
-
-bool is_mark(const Token& token, char c) { return token.kind == Token::Kind::mark && token.value[0] == c; }
-
-bool is_space(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
-
-// Length of a backslash line continuation starting at pos, or 0
-size_t continuation_length(const std::string& text, size_t pos) {
-    if (text[pos] != '\\') return 0;
-    size_t after = pos + 1;
-    while (after < text.size() && (text[after] == ' ' || text[after] == '\t' || text[after] == '\r')) ++after;
-    return after < text.size() && text[after] == '\n' ? after - pos + 1 : 0;
-}
+using namespace liberty_tokens;
 
 std::vector<Token> tokenize(const std::string& text, const std::string& path) {
     std::vector<Token> tokens;

@@ -1,5 +1,6 @@
 // Supply and isolation pins
 #include "pins.hpp"
+#include "liberty_tokens.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -13,16 +14,8 @@ namespace etch {
 
 namespace {
 
-// Liberty tokens of one cell group
-struct Token {
-    enum class Kind { word, quoted, mark, end } kind = Kind::end;
-    std::string value;
-    int line = 0;
-};
+using namespace liberty_tokens;
 
-bool is_mark(char c) { return std::string_view("{}():;,").find(c) != std::string_view::npos; }
-bool is_mark(const Token& token, char c) { return token.kind == Token::Kind::mark && token.value[0] == c; }
-bool is_space(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
 bool is_name(char c) { return std::isalnum(static_cast<unsigned char>(c)) != 0 || c == '_'; }
 
 // Tokens are read one at a time from the cell's start, so the rest of the file is never tokenised
@@ -47,13 +40,7 @@ class Reader {
     }
 
   private:
-    // Length of a backslash line continuation at pos, or 0
-    size_t continuation(size_t pos) const {
-        if (text_[pos] != '\\') return 0;
-        size_t after = pos + 1;
-        while (after < text_.size() && (text_[after] == ' ' || text_[after] == '\t' || text_[after] == '\r')) ++after;
-        return after < text_.size() && text_[after] == '\n' ? after - pos + 1 : 0;
-    }
+    size_t continuation(size_t pos) const { return continuation_length(text_, pos); }
 
     Token scan() {
         while (pos_ < text_.size()) {

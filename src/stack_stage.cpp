@@ -145,7 +145,9 @@ std::string picoseconds(const json& value) {
 std::string per_milliamp(double value) { return format_g(value * 1e-3, 4) + " /mA"; }
 std::string per_femtofarad(double value) { return format_g(value * 1e-15, 4) + " /fF"; }
 
-void write_stack_report(const Context& context) {
+// Writes the report and returns every stack and corner it judged, keyed CELL/STACK/CORNER
+std::map<std::string, StackRecord> write_stack_report(const Context& context) {
+    std::map<std::string, StackRecord> judged;
     std::ostringstream out;
     out << "# Stack model\n\nMade by `etch-sigma stack --scope " << context.scope.file.string() << "` on commit " << source_commit()
         << ". The model is that of the thesis \"Relationship between manufacturing variation and error rate in a time-domain "
@@ -201,6 +203,7 @@ void write_stack_report(const Context& context) {
             json file = read_json(path);
             for (size_t index = 0; index < records.size(); ++index) {
                 const StackRecord& record = records[index];
+                judged[cell + "/" + record.name + "/" + corner] = record;
                 const json& stack = file.at("stacks").at(index);
                 std::string name = record.name;
                 for (const auto& row : record.rows)
@@ -297,6 +300,7 @@ void write_stack_report(const Context& context) {
     out << summary.str() << detail.str();
     write_atomic(context.build / "reports" / "stack.md", out.str());
     std::cerr << "stack: wrote " << (context.build / "reports" / "stack.md").string() << "\n";
+    return judged;
 }
 
 }  // namespace
@@ -557,16 +561,11 @@ void stage_stack(Context& context) {
         auto slash = key.find('/');
         write_json(context.corner_dir(key.substr(0, slash), key.substr(slash + 1)) / "stack.json", out);
     }
-    write_stack_report(context);
+    std::map<std::string, StackRecord> judged = write_stack_report(context);
     context.reports.push_back(context.build / "reports" / "stack.md");
     for (const auto& line : summary) std::cerr << "stack: " << line << "\n";
 
-    // Gate on the held-out widths of every stack and corner of this run
-    std::map<std::string, StackRecord> judged;
-    for (const auto& cell : context.scope.cells)
-        for (const auto& corner : context.scope.device_corners)
-            for (const auto& record : read_stack_records(context.corner_dir(cell, corner) / "stack.json"))
-                judged[cell + "/" + record.name + "/" + corner] = record;
+    // Gate on the held-out widths of every stack and corner of this run, as the report read them back
     auto failures = stack_gate_failures(judged, context.pending);
     if (!failures.empty()) {
         std::string message = "the stack gate fails:";

@@ -10,7 +10,8 @@ from pathlib import Path
 
 from reference_tools import (REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest, SimulationError, Tally,
                              allowed, display, field, number, parse_scope_options, read_json, read_kit_corner,
-                             read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder, verdict, within)
+                             read_scope, read_spiceinit, read_subcircuit, read_supply_roles, read_toml, scratch_folder,
+                             SUPPLY_HIGH, verdict, within)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 
@@ -20,7 +21,6 @@ POWER_BOUND = (0.02, 0.0)
 # The stage's own gmin and tolerances; the default gmin of 1 pS would add 1.8 pA across every reverse-biased junction
 OPTIONS = "gmin=1e-18 abstol=1e-16 reltol=1e-6"
 RUN_LIMIT_S = 300
-HIGH_ROLES = {"power": True, "nwell": True, "ground": False, "pwell": False}
 
 # Simulator
 NGSPICE = Ngspice(TRANSIENT_FAILURE_LINE, RUN_LIMIT_S)
@@ -58,16 +58,6 @@ class Cell:
 # Input readers
 def when_of(levels):
     return "&".join(("" if level else "!") + pin for pin, level in sorted(levels.items()))
-
-
-def read_supplies(kit):
-    supplies = field(kit, "supplies", "config/kit.toml")
-    if not isinstance(supplies, dict) or not supplies:
-        raise InputError("config/kit.toml: [supplies] is empty or not a table")
-    for port, role in supplies.items():
-        if role not in HIGH_ROLES:
-            raise InputError(f"config/kit.toml: supply {port} has role {role!r}, not one of {', '.join(HIGH_ROLES)}")
-    return supplies
 
 
 def read_states(leakage, full_name, corner, where):
@@ -116,7 +106,7 @@ def greatest_state(states):
 # Read one cell at one corner
 def load_cell(name, corner, kit):
     vdd, temp, models = read_kit_corner(kit, corner)
-    supplies = read_supplies(kit)
+    supplies = read_supply_roles(kit)
     netlist = REPOSITORY / "build" / "netlists" / f"{name}.spice"
     ports, _ = read_subcircuit(netlist, LIBRARY_PREFIX + name)
     path = REPOSITORY / "build" / "cells" / name / corner / "leakage.json"
@@ -143,7 +133,7 @@ def deck_text(cell, state):
     ]
 
     # Current through every meter flows from the rail into the cell
-    high = {port: HIGH_ROLES[role] for port, role in cell.supplies.items()}
+    high = {port: SUPPLY_HIGH[role] for port, role in cell.supplies.items()}
     high.update({pin: bool(level) for pin, level in state.levels.items()})
     for port, is_high in high.items():
         node = port.lower()

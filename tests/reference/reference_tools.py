@@ -100,6 +100,23 @@ def read_kit_corner(kit, corner):
     return vdd, temp, models
 
 
+# Supply roles of config/kit.toml, and whether each role sits at VDD
+SUPPLY_HIGH = {"power": True, "nwell": True, "ground": False, "pwell": False}
+
+
+def read_supply_roles(kit):
+    roles = field(kit, "supplies", "config/kit.toml")
+    if not isinstance(roles, dict) or not roles or not all(role in SUPPLY_HIGH for role in roles.values()):
+        raise InputError("config/kit.toml: [supplies] must give each supply power, nwell, ground or pwell")
+    return roles
+
+
+# Each supply port of a cell, high or low
+def supply_levels(kit, ports):
+    roles = read_supply_roles(kit)
+    return {port: SUPPLY_HIGH[roles[port]] for port in ports if port in roles}
+
+
 def read_spiceinit():
     try:
         return SPICEINIT.read_text()

@@ -3,15 +3,16 @@
 
 import argparse
 import math
-import os
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from liberty_reader import float_of, read_library_file
 from reference_tools import (REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest, SimulationError, Tally,
                              allowed, display, field, number, parse_scope_options, read_json, read_kit_corner,
-                             read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder, verdict, within)
+                             read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder, supply_levels, verdict,
+                             within)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 PROFILE = "kit_mismatch"
@@ -157,10 +158,7 @@ def load_cell(name, corner, kit):
     device_models = read_device_models(netlist, devices)
 
     # Drive each supply port from its own source, power and nwell at VDD
-    roles = field(kit, "supplies", "config/kit.toml")
-    if not isinstance(roles, dict) or not all(role in ("power", "nwell", "ground", "pwell") for role in roles.values()):
-        raise InputError("config/kit.toml: [supplies] must give each supply power, nwell, ground or pwell")
-    supplies = {port: roles[port] in ("power", "nwell") for port in ports if port in roles}
+    supplies = supply_levels(kit, ports)
     cell = Cell(name, corner, vdd, temp, models, netlist, ports, supplies, device_models,
                 read_json(cell_dir / "arcs.json"), read_json(corner_dir / "nldm.json"),
                 read_json(corner_dir / "sensitivity.json"), read_json(corner_dir / "sigma.json"))
@@ -535,29 +533,15 @@ def check_fingers(cell, folder, tally):
     return True
 
 
-# Read the header attributes of the kit's Liberty that the max-load check needs
-def read_header(kit, corner):
-    corner_table = field(field(kit, "corner", "config/kit.toml"), corner, "config/kit.toml corner")
-    name = field(corner_table, "liberty", f"config/kit.toml corner.{corner}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
-    path = Path(root) / field(kit, "pdk", "config/kit.toml") / "libs.ref" / field(kit, "library", "config/kit.toml") / "lib" / \
-        f"{field(kit, 'library', 'config/kit.toml')}__{name}.lib"
+# Read the header attributes that the max-load check needs from the cell's written library, which copies the kit's
+def read_header(name, corner):
+    path = REPOSITORY / "build" / "lib" / corner / f"{name}.lib"
+    library = read_library_file(path)
     values = {}
-    try:
-        with path.open() as handle:
-            for line in handle:
-                if line.lstrip().startswith("cell ("):
-                    break
-                words = line.replace(";", " ").replace(":", " ").split()
-                if len(words) == 2 and words[0] in HEADER_ATTRIBUTES:
-                    values[words[0]] = number(float(words[1]), f"{display(path)} {words[0]}")
-    except (OSError, ValueError) as error:
-        raise InputError(f"cannot read the header of {path}: {error}") from None
-    missing = [name for name in HEADER_ATTRIBUTES if name not in values]
-    if missing:
-        raise InputError(f"{path}: the header lacks {', '.join(missing)}")
+    for key in HEADER_ATTRIBUTES:
+        if key not in library.simple:
+            raise InputError(f"{display(path)}: the header lacks {key}")
+        values[key] = float_of(library.simple[key], f"{display(path)} {key}")
     return values
 
 
@@ -633,7 +617,7 @@ def compare(scope_path):
                     fingered += check_fingers(cell, folder, tally)
                     cell_file = read_toml(REPOSITORY / "config" / "cells" / f"{name}.toml")
                     if cell_file.get("max_load_corner") == corner:
-                        check_max_load(cell, folder, tally, read_header(kit, corner))
+                        check_max_load(cell, folder, tally, read_header(name, corner))
                 except InputError as error:
                     tally.record(False, f"{cell.label}: MISS, garbled input: {error}")
     if not held:

@@ -14,7 +14,7 @@ import numpy
 
 from reference_tools import (FAILURE_LINE, REPOSITORY, TRANSIENT_FAILURE_LINE, InputError, Ngspice, SelfTest,
                              SimulationError, Tally, display, field, number, numbers, parse_scope_options, read_json,
-                             read_kit_corner, read_scope, read_spiceinit, read_subcircuit, read_toml, scratch_folder,
+                             read_kit_corner, read_scope, supply_levels, read_spiceinit, read_subcircuit, read_toml, scratch_folder,
                              verdict, within)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
@@ -320,9 +320,6 @@ def read_device_widths(path, devices):
 def load_cell(name, corner, kit):
     cell_dir = REPOSITORY / "build" / "cells" / name
     vdd, temp, models = read_kit_corner(kit, corner)
-    roles = field(kit, "supplies", "config/kit.toml")
-    if not isinstance(roles, dict) or not all(role in ("power", "nwell", "ground", "pwell") for role in roles.values()):
-        raise InputError("config/kit.toml: [supplies] must give each supply power, nwell, ground or pwell")
 
     # Read stack.json against the kit's corner
     path = cell_dir / corner / "stack.json"
@@ -339,7 +336,7 @@ def load_cell(name, corner, kit):
     ports, devices = read_subcircuit(netlist, LIBRARY_PREFIX + name)
     widths = read_device_widths(netlist, devices)
     arcs = read_json(cell_dir / "arcs.json")
-    supplies = {port: roles[port] in ("power", "nwell") for port in ports if port in roles}
+    supplies = supply_levels(kit, ports)
     cell = Cell(name, corner, vdd, temp, supplies, models, netlist, ports, widths, arcs, stack)
     if stack is None:
         return cell

@@ -6,7 +6,43 @@
 
 #include <gtest/gtest.h>
 
+#include <fstream>
+#include <sstream>
+#include <sys/types.h>
+
 namespace etch {
+
+// One process as /proc/PID/stat gives it
+struct Process {
+    pid_t pid = 0;
+    std::string name;
+    char state = '?';
+    pid_t parent = 0;
+    pid_t group = 0;
+};
+
+inline std::vector<Process> processes() {
+    std::vector<Process> found;
+    for (const auto& entry : fs::directory_iterator("/proc")) {
+        std::string number = entry.path().filename().string();
+        if (number.find_first_not_of("0123456789") != std::string::npos) continue;
+        std::ifstream in(entry.path() / "stat");
+        std::string line;
+        // A process that ended since the listing has no stat left to read
+        if (!std::getline(in, line)) continue;
+        size_t open = line.find('('), close = line.rfind(')');
+        if (open == std::string::npos || close == std::string::npos || close + 2 > line.size())
+            throw Error("unparsed /proc stat line: " + line);
+        Process process;
+        process.pid = std::stoi(number);
+        process.name = line.substr(open + 1, close - open - 1);
+        std::istringstream rest(line.substr(close + 2));
+        rest >> process.state >> process.parent >> process.group;
+        if (!rest) throw Error("unparsed /proc stat line: " + line);
+        found.push_back(process);
+    }
+    return found;
+}
 
 inline fs::path case_path(const std::string& name) { return fs::path(ETCH_SOURCE_DIR) / "tests/cases" / name; }
 

@@ -19,38 +19,24 @@
 namespace etch {
 namespace {
 
-struct Found {
-    pid_t pid = 0;
-    std::string name;
-};
-
 // Live processes whose working folder lies in folder; every job of a pool works in its run folder
-std::vector<Found> working_in(const fs::path& folder) {
-    std::vector<Found> found;
+std::vector<Process> working_in(const fs::path& folder) {
+    std::vector<Process> found;
     std::error_code missing;
     std::string root = fs::canonical(folder, missing).string();
     if (missing) return found;
-    for (const auto& entry : fs::directory_iterator("/proc")) {
-        std::string number = entry.path().filename().string();
-        if (number.find_first_not_of("0123456789") != std::string::npos) continue;
-        std::ifstream in(entry.path() / "stat");
-        std::string line;
-        // A process that ended since the listing has no stat left to read
-        if (!std::getline(in, line)) continue;
-        size_t open = line.find('('), close = line.rfind(')');
-        if (open == std::string::npos || close == std::string::npos || close + 2 >= line.size())
-            throw Error("unparsed /proc stat line: " + line);
-        if (line[close + 2] == 'Z') continue;
+    for (const auto& process : processes()) {
+        if (process.state == 'Z') continue;
         std::error_code gone;
-        std::string cwd = fs::read_symlink(entry.path() / "cwd", gone).string();
+        std::string cwd = fs::read_symlink(fs::path("/proc") / std::to_string(process.pid) / "cwd", gone).string();
         if (gone || (cwd != root && !starts_with(cwd, root + "/"))) continue;
-        found.push_back({pid_t(std::stoi(number)), line.substr(open + 1, close - open - 1)});
+        found.push_back(process);
     }
     return found;
 }
 
-size_t named(const std::vector<Found>& found, const std::string& name) {
-    return size_t(std::count_if(found.begin(), found.end(), [&name](const Found& process) { return process.name == name; }));
+size_t named(const std::vector<Process>& found, const std::string& name) {
+    return size_t(std::count_if(found.begin(), found.end(), [&name](const Process& process) { return process.name == name; }));
 }
 
 void pause_polls(int count = 1) {
@@ -182,8 +168,8 @@ class EndsTest : public ::testing::Test {
     }
 
     // Processes still working in the folder after 40 polls of 50 ms (2 s)
-    std::vector<Found> left_after_polls(const fs::path& where) {
-        std::vector<Found> left;
+    std::vector<Process> left_after_polls(const fs::path& where) {
+        std::vector<Process> left;
         for (int poll = 0; poll < 40; ++poll) {
             reap_adopted();
             left = working_in(where);

@@ -26,7 +26,7 @@ TEST(LeakageUnit, UnknownUnitsRefused) {
 
 // Liberty groups of a small case in nW
 TEST(LeakageGroups, ValuesWhenAndMean) {
-    std::string text = leakage_groups(case_leakage(), 1e-9);
+    std::string text = leakage_groups(leakage_from_json(case_leakage()), 1e-9);
     EXPECT_TRUE(mentions(text, "        cell_leakage_power : 3;\n")) << text;
     EXPECT_TRUE(mentions(text, "mean over the 4 input states, each taken as equally likely")) << text;
     EXPECT_TRUE(mentions(text, "        leakage_power () {\n            value : 1;\n            when : \"!A&!SLEEP\";\n        }\n")) << text;
@@ -35,35 +35,35 @@ TEST(LeakageGroups, ValuesWhenAndMean) {
     EXPECT_TRUE(mentions(text, "            value : 3;\n            when : \"A&SLEEP\";\n")) << text;
 
     // The same case in pW
-    EXPECT_TRUE(mentions(leakage_groups(case_leakage(), 1e-12), "cell_leakage_power : 3000;"));
-    EXPECT_THROW(leakage_groups(case_leakage(), 0), Error);
+    EXPECT_TRUE(mentions(leakage_groups(leakage_from_json(case_leakage()), 1e-12), "cell_leakage_power : 3000;"));
+    EXPECT_THROW(leakage_groups(leakage_from_json(case_leakage()), 0), Error);
 }
 
 TEST(LeakageGroups, InconsistentFilesRefused) {
     json leakage = case_leakage();
     leakage["cell_leakage_power_w"] = 3.1e-9;
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "not the mean"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "not the mean"));
 
     leakage = case_leakage();
     leakage["states"].erase(3);
     leakage["cell_leakage_power_w"] = 3e-9;
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "not every input vector once"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "not every input vector once"));
 
     leakage = case_leakage();
     leakage["states"][3]["levels"]["A"] = 0;
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "state 3 repeats"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "state 3 repeats"));
 
     leakage = case_leakage();
     leakage["states"][1]["levels"]["SLEEP"] = 2;
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "level of SLEEP is not 0 or 1"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "level of SLEEP is not 0 or 1"));
 
     leakage = case_leakage();
     leakage["states"][2]["power_w"] = "2e-9";
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "state 2 power_w"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "state 2 power_w"));
 
     leakage = case_leakage();
     leakage["states"][0].erase("when");
-    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage, 1e-9); }), "garbled"));
+    EXPECT_TRUE(mentions(failure([&] { leakage_groups(leakage_from_json(leakage), 1e-9); }), "garbled"));
 }
 
 // Reader on files

@@ -289,7 +289,7 @@ The mean tables are measured as follows.
 - Every side state that sensitises an arc is simulated. At each grid point the table takes the slowest state and that state's transition, because `signoff` judges a delay against the slowest state that its `when` allows.
 - Pin capacitance is the charge drawn from the input source over the run at the middle grid point, divided by VDD. Each arc, side state and output edge that starts at a pin gives a value for its rising or its falling input, and the greatest value of each direction is written. The pin's `capacitance` is the mean of the two.
 - The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads). The last load is written as the output's max_capacitance.
-- For the cells whose file sets `max_load_corner` (lpflow_inputiso0p_1, lpflow_isobufsrc_8 and lpflow_clkinvkapwr_4, at tt), the last load is the one at which the project's own runs put the output transition at the library's max_transition (1.5 ns at tt). The tables stage takes the slowest transition over every arc, output edge and side state at the greatest slew and the last load, and fails unless it lies within 2% of max_transition. It prints the load that would put it there, linear between the last two loads, which is how the last loads were chosen. The other loads of these cells keep the shape of the 1x cells' axis, scaled to the last load. lpflow_isobufsrc_1 and lpflow_inputiso1n_1 keep their earlier axes, whose last load puts the slowest transition at 1.47 ns and 1.38 ns.
+- For the cells whose file sets `max_load_corner` (every cell but lpflow_inputiso1n_1, at tt), the last load is the one at which the project's own runs put the output transition at the library's max_transition (1.5 ns at tt). The tables stage takes the slowest transition over every arc, output edge and side state at the greatest slew and the last load, and fails unless it lies within 2% of max_transition. It prints the load that would put it there, linear between the last two loads, which is how the last loads were chosen. The other loads of these cells keep the shape of the 1x cells' axis, scaled to the last load. lpflow_isobufsrc_1 keeps its earlier axis, whose last load puts the slowest transition at 1.472 ns, within the 2%. lpflow_inputiso1n_1 keeps its earlier axis too, whose last load puts it at 1.381 ns, so its max_capacitance is below where the plan puts it and `plan:grid:lpflow_inputiso1n_1` stands in signoff/pending.
 
 ## Leakage
 

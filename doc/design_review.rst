@@ -28,7 +28,7 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
      - special_nfet_01v8 carries its mismatch in vth0, voff and toxe of its own model card, so its delvto never varies. A sigma(Vth) taken from the delvto spread would be zero and would drop the latch's devices from its sigma.
      - high
      - sigma(Vth) is the spread of each instance's constant-current Vth (Id = 100 nA W/L at \|VDS\| = VDD) over 2,000 instances in 8 decks of 250 with seeds 1 to 8 (src/devices.cpp). A zero spread is an error (``spread``).
-     - ``Spread.SampleSigma`` (tests/unit/test_netlist_kit.cpp). special_nfet_01v8: ``plan:cells:lpflow_inputisolatch_1``.
+     - ``Spread.SampleSigma`` (tests/unit/test_netlist_kit.cpp), the devices step of ``.ci/run`` on the latch's sizes
    * - DR4
      - The faults planted in the spatial model (R replaced by its inverse, the distance unit off by 1000, one slope's sign flipped) would move one arc's sigma by 1% to 10%, which a Monte Carlo row with a 20% bound cannot see.
      - high
@@ -87,8 +87,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - DR15
      - special_nfet_01v8 varies vth0, voff and toxe per instance. A delvto step equal to its constant-current Vth spread (32.8 mV, mostly voff) moves Idsat by 4.40% where the kit's own draw moves it by 3.15%, so the latch's sigma would come out about 9% high on SLEEP_B to Q rise, inside the Monte Carlo bound, and its devices would rank too high.
      - high
-     - Not built yet. The reason on the latch's pending row states the rule.
-     - ``plan:cells:lpflow_inputisolatch_1``
+     - Each random variable that the kit draws for a model is stepped alone by its own sigma and is its own entry of s: delvto for nfet_01v8 and pfet_01v8_hvt, and vth0, voff and toxe of special_nfet_01v8, read from the model card that the corner includes (``card_draws``, ``listed_card_draws`` in src/mismatch.cpp) and applied with ``altermod`` on each instance's own model copy. The devices stage accepts a device class only when the steps' root sum of squares reproduces sigma(Vth) and sigma(Idsat) of the 2,000-instance run within 5%, and fails naming the model otherwise (``check_variables``).
+     - ``Variables.*`` and ``Card*.*`` (tests/unit/test_mismatch.cpp), the devices step of ``.ci/run`` on the latch's sizes, the latch's sigma rows in ``signoff run``
    * - SR1
      - Nothing read the sigma tables back from the written Liberty files, so a writer that exchanged rise and fall sigma, the slew and load axes, or the units would still pass.
      - high
@@ -127,7 +127,7 @@ DR1
    ``PoolTest.WidthBelowTheBinFailsUncached`` runs a deck whose second point steps an nfet_01v8 from 0.42 um to 0.40 um with ``alterparam`` and ``reset``, below the model's smallest bin at L = 0.15 um. The same deck at 0.42 um passes and is cached. The stepped deck must fail on an error line, its kept log must hold "could not find a valid modelname", and it must add no cache entry. The test needs PDK_ROOT, which the set-up script requires. The regression stage reads each device's bins from the model cards. ngspice 45 binds a size within 1 nm of either end of a card to that card and, where two cards hold it, to the one defined last, so pfet_01v8_hvt at 1 um sits at the top of its bin and is stepped downward only, while nfet_01v8 and pfet_01v8_hvt at 0.42 um are stepped upward only.
 
 DR3
-   special_nfet_01v8 occurs in no cell of the current scope, whose two cells use nfet_01v8 and pfet_01v8_hvt only, so its sigma(Vth) has not been measured yet. It will be measured with the latch.
+   The devices stage measures special_nfet_01v8 (W = 0.36 um) like every other device: at tt its constant-current sigma(Vth) is 32.77 mV and its sigma(Idsat) 3.15% over 2,000 instances. Since DR15 it is stepped through its own card parameters, not as a delvto step.
 
 DR5
    The budgets that ``.ci/run`` prints are those for 2 cores: 6 minutes for installs and build, 1 for unit tests, 4 for sigma(Vth), 7.5 for characterisation, 4 for the liberty, logic, arcs and reference checks, 12 for spec rows, 4 for faults and 4 for the own checks, 42.5 in all (characterisation and faults were 15 and 6 until DR11 and DR12). The step times are printed for the machine that runs CI, and an overrun does not fail the run. Because every sigma row of a cell reads one bench, ``signoff`` simulates each sample once for all of them.
@@ -156,7 +156,7 @@ DR14
    The fix was run on the CI scope (``etch-sigma run --scope scopes/ci.toml``); reports/contributions.md names the commit of the run that made it. The Idsat steps are still simulated, because the slope gate judges their linearity, but they take no ratio. A device held off by an arc has a zero share and is listed as held off in the ratio columns. Shares between grid points are not stored; ``explain`` interpolates each device's variance and normalises the sum.
 
 DR15
-   The reason on ``plan:cells:lpflow_inputisolatch_1`` holds the rule. Each random variable that the kit draws for a model must be stepped alone by its own sigma as its own entry of s (delvto alone for nfet_01v8 and pfet_01v8_hvt), and a device class must be accepted only when its steps reproduce both sigma(Vth) and sigma(Idsat) of the 2,000-instance run within 5%, the devices stage failing otherwise and naming the model.
+   At tt the three card steps of special_nfet_01v8 (W = 0.36 um) reproduce 0.987 of sigma(Vth) and 0.995 of sigma(Idsat), and every delvto class of the latch lies within 0.1% of both (doc/method.md, Random variables of each model, names the run). On the latch, stepping the card parameters instead of one delvto step changed the delay sigma at the middle point by 2.2% on SLEEP_B to Q rise (15.98 ps with the delvto step, 15.63 ps with the card steps) and by less than 0.5% on the other arcs, much less than the 9% that the review estimated. With the card steps, the latch's 16 sigma rows gave model over Monte Carlo sigma from 0.90 to 1.004.
 
 SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.

@@ -11,13 +11,21 @@ namespace etch {
 std::string SideState::label() const {
     std::string out;
     for (const auto& [pin, level] : levels) out += (out.empty() ? "" : ",") + pin + "=" + std::to_string(level);
+    for (const auto& [pin, level] : stored) out += (out.empty() ? "" : ",") + pin + "=" + std::to_string(level) + " stored";
     return out.empty() ? "none" : out;
 }
 
 std::string SideState::when() const {
     std::string out;
     for (const auto& [pin, level] : levels) out += (out.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+    for (const auto& [pin, level] : stored) out += (out.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
     return out;
+}
+
+bool state_serves(const Arc& arc, size_t state, bool output_rise) {
+    if (arc.timing_type == "combinational") return true;
+    bool rises = arc.state_senses.at(state) > 0 ? output_rise : !output_rise;
+    return rises == (arc.timing_type == "rising_edge");
 }
 
 void classify_ports(const Netlist& netlist, const Kit& kit, std::vector<std::string>& inputs,
@@ -146,15 +154,95 @@ CellArcs arcs_from_truth(const std::string& cell, const std::vector<std::string>
     return result;
 }
 
+CellArcs latch_arcs(const std::string& cell, const std::vector<std::string>& inputs, const std::string& output,
+                    const LatchConfig& latch, const std::array<int, 2>& transparent, const std::array<std::array<int, 2>, 2>& held,
+                    const std::array<std::map<std::string, int>, 2>& storage) {
+    for (const auto& pin : {latch.data, latch.enable})
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end()) throw Error(cell + ": the latch's pin " + pin + " is no input of the netlist");
+    if (inputs.size() != 2) throw Error(cell + ": a latch with inputs other than data and enable is not handled");
+    int opaque = 1 - latch.transparent;
+
+    // Check that the output follows data while transparent and holds either level while closed
+    for (int d : {0, 1}) {
+        if (transparent[d] < 0)
+            throw Error(cell + ": " + output + " settles between the rails with " + latch.enable + "=" + std::to_string(latch.transparent) +
+                        " and " + latch.data + "=" + std::to_string(d));
+        for (int stored : {0, 1})
+            if (held[d][stored] != stored)
+                throw Error(cell + ": with " + latch.enable + "=" + std::to_string(opaque) + " and " + latch.data + "=" + std::to_string(d) + ", " +
+                            output + " does not hold a stored " + std::to_string(stored) + " (it settles at " +
+                            (held[d][stored] < 0 ? std::string("neither rail") : std::to_string(held[d][stored])) + ")");
+    }
+    if (transparent[0] == transparent[1]) throw Error(cell + ": " + output + " does not follow " + latch.data + " while transparent");
+    bool inverting = transparent[1] == 0;
+    for (int stored : {0, 1})
+        if (storage[stored].empty()) throw Error(cell + ": no net holds a stored " + std::to_string(stored));
+
+    CellArcs result;
+    result.cell = cell;
+    result.inputs = inputs;
+    result.outputs = {output};
+    LatchGroup group;
+    group.enable = (latch.transparent ? "" : "!") + latch.enable;
+    group.data_in = (inverting ? "!" : "") + latch.data;
+    group.pin_enable = latch.enable;
+    group.pin_data = latch.data;
+    group.output = output;
+    group.transparent = latch.transparent;
+    group.storage = storage;
+    result.latch = group;
+    result.function[output] = group.variable;
+
+    // Data to output while transparent
+    Arc data;
+    data.from = latch.data;
+    data.to = output;
+    data.sense = inverting ? "negative_unate" : "positive_unate";
+    SideState open;
+    open.levels[latch.enable] = latch.transparent;
+    data.states.push_back(open);
+    data.state_senses.push_back(inverting ? -1 : 1);
+    result.arcs.push_back(data);
+
+    // Enable to output on the opening edge, with the other level stored
+    Arc enable;
+    enable.from = latch.enable;
+    enable.to = output;
+    enable.sense = "non_unate";
+    enable.timing_type = latch.transparent ? "rising_edge" : "falling_edge";
+    for (int d : {0, 1}) {
+        SideState state;
+        state.levels[latch.data] = d;
+        int after = transparent[d];
+        state.stored[output] = 1 - after;
+        state.nodesets = storage[1 - after];
+        enable.states.push_back(state);
+        // The opening edge moves the output up when it rises to 1, so the sense follows the edge
+        int up = after == 1 ? 1 : -1;
+        enable.state_senses.push_back(latch.transparent ? up : -up);
+    }
+    result.arcs.push_back(enable);
+    return result;
+}
+
 json arcs_to_json(const CellArcs& arcs) {
     json out = {{"cell", arcs.cell}, {"inputs", arcs.inputs}, {"outputs", arcs.outputs}, {"function", arcs.function}};
     out["arcs"] = json::array();
     for (const auto& arc : arcs.arcs) {
         json states = json::array();
-        for (size_t k = 0; k < arc.states.size(); ++k)
-            states.push_back({{"levels", arc.states[k].levels}, {"sense", arc.state_senses[k]}});
-        out["arcs"].push_back({{"from", arc.from}, {"to", arc.to}, {"sense", arc.sense}, {"side_states", states}});
+        for (size_t k = 0; k < arc.states.size(); ++k) {
+            json state = {{"levels", arc.states[k].levels}, {"sense", arc.state_senses[k]}};
+            if (!arc.states[k].stored.empty()) state["stored"] = arc.states[k].stored;
+            if (!arc.states[k].nodesets.empty()) state["nodesets"] = arc.states[k].nodesets;
+            states.push_back(state);
+        }
+        out["arcs"].push_back({{"from", arc.from}, {"to", arc.to}, {"sense", arc.sense}, {"timing_type", arc.timing_type}, {"side_states", states}});
     }
+    if (arcs.latch)
+        out["latch"] = {{"enable", arcs.latch->enable}, {"data_in", arcs.latch->data_in}, {"variable", arcs.latch->variable},
+                        {"inverse", arcs.latch->inverse}, {"pin_enable", arcs.latch->pin_enable}, {"pin_data", arcs.latch->pin_data},
+                        {"output", arcs.latch->output}, {"transparent", arcs.latch->transparent},
+                        {"storage", {arcs.latch->storage[0], arcs.latch->storage[1]}}};
     return out;
 }
 
@@ -170,13 +258,32 @@ CellArcs arcs_from_json(const json& value) {
             arc.from = item.at("from").get<std::string>();
             arc.to = item.at("to").get<std::string>();
             arc.sense = item.at("sense").get<std::string>();
+            arc.timing_type = item.value("timing_type", std::string("combinational"));
+            if (arc.timing_type != "combinational" && arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge")
+                throw Error("arcs file: timing_type " + arc.timing_type + " of " + arc.from + " to " + arc.to + " is not handled");
             for (const auto& state : item.at("side_states")) {
                 SideState side;
                 side.levels = state.at("levels").get<std::map<std::string, int>>();
+                if (state.contains("stored")) side.stored = state.at("stored").get<std::map<std::string, int>>();
+                if (state.contains("nodesets")) side.nodesets = state.at("nodesets").get<std::map<std::string, int>>();
                 arc.states.push_back(side);
                 arc.state_senses.push_back(state.at("sense").get<int>());
             }
             arcs.arcs.push_back(arc);
+        }
+        if (value.contains("latch")) {
+            const json& item = value.at("latch");
+            LatchGroup group;
+            group.enable = item.at("enable").get<std::string>();
+            group.data_in = item.at("data_in").get<std::string>();
+            group.variable = item.at("variable").get<std::string>();
+            group.inverse = item.at("inverse").get<std::string>();
+            group.pin_enable = item.at("pin_enable").get<std::string>();
+            group.pin_data = item.at("pin_data").get<std::string>();
+            group.output = item.at("output").get<std::string>();
+            group.transparent = item.at("transparent").get<int>();
+            for (int level : {0, 1}) group.storage[level] = item.at("storage").at(level).get<std::map<std::string, int>>();
+            arcs.latch = group;
         }
     } catch (const json::exception& failure) {
         throw Error(std::string("arcs file is garbled: ") + failure.what());
@@ -227,12 +334,126 @@ std::map<std::string, std::string> deck_values(const Context& context, const std
             {"ports", ports}};
 }
 
+std::string nodeset_line(const SideState& state, const Netlist& netlist, double vdd) {
+    if (state.nodesets.empty()) return "";
+    std::string out = ".nodeset";
+    for (const auto& [net, level] : state.nodesets) {
+        bool port = std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
+        out += " v(" + (port ? lower(net) : "xdut." + lower(net)) + ")=" + format_g(level ? vdd : 0.0);
+    }
+    return out + "\n";
+}
+
+namespace {
+
+// Nets of a cell that no source drives: outputs and internal nets
+std::vector<std::string> free_nets(const Netlist& netlist, const Kit& kit, const std::vector<std::string>& inputs) {
+    std::set<std::string> nets;
+    for (const auto& device : netlist.devices)
+        for (const auto& net : {device.drain, device.gate, device.source}) nets.insert(net);
+    std::vector<std::string> out;
+    for (const auto& net : nets)
+        if (!kit.supplies.count(net) && std::find(inputs.begin(), inputs.end(), net) == inputs.end()) out.push_back(net);
+    return out;
+}
+
+std::string net_vector(const Netlist& netlist, const std::string& net) {
+    bool port = std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
+    return "v(" + (port ? lower(net) : "xdut." + lower(net)) + ")";
+}
+
+// Levels of a latch: first with the enable transparent, then closed with each level stored through nodesets of the
+// nets that the transparent runs leave at a rail
+CellArcs characterise_latch(Context& context, const std::string& cell, const LatchConfig& latch) {
+    const std::string corner = context.scope.corners.front();
+    Netlist netlist = context.netlist(cell);
+    std::vector<std::string> inputs, outputs;
+    classify_ports(netlist, context.kit, inputs, outputs);
+    if (outputs.size() != 1 || outputs.front() != latch.output)
+        throw Error(cell + ": config/cells/" + cell + ".toml names output " + latch.output + ", but the netlist's outputs are " + listing(outputs));
+    double vdd = context.kit.corner(corner).vdd;
+    auto nets = free_nets(netlist, context.kit, inputs);
+    Pool pool(context.pool);
+
+    auto sources = [&](int enable, int data) {
+        return "v_" + lower(latch.enable) + " " + lower(latch.enable) + " 0 " + format_g(enable ? vdd : 0.0) + "\n" + "v_" +
+               lower(latch.data) + " " + lower(latch.data) + " 0 " + format_g(data ? vdd : 0.0) + "\n";
+    };
+    auto job_for = [&](const std::string& name, const std::string& lines, bool every_net) {
+        auto values = deck_values(context, cell, corner, false);
+        Job job;
+        values["sources"] = trim(lines);
+        std::string points = "destroy all\nop\n";
+        for (size_t k = 0; k < nets.size(); ++k) {
+            if (!every_net && nets[k] != latch.output) continue;
+            points += "let net" + std::to_string(k) + " = " + net_vector(netlist, nets[k]) + "\nprint net" + std::to_string(k) + "\n";
+            job.measures.push_back("net" + std::to_string(k));
+        }
+        values["points"] = trim(points);
+        job.name = cell + " " + name;
+        job.deck = fill_template(read_text("decks/truth_table.sp"), values);
+        return job;
+    };
+    auto output_index = size_t(std::find(nets.begin(), nets.end(), latch.output) - nets.begin());
+
+    // Transparent: the output follows data, and each net at a rail is noted
+    std::vector<Job> open_jobs;
+    for (int d : {0, 1})
+        open_jobs.push_back(job_for("truth table, " + latch.enable + "=" + std::to_string(latch.transparent) + " " + latch.data + "=" + std::to_string(d),
+                                    sources(latch.transparent, d), true));
+    auto open = pool.run(open_jobs, "arcs");
+    // The nets that hold the state are those at opposite rails in the two transparent runs; the others follow the
+    // enable, and a hint there from the transparent level would pull the closed solution away from the stored one
+    std::array<int, 2> transparent{};
+    std::array<std::map<std::string, int>, 2> storage;
+    for (int d : {0, 1}) transparent[d] = logic_level(open[d].values.at("net" + std::to_string(output_index)), vdd);
+    if (transparent[0] >= 0 && transparent[1] >= 0 && transparent[0] != transparent[1])
+        for (size_t k = 0; k < nets.size(); ++k) {
+            int low = logic_level(open[0].values.at("net" + std::to_string(k)), vdd);
+            int high = logic_level(open[1].values.at("net" + std::to_string(k)), vdd);
+            if (low < 0 || high < 0 || low == high) continue;
+            storage[transparent[0]][nets[k]] = low;
+            storage[transparent[1]][nets[k]] = high;
+        }
+
+    // Closed, with each level stored
+    std::vector<Job> held_jobs;
+    SideState hint[2];
+    for (int stored : {0, 1}) {
+        hint[stored].nodesets = storage[stored];
+        for (int d : {0, 1})
+            held_jobs.push_back(job_for("truth table, " + latch.enable + "=" + std::to_string(1 - latch.transparent) + " " + latch.data + "=" +
+                                            std::to_string(d) + " " + latch.output + "=" + std::to_string(stored) + " stored",
+                                        sources(1 - latch.transparent, d) + nodeset_line(hint[stored], netlist, vdd), false));
+    }
+    auto held_results = pool.run(held_jobs, "arcs");
+    std::array<std::array<int, 2>, 2> held{};
+    for (int stored : {0, 1})
+        for (int d : {0, 1})
+            held[d][stored] = logic_level(held_results[size_t(stored * 2 + d)].values.at("net" + std::to_string(output_index)), vdd);
+    return latch_arcs(netlist.cell, inputs, latch.output, latch, transparent, held, storage);
+}
+
+}  // namespace
+
 void stage_arcs(Context& context) {
     Pool pool(context.pool);
     std::vector<Job> jobs;
     std::vector<std::pair<std::string, std::string>> keys;  // cell, corner
     const std::string tt = context.scope.corners.front();
+    std::vector<std::string> combinational;
     for (const auto& cell : context.scope.cells) {
+        const auto& config = context.cells.at(cell);
+        if (!config.latch) {
+            combinational.push_back(cell);
+            continue;
+        }
+        CellArcs arcs = characterise_latch(context, cell, *config.latch);
+        write_json(context.cell_dir(cell) / "arcs.json", arcs_to_json(arcs));
+        std::cerr << "arcs: " << cell << ": latch, " << arcs.latch->output << " = " << arcs.latch->variable << " with enable "
+                  << arcs.latch->enable << " and data_in " << arcs.latch->data_in << ", " << arcs.arcs.size() << " arcs\n";
+    }
+    for (const auto& cell : combinational) {
         Netlist netlist = context.netlist(cell);
         std::vector<std::string> inputs, outputs;
         classify_ports(netlist, context.kit, inputs, outputs);
@@ -260,8 +481,8 @@ void stage_arcs(Context& context) {
     }
     auto results = pool.run(jobs, "arcs");
 
-    for (size_t c = 0; c < context.scope.cells.size(); ++c) {
-        const std::string& cell = context.scope.cells[c];
+    for (size_t c = 0; c < combinational.size(); ++c) {
+        const std::string& cell = combinational[c];
         Netlist netlist = context.netlist(cell);
         std::vector<std::string> inputs, outputs;
         classify_ports(netlist, context.kit, inputs, outputs);

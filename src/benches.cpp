@@ -2,6 +2,7 @@
 #include "benches.hpp"
 
 #include "arcs.hpp"
+#include "constraints.hpp"
 #include "liberty.hpp"
 #include "libread.hpp"
 #include "tables.hpp"
@@ -65,7 +66,10 @@ void stage_benches(Context& context) {
                 bool high = role->second == "power" || role->second == "nwell";
                 deck += "v_" + lower(port) + " " + lower(port) + " 0 " + (high ? "{vdd}" : "0") + "\n";
             }
-            for (const auto& input : arcs.inputs) deck += "v_" + lower(input) + " " + lower(input) + " 0 pulse(0 0 0 1p 1p 1 2)\n";
+            // A latch's enable is a piecewise-linear source, because a stored state is set up by its own edges
+            for (const auto& input : arcs.inputs)
+                deck += "v_" + lower(input) + " " + lower(input) + " 0 " +
+                        (arcs.latch && input == arcs.latch->pin_enable ? "pwl(0 0 1 0)" : "pulse(0 0 0 1p 1p 1 2)") + "\n";
             deck += "xdut" + ports + " " + netlist.cell + "\n";
             for (const auto& output : arcs.outputs) deck += "c_" + lower(output) + " " + lower(output) + " 0 1f\n";
             // The sensitivity decks' integration settings, so that model and bench see the same numerics
@@ -102,11 +106,35 @@ void stage_benches(Context& context) {
 
                             deck += "* " + arc->from + " to " + output + " " + edge + " at " + point.label + ", state " + arc->states[state].label() + "\n";
                             deck += "destroy all\n";
-                            for (const auto& [side, level] : arc->states[state].levels)
-                                deck += "alter @v_" + lower(side) + "[pulse] = [ " + format_g(level ? vdd : 0.0) + " " +
-                                        format_g(level ? vdd : 0.0) + " 0 1p 1p 1 2 ]\n";
-                            deck += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
-                                    " 20p " + format_g(ramp) + " " + format_g(ramp) + " 1 2 ]\n";
+                            const SideState& side_state = arc->states[state];
+                            if (side_state.stored.empty()) {
+                                for (const auto& [side, level] : side_state.levels) {
+                                    std::string volts = format_g(level ? vdd : 0.0);
+                                    if (arcs.latch && side == arcs.latch->pin_enable)
+                                        deck += "alter @v_" + lower(side) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]\n";
+                                    else
+                                        deck += "alter @v_" + lower(side) + "[pulse] = [ " + volts + " " + volts + " 0 1p 1p 1 2 ]\n";
+                                }
+                                deck += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
+                                        " 20p " + format_g(ramp) + " " + format_g(ramp) + " 1 2 ]\n";
+                            } else {
+                                // Store the other level first: open with data at it, close, move data to the side state's
+                                // level, then open again with the arc's ramp, so each sample stores through its own mismatch
+                                if (!arcs.latch || arc->from != arcs.latch->pin_enable || side_state.levels.size() != 1 ||
+                                    !side_state.levels.count(arcs.latch->pin_data))
+                                    throw Error(cell + ": a stored state on " + arc->from + " to " + output + " needs the latch's enable and data alone");
+                                int data_level = side_state.levels.at(arcs.latch->pin_data);
+                                int open_level = arcs.latch->transparent;
+                                double t_close = 20e-12, t_data = t_close + ramp + 200e-12, t_open = t_data + ramp + 200e-12;
+                                auto level_v = [&](int level) { return format_g(level ? vdd : 0.0); };
+                                std::string data = lower(arcs.latch->pin_data);
+                                deck += "alter @v_" + data + "[pulse] = [ " + level_v(1 - data_level) + " " + level_v(data_level) + " " +
+                                        format_g(t_data) + " " + format_g(ramp) + " " + format_g(ramp) + " 1 2 ]\n";
+                                deck += "alter @v_" + in + "[pwl] = [ 0 " + level_v(open_level) + " " + format_g(t_close) + " " + level_v(open_level) +
+                                        " " + format_g(t_close + ramp) + " " + level_v(1 - open_level) + " " + format_g(t_open) + " " +
+                                        level_v(1 - open_level) + " " + format_g(t_open + ramp) + " " + level_v(open_level) + " ]\n";
+                                stop += t_open;
+                            }
                             deck += "alter c_" + out + " = " + format_g(load) + "\n";
                             deck += "tran " + format_g(stop / 200) + " " + format_g(stop) + " 0 " + format_g(stop / 20) + "\n";
                             double in_mid = vdd * (in_rise ? t.input_rise : t.input_fall) / 100;
@@ -147,6 +175,46 @@ void stage_benches(Context& context) {
             deck += ".endc\n.end\n";
             write_atomic(bench_dir / (bench + ".sp"), deck);
             spec << "\n[[bench]]\nname = \"" << bench << "\"\ndeck = \"" << (bench_dir / (bench + ".sp")).string() << "\"\n";
+
+            // A latch's setup and hold rows, at the middle slews, where its library carries their sigma
+            if (!arcs.latch) continue;
+            const auto& data_pin = lib_cell.pins.at(arcs.latch->pin_data);
+            std::vector<std::pair<ConstraintKind, const liberty_read::Table*>> constraint_sigma;
+            for (const auto& timing : data_pin.timings)
+                for (auto [kind, type] : {std::pair{ConstraintKind::setup, "setup_"}, std::pair{ConstraintKind::hold, "hold_"}})
+                    if (starts_with(timing.timing_type, type) && timing.tables.count("ocv_sigma_rise_constraint"))
+                        constraint_sigma.push_back({kind, &timing.tables.at("ocv_sigma_rise_constraint")});
+            if (constraint_sigma.empty()) {
+                std::cerr << "benches: " << liberty_path(context, cell, corner_name) << " carries no setup or hold sigma, so " << cell
+                          << " has no setup or hold row\n";
+                continue;
+            }
+            std::string constraint_bench_name = bench + "_constraints";
+            fs::path constraints_file = context.corner_dir(cell, corner_name) / "constraints.json";
+            std::vector<BenchConstraint> searched;
+            for (const auto& [kind, table] : constraint_sigma) searched.push_back({kind, true});
+            write_atomic(bench_dir / (constraint_bench_name + ".sp"), constraint_bench(context, cell, corner_name, constraints_file, searched));
+            const auto& slews = context.cells.at(cell).latch->constraint_slew_ns;
+            double slew_s = slews.at(middle(slews.size())) * 1e-9;
+            for (const auto& [kind, table] : constraint_sigma) {
+                double sigma_ps = liberty_read::at_constraint(*table, slew_s, slew_s) * 1e12;
+                auto [low_bound, high_bound] = sigma_bounds_ps(sigma_ps);
+                std::string figure = kind_name(kind) + "_" + lower(arcs.latch->pin_data) + "_rise_mid";
+                std::string name = cell + "_" + corner_name + "_" + kind_name(kind) + "_" + arcs.latch->pin_data + "_rise_mid";
+                spec << "\n[[spec]]\nname = \"" << name << "\"\n"
+                     << "figure = \"" << constraint_bench_name << "." << figure << "\"\n"
+                     << "statistic = \"sigma\"\nsamples = " << samples << "\n"
+                     << "min = " << format_g(low_bound, 6) << "\nmax = " << format_g(high_bound, 6) << "\n"
+                     << "unit = \"ps\"\ncorners = [\"" << corner_name << "\"]\n"
+                     << "reason = \"the library of this corner is the one whose sigma the row checks\"\n"
+                     << "about = \"" << kind_name(kind) << " sigma of " << arcs.latch->pin_data << " rise against " << arcs.latch->pin_enable
+                     << " falling at " << format_g(slew_s * 1e12, 5) << " ps on both pins, searched again in each sample, against the written "
+                     << "ocv_sigma_rise_constraint (" << format_g(sigma_ps, 4) << " ps)\"\n";
+                model[name] = {{"sigma_ps", sigma_ps}, {"min_ps", low_bound}, {"max_ps", high_bound}, {"slew_ps", slew_s * 1e12}};
+                ++rows;
+            }
+            spec << "\n[[bench]]\nname = \"" << constraint_bench_name << "\"\ndeck = \""
+                 << (bench_dir / (constraint_bench_name + ".sp")).string() << "\"\n";
         }
     }
     write_atomic(context.build / "signoff" / "spec.toml", spec.str());

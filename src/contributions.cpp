@@ -5,6 +5,7 @@
 #include "devices.hpp"
 #include "regression.hpp"
 #include "sensitivity.hpp"
+#include "mismatch.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -20,8 +21,10 @@ namespace {
 struct Parameter {
     std::string name;  // vth:X3, idsat:X3, load:a_74_47
     std::string kind;
-    std::string device;  // inner BSIM4 name, for vth
-    double delvto_per_sigma = 0;
+    std::string device;  // inner BSIM4 name or the instance's model card, for vth
+    double delvto_per_sigma = 0;  // the step of one sigma, in the variable's unit
+    std::string variable = "delvto";
+    bool on_model = false;
     std::string netlist_parameter;  // w_x3 or c_a_74_47
     double nominal = 0, per_sigma = 0;
     bool one_sided = false;
@@ -54,7 +57,9 @@ DeckPoint perturbed(const DeckPoint& base, const Parameter& parameter, double k,
     point.tag = tag;
     if (parameter.kind == "vth") {
         point.perturbation.devices = {parameter.device};
-        point.perturbation.delta_v = k * parameter.delvto_per_sigma;
+        point.perturbation.delta = k * parameter.delvto_per_sigma;
+        point.perturbation.parameter = parameter.variable;
+        point.perturbation.model = parameter.on_model;
     } else if (parameter.kind == "load") {
         point.alters = {{parameter.netlist_parameter, parameter.nominal + k * parameter.per_sigma, parameter.nominal}};
     } else {
@@ -76,13 +81,19 @@ std::vector<Parameter> cell_parameters(const Context& context, const std::string
         const Device* device = nullptr;
         for (const auto& candidate : netlist.devices)
             if (candidate.name == item.name) device = &candidate;
-        Parameter vth;
-        vth.name = "vth:" + item.name;
-        vth.kind = "vth";
-        vth.device = device->inner("xdut");
-        vth.delvto_per_sigma = delvto_step(context, item.size, corner);
-        vth.about = "delvto " + format_g(vth.delvto_per_sigma * 1e3, 4) + " mV per sigma";
-        parameters.push_back(vth);
+        // Each random variable that the kit draws for the device, a model card's parameters each on their own
+        for (const auto& variable : random_variables(context, item.size, corner)) {
+            Parameter vth;
+            vth.name = "vth:" + item.name + (variable.model ? ":" + variable.name : "");
+            vth.kind = "vth";
+            vth.device = variable_target(context, *device, "xdut", variable);
+            vth.delvto_per_sigma = variable.step;
+            vth.variable = variable.name;
+            vth.on_model = variable.model;
+            vth.about = variable.model ? variable.name + " " + format_g(variable.step, 4) + " per sigma on the model card"
+                                       : "delvto " + format_g(vth.delvto_per_sigma * 1e3, 4) + " mV per sigma";
+            parameters.push_back(vth);
+        }
 
         json file = read_json(context.build / "devices" / (item.size.id() + ".json"));
         double sigma_idsat = 0, mean_idsat = 0;
@@ -177,8 +188,18 @@ void write_contribution_report(const Context& context) {
 
     for (const auto& cell : context.scope.cells)
         for (const auto& corner : context.scope.corners) {
-            json regression = read_json(context.corner_dir(cell, corner) / "regression.json");
             json sigma = read_json(context.corner_dir(cell, corner) / "sigma.json");
+            // A cell that the scope's regression leaves out keeps its shares, with no ratio and no slope gate
+            const auto& regressed = context.scope.regression_cells;
+            bool ran = std::find(regressed.begin(), regressed.end(), cell) != regressed.end();
+            json regression = {{"parameters", json::array()}, {"arcs", json::array()}};
+            if (ran) regression = read_json(context.corner_dir(cell, corner) / "regression.json");
+            else
+                for (const auto& arc : sigma.at("arcs")) {
+                    json edges = json::object();
+                    for (const auto& [edge, data] : arc.at("edges").items()) edges[edge] = json::array();
+                    regression["arcs"].push_back({{"from", arc.at("from")}, {"to", arc.at("to")}, {"edges", edges}});
+                }
             size_t n = sigma.at("slew_ns").size(), m = sigma.at("load_pf").size();
             std::vector<std::pair<size_t, size_t>> points = {{middle(n), middle(m)}, {n - 1, m - 1}};
             std::map<std::string, json> drawn;
@@ -241,13 +262,30 @@ void write_contribution_report(const Context& context) {
                                  << device.at("fingers").get<size_t>() << " | " << device.at("gate").get<std::string>() << " | "
                                  << device.at("role").get<std::string>() << " | " << format_g(at[0][order[r]], 3) << " | "
                                  << format_g(at[1][order[r]], 3);
+                        // A device whose model card draws several parameters shows the ratio of each
+                        std::vector<std::string> variables;
+                        for (const auto& item : device.value("variables", json::array())) variables.push_back(item.get<std::string>());
+                        bool card = !variables.empty() && variables.front() != "delvto";
                         for (const json* point : regression_point) {
-                            const json* parameter = parameter_at(point, "vth:" + name);
                             sections << " | ";
-                            if (!point) sections << "not run";
-                            else if (!parameter) sections << "held off";
-                            else if (!parameter->at("judged").get<bool>()) sections << "not judged";
-                            else sections << format_g(parameter->at("ratio").get<double>(), 3);
+                            if (!point) {
+                                sections << "not run";
+                                continue;
+                            }
+                            std::vector<std::string> names = {"vth:" + name};
+                            if (card) {
+                                names.clear();
+                                for (const auto& variable : variables) names.push_back("vth:" + name + ":" + variable);
+                            }
+                            std::string cell_text;
+                            for (const auto& parameter_name : names) {
+                                const json* parameter = parameter_at(point, parameter_name);
+                                std::string text = !parameter ? "held off"
+                                                   : !parameter->at("judged").get<bool>() ? "not judged"
+                                                                                           : format_g(parameter->at("ratio").get<double>(), 3);
+                                cell_text += (cell_text.empty() ? "" : ", ") + (card ? parameter_name.substr(parameter_name.rfind(':') + 1) + " " : "") + text;
+                            }
+                            sections << cell_text;
                         }
                         sections << " |\n";
                     }
@@ -280,6 +318,11 @@ void write_contribution_report(const Context& context) {
                                 if (std::string(measure) == "delay" && !parameter.at("judged").get<bool>() && point.at("point") == "middle")
                                     quiet.push_back(parameter.at("name").get<std::string>() + " (" + ps(parameter.at("change_ns").get<double>()) + " ps)");
                             }
+                    if (!ran) {
+                        sections << "\nThe regression and its slope gate did not run for this cell in this scope (regression_cells of "
+                                 << context.scope.file.string() << ").\n";
+                        continue;
+                    }
                     sections << "\nSlope gate: the worst unseen-level slope error over " << regression_points.size() << " points and both measures is "
                              << format_g(worst * 100, 3) << "% (" << (worst_name.empty() ? "no judged parameter" : worst_name) << "). ";
                     sections << "Not judged at the middle point, with the change at 2 sigma: ";
@@ -404,7 +447,7 @@ void stage_regression(Context& context) {
     std::map<std::string, std::vector<Parameter>> all_parameters;
     std::map<std::string, CellArcs> cell_arcs;
 
-    for (const auto& cell : context.scope.cells) {
+    for (const auto& cell : context.scope.regression_cells) {
         std::map<std::string, double> defaults;
         std::map<std::string, std::string> loads;
         fs::path netlist = write_parameter_netlist(context, cell, defaults, loads);
@@ -504,7 +547,8 @@ void stage_regression(Context& context) {
                         std::vector<std::string> held_names;
                         for (size_t p = 0; p < parameters.size(); ++p) {
                             bool off = false;
-                            for (const auto& device : held) off |= parameters[p].name == "vth:" + device;
+                            for (const auto& device : held)
+                                off |= parameters[p].name == "vth:" + device || starts_with(parameters[p].name, "vth:" + device + ":");
                             if (off) {
                                 held_names.push_back(parameters[p].name);
                                 continue;

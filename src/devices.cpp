@@ -1,5 +1,6 @@
 // Netlists, the device inventory and sigma(Vth) from the kit's mismatch models
 #include "devices.hpp"
+#include "mismatch.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -104,6 +105,21 @@ double neighbour_correlation(const std::vector<double>& values) {
     return sab / std::sqrt(saa * sbb);
 }
 
+namespace {
+
+// Measures vg<tag>, the gate voltage of the constant-current threshold, and Idsat is<tag>, through source
+std::string threshold_measures(const std::string& tag, const std::string& source, bool pmos, double w_um, double l_um, double vdd) {
+    // Constant-current threshold: Id = 100 nA * W / L at |VDS| = VDD
+    double target = 100e-9 * w_um / l_um;
+    std::string out = "meas dc vg" + tag + " find v(gate) when i(" + source + ")=" + format_g(target) + "\nprint vg" + tag + "\n";
+
+    // Idsat at |VGS| = VDD: the gate at VDD for NMOS, at 0 for PMOS
+    out += "meas dc is" + tag + " find i(" + source + ") at=" + format_g(pmos ? 0.0 : vdd) + "\nprint is" + tag + "\n";
+    return out;
+}
+
+}  // namespace
+
 ThresholdInstances threshold_instances(const std::string& model, const std::vector<double>& widths, double l_um, double vdd) {
     bool pmos = model_is_pmos(model);
     ThresholdInstances out;
@@ -111,13 +127,7 @@ ThresholdInstances threshold_instances(const std::string& model, const std::vect
         std::string n = std::to_string(k);
         out.instances += pmos ? "vm" + n + " d" + n + " drain 0\n" : "vm" + n + " drain d" + n + " 0\n";
         out.instances += "xm" + n + " d" + n + " gate source source " + model + " w=" + format_g(widths[k], 12) + " l=" + format_g(l_um) + "\n";
-
-        // Constant-current threshold: Id = 100 nA * W / L at |VDS| = VDD
-        double target = 100e-9 * widths[k] / l_um;
-        out.measures += "meas dc vg" + n + " find v(gate) when i(vm" + n + ")=" + format_g(target) + "\nprint vg" + n + "\n";
-
-        // Idsat at |VGS| = VDD: the gate at VDD for NMOS, at 0 for PMOS
-        out.measures += "meas dc is" + n + " find i(vm" + n + ") at=" + format_g(pmos ? 0.0 : vdd) + "\nprint is" + n + "\n";
+        out.measures += threshold_measures(n, "vm" + n, pmos, widths[k], l_um, vdd);
         out.measures_printed.push_back("vg" + n);
         out.measures_printed.push_back("is" + n);
     }
@@ -148,13 +158,19 @@ Job mismatch_job(const Context& context, const DeviceSize& size, const std::stri
     return job;
 }
 
+// One nominal device, xm, with its current through vm
+std::string nominal_instance(const DeviceSize& size) {
+    bool pmos = model_is_pmos(size.model);
+    return std::string(pmos ? "vm d0 drain 0\n" : "vm drain d0 0\n") + "xm d0 gate source source " + size.model +
+           " w=" + format_g(size.w_um) + " l=" + format_g(size.l_um);
+}
+
 // Constant-current threshold of one nominal device with its delvto moved by -step, 0 and +step
 Job gain_job(const Context& context, const DeviceSize& size, const std::string& corner_name) {
     const Corner& corner = context.kit.corner(corner_name);
     bool pmos = model_is_pmos(size.model);
     double target = 100e-9 * size.w_um / size.l_um;
-    std::string instance = std::string(pmos ? "vm d0 drain 0\n" : "vm drain d0 0\n") + "xm d0 gate source source " +
-                           size.model + " w=" + format_g(size.w_um) + " l=" + format_g(size.l_um);
+    std::string instance = nominal_instance(size);
     std::string inner = "m.xm.m" + lower(size.model);
     std::string points;
     Job job;
@@ -171,6 +187,72 @@ Job gain_job(const Context& context, const DeviceSize& size, const std::string& 
     job.deck = fill_template(read_text("decks/device_gain.sp"), values);
     job.name = size.id() + " " + corner.name + " delvto gain";
     return job;
+}
+
+// Target of a random variable on the nominal device xm, as @TARGET[PARAMETER]
+std::string nominal_target(const DeviceSize& size, const RandomVariable& variable, const std::string& card) {
+    std::string target = variable.model ? "xm:" + lower(card) : "m.xm.m" + lower(size.model);
+    return "@" + target + "[" + variable.name + "]";
+}
+
+// Vth and Idsat of one nominal device with each random variable stepped alone by -1 and +1 sigma
+Job variables_job(const Context& context, const DeviceSize& size, const std::string& corner_name,
+                  const std::vector<RandomVariable>& variables, const std::string& card) {
+    const Corner& corner = context.kit.corner(corner_name);
+    bool pmos = model_is_pmos(size.model);
+    std::string sweep = "destroy all\ndc vgate 0 " + format_g(corner.vdd) + " 0.002\n";
+    std::string nominals, points = sweep + threshold_measures("_n", "vm", pmos, size.w_um, size.l_um, corner.vdd);
+    Job job;
+    job.measures = {"vg_n", "is_n"};
+    for (size_t k = 0; k < variables.size(); ++k) {
+        const auto& variable = variables[k];
+        std::string target = nominal_target(size, variable, card);
+        std::string nominal = "nominal_" + std::to_string(k);
+        std::string alter = variable.model ? "altermod " : "alter ";
+        nominals += "let " + nominal + " = " + target + "\n";
+        for (const auto& [sign, factor] : {std::pair<std::string, double>{"m", -1.0}, {"p", 1.0}}) {
+            std::string tag = "_" + variable.name + "_" + sign;
+
+            // Write the change as an expression, because $& would round the value to six digits
+            points += alter + target + " = " + nominal + " + " + format_g(factor * variable.step, 12) + "\n";
+            points += "let set" + tag + " = " + target + " - " + nominal + "\nprint set" + tag + "\n";
+            points += sweep + threshold_measures(tag, "vm", pmos, size.w_um, size.l_um, corner.vdd);
+            points += alter + target + " = " + nominal + "\n";
+            job.measures.insert(job.measures.end(), {"set" + tag, "vg" + tag, "is" + tag});
+        }
+    }
+    std::map<std::string, std::string> values = {
+        {"device", size.id()}, {"corner", corner.name}, {"models", context.models_path(corner.name, false).string()},
+        {"temp", format_g(corner.temp)}, {"vdrain", format_g(pmos ? 0.0 : corner.vdd)},
+        {"vsource", format_g(pmos ? corner.vdd : 0.0)}, {"instance", nominal_instance(size)},
+        {"nominals", trim(nominals)}, {"points", trim(points)}};
+    job.deck = fill_template(read_text("decks/device_variables.sp"), values);
+    job.name = size.id() + " " + corner.name + " random variables";
+    return job;
+}
+
+// Symmetric changes of each stepped variable, after checking that every step reached the device
+std::vector<VariableStep> variable_steps(const std::vector<RandomVariable>& variables, const std::map<std::string, double>& values,
+                                         bool pmos, double vdd, const std::string& what) {
+    std::vector<VariableStep> steps;
+    for (const auto& variable : variables) {
+        for (const auto& [sign, factor] : {std::pair<std::string, double>{"m", -1.0}, {"p", 1.0}}) {
+            double set = values.at("set_" + variable.name + "_" + sign);
+            if (!(std::abs(set - factor * variable.step) <= 1e-6 * std::abs(variable.step)))
+                throw Error(what + ": " + variable.name + " moved by " + format_g(set) + " where the deck stepped it by " +
+                            format_g(factor * variable.step) + ", so the step did not reach the device");
+        }
+        auto vth = [&](const std::string& sign) {
+            double gate = values.at("vg_" + variable.name + "_" + sign);
+            return pmos ? vdd - gate : gate;
+        };
+        VariableStep step;
+        step.variable = variable;
+        step.vth_change_v = (vth("p") - vth("m")) / 2;
+        step.idsat_change_a = (values.at("is_" + variable.name + "_p") - values.at("is_" + variable.name + "_m")) / 2;
+        steps.push_back(step);
+    }
+    return steps;
 }
 
 }  // namespace
@@ -286,6 +368,16 @@ void stage_devices(Context& context) {
         if (used) inventory.push_back(entry);
     }
 
+    // Read the card draws first, so that a card and a kit list that disagree stop the stage before any run
+    std::map<std::pair<std::string, std::string>, CardDraws> card_variables;
+    for (const auto& entry : inventory)
+        for (const auto& corner : context.scope.sigma_corners) {
+            auto listed = context.kit.card_mismatch.find(entry.size.model);
+            card_variables[{entry.size.id(), corner}] = listed_card_draws(
+                context.models_path(corner, true), entry.size.model, entry.size.w_um, entry.size.l_um,
+                listed == context.kit.card_mismatch.end() ? std::vector<std::string>{} : listed->second);
+        }
+
     // Sweeps at every device corner and temperature, mismatch at every sigma corner
     Pool pool(context.pool);
     std::vector<Job> jobs;
@@ -302,6 +394,7 @@ void stage_devices(Context& context) {
     auto results = pool.run(jobs, "devices");
 
     size_t at = 0;
+    std::vector<json> devices;
     for (const auto& entry : inventory) {
         fs::path path = context.build / "devices" / (entry.size.id() + ".json");
         json device = fs::exists(path) ? read_json(path) : json::object();
@@ -385,10 +478,63 @@ void stage_devices(Context& context) {
                       << " instances, neighbour correlation " << format_g(correlation, 3) << ", |Vth| moves "
                       << format_g(gain, 4) << " V per volt of delvto\n";
         }
-        write_json(path, device);
+        devices.push_back(device);
+    }
+
+    // Step every random variable alone, which for delvto needs the gain above
+    std::vector<Job> variable_jobs;
+    std::vector<std::vector<RandomVariable>> variable_lists;
+    for (size_t e = 0; e < inventory.size(); ++e)
+        for (const auto& corner : context.scope.sigma_corners) {
+            const CardDraws& draws = card_variables.at({inventory[e].size.id(), corner});
+            std::vector<RandomVariable> variables;
+            for (const auto& variable : draws.variables) variables.push_back({variable.name, true, variable.sigma});
+            if (variables.empty())
+                variables.push_back({"delvto", false, devices[e].at("corners").at(corner).at("delvto_per_sigma_v").get<double>()});
+            variable_jobs.push_back(variables_job(context, inventory[e].size, corner, variables, draws.card));
+            variable_lists.push_back(variables);
+        }
+    auto variable_results = pool.run(variable_jobs, "devices");
+
+    std::vector<std::string> failures;
+    at = 0;
+    for (size_t e = 0; e < inventory.size(); ++e) {
+        const DeviceSize& size = inventory[e].size;
+        bool pmos = model_is_pmos(size.model);
+        for (const auto& corner_name : context.scope.sigma_corners) {
+            const Corner& corner = context.kit.corner(corner_name);
+            std::string what = size.id() + " (" + size.model + ", W = " + format_g(size.w_um) + " um, L = " + format_g(size.l_um) +
+                               " um) at " + corner_name;
+            const auto& variables = variable_lists[at];
+            auto steps = variable_steps(variables, variable_results[at++].values, pmos, corner.vdd, what);
+            json& out = devices[e]["corners"][corner_name];
+            VariablesCheck check = check_variables(steps, out.at("sigma_vth_v").get<double>(), out.at("sigma_idsat_a").get<double>(), what);
+            json listed = json::array();
+            for (const auto& step : steps)
+                listed.push_back({{"name", step.variable.name}, {"model", step.variable.model}, {"step", step.variable.step},
+                                  {"vth_change_v", step.vth_change_v}, {"idsat_change_a", step.idsat_change_a}});
+            out["random_variables"] = listed;
+            out["variables_check"] = {{"sigma_vth_ratio", check.sigma_vth_ratio}, {"sigma_idsat_ratio", check.sigma_idsat_ratio},
+                                      {"passes", check.passes}};
+            std::cerr << "devices: " << size.id() << " at " << corner_name << " steps " << steps.size()
+                      << " random variable" << (steps.size() == 1 ? "" : "s") << " (";
+            for (size_t k = 0; k < steps.size(); ++k) std::cerr << (k ? ", " : "") << steps[k].variable.name;
+            std::cerr << "), sigma(Vth) ratio " << format_g(check.sigma_vth_ratio, 4) << ", sigma(Idsat) ratio "
+                      << format_g(check.sigma_idsat_ratio, 4) << (check.passes ? ", accepted\n" : ", rejected\n");
+            if (!check.passes) failures.push_back(check.message);
+        }
+        write_json(context.build / "devices" / (size.id() + ".json"), devices[e]);
     }
     write_device_report(context, inventory);
     context.reports.push_back(context.build / "reports" / "devices.md");
+
+    // Write every file first, so that the ratios of a rejected class can be read
+    if (!failures.empty()) {
+        std::string message = "the random variables of " + std::to_string(failures.size()) + " device class" +
+                              (failures.size() == 1 ? "" : "es") + " miss the 2,000-instance run:";
+        for (const auto& failure : failures) message += "\n  " + failure;
+        throw Error(message);
+    }
 }
 
 void write_device_report(const Context& context, const std::vector<InventoryEntry>& inventory) {
@@ -397,9 +543,13 @@ void write_device_report(const Context& context, const std::vector<InventoryEntr
     out << "# Device tables\n\nMade by `etch-sigma devices --scope " << context.scope.file.string() << "` on commit " << commit
         << ". Idsat, the constant-current Vth (Id = 100 nA W/L) and Cgg are read at |VGS| = |VDS| = VDD and the corner's "
            "temperature from each device's tables in build/devices. sigma(Vth) and sigma(Idsat) come from 2,000 instances under the "
-           "kit's mismatch models at |VDS| = VDD. PMOS values are magnitudes.\n\n"
-        << "| Device | Corner | Idsat (uA) | Vth (V) | Cgg (fF) | sigma(Vth) (mV) | sigma(Idsat) (%) |\n"
-        << "|---|---|---|---|---|---|---|\n";
+           "kit's mismatch models at |VDS| = VDD. The last two columns give the root sum of squares of the changes that "
+           "each random variable of the device (delvto, or each parameter its model card draws) makes when it is stepped "
+           "alone by one sigma on a nominal device, over the 2,000-instance sigma. A class is accepted when both lie within "
+           "5% of 1. PMOS values are magnitudes.\n\n"
+        << "| Device | Corner | Idsat (uA) | Vth (V) | Cgg (fF) | sigma(Vth) (mV) | sigma(Idsat) (%) | Steps' sigma(Vth) ratio | "
+           "Steps' sigma(Idsat) ratio |\n"
+        << "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& entry : inventory) {
         json device = read_json(context.build / "devices" / (entry.size.id() + ".json"));
         for (const auto& corner_name : context.scope.device_corners) {
@@ -414,7 +564,12 @@ void write_device_report(const Context& context, const std::vector<InventoryEntr
                 << format_g(vth, 4) << " | " << format_g(cgg * 1e15, 4) << " | ";
             if (data.contains("sigma_vth_v"))
                 out << format_g(data.at("sigma_vth_v").get<double>() * 1e3, 4) << " | "
-                    << format_g(data.at("sigma_idsat_a").get<double>() / data.at("mean_idsat_a").get<double>() * 100, 3) << " |\n";
+                    << format_g(data.at("sigma_idsat_a").get<double>() / data.at("mean_idsat_a").get<double>() * 100, 3) << " | ";
+            else
+                out << "not run at this corner | not run at this corner | ";
+            if (data.contains("variables_check"))
+                out << format_g(data.at("variables_check").at("sigma_vth_ratio").get<double>(), 4) << " | "
+                    << format_g(data.at("variables_check").at("sigma_idsat_ratio").get<double>(), 4) << " |\n";
             else
                 out << "not run at this corner | not run at this corner |\n";
         }

@@ -1,10 +1,12 @@
 // Process kit: corners, model files, Liberty header and LEF
 #include "kit.hpp"
+#include "netlist.hpp"
 #include "toml_file.hpp"
 
 #include <algorithm>
 #include <cstdlib>
 #include <regex>
+#include <set>
 #include <sstream>
 
 namespace etch {
@@ -38,6 +40,10 @@ std::string Kit::family_cell(const std::string& name) const {
 
 Kit load_kit(const fs::path& config) {
     toml::table table = read_toml(config);
+    static const std::set<std::string> known = {"pdk", "library", "models", "extract_config", "cells", "enables",
+                                                "corner", "supplies", "card_mismatch"};
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str()))) throw Error(config.string() + ": unknown key " + std::string(key.str()));
     Kit kit;
     kit.config = config;
     const char* root = std::getenv("PDK_ROOT");
@@ -56,6 +62,10 @@ Kit load_kit(const fs::path& config) {
     for (auto& [name, value] : *corners) {
         auto* entry = value.as_table();
         if (!entry) throw Error(config.string() + ": corner." + std::string(name.str()) + " must be a table");
+        static const std::set<std::string> corner_keys = {"liberty", "process", "vdd", "temp"};
+        for (const auto& [key, item] : *entry)
+            if (!corner_keys.count(std::string(key.str())))
+                throw Error(config.string() + ": unknown key corner." + std::string(name.str()) + "." + std::string(key.str()));
         Corner corner;
         corner.name = std::string(name.str());
         corner.liberty = (*entry)["liberty"].value_or(std::string());
@@ -87,6 +97,33 @@ Kit load_kit(const fs::path& config) {
         if (value != "power" && value != "ground" && value != "nwell" && value != "pwell")
             throw Error(config.string() + ": supply " + std::string(port.str()) + " has role '" + value + "'");
         kit.supplies[std::string(port.str())] = value;
+    }
+
+    // Read the models that draw mismatch on their cards
+    if (table.contains("card_mismatch")) {
+        auto* models = table["card_mismatch"].as_table();
+        if (!models) throw Error(config.string() + ": card_mismatch must be a table of models");
+        for (auto& [model, value] : *models) {
+            std::string name(model.str());
+            std::string what = config.string() + ": card_mismatch." + name;
+            try {
+                model_is_pmos(name);
+            } catch (const Error& failure) {
+                throw Error(what + ": " + failure.what());
+            }
+            auto* array = value.as_array();
+            if (!array || array->empty()) throw Error(what + " must list the parameters its cards draw");
+            std::vector<std::string> parameters;
+            for (auto& item : *array) {
+                auto parameter = item.value<std::string>();
+                if (!parameter || parameter->empty()) throw Error(what + " must hold parameter names");
+                std::string lowered = lower(*parameter);
+                if (std::find(parameters.begin(), parameters.end(), lowered) != parameters.end())
+                    throw Error(what + " names " + *parameter + " twice");
+                parameters.push_back(lowered);
+            }
+            kit.card_mismatch[name] = parameters;
+        }
     }
     return kit;
 }

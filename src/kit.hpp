@@ -24,6 +24,8 @@ struct Kit {
     std::map<std::string, std::string> supplies;  // port -> power, ground, nwell, pwell
     std::vector<std::string> cells;               // the family, by short name
     std::vector<std::string> enables;             // isolation enable pins, SLEEP and SLEEP_B
+    // Models whose cards draw their own mismatch, and the parameters drawn; every other model draws one delvto term
+    std::map<std::string, std::vector<std::string>> card_mismatch;
 
     fs::path liberty_path(const Corner& corner) const;
     fs::path lef_path() const;

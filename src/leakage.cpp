@@ -37,12 +37,19 @@ struct Plan {
     double vdd = 0;
     std::vector<std::string> inputs, outputs;
     std::vector<SourceReading> supplies;
+    std::optional<LatchGroup> latch;
     std::vector<SideState> states;
+    std::vector<size_t> jobs, vectors;  // each state's job, and its input vector, which numbers its measures
+};
+
+// States of one deck, to name the one a failed job lacks
+struct DeckStates {
+    std::string where;
     std::vector<std::pair<std::string, std::vector<std::string>>> measures;  // state label, its measure names
 };
 
 // Run the jobs; a failed job names the first state whose currents its log lacks
-std::vector<JobResult> run_jobs(Pool& pool, const std::vector<Job>& jobs, const std::vector<Plan>& plans) {
+std::vector<JobResult> run_jobs(Pool& pool, const std::vector<Job>& jobs, const std::vector<DeckStates>& decks) {
     try {
         return pool.run(jobs, "leakage");
     } catch (const Interrupted&) {
@@ -57,12 +64,12 @@ std::vector<JobResult> run_jobs(Pool& pool, const std::vector<Job>& jobs, const 
                 std::smatch match;
                 if (!starts_with(line, "  " + jobs[k].name + ": ") || !std::regex_search(line, match, kept)) continue;
                 fs::path log = fs::path(match[1].str()) / "ngspice.log";
-                std::string where = plans[k].cell + " " + plans[k].corner;
+                const std::string& where = decks[k].where;
                 if (!fs::exists(log)) {
                     message += "\nleakage: " + where + ": no log at " + log.string() + " to name the failed state";
                     continue;
                 }
-                std::string state = first_unprinted_state(read_text(log), plans[k].measures);
+                std::string state = first_unprinted_state(read_text(log), decks[k].measures);
                 message += "\nleakage: " + where + ": " +
                            (state.empty() ? "every state printed its currents, so the failure is not tied to one state"
                                           : "state " + state + " has no operating point (its currents were not printed)");
@@ -70,6 +77,23 @@ std::vector<JobResult> run_jobs(Pool& pool, const std::vector<Job>& jobs, const 
         }
         throw Error(message);
     }
+}
+
+// Read a latch's pins and storage nets from the arcs stage, checked against the netlist's ports
+LatchGroup latch_of(const Context& context, const std::string& cell, const std::vector<std::string>& inputs,
+                    const std::vector<std::string>& outputs) {
+    fs::path path = context.cell_dir(cell) / "arcs.json";
+    if (!fs::is_regular_file(path)) throw Error(path.string() + " not found: run the arcs stage first");
+    CellArcs arcs = load_arcs(context, cell);
+    if (!arcs.latch) throw Error(path.string() + " has no latch, but config/cells/" + cell + ".toml describes one: run the arcs stage again");
+    const LatchGroup& latch = *arcs.latch;
+    if (std::find(inputs.begin(), inputs.end(), latch.pin_enable) == inputs.end())
+        throw Error(path.string() + ": the latch's enable " + latch.pin_enable + " is not an input of the netlist (" + listing(inputs) + ")");
+    if (std::find(outputs.begin(), outputs.end(), latch.output) == outputs.end())
+        throw Error(path.string() + ": the latch's output " + latch.output + " is not an output of the netlist (" + listing(outputs) + ")");
+    for (int level : {0, 1})
+        if (latch.storage[level].empty()) throw Error(path.string() + ": no net holds a stored " + std::to_string(level));
+    return latch;
 }
 
 }  // namespace
@@ -118,6 +142,7 @@ json leakage_state(const SideState& state, const std::vector<SourceReading>& sup
     };
     double power = 0, input_power = 0;
     json record = {{"levels", state.levels}, {"when", state.when()}};
+    if (!state.stored.empty()) record["stored"] = state.stored;
     record["supplies"] = records(supplies, true, power);
     record["inputs"] = records(inputs, false, input_power);
     if (!(power > 0)) throw Error(named + ": the supplies deliver " + format_g(power, 6) + " W, so the cell takes no power from them");
@@ -128,14 +153,35 @@ json leakage_state(const SideState& state, const std::vector<SourceReading>& sup
     return record;
 }
 
+void check_output_level(const SideState& state, const std::string& output, double volts, double vdd, const std::string& where) {
+    int settled = logic_level(volts, vdd);
+    auto stored = state.stored.find(output);
+    if (stored != state.stored.end() && settled != stored->second)
+        throw Error(where + ", state " + state.label() + ": output " + output + " settles at " + format_g(volts, 4) +
+                    " V and does not hold the stored " + std::to_string(stored->second));
+    if (settled < 0)
+        throw Error(where + ", state " + state.label() + ": output " + output + " settles at " + format_g(volts, 4) +
+                    " V, away from both rails, so the operating point is not trusted");
+}
+
 LeakageStates leakage_from_json(const json& leakage) {
     LeakageStates out;
     try {
         out.cell = leakage.at("cell").get<std::string>();
         out.corner = leakage.at("corner").get<std::string>();
+        if (leakage.contains("latch")) {
+            const json& item = leakage.at("latch");
+            LeakageLatch latch;
+            latch.output = item.at("output").get<std::string>();
+            latch.enable = item.at("enable").get<std::string>();
+            const json& transparent = item.at("transparent");
+            if (!transparent.is_number_integer() || (transparent != 0 && transparent != 1)) throw Error("latch transparent is not 0 or 1");
+            latch.transparent = transparent.get<int>();
+            out.latch = latch;
+        }
         const json& states = leakage.at("states");
         if (!states.is_array() || states.empty()) throw Error("states is not a list of states");
-        std::set<std::map<std::string, int>> seen;
+        std::set<std::pair<std::map<std::string, int>, std::map<std::string, int>>> seen;
         for (size_t k = 0; k < states.size(); ++k) {
             std::string which = "state " + std::to_string(k);
             const json& levels = states[k].at("levels");
@@ -150,15 +196,60 @@ LeakageStates leakage_from_json(const json& leakage) {
                     if (!state.levels.count(pin)) throw Error(which + " has no level for " + pin);
                 if (state.levels.size() != out.states.front().levels.size()) throw Error(which + " names other inputs than state 0");
             }
-            if (!seen.insert(state.levels).second) throw Error(which + " repeats the levels " + state.label());
+
+            // Read the stored level of a closed latch
+            if (states[k].contains("stored")) {
+                const json& stored = states[k].at("stored");
+                if (!stored.is_object()) throw Error(which + ": stored is not a table of stored levels");
+                for (const auto& [pin, level] : stored.items()) {
+                    if (!level.is_number_integer() || (level != 0 && level != 1)) throw Error(which + ": stored level of " + pin + " is not 0 or 1");
+                    state.stored[pin] = level.get<int>();
+                }
+            }
+            if (!out.latch && !state.stored.empty()) throw Error(which + " stores " + state.label() + ", but the file describes no latch");
+            if (out.latch) {
+                const LeakageLatch& latch = *out.latch;
+                if (!state.levels.count(latch.enable)) throw Error(which + " has no level for the latch's enable " + latch.enable);
+                if (state.levels.count(latch.output)) throw Error(which + " gives the latch's output " + latch.output + " as an input level");
+                for (const auto& [pin, level] : state.stored)
+                    if (pin != latch.output) throw Error(which + ": stored names " + pin + ", which is not the latch's output " + latch.output);
+                bool open = state.levels.at(latch.enable) == latch.transparent;
+                if (open && !state.stored.empty())
+                    throw Error(which + " stores a level of " + latch.output + ", but the latch is transparent with " + latch.enable + "=" +
+                                std::to_string(latch.transparent));
+                if (!open && state.stored.empty())
+                    throw Error(which + " stores no level of " + latch.output + ", but the latch is closed with " + latch.enable + "=" +
+                                std::to_string(1 - latch.transparent));
+            }
+            if (!seen.insert({state.levels, state.stored}).second) throw Error(which + " repeats the levels " + state.label());
             std::string when = states[k].at("when").get<std::string>();
             if (when != state.when()) throw Error(which + ": when \"" + when + "\" is not that of its levels, \"" + state.when() + "\"");
             out.states.push_back(state);
             out.power_w.push_back(finite_number(states[k].at("power_w"), which + " power_w"));
         }
+
+        // Check for every input vector once, or with a latch every closed one once with each stored level
         size_t inputs = out.states.front().levels.size();
-        if (inputs >= 16 || out.states.size() != (size_t(1) << inputs))
+        if (inputs >= 16) throw Error(std::to_string(inputs) + " inputs are too many for every input vector");
+        if (!out.latch && out.states.size() != (size_t(1) << inputs))
             throw Error(std::to_string(out.states.size()) + " states for " + std::to_string(inputs) + " inputs, not every input vector once");
+        if (out.latch) {
+            std::vector<std::string> pins;
+            for (const auto& [pin, level] : out.states.front().levels) pins.push_back(pin);
+            for (size_t v = 0; v < (size_t(1) << inputs); ++v) {
+                SideState vector;
+                for (size_t i = 0; i < inputs; ++i) vector.levels[pins[i]] = (v >> i) & 1;
+                if (vector.levels.at(out.latch->enable) == out.latch->transparent) {
+                    if (!seen.count({vector.levels, {}}))
+                        throw Error("transparent vector " + vector.label() + " has no state, so the states are not every transparent vector once");
+                    continue;
+                }
+                for (int level : {0, 1})
+                    if (!seen.count({vector.levels, {{out.latch->output, level}}}))
+                        throw Error("closed vector " + vector.label() + " has no state with " + out.latch->output + "=" + std::to_string(level) +
+                                    " stored, so the states are not every closed vector once with each stored level");
+            }
+        }
 
         // Equal probability of every state
         out.cell_leakage_power_w = finite_number(leakage.at("cell_leakage_power_w"), "cell_leakage_power_w");
@@ -185,8 +276,13 @@ LeakageStates read_leakage(const fs::path& path) {
 std::string leakage_groups(const LeakageStates& states, double watts_per_unit) {
     if (!std::isfinite(watts_per_unit) || watts_per_unit <= 0) throw Error("leakage unit of " + format_g(watts_per_unit) + " W is not positive");
     std::ostringstream out;
-    out << "        /* cell_leakage_power is the mean over the " << states.states.size()
-        << " input states, each taken as equally likely */\n";
+    if (states.latch)
+        out << "        /* cell_leakage_power is the mean over the " << states.states.size()
+            << " states, each taken as equally likely, where each input vector with " << states.latch->enable << "="
+            << 1 - states.latch->transparent << " is one state with " << states.latch->output << " stored at 0 and one at 1 */\n";
+    else
+        out << "        /* cell_leakage_power is the mean over the " << states.states.size()
+            << " input states, each taken as equally likely */\n";
     out << "        cell_leakage_power : " << format_g(states.cell_leakage_power_w / watts_per_unit, 8) << ";\n";
     for (size_t k = 0; k < states.states.size(); ++k)
         out << "        leakage_power () {\n"
@@ -222,11 +318,14 @@ void stage_leakage(Context& context) {
     Pool pool(context.pool);
     std::vector<Plan> plans;
     std::vector<Job> jobs;
+    std::vector<DeckStates> decks;
     std::string deck = read_text("decks/leakage.sp");
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
         std::vector<std::string> inputs, outputs;
         classify_ports(netlist, context.kit, inputs, outputs);
+        std::optional<LatchGroup> latch;
+        if (context.cells.at(cell).latch) latch = latch_of(context, cell, inputs, outputs);
         for (const auto& corner_name : context.scope.corners) {
             auto values = deck_values(context, cell, corner_name, false);
             Plan plan;
@@ -235,6 +334,8 @@ void stage_leakage(Context& context) {
             plan.vdd = context.kit.corner(corner_name).vdd;
             plan.inputs = inputs;
             plan.outputs = outputs;
+            plan.latch = latch;
+            std::string where = cell + " " + corner_name;
 
             // Take each supply's level from the deck's own source line
             std::istringstream lines(values.at("supplies"));
@@ -250,80 +351,128 @@ void stage_leakage(Context& context) {
             }
             if (plan.supplies.empty()) throw Error(cell + ": no supply port to measure leakage from");
 
-            // One operating point per input vector, bit i for input i
-            std::string sources, points;
-            Job job;
-            for (const auto& input : inputs) sources += "v_" + lower(input) + " " + lower(input) + " 0 0\n";
+            // List the states: every input vector (bit i for input i), and a closed latch's once with each level stored
             for (size_t v = 0; v < (size_t(1) << inputs.size()); ++v) {
                 SideState state;
                 for (size_t i = 0; i < inputs.size(); ++i) state.levels[inputs[i]] = (v >> i) & 1;
-                std::string spoken = state.label();
-                std::replace(spoken.begin(), spoken.end(), ',', ' ');
-                points += "destroy all\necho state " + std::to_string(v) + ": " + spoken + "\n";
-                for (size_t i = 0; i < inputs.size(); ++i)
-                    points += "alter @v_" + lower(inputs[i]) + "[dc] = " + format_g((v >> i) & 1 ? plan.vdd : 0.0) + "\n";
-                points += "op\n";
-                std::vector<std::string> sourced, names;
-                for (const auto& source : plan.supplies) sourced.push_back(source.port);
-                sourced.insert(sourced.end(), inputs.begin(), inputs.end());
-                for (const auto& port : sourced) {
-                    names.push_back(measure('i', v, port));
-                    points += "let " + names.back() + " = i(v_" + lower(port) + ")\nprint " + names.back() + "\n";
+                if (latch && state.levels.at(latch->pin_enable) != latch->transparent) {
+                    for (int level : {0, 1}) {
+                        SideState closed = state;
+                        closed.stored[latch->output] = level;
+                        closed.nodesets = latch->storage[level];
+                        plan.states.push_back(closed);
+                        plan.vectors.push_back(v);
+                    }
+                    continue;
                 }
-                for (const auto& output : outputs) {
-                    names.push_back(measure('v', v, output));
-                    points += "let " + names.back() + " = v(" + lower(output) + ")\nprint " + names.back() + "\n";
-                }
-                job.measures.insert(job.measures.end(), names.begin(), names.end());
-                plan.measures.push_back({state.label(), names});
                 plan.states.push_back(state);
+                plan.vectors.push_back(v);
             }
-            values["options"] = leakage_options;
-            values["sources"] = trim(sources);
-            values["points"] = trim(points);
-            job.name = cell + " " + corner_name + " leakage";
-            job.deck = fill_template(deck, values);
-            jobs.push_back(job);
+
+            // Group the states by their nodesets, one deck each, because a .nodeset card holds for the whole deck
+            std::vector<std::vector<size_t>> groups;
+            for (size_t k = 0; k < plan.states.size(); ++k) {
+                auto group = std::find_if(groups.begin(), groups.end(), [&](const std::vector<size_t>& members) {
+                    return plan.states[members.front()].nodesets == plan.states[k].nodesets;
+                });
+                if (group == groups.end()) groups.push_back({k});
+                else group->push_back(k);
+            }
+            plan.jobs.resize(plan.states.size());
+
+            // Write one operating point per state
+            for (const auto& group : groups) {
+                const SideState& first = plan.states[group.front()];
+                std::string sources, points;
+                Job job;
+                DeckStates named;
+                named.where = where;
+                for (const auto& input : inputs) sources += "v_" + lower(input) + " " + lower(input) + " 0 0\n";
+                sources += nodeset_line(first, netlist, plan.vdd);
+                for (size_t k : group) {
+                    const SideState& state = plan.states[k];
+                    size_t v = plan.vectors[k];
+                    std::string spoken = state.label();
+                    std::replace(spoken.begin(), spoken.end(), ',', ' ');
+                    points += "destroy all\necho state " + std::to_string(v) + ": " + spoken + "\n";
+                    for (size_t i = 0; i < inputs.size(); ++i)
+                        points += "alter @v_" + lower(inputs[i]) + "[dc] = " + format_g((v >> i) & 1 ? plan.vdd : 0.0) + "\n";
+                    points += "op\n";
+                    std::vector<std::string> sourced, names;
+                    for (const auto& source : plan.supplies) sourced.push_back(source.port);
+                    sourced.insert(sourced.end(), inputs.begin(), inputs.end());
+                    for (const auto& port : sourced) {
+                        names.push_back(measure('i', v, port));
+                        points += "let " + names.back() + " = i(v_" + lower(port) + ")\nprint " + names.back() + "\n";
+                    }
+                    for (const auto& output : outputs) {
+                        names.push_back(measure('v', v, output));
+                        points += "let " + names.back() + " = v(" + lower(output) + ")\nprint " + names.back() + "\n";
+                    }
+                    job.measures.insert(job.measures.end(), names.begin(), names.end());
+                    named.measures.push_back({state.label(), names});
+                    plan.jobs[k] = jobs.size();
+                }
+                auto filled = values;
+                filled["options"] = leakage_options;
+                filled["sources"] = trim(sources);
+                filled["points"] = trim(points);
+                job.name = where + " leakage";
+                if (latch) {
+                    std::string held;
+                    for (const auto& [pin, level] : first.stored) held += ", " + pin + "=" + std::to_string(level) + " stored";
+                    job.name += held.empty() ? ", transparent" : held;
+                }
+                job.deck = fill_template(deck, filled);
+                jobs.push_back(job);
+                decks.push_back(named);
+            }
             plans.push_back(plan);
         }
     }
-    auto results = run_jobs(pool, jobs, plans);
+    auto results = run_jobs(pool, jobs, decks);
 
-    for (size_t k = 0; k < plans.size(); ++k) {
-        const Plan& plan = plans[k];
-        const auto& printed = results[k].values;
+    for (const Plan& plan : plans) {
         std::string where = plan.cell + " " + plan.corner;
         json states = json::array();
         double total = 0;
 
         // Turn each source's current, which ngspice gives into its positive node, into the current it drives into the cell
-        for (size_t v = 0; v < plan.states.size(); ++v) {
+        for (size_t k = 0; k < plan.states.size(); ++k) {
+            const SideState& state = plan.states[k];
+            const auto& printed = results[plan.jobs[k]].values;
+            size_t v = plan.vectors[k];
             std::vector<SourceReading> supplies = plan.supplies, inputs;
             for (auto& source : supplies) source.current_a = -printed.at(measure('i', v, source.port));
             for (const auto& input : plan.inputs)
-                inputs.push_back({input, "input", plan.states[v].levels.at(input) ? plan.vdd : 0.0, -printed.at(measure('i', v, input))});
+                inputs.push_back({input, "input", state.levels.at(input) ? plan.vdd : 0.0, -printed.at(measure('i', v, input))});
+
             std::map<std::string, double> outputs_v;
             for (const auto& output : plan.outputs) {
-                double level = printed.at(measure('v', v, output));
-                if (logic_level(level, plan.vdd) < 0)
-                    throw Error(where + ", state " + plan.states[v].label() + ": output " + output + " settles at " +
-                                format_g(level, 4) + " V, away from both rails, so the operating point is not trusted");
-                outputs_v[output] = level;
+                outputs_v[output] = printed.at(measure('v', v, output));
+                check_output_level(state, output, outputs_v[output], plan.vdd, where);
             }
-            states.push_back(leakage_state(plan.states[v], supplies, inputs, outputs_v, where));
+            states.push_back(leakage_state(state, supplies, inputs, outputs_v, where));
             total += states.back()["power_w"].get<double>();
         }
 
+        std::string weighting = "cell_leakage_power_w is the mean over the states, each input state taken as equally likely";
+        if (plan.latch)
+            weighting = "cell_leakage_power_w is the mean over the states, each taken as equally likely, where each input vector with " +
+                        plan.latch->pin_enable + "=" + std::to_string(1 - plan.latch->transparent) + " is one state with " +
+                        plan.latch->output + " stored at 0 and one at 1";
         json leakage = {{"cell", context.kit.full_name(plan.cell)},
                         {"corner", plan.corner},
                         {"vdd_v", plan.vdd},
                         {"temp_c", context.kit.corner(plan.corner).temp},
                         {"inputs", plan.inputs},
                         {"options", leakage_options},
-                        {"weighting", "cell_leakage_power_w is the mean over the states, each input state taken as equally likely"},
+                        {"weighting", weighting},
                         {"current_sign", "current_a is the current a source drives into its port, negative where current leaves the cell"},
                         {"cell_leakage_power_w", total / double(plan.states.size())},
                         {"states", states}};
+        if (plan.latch)
+            leakage["latch"] = {{"output", plan.latch->output}, {"enable", plan.latch->pin_enable}, {"transparent", plan.latch->transparent}};
 
         // Read the file's content back as the Liberty writer will
         LeakageStates written = leakage_from_json(leakage);

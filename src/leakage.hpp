@@ -31,10 +31,22 @@ json leakage_state(const SideState& state, const std::vector<SourceReading>& sup
                    const std::vector<SourceReading>& inputs, const std::map<std::string, double>& outputs_v,
                    const std::string& where);
 
-// States and mean of a leakage.json, checked: every input vector once, each when string that of its levels, the
-// mean that of the states. A missing or garbled field throws naming it.
+// Check an output's level at a state's operating point: it must sit at a rail, and a latch's output at the level the
+// state stores. Throws naming where and the state otherwise.
+void check_output_level(const SideState& state, const std::string& output, double volts, double vdd, const std::string& where);
+
+// Pins of a latch as leakage.json gives them: the output whose level a closed state stores, and the enable
+struct LeakageLatch {
+    std::string output, enable;
+    int transparent = 1;
+};
+
+// States and mean of a leakage.json, checked: every input vector once (for a latch, every transparent vector once and
+// every closed vector once with each stored level of the output), each when string that of its levels and stored
+// level, the mean that of the states. A missing or garbled field throws naming it.
 struct LeakageStates {
     std::string cell, corner;
+    std::optional<LeakageLatch> latch;
     std::vector<SideState> states;
     std::vector<double> power_w;
     double cell_leakage_power_w = 0;

@@ -3,6 +3,7 @@
 #include "leakage.hpp"
 
 #include "arcs.hpp"
+#include "constraints.hpp"
 #include "pins.hpp"
 #include "tables.hpp"
 
@@ -153,10 +154,20 @@ void stage_liberty(Context& context) {
                     << "        variable_2 : \"total_output_net_capacitance\";\n"
                     << "        index_1(" << axis(tables.slew_ns, time_scale) << ");\n"
                     << "        index_2(" << axis(tables.load_pf, cap_scale) << ");\n    }\n";
+                // A latch's setup, hold and pulse width from the constraints stage
+                ConstraintLiberty constraints;
+                if (arcs.latch) {
+                    constraints = constraint_liberty(context.corner_dir(cell, corner_name) / "constraints.json", header.attributes.at("time_unit"));
+                    out << constraints.templates;
+                }
 
                 out << "    cell (\"" << netlist.cell << "\") {\n";
                 out << "        area : " << number(lef_area(context.kit.lef_path(), netlist.cell)) << ";\n";
                 out << is_isolation_cell(pins, "        ");
+                if (arcs.latch)
+                    out << "        latch (\"" << arcs.latch->variable << "\", \"" << arcs.latch->inverse << "\") {\n"
+                        << "            enable : \"" << arcs.latch->enable << "\";\n"
+                        << "            data_in : \"" << arcs.latch->data_in << "\";\n        }\n";
 
                 // Leakage of each input state from the leakage stage's DC runs
                 out << leakage_groups(read_leakage(context.corner_dir(cell, corner_name) / "leakage.json"),
@@ -172,8 +183,12 @@ void stage_liberty(Context& context) {
                         << "            capacitance : " << number((rise + fall) / 2 * cap_scale) << ";\n"
                         << "            rise_capacitance : " << number(rise * cap_scale) << ";\n"
                         << "            fall_capacitance : " << number(fall * cap_scale) << ";\n"
-                        << "            max_transition : " << number(max_transition) << ";\n"
-                        << pin_attributes(pins, input, "            ") << "        }\n";
+                        << "            max_transition : " << number(max_transition) << ";\n";
+                    if (arcs.latch && arcs.latch->pin_enable == input) out << "            clock : true;\n";
+                    out << pin_attributes(pins, input, "            ");
+                    if (arcs.latch && arcs.latch->pin_data == input) out << constraints.data_pin;
+                    if (arcs.latch && arcs.latch->pin_enable == input) out << constraints.enable_pin;
+                    out << "        }\n";
                 }
                 for (const auto& output : arcs.outputs) {
                     out << "        pin (\"" << output << "\") {\n            direction : \"output\";\n"
@@ -191,9 +206,19 @@ void stage_liberty(Context& context) {
                             if (candidate.at("from") == arc.from && candidate.at("to") == arc.to) found_sigma = &candidate;
                         if (!found_sigma) throw Error(cell + ": sigma.json has no arc " + arc.from + " to " + arc.to);
                         const json& arc_sigma = *found_sigma;
+                        const Arc* behaviour = nullptr;
+                        for (const auto& candidate : arcs.arcs)
+                            if (candidate.from == arc.from && candidate.to == arc.to) behaviour = &candidate;
+                        if (!behaviour) throw Error(cell + ": arcs.json has no arc " + arc.from + " to " + arc.to);
                         out << "            timing () {\n                related_pin : \"" << arc.from << "\";\n"
                             << "                timing_sense : \"" << arc.sense << "\";\n"
-                            << "                timing_type : \"combinational\";\n";
+                            << "                timing_type : \"" << behaviour->timing_type << "\";\n";
+                        // A latch's data arc exists only while it is transparent; its enable arc needs no condition,
+                        // because the output edge itself fixes the data level
+                        if (arcs.latch && behaviour->timing_type == "combinational" && behaviour->states.size() == 1) {
+                            std::string when = behaviour->states.front().when();
+                            out << "                when : \"" << when << "\";\n                sdf_cond : \"" << when << "\";\n";
+                        }
                         for (const auto& edge : context.scope.output_edges) {
                             const json& s = arc_sigma.at("edges").at(edge);
                             out << "                /* " << edge << " delay sigma at the middle point mostly from "

@@ -197,9 +197,16 @@ private:
 };
 
 // Library contents
-enum class Axis { slew, load };
+enum class Axis { slew, load, related, constrained };
 
-std::string axis_name(Axis axis) { return axis == Axis::slew ? "slew" : "load"; }
+std::string axis_name(Axis axis) {
+    switch (axis) {
+    case Axis::slew: return "slew";
+    case Axis::load: return "load";
+    case Axis::related: return "related pin transition";
+    default: return "constrained pin transition";
+    }
+}
 
 struct Dimension {
     Axis axis = Axis::slew;
@@ -208,7 +215,8 @@ struct Dimension {
 
 const std::set<std::string> table_groups = {
     "cell_rise",           "cell_fall",           "rise_transition",           "fall_transition",
-    "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"};
+    "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
+    "rise_constraint",     "fall_constraint",     "ocv_sigma_rise_constraint", "ocv_sigma_fall_constraint"};
 
 class Reader {
 public:
@@ -312,8 +320,10 @@ private:
         std::string value = trim(variable.value);
         if (value == "input_net_transition" || value == "input_transition_time") return Axis::slew;
         if (value == "total_output_net_capacitance") return Axis::load;
+        if (value == "related_pin_transition") return Axis::related;
+        if (value == "constrained_pin_transition") return Axis::constrained;
         fail(path_, variable.line,
-             "template " + template_name + ": " + variable.name + " '" + value + "' is neither a slew nor a load");
+             "template " + template_name + ": " + variable.name + " '" + value + "' is neither a slew, a load nor a pin transition");
     }
 
     Cell read_cell(const Node& node) {
@@ -448,6 +458,28 @@ private:
             for (double value : flat) grid.push_back({value});
         }
 
+        // Convert a constraint table to SI and to [related][constrained]
+        bool constraint = false, timing = false;
+        for (const auto& dimension : dimensions)
+            (dimension.axis == Axis::related || dimension.axis == Axis::constrained ? constraint : timing) = true;
+        if (constraint && timing) fail(path_, node.line, node.name + ": template " + name + " mixes pin transitions with slew or load");
+        if (constraint) {
+            for (const auto& dimension : dimensions) {
+                auto& axis = dimension.axis == Axis::related ? table.related_s : table.constrained_s;
+                for (double point : dimension.points) axis.push_back(point * library_.time_unit_s);
+            }
+            bool related_first = dimensions[0].axis == Axis::related;
+            table.values_s.assign(std::max<size_t>(1, table.related_s.size()),
+                                  std::vector<double>(std::max<size_t>(1, table.constrained_s.size())));
+            for (size_t i = 0; i < grid.size(); ++i)
+                for (size_t j = 0; j < grid[i].size(); ++j) {
+                    double value = grid[i][j] * library_.time_unit_s;
+                    if (related_first) table.values_s[i][j] = value;
+                    else table.values_s[j][i] = value;
+                }
+            return table;
+        }
+
         // Convert to SI and to [slew][load]
         for (const auto& dimension : dimensions) {
             auto& axis = dimension.axis == Axis::slew ? table.slew_s : table.load_f;
@@ -489,6 +521,12 @@ Library read(const std::string& path) {
     Parser parser(tokenize(text, path), path);
     std::vector<Node> top = parser.statements("", 0);
     return Reader(path).read(top);
+}
+
+double at_constraint(const Table& table, double related_s, double constrained_s) {
+    size_t i = grid_index(table, table.related_s, related_s, "related pin transition", "s");
+    size_t j = table.constrained_s.empty() ? 0 : grid_index(table, table.constrained_s, constrained_s, "constrained pin transition", "s");
+    return table.values_s.at(i).at(j);
 }
 
 double at_point(const Table& table, double slew_s, double load_f) {

@@ -10,7 +10,10 @@ struct Table {
     std::string group;  // cell_rise, ocv_sigma_cell_fall, ...
     std::vector<double> slew_s;
     std::vector<double> load_f;
-    std::vector<std::vector<double>> values_s;  // [slew][load]
+    // A constraint table's axes: the related pin's and the constrained pin's transition
+    std::vector<double> related_s;
+    std::vector<double> constrained_s;
+    std::vector<std::vector<double>> values_s;  // [slew][load], or [related][constrained]
     std::map<std::string, std::string> attributes;
 };
 
@@ -43,5 +46,8 @@ Library read(const std::string& path);
 
 // Value at a grid point; axis values match within a relative 1e-6
 double at_point(const Table& table, double slew_s, double load_f);
+// Value of a constraint table at a grid point of its related and constrained transitions; a table of the related
+// transition alone (min_pulse_width) takes any constrained value
+double at_constraint(const Table& table, double related_s, double constrained_s);
 
 }  // namespace etch::liberty_read

@@ -1,6 +1,7 @@
 // etch-sigma command line
 #include "arcs.hpp"
 #include "benches.hpp"
+#include "constraints.hpp"
 #include "contributions.hpp"
 #include "devices.hpp"
 #include "explain.hpp"
@@ -25,7 +26,7 @@ namespace {
 
 const char* usage =
     "usage: etch-sigma STAGE [--scope FILE] [-j N] [--command TEMPLATE]\n"
-    "stages, in order: netlists placement devices arcs tables leakage sensitivity sigma liberty benches regression stack; run does them all\n"
+    "stages, in order: netlists placement devices arcs tables leakage sensitivity sigma constraints liberty benches regression stack; run does them all\n"
     "       etch-sigma device-lookup DEVICE CORNER QUANTITY AXIS=VALUE ...\n"
     "  reads build/devices/DEVICE.json, e.g. nfet_01v8_w0.42_l0.15 tt id_a temp_c=25 vds_v=1.8 vgs_v=0.9\n"
     "       etch-sigma explain CELL PIN OUTPUT EDGE --slew S --load C [--corner CORNER]\n"
@@ -137,7 +138,7 @@ int main(int argc, char** argv) {
         {"netlists", stage_netlists}, {"placement", stage_placement},     {"devices", stage_devices},
         {"arcs", stage_arcs},         {"tables", stage_tables},           {"leakage", stage_leakage},
         {"sensitivity", stage_sensitivity},
-        {"sigma", stage_sigma},       {"liberty", stage_liberty},         {"benches", stage_benches},
+        {"sigma", stage_sigma},       {"constraints", stage_constraints}, {"liberty", stage_liberty},         {"benches", stage_benches},
         {"regression", stage_regression}, {"stack", stage_stack}};
 
     bool known = stage == "run";

@@ -521,6 +521,18 @@ Isolation isolation_of(const CellArcs& arcs, const Kit& kit) {
     for (const auto& output : arcs.outputs)
         if (!arcs.function.count(output)) throw Error(arcs.cell + ": the truth table gives no function for " + output);
 
+    // A latch holds its output while its enable sits at the closed level, whatever its data does
+    if (arcs.latch) {
+        Isolation out;
+        const std::string& enable = arcs.latch->pin_enable;
+        if (std::find(kit.enables.begin(), kit.enables.end(), enable) == kit.enables.end()) return out;
+        out.enable = enable;
+        out.level = 1 - arcs.latch->transparent;
+        for (const auto& input : inputs)
+            if (input != enable) out.data.push_back(input);
+        return out;
+    }
+
     // Find each enable level that holds every output constant
     std::vector<std::pair<std::string, int>> clamps;
     for (size_t i = 0; i < inputs.size(); ++i) {
@@ -606,6 +618,14 @@ CellPins cell_pins(const Netlist& netlist, const Kit& kit, const CellArcs& arcs,
         if (!output) continue;
         if (found->second.function.empty()) {
             differences.push_back("output " + name + " has no function in the header");
+            continue;
+        }
+        if (arcs.latch && arcs.latch->output == name) {
+            std::string header_function = found->second.function;
+            header_function.erase(std::remove(header_function.begin(), header_function.end(), '"'), header_function.end());
+            if (trim(header_function) != arcs.latch->variable)
+                differences.push_back("pin " + name + " has function " + found->second.function + " in the header and the latch's " +
+                                      arcs.latch->variable + " from the truth table");
             continue;
         }
         try {

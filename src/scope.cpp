@@ -68,7 +68,8 @@ bool Scope::edge_in_scope(const std::string& edge) const {
 Scope load_scope(const fs::path& file) {
     auto table = read_toml(file);
     static const std::set<std::string> known = {"cells", "corners", "profile", "study_profiles", "device_cells", "device_corners",
-                                                "sigma_corners", "related_pins", "output_edges", "regression_points"};
+                                                "sigma_corners", "related_pins", "output_edges", "regression_points",
+                                                "regression_cells", "constraint_sigma"};
     for (const auto& [key, value] : table)
         if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     Scope scope;
@@ -106,6 +107,15 @@ Scope load_scope(const fs::path& file) {
         if (!points.insert(point).second) throw Error(file.string() + ": regression_points names " + point + " twice");
     }
     if (!points.count("middle")) throw Error(file.string() + ": regression_points must hold middle, where the report shows the ratios");
+    if (table.contains("constraint_sigma")) {
+        auto flag = table["constraint_sigma"].value<bool>();
+        if (!flag) throw Error(file.string() + ": constraint_sigma must be true or false");
+        scope.constraint_sigma = *flag;
+    }
+    scope.regression_cells = table.contains("regression_cells") ? strings(table, "regression_cells", file) : scope.cells;
+    for (const auto& cell : scope.regression_cells)
+        if (std::find(scope.cells.begin(), scope.cells.end(), cell) == scope.cells.end())
+            throw Error(file.string() + ": regression_cells holds " + cell + ", which cells does not");
     scope.sigma_corners = table.contains("sigma_corners") ? strings(table, "sigma_corners", file) : scope.corners;
     for (const auto& corner : scope.corners)
         if (std::find(scope.sigma_corners.begin(), scope.sigma_corners.end(), corner) == scope.sigma_corners.end())
@@ -135,7 +145,7 @@ void check_scope(const Scope& scope, const Kit& kit) {
 
 CellConfig load_cell(const fs::path& file, const Kit& kit) {
     auto table = read_toml(file);
-    static const std::set<std::string> known = {"slew_ns", "load_pf", "max_load_corner"};
+    static const std::set<std::string> known = {"slew_ns", "load_pf", "max_load_corner", "latch"};
     for (const auto& [key, value] : table)
         if (!known.count(std::string(key.str()))) throw Error(file.string() + ": unknown key " + std::string(key.str()));
     CellConfig cell;
@@ -150,6 +160,34 @@ CellConfig load_cell(const fs::path& file, const Kit& kit) {
         if (!corner || !kit.corners.count(*corner))
             throw Error(file.string() + ": max_load_corner must name a corner of the kit: " + kit.corner_names());
         cell.max_load_corner = *corner;
+    }
+    if (table.contains("latch")) {
+        const auto* latch = table["latch"].as_table();
+        if (!latch) throw Error(file.string() + ": latch must be a table");
+        static const std::set<std::string> latch_keys = {"data", "enable", "output", "transparent", "constraint_slew_ns",
+                                                                 "constraint_load_pf"};
+        for (const auto& [key, value] : *latch)
+            if (!latch_keys.count(std::string(key.str()))) throw Error(file.string() + ": unknown key latch." + std::string(key.str()));
+        LatchConfig out;
+        auto pin = [&](const char* key) {
+            auto value = (*latch)[key].value<std::string>();
+            if (!value || value->empty()) throw Error(file.string() + ": latch." + key + " must name a pin");
+            return *value;
+        };
+        out.data = pin("data");
+        out.enable = pin("enable");
+        out.output = pin("output");
+        auto level = (*latch)["transparent"].value<int64_t>();
+        if (!level || (*level != 0 && *level != 1)) throw Error(file.string() + ": latch.transparent must be 0 or 1");
+        out.transparent = int(*level);
+        out.constraint_slew_ns = numbers(*latch, "constraint_slew_ns", file);
+        check_axis(out.constraint_slew_ns, file.string() + ": latch.constraint_slew_ns");
+        auto load = (*latch)["constraint_load_pf"].value<double>();
+        if (!load || !(*load > 0) || !std::isfinite(*load)) throw Error(file.string() + ": latch.constraint_load_pf must be a positive number");
+        out.constraint_load_pf = *load;
+        if (out.data == out.enable || out.data == out.output || out.enable == out.output)
+            throw Error(file.string() + ": latch.data, latch.enable and latch.output must be three pins");
+        cell.latch = out;
     }
     return cell;
 }

@@ -9,6 +9,16 @@
 
 namespace etch {
 
+// A level-sensitive latch: the output follows data while enable sits at its transparent level
+struct LatchConfig {
+    std::string data, enable, output;
+    int transparent = 1;
+    // Data and enable slews of the setup, hold and pulse-width tables
+    std::vector<double> constraint_slew_ns;
+    // Output load while setup, hold and pulse width are found
+    double constraint_load_pf = 0;
+};
+
 struct CellConfig {
     std::string name;       // lpflow_isobufsrc_1
     std::string full_name;  // sky130_fd_sc_hd__lpflow_isobufsrc_1
@@ -16,6 +26,7 @@ struct CellConfig {
     std::vector<double> load_pf;
     // Corner at which the greatest load must put the slowest output transition at the library's max_transition
     std::string max_load_corner;
+    std::optional<LatchConfig> latch;
 };
 
 struct Scope {
@@ -35,6 +46,10 @@ struct Scope {
     bool edge_in_scope(const std::string& edge) const;
     // Grid points of the regression's slope gate, by name (see regression_point_names)
     std::vector<std::string> regression_points;
+    // Cells whose regression and slope gate run; all cells by default
+    std::vector<std::string> regression_cells;
+    // Whether the constraints stage steps each random variable for the sigma of setup and hold
+    bool constraint_sigma = true;
 };
 
 // Names of the regression points: the grid's four corners and its middle

@@ -2,6 +2,7 @@
 #include "sensitivity.hpp"
 
 #include "devices.hpp"
+#include "mismatch.hpp"
 #include "stack.hpp"
 
 #include <algorithm>
@@ -29,6 +30,27 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
         }
     }
     return classes;
+}
+
+std::vector<VariationEntry> variation_entries(const Context& context, const Netlist& netlist, const std::string& corner) {
+    std::vector<VariationEntry> entries;
+    for (const auto& item : device_classes(netlist)) {
+        const Device* first = nullptr;
+        for (const auto& device : netlist.devices)
+            if (device.name == item.name) first = &device;
+        for (const auto& variable : random_variables(context, item.size, corner)) {
+            VariationEntry entry;
+            entry.name = variable.model ? item.name + ":" + variable.name : item.name;
+            entry.device_class = item.name;
+            entry.variable = variable.name;
+            entry.step.devices = {variable_target(context, *first, "xdut", variable)};
+            entry.step.delta = variable.step;
+            entry.step.parameter = variable.name;
+            entry.step.model = variable.model;
+            entries.push_back(entry);
+        }
+    }
+    return entries;
 }
 
 std::vector<std::string> held_off_devices(const Netlist& netlist, const Kit& kit, const Arc& arc, size_t state) {
@@ -132,7 +154,7 @@ void stage_sensitivity(Context& context) {
     std::vector<Job> jobs;
     std::vector<Slot> slots;
     std::map<std::string, Netlist> netlists;
-    std::map<std::string, std::vector<DeviceClass>> cell_classes;
+    std::map<std::string, std::vector<VariationEntry>> cell_entries;  // cell/corner
     std::map<std::string, CellArcs> cell_arcs;
     std::map<std::string, CellTables> cell_tables;
 
@@ -141,8 +163,7 @@ void stage_sensitivity(Context& context) {
     auto add_decks = [&](size_t g, bool late) {
         const Group& group = groups[g];
         const Netlist& netlist = netlists.at(group.cell);
-        auto& classes = cell_classes.at(group.cell);
-        for (auto& item : classes) item.delvto_step_v = delvto_step(context, item.size, group.corner);
+        const auto& entries = cell_entries.at(group.cell + "/" + group.corner);
         const CellTables& tables = cell_tables.at(group.cell + "/" + group.corner);
         const Arc& arc = cell_arcs.at(group.cell).arcs[group.arc];
         const EdgeTable& table = arc_table(tables, arc, group.cell).edges.at(group.edge);
@@ -172,9 +193,8 @@ void stage_sensitivity(Context& context) {
                     for (int sign : {1, -1}) {
                         DeckPoint point = base;
                         point.tag = point_tag(i, j) + "_c" + std::to_string(c) + (sign > 0 ? "_p" : "_m");
-                        for (const auto& device : netlist.devices)
-                            if (device.name == classes[c].name) point.perturbation.devices.push_back(device.inner("xdut"));
-                        point.perturbation.delta_v = sign * classes[c].delvto_step_v;
+                        point.perturbation = entries[c].step;
+                        point.perturbation.delta = sign * entries[c].step.delta;
                         points.push_back(point);
                     }
                 ++end;
@@ -193,11 +213,10 @@ void stage_sensitivity(Context& context) {
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
         CellArcs arcs = scoped_arcs(context, cell);
-        auto classes = device_classes(netlist);
         netlists[cell] = netlist;
-        cell_classes[cell] = classes;
         cell_arcs[cell] = arcs;
         for (const auto& corner : context.scope.corners) {
+            const auto& entries = cell_entries[cell + "/" + corner] = variation_entries(context, netlist, corner);
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             cell_tables[cell + "/" + corner] = tables;
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
@@ -211,8 +230,8 @@ void stage_sensitivity(Context& context) {
                     for (const auto& [state, grid] : by_state) {
                         Group group{cell, corner, a, edge, state, {}, {}, grid.front()};
                         auto held = held_off_devices(netlist, context.kit, arc, size_t(state));
-                        for (size_t c = 0; c < classes.size(); ++c)
-                            (std::find(held.begin(), held.end(), classes[c].name) != held.end() ? group.held : group.stepped).push_back(c);
+                        for (size_t c = 0; c < entries.size(); ++c)
+                            (std::find(held.begin(), held.end(), entries[c].device_class) != held.end() ? group.held : group.stepped).push_back(c);
                         if (group.stepped.empty()) throw Error(cell + ": every device is held off through " + arc.from + " to " + arc.to);
                         std::pair<size_t, size_t> centre = {middle(tables.slew_ns.size()), middle(tables.load_pf.size())};
                         if (std::find(grid.begin(), grid.end(), centre) != grid.end()) group.check = centre;
@@ -244,7 +263,7 @@ void stage_sensitivity(Context& context) {
                 std::vector<double> stepped;
                 std::vector<std::pair<std::string, double>> held;
                 for (size_t c : group.stepped) stepped.push_back(slope_in(results[k].values, letter, tag, c));
-                for (size_t c : group.held) held.push_back({cell_classes.at(group.cell)[c].name, slope_in(results[k].values, letter, tag, c)});
+                for (size_t c : group.held) held.push_back({cell_entries.at(group.cell + "/" + group.corner)[c].name, slope_in(results[k].values, letter, tag, c)});
                 auto checks = check_held_off(stepped, held, held_off_limit);
                 for (size_t h = 0; h < checks.size(); ++h) {
                     if (checks[h].passes || std::find(group.late.begin(), group.late.end(), group.held[h]) != group.late.end()) continue;
@@ -271,19 +290,27 @@ void stage_sensitivity(Context& context) {
     for (const auto& cell : context.scope.cells) {
         Netlist netlist = context.netlist(cell);
         CellArcs arcs = scoped_arcs(context, cell);
-        auto classes = device_classes(netlist);
+        auto device_class = device_classes(netlist);
         for (const auto& corner : context.scope.corners) {
             CellTables tables = tables_from_json(read_json(context.corner_dir(cell, corner) / "nldm.json"));
             size_t n = tables.slew_ns.size(), m = tables.load_pf.size();
+            const auto& classes = cell_entries.at(cell + "/" + corner);
             json out = {{"cell", arcs.cell}, {"corner", corner}, {"slew_ns", tables.slew_ns}, {"load_pf", tables.load_pf},
-                        {"step", "delvto moving |Vth| by plus and minus one sigma(Vth)"}, {"held_off_limit", held_off_limit},
-                        {"classes", json::array()}, {"arcs", json::array()}};
-            for (auto& item : classes) {
-                item.sigma_vth_v = sigma_vth(context, item.size, corner);
-                item.delvto_step_v = delvto_step(context, item.size, corner);
-                out["classes"].push_back({{"name", item.name}, {"devices", item.devices}, {"model", item.size.model},
-                                          {"w_um", item.size.w_um}, {"l_um", item.size.l_um}, {"sigma_vth_v", item.sigma_vth_v},
-                                          {"delvto_step_v", item.delvto_step_v}});
+                        {"step", "each random variable of the kit's mismatch model for a device stepped alone by plus and minus one "
+                                 "sigma: delvto moving |Vth| by one sigma(Vth), or a model card parameter by its own sigma"},
+                        {"held_off_limit", held_off_limit}, {"classes", json::array()}, {"arcs", json::array()}};
+            // One entry of s each: the device class and the random variable stepped
+            for (const auto& entry : classes) {
+                const DeviceClass* item = nullptr;
+                for (const auto& candidate : device_class)
+                    if (candidate.name == entry.device_class) item = &candidate;
+                if (!item) throw Error(cell + ": no device class " + entry.device_class);
+                json record = {{"name", entry.name}, {"class", entry.device_class}, {"variable", entry.variable},
+                               {"devices", item->devices}, {"model", item->size.model}, {"w_um", item->size.w_um},
+                               {"l_um", item->size.l_um}, {"sigma_vth_v", sigma_vth(context, item->size, corner)},
+                               {"step", entry.step.delta}, {"on_model_card", entry.step.model}};
+                if (entry.variable == "delvto") record["delvto_step_v"] = entry.step.delta;
+                out["classes"].push_back(record);
             }
             for (size_t a = 0; a < arcs.arcs.size(); ++a) {
                 const Arc& arc = arcs.arcs[a];

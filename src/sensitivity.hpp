@@ -17,6 +17,17 @@ struct DeviceClass {
 };
 std::vector<DeviceClass> device_classes(const Netlist& netlist);
 
+// One entry of s: a random variable of one device class, stepped by +1 sigma on the class's first device (negate
+// delta for -1 sigma); the other fingers reuse its slope. The name is the class (X3) for delvto and the class and
+// variable (X3:vth0) for a model parameter.
+struct VariationEntry {
+    std::string name;
+    std::string device_class;
+    std::string variable;
+    Perturbation step;
+};
+std::vector<VariationEntry> variation_entries(const Context& context, const Netlist& netlist, const std::string& corner);
+
 // Devices held off through an arc: the switching input reaches neither their gate net nor, through any channel,
 // a net that feeds it, and their gate sits at the level that turns them off under the side state
 std::vector<std::string> held_off_devices(const Netlist& netlist, const Kit& kit, const Arc& arc, size_t state);

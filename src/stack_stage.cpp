@@ -146,6 +146,14 @@ std::string per_milliamp(double value) { return format_g(value * 1e-3, 4) + " /m
 std::string per_femtofarad(double value) { return format_g(value * 1e-15, 4) + " /fF"; }
 
 // Writes the report and returns every stack and corner it judged, keyed CELL/STACK/CORNER
+// Cells whose stacks are modelled: a latch's stacks are listed, but the model is not built for them
+std::vector<std::string> modelled_cells(const Context& context) {
+    std::vector<std::string> out;
+    for (const auto& cell : context.scope.cells)
+        if (!context.cells.at(cell).latch) out.push_back(cell);
+    return out;
+}
+
 std::map<std::string, StackRecord> write_stack_report(const Context& context) {
     std::map<std::string, StackRecord> judged;
     std::ostringstream out;
@@ -192,11 +200,16 @@ std::map<std::string, StackRecord> write_stack_report(const Context& context) {
         }
     }
 
+    for (const auto& cell : context.scope.cells)
+        if (context.cells.at(cell).latch)
+            out << "\n" << cell << " is a latch. Its stacks are listed above, but the model is not fitted for them, as plan:stack:" << cell
+                << " in signoff/pending says.\n";
+
     // Held-out errors of every stack
     std::ostringstream summary, detail;
     summary << "\n## Held-out errors\n\n| Cell | Stack | Corner | Verdict | Width (um) | Delay ratio | Delay | a series | a drive | a load |\n"
                "|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto& cell : context.scope.cells)
+    for (const auto& cell : modelled_cells(context))
         for (const auto& corner : context.scope.device_corners) {
             fs::path path = context.corner_dir(cell, corner) / "stack.json";
             auto records = read_stack_records(path);
@@ -315,6 +328,25 @@ void stage_stack(Context& context) {
     std::map<std::string, CellArcs> cell_arcs;
 
     for (const auto& cell : context.scope.cells) {
+        if (context.cells.at(cell).latch) {
+            // The latch's stacks go unmodelled only while signoff/pending says so
+            bool listed = false;
+            std::istringstream rows(read_text(context.pending));
+            std::string line;
+            while (std::getline(rows, line)) {
+                auto words = split_words(line);
+                listed |= !words.empty() && words[0] == "plan:stack:" + cell && words.size() > 1;
+            }
+            if (!listed)
+                throw Error(cell + " is a latch, whose stacks are not modelled, but " + context.pending.string() + " has no plan:stack:" + cell +
+                            " row with a reason");
+            std::string names;
+            for (const auto& stack : find_stacks(context.netlist(cell), context.kit, context.kit.enables)) names += " " + stack.name();
+            std::cerr << "stack: " << cell << " is a latch; its SLEEP-gated stacks (" << trim(names)
+                      << ") are not modelled, as plan:stack:" << cell << " in signoff/pending says\n";
+        }
+    }
+    for (const auto& cell : modelled_cells(context)) {
         Netlist netlist = context.netlist(cell);
         cell_arcs[cell] = load_arcs(context, cell);
         cell_netlists[cell] = write_parameter_netlist(context, cell, cell_defaults[cell], cell_loads[cell]);
@@ -422,7 +454,7 @@ void stage_stack(Context& context) {
 
     // Assemble each stack's sweep, fit it and compare the held-out widths
     std::map<std::string, json> outputs;
-    for (const auto& cell : context.scope.cells)
+    for (const auto& cell : modelled_cells(context))
         for (const auto& corner : context.scope.device_corners)
             outputs[cell + "/" + corner] = {{"cell", cell_arcs[cell].cell}, {"corner", corner}, {"liberty_corner", context.kit.corner(corner).liberty},
                                             {"vdd_v", context.kit.corner(corner).vdd}, {"temp_c", context.kit.corner(corner).temp},

@@ -61,6 +61,52 @@ void check_deck_points(size_t count, const std::string& name) {
         throw Error(name + ": a deck holds 1 to " + std::to_string(deck_point_cap) + " points, not " + std::to_string(count));
 }
 
+namespace {
+
+std::string perturbation_target(const Perturbation& perturbation, const std::string& device) {
+    return "@" + device + "[" + perturbation.parameter + "]";
+}
+
+std::string perturbation_alter(const Perturbation& perturbation) { return perturbation.model ? "altermod " : "alter "; }
+
+}  // namespace
+
+std::string perturbation_nominals(const std::vector<const Perturbation*>& all, std::map<std::string, std::string>& names) {
+    std::string out;
+    for (const Perturbation* perturbation : all)
+        for (const auto& device : perturbation->devices) {
+            std::string target = perturbation_target(*perturbation, device);
+            if (names.count(target)) continue;
+            std::string var = "dv0_" + std::to_string(names.size());
+            names[target] = var;
+            out += "let " + var + " = " + target + "\n";
+        }
+    return out;
+}
+
+std::string perturbation_apply(const Perturbation& perturbation, const std::map<std::string, std::string>& names) {
+    std::string out;
+    for (const auto& device : perturbation.devices) {
+        std::string target = perturbation_target(perturbation, device);
+        auto found = names.find(target);
+        if (found == names.end()) throw Error("no nominal value was read for " + target);
+        out += "let dvp = " + found->second + " + " + format_g(perturbation.delta) + "\n";
+        out += perturbation_alter(perturbation) + target + " = $&dvp\n";
+    }
+    return out;
+}
+
+std::string perturbation_restore(const Perturbation& perturbation, const std::map<std::string, std::string>& names) {
+    std::string out;
+    for (const auto& device : perturbation.devices) {
+        std::string target = perturbation_target(perturbation, device);
+        auto found = names.find(target);
+        if (found == names.end()) throw Error("no nominal value was read for " + target);
+        out += perturbation_alter(perturbation) + target + " = $&" + found->second + "\n";
+    }
+    return out;
+}
+
 Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name) {
     const Corner& corner = context.kit.corner(spec.corner);
     Thresholds t = read_thresholds(read_liberty_header(context.kit.liberty_path(corner)));
@@ -77,17 +123,14 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
     std::string sources = "v_" + in + " " + in + " 0 " + format_g(in_rise ? 0.0 : vdd) + "\n";
     for (const auto& [pin, level] : state.levels)
         sources += "v_" + lower(pin) + " " + lower(pin) + " 0 " + format_g(level ? vdd : 0.0) + "\n";
+    // A latch's stored level comes from nodesets on the nets that hold it
+    if (!state.nodesets.empty()) sources += nodeset_line(state, context.netlist(spec.cell), vdd);
 
-    // Nominal delvto of every perturbed device, read once
+    // Nominal value of every perturbed target, read once
     std::map<std::string, std::string> nominal_names;
-    std::string nominal;
-    for (const auto& point : points)
-        for (const auto& device : point.perturbation.devices)
-            if (!nominal_names.count(device)) {
-                std::string var = "dv0_" + std::to_string(nominal_names.size());
-                nominal_names[device] = var;
-                nominal += "let " + var + " = @" + device + "[delvto]\n";
-            }
+    std::vector<const Perturbation*> perturbations;
+    for (const auto& point : points) perturbations.push_back(&point.perturbation);
+    std::string nominal = perturbation_nominals(perturbations, nominal_names);
 
     std::string body;
     Job job;
@@ -119,15 +162,18 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
         body += "alter @v_" + in + "[pulse] = [ " + format_g(in_rise ? 0.0 : vdd) + " " + format_g(in_rise ? vdd : 0.0) +
                 " " + format_g(delay_start_ns) + "n " + format_g(ramp) + "n " + format_g(ramp) + "n 1 2 ]\n";
         body += "alter cload = " + format_g(point.load_pf) + "p\n";
-        for (const auto& device : point.perturbation.devices) {
-            body += "let dvp = " + nominal_names[device] + " + " + format_g(point.perturbation.delta_v) + "\n";
-            body += "alter @" + device + "[delvto] = $&dvp\n";
-        }
+        body += perturbation_apply(point.perturbation, nominal_names);
         for (const auto& change : point.alters) body += "alter " + change.target + " = " + format_g(change.value, 12) + "\n";
         if (point.trtol > 0) body += "option trtol=" + format_g(point.trtol) + "\n";
         double longest = point.stop_ns / spec.steps;
         body += "tran " + format_g(longest / 10) + "n " + format_g(point.stop_ns) + "n 0 " + format_g(longest) + "n\n";
         std::string d = "d_" + point.tag, tr = "t_" + point.tag;
+        if (point.charge_only) {
+            std::string q = "q_" + point.tag;
+            body += "meas tran " + q + " integ i(v_" + in + ") from=0 to=" + format_g(point.stop_ns) + "n\nprint " + q + "\n";
+            job.measures.push_back(q);
+            continue;
+        }
         body += "meas tran " + d + " trig v(" + in + ") val=" + format_g(in_mid) + " " + in_dir + " targ v(" + out +
                 ") val=" + format_g(out_mid) + " " + out_dir + "\n";
         if (spec.output_rise)
@@ -151,8 +197,7 @@ Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckP
             body += "meas tran " + q + " integ i(v_" + in + ") from=0 to=" + format_g(point.stop_ns) + "n\nprint " + q + "\n";
             job.measures.push_back(q);
         }
-        for (const auto& device : point.perturbation.devices)
-            body += "alter @" + device + "[delvto] = $&" + nominal_names[device] + "\n";
+        body += perturbation_restore(point.perturbation, nominal_names);
         for (const auto& change : point.alters) body += "alter " + change.target + " = " + format_g(change.nominal, 12) + "\n";
         if (point.trtol > 0) {
             if (!(spec.trtol > 0)) throw Error(name + ": a point sets trtol but the deck names none to return to");
@@ -288,6 +333,7 @@ void stage_tables(Context& context) {
     };
     std::vector<Job> jobs;
     std::vector<Key> keys;
+    std::vector<std::pair<std::string, size_t>> closing_jobs;  // cell/corner/pin, job index
     std::map<std::string, CellArcs> all_arcs;
     for (const auto& cell : context.scope.cells) {
         all_arcs[cell] = load_arcs(context, cell);
@@ -302,6 +348,7 @@ void stage_tables(Context& context) {
                 const Arc& arc = all_arcs[cell].arcs[a];
                 for (size_t s = 0; s < arc.states.size(); ++s)
                     for (bool rise : {true, false}) {
+                        if (!state_serves(arc, s, rise)) continue;
                         ArcDeck spec = make_arc_deck(cell, corner, &arc, s, rise, table_steps, table_options);
                         std::vector<DeckPoint> points;
                         for (size_t i = 0; i < config.slew_ns.size(); ++i)
@@ -320,6 +367,26 @@ void stage_tables(Context& context) {
                                                    (rise ? "rise" : "fall") + " " + arc.states[s].label()));
                         keys.push_back({cell, corner, a, s, rise});
                     }
+
+                // The other edge of a latch's enable moves no output, so its charge is measured alone
+                if (arc.timing_type == "combinational") continue;
+                bool opening_rises = arc.timing_type == "rising_edge";
+                for (size_t s = 0; s < arc.states.size(); ++s) {
+                    bool output_rise = input_rises(arc, s, true) == opening_rises;
+                    if (!state_serves(arc, s, output_rise)) continue;
+                    ArcDeck spec = make_arc_deck(cell, corner, &arc, s, !output_rise, table_steps, table_options);
+                    DeckPoint point;
+                    size_t i = middle(config.slew_ns.size());
+                    point.tag = "closing";
+                    point.slew_ns = config.slew_ns[i];
+                    point.load_pf = config.load_pf[middle(config.load_pf.size())];
+                    point.stop_ns = 0.02 + config.slew_ns[i] / 0.6 + 4 * max_transition;
+                    point.charge_only = true;
+                    closing_jobs.push_back({cell + "/" + corner + "/" + arc.from, jobs.size()});
+                    jobs.push_back(arc_job(context, spec, {point}, cell + " " + corner + " " + arc.from + " closing edge charge"));
+                    keys.push_back({cell, corner, a, s, !output_rise});
+                    break;
+                }
             }
         }
     }
@@ -342,6 +409,7 @@ void stage_tables(Context& context) {
                     std::vector<EdgeTable> per_state;
                     for (size_t k = 0; k < keys.size(); ++k) {
                         if (keys[k].cell != cell || keys[k].corner != corner || keys[k].arc != a || keys[k].rise != rise) continue;
+                        if (results[k].values.count("q_closing")) continue;
                         EdgeTable table;
                         size_t n = config.slew_ns.size(), m = config.load_pf.size();
                         table.delay_ns.assign(n, std::vector<double>(m));
@@ -364,6 +432,11 @@ void stage_tables(Context& context) {
                     arc_table.edges[rise ? "rise" : "fall"] = slowest_state(per_state);
                 }
                 tables.arcs.push_back(arc_table);
+            }
+            for (const auto& [where, k] : closing_jobs) {
+                if (where.rfind(cell + "/" + corner + "/", 0) != 0) continue;
+                const Arc& arc = arcs.arcs[keys[k].arc];
+                record_capacitance(tables.pins, arc.from, input_rises(arc, keys[k].state, keys[k].rise), results[k].values.at("q_closing"), vdd);
             }
             write_json(context.corner_dir(cell, corner) / "nldm.json", tables_to_json(tables));
             std::cerr << "tables: " << cell << " " << corner << " written\n";

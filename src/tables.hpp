@@ -11,11 +11,20 @@ struct Thresholds {
 };
 Thresholds read_thresholds(const LibertyHeader& header);
 
-// A change of Vth applied to some devices for one point
+// A change of one random variable applied to some devices for one point: delvto of each inner BSIM4 instance
+// (alter), or a parameter of each instance's own model card (altermod), such as vth0 of special_nfet_01v8
 struct Perturbation {
-    std::vector<std::string> devices;  // inner BSIM4 instance names
-    double delta_v = 0;
+    std::vector<std::string> devices;  // m.xdut.x1.msky130_fd_pr__nfet_01v8, or xdut.x3:sky130_fd_pr__special_nfet_01v8__model.1
+    double delta = 0;                  // in the parameter's unit (V for delvto and vth0, m for toxe)
+    std::string parameter = "delvto";
+    bool model = false;
 };
+
+// ngspice lines that read the nominal value of every perturbed target once (into names), apply one point's change
+// and put the nominal value back
+std::string perturbation_nominals(const std::vector<const Perturbation*>& all, std::map<std::string, std::string>& names);
+std::string perturbation_apply(const Perturbation& perturbation, const std::map<std::string, std::string>& names);
+std::string perturbation_restore(const Perturbation& perturbation, const std::map<std::string, std::string>& names);
 
 struct DeckPoint {
     std::string tag;
@@ -23,6 +32,7 @@ struct DeckPoint {
     double stop_ns = 0;
     Perturbation perturbation;
     bool charge = false;  // also integrate the input pin's current
+    bool charge_only = false;  // only that: an input edge that moves no output, such as a latch's closing edge
     // Netlist parameters set by alterparam and reset; a point without them returns the netlist to nominal
     std::vector<std::pair<std::string, double>> parameters;
     // Instance values set by alter for this point only: target such as @c.xdut.cadd_x[capacitance], value, nominal

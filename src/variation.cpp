@@ -135,40 +135,64 @@ void write_sigma(Context& context, const Profile& profile, const std::string& ce
     json sens = read_json(context.corner_dir(cell, corner) / "sensitivity.json");
     fs::path path = context.sigma_path(profile, cell, corner);
     try {
-        // Expand drawn devices to their fingers; every finger takes its class's slope and draws its own mismatch
-        std::vector<std::string> instances;
+        // Expand drawn devices to their fingers; every finger takes its class's slope and draws its own mismatch, and
+        // a device whose model draws several card parameters gets one instance of s for each
+        std::vector<std::string> instances, finger_names;
         std::vector<size_t> drawn_of;
         std::vector<std::string> drawn_names;
-        std::vector<double> step_of;  // delvto that moves |Vth| by one sigma, signed
+        std::vector<double> step_of;  // the step of one sigma, signed
+        std::vector<bool> on_card;
+        std::map<std::string, size_t> drawn_index;
         json drawn = json::array();
         const auto& classes = sens.at("classes");
+        std::vector<size_t> entry_drawn;
         for (size_t c = 0; c < classes.size(); ++c) {
             std::string name = classes[c].at("name").get<std::string>();
+            std::string owner = classes[c].value("class", name);
+            std::string variable = classes[c].value("variable", std::string("delvto"));
             const Device* first = nullptr;
             for (const auto& device : netlist.devices)
-                if (device.name == name) first = &device;
-            if (!first) throw Error(cell + " " + corner + ": sensitivity.json names " + name + ", which the netlist lacks");
-            double step = classes[c].at("delvto_step_v").get<double>();
-            if (!(std::abs(step) > 0) || !std::isfinite(step)) throw Error(cell + " " + corner + ": class " + name + " has no delvto step");
+                if (device.name == owner) first = &device;
+            if (!first) throw Error(cell + " " + corner + ": sensitivity.json names " + owner + ", which the netlist lacks");
+            double step = classes[c].contains("step") ? classes[c].at("step").get<double>() : classes[c].at("delvto_step_v").get<double>();
+            if (!(std::abs(step) > 0) || !std::isfinite(step)) throw Error(cell + " " + corner + ": entry " + name + " has no step");
             auto fingers = classes[c].at("devices").get<std::vector<std::string>>();
-            for (const auto& device : fingers) {
-                instances.push_back(device);
-                drawn_of.push_back(c);
-                step_of.push_back(step);
+            if (!drawn_index.count(owner)) {
+                drawn_index[owner] = drawn_names.size();
+                drawn_names.push_back(owner);
+                drawn.push_back({{"name", owner}, {"instances", fingers}, {"model", first->model}, {"w_um", first->w_um},
+                                 {"l_um", first->l_um}, {"fingers", fingers.size()}, {"gate", first->gate}, {"role", roles.at(owner)},
+                                 {"variables", json::array()}});
             }
-            drawn_names.push_back(name);
-            drawn.push_back({{"name", name}, {"instances", fingers}, {"model", first->model}, {"w_um", first->w_um},
-                             {"l_um", first->l_um}, {"fingers", fingers.size()}, {"gate", first->gate}, {"role", roles.at(name)}});
+            drawn[drawn_index[owner]]["variables"].push_back(variable);
+            entry_drawn.push_back(drawn_index[owner]);
+            for (const auto& device : fingers) {
+                instances.push_back(variable == "delvto" ? device : device + ":" + variable);
+                finger_names.push_back(device);
+                drawn_of.push_back(drawn_index[owner]);
+                step_of.push_back(step);
+                on_card.push_back(variable != "delvto");
+            }
         }
+        std::vector<size_t> entry_of;  // entry index of each instance of s
+        for (size_t c = 0; c < classes.size(); ++c)
+            for (size_t f = 0; f < classes[c].at("devices").size(); ++f) entry_of.push_back(c);
 
-        // Covariance of the delvto draws and its correlation matrix; the kit profile has no correlated part, so R = I
+        // Covariance of the draws and its correlation matrix; the kit profile has no correlated part, so R = I. A
+        // study's correlated part goes on the delvto draws alone, never on a model card's parameters.
         size_t count = instances.size();
         Eigen::VectorXd m(Eigen::Index(count), 1);
         for (size_t d = 0; d < count; ++d) m[Eigen::Index(d)] = std::abs(step_of[d]);
         std::vector<GatePosition> positions(count);
         double unit_um = 1;
-        if (profile.correlated_ratio > 0) positions = placement_positions(context.placement_path(cell), instances, unit_um);
+        if (profile.correlated_ratio > 0) positions = placement_positions(context.placement_path(cell), finger_names, unit_um);
         Eigen::MatrixXd covariance = delvto_covariance(positions, unit_um, m, profile.correlated_ratio, profile.lambda_um);
+        for (size_t d = 0; d < count; ++d)
+            if (on_card[d]) {
+                covariance.row(Eigen::Index(d)).setZero();
+                covariance.col(Eigen::Index(d)).setZero();
+                covariance(Eigen::Index(d), Eigen::Index(d)) = m[Eigen::Index(d)] * m[Eigen::Index(d)];
+            }
         Eigen::VectorXd total_sigma;
         Eigen::MatrixXd R = correlation_matrix(covariance, total_sigma);
 
@@ -193,20 +217,20 @@ void write_sigma(Context& context, const Profile& profile, const std::string& ce
                     const auto& slopes = data.at(kind + "_slope_ns");
                     std::vector<std::vector<double>> sigma(n, std::vector<double>(m_points));
                     std::vector<std::vector<std::vector<double>>> shares(
-                        classes.size(), std::vector<std::vector<double>>(n, std::vector<double>(m_points)));
+                        drawn_names.size(), std::vector<std::vector<double>>(n, std::vector<double>(m_points)));
                     for (size_t i = 0; i < n; ++i)
                         for (size_t j = 0; j < m_points; ++j) {
                             // Slope per volt of delvto, scaled by the total sigma of each draw
                             Eigen::VectorXd s(Eigen::Index(count), 1);
                             for (size_t d = 0; d < count; ++d)
-                                s[Eigen::Index(d)] = slopes.at(i).at(j).at(drawn_of[d]).get<double>() / step_of[d] * total_sigma[Eigen::Index(d)];
+                                s[Eigen::Index(d)] = slopes.at(i).at(j).at(entry_of[d]).get<double>() / step_of[d] * total_sigma[Eigen::Index(d)];
                             sigma[i][j] = quadratic_sigma(s, R);
-                            auto point = drawn_shares(contributions(s, R), drawn_of, classes.size());
-                            for (size_t c = 0; c < classes.size(); ++c) shares[c][i][j] = point[c];
+                            auto point = drawn_shares(contributions(s, R), drawn_of, drawn_names.size());
+                            for (size_t c = 0; c < drawn_names.size(); ++c) shares[c][i][j] = point[c];
                         }
                     json by_device;
                     std::vector<double> at_middle;
-                    for (size_t c = 0; c < classes.size(); ++c) {
+                    for (size_t c = 0; c < drawn_names.size(); ++c) {
                         by_device[drawn_names[c]] = shares[c];
                         at_middle.push_back(shares[c][middle(n)][middle(m_points)]);
                     }

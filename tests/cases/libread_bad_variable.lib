@@ -3,7 +3,7 @@ library (libread_bad_variable) {
     time_unit : "1ns" ;
     capacitive_load_unit (1, pf) ;
     lu_table_template (delay_2x3) {
-        variable_1 : related_pin_transition ;
+        variable_1 : input_voltage ;
         variable_2 : total_output_net_capacitance ;
         index_1 ("0.01, 0.1") ;
         index_2 ("0.001, 0.01, 0.1") ;

@@ -8,7 +8,7 @@ import time
 from dataclasses import dataclass
 
 from reference_tools import (FAILURE_LINE, REPOSITORY, SPICEINIT, InputError, Ngspice, SelfTest, SimulationError,
-                             Tally, display, field, number, read_json, scratch_folder, verdict)
+                             Tally, display, field, model_card, number, read_json, read_toml, scratch_folder, verdict)
 
 DEVICE_DIR = REPOSITORY / "build" / "devices"
 MODEL_DIR = REPOSITORY / "build" / "models"
@@ -23,6 +23,16 @@ LOW_VDS_V = 0.05
 
 # Threshold current per square
 THRESHOLD_CURRENT_A = 100e-9
+
+# Random variables: the steps' root sum of squares over the 2,000-instance sigma, as the devices stage judges it, and
+# how close the ratios written in variables_check must come to that calculation
+VARIABLES_TOLERANCE = 0.05
+RATIO_BOUND = 1e-9
+# A card parameter's changes simulated again: 2% of the change, or 0.1 mV and 0.5% of sigma(Idsat)
+CHANGE_SHARE = 0.02
+VTH_CHANGE_FLOOR_V = 1e-4
+IDSAT_CHANGE_FLOOR_SHARE = 0.005
+VTH_SWEEP_STEP_V = 0.002
 
 # Grid matching
 GRID_MATCH_V = 1e-6
@@ -53,6 +63,19 @@ class Corner:
     vth_vds: list
     vth: list
     idsat: float
+    variables: list = None
+    check: dict = None
+    sigma_vth: float = 0.0
+    sigma_idsat: float = 0.0
+
+
+@dataclass
+class Variable:
+    name: str
+    on_card: bool
+    step: float
+    vth_change: float
+    idsat_change: float
 
 
 @dataclass
@@ -175,7 +198,41 @@ def read_corner(name, data, where):
         grid_index(values, vdd, f"{where} {label}")
     grid_index(vgs, 0.0, f"{where} id_a vgs_v")
     grid_index(vth_vds, LOW_VDS_V, f"{where} vth_v vds_v")
-    return Corner(name, vdd, temp, vds, vgs, current, capacitance, vth_vds, vth, idsat)
+    corner = Corner(name, vdd, temp, vds, vgs, current, capacitance, vth_vds, vth, idsat)
+
+    # Random variables, at the corners of the mismatch decks
+    if "random_variables" in data:
+        corner.variables = read_variables(data["random_variables"], where)
+        check = field(data, "variables_check", where)
+        ratios = {key: number(field(check, key, f"{where} variables_check"), f"{where} variables_check {key}")
+                  for key in ("sigma_vth_ratio", "sigma_idsat_ratio")}
+        if not isinstance(field(check, "passes", f"{where} variables_check"), bool):
+            raise InputError(f"{where}: variables_check passes is not true or false")
+        corner.check = dict(ratios, passes=check["passes"])
+        corner.sigma_vth = number(field(data, "sigma_vth_v", where), f"{where} sigma_vth_v")
+        corner.sigma_idsat = number(field(data, "sigma_idsat_a", where), f"{where} sigma_idsat_a")
+        if corner.sigma_vth <= 0 or corner.sigma_idsat <= 0:
+            raise InputError(f"{where}: sigma_vth_v and sigma_idsat_a must be positive")
+    return corner
+
+
+def read_variables(listed, where):
+    if not isinstance(listed, list) or not listed:
+        raise InputError(f"{where}: random_variables is not a list of variables")
+    variables = []
+    for index, item in enumerate(listed):
+        at = f"{where} random variable {index}"
+        name = field(item, "name", at)
+        on_card = field(item, "model", at)
+        if not isinstance(name, str) or not name or not isinstance(on_card, bool) or on_card != (name != "delvto"):
+            raise InputError(f"{at}: name {name!r} with model {on_card!r} is garbled")
+        values = {key: number(field(item, key, at), f"{at} {key}") for key in ("step", "vth_change_v", "idsat_change_a")}
+        if values["step"] == 0:
+            raise InputError(f"{at}: the step of {name} is zero")
+        variables.append(Variable(name, on_card, values["step"], values["vth_change_v"], values["idsat_change_a"]))
+    if len({variable.name for variable in variables}) != len(variables):
+        raise InputError(f"{where}: random_variables names a variable twice")
+    return variables
 
 
 # Read one device file
@@ -314,6 +371,115 @@ def check_shape(device, corner, tally):
     tally.record(passed, f"{name} cgg_f: smallest {min(values):.3e} F: {verdict(passed, 'positive')}")
 
 
+# The root sum of squares of the steps' changes over the 2,000-instance sigmas, and whether both lie within 5%
+def variables_ratios(variables, sigma_vth, sigma_idsat):
+    vth = math.sqrt(sum(variable.vth_change ** 2 for variable in variables)) / sigma_vth
+    idsat = math.sqrt(sum(variable.idsat_change ** 2 for variable in variables)) / sigma_idsat
+    return vth, idsat, abs(vth - 1) <= VARIABLES_TOLERANCE and abs(idsat - 1) <= VARIABLES_TOLERANCE
+
+
+# Check each corner's random variables against config/kit.toml and its variables_check against the steps
+def check_variables(device, corner, listed, tally):
+    name = f"{label(device, corner)} random variables"
+    expected = listed.get(device.model, ["delvto"])
+    found = [variable.name for variable in corner.variables]
+    vth, idsat, passes = variables_ratios(corner.variables, corner.sigma_vth, corner.sigma_idsat)
+    same = (math.isclose(vth, corner.check["sigma_vth_ratio"], rel_tol=RATIO_BOUND)
+            and math.isclose(idsat, corner.check["sigma_idsat_ratio"], rel_tol=RATIO_BOUND) and passes == corner.check["passes"])
+    passed = sorted(found) == sorted(expected) and same and passes
+    tally.record(passed, f"{name}: {', '.join(found)} (config/kit.toml: {', '.join(expected)}); steps' root sum of squares "
+                         f"over sigma(Vth) {vth:.4f} and over sigma(Idsat) {idsat:.4f}, variables_check "
+                         f"{corner.check['sigma_vth_ratio']:.4f} and {corner.check['sigma_idsat_ratio']:.4f}, each within "
+                         f"{VARIABLES_TOLERANCE * 100:g}% of 1: {verdict(passed)}")
+
+
+# Whether a simulated change matches the file's, to the share or the floor
+def change_within(second, reported, floor):
+    return abs(second - reported) <= max(CHANGE_SHARE * abs(reported), floor)
+
+
+# The Idsat and the constant-current Vth deck of a card device with one parameter stepped on the instance's own card
+def variable_deck(device, corner, models, card, variable, sign):
+    vdd = corner.vdd
+    drain, gate, source = (0.0, 0.0, vdd) if device.pmos else (vdd, vdd, 0.0)
+    target = f"@xm:{card}[{variable.name}]"
+    lines = [
+        f"* {device.name} at {corner.name}, {variable.name} {'plus' if sign > 0 else 'minus'} one sigma",
+        f".include {models}",
+        f".temp {corner.temp:g}",
+        f"vdrain supply 0 {drain:g}",
+        "vmeter supply drain 0",
+        f"vgate gate 0 {gate:g}",
+        f"vsource source 0 {source:g}",
+        f"vbody body 0 {source:g}",
+        f"xm drain gate source body {device.model} w={device.width_um:g} l={device.length_um:g}",
+        ".control",
+        f"let nominal = {target}",
+        f"let shifted = nominal {'+' if sign * variable.step >= 0 else '-'} {abs(variable.step):.12g}",
+        f"altermod {target} = shifted",
+        f"let applied = {target}",
+        "print nominal",
+        "print applied",
+        "op",
+        "let current = i(vmeter)",
+        "print current",
+        f"dc vgate {0 if not device.pmos else vdd:g} {vdd if not device.pmos else 0:g} "
+        f"{VTH_SWEEP_STEP_V if not device.pmos else -VTH_SWEEP_STEP_V:g}",
+        f"meas dc crossing when i(vmeter)={'-' if device.pmos else ''}{device.threshold_current:.9g}",
+        "print crossing",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# Step each card parameter of a device either way and compare the changes of Vth and Idsat with the device file
+def check_card_steps(device, corner, folder, tally):
+    models = MODEL_DIR / f"{corner.name}.spice"
+    try:
+        if not models.is_file():
+            raise SimulationError(f"{display(models)} is missing")
+        card = model_card(models, device.model, device.width_um, device.length_um)
+    except (InputError, SimulationError) as error:
+        tally.record(False, f"{label(device, corner)} card parameters: MISS, {error}")
+        return
+    for variable in corner.variables:
+        name = f"{label(device, corner)} {variable.name} on {card}"
+        print(f"{label(device, corner)}: simulating {variable.name} plus and minus {abs(variable.step):.6g}")
+        try:
+            values = {}
+            for sign in (1, -1):
+                found = NGSPICE.simulate(folder, variable_deck(device, corner, models, card, variable, sign),
+                                         ["nominal", "applied", "current", "crossing"])
+                if not math.isclose(found["applied"] - found["nominal"], sign * variable.step, rel_tol=1e-6):
+                    raise SimulationError(f"{variable.name} of {card} reads {found['applied']:g}, not stepped from "
+                                          f"{found['nominal']:g}")
+                values[sign] = found
+        except SimulationError as error:
+            tally.record(False, f"{name}: MISS, {error}")
+            continue
+        # Vth is a magnitude and Idsat the drain current's, as the device file stores them
+        vth = (abs(values[1]["crossing"] - (corner.vdd if device.pmos else 0)) -
+               abs(values[-1]["crossing"] - (corner.vdd if device.pmos else 0))) / 2
+        idsat = (abs(values[1]["current"]) - abs(values[-1]["current"])) / 2
+        passed = (change_within(vth, variable.vth_change, VTH_CHANGE_FLOOR_V)
+                  and change_within(idsat, variable.idsat_change, IDSAT_CHANGE_FLOOR_SHARE * corner.sigma_idsat))
+        tally.record(passed, f"{name}: Vth change {vth * 1e3:+.3f} mV against {variable.vth_change * 1e3:+.3f} mV, Idsat change "
+                             f"{idsat * 1e6:+.4f} uA against {variable.idsat_change * 1e6:+.4f} uA, bound "
+                             f"{CHANGE_SHARE * 100:g}% or {VTH_CHANGE_FLOOR_V * 1e3:g} mV and "
+                             f"{IDSAT_CHANGE_FLOOR_SHARE * corner.sigma_idsat * 1e6:.4f} uA: {verdict(passed)}")
+
+
+# Models that config/kit.toml lists as drawing on their own card, with their parameters
+def card_models():
+    kit = read_toml(REPOSITORY / "config" / "kit.toml")
+    listed = kit.get("card_mismatch", {})
+    if not isinstance(listed, dict) or not all(isinstance(names, list) and names for names in listed.values()):
+        raise InputError("config/kit.toml: card_mismatch must list each model's parameters")
+    return listed
+
+
 # Pick one device of a kind
 def first_device(devices, pmos):
     for device in devices:
@@ -365,6 +531,30 @@ def compare():
             check_threshold(device, corner, tally)
             if spiceinit is not None:
                 check_idsat(device, corner, folder, tally)
+
+        # Random variables of every device, and each card model's parameters stepped again on one device
+        try:
+            listed = card_models()
+        except InputError as error:
+            tally.record(False, f"{error}: MISS")
+            listed = {}
+        described = 0
+        for device in devices:
+            for corner in device.corners.values():
+                if corner.variables is not None:
+                    described += 1
+                    check_variables(device, corner, listed, tally)
+        if not described:
+            print("no device file lists random variables, so the steps of the mismatch model are not checked")
+        for model in sorted(listed):
+            simulated = [device for device in devices if device.model == model and SIMULATED_CORNER in device.corners
+                         and device.corners[SIMULATED_CORNER].variables is not None]
+            if not simulated:
+                print(f"{model}: no device file of it with random variables at {SIMULATED_CORNER}, so its card is not stepped")
+                continue
+            print(f"{model} draws {', '.join(listed[model])} on its own card; {simulated[0].name} is stepped again")
+            if spiceinit is not None:
+                check_card_steps(simulated[0], simulated[0].corners[SIMULATED_CORNER], folder, tally)
 
     print(f"finished in {time.monotonic() - started:.1f} s")
     return tally.finish("device check")

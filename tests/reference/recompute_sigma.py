@@ -4,6 +4,7 @@
 the KLayout gate centres with NumPy, and compare it with the written table within 0.1%."""
 
 import argparse
+import copy
 import math
 import sys
 import tempfile
@@ -13,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from liberty_reader import only, read_library_file, read_table
-from reference_tools import REPOSITORY, InputError, SelfTest, display, parse_scope_options, read_json, read_scope, read_toml
+from reference_tools import (REPOSITORY, InputError, SelfTest, display, field, number, parse_scope_options, read_entries,
+                             read_json, read_scope, read_toml)
 from spatial_bench import (LIBRARY_PREFIX, correlation, injected_covariance, pair_gates, read_gates, read_placement,
                            read_profile)
 
@@ -22,13 +24,19 @@ BOUND = 1e-3
 KINDS = {"delay": "ocv_sigma_cell_{edge}", "transition": "ocv_sigma_{edge}_transition"}
 
 
-# Delvto covariance of the instances: independent mismatch plus the correlated part over distance
-def delvto_covariance(centres, mismatch, ratio, length_um):
+# Covariance of the instances' draws: independent mismatch plus the correlated part over distance, which a study
+# puts on delvto draws alone, so a model card's parameter keeps its own variance and no covariance
+def draw_covariance(centres, mismatch, on_card, ratio, length_um):
     mismatch = np.asarray(mismatch, dtype=float)
-    return np.diag(mismatch ** 2) + injected_covariance(ratio * mismatch, correlation(centres, length_um))
+    delvto = [index for index, card in enumerate(on_card) if not card]
+    covariance = np.diag(mismatch ** 2)
+    if delvto:
+        part = injected_covariance(ratio * mismatch[delvto], correlation([centres[index] for index in delvto], length_um))
+        covariance[np.ix_(delvto, delvto)] += part
+    return covariance
 
 
-# Sigma of every point of one edge table: slopes per volt of delvto through the covariance
+# Sigma of every point of one edge table: slopes per unit of each random variable through the covariance
 def sigma_grid(slopes, class_of, steps, covariance, where, flipped=None):
     grid = np.asarray(slopes, dtype=float)
     if grid.ndim != 3 or grid.shape[2] != len(steps) or not np.all(np.isfinite(grid)):
@@ -42,21 +50,24 @@ def sigma_grid(slopes, class_of, steps, covariance, where, flipped=None):
 # Every arc of one cell and corner: recalculated tables, keyed by (from, to, edge, kind)
 def recompute_cell(sensitivity, named, ratio, length_um, where, flipped=None):
     try:
-        classes = sensitivity["classes"]
-        instances, class_of = [], []
-        for index, entry in enumerate(classes):
-            for device in entry["devices"]:
-                instances.append(device)
+        entries = read_entries(sensitivity, f"{where} sensitivity.json")
+        instances, fingers, class_of, on_card = [], [], [], []
+        for index, entry in enumerate(entries):
+            for device in entry.devices:
+                instances.append(f"{device}:{entry.variable}" if entry.on_card else device)
+                fingers.append(device)
                 class_of.append(index)
-        steps = [float(entry["delvto_step_v"]) for entry in classes]
-        if not all(math.isfinite(step) and step != 0 for step in steps):
-            raise InputError(f"{where}: a class has no delvto step")
-        missing = [name for name in instances if name not in named]
+                on_card.append(entry.on_card)
+        steps = [entry.step for entry in entries]
+        if not all(math.isfinite(step) for step in steps):
+            raise InputError(f"{where}: a variation entry has no finite step")
+        missing = [name for name, card in zip(fingers, on_card) if not card and name not in named]
         if missing:
             raise InputError(f"{where}: no gate centre for {', '.join(missing)}")
         if flipped is not None and not 0 <= flipped < len(instances):
             raise InputError(f"{where}: no instance {flipped} to flip")
-        covariance = delvto_covariance([named[name] for name in instances], [abs(steps[c]) for c in class_of], ratio, length_um)
+        centres = [named.get(name, (0.0, 0.0)) for name in fingers]
+        covariance = draw_covariance(centres, [abs(steps[c]) for c in class_of], on_card, ratio, length_um)
         tables = {}
         for arc in sensitivity["arcs"]:
             for edge, data in arc["edges"].items():
@@ -146,6 +157,14 @@ def flip_report(scope_path, profile_name=None):
     return 0
 
 
+# Correlated ratio of the scope's own profile, which must be 0
+def own_profile(path):
+    ratio = number(field(read_toml(path), "correlated_ratio", display(path)), f"{display(path)} correlated_ratio")
+    if ratio != 0:
+        raise InputError(f"{display(path)}: the scope's own profile has correlated_ratio {ratio:g}, not 0")
+    return ratio
+
+
 def check(scope_path, only_arc=None, profile_name=None):
     scope = read_toml(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
     cells, corners = read_scope(REPOSITORY / scope_path if not Path(scope_path).is_absolute() else Path(scope_path))
@@ -158,8 +177,11 @@ def check(scope_path, only_arc=None, profile_name=None):
     build = REPOSITORY / "build"
     misses, points, checked = [], 0, 0
     for profile in profiles:
-        ratio, length_um = read_profile(REPOSITORY / "config" / "variation" / f"{profile}.toml")
-        if ratio <= 0:
+        # The scope's own profile has no correlated part (R = I), and its sigma is the library's in build/lib
+        own = profile == scope.get("profile")
+        path = REPOSITORY / "config" / "variation" / f"{profile}.toml"
+        ratio, length_um = (own_profile(path), 1.0) if own else read_profile(path)
+        if ratio <= 0 and not own:
             raise InputError(f"{profile} has no correlated part, so it is no spatial profile")
         for cell in cells:
             if wanted and cell != wanted[0]:
@@ -176,7 +198,7 @@ def check(scope_path, only_arc=None, profile_name=None):
                         if not wanted or (key[0], key[1], key[2]) == (wanted[1], wanted[2], wanted[3])]
                 if not arcs:
                     raise InputError(f"{where}: no arc {' '.join(wanted[1:])} in sensitivity.json")
-                library = build / "study" / profile / corner / f"{cell}.lib"
+                library = build / "lib" / corner / f"{cell}.lib" if own else build / "study" / profile / corner / f"{cell}.lib"
                 written = written_tables(library, LIBRARY_PREFIX + cell, arcs, where)
                 found, count, worst = compare(recomputed, written, slews, loads, arcs, where)
                 misses += found
@@ -207,6 +229,24 @@ def self_test():
     test.check("hand case of two gates 1 um apart", abs(tables[("A", "Y", "fall", "delay")][0, 1] - hand) < 1e-9)
     # Transition: both slopes per volt are 0.02 and -0.05 ns/V, s = (1.414214, -1.414214) ps, sigma^2 = 4 - 4 exp(-1) / 2
     test.check("hand case with opposite signs", abs(tables[("A", "Y", "fall", "transition")][1, 0] - math.sqrt(4 - 2 * math.exp(-1)) * 1e-3) < 1e-9)
+
+    # Card entries of X2, vth0 (1 ps a sigma) and toxe (0.5 ps), beside X0 but drawn apart from every delvto, add 1.25 ps^2
+    # and no correlated part, and need no gate centre
+    with_card = dict(copy.deepcopy(sensitivity), classes=sensitivity["classes"] + [
+        {"name": "X2:vth0", "class": "X2", "variable": "vth0", "devices": ["X2"], "step": 0.014, "on_model_card": True},
+        {"name": "X2:toxe", "class": "X2", "variable": "toxe", "devices": ["X2"], "step": 6e-11, "on_model_card": True}])
+    for edge in with_card["arcs"][0]["edges"].values():
+        edge["delay_slope_ns"] = [[[0.003, -0.002, 0.001, -0.0005]] * 2] * 2
+        edge["transition_slope_ns"] = [[[0.001, 0.001, 0.0, 0.0]] * 2] * 2
+    card_tables, _, _, card_instances = recompute_cell(with_card, named, 1.0, 1.0, "card")
+    test.check("card entries add their own variance and no correlated part",
+               abs(card_tables[("A", "Y", "fall", "delay")][1, 1] - math.sqrt(30.414553 + 1.25) * 1e-3) < 1e-9)
+    test.check("card entries are instances of their own", card_instances == ["X0", "X1", "X2:vth0", "X2:toxe"])
+    covariance = draw_covariance([(1.0, 0.5), (1.0, 0.5)], [0.05, 0.014], [False, True], 1.0, 1.0)
+    test.check("a card draw at a delvto draw's centre keeps no covariance with it", covariance[0, 1] == 0 and covariance[1, 0] == 0)
+    test.check("a delvto draw keeps its correlated part beside a card draw", math.isclose(covariance[0, 0], 2 * 0.05 ** 2))
+    misnamed = dict(with_card, classes=with_card["classes"][:2] + [dict(with_card["classes"][2], name="X2")] + with_card["classes"][3:])
+    test.check("a card entry not named CLASS:VARIABLE fails", test.refused(recompute_cell, misnamed, named, 1.0, 1.0, "card"))
 
     # A flip that swaps corners: two devices on one spot (E = 1, so Sigma = [[2, 1], [1, 2]] V^2 with unit steps) give
     # 6 V^2 at slopes (1, 1) and 2 V^2 at (1, -1); flipping the second device exchanges them
@@ -250,6 +290,12 @@ def self_test():
     # Missing and garbled inputs
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
+        (folder / "own.toml").write_text("correlated_ratio = 0\n")
+        test.check("the scope's own profile at correlated_ratio 0 is read", own_profile(folder / "own.toml") == 0)
+        (folder / "own.toml").write_text("correlated_ratio = 1e-9\n")
+        test.check("the scope's own profile with a correlated part fails", test.refused(own_profile, folder / "own.toml"))
+        (folder / "own.toml").write_text("correlated_ratio = \n")
+        test.check("a garbled own profile fails naming it", test.refused(own_profile, folder / "own.toml"))
         test.check("a missing Liberty file fails", test.refused(written_tables, folder / "none.lib", "nokit_cell", key, "hand"))
         (folder / "garbled.lib").write_text("library (nokit) { cell (\"nokit_cell\") { pin (Y) { timing ( {")
         test.check("a garbled Liberty file fails", test.refused(written_tables, folder / "garbled.lib", "nokit_cell", key, "hand"))
@@ -263,7 +309,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--scope")
     parser.add_argument("--arc", help="only CELL FROM TO EDGE, such as 'lpflow_isobufsrc_1 A X rise'")
-    parser.add_argument("--profile", help="one study profile (default: the scope's study_profiles)")
+    parser.add_argument("--profile", help="one study profile, or the scope's own profile for the library in build/lib "
+                                          "(default: the scope's study_profiles)")
     parser.add_argument("--sign-flips", action="store_true", help="survey each table under a sign flip of each instance")
     parser.add_argument("--self-test", action="store_true")
     arguments = parse_scope_options(parser)

@@ -8,9 +8,12 @@ import subprocess
 import tempfile
 import tomllib
 from contextlib import contextmanager
+from dataclasses import dataclass
 from pathlib import Path
 
-REPOSITORY = Path(__file__).resolve().parents[2]
+# The project's root is the folder the checks run from, as the README says; a working tree whose sources are links
+# into a checkout then reads its own build folder, not the checkout's
+REPOSITORY = Path.cwd() if (Path.cwd() / "decks" / "spiceinit").is_file() else Path(__file__).resolve().parents[2]
 SPICEINIT = REPOSITORY / "decks" / "spiceinit"
 
 # Log patterns
@@ -282,3 +285,179 @@ def parse_scope_options(parser):
     if not arguments.self_test and arguments.scope is None:
         parser.error("--scope is required")
     return arguments
+
+
+# Variation entries of sensitivity.json, one for each device class and random variable of the kit's mismatch model
+DELVTO = "delvto"
+
+
+@dataclass
+class Entry:
+    name: str       # X3 for a delvto entry, X3:vth0 for a parameter of the device's model card
+    owner: str      # the device class, X3
+    variable: str   # delvto, vth0, voff, toxe
+    devices: list   # the fingers of the class, each drawing its own mismatch
+    model: str
+    step: float     # one sigma in the parameter's unit, signed
+    on_card: bool
+
+
+# Read the entries; a file written before card entries existed gives each class one delvto entry
+def read_entries(sensitivity, where):
+    classes = field(sensitivity, "classes", where)
+    if not isinstance(classes, list) or not classes:
+        raise InputError(f"{where}: classes is not a list of variation entries")
+    entries, names = [], set()
+    for index, item in enumerate(classes):
+        at = f"{where} class {index}"
+        name = field(item, "name", at)
+        if not isinstance(name, str) or not name:
+            raise InputError(f"{at}: name {name!r} is not a name")
+        at = f"{where} entry {name}"
+        owner = item.get("class", name)
+        variable = item.get("variable", DELVTO)
+        on_card = item.get("on_model_card", False)
+        if not isinstance(owner, str) or not isinstance(variable, str) or not isinstance(on_card, bool):
+            raise InputError(f"{at}: class, variable or on_model_card is garbled")
+        if on_card != (variable != DELVTO):
+            raise InputError(f"{at}: variable {variable} with on_model_card {str(on_card).lower()}")
+        if name != (f"{owner}:{variable}" if on_card else owner):
+            raise InputError(f"{at}: the name is not its class and variable ({owner}, {variable})")
+        if name in names:
+            raise InputError(f"{where}: {name} is listed twice")
+        names.add(name)
+        step = number(field(item, "step", at) if "step" in item else field(item, "delvto_step_v", at), f"{at} step")
+        if not on_card and number(field(item, "delvto_step_v", at), f"{at} delvto_step_v") != step:
+            raise InputError(f"{at}: delvto_step_v {item['delvto_step_v']} is not its step {step:g}")
+        if step == 0:
+            raise InputError(f"{at}: the step of one sigma is zero")
+        devices = field(item, "devices", at)
+        if not isinstance(devices, list) or not devices or not all(isinstance(device, str) and device for device in devices):
+            raise InputError(f"{at}: devices is not a list of instance names")
+        model = field(item, "model", at) if "model" in item else ""
+        if not isinstance(model, str):
+            raise InputError(f"{at}: model {model!r} is not a name")
+        entries.append(Entry(name, owner, variable, list(devices), model, step, on_card))
+
+    # Every class takes the same fingers in each of its entries, and a class is either delvto or card entries
+    owners = {}
+    for entry in entries:
+        first = owners.setdefault(entry.owner, entry)
+        if first.devices != entry.devices or first.on_card != entry.on_card:
+            raise InputError(f"{where}: the entries of class {entry.owner} differ in their devices or kind")
+    return entries
+
+
+# A side state's stored levels and the nets that hold them, both from arcs.json
+def stored_state(state, where):
+    stored = state.get("stored", {})
+    nodesets = state.get("nodesets", {})
+    for key, table in (("stored", stored), ("nodesets", nodesets)):
+        if not isinstance(table, dict) or not all(isinstance(net, str) and net and level in (0, 1) and not isinstance(level, bool)
+                                                   for net, level in table.items()):
+            raise InputError(f"{where}: {key} is not a table of nets at 0 or 1")
+    if bool(stored) != bool(nodesets):
+        raise InputError(f"{where}: a stored level needs the nets that hold it, and nodesets need a stored level")
+    for net, level in stored.items():
+        if nodesets.get(net, level) != level:
+            raise InputError(f"{where}: {net} is stored at {level} but set to {nodesets[net]}")
+    return stored, nodesets
+
+
+# The .nodeset line that holds a stored level, ports at top level and inner nets under xdut
+def nodeset_line(nodesets, ports, vdd):
+    if not nodesets:
+        return ""
+    lowered = {port.lower() for port in ports}
+    settings = [f"v({net.lower() if net.lower() in lowered else 'xdut.' + net.lower()})={vdd if level else 0:g}"
+                for net, level in sorted(nodesets.items())]
+    return ".nodeset " + " ".join(settings)
+
+
+# Model files of a corner, the corner's own file first and each included file after it
+def model_files(path, seen=None):
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read model file {display(path)}: {error}") from None
+    files = [(path, lines)]
+    for line in lines:
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            included = Path(words[1].strip().strip("'\""))
+            files += model_files(included if included.is_absolute() else path.parent / included, seen)
+    return files
+
+
+BIN_LIMIT = re.compile(r"\b([lw]m(?:in|ax))\s*=\s*([-+0-9.eE]+)")
+# ngspice 45 takes a size within 1e-3 um of either end of a top-level card as inside it, and a size given as a
+# number to the cards inside a subcircuit only from min to just short of max, allowing for decimal rounding
+BIN_EDGE_UM = 1e-3
+BIN_ROUNDING_UM = 1e-9
+
+
+@dataclass
+class Card:
+    name: str
+    limits: dict    # lmin, lmax, wmin, wmax in um
+    inner: bool     # inside a .subckt
+    path: Path
+    line: int
+    text: str       # the .model statement with its continuation lines joined
+
+
+# Every card of a binned model in a corner's model files, in the order ngspice reads them
+def model_cards(models_path, model):
+    header = re.compile(r"^\s*\.model\s+(" + re.escape(model) + r"__model\.\d+)\s", re.IGNORECASE)
+    cards = []
+    for path, lines in model_files(models_path):
+        depth = 0
+        for index, line in enumerate(lines):
+            words = line.split(None, 1)
+            card = words[0].lower() if words else ""
+            if card == ".subckt":
+                depth += 1
+            elif card == ".ends":
+                depth = max(0, depth - 1)
+            match = header.match(line)
+            if not match:
+                continue
+            statement = [line]
+            for following in lines[index + 1:]:
+                if following.startswith("+"):
+                    statement.append(following[1:])
+                elif not following.startswith("*") and following.strip():
+                    break
+            text = " ".join(statement)
+            limits = {key.lower(): float(value) * 1e6 for key, value in BIN_LIMIT.findall(text)}
+            if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
+                raise InputError(f"{display(path)}:{index + 1}: {match.group(1)} does not give lmin, lmax, wmin and wmax")
+            cards.append(Card(match.group(1).lower(), limits, depth > 0, path, index + 1, text))
+    if not cards:
+        raise InputError(f"{display(models_path)} and the files it includes hold no card of {model}")
+    return cards
+
+
+# Whether a card serves W and L (um) given as numbers on the instance line
+def card_serves(card, w_um, l_um):
+    def holds(value, low, high):
+        if card.inner:
+            return low - BIN_ROUNDING_UM <= value < high - BIN_ROUNDING_UM
+        return low - BIN_EDGE_UM <= value <= high + BIN_EDGE_UM
+    return holds(l_um, card.limits["lmin"], card.limits["lmax"]) and holds(w_um, card.limits["wmin"], card.limits["wmax"])
+
+
+# The card that an instance binds to: of the cards that serve its size, ngspice takes the one read last. A deck
+# that names the card reads its value back, so a wrong card fails there.
+def model_card(models_path, model, w_um, l_um):
+    cards = model_cards(models_path, model)
+    serving = [card for card in cards if card_serves(card, w_um, l_um)]
+    if not serving:
+        raise InputError(f"{model} at W {w_um:g} um, L {l_um:g} um binds to none of the {len(cards)} cards of "
+                         f"{display(models_path)} and the files it includes")
+    return serving[-1].name

@@ -7,7 +7,8 @@ import math
 import sys
 import time
 
-from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, parse_scope_options, read_json, read_scope, verdict)
+from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, parse_scope_options, read_entries, read_json, read_scope,
+                             verdict)
 
 PROFILE = "kit_mismatch"
 # Bounds: the stored numbers round-trip, so only arithmetic order separates the two calculations. A slope under
@@ -24,15 +25,19 @@ def field(table, key, where):
     return table[key]
 
 
-# Variance of each drawn device at one point: every finger draws its own mismatch
+# Variance of each drawn device at one point: every finger draws its own mismatch, and each random variable of a
+# model card is an entry of its own, so a device sums its fingers and its variables
 def drawn_variances(sensitivity, edge, kind, i, j, where):
     slopes = field(edge, f"{kind}_slope_ns", where)
+    entries = read_entries(sensitivity, where)
+    if len(slopes[i][j]) != len(entries):
+        raise InputError(f"{where}: {len(slopes[i][j])} slopes at {i},{j} for {len(entries)} variation entries")
     variances = {}
-    for index, drawn in enumerate(field(sensitivity, "classes", where)):
+    for index, entry in enumerate(entries):
         slope = slopes[i][j][index]
-        if not isinstance(slope, (int, float)) or not math.isfinite(slope):
-            raise InputError(f"{where}: slope of {drawn['name']} at {i},{j} is not a finite number")
-        variances[drawn["name"]] = len(field(drawn, "devices", where)) * slope ** 2
+        if isinstance(slope, bool) or not isinstance(slope, (int, float)) or not math.isfinite(slope):
+            raise InputError(f"{where}: slope of {entry.name} at {i},{j} is not a finite number")
+        variances[entry.owner] = variances.get(entry.owner, 0.0) + len(entry.devices) * slope ** 2
     return variances
 
 
@@ -85,7 +90,7 @@ def check_ratios(regression, tally, label):
                     lines[parameter["name"]] = sum(k * (value - nominal) for k, value in runs) / spread
                 local = {parameter["name"] for parameter in delay["parameters"]
                          if parameter["judged"] and parameter["name"].startswith("vth:")}
-                total = sum(abs(lines[name]) for name in local)
+                total = sum(abs(lines[name]) for name in sorted(local))
                 worst_slope, worst_ratio = 0.0, 0.0
                 for parameter in delay["parameters"]:
                     name = parameter["name"]
@@ -117,23 +122,28 @@ def compare(scope_path):
     return tally.finish("share check")
 
 
-# Canned files: two classes, one of two fingers, on a 3 by 3 grid whose corners all differ
+# Canned files on a 3 by 3 grid whose corners all differ: X0 of one finger, X3 of two, and X5 whose model card draws
+# vth0 and voff, each an entry of its own
 def canned():
-    slopes = lambda a, b: [[[a + 0.1 * i + 0.01 * j, b - 0.05 * i + 0.02 * j] for j in range(3)] for i in range(3)]
-    sensitivity = {"classes": [{"name": "X0", "devices": ["X0"]}, {"name": "X3", "devices": ["X3", "X4"]}],
+    slopes = lambda a, b, c, d: [[[a + 0.1 * i + 0.01 * j, b - 0.05 * i + 0.02 * j, c + 0.03 * i, d - 0.02 * j]
+                                  for j in range(3)] for i in range(3)]
+    delvto = lambda name, devices, step: {"name": name, "class": name, "variable": "delvto", "devices": devices,
+                                          "step": step, "delvto_step_v": step, "on_model_card": False}
+    sensitivity = {"classes": [delvto("X0", ["X0"], -0.02), delvto("X3", ["X3", "X4"], 0.03),
+                               card("X5", "vth0", 0.014), card("X5", "voff", 0.03)],
                    "arcs": [{"from": "A", "to": "X", "edges": {
-                       "rise": {"delay_slope_ns": slopes(0.3, 0.2), "transition_slope_ns": slopes(0.1, 0.4)},
-                       "fall": {"delay_slope_ns": slopes(0.5, 0.1), "transition_slope_ns": slopes(0.2, 0.2)}}}]}
+                       "rise": {"delay_slope_ns": slopes(0.3, 0.2, 0.15, 0.25), "transition_slope_ns": slopes(0.1, 0.4, 0.05, 0.1)},
+                       "fall": {"delay_slope_ns": slopes(0.5, 0.1, 0.2, -0.1), "transition_slope_ns": slopes(0.2, 0.2, 0.1, 0.3)}}}]}
     edges = {}
     for edge_name, edge in sensitivity["arcs"][0]["edges"].items():
         edges[edge_name] = {}
         for kind in ("delay", "transition"):
             sigma_table = [[0.0] * 3 for _ in range(3)]
-            shares = {"X0": [[0.0] * 3 for _ in range(3)], "X3": [[0.0] * 3 for _ in range(3)]}
+            shares = {name: [[0.0] * 3 for _ in range(3)] for name in ("X0", "X3", "X5")}
             for i in range(3):
                 for j in range(3):
-                    first, second = edge[f"{kind}_slope_ns"][i][j]
-                    variances = {"X0": first ** 2, "X3": 2 * second ** 2}
+                    first, second, vth0, voff = edge[f"{kind}_slope_ns"][i][j]
+                    variances = {"X0": first ** 2, "X3": 2 * second ** 2, "X5": vth0 ** 2 + voff ** 2}
                     total = sum(variances.values())
                     sigma_table[i][j] = math.sqrt(total)
                     for name in variances:
@@ -142,15 +152,22 @@ def canned():
             edges[edge_name][f"{kind}_shares"] = shares
     sigma = {"profile": PROFILE, "slew_ns": [0.1, 0.2, 0.4], "load_pf": [0.01, 0.02, 0.05],
              "arcs": [{"from": "A", "to": "X", "edges": edges}]}
-    # By hand: vth:X1 on 10 + 2 k + 0.5 k^3 gives (20 + 17) / 10 = 3.7, vth:X2 on 10 - k + 0.1 k^3 gives -0.66,
-    # so the ratios are 3.7 / 4.36 and 0.66 / 4.36; the width takes no ratio
+    # By hand: vth:X1 on 10 + 2 k + 0.5 k^3 gives (20 + 17) / 10 = 3.7, vth:X2 on 10 - k + 0.1 k^3 gives -0.66 and
+    # the card entry vth:X5:voff on 10 + 0.5 k gives 0.5, so the ratios are 3.7, 0.66 and 0.5 over 4.86; the width
+    # takes no ratio
     response = lambda slope, cubic: [[k, 10 + slope * k + cubic * k ** 3] for k in (-2, -1, 1, 2)]
-    parameters = [{"name": "vth:X1", "judged": True, "fit_runs_ns": response(2, 0.5), "linear_ns": 3.7, "ratio": 3.7 / 4.36},
-                  {"name": "vth:X2", "judged": True, "fit_runs_ns": response(-1, 0.1), "linear_ns": -0.66, "ratio": 0.66 / 4.36},
+    parameters = [{"name": "vth:X1", "judged": True, "fit_runs_ns": response(2, 0.5), "linear_ns": 3.7, "ratio": 3.7 / 4.86},
+                  {"name": "vth:X2", "judged": True, "fit_runs_ns": response(-1, 0.1), "linear_ns": -0.66, "ratio": 0.66 / 4.86},
+                  {"name": "vth:X5:voff", "judged": True, "fit_runs_ns": response(0.5, 0), "linear_ns": 0.5, "ratio": 0.5 / 4.86},
                   {"name": "idsat:X1", "judged": True, "fit_runs_ns": response(5, 0), "linear_ns": 5.0, "ratio": 0.0}]
     regression = {"arcs": {"0": {"from": "A", "to": "X", "edges": {"rise": [
         {"point": "middle", "delay": {"nominal_ns": 10.0, "parameters": parameters}}]}}}}
     return sensitivity, sigma, regression
+
+
+def card(owner, variable, step):
+    return {"name": f"{owner}:{variable}", "class": owner, "variable": variable, "devices": [owner], "step": step,
+            "on_model_card": True}
 
 
 def self_test():
@@ -184,9 +201,40 @@ def self_test():
 
     width_in_ratio = copy.deepcopy(regression)
     for parameter, ratio in zip(width_in_ratio["arcs"]["0"]["edges"]["rise"][0]["delay"]["parameters"],
-                                (3.7 / 9.36, 0.66 / 9.36, 5 / 9.36)):
+                                (3.7 / 9.86, 0.66 / 9.86, 0.5 / 9.86, 5 / 9.86)):
         parameter["ratio"] = ratio
     test.check("a width step in the ratio fails", not passes(sensitivity, sigma, width_in_ratio))
+
+    card_left_out = copy.deepcopy(regression)
+    for parameter, ratio in zip(card_left_out["arcs"]["0"]["edges"]["rise"][0]["delay"]["parameters"],
+                                (3.7 / 4.36, 0.66 / 4.36, 0.0, 0.0)):
+        parameter["ratio"] = ratio
+    test.check("a card entry left out of the ratio fails", not passes(sensitivity, sigma, card_left_out))
+
+    # A card device's variance sums its variables; one variable alone, or the variables as devices, fail
+    one_variable = copy.deepcopy(sensitivity)
+    for edge in one_variable["arcs"][0]["edges"].values():
+        for kind in ("delay", "transition"):
+            for row in edge[f"{kind}_slope_ns"]:
+                for point in row:
+                    point[3] = 0.0
+    test.check("a card device counted by one variable fails", not passes(one_variable, sigma, regression))
+    by_variable = copy.deepcopy(sigma)
+    for edge in by_variable["arcs"][0]["edges"].values():
+        for kind in ("delay", "transition"):
+            shares = edge[f"{kind}_shares"]
+            shares["X5:vth0"] = shares["X5:voff"] = [[value / 2 for value in row] for row in shares.pop("X5")]
+    test.check("shares named by variable, not by drawn device, fail", not passes(sensitivity, by_variable, regression))
+    no_step = copy.deepcopy(sensitivity)
+    del no_step["classes"][2]["step"]
+    test.check("a card entry without its step is refused", test.refused(check_shares, no_step, sigma, Tally(), "canned"))
+    older = copy.deepcopy(sensitivity)
+    older["classes"] = [{"name": "X0", "devices": ["X0"], "delvto_step_v": -0.02}, {"name": "X3", "devices": ["X3", "X4"], "delvto_step_v": 0.03},
+                        card("X5", "vth0", 0.014), card("X5", "voff", 0.03)]
+    test.check("delvto entries without class and variable, as written before card entries, pass", passes(older, sigma, regression))
+    misnamed = copy.deepcopy(sensitivity)
+    misnamed["classes"][3]["name"] = "X5"
+    test.check("a card entry not named CLASS:VARIABLE is refused", test.refused(check_shares, misnamed, sigma, Tally(), "canned"))
 
     other_profile = copy.deepcopy(sigma)
     other_profile["profile"] = "spatial_study"

@@ -6,17 +6,20 @@ import math
 import os
 import re
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from reference_tools import (REPOSITORY, InputError, SelfTest, display, numbers, parse_scope_options, read_json,
-                             read_toml)
+from reference_tools import (REPOSITORY, InputError, SelfTest, card_serves, display, model_cards, model_files, numbers,
+                             parse_scope_options, read_json, read_toml)
 
 MODEL_PREFIX = "sky130_fd_pr__"
 
 # Judge limits
 LIMIT = 0.06
 FEWEST_INSTANCES = 2000
+# A card parameter's step and the card's own sigma are the same formula
+STEP_LIMIT = 1e-6
 
 # Kit switches
 FIXED = {"mc_mm_switch": 1.0, "mismatch_factor": 1.0}
@@ -41,6 +44,14 @@ class FormulaError(Exception):
 class Unreadable:
     def __init__(self, reason):
         self.reason = reason
+
+
+@dataclass
+class Figures:
+    delvto_sigma: float
+    instances: int
+    sigma_vth: float
+    variables: dict
 
 
 @dataclass
@@ -357,34 +368,74 @@ def model_card_mismatch(combined, model, corner):
     return None
 
 
-# Evaluate the formula's sigma of delvto
-def formula_sigma(subcircuit, kit_parameters, w_um, l_um):
-    local = dict(subcircuit.parameters)
-    local.update({"w": w_um, "l": l_um, "mult": 1.0})
-
-    def delvto(draw, switch=1.0):
+# Sigma of one drawn expression: its value at a draw of one sigma less its nominal, after checking that it holds one
+# AGAUSS draw, moves linearly with it and is switched by MC_MM_SWITCH
+def draw_sigma(expression, what, kit_parameters, local):
+    def value(draw, switch=1.0):
         evaluator = Evaluator({**kit_parameters, "mc_mm_switch": switch}, local, draw)
         try:
-            return evaluator.evaluate(subcircuit.delvto), evaluator
+            return evaluator.evaluate(expression), evaluator
         except FormulaError as error:
-            raise FormulaError(f"delvto of {subcircuit.model}: {error}") from None
+            raise FormulaError(f"{what}: {error}") from None
 
-    nominal, _ = delvto(0.0)
-    drawn, evaluator = delvto(1.0)
-    twice, _ = delvto(2.0)
-    switched_off, _ = delvto(1.0, switch=0.0)
+    nominal, _ = value(0.0)
+    drawn, evaluator = value(1.0)
+    twice, _ = value(2.0)
+    switched_off, _ = value(1.0, switch=0.0)
     sigma = drawn - nominal
 
     # Check the shape the difference relies on
     if evaluator.draws != 1:
-        raise FormulaError(f"delvto of {subcircuit.model} holds {evaluator.draws} AGAUSS draws, not one")
+        raise FormulaError(f"{what} holds {evaluator.draws} AGAUSS draws, not one")
     if sigma == 0:
-        raise FormulaError(f"delvto of {subcircuit.model} does not move with its AGAUSS draw")
+        raise FormulaError(f"{what} does not move with its AGAUSS draw")
     if not math.isclose(twice - drawn, sigma, rel_tol=1e-9):
-        raise FormulaError(f"delvto of {subcircuit.model} is not linear in its AGAUSS draw")
-    if not math.isclose(switched_off, nominal, rel_tol=1e-12, abs_tol=1e-15):
-        raise FormulaError(f"the AGAUSS draw in delvto of {subcircuit.model} is not switched by MC_MM_SWITCH")
+        raise FormulaError(f"{what} is not linear in its AGAUSS draw")
+    if not math.isclose(switched_off, nominal, rel_tol=1e-12, abs_tol=abs(sigma) * 1e-12):
+        raise FormulaError(f"the AGAUSS draw in {what} is not switched by MC_MM_SWITCH")
     return abs(sigma), evaluator.assumed_zero
+
+
+# Evaluate the formula's sigma of delvto
+def formula_sigma(subcircuit, kit_parameters, w_um, l_um):
+    local = dict(subcircuit.parameters)
+    local.update({"w": w_um, "l": l_um, "mult": 1.0})
+    return draw_sigma(subcircuit.delvto, f"delvto of {subcircuit.model}", kit_parameters, local)
+
+
+# Sigma of each parameter that a model card draws, from the card that serves W and L in the files the corner's
+# kit file includes, with the .param values of those files; the card's own l, w and mult are the instance's
+def card_sigmas(corner_file, model, w_um, l_um, kit_parameters):
+    cards = model_cards(corner_file, model)
+    serving = [card for card in cards if card_serves(card, w_um, l_um)]
+    if not serving:
+        raise FormulaError(f"no card of {model} in {corner_file.name} and its includes serves W {w_um:g} um, L {l_um:g} um")
+    card = serving[-1]
+    where = f"{card.path.name}:{card.line}"
+    words = card.text.split(None, 3)
+    if len(words) < 4 or words[2].lower() not in ("nmos", "pmos"):
+        raise FormulaError(f"{where}: cannot read the card {card.name}")
+    definitions = read_assignments(words[3], where)
+
+    # Take every .param of the corner's files, where the card's slopes are defined
+    parameters = dict(kit_parameters)
+    for path, lines in model_files(corner_file):
+        for number, text in read_statements(lines):
+            words = text.split(None, 1)
+            if words[0].lower() == ".param" and len(words) == 2:
+                parameters.update(read_assignments(words[1], f"{path.name}:{number}"))
+    parameters.update(FIXED)
+
+    sigmas, assumed = {}, set()
+    for name, definition in definitions.items():
+        if isinstance(definition, str) and "agauss" in definition.lower():
+            sigma, zero = draw_sigma(definition, f"{name} of {card.name} ({where})", parameters,
+                                     {"w": w_um, "l": l_um, "mult": 1.0})
+            sigmas[name] = sigma
+            assumed |= zero
+    if not sigmas:
+        raise FormulaError(f"{where}: {card.name} draws no parameter")
+    return card.name, sigmas, assumed
 
 
 # Read device figures
@@ -420,8 +471,67 @@ def read_device(path, corners):
         measured = sigma_vth / abs(gain)
         if not math.isclose(abs(reported), measured, rel_tol=1e-6):
             raise InputError(f"{where}: delvto_per_sigma_v {reported:g} is not sigma_vth_v / |vth_per_delvto| = {measured:g}")
-        figures[corner] = (measured, instances)
+        figures[corner] = Figures(measured, instances, sigma_vth, read_variables(entry, where))
     return model, w_um, l_um, figures
+
+
+# Random variables of a device at one corner, name to (step, Vth change), or None where the file has none
+def read_variables(entry, where):
+    listed = entry.get("random_variables")
+    if listed is None:
+        return None
+    if not isinstance(listed, list) or not listed:
+        raise InputError(f"{where}: random_variables is not a list of variables")
+    variables = {}
+    for index, item in enumerate(listed):
+        at = f"{where} random variable {index}"
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str) or not isinstance(item.get("model"), bool) or name in variables:
+            raise InputError(f"{at}: name or model is garbled")
+        values = numbers(item, ("step", "vth_change_v"), at)
+        if values["step"] == 0:
+            raise InputError(f"{at}: the step of {name} is zero")
+        variables[name] = (item["model"], values["step"], values["vth_change_v"])
+    return variables
+
+
+# Whether a measured sigma lies within the band of its formula, from enough instances
+def judge(measured, formula, instances):
+    ratio = measured / formula
+    return abs(ratio - 1) <= LIMIT and instances >= FEWEST_INSTANCES, ratio
+
+
+# Compare a card model's variables with the card: the same parameters, each step equal to the card's sigma, and
+# sigma(Vth) within the band of the card's sigmas carried through each variable's own Vth change per unit
+def compare_card(corner_file, model, w_um, l_um, kit_parameters, figures):
+    card, sigmas, assumed = card_sigmas(corner_file, model, w_um, l_um, kit_parameters)
+    if figures.variables is None:
+        raise FormulaError("the device file lists no random_variables at this corner")
+    lines = []
+    if set(sigmas) != set(figures.variables):
+        lines.append(f": {card} draws {', '.join(sorted(sigmas))}, the device file steps {', '.join(sorted(figures.variables))}: MISS")
+        return False, lines
+    passes = True
+    through = 0.0
+    for name in sorted(sigmas):
+        on_card, step, vth_change = figures.variables[name]
+        same = on_card and math.isclose(abs(step), sigmas[name], rel_tol=STEP_LIMIT)
+        passes &= same
+        through += (vth_change / step * sigmas[name]) ** 2
+        lines.append(f" {name}: card {card} sigma {sigmas[name]:.6g}, device file step {abs(step):.6g}"
+                     f"{'' if on_card else ' (not marked as a card parameter)'}, "
+                     f"{'equal' if same else 'MISS'} within {STEP_LIMIT:g}; it moves Vth {vth_change * 1e3:.2f} mV")
+    formula = math.sqrt(through)
+    within, ratio = judge(figures.sigma_vth, formula, figures.instances)
+    passes &= within
+    verdict = "within 6%" if abs(ratio - 1) <= LIMIT else "misses 6%"
+    if figures.instances < FEWEST_INSTANCES:
+        verdict += f", but fails: the band is four standard errors only at {FEWEST_INSTANCES} instances or more"
+    lines.append(f": sigma(Vth) measured {figures.sigma_vth * 1e3:.2f} mV over {figures.instances} instances, the card's "
+                 f"sigmas through each variable's Vth change {formula * 1e3:.2f} mV, ratio {ratio:.4f}, {verdict}")
+    if assumed:
+        lines.append(f"    taken as 0, not defined in the kit's parameter files: {', '.join(sorted(assumed))}")
+    return passes, lines
 
 
 # Read the scope's corners
@@ -478,15 +588,17 @@ def compare(arguments):
             continue
 
         for corner in corners:
-            measured, instances = figures[corner]
+            measured, instances = figures[corner].delvto_sigma, figures[corner].instances
             label = f"  {model} w={w_um:g} l={l_um:g} {corner}"
             try:
                 # Read the subcircuit once per model
                 if model not in subcircuits:
                     subcircuits[model] = read_subcircuit(models_path, models_lines, model)
                 subcircuit = subcircuits[model]
+                if corner not in kit_parameters:
+                    kit_parameters[corner] = read_kit_parameters(continuous, corner)
 
-                # Handle a model with no delvto formula
+                # A model with no delvto formula draws its mismatch on its card
                 if subcircuit is None:
                     card = model_card_mismatch(combined, model, corner)
                     if card is None:
@@ -495,13 +607,19 @@ def compare(arguments):
                         print(f"{label}: no delvto formula exists, its mismatch is in the model card ({card}); "
                               f"not compared, allowed by --allow-no-formula")
                         continue
-                    raise FormulaError(f"no delvto formula exists, its mismatch is in the model card ({card}); "
-                                       f"pass --allow-no-formula {model} to leave it uncompared")
+                    print(f"{label}: no delvto formula exists, its mismatch is in the model card ({card}), so each "
+                          f"parameter the card draws is compared")
+                    passes, lines = compare_card(combined / "corners" / f"{corner}.spice", model, w_um, l_um,
+                                                 kit_parameters[corner], figures[corner])
+                    for line in lines:
+                        print(f"{label}{line}")
+                    compared += 1
+                    passed += passes
+                    failed |= not passes
+                    continue
 
-                if corner not in kit_parameters:
-                    kit_parameters[corner] = read_kit_parameters(continuous, corner)
                 formula, assumed_zero = formula_sigma(subcircuit, kit_parameters[corner], w_um, l_um)
-            except FormulaError as error:
+            except (FormulaError, InputError) as error:
                 print(f"{label}: cannot compare: {error}")
                 compared += 1
                 failed = True
@@ -532,7 +650,7 @@ def compare(arguments):
 
 # Check the evaluator
 def self_test():
-    test = SelfTest(FormulaError)
+    test = SelfTest((FormulaError, InputError))
 
     # Evaluate nested parameters
     definitions = read_assignments("a = {b*2} b = {c+1} c = 3 d = {sqrt(a+1)^2 - max(1, 2)} e = {2.5u*4meg}", "test")
@@ -575,9 +693,73 @@ def self_test():
             sigma, _ = formula_sigma(subcircuit, parameters, w_um, l_um)
             print(f"  {model} w={w_um:g} l={l_um:g}: formula {sigma * 1e3:.4f} mV, hand-written expression {hand * 1e3:.4f} mV")
             test.check(f"{model} formula", math.isclose(sigma, hand, rel_tol=1e-9))
-    except FormulaError as error:
+
+        # The kit's special_nfet_01v8 draws vth0, voff and toxe on the card inside its subcircuit
+        special = MODEL_PREFIX + "special_nfet_01v8"
+        root = math.sqrt(0.36 * 0.15)
+        hand = {"vth0": 3.356e-3 / root, "voff": 0.007 / root, "toxe": 4.148e-9 * 3.443e-3 / root}
+        card, sigmas, _ = card_sigmas(combined / "corners" / "tt.spice", special, 0.36, 0.15, parameters)
+        print(f"  {special} w=0.36 l=0.15: {card} draws " + ", ".join(f"{name} {value:.6g}" for name, value in sorted(sigmas.items())))
+        test.check(f"{special} card sigmas", card == f"{special}__model.1" and set(sigmas) == set(hand)
+                   and all(math.isclose(sigmas[name], hand[name], rel_tol=1e-9) for name in hand))
+    except (FormulaError, InputError) as error:
         print(f"  {error}")
         test.check("kit formulas", False)
+
+    # A made-up card model: one card inside a subcircuit draws vth0 and toxe, so at W 0.5 um and L 0.2 um the sigmas
+    # are 0.01 / sqrt(0.1) V and 4e-9 * 0.002 / sqrt(0.1) m
+    with tempfile.TemporaryDirectory(prefix="sigma_vth_") as folder:
+        folder = Path(folder)
+        (folder / "nokit_fet__mismatch.corner.spice").write_text(".param nokit_fet__vth0_slope = 0.01 nokit_fet__toxe_slope = 0.002\n")
+        cards = (".subckt nokit_fet d g s b\n.param l = 1 w = 1 mult = 1\n"
+                 "mnokit_fet d g s b nokit_fet__model l = {l} w = {w}\n"
+                 ".model nokit_fet__model.0 nmos\n+ lmin = 1.5e-07 lmax = 1e-06 wmin = 4.2e-07 wmax = 1e-06\n"
+                 "* Process Parameters\n"
+                 "+ toxe = {4e-09+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(4e-9*1.0*(nokit_fet__toxe_slope/sqrt(l*w*mult)))}\n"
+                 "+ vth0 = {0.4+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(nokit_fet__vth0_slope/sqrt(l*w*mult))} lvth0 = 1e-08\n"
+                 ".ends nokit_fet\n")
+        (folder / "nokit_fet__tt.pm3.spice").write_text(cards)
+        corner = folder / "tt.spice"
+        corner.write_text(".include nokit_fet__tt.pm3.spice\n.include nokit_fet__mismatch.corner.spice\n")
+        vth0, toxe = 0.01 / math.sqrt(0.1), 4e-9 * 0.002 / math.sqrt(0.1)
+        try:
+            card, sigmas, _ = card_sigmas(corner, "nokit_fet", 0.5, 0.2, {})
+            test.check("made-up card sigmas by hand", card == "nokit_fet__model.0" and math.isclose(sigmas["vth0"], vth0)
+                       and math.isclose(sigmas["toxe"], toxe) and set(sigmas) == {"vth0", "toxe"})
+        except (FormulaError, InputError) as error:
+            print(f"  {error}")
+            test.check("made-up card sigmas by hand", False)
+
+        # Vth changes of 10 and 20 mV a step give 22.36 mV through the card's sigmas; 6% either side of it
+        formula = math.sqrt(0.01 ** 2 + 0.02 ** 2)
+
+        def figures(sigma_vth, instances=2000, vth0_step=vth0, variables=None):
+            return Figures(sigma_vth, instances, sigma_vth, variables or {"vth0": (True, vth0_step, 0.01), "toxe": (True, toxe, 0.02)})
+
+        for label, case, expected in [
+                ("sigma(Vth) 5.99% above the card's passes", figures(formula * 1.0599), True),
+                ("sigma(Vth) 6.01% above fails", figures(formula * 1.0601), False),
+                ("sigma(Vth) 5.99% below passes", figures(formula * 0.9401), True),
+                ("sigma(Vth) 6.01% below fails", figures(formula * 0.9399), False),
+                ("1999 instances fail", figures(formula, 1999), False),
+                ("a step 1e-6 off the card's sigma passes", figures(formula, vth0_step=vth0 * (1 + 0.99e-6)), True),
+                ("a step 2e-6 off fails", figures(formula, vth0_step=vth0 * (1 + 2e-6)), False),
+                ("a negative step of the same size passes", figures(formula, vth0_step=-vth0), True),
+                ("a variable the card does not draw fails", figures(formula, variables={"vth0": (True, vth0, 0.01),
+                                                                                       "voff": (True, 0.03, 0.02)}), False),
+                ("a variable not marked as on the card fails", figures(formula, variables={"vth0": (False, vth0, 0.01),
+                                                                                          "toxe": (True, toxe, 0.02)}), False)]:
+            try:
+                passes, lines = compare_card(corner, "nokit_fet", 0.5, 0.2, {}, case)
+            except (FormulaError, InputError) as error:
+                print(f"  refused: {error}")
+                passes = None
+            test.check(label, passes == expected)
+        test.check("a device file without random_variables is refused",
+                   test.refused(compare_card, corner, "nokit_fet", 0.5, 0.2, {}, Figures(formula, 2000, formula, None)))
+        test.check("a size no card serves is refused", test.refused(card_sigmas, corner, "nokit_fet", 1.5, 0.2, {}))
+        (folder / "nokit_fet__mismatch.corner.spice").write_text("* no slopes\n")
+        test.check("a slope that no file defines is refused", test.refused(card_sigmas, corner, "nokit_fet", 0.5, 0.2, {}))
 
     return test.finish()
 

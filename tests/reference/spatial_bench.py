@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from liberty_reader import Table, float_of, only, read_library_file, read_table
-from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, display, field, number, read_json, read_scope,
-                             read_subcircuit, read_toml, verdict)
+from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, display, field, nodeset_line, number, read_entries,
+                             read_json, read_scope, read_subcircuit, read_toml, stored_state, verdict)
 
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 PROFILE = "spatial_study"
@@ -75,11 +75,12 @@ class Tree:
     def model_sigma(self, cell, corner):
         return self.study / "cells" / cell / corner / "sigma.json"
 
-    def bench(self, cell, corner):
-        return f"spatial_{cell}_{corner}"
+    def bench(self, cell, corner, stored=None):
+        suffix = "".join(f"_{pin.lower()}{level}" for pin, level in sorted((stored or {}).items()))
+        return f"spatial_{cell}_{corner}" + (f"_stored{suffix}" if suffix else "")
 
-    def deck(self, cell, corner):
-        return self.output / "benches" / f"{self.bench(cell, corner)}.sp"
+    def deck(self, bench):
+        return self.output / "benches" / f"{bench}.sp"
 
     def spec(self):
         return self.output / "signoff" / "spatial_spec.toml"
@@ -203,29 +204,24 @@ def pair_gates(placed, gates, placement_where, gates_where):
     return paired
 
 
-# Independent sigma of each instance in volts of delvto
+# Independent sigma of each instance: volts of delvto, or a model card parameter's own unit for NAME:VARIABLE
 def read_mismatch(path, names):
     where = display(path)
-    document = read_json(path)
-    classes = field(document, "classes", where)
-    if not isinstance(classes, list) or not classes:
-        raise InputError(f"{where}: classes is not a list of device classes")
-    sigma = {}
-    for index, item in enumerate(classes):
-        at = f"{where} class {index}"
-        step = number(field(item, "delvto_step_v", at), f"{at} delvto_step_v")
-        if step == 0:
-            raise InputError(f"{at}: delvto_step_v is zero")
-        devices = field(item, "devices", at)
-        if not isinstance(devices, list) or not devices or not all(isinstance(device, str) for device in devices):
-            raise InputError(f"{at}: devices is not a list of instance names")
-        for device in devices:
-            if device in sigma:
+    entries = read_entries(read_json(path), where)
+    delvto, card, owner = {}, {}, {}
+    for entry in entries:
+        for device in entry.devices:
+            if owner.setdefault(device, entry.owner) != entry.owner:
                 raise InputError(f"{where}: {device} is in two classes")
-            sigma[device] = abs(step)
-    if set(sigma) != set(names):
-        raise InputError(f"{where}: the classes hold {sorted(sigma)}, the netlist {sorted(names)}")
-    return np.array([sigma[name] for name in names])
+            if entry.on_card:
+                card[f"{device}:{entry.variable}"] = abs(entry.step)
+            elif device in delvto:
+                raise InputError(f"{where}: {device} has two delvto entries")
+            else:
+                delvto[device] = abs(entry.step)
+    if set(owner) != set(names):
+        raise InputError(f"{where}: the classes hold {sorted(owner)}, the netlist {sorted(names)}")
+    return delvto, card
 
 
 # Correlated component
@@ -254,6 +250,7 @@ def factor(correlated_sigma, matrix):
     return np.asarray(correlated_sigma, dtype=float)[:, None] * root, method
 
 
+# The correlated part goes on the delvto draws alone; a model card's parameters keep the kit's own draw only
 @dataclass
 class Injection:
     names: list
@@ -264,24 +261,29 @@ class Injection:
     covariance: np.ndarray
     factor: np.ndarray
     method: str
+    card: dict
 
 
 def build_injection(tree, cell, corner, ratio, length_um):
     cell_name = LIBRARY_PREFIX + cell
     instances = read_instances(tree.netlist(cell), cell_name)
-    names = [name for name, _ in instances]
     placed = read_placement(tree.placed(cell))
-    if set(placed) != set(names):
+    if set(placed) != {name for name, _ in instances}:
         raise InputError(f"{display(tree.placed(cell))} lists {sorted(placed)}, {display(tree.netlist(cell))} "
-                         f"{sorted(names)}")
+                         f"{sorted(name for name, _ in instances)}")
     paired = pair_gates(placed, read_gates(tree.gates(cell)), display(tree.placed(cell)), display(tree.gates(cell)))
-    independent = read_mismatch(tree.corner_file(cell, corner, "sensitivity.json"), names)
+    delvto, card = read_mismatch(tree.corner_file(cell, corner, "sensitivity.json"), [name for name, _ in instances])
+    drawn = [(name, model) for name, model in instances if name in delvto]
+    if not drawn:
+        raise InputError(f"{display(tree.corner_file(cell, corner, 'sensitivity.json'))}: no delvto draw to correlate")
+    names = [name for name, _ in drawn]
+    independent = np.array([delvto[name] for name in names])
     correlated = ratio * independent
     centres = [paired[name] for name in names]
     matrix = correlation(centres, length_um)
     lower, method = factor(correlated, matrix)
-    return Injection(names, [model for _, model in instances], independent, correlated, centres,
-                     injected_covariance(correlated, matrix), lower, method)
+    return Injection(names, [model for _, model in drawn], independent, correlated, centres,
+                     injected_covariance(correlated, matrix), lower, method, card)
 
 
 # Study library: thresholds and the sigma tables of every timing group
@@ -382,7 +384,8 @@ def offset_lines(injection, trace):
     return lines
 
 
-# Deck and spec rows of one cell and corner
+# Decks and spec rows of one cell and corner. A point whose side state stores a level goes to a deck of that
+# stored level, because the .nodeset line that holds it is part of the netlist and serves every point of a deck.
 def make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace=False):
     cell_name = LIBRARY_PREFIX + cell
     vdd, supplies = read_kit(tree.kit, corner)
@@ -396,30 +399,27 @@ def make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace=False
     nldm_where = display(nldm_path)
     liberty_path = tree.liberty(cell, corner)
     thresholds, timings = read_study_liberty(liberty_path, cell_name)
-    bench = tree.bench(cell, corner)
     slews = [number(value, f"{nldm_where} slew_ns") for value in field(nldm, "slew_ns", nldm_where)]
     loads = [number(value, f"{nldm_where} load_pf") for value in field(nldm, "load_pf", nldm_where)]
-    print(f"{cell} {corner}: {len(injection.names)} instances, factor by {injection.method}, "
-          f"{len(timings)} timing groups in {display(liberty_path)}", flush=True)
+    print(f"{cell} {corner}: {len(injection.names)} instances take the correlated part, {len(injection.card)} model card "
+          f"draws take the kit's alone, factor by {injection.method}, {len(timings)} timing groups in "
+          f"{display(liberty_path)}", flush=True)
 
     # Sources, the cell and its loads
-    deck = [f"* Spatial Monte Carlo sigma bench of {cell_name} at {corner}, profile {PROFILE}, "
-            "generated by tests/reference/spatial_bench.py"]
+    head = []
     for port in ports:
         role = supplies.get(port)
         if role is not None:
-            deck.append(f"v_{port.lower()} {port.lower()} 0 {'{vdd}' if role in ('power', 'nwell') else '0'}")
+            head.append(f"v_{port.lower()} {port.lower()} 0 {'{vdd}' if role in ('power', 'nwell') else '0'}")
     for pin in field(arcs, "inputs", arcs_where):
-        deck.append(f"v_{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)")
-    deck.append(f"xdut {' '.join(port.lower() for port in ports)} {cell_name}")
+        head.append(f"v_{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)")
+    head.append(f"xdut {' '.join(port.lower() for port in ports)} {cell_name}")
     for pin in field(arcs, "outputs", arcs_where):
-        deck.append(f"c_{pin.lower()} {pin.lower()} 0 1f")
-    deck.append(OPTIONS)
-    deck.append(".control")
-    deck += offset_lines(injection, trace)
+        head.append(f"c_{pin.lower()} {pin.lower()} 0 1f")
+    head.append(OPTIONS)
 
-    # Three points of every arc and output edge
-    rows = []
+    # Three points of every arc and output edge, each in the deck of its stored level
+    decks = {}
     for related, output, tables in timings:
         arc = find_arc(arcs, related, output, arcs_where)
         nldm_arc = None
@@ -450,6 +450,17 @@ def make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace=False
                     raise InputError(f"{where}: state {state_index!r} at {i},{j} is not a side state of {arcs_where}")
                 state = states[state_index]
                 levels = field(state, "levels", arcs_where)
+                stored, nodesets = stored_state(state, f"{arcs_where} {related} to {output} state {state_index}")
+                bench = tree.bench(cell, corner, stored)
+                deck, rows = decks.setdefault(bench, ([], []))
+                if not deck:
+                    deck += [f"* Spatial Monte Carlo sigma bench of {cell_name} at {corner}, profile {PROFILE}"
+                             + (f", {', '.join(f'{pin}={level}' for pin, level in sorted(stored.items()))} stored" if stored else "")
+                             + ", generated by tests/reference/spatial_bench.py"] + head
+                    if nodesets:
+                        deck.append(nodeset_line(nodesets, ports, vdd))
+                    deck.append(".control")
+                    deck += offset_lines(injection, trace)
                 input_rise = output_rise if field(state, "sense", arcs_where) > 0 else not output_rise
                 slew = delay_sigma.slews[i] * 1e-9
                 load = delay_sigma.loads[j] * 1e-12
@@ -463,6 +474,7 @@ def make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace=False
                 source, sink = related.lower(), output.lower()
                 base = f"{source}_{sink}_{edge}"
                 state_label = ",".join(f"{pin}={level}" for pin, level in sorted(levels.items())) or "no side input"
+                state_label += "".join(f",{pin}={level} stored" for pin, level in sorted(stored.items()))
 
                 deck.append(f"* {related} to {output} {edge} at {point}, state {state_label}")
                 deck.append("destroy all")
@@ -497,13 +509,16 @@ def make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace=False
                                  "sigma_ps": sigma_ps, "min_ps": low_bound, "max_ps": high_bound,
                                  "slew_ps": slew * 1e12, "load_ff": load * 1e15, "slew_index": i, "load_index": j})
 
-    if trace:
-        for name, model in zip(injection.names, injection.models):
-            deck.append(f"let end_dv_{name.lower()} = @{inner_device(name, model)}[delvto]\nprint end_dv_{name.lower()}")
-    deck += [".endc", ".end"]
-    if not rows:
+    if not decks:
         raise InputError(f"{display(liberty_path)}: no arc edge to measure")
-    return "\n".join(deck) + "\n", rows, injection
+    benches = []
+    for bench, (deck, rows) in sorted(decks.items()):
+        if trace:
+            for name, model in zip(injection.names, injection.models):
+                deck.append(f"let end_dv_{name.lower()} = @{inner_device(name, model)}[delvto]\nprint end_dv_{name.lower()}")
+        deck += [".endc", ".end"]
+        benches.append((bench, "\n".join(deck) + "\n", rows))
+    return benches, injection
 
 
 POINT_WORDS = {"mid": "the middle grid point", "greatest": "the table corner of greatest delay sigma",
@@ -540,16 +555,17 @@ def generate(tree, cells, corners, edges_in_scope, trace=False):
     for corner in corners:
         for cell in cells:
             started = time.monotonic()
-            deck, rows, _ = make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace)
-            path = tree.deck(cell, corner)
-            write_atomic(path, deck)
-            benches.append((tree.bench(cell, corner), written_path(path), rows))
-            for row in rows:
-                model[row["name"]] = {key: row[key] for key in ("sigma_ps", "min_ps", "max_ps", "slew_ps", "load_ff")}
-                print(f"  {row['name']}: model {row['sigma_ps']:.4g} ps, rows {row['min_ps']:.4g} to "
-                      f"{row['max_ps']:.4g} ps", flush=True)
-            print(f"{cell} {corner}: {len(rows)} rows, {display(path)} written in {time.monotonic() - started:.1f} s",
-                  flush=True)
+            made, _ = make_bench(tree, cell, corner, ratio, length_um, edges_in_scope, trace)
+            for bench, deck, rows in made:
+                path = tree.deck(bench)
+                write_atomic(path, deck)
+                benches.append((bench, written_path(path), rows))
+                for row in rows:
+                    model[row["name"]] = {key: row[key] for key in ("sigma_ps", "min_ps", "max_ps", "slew_ps", "load_ff")}
+                    print(f"  {row['name']}: model {row['sigma_ps']:.4g} ps, rows {row['min_ps']:.4g} to "
+                          f"{row['max_ps']:.4g} ps", flush=True)
+                print(f"{cell} {corner}: {len(rows)} rows, {display(path)} written", flush=True)
+            print(f"{cell} {corner}: {len(made)} decks in {time.monotonic() - started:.1f} s", flush=True)
     write_atomic(tree.spec(), spec_text(benches))
     write_atomic(tree.model(), json.dumps(model, indent=1, sort_keys=True) + "\n")
     print(f"spatial benches: {len(model)} sigma rows in {display(tree.spec())}, model in {display(tree.model())}")
@@ -619,6 +635,19 @@ def compare_matrices(mine, reference, bound):
     return difference, scale, difference <= bound * scale * (1 + ROUNDING)
 
 
+# The benches of one cell and corner that the spec names, whatever stored level each holds
+def spec_benches(tree, cell, corner):
+    spec = read_toml(tree.spec())
+    base = tree.bench(cell, corner)
+    listed = spec.get("bench", [])
+    if not isinstance(listed, list) or not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in listed):
+        raise InputError(f"{display(tree.spec())}: bench is not a list of named benches")
+    names = [item["name"] for item in listed if item["name"] == base or item["name"].startswith(base + "_stored_")]
+    if not names:
+        raise InputError(f"{display(tree.spec())} has no bench of {cell} at {corner}: run tests/reference/spatial_bench.py --scope first")
+    return names
+
+
 def check_covariance(tree, cells, corners):
     tally = Tally()
     try:
@@ -628,22 +657,29 @@ def check_covariance(tree, cells, corners):
                 label = f"{cell} {corner}"
                 injection = build_injection(tree, cell, corner, ratio, length_um)
                 names = [name.lower() for name in injection.names]
-                deck_names, deck_factor = read_deck_factor(tree.deck(cell, corner))
-                if sorted(deck_names) != sorted(names):
-                    raise InputError(f"{display(tree.deck(cell, corner))} draws for {deck_names}, the netlist has {names}")
-                order = [deck_names.index(name) for name in names]
-                deck_factor = deck_factor[np.ix_(order, order)]
-                injected = deck_factor @ deck_factor.T
-                difference, scale, passed = compare_matrices(injected, injection.covariance, DECK_RELATIVE)
-                tally.record(passed, f"{label}: L L^T of {display(tree.deck(cell, corner))} against diag(c) E diag(c) "
-                                     f"from the inputs, largest difference {difference:.3g} V^2 of {scale:.3g}, "
-                                     f"{verdict(passed)}")
-                model = read_model_covariance(tree.model_sigma(cell, corner), injection.names)
-                total = injected + np.diag(injection.independent ** 2)
-                difference, scale, passed = compare_matrices(total, model, MODEL_RELATIVE)
+                for bench in spec_benches(tree, cell, corner):
+                    deck_names, deck_factor = read_deck_factor(tree.deck(bench))
+                    if sorted(deck_names) != sorted(names):
+                        raise InputError(f"{display(tree.deck(bench))} draws for {deck_names}, the delvto instances are {names}")
+                    order = [deck_names.index(name) for name in names]
+                    deck_factor = deck_factor[np.ix_(order, order)]
+                    injected = deck_factor @ deck_factor.T
+                    difference, scale, passed = compare_matrices(injected, injection.covariance, DECK_RELATIVE)
+                    tally.record(passed, f"{label}: L L^T of {display(tree.deck(bench))} against diag(c) E diag(c) "
+                                         f"from the inputs, largest difference {difference:.3g} V^2 of {scale:.3g}, "
+                                         f"{verdict(passed)}")
+                model = read_model_covariance(tree.model_sigma(cell, corner), injection.names + sorted(injection.card))
+                count = len(injection.names)
+                total = injection.covariance + np.diag(injection.independent ** 2)
+                difference, scale, passed = compare_matrices(total, model[:count, :count], MODEL_RELATIVE)
                 tally.record(passed, f"{label}: injected plus diag(m^2) against {SIGMA_KEY} of "
                                      f"{display(tree.model_sigma(cell, corner))}, largest difference {difference:.3g} V^2, "
                                      f"{difference / scale:.3g} of the largest entry {scale:.3g} V^2, {verdict(passed)}")
+                if injection.card:
+                    passed, worst = card_rows_pass(model, count, [injection.card[name] for name in sorted(injection.card)])
+                    tally.record(passed, f"{label}: {len(injection.card)} model card draws in {SIGMA_KEY} hold their own "
+                                         f"variance and no covariance, the kit's draw alone, largest difference {worst:.3g} "
+                                         f"of the variance or of the product of sigmas, {verdict(passed)}")
     except InputError as failure:
         print(f"spatial covariance check: cannot run: {failure}")
         return 1
@@ -651,6 +687,22 @@ def check_covariance(tree, cells, corners):
         print(f"spatial covariance check: cannot run: {failure!r}")
         return 1
     return tally.finish("spatial covariance check")
+
+
+# Rows of a model covariance after the first `start` for model card draws of the given sigmas: each holds its own
+# variance within the model bound and no covariance with any other draw, relative to the product of both sigmas
+def card_rows_pass(model, start, sigmas):
+    sigma = np.sqrt(np.abs(np.diag(model)))
+    worst = 0.0
+    for offset, expected in enumerate(sigmas):
+        row = start + offset
+        worst = max(worst, abs(model[row, row] - expected ** 2) / expected ** 2)
+        for column in range(len(model)):
+            if column != row:
+                scale = sigma[row] * sigma[column]
+                worst = max(worst, abs(model[row, column]) / scale if scale > 0 else (0.0 if model[row, column] == 0 else math.inf),
+                            abs(model[column, row]) / scale if scale > 0 else (0.0 if model[column, row] == 0 else math.inf))
+    return worst <= MODEL_RELATIVE * (1 + ROUNDING), worst
 
 
 # Self-test
@@ -667,6 +719,35 @@ HAND_RELATIVE = 1e-9
 def case_tree(root):
     return Tree(build=root, study=root / "study", placement=root / "cells", profile=root / "profile.toml",
                 kit=root / "kit.toml", output=root / "out")
+
+
+# Turn the case into the latch's form: X3, a special_nfet_01v8 beside X2 whose card draws vth0 and voff, and a second
+# side state of A to Y that stores Y at 1 through the nodesets of Y and n1, taken by the fall edge
+def latch_case(tree):
+    netlist = tree.netlist(CASE_CELL)
+    netlist.write_text(netlist.read_text().replace(".ends", "X3 n1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends"))
+    placement = read_json(tree.placed(CASE_CELL))
+    placement["devices"].append({"name": "X3", "model": "sky130_fd_pr__special_nfet_01v8", "w_um": 0.36, "l_um": 0.15, "x": 2000, "y": 0})
+    tree.placed(CASE_CELL).write_text(json.dumps(placement))
+    gates = read_json(tree.gates(CASE_CELL))
+    gates["gates"].append({"x": 2.0, "y": 0.0, "w_um": 0.36, "l_um": 0.15, "well": "pwell"})
+    tree.gates(CASE_CELL).write_text(json.dumps(gates))
+    sensitivity = read_json(tree.corner_file(CASE_CELL, "tt", "sensitivity.json"))
+    for variable, step in (("vth0", 0.014), ("voff", -0.03)):
+        sensitivity["classes"].append({"name": f"X3:{variable}", "class": "X3", "variable": variable, "devices": ["X3"],
+                                       "model": "sky130_fd_pr__special_nfet_01v8", "step": step, "on_model_card": True})
+    tree.corner_file(CASE_CELL, "tt", "sensitivity.json").write_text(json.dumps(sensitivity))
+    sigma = read_json(tree.model_sigma(CASE_CELL, "tt"))
+    sigma["devices"] += ["X3:vth0", "X3:voff"]
+    sigma[SIGMA_KEY] = [row + [0.0, 0.0] for row in sigma[SIGMA_KEY]] + [[0.0, 0.0, 0.0, 0.014 ** 2, 0.0], [0.0] * 4 + [0.03 ** 2]]
+    tree.model_sigma(CASE_CELL, "tt").write_text(json.dumps(sigma))
+    arcs = read_json(tree.cell_file(CASE_CELL, "arcs.json"))
+    arcs["arcs"][0]["side_states"].append({"levels": {}, "sense": -1, "stored": {"Y": 1}, "nodesets": {"Y": 1, "n1": 0}})
+    tree.cell_file(CASE_CELL, "arcs.json").write_text(json.dumps(arcs))
+    nldm = read_json(tree.corner_file(CASE_CELL, "tt", "nldm.json"))
+    nldm["arcs"][0]["edges"]["fall"]["state"] = [[1] * 3 for _ in range(3)]
+    tree.corner_file(CASE_CELL, "tt", "nldm.json").write_text(json.dumps(nldm))
+    return tree
 
 
 def self_test():
@@ -707,7 +788,7 @@ def self_test():
     with tempfile.TemporaryDirectory(prefix="spatial_bench_") as scratch:
         names = ["X0", "X1", "X2"]
         models = ["sky130_fd_pr__nfet_01v8"] * 3
-        signed = Injection(names, models, sigma, sigma, centres, None, lower, method)
+        signed = Injection(names, models, sigma, sigma, centres, None, lower, method, {})
         path = Path(scratch) / "deck.sp"
         path.write_text("\n".join(offset_lines(signed, False)) + "\n")
         read_names, read_lower = read_deck_factor(path)
@@ -767,8 +848,8 @@ def self_test():
         # The case cell end to end
         tree = fresh()
         run(tree)
-        names, lower = read_deck_factor(tree.deck(CASE_CELL, "tt"))
-        deck = tree.deck(CASE_CELL, "tt").read_text()
+        names, lower = read_deck_factor(tree.deck(tree.bench(CASE_CELL, "tt")))
+        deck = tree.deck(tree.bench(CASE_CELL, "tt")).read_text()
         spec = read_toml(tree.spec())
         model = read_json(tree.model())
         test.check("the deck draws one normal per instance", names == ["x0", "x1", "x2"] and deck.count("sgauss(0)") == 3)
@@ -823,6 +904,53 @@ def self_test():
         test.check("another device list fails", with_model(lambda document: document.update(devices=["X0", "X1", "X9"])) == 1)
         sigma_path.unlink()
         test.check("a missing sigma.json fails", check_covariance(tree, [CASE_CELL], ["tt"]) == 1)
+
+        # The latch form: a model card device and a stored level on the fall edge
+        tree = latch_case(fresh())
+        run(tree)
+        spec = read_toml(tree.spec())
+        stored_bench = tree.bench(CASE_CELL, "tt", {"Y": 1})
+        benches = sorted(item.get("name") for item in spec.get("bench", []))
+        test.check("a stored level gets a bench of its own",
+                   benches == sorted([tree.bench(CASE_CELL, "tt"), stored_bench]) and stored_bench.endswith("_stored_y1"))
+        plain, stored = (tree.deck(name).read_text() for name in (tree.bench(CASE_CELL, "tt"), stored_bench))
+        test.check("the stored deck holds its level by the nodesets of arcs.json, a port at top level and an inner net under xdut",
+                   ".nodeset v(y)=1.8 v(xdut.n1)=0\n" in stored and ".nodeset" not in plain)
+        test.check("the nodesets stand before the control section", stored.index(".nodeset") < stored.index(".control"))
+        figures = {row.get("name"): row.get("figure", "") for row in spec.get("spec", [])}
+        test.check("the fall rows read the stored bench and the rise rows the other",
+                   all(figures[name].startswith(stored_bench + ".") == ("_fall_" in name) for name in figures)
+                   and len(figures) == 12)
+        test.check("the model card device draws no correlated offset and is never altered",
+                   all("n_x3" not in text and "m.xdut.x3" not in text for text in (plain, stored))
+                   and all(text.count("sgauss(0)") == 3 for text in (plain, stored)))
+        test.check("the covariance check passes with the card draws apart", check_covariance(tree, [CASE_CELL], ["tt"]) == 0)
+        sigma_path = tree.model_sigma(CASE_CELL, "tt")
+        original = read_json(sigma_path)
+        card_row = original["devices"].index("X3:vth0")
+
+        def card_change(row, column, value):
+            def change(document):
+                document[SIGMA_KEY][row][column] = value
+                document[SIGMA_KEY][column][row] = value
+            return change
+
+        vth0 = 0.014
+        test.check("a card draw's variance 0.1% off passes", with_model(card_change(card_row, card_row, vth0 ** 2 * 1.000999)) == 0)
+        test.check("a card draw's variance 0.11% off fails", with_model(card_change(card_row, card_row, vth0 ** 2 * 1.0011)) == 1)
+        test.check("a card draw with a correlated part fails",
+                   with_model(card_change(card_row, 2, 0.01 * vth0 * math.sqrt(original[SIGMA_KEY][2][2]))) == 1)
+        test.check("a card draw missing from the model fails", with_model(
+            lambda document: document.update(devices=[name for name in document["devices"] if name != "X3:voff"],
+                                              **{SIGMA_KEY: [row[:4] for row in document[SIGMA_KEY][:4]]})) == 1)
+        altered = stored.replace("let n_x2 = sgauss(0)", "let n_x2 = sgauss(0)\nlet n_x3 = sgauss(0)")
+        tree.deck(stored_bench).write_text(altered.replace("let z_x2 =", "let z_x3 = 0.001 * n_x3\nalter @m.xdut.x3.msky130_fd_pr__special_nfet_01v8[delvto] = $&dv_x3\nlet z_x2 =", 1))
+        test.check("a stored deck that offsets the card device fails", check_covariance(tree, [CASE_CELL], ["tt"]) == 1)
+        tree = latch_case(fresh())
+        arcs = read_json(tree.cell_file(CASE_CELL, "arcs.json"))
+        del arcs["arcs"][0]["side_states"][1]["nodesets"]
+        tree.cell_file(CASE_CELL, "arcs.json").write_text(json.dumps(arcs))
+        test.check("a stored level without its nodesets fails naming arcs.json", refused_naming("arcs.json", run, tree))
 
         # Missing and garbled inputs name their file
         inputs = {"gds_gates.json": lambda tree: tree.gates(CASE_CELL),

@@ -849,6 +849,25 @@ def check_simulation(cell, folder, tally):
            f", one-sided ({direction} 2%) against the stage's {reference.difference} difference")
 
 
+# A latch's stacks are found but not modelled; that stands only while signoff/pending gives the reason in its
+# plan:stack:CELL row, and the stack stage then writes no stack.json for the cell
+def latch_exemption(name, corner, pending_text, stack_json_exists):
+    key = f"plan:stack:{name}"
+    rows = [line.split(None, 1) for line in pending_text.splitlines() if line.split(None, 1)[:1] == [key]]
+    reason = rows[0][1].strip() if len(rows) == 1 and len(rows[0]) == 2 else ""
+    if len(rows) != 1 or not reason:
+        return False, (f"{name} {corner}: MISS, a latch's stacks are not modelled, but signoff/pending has "
+                       f"{len(rows)} {key} rows{' and none gives a reason' if len(rows) == 1 else ''}")
+    if stack_json_exists:
+        return False, f"{name} {corner}: MISS, the latch is left out of the stack model ({key}) but stack.json was written for it"
+    return True, (f"{name} {corner}: a latch, whose stack model is not fitted, so no stack figure of it is checked; "
+                  f"signoff/pending {key} gives the reason: {reason}")
+
+
+def is_latch(name):
+    return isinstance(read_toml(REPOSITORY / "config" / "cells" / f"{name}.toml").get("latch"), dict)
+
+
 # Check every cell of the scope
 def compare(scope_path):
     started = time.monotonic()
@@ -863,6 +882,15 @@ def compare(scope_path):
     with scratch_folder("stack_check_", spiceinit) as folder:
         for name in cells:
             try:
+                if is_latch(name):
+                    pending = REPOSITORY / "signoff" / "pending"
+                    try:
+                        pending_text = pending.read_text()
+                    except OSError as error:
+                        raise InputError(f"cannot read signoff/pending: {error}") from None
+                    tally.record(*latch_exemption(name, corner, pending_text,
+                                                  (REPOSITORY / "build" / "cells" / name / corner / "stack.json").exists()))
+                    continue
                 cell = load_cell(name, corner, kit)
             except InputError as error:
                 tally.record(False, f"{name} {corner}: MISS, cannot read the inputs: {error}")
@@ -882,7 +910,8 @@ def compare(scope_path):
             check_simulation(cell, folder, tally)
 
     if not stacks:
-        tally.record(False, f"scope {display(scope_path)} at {corner}: MISS, no cell has a stack in stack.json")
+        tally.record(False, f"scope {display(scope_path)} at {corner}: MISS, no cell has a modelled stack in stack.json, so "
+                            "the stack model is not checked on this scope")
     print(f"finished in {time.monotonic() - started:.1f} s")
     return tally.finish("stack check")
 
@@ -1075,6 +1104,17 @@ def self_test():
         else:
             garble(broken["stacks"][0])
         test.check(f"{label} is refused", test.refused(read_stack, broken, where))
+
+    # A latch is left out only with a reasoned pending row and no stack.json
+    pending = "# rows\nplan:stack:nokit_latch_1  the model is not fitted for a latch\nplan:cells:nokit_inv_1  not yet\n"
+    test.check("a latch with its pending row and no stack.json passes", latch_exemption("nokit_latch_1", "tt", pending, False)[0])
+    test.check("a latch without a pending row fails",
+               not latch_exemption("nokit_latch_1", "tt", "plan:stack:nokit_buf_1/X2+X0/tt  a drive off\n", False)[0])
+    test.check("a pending row without a reason fails", not latch_exemption("nokit_latch_1", "tt", "plan:stack:nokit_latch_1\n", False)[0])
+    test.check("a pending row of another cell with the latch's name as prefix fails",
+               not latch_exemption("nokit_latch_1", "tt", "plan:stack:nokit_latch_10  another cell\n", False)[0])
+    test.check("two pending rows fail", not latch_exemption("nokit_latch_1", "tt", pending + pending, False)[0])
+    test.check("a stack.json written for the latch fails", not latch_exemption("nokit_latch_1", "tt", pending, True)[0])
 
     # Read a canned ngspice log
     canned = "\n".join([

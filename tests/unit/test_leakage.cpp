@@ -81,6 +81,128 @@ TEST(ReadLeakage, GarbledMissingOrSwappedFailsNamingTheFile) {
     EXPECT_TRUE(mentions(missing, "leakage_none.json")) << missing;
 }
 
+// Latch files
+json latch_leakage() { return read_json(case_path("leakage_latch.json")); }
+
+TEST(LatchLeakage, SixStatesReadBack) {
+    LeakageStates read = read_leakage(case_path("leakage_latch.json"));
+    ASSERT_EQ(read.states.size(), 6u);
+    ASSERT_TRUE(read.latch.has_value());
+    EXPECT_EQ(read.latch->output, "Q");
+    EXPECT_EQ(read.latch->enable, "SLEEP_B");
+    EXPECT_EQ(read.latch->transparent, 1);
+    EXPECT_EQ(read.states[1].when(), "!D&!SLEEP_B&Q");
+    EXPECT_EQ(read.states[2].stored, (std::map<std::string, int>{{"Q", 0}}));
+    EXPECT_TRUE(read.states[4].stored.empty());
+    EXPECT_DOUBLE_EQ(read.cell_leakage_power_w, 3e-9);
+    EXPECT_EQ(leakage_extremes(read).greatest, 2u);
+    EXPECT_EQ(leakage_extremes(read).least, 4u);
+
+    // A combinational file has no latch
+    EXPECT_FALSE(read_leakage(case_path("leakage_isobufsrc.json")).latch.has_value());
+}
+
+TEST(LatchLeakage, ClosedVectorWithoutAStoredLevelRefused) {
+    std::string message = failure([] { read_leakage(case_path("leakage_latch_missing_stored.json")); });
+    EXPECT_TRUE(mentions(message, "leakage_latch_missing_stored.json")) << message;
+    EXPECT_TRUE(mentions(message, "closed vector D=1,SLEEP_B=0 has no state with Q=0 stored")) << message;
+
+    // Each stored level missing in turn
+    for (size_t k : {0, 1, 2, 3}) {
+        json leakage = latch_leakage();
+        leakage["states"].erase(k);
+        message = failure([&] { leakage_from_json(leakage); });
+        EXPECT_TRUE(mentions(message, "not every closed vector once with each stored level")) << k << ": " << message;
+    }
+
+    // A transparent vector missing
+    json leakage = latch_leakage();
+    leakage["states"].erase(5);
+    leakage["cell_leakage_power_w"] = 3.2e-9;
+    message = failure([&] { leakage_from_json(leakage); });
+    EXPECT_TRUE(mentions(message, "transparent vector D=1,SLEEP_B=1 has no state")) << message;
+}
+
+TEST(LatchLeakage, StoredLevelTwiceRefused) {
+    json leakage = latch_leakage();
+    leakage["states"][2]["stored"]["Q"] = 1;
+    leakage["states"][2]["when"] = "D&!SLEEP_B&Q";
+    std::string message = failure([&] { leakage_from_json(leakage); });
+    EXPECT_TRUE(mentions(message, "state 3 repeats the levels D=1,SLEEP_B=0,Q=1 stored")) << message;
+
+    // The same state listed twice
+    leakage = latch_leakage();
+    leakage["states"].push_back(leakage["states"][0]);
+    message = failure([&] { leakage_from_json(leakage); });
+    EXPECT_TRUE(mentions(message, "state 6 repeats the levels D=0,SLEEP_B=0,Q=0 stored")) << message;
+}
+
+TEST(LatchLeakage, StoredPinOtherThanTheOutputRefused) {
+    json leakage = latch_leakage();
+    leakage["states"][0]["stored"] = {{"QN", 0}};
+    leakage["states"][0]["when"] = "!D&!SLEEP_B&!QN";
+    std::string message = failure([&] { leakage_from_json(leakage); });
+    EXPECT_TRUE(mentions(message, "state 0: stored names QN, which is not the latch's output Q")) << message;
+
+    // An input named as stored
+    leakage = latch_leakage();
+    leakage["states"][3]["stored"] = {{"Q", 1}, {"D", 1}};
+    message = failure([&] { leakage_from_json(leakage); });
+    EXPECT_TRUE(mentions(message, "state 3: stored names D, which is not the latch's output Q")) << message;
+}
+
+TEST(LatchLeakage, StoredLevelsThatDoNotFitTheEnableRefused) {
+    json leakage = latch_leakage();
+    leakage["states"][4]["stored"] = {{"Q", 0}};
+    leakage["states"][4]["when"] = "!D&SLEEP_B&!Q";
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 4 stores a level of Q, but the latch is transparent with SLEEP_B=1"));
+
+    leakage = latch_leakage();
+    leakage["states"][1].erase("stored");
+    leakage["states"][1]["when"] = "!D&!SLEEP_B";
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 1 stores no level of Q, but the latch is closed with SLEEP_B=0"));
+
+    // The when string must name the stored level
+    leakage = latch_leakage();
+    leakage["states"][1]["when"] = "!D&!SLEEP_B";
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 1: when \"!D&!SLEEP_B\" is not that of its levels, \"!D&!SLEEP_B&Q\""));
+
+    leakage = latch_leakage();
+    leakage["states"][1]["stored"]["Q"] = 2;
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 1: stored level of Q is not 0 or 1"));
+
+    // Stored levels in a file without a latch, and a latch whose enable is no input
+    leakage = latch_leakage();
+    leakage.erase("latch");
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 0 stores D=0,SLEEP_B=0,Q=0 stored, but the file describes no latch"));
+
+    leakage = latch_leakage();
+    leakage["latch"]["enable"] = "SLEEP";
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "state 0 has no level for the latch's enable SLEEP"));
+
+    leakage = latch_leakage();
+    leakage["latch"]["transparent"] = 2;
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "latch transparent is not 0 or 1"));
+
+    leakage = latch_leakage();
+    leakage["latch"].erase("output");
+    EXPECT_TRUE(mentions(failure([&] { leakage_from_json(leakage); }), "garbled"));
+}
+
+// Liberty groups of the latch in nW, the when strings naming Q
+TEST(LatchLeakage, LibertyGroupsNameTheStoredLevel) {
+    std::string text = leakage_groups(leakage_from_json(latch_leakage()), 1e-9);
+    EXPECT_TRUE(mentions(text, "        cell_leakage_power : 3;\n")) << text;
+    EXPECT_TRUE(mentions(text, "mean over the 6 states, each taken as equally likely, where each input vector with SLEEP_B=0 is one "
+                               "state with Q stored at 0 and one at 1")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 2;\n            when : \"!D&!SLEEP_B&!Q\";\n")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 3;\n            when : \"!D&!SLEEP_B&Q\";\n")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 6;\n            when : \"D&!SLEEP_B&!Q\";\n")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 4;\n            when : \"D&!SLEEP_B&Q\";\n")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 1;\n            when : \"!D&SLEEP_B\";\n")) << text;
+    EXPECT_TRUE(mentions(text, "            value : 2;\n            when : \"D&SLEEP_B\";\n")) << text;
+}
+
 // Greatest and least states
 LeakageStates powers(std::vector<double> values) {
     LeakageStates leakage;
@@ -154,9 +276,48 @@ TEST(LeakageState, PowerFromSuppliesAlone) {
     EXPECT_TRUE(mentions(message, "case tt, state A=1,SLEEP=0")) << message;
     EXPECT_TRUE(mentions(message, "1% or 1 pA")) << message;
 
+    // A closed latch's record carries its stored level
+    SideState closed;
+    closed.levels = {{"D", 1}, {"SLEEP_B", 0}};
+    closed.stored = {{"Q", 0}};
+    record = leakage_state(closed, supplies(10e-12, 5e-12, -17e-12, 0), {{"D", "input", 1.8, 2e-12}}, {{"Q", 0}}, "case tt");
+    EXPECT_EQ(record["when"], "D&!SLEEP_B&!Q");
+    EXPECT_EQ(record["stored"], json({{"Q", 0}}));
+    EXPECT_FALSE(leakage_state(state, supplies(10e-12, 5e-12, -17e-12, 0), inputs, {}, "case tt").contains("stored"));
+
     // A cell that takes no power from its supplies
     message = failure([&] { leakage_state(state, supplies(0, 0, 0, 0), {}, {}, "case tt"); });
     EXPECT_TRUE(mentions(message, "takes no power")) << message;
+}
+
+// Output levels at 1 V, where 10% and 90% are exact
+TEST(OutputLevel, RailsAndStoredLevel) {
+    SideState open;
+    open.levels = {{"D", 1}, {"SLEEP_B", 1}};
+    check_output_level(open, "Q", 0.9001, 1.0, "case tt");
+    check_output_level(open, "Q", 0.0999, 1.0, "case tt");
+    std::string message = failure([&] { check_output_level(open, "Q", 0.9, 1.0, "case tt"); });
+    EXPECT_TRUE(mentions(message, "case tt, state D=1,SLEEP_B=1: output Q settles at 0.9 V, away from both rails")) << message;
+    EXPECT_TRUE(mentions(failure([&] { check_output_level(open, "Q", 0.1, 1.0, "case tt"); }), "away from both rails"));
+
+    // A stored 1 must stay above 90% and a stored 0 below 10%
+    SideState high = open, low = open;
+    high.levels["SLEEP_B"] = low.levels["SLEEP_B"] = 0;
+    high.stored = {{"Q", 1}};
+    low.stored = {{"Q", 0}};
+    check_output_level(high, "Q", 0.9001, 1.0, "case tt");
+    check_output_level(low, "Q", 0.0999, 1.0, "case tt");
+    message = failure([&] { check_output_level(high, "Q", 0.9, 1.0, "case tt"); });
+    EXPECT_TRUE(mentions(message, "case tt, state D=1,SLEEP_B=0,Q=1 stored: output Q settles at 0.9 V and does not hold the stored 1")) << message;
+    message = failure([&] { check_output_level(high, "Q", 0.0, 1.0, "case tt"); });
+    EXPECT_TRUE(mentions(message, "does not hold the stored 1")) << message;
+    message = failure([&] { check_output_level(low, "Q", 0.1, 1.0, "case tt"); });
+    EXPECT_TRUE(mentions(message, "settles at 0.1 V and does not hold the stored 0")) << message;
+    message = failure([&] { check_output_level(low, "Q", 1.0, 1.0, "case tt"); });
+    EXPECT_TRUE(mentions(message, "does not hold the stored 0")) << message;
+
+    // A stored level names only its own output
+    check_output_level(high, "QN", 0.0, 1.0, "case tt");
 }
 
 // A failed job's log names the state that printed no currents

@@ -150,11 +150,32 @@ TEST(LibertyRead, GarbledFilesFail) {
         {"libread_no_time_unit.lib", ":2: library has no time_unit"},
         {"libread_unknown_template.lib", ":16: cell_rise: template delay_3x3 is not defined"},
         {"libread_bad_variable.lib",
-         ":6: template delay_2x3: variable_1 'related_pin_transition' is neither a slew nor a load"},
+         ":6: template delay_2x3: variable_1 'input_voltage' is neither a slew, a load nor a pin transition"},
+        {"libread_mixed_axes.lib", ":16: cell_rise: template delay_2x3 mixes pin transitions with slew or load"},
     };
     for (const auto& [name, message] : cases) {
         std::string path = case_path(name);
         EXPECT_EQ(failure(path), path + message);
+    }
+}
+
+TEST(LibertyRead, ConstraintTablesWithExchangedAxesAndUnitsReadAlike) {
+    for (const char* name : {"libread_constraint.lib", "libread_constraint_exchanged.lib"}) {
+        SCOPED_TRACE(name);
+        Library library = liberty_read::read(case_path(name));
+        const auto& setup = library.cells.at("latch").pins.at("D").timings.at(0);
+        EXPECT_EQ(setup.timing_type, "setup_falling");
+        const auto& value = setup.tables.at("rise_constraint");
+        ASSERT_EQ(value.related_s.size(), 2u);
+        ASSERT_EQ(value.constrained_s.size(), 3u);
+        // Off the diagonal in both orders: the related axis picks the row, the constrained axis the column
+        EXPECT_NEAR(liberty_read::at_constraint(value, 1.5e-9, 0.01e-9), 0.021e-9, 1e-18);
+        EXPECT_NEAR(liberty_read::at_constraint(value, 0.01e-9, 1.5e-9), 0.013e-9, 1e-18);
+        EXPECT_NEAR(liberty_read::at_constraint(setup.tables.at("ocv_sigma_rise_constraint"), 1.5e-9, 0.5e-9), 0.0022e-9, 1e-18);
+        const auto& pulse = library.cells.at("latch").pins.at("SLEEP_B").timings.at(0);
+        EXPECT_EQ(pulse.timing_type, "min_pulse_width");
+        EXPECT_NEAR(liberty_read::at_constraint(pulse.tables.at("rise_constraint"), 1.5e-9, 0), 0.35e-9, 1e-18);
+        EXPECT_THROW(liberty_read::at_constraint(value, 0.2e-9, 0.5e-9), Error);
     }
 }
 

@@ -34,6 +34,26 @@ TEST(Scope, ReleasePointsAndRelatedPins) {
     EXPECT_EQ(scope.regression_points.size(), 5u);
 }
 
+TEST(Scope, RegressionCellsDefaultToCellsAndMustBeAmongThem) {
+    EXPECT_EQ(load_scope(scope_file("regressed.toml", base)).regression_cells, std::vector<std::string>({"lpflow_isobufsrc_1"}));
+    std::string two = "cells = [\"lpflow_isobufsrc_1\", \"lpflow_inputisolatch_1\"]\ncorners = [\"tt\"]\nprofile = \"kit_mismatch\"\n";
+    Scope scope = load_scope(scope_file("one_regressed.toml", two + "regression_cells = [\"lpflow_isobufsrc_1\"]\n"));
+    EXPECT_EQ(scope.regression_cells, std::vector<std::string>({"lpflow_isobufsrc_1"}));
+    EXPECT_TRUE(mentions(failure([&] { load_scope(scope_file("none_regressed.toml", two + "regression_cells = []\n")); }),
+                         "regression_cells must be a non-empty list"));
+    EXPECT_TRUE(mentions(failure([] {
+                             load_scope(scope_file("stranger.toml", base + "regression_cells = [\"lpflow_inputisolatch_1\"]\n"));
+                         }),
+                         "regression_cells holds lpflow_inputisolatch_1, which cells does not"));
+}
+
+TEST(Scope, ConstraintSigmaIsOnUnlessTheScopeTurnsItOff) {
+    EXPECT_TRUE(load_scope(scope_file("stepped.toml", base)).constraint_sigma);
+    EXPECT_FALSE(load_scope(scope_file("unstepped.toml", base + "constraint_sigma = false\n")).constraint_sigma);
+    EXPECT_TRUE(mentions(failure([] { load_scope(scope_file("word.toml", base + "constraint_sigma = \"no\"\n")); }),
+                         "constraint_sigma must be true or false"));
+}
+
 TEST(Scope, OneOutputEdge) {
     Scope scope = load_scope(scope_file("fall.toml", base + "output_edges = [\"fall\"]\n"));
     EXPECT_TRUE(scope.edge_in_scope("fall"));

@@ -1,0 +1,17 @@
+* nokit model file whose cards draw vth0, voff and toxe for each instance
+.include card_nokit_slopes.spice
+.subckt nokit_fet d g s b
++
+.param l = 1 w = 1 mult = 1
+Mnokit_fet d g s b nokit_model l = {l} w = {w}
+.model nokit_model.1 nmos
++ lmin = 1.5e-07 lmax = 1.0e-06 wmin = 3.6e-07 wmax = 4.2e-07
+*(mismatch parameter nokit_toxe_slope)
++ toxe = {4.0e-09+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(4.0e-9*1.0*(nokit_toxe_slope/sqrt(l*w*mult)))}
++ toxm = 4.0e-09
++ vth0 = {-3.0e-01+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(nokit_vth0_slope/sqrt(l*w*mult))} lvth0 = 1.0e-07
++ voff = { -0.2 + MC_MM_SWITCH * AGAUSS(0,1.0,1) * (nokit_voff_slope / sqrt(l*w*mult)) }
+.model nokit_model.2 nmos
++ lmin = 1.5e-07 lmax = 1.0e-06 wmin = 4.2e-07 wmax = 1.0e-06
++ vth0 = {-2.0e-01+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(nokit_vth0_slope/sqrt(l*w*mult))}
+.ends nokit_fet

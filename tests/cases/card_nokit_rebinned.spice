@@ -1,0 +1,9 @@
+* nokit model file that serves W = 0.36 um from another card
+.include card_nokit_slopes.spice
+.subckt nokit_fet d g s b
+.param l = 1 w = 1 mult = 1
+Mnokit_fet d g s b nokit_model l = {l} w = {w}
+.model nokit_model.7 nmos
++ lmin = 1.5e-07 lmax = 1.0e-06 wmin = 3.0e-07 wmax = 1.0e-06
++ vth0 = {-3.0e-01+MC_MM_SWITCH*AGAUSS(0,1.0,1)*(nokit_vth0_slope/sqrt(l*w*mult))}
+.ends nokit_fet

@@ -27,18 +27,19 @@ Every command runs under a small guard process, which shows up in `ps` as a seco
 |---|---|
 | netlists | build/netlists/CELL.spice (from `signoff extract`, parasitics "c"), build/inventory.json (every device type, W and L) |
 | placement | build/cells/CELL/placement.json: each device's gate centre in um from Magic's .ext (extracted in build/placement/CELL), named as in the netlist; build/cells/CELL/gds_gates.json: every gate of the kit's GDS through KLayout (`$PYTHON_EXE tests/reference/gds_gates.py`). The stage fails naming the device when the counts differ or a device has no KLayout gate within 10 nm |
-| devices | build/devices/TYPE_wW_lL.json, one file per device type and size: Id and Cgg over VGS and VDS (0 to VDD in 50 mV steps) at -40, 25 and 100 C, the constant-current Vth over VDS and temperature, Idsat, and at the sigma corners sigma(Vth) and sigma(Idsat) from 2,000 instances under the kit's mismatch models; build/reports/devices.md |
-| arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them |
-| tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance. Where config/cells/CELL.toml sets `max_load_corner`, the stage fails at that corner unless the slowest output transition at the greatest slew and load lies within 2% of the library's max_transition, and it prints the load that would put it there (linear between the last two loads); that load is the output's max_capacitance |
-| leakage | build/cells/CELL/CORNER/leakage.json: leakage power of every input state (one DC operating point each, every supply port on its own source), each source's current, and cell_leakage_power as the mean over the states, each taken as equally likely; the stage fails naming the state when the supply currents don't balance within 1% or 1 pA |
-| sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each transistor's Vth at every grid point; a transistor that the arc holds off is stepped only at one point; where its slope there is more than 1% of the others' root sum of squares, it is stepped at every point of that arc, edge and side state in a second round, and sensitivity.json marks it `stepped_everywhere` |
+| devices | build/devices/TYPE_wW_lL.json, one file per device type and size: Id and Cgg over VGS and VDS (0 to VDD in 50 mV steps) at -40, 25 and 100 C, the constant-current Vth over VDS and temperature, Idsat, and at the sigma corners sigma(Vth) and sigma(Idsat) from 2,000 instances under the kit's mismatch models, each random variable that the kit draws for the model (delvto, or the card parameters that `card_mismatch` in config/kit.toml lists) with its one-sigma step, and the check that the steps reproduce both sigmas within 5% (the stage fails naming the model otherwise); build/reports/devices.md |
+| arcs | build/cells/CELL/arcs.json: truth table function, arcs, senses and the side states that sensitise them; for a cell whose file has a `[latch]` table, the latch group, the data arc while transparent, the enable arc on its opening edge with the stored level of each side state, and the nets that hold each stored level (the stage fails unless the output follows the data while transparent and holds either level while closed) |
+| tables | build/cells/CELL/CORNER/nldm.json: delay and transition over the cell's slew and load grid (slowest side state), pin capacitance (a latch enable's closing edge, which moves no output, in a run of its own). Where config/cells/CELL.toml sets `max_load_corner`, the stage fails at that corner unless the slowest output transition at the greatest slew and load lies within 2% of the library's max_transition, and it prints the load that would put it there (linear between the last two loads); that load is the output's max_capacitance |
+| leakage | build/cells/CELL/CORNER/leakage.json: leakage power of every input state (one DC operating point each, every supply port on its own source; a closed latch once with each level stored), each source's current, and cell_leakage_power as the mean over the states, each taken as equally likely; the stage fails naming the state when the supply currents don't balance within 1% or 1 pA |
+| sensitivity | build/cells/CELL/CORNER/sensitivity.json: delay and transition change per sigma of each random variable of each transistor at every grid point (delvto, or each card parameter of special_nfet_01v8 as its own entry); a transistor that the arc holds off is stepped only at one point; where its slope there is more than 1% of the others' root sum of squares, it is stepped at every point of that arc, edge and side state in a second round, and sensitivity.json marks it `stepped_everywhere` |
 | sigma | build/cells/CELL/CORNER/sigma.json: arc sigma at every grid point, and each drawn device's share of the variance there (its fingers summed) with its model, W, L, finger count, gate net and role; for each study profile the same under build/study/PROFILE/cells |
+| constraints | build/cells/CELL/CORNER/constraints.json for each scope cell whose cell file has a `[latch]` table: setup and hold of the data pin against the closing edge of the enable, for both data edges at every pair of the latch's `constraint_slew_ns`, with their sigma and each variation entry's slope, and the minimum pulse width of the enable by its slew (doc/method.md, Setup, hold and pulse width) |
 | liberty | build/lib/CORNER/CELL.lib, one file per cell and corner (cells withheld in signoff/pending go to build/withheld); for each study profile build/study/PROFILE/CORNER/CELL.lib, never read for timing. The stage fails naming the cell and pin when a pg_pin, a related rail or an isolation attribute derived from the netlist and truth table differs from the kit's Liberty (doc/method.md, Supply and isolation pins) |
 | benches | build/benches/*.sp and build/signoff/spec.toml: Monte Carlo benches and sigma rows for `signoff`; build/signoff/library.toml: the scope's cells, which signoff/etch_sigma.toml includes as its `[library]` |
-| regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5% |
-| stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell, the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
+| regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5%; a scope's `regression_cells` names the cells it runs for (all cells by default) |
+| stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell (a latch's stacks are listed in the report but not fitted, while signoff/pending holds plan:stack:CELL), the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
 
-A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The default scope and the release scope hold the five combinational cells at tt; the CI scope, scopes/ci.toml, holds a fixed sample of three (lpflow_isobufsrc_1, lpflow_inputiso1n_1 and lpflow_clkinvkapwr_4, the last for its keep-alive supply and inverting arc). The benches stage writes the scope's cells to build/signoff/library.toml, which signoff/etch_sigma.toml includes, so signoff judges the cells that the scope characterised. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `regression_cells` names the cells whose regression runs (every cell by default). `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The default scope and the release scope hold the six cells at tt; the CI scope, scopes/ci.toml, holds a fixed sample of four (lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_4 for its keep-alive supply and inverting arc, and the latch lpflow_inputisolatch_1 for its sequential arcs, constraints and card mismatch). Its `regression_cells` leave the latch's regression to the default scope, because CI's budget does not hold it. The benches stage writes the scope's cells to build/signoff/library.toml, which signoff/etch_sigma.toml includes, so signoff judges the cells that the scope characterised. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
 A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written. When a stage fails or is interrupted, they print the summary of what was written up to then, followed by a line that names the stage and the first line of its error (`== stopped in stage netlists: signoff extract failed:`), and exit with the failure's status.
 

@@ -34,6 +34,21 @@ The flow applies mismatch as a delvto step, and a change of delvto does not move
 
 A positive delvto lowers |Vth| of pfet_01v8_hvt, hence the negative sign. A gain whose magnitude lies outside 0.5 to 1.5 is an error, because it means that the step did not reach the device. Each device file (build/devices/TYPE_wW_lL.json) holds `sigma_vth_v`, `vth_per_delvto` and `delvto_per_sigma_v` for each corner.
 
+### Random variables of each model
+
+The sensitivity stage steps the random variables that the kit's mismatch model itself draws for a device, each alone by its own sigma, and each enters the slope vector s as its own entry (design review DR15). nfet_01v8 and pfet_01v8_hvt draw one delvto term per instance, so their one variable is the delvto step above. special_nfet_01v8 draws vth0, voff and toxe on its model card. `card_mismatch` in config/kit.toml lists these parameters for each model that draws on its card. The devices stage reads each one's sigma from the card that the corner's model file includes for the device's W and L, as slope / sqrt(l w mult) times the card's factor with mult = 1, and it stops when the card draws a parameter that the list lacks or the list names one that the card does not draw. Each instance of a subcircuit gets its own copy of such a model (named like `xdut.x3:sky130_fd_pr__special_nfet_01v8__model.1`), and `altermod` on that copy moves that device alone.
+
+A device class is accepted only when its steps reproduce the 2,000-instance run. On one nominal device, each variable is stepped by plus and minus one sigma, and the root sum of squares of the symmetric changes of the constant-current Vth and of Idsat must each lie within 5% of sigma(Vth) and sigma(Idsat) of the mismatch decks. The devices stage fails otherwise and names the model, size, corner and both ratios. For the delvto models the Vth ratio is close to one by construction, because the step is sigma(Vth) over a gain measured on the same device, so there the Idsat ratio is the independent part of the check. Each device file holds `random_variables` (name, whether it is on the card, the one-sigma step and the two changes) and `variables_check` for each sigma corner.
+
+| Device at tt | Variables | Steps over sigma(Vth) | Steps over sigma(Idsat) |
+|---|---|---|---|
+| nfet_01v8, W = 0.42 um | delvto | 0.9998 | 1.0007 |
+| nfet_01v8, W = 0.65 um | delvto | 1.0000 | 1.0004 |
+| pfet_01v8_hvt, W = 0.42 um to 1 um | delvto | 0.9999 to 1.0002 | 1.0001 to 1.0006 |
+| special_nfet_01v8, W = 0.36 um | vth0 (14.44 mV), voff (30.12 mV), toxe (0.0615 nm) | 0.9870 | 0.9945 |
+
+The values come from `etch-sigma devices` on the latch's device sizes at tt (RUN_DEVICES). The 2,000-instance run gave special_nfet_01v8 a sigma(Vth) of 32.77 mV and a sigma(Idsat) of 3.15%. Its three variables move the constant-current Vth by 14.75 mV, 25.14 mV and 14.03 mV and Idsat by 1.93%, 0.00% and 2.47%, so voff, a weak-inversion parameter, carries most of the threshold spread and none of the drive. A single delvto step equal to sigma(Vth) would move Idsat by 4.40%, which is why the latch is not stepped that way.
+
 ## Arc slopes
 
 The devices of a cell are grouped into classes of electrically identical devices, which have the same model, W and L, the same gate and body nets and the same pair of source and drain nets. One representative of each class is perturbed, and its slope is reused for every finger of the class. In lpflow_isobufsrc_1, lpflow_inputiso1n_1 and lpflow_inputiso0p_1 each class holds one device. The 36 devices of lpflow_isobufsrc_8 fall into six classes (four of eight fingers and two of two), and the 10 devices of lpflow_clkinvkapwr_4 into two (six pull-up fingers on KAPWR and four pull-down fingers). tests/reference/second_simulation.py steps each of the four pull-down fingers of lpflow_clkinvkapwr_4 alone at the middle point of the edge where the class moves the delay most, and checks that every finger's slope is the class's and that their root sum of squares is the class slope times the square root of four, each within 2%.
@@ -291,6 +306,85 @@ The mean tables are measured as follows.
 - The grid of each cell is given in config/cells/CELL.toml (9 slews from 10 ps to 1.5 ns and 9 loads). The last load is written as the output's max_capacitance.
 - For the cells whose file sets `max_load_corner` (every cell but lpflow_inputiso1n_1, at tt), the last load is the one at which the project's own runs put the output transition at the library's max_transition (1.5 ns at tt). The tables stage takes the slowest transition over every arc, output edge and side state at the greatest slew and the last load, and fails unless it lies within 2% of max_transition. It prints the load that would put it there, linear between the last two loads, which is how the last loads were chosen. The other loads of these cells keep the shape of the 1x cells' axis, scaled to the last load. lpflow_isobufsrc_1 keeps its earlier axis, whose last load puts the slowest transition at 1.472 ns, within the 2%. lpflow_inputiso1n_1 keeps its earlier axis too, whose last load puts it at 1.381 ns, so its max_capacitance is below where the plan puts it and `plan:grid:lpflow_inputiso1n_1` stands in signoff/pending.
 
+## The latch
+
+lpflow_inputisolatch_1 is described by its cell file as a latch (the `[latch]` table of config/cells/lpflow_inputisolatch_1.toml): Q follows D while SLEEP_B is 1 and holds its level while SLEEP_B is 0. The arcs stage checks that behaviour at DC instead of deriving a function. It takes the two operating points with the latch transparent, where Q must follow D, and notes the nets that sit at opposite rails in them (Q, a_476_47 and a_629_21). Those nets hold the stored level. With SLEEP_B at 0, each data level is then run once with each level stored, the stored level set by a `.nodeset` of those nets at their rails, and Q must keep the stored level in all four. Without the nodesets the closed latch's operating point settles between the rails (Q at 0.76 V). A nodeset on Q alone is not enough, and a nodeset of every net at its transparent level pulls the closed solution away from the stored one, because the enable's own nets sit at the other level there.
+
+| Liberty | Written |
+|---|---|
+| latch group | `latch ("IQ", "IQ_N")` with `enable : "SLEEP_B"` and `data_in : "D"`; Q has `function : "IQ"` |
+| D to Q | `combinational`, `positive_unate`, `when : "SLEEP_B"` (and `sdf_cond`), measured with SLEEP_B at 1 |
+| SLEEP_B to Q | `rising_edge`, `non_unate`, no `when`; Q rises with D at 1 onto a stored 0 and falls with D at 0 onto a stored 1 |
+| SLEEP_B | `clock : true`; its fall capacitance is measured on the closing edge, which moves no output |
+
+Every deck of an arc with a stored level carries the stored state's nodesets, so its operating point at time zero holds that level (the tables, sensitivity and regression decks). Each side state of the enable arc serves one output edge, so only those two runs are made. The Monte Carlo bench stores the level through its own edges instead: it opens the latch with D at the stored level, closes it, moves D and opens it again with the arc's ramp, so that every sample stores through its own mismatch. The leakage stage runs each closed input vector once with each level stored (six states), with the same nodesets.
+
+The grid has 7 slews and 7 loads. A grid of 5 by 5 taken from the same runs missed the 7-point tables by up to 6.1% between its points (the fall transition of D to Q at 1.5 ns and 2 fF), which is more than the 5% that `signoff` allows there. The last load, 0.1414 pF, puts the slowest transition at the greatest slew (D to Q rise) at 1.5 ns.
+
+## Setup, hold and pulse width
+
+The constraints stage finds the setup and hold of a latch's data pin against the closing edge of its enable, and the least width of the enable's transparent pulse, for every scope cell whose cell file has a `[latch]` table. In lpflow_inputisolatch_1 Q follows D while SLEEP_B is 1 and holds while SLEEP_B is 0, so the closing edge is SLEEP_B falling. A rising D reaches the storage node a_476_47 through X12 and X3, and the gate of X3 is two inverters from SLEEP_B, so that path closes late and its setup is negative and its hold positive. A falling D goes through X0 and X2, whose gate is one inverter from SLEEP_B, and its setup is positive and its hold negative. The stage writes build/cells/CELL/CORNER/constraints.json.
+
+Every value is found by a search over runs of decks/constraint.sp. Each run drives D and SLEEP_B with straight ramps whose time between the kit's lower and upper slew thresholds equals the slew, loads Q with the cell file's `constraint_load_pf` (5 fF), sets both sources and starts with `destroy all`. The operating point at time zero has the latch transparent and D at its old level. The time of an input is that of its crossing of the header's input threshold (50%). Q's delay is measured to its last crossing of the output threshold towards the new level, and a run in which Q never makes that crossing is measured to the end of its window, so it fails. The window ends 1.5 ns after the last input movement of any run of the point, and its last 0.5 ns is the tail.
+
+| Kind | Run | Skew or width | A run passes when |
+|---|---|---|---|
+| Setup | D moves to the new level, and SLEEP_B falls | SLEEP_B's crossing minus D's | Q ends within 10% of the swing from the new rail and stays there over the tail, and the D to Q delay is at most 10% over the relaxed run's |
+| Hold | SLEEP_B falls, and D moves to the new level | D's crossing minus SLEEP_B's | Q ends within 10% of the swing from its old rail, and its excursion from that rail over the whole run stays within 10% of the swing |
+| Pulse width | SLEEP_B falls to store the old level, D moves 1 ns later, and SLEEP_B rises 1 ns after that for a pulse | SLEEP_B's rising crossing to its falling crossing | Q ends within 10% of the swing from the new rail and stays there over the tail, and the SLEEP_B to Q delay is at most 10% over the relaxed run's |
+
+A run is never accepted because Q captured the value alone. The relaxed run of a setup search lets D settle 1 ns before SLEEP_B starts to fall, and that of a pulse-width search holds SLEEP_B at its rail for 1 ns. Q makes no transition in a passing hold run, so there is no delay to push out. The glitch stands in for it, and its limit of 10% of the swing takes the place of the 10% push-out.
+
+| Table | Points |
+|---|---|
+| Setup and hold | every pair of a SLEEP_B slew (index_1, related_pin_transition) and a D slew (index_2, constrained_pin_transition) from `constraint_slew_ns`, for D rise and D fall |
+| Pulse width | every SLEEP_B slew, with D at the smallest slew, for D rise and D fall; the greater of the two values is written |
+
+### Search
+
+A search starts from a bracket whose lower end must fail and whose upper end must pass. For a nominal value the upper end is the relaxed run and the lower end mirrors it. For setup, D starts to move 1 ns after SLEEP_B has reached its low rail, for hold, D settles 1 ns before SLEEP_B starts to fall, and for pulse width the pulse is 1 ps wide. Both ends are run first, and the stage stops and names the point when the lower end passes or the upper end fails.
+
+The search then bisects on pass and fail. Once the bracket is 10 ps wide or less and both of its ends hold Q at the level that the rule asks for, it takes false-position steps on the margin of the runs, halving the margin of an end that stays twice in a row (the Illinois rule). The margin is 1.1 less the ratio of the delay to the relaxed delay for setup and pulse width, and 0.1 less the glitch as a share of the swing for hold. It is continuous wherever Q is held and is not negative exactly where a run passes. When two successive estimates agree within 2.5 fs, two runs 4.5 fs either side of the estimate close the bracket. A search ends when its bracket is 0.01 ps wide or less, and fails after 60 rounds, so its length is limited by a count.
+
+The value written is the zero of the margin, interpolated linearly between the two ends of the final bracket. Where the failing end did not hold Q, the boundary is a capture cliff with no margin to interpolate, and the passing end is written. Either way the value lies inside a bracket of 0.01 ps at most.
+
+The runs of one round of every open search go into decks of at most 16 runs, so that a round keeps every worker busy and each deck pays ngspice's start-up and model load (about 0.35 s) once. The decks use the integration options of the sensitivity decks (klu, gear, reltol 1e-5, chgtol 1e-16, trtol 0.15) with a longest step of a twentieth of the run, because a sigma is a difference of two searched values. In trial sweeps of D rise at the middle slews with these options, the D to Q delay near the setup boundary and the glitch near the hold boundary changed monotonically with the skew in steps of 0.01 ps.
+
+### Sigma
+
+For every variation entry of the cell (one for each random variable of each device class, as the sensitivity stage steps them), at every setup and hold point, the search runs again with the entry stepped by plus and then minus one sigma. It starts from a bracket 2 ps either side of the nominal value, which is checked like the nominal one. Where it does not hold, the bracket moves the way the boundary lies with its span doubled, at most 8 times and never past the ends of the nominal search. The relaxed delay is measured again under the same step. The slope of entry e is (c(+1) - c(-1)) / 2 per sigma, and with R = I, as for the arcs,
+
+```
+sigma^2 = sum over e of fingers_e slope_e^2
+```
+
+where fingers_e counts the devices of the entry's class. constraints.json holds each entry's slope at every point (`slopes_ns`) beside the value, sigma and relaxed delay tables. Pulse width has no sigma.
+
+### Liberty text and Monte Carlo bench
+
+`constraint_liberty` (src/constraints.cpp) takes a constraints.json and the library's time unit and returns three pieces of text: the templates (`etch_constraint_NxN` over related_pin_transition and constrained_pin_transition, and `etch_pulse_N` over related_pin_transition), the setup_falling and hold_falling groups of pin D with related_pin SLEEP_B, rise_constraint and fall_constraint for the D edge and ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early_and_late on the same index, and the min_pulse_width group of SLEEP_B with its rise_constraint. tests/unit/test_constraints.cpp reads the pieces back through the Liberty reader of src/libread.cpp, every table at one point off the diagonal. OpenSTA 3.1 read a library made of the three pieces around a latch cell without a warning, and `report_lib_cell` listed its setup, hold and width arcs.
+
+`constraint_bench` returns a Monte Carlo bench for `signoff` that searches the setup and hold of the middle slews named to it inside its own `.control` block, by the same rule, and prints each in ps as KIND_D_EDGE_mid (for example setup_d_rise_mid). It measures the relaxed delay in the sample, checks a bracket of 5 sigma (at least 1 ps) either side of the nominal value, doubles its span up to 3 times where it does not hold, and bisects it in 10 steps. A bracket that still does not hold prints an error line and no figure. The bisection resolves 10 sigma over 1024, 0.28 ps for setup of D rise. Run by hand with the kit's models and no mismatch, the bench ended both of its searches (setup and hold of D rise) at the stage's values, which it runs as the middle of its first bracket. Under the kit's mismatch models, six samples (seeds 1 to 6) gave setup values from -98.5 to -77.4 ps and hold values from 103.0 to 127.6 ps.
+
+### Second measurement
+
+`python3 tests/reference/constraint_sweep.py --scope FILE` measures three points of every latch cell and corner of the scope again: setup of D rise and hold of D fall at the middle slews, and the pulse width at the middle SLEEP_B slew for the data edge whose value is written. It writes its own deck, which sweeps the skew or width in steps of 0.1 ps over 2 ps either side of the stage's value, reads each run's waveforms from `wrdata` and applies the rule in NumPy. The boundary is the middle of the last failing and the first passing step, and it must lie within 0.5 ps of constraints.json. A missing file, a failed simulation or a window that does not hold the boundary ends the check with a non-zero status. `--self-test` checks the rule, the boundary and the readers on synthetic waveforms without ngspice.
+
+### Values at the middle point
+
+A run of the stage on a scope of lpflow_inputisolatch_1 alone at tt (`etch-sigma constraints -j 3` on a machine shared with other runs) took 986 s. Its nominal searches, 647 runs in 17 rounds, came from the cache of an earlier run, and its searches under steps made 10,582 runs in 13 rounds (47 of their 668 decks from that cache). The entries were the delvto of each class of nfet_01v8 and pfet_01v8_hvt and vth0, voff and toxe of each special_nfet_01v8 (22 entries). Values at SLEEP_B and D slews of 0.5 ns:
+
+| Constraint | D edge | Value (ps) | Sigma (ps) | Largest slopes (ps per sigma) | Relaxed |
+|---|---|---|---|---|---|
+| Setup | rise | -96.231 | 29.106 | X12 27.21, X13 -7.15, X7 -7.09 | D to Q 280.6 ps |
+| Setup | fall | 276.793 | 15.588 | X5 9.85, X0 6.90, X13 -6.49, X2 5.87 | D to Q 497.3 ps |
+| Hold | rise | 124.352 | 30.258 | X12 -28.38, X7 7.30, X13 7.16 | glitch 0.13% |
+| Hold | fall | -216.654 | 14.273 | X5 -8.45, X0 -7.11, X13 6.57, X2 -5.01 | glitch 0.13% |
+| Pulse width | rise | 209.82 | | | SLEEP_B to Q 377.3 ps |
+| Pulse width | fall | 268.70 (written) | | | SLEEP_B to Q 434.0 ps |
+
+X12 is the nfet that D drives in the input stage. With a D slew of 0.5 ns, its delvto step of one sigma (56 mV) moves the time at which a rising D reaches its threshold by about 26 ps, which is most of the setup and hold sigma of D rise. `constraint_sweep.py` on the same nominal values found each of its three boundaries within 0.05 ps of the stage (setup -96.30 to -96.20 ps, hold -216.70 to -216.60 ps, pulse width 268.70 to 268.80 ps).
+
 ## Leakage
 
 The leakage stage runs one deck per cell and corner (decks/leakage.sp) on the extracted netlist, with the corner's models and temperature. Every supply port has a source of its own, at VDD for the power and n-well ports and at 0 V for the ground and p-well ports, and every input is held at a rail by its own source. The deck takes one operating point for each of the 2^n input vectors and prints the current of every source and the voltage of every output.
@@ -347,7 +441,7 @@ Functions and power-down functions are compared as truth tables, so the kit's "(
 
 lpflow_clkinvkapwr_4 is why the rails come from the netlist and not from the port roles. Every PMOS of the cell sits on KAPWR and its VPWR port reaches no device, so A and Y are written with KAPWR as related power pin, KAPWR is written as backup_power and Y gets the power_down_function (!KAPWR+VGND). The cell has no enable, so it is no isolation cell, as the kit also says. The decks hold KAPWR and VPWR at the same voltage, so a wrong related pin would not show in any simulation (design review DR13).
 
-The pins derived from the extracted netlists and truth tables of lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_inputiso0p_1, lpflow_isobufsrc_8 and lpflow_clkinvkapwr_4 agree with the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files. The rule does not cover the latch lpflow_inputisolatch_1. The kit declares it an isolation cell with SLEEP_B as enable, but no level of SLEEP_B forces Q to a constant (SLEEP_B low makes the latch hold), so the rule does not mark it and the check fails for it.
+The pins derived from the extracted netlists and truth tables of lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_inputiso0p_1, lpflow_isobufsrc_8 and lpflow_clkinvkapwr_4 agree with the kit's tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 files. For the latch lpflow_inputisolatch_1 the output is held at its stored level while the enable is at its closed level, whatever the data does, so a latch enable listed in `enables` is the isolation enable and its closed level the clamping level. The latch's Q is compared with the header's function as the latch variable (IQ), and the enable pin is written with `clock : true`.
 
 ## Monte Carlo rows
 

@@ -97,8 +97,8 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
    * - SR2
      - Latch setup and hold found at the first correct capture would be optimistic, and nothing would check them against a second measurement.
      - high
-     - Not built yet.
-     - ``plan:stage:constraints``
+     - Setup, hold and pulse width are searched on correct capture with a limit on the output (src/constraints.cpp, ``judge_run``): setup and pulse width pass only when Q stores the new level and its delay is at most 10% over the relaxed run's, hold only when Q keeps its old level with an excursion of at most 10% of the swing, because a passing hold run has no output transition to push out. The search keeps a bracket to 0.01 ps (``BoundarySearch``). tests/reference/constraint_sweep.py sweeps the skew or width in 0.1 ps steps at one setup, one hold and one pulse-width point with its own deck and rule and must agree within 0.5 ps.
+     - ``ConstraintRule.*``, ``BoundarySearch.*`` and ``ConstraintLiberty.*`` (tests/unit/test_constraints.cpp), ``constraint_sweep.py`` in the own checks of ``.ci/run``, setup, hold and pulse width in the arcs check of ``signoff run``
    * - SR3
      - The race probability does not say which order counts as a swap, and the absolute value in ``P = Phi(-|mu_d + tau - mu_s| / sigma_diff)`` caps P at 50%, so a pair that swaps more often than not would be reported wrongly.
      - medium
@@ -162,7 +162,7 @@ SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.
 
 SR2
-   The reason on ``plan:stage:constraints`` holds the rule. Setup and hold must be bisected on correct capture within a stated delay increase over the relaxed delay, and one point of each must be compared with a separate sweep.
+   doc/method.md (Setup, hold and pulse width) states the rule and the search. A synthetic run that stores the new level with its delay 12% over the relaxed delay is rejected and one 8% over is accepted, for setup and for pulse width, and a hold glitch just inside and just outside 10% of the swing is judged the same way (``ConstraintRule.*``).
 
 SR3
    The reason on ``plan:stage:race`` holds the rule. A swap must be defined against the order of the input events, P must be computed from the signed difference and may exceed 50%, and the bench must count swaps the same way.

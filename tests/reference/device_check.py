@@ -562,7 +562,7 @@ def compare():
 
 # Check interpolation, log reader and bounds
 def self_test():
-    test = SelfTest(SimulationError)
+    test = SelfTest((SimulationError, InputError))
     read_log = NGSPICE.read_log
 
     # Cross a made-up exponential
@@ -632,6 +632,48 @@ def self_test():
     ]
     for name, judged, expected in cases:
         test.check(f"{name} {'within' if expected else 'misses'}", judged == expected)
+
+    # Random variables: card steps of 14.75, 25.14 and 14.03 mV against a sigma(Vth) of 32.77 mV give 0.98714, and
+    # Idsat changes of 3.556 and 4.547 uA against 5.804 uA give 0.99455
+    card = [Variable("vth0", True, 0.0144, 0.01475, -3.556e-6), Variable("voff", True, 0.0301, 0.02514, 0.0),
+            Variable("toxe", True, 6.1e-11, 0.01403, -4.547e-6)]
+    vth, idsat, passes = variables_ratios(card, 0.03277, 5.804e-6)
+    test.check("card steps against the 2,000-instance sigmas by hand", math.isclose(vth, 0.98714, rel_tol=1e-5)
+               and math.isclose(idsat, 0.99455, rel_tol=1e-5) and passes)
+    one = lambda change, idsat_change=1e-6: [Variable("delvto", False, 0.02, change, idsat_change)]
+    for name, variables, expected in [("Vth 4.99% high", one(0.010499), True), ("Vth 5.01% high", one(0.010501), False),
+                                      ("Vth 4.99% low", one(0.009501), True), ("Vth 5.01% low", one(0.009499), False),
+                                      ("Idsat 5.01% low", one(0.01, 0.9499e-6), False)]:
+        test.check(f"one delvto step, {name} of sigma, {'passes' if expected else 'fails'}",
+                   variables_ratios(variables, 0.01, 1e-6)[2] == expected)
+    test.check("a delvto variable marked as a card parameter is refused",
+               test.refused(read_variables, [{"name": "delvto", "model": True, "step": 0.02, "vth_change_v": 0.01,
+                                              "idsat_change_a": 1e-6}], "canned"))
+    test.check("a card parameter without its Idsat change is refused",
+               test.refused(read_variables, [{"name": "vth0", "model": True, "step": 0.0144, "vth_change_v": 0.01}], "canned"))
+    test.check("a variable listed twice is refused",
+               test.refused(read_variables, [{"name": "vth0", "model": True, "step": 0.01, "vth_change_v": 0.01,
+                                              "idsat_change_a": 0.0}] * 2, "canned"))
+    device = Device("nokit_fet_w0.36_l0.15", "sky130_fd_pr__nokit_fet", 0.36, 0.15, False, {})
+    corner = Corner("tt", 1.8, 25.0, [], [], [], [], [], [], 1e-4, card, {"sigma_vth_ratio": vth, "sigma_idsat_ratio": idsat,
+                                                                         "passes": True}, 0.03277, 5.804e-6)
+    for name, listed, check, expected in [
+            ("the card's variables as config/kit.toml lists them pass", {"sky130_fd_pr__nokit_fet": ["vth0", "voff", "toxe"]}, {}, True),
+            ("a card model that config/kit.toml does not list fails", {}, {}, False),
+            ("a variable config/kit.toml lists and the file lacks fails", {"sky130_fd_pr__nokit_fet": ["vth0", "voff", "toxe", "nfactor"]}, {}, False),
+            ("a written ratio that differs from the steps fails", {"sky130_fd_pr__nokit_fet": ["vth0", "voff", "toxe"]},
+             {"sigma_vth_ratio": vth * 1.001}, False),
+            ("a written verdict that differs fails", {"sky130_fd_pr__nokit_fet": ["vth0", "voff", "toxe"]}, {"passes": False}, False)]:
+        tally = Tally()
+        corner.check = dict({"sigma_vth_ratio": vth, "sigma_idsat_ratio": idsat, "passes": True}, **check)
+        check_variables(device, corner, listed, tally)
+        test.check(name, (tally.passed == tally.total == 1) == expected)
+    for name, judged, expected in [
+            ("a Vth change 1.99% off passes", change_within(0.010199, 0.01, VTH_CHANGE_FLOOR_V), True),
+            ("a Vth change 2.1% off fails", change_within(0.01021, 0.01, VTH_CHANGE_FLOOR_V), False),
+            ("a Vth change of 0.09 mV against 0 passes on the floor", change_within(0.00009, 0.0, VTH_CHANGE_FLOOR_V), True),
+            ("a Vth change of 0.11 mV against 0 fails", change_within(-0.00011, 0.0, VTH_CHANGE_FLOOR_V), False)]:
+        test.check(name, judged == expected)
 
     return test.finish()
 

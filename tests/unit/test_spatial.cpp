@@ -164,6 +164,55 @@ TEST(SigmaStage, StudyProfileByHand) {
     EXPECT_TRUE(mentions(failure([&] { stage_sigma(context); }), "placement.json"));
 }
 
+// Card parameters of one device are entries of their own: the kit sigma sums their squares, the device's share sums
+// their shares, and the study correlates only the delvto draws
+TEST(SigmaStage, CardEntriesByHand) {
+    Scratch scratch;
+    Context context;
+    context.build = scratch.folder;
+    context.scope.cells = {"nokit_cell"};
+    context.scope.corners = {"tt"};
+    context.profile.name = "kit_mismatch";
+    Profile study;
+    study.name = "nokit_study";
+    study.study = true;
+    study.correlated_ratio = 1;
+    study.lambda_um = 1;
+    context.study_profiles = {study};
+    context.kit = case_kit();
+    write_nokit_inverter(context.build / "netlists" / "nokit_cell.spice");
+    write_atomic(context.placement_path("nokit_cell"),
+                 R"({"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]})");
+    // X0 by delvto (3 ps per sigma); X1 by two card parameters (2 ps and 1 ps per sigma), toxe's step in metres
+    write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", R"({
+        "cell": "nokit_cell", "slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02],
+        "classes": [{"name": "X0", "class": "X0", "variable": "delvto", "devices": ["X0"], "step": 0.05, "delvto_step_v": 0.05},
+                    {"name": "X1:vth0", "class": "X1", "variable": "vth0", "devices": ["X1"], "step": 0.014},
+                    {"name": "X1:toxe", "class": "X1", "variable": "toxe", "devices": ["X1"], "step": 6.1e-11}],
+        "arcs": [{"from": "A", "to": "Y", "edges": {"fall": {
+            "delay_slope_ns": [[[0.003, 0.002, -0.001], [0.003, 0.002, -0.001]], [[0.003, 0.002, -0.001], [0.003, 0.002, -0.001]]],
+            "transition_slope_ns": [[[0.001, 0.001, 0.001], [0.001, 0.001, 0.001]], [[0.001, 0.001, 0.001], [0.001, 0.001, 0.001]]]}}}]})");
+    stage_sigma(context);
+
+    // Kit profile: sqrt(9 + 4 + 1) = 3.741657 ps; X1 holds 5/14 of the variance, X0 9/14
+    json kit = read_json(context.corner_dir("nokit_cell", "tt") / "sigma.json");
+    const json& fall = kit["arcs"][0]["edges"]["fall"];
+    EXPECT_NEAR(fall["delay_sigma_ns"][0][1].get<double>(), std::sqrt(14.0) * 1e-3, 1e-9);
+    EXPECT_NEAR(fall["delay_shares"]["X1"][1][0].get<double>(), 5.0 / 14, 1e-9);
+    EXPECT_NEAR(fall["delay_shares"]["X0"][1][0].get<double>(), 9.0 / 14, 1e-9);
+    EXPECT_EQ(fall["delay_top_device"], "X0");
+    EXPECT_EQ(kit["devices"], json({"X0", "X1:vth0", "X1:toxe"}));
+    ASSERT_EQ(kit["drawn_devices"].size(), 2u);
+    EXPECT_EQ(kit["drawn_devices"][1]["variables"], json({"vth0", "toxe"}));
+
+    // Study: the card entries keep their own variance and no correlation, so only X0's delvto gains its correlated
+    // part: (3 sqrt 2)^2 + 4 + 1 = 23 ps^2
+    json spatial = read_json(context.build / "study" / "nokit_study" / "cells" / "nokit_cell" / "tt" / "sigma.json");
+    EXPECT_NEAR(spatial["arcs"][0]["edges"]["fall"]["delay_sigma_ns"][0][0].get<double>(), std::sqrt(23.0) * 1e-3, 1e-9);
+    EXPECT_NEAR(spatial["covariance_v2"][0][1].get<double>(), 0.0, 1e-18);
+    EXPECT_NEAR(spatial["covariance_v2"][1][1].get<double>(), 0.014 * 0.014, 1e-12);
+}
+
 // A study profile's files stay under build/study, apart from the libraries
 TEST(StudyPaths, NeverInTheLibrary) {
     Context context;

@@ -391,6 +391,8 @@ The leakage stage runs one deck per cell and corner (decks/leakage.sp) on the ex
 
 The leakage power of a state is the sum over the supply sources of their voltage times the current they drive into the cell, so the sources at 0 V add nothing. What the input sources deliver is written apart as `input_power_w` and is not leakage. It was 0 in every state run so far, because the kit's device models turn gate tunnelling off (igcmod = 0, igbmod = 0). `cell_leakage_power` is the mean over the states, each input state taken as equally likely. build/cells/CELL/CORNER/leakage.json holds each state's levels, its Liberty `when` string, its power and every source's voltage, current and power.
 
+A latch has one state for each input vector with the enable at its transparent level and two for each vector with it closed, one with each level stored (six for lpflow_inputisolatch_1). The closed states run in decks of their own, one for each stored level, with that level's nodesets (see The latch), and the output must settle at the stored level. Their `when` strings name the stored output, as in "D&!SLEEP_B&Q", and cell_leakage_power counts each stored level of a closed vector as one state.
+
 Two checks stop the stage and name the cell, corner and state:
 
 - The current drawn from the sources at VDD must equal what returns to the ground and p-well sources plus what flows into the input sources, within 1% of the drawn current or 1 pA, whichever is greater.
@@ -453,6 +455,8 @@ high = max(sigma / 0.8, sigma + 0.5 ps)
 ```
 
 The 0.5 ps band sets the upper bound below a model sigma of 2 ps and the lower bound below 3 ps. A row needs a positive model sigma.
+
+A latch whose written library carries setup and hold sigma gets two more rows, the setup and the hold of a rising D at the middle slews, on a bench of their own (build/benches/CELL_CORNER_constraints.sp from `constraint_bench`, see Setup, hold and pulse width). Each sample searches both constraints again under its own mismatch, and the rows take the same bounds on the written ocv_sigma_rise_constraint, read back through the same reader. The enable arc of a latch opens onto a stored level, and its bench stores that level through its own edges: it opens the latch with D at the level to be stored, closes it, moves D and opens it again with the arc's ramp.
 
 The spatial study has rows of its own, written by a separate generator, tests/reference/spatial_bench.py, to build/benches/spatial_CELL_CORNER.sp and build/signoff/spatial_spec.toml. Each arc and output edge has delay and transition rows at the middle grid point and at the two of the table's four corners where the study's delay sigma is greatest and least, with the bounds above on the study Liberty's sigma. At the start of each sample the deck draws one standard normal per instance with ngspice's `sgauss`, under the seed that `signoff` gives the sample (`.option seed`), forms the correlated offsets z = diag(c) L n, where L L^T = E is the Cholesky factor of the correlation over the KLayout gate centres, and adds each z_i to the delvto that the instance already holds from the kit's own mismatch draw. The bench therefore injects diag(c) E diag(c) alone, and the kit's draw supplies diag(m^2) (design review SR4). `spatial_bench.py --self-test` checks the injected matrix against a hand case, and `--check-covariance`, in the own checks, checks apart that it plus diag(m^2) equals the covariance that the sigma stage wrote.
 

@@ -9,7 +9,7 @@ ctest --test-dir build/cmake --output-on-failure -j "$(nproc)"
 for script in tests/reference/sigma_vth_by_formula.py tests/reference/second_simulation.py tests/reference/device_check.py \
   tests/reference/stack_check.py tests/reference/explain_check.py tests/reference/statistical_path_check.py \
   tests/reference/share_check.py tests/reference/recompute_sigma.py tests/reference/spatial_bench.py \
-  tests/reference/leakage_check.py scripts/kit_median_report.py; do
+  tests/reference/leakage_check.py tests/reference/constraint_sweep.py scripts/kit_median_report.py; do
   python3 "$script" --self-test
 done
 

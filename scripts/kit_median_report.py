@@ -37,7 +37,9 @@ def read_entries(path):
                 raise InputError(f"{path}:{line}: own_ps {row['own_ps']!r} or kit_ps {row['kit_ps']!r} is not a number") from None
             if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
                 raise InputError(f"{path}:{line}: own_ps {own} and kit_ps {kit} must be finite, kit_ps not zero")
-            entries.append((row["cell"], row["table"], (own - kit) / abs(kit) * 100))
+            if not row["timing_type"]:
+                raise InputError(f"{path}:{line}: the timing_type is empty")
+            entries.append((row["cell"], row["table"], (own - kit) / abs(kit) * 100, row["timing_type"]))
     if not entries:
         raise InputError(f"{path} holds no entries")
     return entries
@@ -50,9 +52,19 @@ def medians(errors):
 
 def summarise(entries):
     cells = {}
-    for cell, table, error in entries:
+    for cell, table, error, _ in entries:
         cells.setdefault(cell, {"delay": [], "transition": []})["delay" if table in DELAY_TABLES else "transition"].append(error)
     return cells
+
+
+# Each timing type of a cell that has more than one, such as a latch's combinational data arc and its enable's
+# rising_edge arc, by name and its entries
+def timing_types(entries, cell):
+    types = {}
+    for name, table, error, timing_type in entries:
+        if name == cell:
+            types.setdefault(timing_type, {"delay": [], "transition": []})["delay" if table in DELAY_TABLES else "transition"].append(error)
+    return types if len(types) > 1 else {}
 
 
 def row(name, delay, transition):
@@ -85,6 +97,8 @@ def write_report(csv_paths, run, out, subsets=()):
         for cell in sorted(cells):
             text, unsigned = row(cell.replace(LIBRARY_PREFIX, ""), cells[cell]["delay"], cells[cell]["transition"])
             lines.append(text)
+            for timing_type, groups in sorted(timing_types(entries, cell).items()):
+                lines.append(row(f"{cell.replace(LIBRARY_PREFIX, '')}, {timing_type} arcs", groups["delay"], groups["transition"])[0])
             if unsigned > LIMIT_PCT:
                 over.append((corner, cell, unsigned))
         every_delay = [error for cell in cells.values() for error in cell["delay"]]
@@ -95,7 +109,7 @@ def write_report(csv_paths, run, out, subsets=()):
                       f"{'within' if library <= LIMIT_PCT else 'above'} the {LIMIT_PCT:g}% limit."]
         # Libraries of fewer cells, such as a scope's sample, from the same entries
         for label, names in subsets:
-            chosen = [error for cell, _, error in entries if cell.replace(LIBRARY_PREFIX, "") in names]
+            chosen = [error for cell, _, error, _ in entries if cell.replace(LIBRARY_PREFIX, "") in names]
             missing = [name for name in names if LIBRARY_PREFIX + name not in cells]
             if missing:
                 raise InputError(f"{label}: {', '.join(missing)} has no entries at {corner}")
@@ -132,12 +146,33 @@ def self_test(folder):
                              "c_1,A-X,combinational,rise_transition,0 0,105,100\n"
                              "c_2,A-X,combinational,fall_transition,0 0,130,100\n")
     entries = read_entries(good)
-    unsigned, signed = medians([error for _, _, error in entries])
+    unsigned, signed = medians([error for _, _, error, _ in entries])
     check("unsigned median of +10, -20, +5 and +30% is 15%", math.isclose(unsigned, 15.0))
     check("signed median of the same is +7.5%", math.isclose(signed, 7.5))
     cells = summarise(entries)
     check("c_1 has two delays and one transition", len(cells["c_1"]["delay"]) == 2 and len(cells["c_1"]["transition"]) == 1)
+    check("a cell of one timing type gets no rows by type", timing_types(entries, "c_1") == {})
+
+    # A latch: its data arc is combinational and its enable's arc rising_edge, so each gets a row of its own
+    latch = folder / "latch.csv"
+    latch.write_text(header + "l_1,D-Q@SLEEP_B,combinational,cell_rise,0 0,104,100\n"
+                              "l_1,D-Q@SLEEP_B,combinational,rise_transition,0 0,108,100\n"
+                              "l_1,SLEEP_B-Q,rising_edge,cell_rise,0 0,97,100\n"
+                              "l_1,SLEEP_B-Q,rising_edge,cell_fall,0 0,102,100\n"
+                              "c_2,A-X,combinational,cell_rise,0 0,110,100\n")
+    types = timing_types(read_entries(latch), "l_1")
+    check("the latch's entries split by timing type", sorted(types) == ["combinational", "rising_edge"]
+          and types["rising_edge"]["delay"] == [-3.0, 2.0] and types["combinational"]["transition"] == [8.0])
+    report = folder / "latch.md"
+    write_report([("tt", latch)], "the self-test", report)
+    text = report.read_text()
+    check("the report gives the latch's rising_edge arcs a row with their median of 2.5%",
+          "| l_1, rising_edge arcs | 2 | 2.50% | none | 2.50% | -0.50% |" in text)
+    check("the report gives the latch's combinational arcs a row", "| l_1, combinational arcs | 2 | 4.00% | 8.00% | 6.00% | +6.00% |" in text)
+    check("the other cell has no rows by type", "c_2, " not in text)
+
     for label, text in [("a missing column", "cell,arc,table,index,own_ps,kit_ps\n"),
+                        ("an empty timing type", header + "c_1,A-X,,cell_rise,0 0,100,90\n"),
                         ("a value that is not a number", header + "c_1,A-X,combinational,cell_rise,0 0,fast,100\n"),
                         ("a kit value of zero", header + "c_1,A-X,combinational,cell_rise,0 0,100,0\n"),
                         ("an unknown table", header + "c_1,A-X,combinational,cell_power,0 0,100,90\n"),

@@ -138,7 +138,13 @@ def read_sigma(path, cell, corner):
             fail(path, f"drawn_devices entry {device!r} needs a name and a role")
         if device["name"] in roles:
             fail(path, f"drawn_devices names {device['name']} twice")
+        variables = device.get("variables", ["delvto"])
+        if not isinstance(variables, list) or not variables or not all(isinstance(name, str) and name for name in variables):
+            fail(path, f"drawn_devices entry {device['name']} has variables {variables!r}, not a list of names")
         roles[device["name"]] = device["role"]
+        # A device whose model card draws several parameters says so in its label
+        if variables != ["delvto"]:
+            roles[device["name"]] += f" (card: {', '.join(variables)})"
 
     # Check every arc and edge
     arcs = sigma.get("arcs")
@@ -346,6 +352,27 @@ def self_test():
         order = list(shares)
         check(f"rank {order[0]} {shares[order[0]][0][0]}, {order[1]} {shares[order[1]][0][0]} puts {top} first",
               rank(shares, 0, 0)[0][1] == top)
+
+    # A card device's label names the parameters its card draws, and a garbled list is refused naming the file
+    with tempfile.TemporaryDirectory() as folder:
+        source = CASES / "plot_good" / "lpflow_isobufsrc_1" / "tt" / "sigma.json"
+        sigma = json.loads(source.read_text())
+        sigma["drawn_devices"][0]["variables"] = ["vth0", "voff", "toxe"]
+        card_path = Path(folder) / "sigma.json"
+        card_path.write_text(json.dumps(sigma))
+        plots = read_sigma(card_path, "lpflow_isobufsrc_1", "tt")
+        name, role = sigma["drawn_devices"][0]["name"], sigma["drawn_devices"][0]["role"]
+        check("a card device's label names vth0, voff and toxe", plots[0]["roles"][name] == f"{role} (card: vth0, voff, toxe)",
+              plots[0]["roles"][name])
+        other = sigma["drawn_devices"][1]["name"]
+        check("a delvto device's label is its role alone", plots[0]["roles"][other] == sigma["drawn_devices"][1]["role"])
+        sigma["drawn_devices"][0]["variables"] = "vth0"
+        card_path.write_text(json.dumps(sigma))
+        try:
+            read_sigma(card_path, "lpflow_isobufsrc_1", "tt")
+            check("variables that are not a list are refused naming the file", False)
+        except InputError as error:
+            check("variables that are not a list are refused naming the file", str(card_path) in str(error), str(error))
 
     # Compare bins and counts with the Markdown report
     labels, counts = ratio_bins(read_ratios(CASES / "plot_report.json", CASES / "plot_model.json"))

@@ -213,12 +213,9 @@ void stage_liberty(Context& context) {
                         out << "            timing () {\n                related_pin : \"" << arc.from << "\";\n"
                             << "                timing_sense : \"" << arc.sense << "\";\n"
                             << "                timing_type : \"" << behaviour->timing_type << "\";\n";
-                        // A latch's data arc exists only while it is transparent; its enable arc needs no condition,
-                        // because the output edge itself fixes the data level
-                        if (arcs.latch && behaviour->timing_type == "combinational" && behaviour->states.size() == 1) {
-                            std::string when = behaviour->states.front().when();
-                            out << "                when : \"" << when << "\";\n                sdf_cond : \"" << when << "\";\n";
-                        }
+                        // A latch's arcs carry no when. OpenSTA takes a combinational D to Q arc of a latch as its
+                        // transparent path, and a when on it (SLEEP_B) makes OpenSTA warn that the kit's cell and the
+                        // written one have different D to Q groups whichever library is read first.
                         for (const auto& edge : context.scope.output_edges) {
                             const json& s = arc_sigma.at("edges").at(edge);
                             out << "                /* " << edge << " delay sigma at the middle point mostly from "

@@ -192,7 +192,7 @@ def load_cell(name, corner, kit):
     sensitivity = read_json(corner_dir / "sensitivity.json")
     cell = Cell(name, corner, vdd, temp, models, netlist, ports, supplies, device_models, device_sizes,
                 read_json(cell_dir / "arcs.json"), read_json(corner_dir / "nldm.json"), sensitivity,
-                read_json(corner_dir / "sigma.json"), read_entries(sensitivity, "sensitivity.json"))
+                read_json(corner_dir / "sigma.json"), read_entries(sensitivity, display(corner_dir / "sensitivity.json")))
     if field(cell.arcs, "cell", "arcs.json") != LIBRARY_PREFIX + name:
         raise InputError(f"arcs.json describes {cell.arcs['cell']}, not {LIBRARY_PREFIX + name}")
 

@@ -5,10 +5,12 @@ import argparse
 import copy
 import math
 import sys
+import tempfile
 import time
+from pathlib import Path
 
 from reference_tools import (REPOSITORY, InputError, SelfTest, Tally, parse_scope_options, read_entries, read_json, read_scope,
-                             verdict)
+                             read_toml, verdict)
 
 PROFILE = "kit_mismatch"
 # Bounds: the stored numbers round-trip, so only arithmetic order separates the two calculations. A slope under
@@ -104,17 +106,30 @@ def check_ratios(regression, tally, label):
                                      f"{worst_slope:.2g} of its bound, largest ratio difference {worst_ratio:.2g}, {verdict(passed)}")
 
 
+# Cells whose regression the scope runs: regression_cells, or every cell when it names none
+def regression_cells(scope_path, cells):
+    listed = read_toml(scope_path).get("regression_cells", cells)
+    if not isinstance(listed, list) or not all(isinstance(cell, str) and cell in cells for cell in listed):
+        raise InputError(f"{scope_path}: regression_cells must list cells of the scope")
+    return listed
+
+
 def compare(scope_path):
     started = time.monotonic()
     tally = Tally()
     try:
         cells, corners = read_scope(scope_path)
+        regressed = regression_cells(scope_path, cells)
         for cell in cells:
             for corner in corners:
                 folder = REPOSITORY / "build" / "cells" / cell / corner
                 label = f"{cell} {corner}"
                 check_shares(read_json(folder / "sensitivity.json"), read_json(folder / "sigma.json"), tally, label)
-                check_ratios(read_json(folder / "regression.json"), tally, label)
+                if cell in regressed:
+                    check_ratios(read_json(folder / "regression.json"), tally, label)
+                else:
+                    print(f"{label}: not in regression_cells of {scope_path}, so the scope runs no regression for it and its "
+                          f"contribution ratios are not checked; its shares are")
     except (InputError, KeyError, IndexError, TypeError) as failure:
         print(f"share check: cannot run: {failure!r}")
         return 1
@@ -253,6 +268,18 @@ def self_test():
     test.check("a garbled slope is refused", test.refused(check_shares, garbled, sigma, Tally(), "canned"))
 
     test.check("a missing file is refused", test.refused(read_json, REPOSITORY / "build" / "no_such_sigma.json"))
+
+    # A scope's regression_cells, every cell by default
+    with tempfile.TemporaryDirectory(prefix="share_check_") as folder:
+        scope = Path(folder) / "scope.toml"
+        scope.write_text('cells = ["a_1", "latch_1"]\ncorners = ["tt"]\nregression_cells = ["a_1"]\n')
+        test.check("regression_cells leaves the latch out", regression_cells(scope, ["a_1", "latch_1"]) == ["a_1"])
+        scope.write_text('cells = ["a_1", "latch_1"]\ncorners = ["tt"]\n')
+        test.check("a scope without regression_cells regresses every cell", regression_cells(scope, ["a_1", "latch_1"]) == ["a_1", "latch_1"])
+        scope.write_text('cells = ["a_1"]\ncorners = ["tt"]\nregression_cells = ["b_1"]\n')
+        test.check("a regression cell outside the scope is refused", test.refused(regression_cells, scope, ["a_1"]))
+        scope.write_text('cells = ["a_1"]\nregression_cells = \n')
+        test.check("a garbled scope is refused", test.refused(regression_cells, scope, ["a_1"]))
     return test.finish()
 
 

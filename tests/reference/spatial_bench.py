@@ -307,6 +307,9 @@ def read_study_liberty(path, cell_name):
             related = timing.simple.get("related_pin")
             if not related:
                 raise InputError(f"{where}: a timing group of pin {pin.arguments} has no related_pin")
+            # A latch's setup, hold and pulse width are constraints, not arcs
+            if timing.simple.get("timing_type", "combinational").strip('"') in CONSTRAINT_TIMING_TYPES:
+                continue
             label = f"{where} {pin.arguments[0]} from {related}"
             tables = {}
             for edge in EDGES:
@@ -341,6 +344,10 @@ def sigma_bounds_ps(sigma_ps, where):
 
 def spice_number(value):
     return f"{value:.10g}"
+
+
+CONSTRAINT_TIMING_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width", "recovery_rising",
+                           "recovery_falling", "removal_rising", "removal_falling"}
 
 
 def find_arc(arcs, source, output, where):

@@ -223,6 +223,15 @@ def compare():
         if not WRITTEN_FOLDER.is_dir() or not list(WRITTEN_FOLDER.glob("*.lib")):
             raise InputError(f"{display(WRITTEN_FOLDER)} holds no written Liberty; run etch-sigma liberty first")
         read_text(RECIPE)
+
+        # The recipe reads every written library and times the isolation buffer's A to X alone
+        others = sorted(path.name for path in WRITTEN_FOLDER.glob("*.lib") if path != WRITTEN_LIBERTY)
+        for name in others:
+            print(f"{display(WRITTEN_FOLDER / name)}: read by the recipe but not timed, because the design of tcl/iso_path.v holds "
+                  f"{CELL} alone; a warning or error from reading it still fails the check")
+        if not WRITTEN_LIBERTY.is_file():
+            raise InputError(f"{display(WRITTEN_LIBERTY)} is missing, and the recipe times {CELL}'s {RELATED_PIN} to "
+                             f"{OUTPUT_PIN} alone, so none of {', '.join(others)} can stand in for it")
         tables = read_arc(read_text(WRITTEN_LIBERTY), CELL, RELATED_PIN, OUTPUT_PIN, display(WRITTEN_LIBERTY))
         for order in ("written_last", "kit_last"):
             code, text = run_recipe(order, REPOSITORY)
@@ -452,6 +461,11 @@ def self_test():
     test.check("min output slew from the SLEEP arc fails", not judged(CANNED.replace("    0.057806    ", "    0.046980    ")))
     test.check("non-zero exit fails", not judged(CANNED, code=1))
     test.check("Warning line fails", not judged(CANNED + "Warning: canned warning\n"))
+    # OpenSTA's warning when a latch read from the kit and from a written library has unlike timing groups
+    latch_warning = ("Warning 1111: cell sky130_fd_sc_hd__tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputisolatch_1 D -> Q timing "
+                     "group Latch D to Q not found in cell etch_sigma_lpflow_inputisolatch_1_tt_025C_1v80/"
+                     "sky130_fd_sc_hd__lpflow_inputisolatch_1.\n")
+    test.check("a warning on a written latch that the path does not time fails", not judged(latch_warning + CANNED))
     test.check("Error line fails", not judged(CANNED + "Error: canned error\n"))
     test.check("zero sigma fails", not judged(CANNED.replace(MAX_SIGMA_LINE, MAX_SIGMA_LINE.replace("0.007134", "0.000000"))))
     test.check("missing sigma line fails", not judged(CANNED.replace(MAX_SIGMA_LINE + "\n", "")))

@@ -313,9 +313,11 @@ lpflow_inputisolatch_1 is described by its cell file as a latch (the `[latch]` t
 | Liberty | Written |
 |---|---|
 | latch group | `latch ("IQ", "IQ_N")` with `enable : "SLEEP_B"` and `data_in : "D"`; Q has `function : "IQ"` |
-| D to Q | `combinational`, `positive_unate`, `when : "SLEEP_B"` (and `sdf_cond`), measured with SLEEP_B at 1 |
+| D to Q | `combinational`, `positive_unate`, measured with SLEEP_B at 1 |
 | SLEEP_B to Q | `rising_edge`, `non_unate`, no `when`; Q rises with D at 1 onto a stored 0 and falls with D at 0 onto a stored 1 |
 | SLEEP_B | `clock : true`; its fall capacitance is measured on the closing edge, which moves no output |
+
+Neither arc carries a `when`. OpenSTA takes a latch's combinational D to Q arc as the transparent path, and with `when : "SLEEP_B"` on it OpenSTA 3.1 warned (Warning 1111, "timing group Latch D to Q not found") when it read the kit's library and the written one, in either order, so the condition that selects each arc is kept in arcs.json (the side states) rather than in the library.
 
 Every deck of an arc with a stored level carries the stored state's nodesets, so its operating point at time zero holds that level (the tables, sensitivity and regression decks). Each side state of the enable arc serves one output edge, so only those two runs are made. The Monte Carlo bench stores the level through its own edges instead: it opens the latch with D at the stored level, closes it, moves D and opens it again with the arc's ramp, so that every sample stores through its own mismatch. The leakage stage runs each closed input vector once with each level stored (six states), with the same nodesets.
 

@@ -84,8 +84,8 @@ config/variation/spatial_study.toml adds to each device a correlated part as lar
 
 | Command | What it does |
 |---|---|
-| `python3 tests/reference/spatial_bench.py --scope scopes/ci.toml` | writes the study's Monte Carlo benches (build/benches/spatial_*.sp) and rows (build/signoff/spatial_spec.toml), which inject the correlated part on top of the kit's own mismatch |
-| `python3 tests/reference/recompute_sigma.py --scope scopes/ci.toml` | calculates every study sigma again from sensitivity.json and the KLayout gate centres and fails past 0.1% |
+| `python3 tests/reference/spatial_bench.py --scope scopes/ci.toml` | writes the study's Monte Carlo benches (build/benches/spatial_*.sp, with a deck of its own for each stored level of a latch, whose nodesets are deck-wide) and rows (build/signoff/spatial_spec.toml), which inject the correlated part on top of the kit's own mismatch |
+| `python3 tests/reference/recompute_sigma.py --scope scopes/ci.toml` | calculates every study sigma again from sensitivity.json and the KLayout gate centres and fails past 0.1%; with `--profile kit_mismatch` it does the same for the libraries in build/lib |
 
 doc/method.md (Spatial correlation study) gives the model, the middle-point sigma of each arc under both profiles and the planted faults that the second calculation catches.
 
@@ -125,7 +125,7 @@ tests/reference/statistical_path_check.py runs the recipe with each order. Every
 
 ## Tests and CI
 
-`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the pins read from the kit's Liberty and checked against the netlist, the stack finder, model and fit, the leakage unit, groups, reader and current balance) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. tests/unit/test_ends.cpp sends SIGHUP and SIGQUIT to a pool and to etch-sigma during a stand-in extraction, kills a running pool and etch-sigma with SIGKILL and checks that none of their commands is left after 2 s, truncates and garbles cache entries, leaves temporary files of dead and live processes, and makes the netlists and liberty stages fail to check the summary. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py, which compares `explain` with sigma.json and the written Liberty, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py and `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
+`./test.sh` runs the GoogleTest suite (pool, cache and interrupts, parsers and their messages, scopes and profiles, arcs, tables and the deck cap, held-off devices, the variation model, the spatial covariance and the ranking of drawn devices, the .ext reader, gate centres and the 10 nm placement bound, device roles, `explain`, the regression and its packing, the Liberty reader, the pins read from the kit's Liberty and checked against the netlist, the stack finder, model and fit, the leakage unit, groups, reader and current balance, the latch's arcs, stored states and nodesets, the card random variables and their check, the constraint rules, search and Liberty text) and the self-tests of the reference checks (the GDS reader with `$PYTHON_EXE`, which must be set) and of the plot script. The interrupt tests send SIGINT and SIGTERM to a running pool and check that no ngspice is left, that the finished entries stay in the cache and that no partial entry is written. tests/unit/test_ends.cpp sends SIGHUP and SIGQUIT to a pool and to etch-sigma during a stand-in extraction, kills a running pool and etch-sigma with SIGKILL and checks that none of their commands is left after 2 s, truncates and garbles cache entries, leaves temporary files of dead and live processes, and makes the netlists and liberty stages fail to check the summary. `.ci/run` installs and builds, runs `./test.sh`, characterises scopes/ci.toml from an empty cache, runs the own checks (among them the stack stage with its held-out widths, tests/reference/stack_check.py, which calculates each kind of stack figure a second time, tests/reference/explain_check.py --scope scopes/ci.toml, which compares `explain` with sigma.json and the written Liberty for every cell of the scope, tests/reference/share_check.py, which calculates each drawn device's share and each contribution ratio a second time from sensitivity.json and the fit runs in regression.json, tests/reference/statistical_path_check.py, tests/reference/recompute_sigma.py for the study and again with `--profile kit_mismatch` for the written libraries, `spatial_bench.py --check-covariance`, which compares the covariance that the bench injects plus the kit's own with the one the sigma stage wrote, and tests/reference/constraint_sweep.py, which sweeps one setup, one hold and one pulse-width point of each latch in 0.1 ps steps with its own deck and rule and must agree with constraints.json within 0.5 ps), runs `signoff run` whole, draws the plots of that run into build/plots, prints signoff/pending, and prints the time of each step beside its budget. Each planted fault of signoff/etch_sigma.toml builds from a scope file beside it in tests/faults, which names only the faulted cell and corner (and for the sleep-length faults the arc and edge), so a fault build characterises only what the item it must fail reads. The three faults of the spatial model are patches to src/variation.cpp. Their build (tests/faults/spatial_rebuild.sh) compiles the copy through the compiler cache in build/ccache, which the set-up script fills, so only the patched file compiles.
 
 `python3 tests/reference/leakage_check.py --scope scopes/ci.toml` simulates each cell's state of greatest leakage again, with a zero-volt ammeter in series with every supply and input port, and fails when the power differs from leakage.json by more than 2%. `./test.sh` runs its self-test.
 

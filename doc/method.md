@@ -47,7 +47,7 @@ A device class is accepted only when its steps reproduce the 2,000-instance run.
 | pfet_01v8_hvt, W = 0.42 um to 1 um | delvto | 0.9999 to 1.0002 | 1.0001 to 1.0006 |
 | special_nfet_01v8, W = 0.36 um | vth0 (14.44 mV), voff (30.12 mV), toxe (0.0615 nm) | 0.9870 | 0.9945 |
 
-The values come from `etch-sigma devices` on the latch's device sizes at tt (RUN_DEVICES). The 2,000-instance run gave special_nfet_01v8 a sigma(Vth) of 32.77 mV and a sigma(Idsat) of 3.15%. Its three variables move the constant-current Vth by 14.75 mV, 25.14 mV and 14.03 mV and Idsat by 1.93%, 0.00% and 2.47%, so voff, a weak-inversion parameter, carries most of the threshold spread and none of the drive. A single delvto step equal to sigma(Vth) would move Idsat by 4.40%, which is why the latch is not stepped that way.
+The values come from the devices step of `.ci/run` on a clean clone of commit c7e51b5 (the CI scope's device sizes, which include the latch's). The 2,000-instance run gave special_nfet_01v8 a sigma(Vth) of 32.77 mV and a sigma(Idsat) of 3.15%. Its three variables move the constant-current Vth by 14.75 mV, 25.14 mV and 14.03 mV and Idsat by 1.93%, 0.00% and 2.47%, so voff, a weak-inversion parameter, carries most of the threshold spread and none of the drive. A single delvto step equal to sigma(Vth) would move Idsat by 4.40%, which is why the latch is not stepped that way.
 
 ## Arc slopes
 
@@ -225,6 +225,7 @@ The changes are those that each fault's command printed in `signoff run` of that
 | Parameter | Step of one sigma | Sigma from |
 |---|---|---|
 | vth:Xn | delvto moving \|Vth\| by sigma(Vth), as in the sensitivity decks | the device file at the corner |
+| vth:Xn:PARAMETER | a card parameter of special_nfet_01v8 (vth0, voff, toxe) by its own sigma, through `altermod` | the model card, as in the sensitivity decks |
 | idsat:Xn | a width change of W sigma(Idsat)/Idsat, through `alterparam` and `reset` on a parameterised copy of the netlist | sigma(Idsat) of the device file; Idsat is taken as proportional to W, which the device tables bear out within 3% |
 | load:NET | an added capacitor of load_sigma_rel times the net's extracted capacitance, through `alter` | the variation profile, which names its source |
 
@@ -241,7 +242,7 @@ A parameter is judged when its change at 2 sigma is at least 60 times its floor.
 
 A deck holds at most 200 runs. Each regression deck holds the point's nominal run under both step limits and the fit and unseen runs of as many whole parameters as fit, in the order of the parameter list, so a cell with many devices (the latch) takes several decks for one point, and each deck's runs are taken against its own nominal.
 
-The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. reports/contributions.md opens with the top-ranked device of every arc and edge at the middle point and the greatest-slew, greatest-load corner. For each arc it then ranks the drawn devices by their share of the written delay sigma's variance at the middle point, with the share at both points, the ratio at each regression point, and the width and load sensitivities, followed by the slope gate's worst error and the parameters not judged. scripts/plot_shares.py draws the same shares as bar charts (reports/plots).
+The gate is an accuracy gate. For every judged parameter the symmetric slope (d(+k) - d(-k)) / 2k at k = 0.5 and 1.5, or the one-sided slope for a parameter stepped one way, must lie within 5% of the fit's prediction, and the stage fails otherwise. The latch's regression runs in the default scope only (CI's `regression_cells` leave it out for time). On a scope of lpflow_inputisolatch_1 alone at tt (`etch-sigma regression`, commit 4b519b6, 17 decks) it misses the gate on three width steps at the greatest-slew, greatest-load point of SLEEP_B to Q rise: idsat:X11 by 12.3%, idsat:X2 by 6.67% and idsat:X14 by 5.86%, each at 0.5 sigma, so the stage fails there. These slopes are 0.4 to 0.7 ps per sigma on a delay of 1.437 ns, and the misses come to 0.02 to 0.05 ps of delay, about three times the noise floor that the noise deck measured (0.007 ps), so the floor taken once at the noise point appears to understate the integration error at this point of the latch. That has not been measured apart. No width step enters the written sigma, and every Vth and card parameter of the latch passes the gate at both points. reports/contributions.md opens with the top-ranked device of every arc and edge at the middle point and the greatest-slew, greatest-load corner. For each arc it then ranks the drawn devices by their share of the written delay sigma's variance at the middle point, with the share at both points, the ratio at each regression point, and the width and load sensitivities, followed by the slope gate's worst error and the parameters not judged. scripts/plot_shares.py draws the same shares as bar charts (reports/plots).
 
 ## Stack model
 

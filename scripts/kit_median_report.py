@@ -11,6 +11,8 @@ from pathlib import Path
 LIMIT_PCT = 10.0
 DELAY_TABLES = ("cell_rise", "cell_fall")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
+# A latch's setup, hold and pulse width: signoff's reference check leaves them out of the median, and so does this report
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 LIBRARY_PREFIX = "sky130_fd_sc_hd__"
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
@@ -20,7 +22,7 @@ class InputError(Exception):
 
 
 # Read one corner's reference table
-def read_entries(path):
+def read_entries(path, constraints=None):
     if not path.is_file():
         raise InputError(f"{path} not found")
     with path.open(newline="") as handle:
@@ -29,6 +31,10 @@ def read_entries(path):
             raise InputError(f"{path}: header {reader.fieldnames} is not {','.join(COLUMNS)}")
         entries = []
         for line, row in enumerate(reader, start=2):
+            if row["table"] in CONSTRAINT_TABLES:
+                if constraints is not None:
+                    constraints.append((row["cell"], row["timing_type"], row["table"]))
+                continue
             if row["table"] not in DELAY_TABLES + TRANSITION_TABLES:
                 raise InputError(f"{path}:{line}: table {row['table']!r} is neither a delay nor a transition")
             try:
@@ -89,7 +95,8 @@ def write_report(csv_paths, run, out, subsets=()):
     ]
     over = []
     for corner, path in csv_paths:
-        entries = read_entries(path)
+        constraints = []
+        entries = read_entries(path, constraints)
         cells = summarise(entries)
         lines += ["", f"## {corner}", "",
                   "| Cell | Entries | Delays, median | Transitions, median | All, median | All, signed median |",
@@ -107,6 +114,11 @@ def write_report(csv_paths, run, out, subsets=()):
         lines.append(text.replace("| library |", "| **library** |"))
         lines += ["", f"The library's median is {library:.2f}%, "
                       f"{'within' if library <= LIMIT_PCT else 'above'} the {LIMIT_PCT:g}% limit."]
+        if constraints:
+            kinds = sorted({timing_type for _, timing_type, _ in constraints})
+            lines.append(f"The {len(constraints)} constraint entries of the table ({', '.join(kinds)}) are left out of every median "
+                         f"here, as signoff's reference check leaves them out, because setup, hold and pulse width are defined "
+                         f"differently from one characteriser to another.")
         # Libraries of fewer cells, such as a scope's sample, from the same entries
         for label, names in subsets:
             chosen = [error for cell, _, error, _ in entries if cell.replace(LIBRARY_PREFIX, "") in names]
@@ -170,6 +182,19 @@ def self_test(folder):
           "| l_1, rising_edge arcs | 2 | 2.50% | none | 2.50% | -0.50% |" in text)
     check("the report gives the latch's combinational arcs a row", "| l_1, combinational arcs | 2 | 4.00% | 8.00% | 6.00% | +6.00% |" in text)
     check("the other cell has no rows by type", "c_2, " not in text)
+
+    # Setup and hold rows are counted apart and never enter a median, as in signoff's reference check
+    constrained = folder / "constrained.csv"
+    constrained.write_text(header + "l_1,D-Q@SLEEP_B,combinational,cell_rise,0 0,104,100\n"
+                                    "l_1,D@SLEEP_B,setup_falling,rise_constraint,0 0,300,100\n"
+                                    "l_1,D@SLEEP_B,hold_falling,fall_constraint,0 0,10,100\n")
+    left_out = []
+    kept = read_entries(constrained, left_out)
+    check("constraint rows stay out of the entries", [error for _, _, error, _ in kept] == [4.0])
+    check("constraint rows are counted with their timing types",
+          sorted(kind for _, kind, _ in left_out) == ["hold_falling", "setup_falling"])
+    write_report([("tt", constrained)], "the self-test", report)
+    check("the report says how many constraint entries it left out", "The 2 constraint entries" in report.read_text())
 
     for label, text in [("a missing column", "cell,arc,table,index,own_ps,kit_ps\n"),
                         ("an empty timing type", header + "c_1,A-X,,cell_rise,0 0,100,90\n"),

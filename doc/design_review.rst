@@ -144,7 +144,7 @@ DR10
    One 250-instance deck of nfet_01v8 at W = 0.42 um, run alone with ``ngspice -b``, took about 220 MB and 5 s to 8 s. No test checks the memory of a worker.
 
 DR11
-   ``.ci/run`` on a clean clone of commit 5e58acb, pinned to 2 cores with an empty HOME, characterised the CI scope in 395 s against 450 s: tables 16 s, sensitivity 255 s (7,152 runs in 44 decks), regression 122 s (16 decks at the two points and one noise deck for each cell) and the rest under 1 s. The same sources took 479 s on commit d883be0 (sensitivity 307 s, regression 155 s) and 456 s on b93c2ed (sensitivity 287 s, regression 149 s), so the budget is not met reliably and ``plan:budget:characterisation`` stays. The same run on commit 06b644c had taken 860 s, and ``.ci/run`` on 85dcc9b, before the regression left out the Vth of held-off devices, 456 s. A run costs about 0.07 core-s in the sensitivity decks and about 0.12 core-s in the regression decks (trtol 0.03), from the stage times and run counts of that run, so the sensitivity stage is now the larger part, and it grows with the grid and the classes of each cell. The devices step took 135 s and 197 s in those two runs (166 s on 06b644c); against that spread the saving from hashing each included file once a run shows only on a cached re-run, which took 16 s of the first run's 1,165 s on the default scope (README); the issue gives 46 s of 1,081 s before the change. The five-point regression of scopes/release.toml passed on commit 5e58acb (doc/method.md, Regression and contribution ratios). No deck of the CI scope is split today; ``PackParameters.*`` shows the split at the cap.
+   The latch lpflow_inputisolatch_1 is in the CI scope without its regression and without the sigma of its setup and hold, which take about 950 and 3,200 core-s on their own (``plan:budget:latch-in-ci``); its sensitivity alone, 22 entries over a 7 by 7 grid at about 0.2 core-s a run, is the largest part of what it adds. ``.ci/run`` on a clean clone of commit 5e58acb, pinned to 2 cores with an empty HOME, characterised the CI scope (then two cells) in 395 s against 450 s: tables 16 s, sensitivity 255 s (7,152 runs in 44 decks), regression 122 s (16 decks at the two points and one noise deck for each cell) and the rest under 1 s. The same sources took 479 s on commit d883be0 (sensitivity 307 s, regression 155 s) and 456 s on b93c2ed (sensitivity 287 s, regression 149 s), so the budget is not met reliably and ``plan:budget:characterisation`` stays. The same run on commit 06b644c had taken 860 s, and ``.ci/run`` on 85dcc9b, before the regression left out the Vth of held-off devices, 456 s. A run costs about 0.07 core-s in the sensitivity decks and about 0.12 core-s in the regression decks (trtol 0.03), from the stage times and run counts of that run, so the sensitivity stage is now the larger part, and it grows with the grid and the classes of each cell. The devices step took 135 s and 197 s in those two runs (166 s on 06b644c); against that spread the saving from hashing each included file once a run shows only on a cached re-run, which took 16 s of the first run's 1,165 s on the default scope (README); the issue gives 46 s of 1,081 s before the change. The five-point regression of scopes/release.toml passed on commit 5e58acb (doc/method.md, Regression and contribution ratios). No deck of the CI scope is split today; ``PackParameters.*`` shows the split at the cap.
 
 DR12
    In ``.ci/run`` on a clean clone of commit 85dcc9b on 2 cores, the faults check took 220 s. The sigma fault's build took 99 s on its one core (devices 45 s for the nine decks of the doubled-length nfet at tt, tables 14 s, sensitivity 40 s for the SLEEP to X fall decks), and its row ran 200 samples in 119 s. The mean-table fault's build took 12 s. ``sleep_length_arcs`` was caught on ``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt/delay/SLEEP-X/fall`` and ``sleep_length_sigma`` on ``spec:lpflow_isobufsrc_1_tt_SLEEP_X_fall_delay_mid``, as before. The library that the sigma fault writes holds the SLEEP to X fall arc alone and says so in its first lines. On commit 5e58acb the same check took 244 s, because the nine mismatch decks took 72 s instead of 45 s (6 s to 10 s a deck against about 5 s), and on d883be0 and b93c2ed 228 s and 220 s, so the 240 s budget is not met reliably and ``plan:budget:faults`` stays.
@@ -156,7 +156,7 @@ DR14
    The fix was run on the CI scope (``etch-sigma run --scope scopes/ci.toml``); reports/contributions.md names the commit of the run that made it. The Idsat steps are still simulated, because the slope gate judges their linearity, but they take no ratio. A device held off by an arc has a zero share and is listed as held off in the ratio columns. Shares between grid points are not stored; ``explain`` interpolates each device's variance and normalises the sum.
 
 DR15
-   At tt the three card steps of special_nfet_01v8 (W = 0.36 um) reproduce 0.987 of sigma(Vth) and 0.995 of sigma(Idsat), and every delvto class of the latch lies within 0.1% of both (doc/method.md, Random variables of each model, names the run). On the latch, stepping the card parameters instead of one delvto step changed the delay sigma at the middle point by 2.2% on SLEEP_B to Q rise (15.98 ps with the delvto step, 15.63 ps with the card steps) and by less than 0.5% on the other arcs, much less than the 9% that the review estimated. With the card steps, the latch's 16 sigma rows gave model over Monte Carlo sigma from 0.90 to 1.004.
+   At tt the three card steps of special_nfet_01v8 (W = 0.36 um) reproduce 0.987 of sigma(Vth) and 0.995 of sigma(Idsat), and every delvto class of the latch lies within 0.1% of both (doc/method.md, Random variables of each model, names the run). The sensitivity and sigma stages were run twice on a scope of the latch alone at tt, once with a delvto step for special_nfet_01v8 as before this fix and once with the card steps (the sources of commit b9c98c1). The card steps changed the delay sigma at the middle point by 2.2% on SLEEP_B to Q rise (15.98 ps with the delvto step, 15.63 ps with the card steps) and by less than 0.5% on the other arcs, much less than the 9% that the review estimated. With the card steps, the latch's 16 sigma rows of that scope gave model over Monte Carlo sigma from 0.90 to 1.004 (`signoff run --only spec`).
 
 SR1
    The reader maps each table's axes by the variable names of its template and converts the library's time and capacitance units to SI, so a table written with exchanged axes or in other units reads the same values. Rise and fall tables are kept under their own names.

@@ -367,7 +367,7 @@ where fingers_e counts the devices of the entry's class. constraints.json holds 
 
 `constraint_liberty` (src/constraints.cpp) takes a constraints.json and the library's time unit and returns three pieces of text: the templates (`etch_constraint_NxN` over related_pin_transition and constrained_pin_transition, and `etch_pulse_N` over related_pin_transition), the setup_falling and hold_falling groups of pin D with related_pin SLEEP_B, rise_constraint and fall_constraint for the D edge and ocv_sigma_rise_constraint and ocv_sigma_fall_constraint with sigma_type early_and_late on the same index, and the min_pulse_width group of SLEEP_B with its rise_constraint. tests/unit/test_constraints.cpp reads the pieces back through the Liberty reader of src/libread.cpp, every table at one point off the diagonal. OpenSTA 3.1 read a library made of the three pieces around a latch cell without a warning, and `report_lib_cell` listed its setup, hold and width arcs.
 
-`constraint_bench` returns a Monte Carlo bench for `signoff` that searches the setup and hold of the middle slews named to it inside its own `.control` block, by the same rule, and prints each in ps as KIND_D_EDGE_mid (for example setup_d_rise_mid). It measures the relaxed delay in the sample, checks a bracket of 5 sigma (at least 1 ps) either side of the nominal value, doubles its span up to 3 times where it does not hold, and bisects it in 10 steps. A bracket that still does not hold prints an error line and no figure. The bisection resolves 10 sigma over 1024, 0.28 ps for setup of D rise. Run by hand with the kit's models and no mismatch, the bench ended both of its searches (setup and hold of D rise) at the stage's values, which it runs as the middle of its first bracket. Under the kit's mismatch models, six samples (seeds 1 to 6) gave setup values from -98.5 to -77.4 ps and hold values from 103.0 to 127.6 ps.
+`constraint_bench` returns a Monte Carlo bench for `signoff` that searches the setup and hold of the middle slews named to it inside its own `.control` block, by the same rule, and prints each in ps as KIND_D_EDGE_mid (for example setup_d_rise_mid). It measures the relaxed delay in the sample, checks a bracket of 5 sigma (at least 1 ps) either side of the nominal value, doubles its span up to 3 times where it does not hold, and bisects it in 10 steps. A bracket that still does not hold prints an error line and no figure. The bisection resolves 10 sigma over 1024, 0.28 ps for setup of D rise. Run directly with ngspice, with the kit's models and no mismatch, the bench ended both of its searches (setup and hold of D rise) at the stage's values, which it runs as the middle of its first bracket. Under the kit's mismatch models, six samples (seeds 1 to 6) gave setup values from -98.5 to -77.4 ps and hold values from 103.0 to 127.6 ps. Through `signoff run --only spec` on a scope of the latch alone at tt (200 samples, the sources of commit b9c98c1) the bench's sigma was 29.88 ps for setup and 30.82 ps for hold of D rise, against 29.11 ps and 30.26 ps written (model over Monte Carlo 0.974 and 0.982). CI's scope does not step the constraint sigma (`constraint_sigma = false`, see signoff/pending), so CI writes no constraint sigma and runs no such row.
 
 ### Second measurement
 
@@ -375,7 +375,7 @@ where fingers_e counts the devices of the entry's class. constraints.json holds 
 
 ### Values at the middle point
 
-A run of the stage on a scope of lpflow_inputisolatch_1 alone at tt (`etch-sigma constraints -j 3` on a machine shared with other runs) took 986 s. Its nominal searches, 647 runs in 17 rounds, came from the cache of an earlier run, and its searches under steps made 10,582 runs in 13 rounds (47 of their 668 decks from that cache). The entries were the delvto of each class of nfet_01v8 and pfet_01v8_hvt and vth0, voff and toxe of each special_nfet_01v8 (22 entries). Values at SLEEP_B and D slews of 0.5 ns:
+A run of the stage on a scope of lpflow_inputisolatch_1 alone at tt, with the sources of commit b9c98c1 from an empty cache (`etch-sigma constraints -j 6` on a machine shared with other runs), took 641 s and 3,230 core-s. Its nominal searches made 647 runs in 17 rounds and its searches under steps 10,582 runs in 13 rounds. The entries were the delvto of each class of nfet_01v8 and pfet_01v8_hvt and vth0, voff and toxe of each special_nfet_01v8 (22 entries). Two earlier runs on 3 workers took 922 s with the delvto entries alone and 986 s with all 22 entries and part of the cache. Values at SLEEP_B and D slews of 0.5 ns:
 
 | Constraint | D edge | Value (ps) | Sigma (ps) | Largest slopes (ps per sigma) | Relaxed |
 |---|---|---|---|---|---|

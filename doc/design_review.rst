@@ -88,7 +88,7 @@ The figures in the failing cases of DR1 to DR15 and SR1 to SR4 are those the rev
      - special_nfet_01v8 varies vth0, voff and toxe per instance. A delvto step equal to its constant-current Vth spread (32.8 mV, mostly voff) moves Idsat by 4.40% where the kit's own draw moves it by 3.15%, so the latch's sigma would come out about 9% high on SLEEP_B to Q rise, inside the Monte Carlo bound, and its devices would rank too high.
      - high
      - Each random variable that the kit draws for a model is stepped alone by its own sigma and is its own entry of s: delvto for nfet_01v8 and pfet_01v8_hvt, and vth0, voff and toxe of special_nfet_01v8, read from the model card that the corner includes (``card_draws``, ``listed_card_draws`` in src/mismatch.cpp) and applied with ``altermod`` on each instance's own model copy. The devices stage accepts a device class only when the steps' root sum of squares reproduces sigma(Vth) and sigma(Idsat) of the 2,000-instance run within 5%, and fails naming the model otherwise (``check_variables``).
-     - ``Variables.*`` and ``Card*.*`` (tests/unit/test_mismatch.cpp), the devices step of ``.ci/run`` on the latch's sizes, the latch's sigma rows in ``signoff run``
+     - ``VariablesCheck.*``, ``CardVariables.*``, ``CardMismatchKit.*`` and ``RandomVariables.*`` (tests/unit/test_mismatch.cpp), the devices step of ``.ci/run`` on the latch's sizes, the latch's sigma rows in ``signoff run``
    * - SR1
      - Nothing read the sigma tables back from the written Liberty files, so a writer that exchanged rise and fall sigma, the slew and load axes, or the units would still pass.
      - high

@@ -39,7 +39,7 @@ Every command runs under a small guard process, which shows up in `ps` as a seco
 | regression | build/cells/CELL/CORNER/regression.json and build/reports/contributions.md: each transistor's Vth and Idsat and each net's load stepped alone at the scope's regression points, the thesis's contribution ratios of the Vth parameters, and the width and load sensitivities; the stage fails when a slope at 0.5 or 1.5 sigma misses the fit by more than 5%; a scope's `regression_cells` names the cells it runs for (all cells by default) |
 | stack | build/cells/CELL/CORNER/stack.json and build/reports/stack.md, at every device corner: the SLEEP-gated series stacks of each cell (a latch's stacks are listed in the report but not fitted, while signoff/pending holds plan:stack:CELL), the thesis's stack model from the device tables (alpha, the log and saturation-current delay forms, the relative coefficients a = (1/T) dT/dI) against simulation, the fitted model (current factors, a combining exponent and a fixed part, fitted to the delays and coefficients of a sweep of the series device's width) and its error at two held-out widths; the stage fails when any quantity there is more than 5% off the direct run (2 ps for a delay) |
 
-A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `regression_cells` names the cells whose regression runs (every cell by default). `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The default scope and the release scope hold the six cells at tt; the CI scope, scopes/ci.toml, holds a fixed sample of four (lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_4 for its keep-alive supply and inverting arc, and the latch lpflow_inputisolatch_1 for its sequential arcs, constraints and card mismatch). Its `regression_cells` leave the latch's regression to the default scope, because CI's budget does not hold it. The benches stage writes the scope's cells to build/signoff/library.toml, which signoff/etch_sigma.toml includes, so signoff judges the cells that the scope characterised. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
+A scope file (scopes/*.toml) names the cells, corners and variation profile, the study profiles whose sigma is written apart (`study_profiles`, see Spatial correlation study), and may name the cells whose devices get tables (`device_cells`), the corners of the device sweeps (`device_corners`, an empty list for none) and the corners of the mismatch decks (`sigma_corners`). `regression_points` names where the regression's slope gate runs: `slew_max_load_max` and `middle` by default, and all five of `slew_min_load_min`, `slew_min_load_max`, `slew_max_load_min`, `slew_max_load_max` and `middle` in the release scope, scopes/release.toml, which is the one to run before a release. `regression_cells` names the cells whose regression runs (every cell by default), and `constraint_sigma = false` makes the constraints stage find a latch's setup, hold and pulse width without stepping any random variable, so the library carries no constraint sigma and the benches stage writes no setup or hold row. `related_pins` limits the stages after tables to the arcs from those inputs and `output_edges` to those output edges (rise, fall); the library then written holds only those arcs and edges and says so in its first lines. The planted faults use both. An unknown key is an error. The default scope and the release scope hold the six cells at tt; the CI scope, scopes/ci.toml, holds a fixed sample of four (lpflow_isobufsrc_1, lpflow_inputiso1n_1, lpflow_clkinvkapwr_4 for its keep-alive supply and inverting arc, and the latch lpflow_inputisolatch_1 for its sequential arcs, constraints and card mismatch). Its `regression_cells` and `constraint_sigma = false` leave the latch's regression and the sigma of its setup and hold to the default scope, because CI's budget does not hold them. The benches stage writes the scope's cells to build/signoff/library.toml, which signoff/etch_sigma.toml includes, so signoff judges the cells that the scope characterised. The netlists stage always extracts the whole family of six cells, so build/inventory.json lists every device type and size that occurs in them.
 
 A garbled TOML file is reported with its file, line and column (`scopes/bad.toml:3:11: ...`). An unknown cell is named with the six cells of the family, and an unknown corner with the kit's corners. A scope corner that has no `[[corner]]` with a `lib` in signoff/etch_sigma.toml is named at the start of the run as not signed off. `run` and the liberty stage end with a summary of the libraries written, each cell withheld with the signoff/pending row that withholds it, and the reports written. When a stage fails or is interrupted, they print the summary of what was written up to then, followed by a line that names the stage and the first line of its error (`== stopped in stage netlists: signoff extract failed:`), and exit with the failure's status.
 

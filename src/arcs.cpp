@@ -311,17 +311,22 @@ CellArcs scoped_arcs(const Context& context, const std::string& cell) {
     return arcs;
 }
 
+std::string supply_sources(const Netlist& netlist, const Kit& kit, const std::string& high) {
+    std::string out;
+    for (const auto& port : netlist.ports) {
+        auto role = kit.supplies.find(port);
+        if (role == kit.supplies.end()) continue;
+        bool up = role->second == "power" || role->second == "nwell";
+        out += "v_" + lower(port) + " " + lower(port) + " 0 " + (up ? high : "0") + "\n";
+    }
+    return out;
+}
+
 std::map<std::string, std::string> deck_values(const Context& context, const std::string& cell,
                                                const std::string& corner_name, bool mismatch) {
     const Corner& corner = context.kit.corner(corner_name);
     Netlist netlist = context.netlist(cell);
-    std::string supplies;
-    for (const auto& port : netlist.ports) {
-        auto role = context.kit.supplies.find(port);
-        if (role == context.kit.supplies.end()) continue;
-        bool high = role->second == "power" || role->second == "nwell";
-        supplies += "v_" + lower(port) + " " + lower(port) + " 0 " + (high ? format_g(corner.vdd) : "0") + "\n";
-    }
+    std::string supplies = supply_sources(netlist, context.kit, format_g(corner.vdd));
     std::string ports;
     for (const auto& port : netlist.ports) ports += (ports.empty() ? "" : " ") + lower(port);
     return {{"cell", netlist.cell},

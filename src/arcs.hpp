@@ -77,6 +77,10 @@ CellArcs load_arcs(const Context& context, const std::string& cell);
 // The arcs past the tables stage: those from the scope's related pins, or every arc when it names none
 CellArcs scoped_arcs(const Context& context, const std::string& cell);
 
+// One source for each supply port of the netlist: the power and n-well ports at `high` (a voltage, or {vdd} in a bench
+// for signoff), the others at 0
+std::string supply_sources(const Netlist& netlist, const Kit& kit, const std::string& high);
+
 // Common deck values: models, temperature, netlist, supplies and the instance line
 std::map<std::string, std::string> deck_values(const Context& context, const std::string& cell,
                                                const std::string& corner, bool mismatch);

@@ -34,15 +34,9 @@ bool withheld(const fs::path& pending, const std::string& full_cell, const std::
 }
 
 std::optional<PendingRow> withholding_row(const fs::path& pending, const std::string& full_cell, const std::string& corner) {
-    if (!fs::is_regular_file(pending)) throw Error(pending.string() + " not found: the liberty stage reads which cells it withholds from it");
-    std::istringstream in(read_text(pending));
-    std::string line;
-    while (std::getline(in, line)) {
-        auto words = split_words(line);
-        if (words.empty() || words[0][0] == '#') continue;
-        auto colon = words[0].find(':');
-        if (colon != std::string::npos && words[0].substr(colon) == ":liberty:" + full_cell + "/" + corner + "/present")
-            return PendingRow{words[0], trim(trim(line).substr(words[0].size()))};
+    for (const auto& row : read_pending(pending, "the liberty stage reads which cells it withholds from it")) {
+        auto colon = row.key.find(':');
+        if (colon != std::string::npos && row.key.substr(colon) == ":liberty:" + full_cell + "/" + corner + "/present") return row;
     }
     return std::nullopt;
 }

@@ -65,6 +65,19 @@ bool Scope::edge_in_scope(const std::string& edge) const {
     return std::find(output_edges.begin(), output_edges.end(), edge) != output_edges.end();
 }
 
+std::vector<PendingRow> read_pending(const fs::path& pending, const std::string& what) {
+    if (!fs::is_regular_file(pending)) throw Error(pending.string() + " not found: " + what);
+    std::vector<PendingRow> rows;
+    std::istringstream in(read_text(pending));
+    std::string line;
+    while (std::getline(in, line)) {
+        auto words = split_words(line);
+        if (words.empty() || words[0][0] == '#') continue;
+        rows.push_back({words[0], trim(trim(line).substr(words[0].size()))});
+    }
+    return rows;
+}
+
 Scope load_scope(const fs::path& file) {
     auto table = read_toml(file);
     static const std::set<std::string> known = {"cells", "corners", "profile", "study_profiles", "device_cells", "device_corners",

@@ -73,6 +73,10 @@ struct PendingRow {
     std::string reason;
 };
 
+// Rows of signoff/pending in file order, comments and blank lines left out; a missing file is an error that says which
+// reader (`what`) needed it
+std::vector<PendingRow> read_pending(const fs::path& pending, const std::string& what);
+
 // A library the liberty stage wrote, and the pending row that withholds it, if any
 struct WrittenLibrary {
     std::string cell;

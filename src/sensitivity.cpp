@@ -24,7 +24,7 @@ std::vector<DeviceClass> device_classes(const Netlist& netlist) {
         auto found = index.find(key);
         if (found == index.end()) {
             index[key] = classes.size();
-            classes.push_back({device.name, {device.name}, {device.model, device.w_um, device.l_um}, 0, 0});
+            classes.push_back({device.name, {device.name}, {device.model, device.w_um, device.l_um}});
         } else {
             classes[found->second].devices.push_back(device.name);
         }

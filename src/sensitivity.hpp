@@ -12,8 +12,6 @@ struct DeviceClass {
     std::string name;                  // first device of the class
     std::vector<std::string> devices;  // X0, X3
     DeviceSize size;
-    double sigma_vth_v = 0;
-    double delvto_step_v = 0;  // moves |Vth| by one sigma
 };
 std::vector<DeviceClass> device_classes(const Netlist& netlist);
 

@@ -619,16 +619,11 @@ std::vector<std::string> stack_gate_failures(const std::map<std::string, StackRe
     }
 
     // Rows of stacks that pass are stale
-    if (!fs::is_regular_file(pending)) throw Error(pending.string() + " not found: the stack gate reads its plan:stack rows");
-    std::istringstream in(read_text(pending));
-    std::string line;
-    while (std::getline(in, line)) {
-        auto words = split_words(line);
-        if (words.empty() || words[0][0] == '#' || !starts_with(words[0], "plan:stack:")) continue;
-        std::string key = words[0].substr(std::string("plan:stack:").size());
-        auto found = judged.find(key);
+    for (const auto& row : read_pending(pending, "the stack gate reads its plan:stack rows")) {
+        if (!starts_with(row.key, "plan:stack:")) continue;
+        auto found = judged.find(row.key.substr(std::string("plan:stack:").size()));
         if (found != judged.end() && found->second.modelled)
-            out.push_back("signoff/pending lists " + words[0] + ", but that stack is within the limit at every held-out width; remove the row");
+            out.push_back("signoff/pending lists " + row.key + ", but that stack is within the limit at every held-out width; remove the row");
     }
     return out;
 }

@@ -331,12 +331,8 @@ void stage_stack(Context& context) {
         if (context.cells.at(cell).latch) {
             // The latch's stacks go unmodelled only while signoff/pending says so
             bool listed = false;
-            std::istringstream rows(read_text(context.pending));
-            std::string line;
-            while (std::getline(rows, line)) {
-                auto words = split_words(line);
-                listed |= !words.empty() && words[0] == "plan:stack:" + cell && words.size() > 1;
-            }
+            for (const auto& row : read_pending(context.pending, "the stack stage reads whether a latch's stacks may go unmodelled"))
+                listed |= row.key == "plan:stack:" + cell && !row.reason.empty();
             if (!listed)
                 throw Error(cell + " is a latch, whose stacks are not modelled, but " + context.pending.string() + " has no plan:stack:" + cell +
                             " row with a reason");

@@ -2,6 +2,7 @@
 #include "tables.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <iostream>
 
 namespace etch {
@@ -84,27 +85,30 @@ std::string perturbation_nominals(const std::vector<const Perturbation*>& all, s
     return out;
 }
 
-std::string perturbation_apply(const Perturbation& perturbation, const std::map<std::string, std::string>& names) {
+namespace {
+
+// Set every target of a perturbation to its nominal plus offset. The value is written as an expression of the nominal
+// vector, because $& would round it to six significant digits.
+std::string perturbation_set(const Perturbation& perturbation, const std::map<std::string, std::string>& names, double offset) {
     std::string out;
     for (const auto& device : perturbation.devices) {
         std::string target = perturbation_target(perturbation, device);
         auto found = names.find(target);
         if (found == names.end()) throw Error("no nominal value was read for " + target);
-        out += "let dvp = " + found->second + " + " + format_g(perturbation.delta) + "\n";
-        out += perturbation_alter(perturbation) + target + " = $&dvp\n";
+        std::string change = offset == 0 ? "" : (offset > 0 ? " + " : " - ") + format_g(std::abs(offset), 12);
+        out += perturbation_alter(perturbation) + target + " = " + found->second + change + "\n";
     }
     return out;
 }
 
+}  // namespace
+
+std::string perturbation_apply(const Perturbation& perturbation, const std::map<std::string, std::string>& names) {
+    return perturbation_set(perturbation, names, perturbation.delta);
+}
+
 std::string perturbation_restore(const Perturbation& perturbation, const std::map<std::string, std::string>& names) {
-    std::string out;
-    for (const auto& device : perturbation.devices) {
-        std::string target = perturbation_target(perturbation, device);
-        auto found = names.find(target);
-        if (found == names.end()) throw Error("no nominal value was read for " + target);
-        out += perturbation_alter(perturbation) + target + " = $&" + found->second + "\n";
-    }
-    return out;
+    return perturbation_set(perturbation, names, 0);
 }
 
 Job arc_job(const Context& context, const ArcDeck& spec, const std::vector<DeckPoint>& points, const std::string& name) {

@@ -145,7 +145,6 @@ void write_sigma(Context& context, const Profile& profile, const std::string& ce
         std::map<std::string, size_t> drawn_index;
         json drawn = json::array();
         const auto& classes = sens.at("classes");
-        std::vector<size_t> entry_drawn;
         for (size_t c = 0; c < classes.size(); ++c) {
             std::string name = classes[c].at("name").get<std::string>();
             std::string owner = classes[c].value("class", name);
@@ -165,7 +164,6 @@ void write_sigma(Context& context, const Profile& profile, const std::string& ce
                                  {"variables", json::array()}});
             }
             drawn[drawn_index[owner]]["variables"].push_back(variable);
-            entry_drawn.push_back(drawn_index[owner]);
             for (const auto& device : fingers) {
                 instances.push_back(variable == "delvto" ? device : device + ":" + variable);
                 finger_names.push_back(device);

@@ -265,22 +265,21 @@ def read_device(path):
     return Device(name, model, width, length, pmos, corners)
 
 
+# Title, models, bias sources and the instance xm of one device deck; PMOS runs with source and body at VDD
+def device_lines(device, corner, models, title, drain, gate, source):
+    return [title, f".include {models}", f".temp {corner.temp:g}", f"vdrain supply 0 {drain:g}", "vmeter supply drain 0",
+            f"vgate gate 0 {gate:g}", f"vsource source 0 {source:g}", f"vbody body 0 {source:g}",
+            f"xm drain gate source body {device.model} w={device.width_um:g} l={device.length_um:g}"]
+
+
 # Write the Idsat deck
 def deck_text(device, corner, models):
     vdd = corner.vdd
     # The PMOS runs with source and body at VDD and gate and drain at 0, not with the tables' negative
     # voltages, so that a sign slip in the tables' bias cannot repeat here.
     drain, gate, source = (0.0, 0.0, vdd) if device.pmos else (vdd, vdd, 0.0)
-    lines = [
-        f"* Idsat of {device.name} at {corner.name}, {corner.temp:g} C",
-        f".include {models}",
-        f".temp {corner.temp:g}",
-        f"vdrain supply 0 {drain:g}",
-        "vmeter supply drain 0",
-        f"vgate gate 0 {gate:g}",
-        f"vsource source 0 {source:g}",
-        f"vbody body 0 {source:g}",
-        f"xm drain gate source body {device.model} w={device.width_um:g} l={device.length_um:g}",
+    title = f"* Idsat of {device.name} at {corner.name}, {corner.temp:g} C"
+    lines = device_lines(device, corner, models, title, drain, gate, source) + [
         ".control",
         "op",
         "let current = i(vmeter)",
@@ -403,16 +402,8 @@ def variable_deck(device, corner, models, card, variable, sign):
     vdd = corner.vdd
     drain, gate, source = (0.0, 0.0, vdd) if device.pmos else (vdd, vdd, 0.0)
     target = f"@xm:{card}[{variable.name}]"
-    lines = [
-        f"* {device.name} at {corner.name}, {variable.name} {'plus' if sign > 0 else 'minus'} one sigma",
-        f".include {models}",
-        f".temp {corner.temp:g}",
-        f"vdrain supply 0 {drain:g}",
-        "vmeter supply drain 0",
-        f"vgate gate 0 {gate:g}",
-        f"vsource source 0 {source:g}",
-        f"vbody body 0 {source:g}",
-        f"xm drain gate source body {device.model} w={device.width_um:g} l={device.length_um:g}",
+    title = f"* {device.name} at {corner.name}, {variable.name} {'plus' if sign > 0 else 'minus'} one sigma"
+    lines = device_lines(device, corner, models, title, drain, gate, source) + [
         ".control",
         f"let nominal = {target}",
         f"let shifted = nominal {'+' if sign * variable.step >= 0 else '-'} {abs(variable.step):.12g}",

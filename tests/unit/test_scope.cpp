@@ -54,6 +54,18 @@ TEST(Scope, ConstraintSigmaIsOnUnlessTheScopeTurnsItOff) {
                          "constraint_sigma must be true or false"));
 }
 
+TEST(Pending, RowsKeepKeyAndReasonAndSkipComments) {
+    fs::path path = scope_file("pending", "# heading\n\nplan:stack:nokit_cell  a reason  with spaces \n  key:only\n");
+    auto rows = read_pending(path, "the test reads it");
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].key, "plan:stack:nokit_cell");
+    EXPECT_EQ(rows[0].reason, "a reason  with spaces");
+    EXPECT_EQ(rows[1].key, "key:only");
+    EXPECT_EQ(rows[1].reason, "");
+    EXPECT_TRUE(mentions(failure([] { read_pending(scope_file("absent_dir", "x") / "pending", "the test reads it"); }),
+                         "pending not found: the test reads it"));
+}
+
 TEST(Scope, OneOutputEdge) {
     Scope scope = load_scope(scope_file("fall.toml", base + "output_edges = [\"fall\"]\n"));
     EXPECT_TRUE(scope.edge_in_scope("fall"));

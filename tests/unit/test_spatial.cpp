@@ -120,9 +120,8 @@ TEST(PlacementPositions, ReadsInOrderAndFails) {
     EXPECT_THROW(placement_positions(path, {"X0"}, unit_um), Error);
 }
 
-// The study's sigma at one point against a hand calculation, through the sigma stage
-TEST(SigmaStage, StudyProfileByHand) {
-    Scratch scratch;
+// The made-up inverter with a study of c/m = 1 and lambda = 1 um, its two gates 1 um apart
+Context study_context(const Scratch& scratch) {
     Context context;
     context.build = scratch.folder;
     context.scope.cells = {"nokit_cell"};
@@ -138,6 +137,13 @@ TEST(SigmaStage, StudyProfileByHand) {
     write_nokit_inverter(context.build / "netlists" / "nokit_cell.spice");
     write_atomic(context.placement_path("nokit_cell"),
                  R"({"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]})");
+    return context;
+}
+
+// The study's sigma at one point against a hand calculation, through the sigma stage
+TEST(SigmaStage, StudyProfileByHand) {
+    Scratch scratch;
+    Context context = study_context(scratch);
     // X0 slows by 3 ps and X1 speeds up by 2 ps per sigma of |Vth|; the pfet's step lowers delvto
     write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", R"({
         "cell": "nokit_cell", "slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02],
@@ -168,21 +174,7 @@ TEST(SigmaStage, StudyProfileByHand) {
 // their shares, and the study correlates only the delvto draws
 TEST(SigmaStage, CardEntriesByHand) {
     Scratch scratch;
-    Context context;
-    context.build = scratch.folder;
-    context.scope.cells = {"nokit_cell"};
-    context.scope.corners = {"tt"};
-    context.profile.name = "kit_mismatch";
-    Profile study;
-    study.name = "nokit_study";
-    study.study = true;
-    study.correlated_ratio = 1;
-    study.lambda_um = 1;
-    context.study_profiles = {study};
-    context.kit = case_kit();
-    write_nokit_inverter(context.build / "netlists" / "nokit_cell.spice");
-    write_atomic(context.placement_path("nokit_cell"),
-                 R"({"unit": "um", "devices": [{"name": "X0", "x": 1.0, "y": 0.5}, {"name": "X1", "x": 1.0, "y": 1.5}]})");
+    Context context = study_context(scratch);
     // X0 by delvto (3 ps per sigma); X1 by two card parameters (2 ps and 1 ps per sigma), toxe's step in metres
     write_atomic(context.corner_dir("nokit_cell", "tt") / "sensitivity.json", R"({
         "cell": "nokit_cell", "slew_ns": [0.1, 0.2], "load_pf": [0.01, 0.02],
